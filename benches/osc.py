@@ -1,0 +1,207 @@
+import csv
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from daltwin import spice  # noqa: E402
+from daltwin.measure import crossings, frequency, read_wrdata  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CONTROLS = [0.45, 0.675, 0.9, 1.125, 1.35]
+BANDS = range(32)
+PROCESSES = 3
+
+SKIP_CYCLES = 4
+COUNT_CYCLES = 5
+STEPS_PER_CYCLE = 52
+CALIBRATION_BANDS = [0, 1, 2, 4, 8, 16]
+
+
+def deck(points, wire, vdd, folder, name):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = [
+        f"osc {name}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "benches/serializer_load.spice"}"',
+        "",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* controls and band bits through a source resistance",
+        "Vva va_src 0 0.9",
+        "Rva va_src va 20k",
+        "Vvb vb_src 0 0.9",
+        "Rvb vb_src vb 20k",
+    ]
+    for bit in range(5):
+        lines += [f"Vband{bit} band{bit}_src 0 0", f"Rband{bit} band{bit}_src band{bit} 1k"]
+    lines += [
+        "",
+        "* ring bias, output stage of the bias block",
+        "Ibias vdd nbias 20u",
+        "XMbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32",
+        "",
+        "Ven en_src 0 {vdd}",
+        "Ren en_src en 1k",
+        "Vhigh high_src 0 {vdd}",
+        "Rhigh high_src high 1k",
+        "Vratio ratio_src 0 {vdd}",
+        "Rratio ratio_src ratio 1k",
+        "",
+        f"Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div vco wire={wire}",
+        "Xobuf vdd 0 ck_out high clk_out obuf",
+        "Xload vdd 0 clk_out serializer_load",
+        "Xdiv vdd 0 ck_div ratio 0 fb fb_b fb_clk win div",
+        "",
+        "* the first stage starts low, away from the balanced operating point",
+        ".ic v(xvco.n1)=0",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(ck_out)",
+    ]
+    for index, point in enumerate(points):
+        band, control, tstop, step = point
+        for bit in range(5):
+            lines.append(f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}")
+        lines += [
+            f"alter vva dc={control}",
+            f"alter vvb dc={control}",
+            f"tran {step:.4g} {tstop:.4g} 0 {step:.4g}",
+            f"wrdata {folder / f'{name}_{index}.txt'} v(ck_out)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(job):
+    points, wire, vdd, folder, name = job
+    path = folder / f"{name}.sp"
+    path.write_text(deck(points, wire, vdd, folder, name))
+    spice.run(path, folder / f"{name}.log")
+
+    results = []
+    for index, point in enumerate(points):
+        data = read_wrdata(folder / f"{name}_{index}.txt")
+        t, v = data["time"], data["v(ck_out)"]
+        edges = crossings(t, v, vdd / 2, "rise")[SKIP_CYCLES:]
+        if edges.size < COUNT_CYCLES + 1:
+            results.append((point, None))
+            continue
+        edges = edges[:COUNT_CYCLES + 1]
+        inside = (t >= edges[0]) & (t <= edges[-1])
+        if inside.sum() < 50 * COUNT_CYCLES:
+            results.append((point, None))
+            continue
+        results.append((point, frequency(edges)))
+    return results
+
+
+def plan(band, control, f_low, f_high):
+    tstop = (SKIP_CYCLES + COUNT_CYCLES + 1) / f_low
+    return (band, control, tstop, 1 / (f_high * STEPS_PER_CYCLE))
+
+
+def run(points, wire, vdd, folder, label):
+    """Frequency of every point; a point short of cycles or of steps runs again, wider, at most twice."""
+    found = {}
+    for attempt in range(3):
+        groups = [points[k::PROCESSES] for k in range(PROCESSES)]
+        jobs = [(group, wire, vdd, folder, f"{label}{attempt}_{k}") for k, group in enumerate(groups) if group]
+        with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+            results = [result for batch in pool.map(simulate, jobs) for result in batch]
+        points = []
+        for (band, control, tstop, step), f in results:
+            if f is None:
+                points.append((band, control, 2 * tstop, step / 1.5))
+            else:
+                found[(band, control)] = f
+        if not points:
+            return found
+    raise RuntimeError(f"no frequency for {[(band, control) for band, control, _, _ in points]}")
+
+
+def band_model(f_mid):
+    """Mid-tap frequency of every band from the calibration bands, with 1/f linear in the bits."""
+    base = 1 / f_mid[0]
+    weight = [1 / f_mid[1 << bit] - base for bit in range(5)]
+    return {band: 1 / (base + sum(weight[bit] for bit in range(5) if band >> bit & 1)) for band in BANDS}
+
+
+def band_pairs(f_mid, low, high):
+    """Overlap in percent and fine range over step, for each adjacent pair in frequency order."""
+    for band in f_mid:
+        if not low[band] < f_mid[band] < high[band]:
+            raise RuntimeError(f"band {band} does not rise with its control voltage")
+    order = sorted(f_mid, key=lambda band: f_mid[band])
+    overlaps, ratios = [], []
+    for slow, fast in zip(order, order[1:]):
+        mean = 0.5 * (f_mid[slow] + f_mid[fast])
+        overlaps.append(100 * (high[slow] - low[fast]) / mean)
+        ratios.append((high[fast] - low[fast]) / (f_mid[fast] - f_mid[slow]))
+    return overlaps, ratios
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    mid = round(vdd / 2, 4)
+    controls = sorted(set(CONTROLS + [mid]))
+
+    # calibration: bands of single bits at the mid tap, and the ends of two bands, with wide margins
+    rough = {band: 1.8e9 / (1 + 0.08 * band) for band in BANDS}
+    calibration = [plan(band, mid, 0.5 * rough[band], 1.8 * rough[band]) for band in CALIBRATION_BANDS]
+    calibration += [plan(band, control, 0.4 * rough[band], 1.8 * rough[band]) for band in (0, 16) for control in (CONTROLS[0], CONTROLS[-1])]
+    table = run(calibration, 1, vdd, folder, "calibration")
+    expected = band_model({band: table[(band, mid)] for band in CALIBRATION_BANDS})
+    shape = {control: 0.5 * sum(table[(band, control)] / table[(band, mid)] for band in (0, 16)) for control in (CONTROLS[0], CONTROLS[-1])}
+
+    # every band at every control voltage, sized from the calibration
+    def ratio(control):
+        low, high = CONTROLS[0], CONTROLS[-1]
+        if control <= mid:
+            return 1 + (shape[low] - 1) * (mid - control) / (mid - low)
+        return 1 + (shape[high] - 1) * (control - mid) / (high - mid)
+
+    sweep = [plan(band, control, 0.92 * expected[band] * ratio(control), 1.06 * expected[band] * ratio(control))
+             for band in BANDS for control in controls if (band, control) not in table]
+    table.update(run(sweep, 1, vdd, folder, "sweep"))
+    f_mid = {band: table[(band, mid)] for band in BANDS}
+
+    # gain of the band nearest 1.0 GHz, and the fastest band without wire estimates
+    kv_band = min(BANDS, key=lambda band: abs(f_mid[band] - 1e9))
+    fastest = max(BANDS, key=lambda band: f_mid[band])
+    gain = [plan(kv_band, round(mid + delta, 4), 0.85 * f_mid[kv_band], 1.15 * f_mid[kv_band]) for delta in (-0.1, 0.1)]
+    table.update(run(gain, 1, vdd, folder, "gain"))
+    bare = run([plan(fastest, mid, 0.9 * f_mid[fastest], 1.5 * f_mid[fastest])], 0, vdd, folder, "bare")[(fastest, mid)]
+
+    with open(folder / "tuning.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["band", "control_v", "frequency_ghz"])
+        for (band, control), f in sorted(table.items()):
+            writer.writerow([band, f"{control:.4g}", f"{f / 1e9:.5f}"])
+
+    low = {band: table[(band, CONTROLS[0])] for band in BANDS}
+    high = {band: table[(band, CONTROLS[-1])] for band in BANDS}
+    overlaps, ratios = band_pairs(f_mid, low, high)
+    order = sorted(BANDS, key=lambda band: f_mid[band])
+
+    kv = (table[(kv_band, round(mid + 0.1, 4))] - table[(kv_band, round(mid - 0.1, 4))]) / 0.2
+
+    print(f"fmin_ghz = {min(f_mid.values()) / 1e9:.4f}")
+    print(f"fmax_ghz = {max(f_mid.values()) / 1e9:.4f}")
+    print(f"overlap_min_pct = {min(overlaps):.3f}")
+    print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
+    print(f"fine_to_step_min = {min(ratios):.3f}")
+    print(f"fmax_bare_ghz = {bare / 1e9:.4f}")
+    print(f"gain measured on band {kv_band}, fastest band {fastest}, slowest band {order[0]}")
+
+
+if __name__ == "__main__":
+    main()

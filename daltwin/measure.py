@@ -1,0 +1,187 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into name -> array."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+
+    lines = [line.split() for line in path.read_text().splitlines()]
+    lines = [fields for fields in lines if fields]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    names = lines[0]
+    if _all_numeric(names):
+        raise ValueError(f"{path}: no header line")
+    if names[0].lower() != "time":
+        raise ValueError(f"{path}: first column is {names[0]}, not time")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated vector name in header")
+    if len(lines) < 2:
+        raise ValueError(f"{path}: header but no data")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise ValueError(f"{path}: row {number} has {len(fields)} values, header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}: row {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path}: row {number} holds nan or inf")
+        rows.append(row)
+
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path}: time column is not increasing")
+
+    names[0] = "time"
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def _all_numeric(fields):
+    try:
+        [float(field) for field in fields]
+    except ValueError:
+        return False
+    return True
+
+
+def _pair(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"arrays do not match: {t.shape} and {v.shape}")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level in the direction edge, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t, v = _pair(t, v)
+
+    # a sample exactly on the level counts as above it
+    above = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges):
+    """Mean frequency in Hz from same-direction crossing times."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError(f"need at least 2 edges, got {edges.size}")
+    span = edges[-1] - edges[0]
+    if span <= 0:
+        raise ValueError("edge times are not increasing")
+    return (edges.size - 1) / span
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Nearest feedback edge minus each reference edge in seconds, positive when fb lags."""
+    ref_edges = np.sort(np.asarray(ref_edges, dtype=float))
+    fb_edges = np.sort(np.asarray(fb_edges, dtype=float))
+    if ref_edges.size < 2 or fb_edges.size < 1:
+        raise ValueError("need at least 2 reference edges and 1 feedback edge")
+    half_period = 0.5 / frequency(ref_edges)
+
+    # nearest feedback edge on either side
+    after = np.searchsorted(fb_edges, ref_edges)
+    before = np.clip(after - 1, 0, fb_edges.size - 1)
+    after = np.clip(after, 0, fb_edges.size - 1)
+    late = fb_edges[after] - ref_edges
+    early = fb_edges[before] - ref_edges
+    errors = np.where(np.abs(late) < np.abs(early), late, early)
+
+    errors = errors[np.abs(errors) < half_period]
+    if errors.size < 2:
+        raise ValueError(f"only {errors.size} reference edges have a feedback edge within half a period")
+    return errors
+
+
+def _values(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError(f"{what}: no values")
+    if np.any(np.isnan(values)):
+        raise ValueError(f"{what}: NaN in values")
+    return values
+
+
+def static_phase_error(errors):
+    """Magnitude of the mean phase error."""
+    return abs(float(np.mean(_values(errors, "static_phase_error"))))
+
+
+def wander(errors, count=10):
+    """Largest deviation from their mean over the last count errors."""
+    errors = _values(errors, "wander")
+    if count < 1 or errors.size < count:
+        raise ValueError(f"wander needs {count} errors, got {errors.size}")
+    tail = errors[-count:]
+    return float(np.max(np.abs(tail - np.mean(tail))))
+
+
+def spur_dbc(edges, f_spur):
+    """Sideband level in dBc of the phase modulation at f_spur, from rising-edge times.
+
+    Pass ten spur periods or more, because the line fit takes up part of the tone on a
+    short record (up to 8 dB low at one spur period, 0.05 dB at ten).
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.size < 20:
+        raise ValueError(f"spur_dbc needs at least 20 edges, got {edges.size}")
+    period, _ = np.polyfit(np.arange(edges.size), edges, 1)
+
+    # trim to whole spur periods, each edge standing for one carrier period
+    spur_periods = math.floor((edges.size + 0.5) * period * f_spur)
+    if spur_periods < 1:
+        raise ValueError("record is shorter than one spur period")
+    count = min(edges.size, round(spur_periods / (f_spur * period)))
+    edges = edges[:count]
+
+    # phase deviation from the best straight line
+    k = np.arange(count)
+    period, start = np.polyfit(k, edges, 1)
+    phi = 2 * np.pi * (edges - start - k * period) / period
+
+    amplitude = abs(2.0 / count * np.sum(phi * np.exp(-2j * np.pi * f_spur * edges)))
+    if amplitude == 0:
+        return -math.inf
+    return 20 * math.log10(amplitude / 2)
+
+
+def average_power(t, i_supply, vdd, t_start, t_stop):
+    """Supply power in W over [t_start, t_stop], from the ngspice source current."""
+    t, i_supply = _pair(t, i_supply)
+    if t.size < 2 or not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window {t_start} to {t_stop} is empty or outside the data")
+
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    currents = np.interp(times, t, i_supply)
+    charge = np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times))
+
+    # ngspice counts current into the + terminal, so a supply delivering power reads negative
+    return float(-vdd * charge / (t_stop - t_start))
+
+
+def worst(values, bound="max"):
+    """Worst case of a figure: largest for an upper limit (max), smallest for a lower (min)."""
+    if bound not in ("max", "min"):
+        raise ValueError(f"bound must be 'max' or 'min', not {bound!r}")
+    values = _values(values, "worst")
+    return float(np.max(values) if bound == "max" else np.min(values))

@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+specification and the plan. Each finding below was shown with a failing case. The plan was fixed,
+no limit was eased, and each fix names the test or run that covers it. A finding marked open names
+the part that will carry it once that part is built; every such part is listed in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - blocker
+     - With fb 5 ns late and the detectors enabled between a rising reference edge and the rising fb
+       edge, pfd_a starts in DN and pfd_b in UP. Their net charge goes as 2 delta - T, so fb half a
+       period late is a stable state with va and vb pinned at opposite ends.
+     - Each PFD retimes ``en and not hold`` on its own reference (on the falling edge, see R2-2) and
+       stays in reset while preset is held. Acquisition starts in fallback and dual is set after lock.
+     - ``loop`` releases preset mid reference-high phase. ``make loop-after-fall`` releases it just
+       after the reference falls (result in the design notes). Model sweep of enable phases and the
+       cocotb half-period case are open (model, logic).
+   * - DR-2
+     - major
+     - The pumps fight the preset ladder (about 22 kOhm at the mid tap) during band search and gain
+       measurement, so trial bands count on target and the gain difference reads zero.
+     - Both PFDs are held in reset while preset is high. The tap returns to mid and waits 16 cycles
+       before release, and counting skips 8 cycles after every band or tap change.
+     - ``make preset-hold`` holds preset at each tap with the band 5% off target and requires va
+       within 5 mV of vpre. The cocotb check of the tap at release is open (logic).
+   * - DR-3
+     - major
+     - The band search can keep a band up to one step from the target on one side and never counts
+       the final code, so Acquire never exits at the end bands.
+     - Count the final code and its neighbour and keep the nearer one. cal_fail only at the first or
+       last band. Acquire times out after 1024 cycles, searches once more, then fails.
+     - Open (logic): cocotb cases for a target 0.95 step below a band, targets between the first two
+       and last two bands, and a fine range cut to one step.
+   * - DR-4
+     - major
+     - A frequency-count lock detector cannot see phase and declares lock in the half-period state and
+       on a railed loop 0.24% off. It takes 5 to 8 us to assert.
+     - Lock is declared after 32 reference cycles with every active reference edge inside ``win``, and
+       lost after four edges outside or a count error of 2.
+     - The divider's ``win`` is built (decoded around fb's rising edge only). The lock detector and its
+       cocotb cases are open (logic), and so are lock_dual and lock_fallback (model).
+   * - DR-5
+     - major
+     - The fastest band allowed only a 13% slow-down from schematic to layout, so the extracted ring
+       at ss would miss 1.0 GHz.
+     - Five band bits. The fastest band reaches at least 1.25 GHz at ss with estimated wire loads and
+       1.5 GHz bare, and the slowest at most 0.75 GHz at ff.
+     - ``osc`` at tt, ss and ff in CI (range_low, range_high, band_overlap, and the printed
+       fmax_bare_ghz). The extracted ring is open (layout).
+   * - DR-6
+     - major
+     - A mode change outside Locked kept the other mode's pump current, and doubling the code overflowed
+       six bits.
+     - Pump A's ``x2b`` input is wired to ``dual`` and doubles the unit current in fallback in every
+       state. One trim code serves both modes.
+     - ``cp`` has ``x2b`` (pump bench, x2b low). The cocotb cases writing dual in Acquire and Locked are
+       open (logic), and so are bw in both modes (model).
+   * - DR-7
+     - major
+     - Trimming by round(k N / Kv) with a count difference that already carries 1/N made Icp follow N
+       squared over Kv, so the 0.8 GHz channel ran at 1.9 MHz.
+     - trim = round(k / D) - 1 with no N. The loop is centred at 17 uA per pump (trim 16).
+     - The transistor loop runs at trim 16. bw_dual and bw_fallback at every ratio are open (model).
+   * - DR-8
+     - major
+     - The ring's fixed bias carries about three quarters of the ring current, and its unfiltered noise
+       alone gives 6.5 to 14.6 ps at ss.
+     - An RC filter on the fixed bias inside ``vco``, pole at or below 100 kHz, and a power-up wait of
+       1024 cycles.
+     - The filter is in ``vco`` (its pole is given in the datasheet). The jitter estimate with the bias
+       as a source is open (model).
+   * - DR-9
+     - major
+     - The transistor loop may not fit 30 minutes a corner (about 550 devices, 205k steps, two duties).
+     - Settle 1.8 us and take the spur over 10 reference cycles. The two-run method wherever a full
+       run passes 15 minutes.
+     - The full ``loop`` run at tt is timed, and its time is recorded in the design notes.
+   * - DR-10
+     - major
+     - Ratios 16 and 18 never ran on transistors, so a swallow counter stuck at 8 would pass every row.
+     - The divider is checked at 16, 18 and 20 for ring cycles per fb period and high phase.
+     - ``loop`` runs the divider check first and fails on a wrong count. The planted swallow fault is
+       open (model bench).
+   * - DR-11
+     - major
+     - Without mismatch the two pumps' kicks cancel exactly, so a pump pair eight times over budget
+       would still pass the spur row.
+     - The loop runs pump A 2.5% up and pump B 2.5% down, the 3 sigma A-against-B budget.
+     - ``loop`` at both duties. The pump mismatch samples and the comparison with the model are open
+       (model).
+
+Second review
+-------------
+
+These cases came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - major
+     - In dual-edge mode the lock rule also wanted the falling detector's reference edge inside ``win``,
+       which is closed at fb's falling edge, so lock would be lost a few cycles after dual is set.
+       Opening ``win`` at both fb edges instead would accept the half-period false lock.
+     - Lock is judged in both modes only by the reference's rising edge inside ``win``, and ``win``
+       opens only around fb's rising edge.
+     - The divider bench reports the window's position (rising edge only). The lock rule is open
+       (logic).
+   * - R2-2
+     - major
+     - A detector enabled on its own rising reference edge leaves reset just as its feedback edge
+       arrives. When fb_b lands after the release it sees fb_b first, drives DN for most of a period,
+       and pulls the loop to the half-period false lock.
+     - Each PFD retimes its enable on the falling edge of its own ``ref``, half a period from both
+       edges in lock.
+     - ``pfd`` bench (enable released in either reference phase). The fallback-to-dual switch on
+       transistors at both duties is open.
+   * - R2-3
+     - major
+     - The band is fixed at start-up. A part locked at -40 C that warms to 125 C may run out of fine
+       range, since the fixed ring bias moves with mobility.
+     - A row holding the band chosen at -40 C on its channel at 125 C, and the reverse, with the ring
+       bias shaped over temperature to meet it.
+     - Open (oscillator row ``osc_temperature``).
+   * - R2-4
+     - major
+     - range_low and range_high taken over the whole fine range can pass on a ring whose band search,
+       which counts at the mid tap, reports failure.
+     - ``osc`` takes fmin_ghz and fmax_ghz with both controls at the mid tap.
+     - ``osc`` in CI.
+   * - R2-5
+     - major
+     - A bare schematic target of 1.5 GHz at ss leaves the extracted ring below 1.0 GHz for any
+       extraction ratio under 0.67.
+     - Aim the bare schematic at 2.3 GHz at ss, or extract one drawn stage first and size from its
+       ratio.
+     - ``osc`` prints fmax_bare_ghz at every corner. The extracted stage is open (layout).
+   * - R2-6
+     - major
+     - The dual-edge lock time left out the fallback acquisition that always comes first, so a model
+       run started in dual-edge mode passes 3 us with a sequence the chip never uses.
+     - Time lock_dual through the real sequence, from release in fallback to settled dual-edge lock,
+       with a shorter count of good cycles before the switch.
+     - Open (model, lock_dual).
