@@ -2,7 +2,7 @@ CONFIG := signoff/daltwin.toml
 TARGETS := benches/targets.toml
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff osc loop-after-fall preset-hold plots
+.PHONY: loop test pytest signoff osc loop-after-fall preset-hold loop-full blocks plots
 
 # main job: the transistor loop at 1.0 GHz, both reference duties
 loop:
@@ -27,6 +27,15 @@ loop-after-fall:
 preset-hold:
 	signoff sim $(TARGETS) preset_hold --corner $(CORNER) --at ref_duty=0.505
 
+# full transistor settling, for its run time
+loop-full:
+	signoff sim $(TARGETS) loop_full --corner $(CORNER) --at ref_duty=0.505
+
+# block decks at every corner
+blocks:
+	for bench in cp bias pfd refrx obuf div; do \
+	  for corner in tt ss ff; do signoff sim $(TARGETS) $$bench --corner $$corner || exit 1; done; done
+
 plots:
-	python3 scripts/plot_tuning.py build/signoff/daltwin.sim.osc/spec/osc/tt/tuning.csv doc/tuning_curves.png
+	python3 scripts/plot_tuning.py build/signoff/daltwin.sim.osc/spec/osc/tt/tuning.csv --labels tt --out doc/tuning_curves.png
 	python3 scripts/plot_lock.py build/signoff/daltwin.sim.loop/spec/loop doc/lock_transient.png

@@ -31,6 +31,7 @@ UP_SKEW = 0.025
 PROBE_STOP = 14e-9
 PROBE_FROM = 4e-9
 FIT_SPAN = 0.15
+TRIAL_CYCLES = 6
 STAND_INS = ROOT / "benches" / "behavioural"
 
 
@@ -278,7 +279,11 @@ def settling_run(env, netlist, band, fit, skew, mode):
     ref, errors = phase_errors(data, vdd)
     np.savetxt(env["dir"] / "phase_error.csv", np.column_stack([ref[:len(errors)] - release, errors]),
                delimiter=",", header="time_after_release_s,phase_error_s", comments="")
-    final = {node: float(data[f"v(xpll.{node})"][-1]) for node in ("va", "vb", "vi")}
+    # averages over the last reference period, since va and vb carry the pumps' ripple
+    time = data["time"]
+    last = time >= time[-1] - PERIOD
+    final = {node: float(np.trapezoid(data[f"v(xpll.{node})"][last], time[last]) / (time[last][-1] - time[last][0]))
+             for node in ("va", "vb", "vi")}
 
     # receiver delay, from the source's mid-rail crossing to the detector input
     source = first_rise % PERIOD + EDGE / 2 + PERIOD * np.round((ref - first_rise % PERIOD) / PERIOD)
@@ -286,26 +291,58 @@ def settling_run(env, netlist, band, fit, skew, mode):
     return errors[-WINDOW_CYCLES:], final, delay
 
 
-def lock_run(env, cells, band, settled, settled_error, receiver_delay):
+def ring_frequency(fit, va, vb):
+    da, db = va - fit["v_mid"], vb - fit["v_mid"]
+    return fit["f0"] + 0.5 * fit["k1"] * (da + db) + 0.5 * fit["k2"] * (da * da + db * db)
+
+
+def lock_controls(settled, fit):
+    """Settled controls moved together until the transistor ring's fit gives the target."""
+    # the fitted ring runs a little slow from its own integration error, so the settled
+    # controls sit slightly high; the shift also removes what ripple is left in the averages
+    shift = 0.0
+    for _ in range(8):
+        va, vb = settled["va"] + shift, settled["vb"] + shift
+        slope = fit["k1"] + fit["k2"] * (va + vb - 2 * fit["v_mid"])
+        shift -= (ring_frequency(fit, va, vb) - TARGET) / slope
+    return {node: value + shift for node, value in settled.items()}
+
+
+def lock_run(env, cells, band, controls, settled_error, receiver_delay, kv):
     # transistors alone, started in lock with the reference LOCK_OFFSET further ahead
     vdd = env["vdd"]
-    initial = {f"xpll.{node}": value for node, value in settled.items()}
-    initial |= {"xpll.xvco.n1": 0.0, "xpll.xpfd_a.enabled": 0.0, "xpll.xpfd_b.enabled": 0.0}
 
-    # free-running start with the reference held low finds the divider's edges
-    start = loop_deck(env, cells, band, True, 1.0, "0", 45e-9, RING_STEP, 45e-9, initial,
-                      ["v(xpll.fb)"], "lock_start")
-    fb = rising(start, "v(xpll.fb)", vdd)
-    fb = fb[fb > PERIOD + 1e-9]
-    if fb.size == 0:
-        sys.exit("loop: the transistor divider gives no edge in the start run")
-    first_rise = fb[0] - settled_error - LOCK_OFFSET
-    ref_delay = first_rise - PERIOD - receiver_delay - EDGE / 2
+    def arranged(controls, name):
+        # free-running start with the reference held low finds the divider's first edge
+        initial = {f"xpll.{node}": value for node, value in controls.items()}
+        initial |= {"xpll.xvco.n1": 0.0, "xpll.xpfd_a.enabled": 0.0, "xpll.xpfd_b.enabled": 0.0}
+        start = loop_deck(env, cells, band, True, 1.0, "0", 45e-9, RING_STEP, 45e-9, initial,
+                          ["v(xpll.fb)"], name)
+        fb = rising(start, "v(xpll.fb)", vdd)
+        fb = fb[fb > PERIOD + 1e-9]
+        if fb.size == 0:
+            sys.exit("loop: the transistor divider gives no edge in the start run")
+        first_rise = fb[0] - settled_error - LOCK_OFFSET
+        return initial, first_rise, first_rise - PERIOD - receiver_delay - EDGE / 2
+
+    # a short trial shows how far the transistor ring runs from the fitted one under the pumps' ripple
+    initial, first_rise, ref_delay = arranged(controls, "lock_start")
+    stop = first_rise + TRIAL_CYCLES * PERIOD + 1e-9
+    trial = loop_deck(env, cells, band, True, ref_delay, "0", stop, RING_STEP, stop, initial,
+                      ["v(xpll.fb)"], "lock_trial")
+    fb = rising(trial, "v(xpll.fb)", vdd)
+    fb = fb[fb > first_rise - 0.5 * PERIOD]
+    if fb.size < TRIAL_CYCLES:
+        sys.exit("loop: the trial run gives too few divider edges")
+    excess = RATIO / float(np.mean(np.diff(fb))) - TARGET
+    controls = {node: value - excess / kv for node, value in controls.items()}
+
+    initial, first_rise, ref_delay = arranged(controls, "lock_start_trimmed")
     window = first_rise + 0.5 * PERIOD
     stop = window + WINDOW_CYCLES * PERIOD + 1e-9
     data = loop_deck(env, cells, band, True, ref_delay, "0", stop, RING_STEP, window, initial,
                      LOCK_PROBES, "lock")
-    return data, window
+    return data, window, excess
 
 
 def ring_counts(data, vdd):
@@ -387,7 +424,10 @@ def main():
 
     # ten cycles on transistors
     print(f"receiver_delay_ps = {1e12 * receiver_delay:.2f}")
-    data, window = lock_run(env, cells, band, settled, settled_error, receiver_delay)
+    start = lock_controls(settled, fit)
+    print(f"lock_start_shift_mv = {1e3 * (start['vi'] - settled['vi']):.3f}")
+    data, window, excess = lock_run(env, cells, band, start, settled_error, receiver_delay, fit["k1"])
+    print(f"lock_trial_excess_mhz = {1e-6 * excess:.4f}")
     ref, errors = phase_errors(data, vdd)
     if errors.size < WINDOW_CYCLES + 1:
         sys.exit(f"loop: only {errors.size} detector edges in the transistor run")

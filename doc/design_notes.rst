@@ -75,9 +75,26 @@ the plan allows a run, so the loop bench uses the two-run method.
 The fitted ring integrates the divided phase directly. Its frequency is the quadratic through three
 probes of the transistor ring (band nearest 1.0 GHz, both controls at the mid tap and 0.15 V either
 side), taken in the same run with the ring's real taps, divider, buffer, load and bias. The fitted
-divider adds the fb against fb_b skew that the divider check measures in the same run. The lock run
-sets va, vb and vi to the settled values, holds both PFDs disarmed until the first falling reference
-edge, and places the reference 10 ps further ahead of fb than the settled phase error.
+divider adds the fb against fb_b skew that the divider check measures in the same run.
+
+The lock run starts from the settled state as follows.
+
+1. va, vb and vi are averaged over the settling run's last reference period, because the last
+   sample still carries the pumps' ripple (1.25 mV too high in the first form).
+2. The three controls are moved together until the transistor ring's fit gives exactly 1.0 GHz.
+   The fitted ring runs slow by about (omega h) squared over 12 from its own trapezoidal integration,
+   so it settles about 0.35 mV high.
+3. A trial of six reference cycles on transistors measures how far the transistor ring runs from the
+   fitted one once the pumps act. At tt it ran 0.3 to 0.6 MHz fast at equal average controls, which
+   the static fit cannot show (the ring is symmetric in va and vb to 0.01 MHz statically). The
+   controls are moved by that excess over Kv.
+4. Both PFDs are held disarmed by an initial condition on their retimed enable until the first
+   falling reference edge, and the reference is placed 10 ps further ahead of fb than the settled
+   phase error, with the receiver delay measured in the settling run.
+
+Without steps 1 to 3 the lock run at tt drifted by 80 to 90 ps over its ten cycles (wander 45.6 ps at
+duty 50.5% and 45.8 ps at 49.5%, ``runs/top/t6`` and ``t7``), because vi must move by about 2 mV
+through the integrator before the transistor loop is at its own equilibrium.
 
 Design failures
 ---------------
@@ -107,6 +124,33 @@ Each line gives the failure, its cause and the fix.
 - PFD decks at a 20 ps step stopped with "timestep too small". They run at 10 ps.
 - ngspice ``wrdata`` prints 8 significant digits by default, so two time points near a breakpoint could
   print equal and the reader rejected the file. Every deck sets ``numdgt=12``.
+- A PMOS enable switch in the ring's fixed-mirror drain (body at vdd, passing about 0.9 V) barely
+  conducted and the fixed current was lost. A wide NMOS switch at the mirror source replaced it.
+- The control branch current, sourced by a PMOS mirror into the PMOS summing diode, had the wrong sign
+  and collapsed pctl. It is now mirrored through an NMOS diode (nvi), so the branch sinks from pctl.
+- Plain ``pfet_01v8`` at L = 0.3 um (|Vt| about 0.93 V) held band 0 to 1.17 GHz at tt. The stage
+  inverters use the lvt pair, which gives 1.75 GHz.
+- Bit 0 of the band bank as a lone unit capacitor on a 0.42 um switch weighed only 0.32 of bit 1,
+  because of the switch resistance and the off-state load. Bit 0 is now a unit in series with a unit
+  to ground on a 1 um switch (a half step).
+- Decks run without ``ngbehavior=hsa`` pick the kit's model bins by total width and stop with a
+  fatal parameter check (``nfet_01v8`` W = 6.72, nf = 4, L = 0.15 at tt, and W = 4, nf = 2, L = 1).
+  Every project deck runs through one runner that writes the same ``.spiceinit`` as signoff.
+- Starting the ring by releasing en took more than 10 ns, because the starving gates settle slowly.
+  Benches start it with an initial condition on the first stage and en held high.
+- fb against fb_b skew was 34 ps at tt. The slave pass gates' pfets were switched by an inverter after
+  the nfets. Switching the pfet gates with q1, a stage ahead of q1b, fixed it.
+- Ratio 20 counted 22 at tt and 2.5 GHz. The counter moved on the rise of q1, which left the swallow
+  decode one ring cycle. The counter and toggle stage now move on the fall of q1.
+- Ratio 20 counted 24 at ss and 2.2 GHz. The AND of q1 and swallow went through q1b and a three-high
+  NOR and fell too late. The AND is merged into the first stage of the second prescaler flip-flop.
+- fb-fall skew was 25 ps at ss and 2.5 GHz, because the toggle flip-flop's small drivers did not
+  flip its master within one ring cycle. The driver and master pass-gate widths were doubled.
+- The first settling run fed its fitted divider through an ``adc_bridge``, which moved one fb edge
+  by 17 ps (a time step) and read as wander. The fitted divider is analog from end to end.
+- The first lock run placed the reference source 10 ps ahead of the predicted fb edge but measured at
+  the detector input, 300 ps later, so the loop started 240 ps off lock. The settling run now
+  measures the receiver delay and the lock run places the source ahead by it.
 - The loop's band search first ran the whole loop with preset held for each trial band (200 ns each).
   That took several minutes a trial. The bench now probes the ring with its real taps alone, 14 ns
   a trial, and finds the band in two sweeps.

@@ -24,7 +24,7 @@ def main():
     axis.set_ylabel("fb minus ref at pfd_a (ns)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("transistor loop, 1.0 GHz, schematic", fontsize=9)
+    axis.set_title("settling run at 1.0 GHz, schematic (ring and divider fitted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
 

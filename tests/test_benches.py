@@ -118,3 +118,18 @@ def test_spice_run_passes_a_good_deck(tmp_path):
     deck = tmp_path / "good.sp"
     deck.write_text("good deck\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n")
     spice.run(deck)
+
+
+def test_lock_controls_reach_the_target():
+    fit = {"f0": 1.0005e9, "k1": 227e6, "k2": -40e6, "v_mid": 0.9}
+    settled = {"va": 0.9011, "vb": 0.8955, "vi": 0.8982}
+    start = loop.lock_controls(settled, fit)
+    assert loop.ring_frequency(fit, start["va"], start["vb"]) == pytest.approx(loop.TARGET, rel=1e-9)
+    assert start["va"] - start["vb"] == pytest.approx(settled["va"] - settled["vb"])
+    assert start["vi"] < settled["vi"]
+
+
+def test_lock_controls_move_up_for_a_slow_ring():
+    fit = {"f0": 0.998e9, "k1": 227e6, "k2": 0.0, "v_mid": 0.9}
+    start = loop.lock_controls({"va": 0.9, "vb": 0.9, "vi": 0.9}, fit)
+    assert start["va"] == pytest.approx(0.9 + 2e6 / 227e6)
