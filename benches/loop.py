@@ -123,7 +123,7 @@ def rising(data, node, vdd):
 
 
 # ring probes: ring with its real taps and bias, controls held by sources
-def probe_deck(env, cells, settings, name):
+def probe_deck(env, cells, settings, name, stop=PROBE_STOP, retry=True):
     vdd = env["vdd"]
     lines = [
         "ring probe",
@@ -149,7 +149,7 @@ def probe_deck(env, cells, settings, name):
     for band, volts in settings:
         alters = [f"alter vband{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(5)]
         alters += [f"alter vva dc={volts}", f"alter vvb dc={volts}"]
-        runs.append((alters, transient(RING_STEP, PROBE_STOP)))
+        runs.append((alters, transient(RING_STEP, stop)))
     lines += control(name, ["v(ck_out)"], runs) + [".end"]
     deck = env["dir"] / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -159,9 +159,17 @@ def probe_deck(env, cells, settings, name):
         data = read(env["dir"], f"{name}{index}.dat")
         edges = rising(data, "v(ck_out)", env["vdd"])
         edges = edges[edges > PROBE_FROM]
-        if edges.size < 5:
-            sys.exit(f"loop: ring does not run at {settings[index]}")
-        found.append(measure.frequency(edges))
+        found.append(measure.frequency(edges) if edges.size >= 5 else None)
+
+    # the slowest bands at ss need a longer look
+    slow = [index for index, value in enumerate(found) if value is None]
+    if slow and retry:
+        again = probe_deck(env, cells, [settings[index] for index in slow], f"{name}_long",
+                           stop=2.5 * stop, retry=False)
+        for index, value in zip(slow, again):
+            found[index] = value
+    if any(value is None for value in found):
+        sys.exit(f"loop: ring does not run at {settings[found.index(None)]}")
     return found
 
 

@@ -1,5 +1,7 @@
+import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 # the kit's model bins take the width per finger, as HSPICE does, so every run sets hsa
@@ -9,11 +11,22 @@ FAILURE = re.compile(r"^\s*(error|fatal)|aborted|timestep too small|simulation i
                      re.M | re.I)
 
 
+def prepare(folder):
+    """Write the folder's .spiceinit once, atomically, since parallel runs may share the folder."""
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".spiceinit.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(SPICEINIT)
+    os.replace(temporary, path)
+
+
 def run(deck, log=None):
     """Run one deck in batch mode in its own folder; RuntimeError on any failure."""
     deck = Path(deck).resolve()
     log = Path(log) if log else deck.with_suffix(".log")
-    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    prepare(deck.parent)
     try:
         with log.open("w") as stream:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,

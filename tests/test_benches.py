@@ -133,3 +133,11 @@ def test_lock_controls_move_up_for_a_slow_ring():
     fit = {"f0": 0.998e9, "k1": 227e6, "k2": 0.0, "v_mid": 0.9}
     start = loop.lock_controls({"va": 0.9, "vb": 0.9, "vi": 0.9}, fit)
     assert start["va"] == pytest.approx(0.9 + 2e6 / 227e6)
+
+
+def test_spiceinit_sets_the_kit_bins(tmp_path):
+    spice.prepare(tmp_path)
+    spice.prepare(tmp_path)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert "ngbehavior=hsa" in text and "num_threads=1" in text
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
