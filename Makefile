@@ -38,4 +38,7 @@ blocks:
 
 plots:
 	python3 scripts/plot_tuning.py build/signoff/daltwin.sim.osc/spec/osc/tt/tuning.csv --labels tt --out doc/tuning_curves.png
-	python3 scripts/plot_lock.py build/signoff/daltwin.sim.loop/spec/loop doc/lock_transient.png
+	rm -rf build/plots && mkdir -p "build/plots/every block on transistors" "build/plots/settling run, ring and divider fitted"
+	cp build/signoff/targets.sim.loop_full/spec/loop_full/tt_ref_duty_0.505/phase_error.csv "build/plots/every block on transistors/"
+	cp build/signoff/daltwin.sim.loop/spec/loop/tt_ref_duty_0.505/phase_error.csv "build/plots/settling run, ring and divider fitted/"
+	python3 scripts/plot_lock.py build/plots doc/lock_transient.png "lock from preset at tt, duty 50.5%, 1.0 GHz, schematic"

@@ -43,8 +43,6 @@ def parse_args():
                         help="settle on transistors alone instead of the two-run method")
     parser.add_argument("--behavioural", default="",
                         help="with --full: comma-separated blocks taken from benches/behavioural")
-    parser.add_argument("--no-mismatch", action="store_true",
-                        help="run both pumps without the A-against-B budget")
     return parser.parse_args()
 
 
@@ -55,7 +53,7 @@ def environment():
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
             "dir": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "duty": float(os.environ.get("SIGNOFF_REF_DUTY", "0.5")),
+            "duty": float(os.environ["SIGNOFF_REF_DUTY"]),
         }
     except KeyError as missing:
         sys.exit(f"loop: {missing} is not set")

@@ -9,10 +9,11 @@ Closing order
 -------------
 
 The loop was first closed with every block as a behavioural stand-in (``benches/behavioural``), then
-the transistor blocks were swapped in one group at a time. Each run below is ``benches/loop.py --full
---behavioural LIST`` at tt, reference duty 50.5%, 1.8 us of settling from preset, with the band 1%
-off target at the mid tap. The stand-ins have the cells' ports, so a swap changes only the include
-list.
+the transistor blocks were swapped in one group at a time. The stand-ins have the cells' ports, so a
+swap changes only which subcircuit is included. The first three runs are the loop bench's full
+settling with the named blocks on transistors and the rest as stand-ins (run folders
+``runs/top/beh``, ``c1_lf`` and ``c2_rx_obuf``). All are at tt, duty 50.5%, 1.8 us from preset
+release, with the nearest band at the mid tap.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +24,8 @@ list.
      - 50 MHz spur (dBc)
      - Wall time
    * - none
-     - 2.0
-     - 45.9
+     - 1.5
+     - 46.0
      - not taken
      - 6 min
    * - lf
@@ -41,10 +42,21 @@ list.
      - not finished
      - not finished
      - not finished
-     - stopped after 9 min at 0.46 us simulated
+     - stopped after 9 min at 0.46 us
+   * - all but the ring and divider (settling run, ``runs/top/t6``)
+     - 6.5
+     - 82.3
+     - not taken
+     - 10 min
+   * - every block (``runs/top/full_tt``)
+     - 0.9
+     - 53.5
+     - -53.4
+     - 58 min
 
-The run with the transistor PFDs was stopped because it had simulated only 0.46 us after 9 minutes.
-It showed the cost problem described under run time, not a loop fault.
+The run with the transistor PFDs and a 1 GHz behavioural ring was stopped because it had simulated
+only 0.46 us after 9 minutes. It showed the cost problem described below, not a loop fault, and the
+next two rows close the loop with the fitted ring and divider and then with every block.
 
 Run time of the transistor loop
 -------------------------------
@@ -128,7 +140,7 @@ Each line gives the failure, its cause and the fix.
   conducted and the fixed current was lost. A wide NMOS switch at the mirror source replaced it.
 - The control branch current, sourced by a PMOS mirror into the PMOS summing diode, had the wrong sign
   and collapsed pctl. It is now mirrored through an NMOS diode (nvi), so the branch sinks from pctl.
-- Plain ``pfet_01v8`` at L = 0.3 um (|Vt| about 0.93 V) held band 0 to 1.17 GHz at tt. The stage
+- Plain ``pfet_01v8`` at L = 0.3 um (threshold magnitude about 0.93 V) held band 0 to 1.17 GHz at tt. The stage
   inverters use the lvt pair, which gives 1.75 GHz.
 - Bit 0 of the band bank as a lone unit capacitor on a 0.42 um switch weighed only 0.32 of bit 1,
   because of the switch resistance and the off-state load. Bit 0 is now a unit in series with a unit
@@ -151,6 +163,50 @@ Each line gives the failure, its cause and the fix.
 - The first lock run placed the reference source 10 ps ahead of the predicted fb edge but measured at
   the detector input, 300 ps later, so the loop started 240 ps off lock. The settling run now
   measures the receiver delay and the lock run places the source ahead by it.
+- The oscillator bench runs three ngspice processes in one folder, and each rewrote ``.spiceinit``
+  as it started. A process that read the file while another truncated it ran without
+  ``ngbehavior=hsa`` and read band 0 at ss 5% fast, so the bench stopped with "band 0 does not rise
+  with its control voltage". The runner now writes the file once and atomically.
+- The loop's ring probe measured from 4 to 14 ns, which holds fewer than five cycles of band 31 at
+  ss (0.35 GHz), so the first whole sign-off run stopped there. A probe short of cycles now runs
+  again 2.5 times longer.
 - The loop's band search first ran the whole loop with preset held for each trial band (200 ns each).
   That took several minutes a trial. The bench now probes the ring with its real taps alone, 14 ns
   a trial, and finds the band in two sweeps.
+
+Recorded runs
+-------------
+
+These runs are outside CI. Each was run once at the corner named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``make preset-hold`` at tt (DR-2): preset held 150 ns at each tap with band 0, far above
+       every channel
+     - va, vb and vi within 0.072 mV of vpre at every tap (limit 5 mV)
+   * - ``make loop-after-fall`` at tt, duty 50.5% (DR-1): preset released 1 ns after the
+       reference falls
+     - the settling run locked as after a release mid reference-high phase: static phase error
+       81.6 ps against 82.3 ps, phase error at the end +81 to +84 ps, so no half-period false lock.
+       The lock run that follows was stopped by the 30-minute run limit of that first make target
+       (now 75 minutes), beside the whole CI run, and gave no figure
+   * - Divider check at tt on a copy of ``div`` with the swallow input tied low (DR-10)
+     - the check raised "ratio 18: [16, 16, 16] ring cycles per fb period and [8, 8, 8] high,
+       expected 18 and 9", and a missing netlist raised too
+   * - Block benches at slow and cold (ss, 1.71 V, -40 C) and fast and hot (ff, 1.71 V, 125 C)
+     - refrx skew -9.4 and +9.4 ps (limit 10), PFD reset 374 and 258 ps, PFD up/upb crossing up to
+       -18.4 ps at slow and cold, buffer duty 48.85% and 49.84%, divider counts right at 0.25 to
+       2.5 GHz with skew up to -8.6 ps, nbias 12.4 uA at slow and cold and 36.0 uA at fast and hot
+   * - Ring probes at tt, -40 C and 125 C, bands 7 to 13 (second review, temperature case)
+     - not finished: the operating point at -40 C with the first-stage initial condition went to
+       source stepping, which failed, and the run was stopped after 30 minutes
+   * - ``benches/loop.py --full`` at tt, duty 50.5% (the bench of ``make loop-full``, DR-9), run
+       folder ``runs/top/full_tt``: every block on transistors, 1.8 us from preset release
+     - locked: wander 0.90 ps, static phase error 53.5 ps, spur -53.4 dBc, power 3.03 mW. The whole
+       bench took 58 minutes of wall time (divider check and ring probes included) beside six to
+       eight other ngspice runs, so the two-run method stands in CI. The settling run of the
+       two-run method at the same corner and duty follows this transient within 246 ps, 5.3% of the
+       4.67 ns peak, and settles at 82.3 ps instead of 53.5 ps

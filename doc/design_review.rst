@@ -27,7 +27,8 @@ First review
      - Each PFD retimes ``en and not hold`` on its own reference (on the falling edge, see R2-2) and
        stays in reset while preset is held. Acquisition starts in fallback and dual is set after lock.
      - ``loop`` releases preset mid reference-high phase. ``make loop-after-fall`` releases it just
-       after the reference falls (result in the design notes). Model sweep of enable phases and the
+       after the reference falls: the settling run locked at 81.6 ps with no half-period state
+       (design notes). Model sweep of enable phases and the
        cocotb half-period case are open (model, logic).
    * - DR-2
      - major
@@ -35,8 +36,9 @@ First review
        measurement, so trial bands count on target and the gain difference reads zero.
      - Both PFDs are held in reset while preset is high. The tap returns to mid and waits 16 cycles
        before release, and counting skips 8 cycles after every band or tap change.
-     - ``make preset-hold`` holds preset at each tap with the band 5% off target and requires va
-       within 5 mV of vpre. The cocotb check of the tap at release is open (logic).
+     - ``make preset-hold`` holds preset at each tap with band 0, far above every channel, and
+       requires va, vb and vi within 5 mV of vpre (0.072 mV at tt). The cocotb check of the tap at
+       release is open (logic).
    * - DR-3
      - major
      - The band search can keep a band up to one step from the target on one side and never counts
@@ -60,7 +62,8 @@ First review
      - Five band bits. The fastest band reaches at least 1.25 GHz at ss with estimated wire loads and
        1.5 GHz bare, and the slowest at most 0.75 GHz at ff.
      - ``osc`` at tt, ss and ff in CI (range_low, range_high, band_overlap, and the printed
-       fmax_bare_ghz). The extracted ring is open (layout).
+       fmax_bare_ghz). The bare ring reaches 1.39 GHz at ss, short of 1.5 GHz, and stays listed
+       (``osc_bare_speed``). The extracted ring is open (layout).
    * - DR-6
      - major
      - A mode change outside Locked kept the other mode's pump current, and doubling the code overflowed
@@ -81,14 +84,15 @@ First review
        alone gives 6.5 to 14.6 ps at ss.
      - An RC filter on the fixed bias inside ``vco``, pole at or below 100 kHz, and a power-up wait of
        1024 cycles.
-     - The filter is in ``vco`` (its pole is given in the datasheet). The jitter estimate with the bias
-       as a source is open (model).
+     - The filter is in ``vco`` (1.4 MOhm and 1.8 pF, pole near 64 kHz). The jitter estimate with the
+       bias as a source is open (model).
    * - DR-9
      - major
      - The transistor loop may not fit 30 minutes a corner (about 550 devices, 205k steps, two duties).
      - Settle 1.8 us and take the spur over 10 reference cycles. The two-run method wherever a full
        run passes 15 minutes.
-     - The full ``loop`` run at tt is timed, and its time is recorded in the design notes.
+     - The full transistor settling at tt took 58 minutes (design notes), so ``loop`` uses the two-run
+       method, and the full run stays a make target (``make loop-full``).
    * - DR-10
      - major
      - Ratios 16 and 18 never ran on transistors, so a swallow counter stuck at 8 would pass every row.
@@ -154,7 +158,8 @@ These cases came from a second reading of the plan and the specification.
        extraction ratio under 0.67.
      - Aim the bare schematic at 2.3 GHz at ss, or extract one drawn stage first and size from its
        ratio.
-     - ``osc`` prints fmax_bare_ghz at every corner. The extracted stage is open (layout).
+     - ``osc`` prints fmax_bare_ghz at every corner (1.39 GHz at ss). Still open and listed
+       (``osc_bare_speed``). The extracted stage is open (layout).
    * - R2-6
      - major
      - The dual-edge lock time left out the fallback acquisition that always comes first, so a model

@@ -9,8 +9,8 @@ import numpy as np  # noqa: E402
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_lock.py LOOP_RUN_FOLDER OUT.png")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_lock.py LOOP_RUN_FOLDER OUT.png [TITLE]")
     runs = sorted(Path(sys.argv[1]).glob("*/phase_error.csv"))
     if not runs:
         sys.exit(f"plot_lock: no phase_error.csv under {sys.argv[1]}")
@@ -24,7 +24,8 @@ def main():
     axis.set_ylabel("fb minus ref at pfd_a (ns)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("settling run at 1.0 GHz, schematic (ring and divider fitted)", fontsize=9)
+    title = sys.argv[3] if len(sys.argv) == 4 else "settling run at 1.0 GHz, schematic (ring and divider fitted)"
+    axis.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
 
