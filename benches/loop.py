@@ -191,14 +191,15 @@ def ring_fit(env, cells):
 
 
 # closed loop
-def pll_line(mismatch):
-    skew = f" up_skew_a={UP_SKEW} up_skew_b={-UP_SKEW}" if mismatch else ""
+def pll_line():
+    # pump A up and pump B down by half the A-against-B budget
+    skew = f" up_skew_a={UP_SKEW} up_skew_b={-UP_SKEW}"
     return ("Xpll vdd 0 ref_in clk_out ref_clk fb_clk win band4 band3 band2 band1 band0 "
             "trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 dual preset tap1 tap0 en "
             f"daltwin_pll{skew}")
 
 
-def loop_deck(env, cells, band, mismatch, ref_delay, preset, stop, step, fine_from, initial,
+def loop_deck(env, cells, band, ref_delay, preset, stop, step, fine_from, initial,
               probes, name, load=True, params=None, tap=0):
     vdd = env["vdd"]
     high = env["duty"] * PERIOD - EDGE
@@ -208,7 +209,7 @@ def loop_deck(env, cells, band, mismatch, ref_delay, preset, stop, step, fine_fr
         f".include {cells}",
         f".include {ROOT / 'analog' / 'daltwin_pll.spice'}",
         f"Vdd vdd 0 {vdd}",
-        pll_line(mismatch),
+        pll_line(),
         "* reference through 50 Ohm with real edges",
         f"Vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD:.6e})",
         "Rref ref_src ref_in 50",
@@ -279,7 +280,7 @@ def settling_run(env, netlist, band, fit, skew, mode):
     first_rise = target_fb - OFFSET
     release = release_time(first_rise, env["duty"], mode)
     stop = release + SETTLE + WINDOW_CYCLES * PERIOD + 2e-9
-    data = loop_deck(env, cells, band, True, first_rise % PERIOD, release_source(vdd, release), stop,
+    data = loop_deck(env, cells, band, first_rise % PERIOD, release_source(vdd, release), stop,
                      SETTLE_STEP, stop, {"xpll.xvco.x": 0.0, "xpll.xvco.y": -1.0}, SETTLE_PROBES,
                      "settle", load=False, params=params)
     ref, errors = phase_errors(data, vdd)
@@ -322,7 +323,7 @@ def lock_run(env, cells, band, controls, settled_error, receiver_delay, kv):
         # free-running start with the reference held low finds the divider's first edge
         initial = {f"xpll.{node}": value for node, value in controls.items()}
         initial |= {"xpll.xvco.n1": 0.0, "xpll.xpfd_a.enabled": 0.0, "xpll.xpfd_b.enabled": 0.0}
-        start = loop_deck(env, cells, band, True, 1.0, "0", 45e-9, RING_STEP, 45e-9, initial,
+        start = loop_deck(env, cells, band, 1.0, "0", 45e-9, RING_STEP, 45e-9, initial,
                           ["v(xpll.fb)"], name)
         fb = rising(start, "v(xpll.fb)", vdd)
         fb = fb[fb > PERIOD + 1e-9]
@@ -334,7 +335,7 @@ def lock_run(env, cells, band, controls, settled_error, receiver_delay, kv):
     # a short trial shows how far the transistor ring runs from the fitted one under the pumps' ripple
     initial, first_rise, ref_delay = arranged(controls, "lock_start")
     stop = first_rise + TRIAL_CYCLES * PERIOD + 1e-9
-    trial = loop_deck(env, cells, band, True, ref_delay, "0", stop, RING_STEP, stop, initial,
+    trial = loop_deck(env, cells, band, ref_delay, "0", stop, RING_STEP, stop, initial,
                       ["v(xpll.fb)"], "lock_trial")
     fb = rising(trial, "v(xpll.fb)", vdd)
     fb = fb[fb > first_rise - 0.5 * PERIOD]
@@ -346,7 +347,7 @@ def lock_run(env, cells, band, controls, settled_error, receiver_delay, kv):
     initial, first_rise, ref_delay = arranged(controls, "lock_start_trimmed")
     window = first_rise + 0.5 * PERIOD
     stop = window + WINDOW_CYCLES * PERIOD + 1e-9
-    data = loop_deck(env, cells, band, True, ref_delay, "0", stop, RING_STEP, window, initial,
+    data = loop_deck(env, cells, band, ref_delay, "0", stop, RING_STEP, window, initial,
                      LOCK_PROBES, "lock")
     return data, window, excess
 
@@ -365,7 +366,7 @@ def full_run(env, netlist, band, behavioural, mode):
     cells = cell_library(netlist, swaps, env["dir"], "cells_full")
     initial = {"xpll.xvco.x": 1.0, "xpll.xvco.y": 0.0} if "vco" in behavioural else {"xpll.xvco.n1": 0.0}
     hold = 100e-9
-    start = loop_deck(env, cells, band, True, 0.0, str(vdd), hold, RING_STEP, hold, initial,
+    start = loop_deck(env, cells, band, 0.0, str(vdd), hold, RING_STEP, hold, initial,
                       ["v(xpll.fb)"], "full_start")
     fb = rising(start, "v(xpll.fb)", vdd)
     fb = fb[fb > 60e-9]
@@ -375,7 +376,7 @@ def full_run(env, netlist, band, behavioural, mode):
     release = release_time(first_rise, env["duty"], mode)
     settle_end = release + SETTLE
     stop = settle_end + WINDOW_CYCLES * PERIOD + 2e-9
-    data = loop_deck(env, cells, band, True, first_rise % PERIOD, release_source(vdd, release), stop,
+    data = loop_deck(env, cells, band, first_rise % PERIOD, release_source(vdd, release), stop,
                      RING_STEP, settle_end, initial, LOCK_PROBES, "full")
     ref, errors = phase_errors(data, vdd)
     np.savetxt(env["dir"] / "phase_error.csv", np.column_stack([ref[:len(errors)] - release, errors]),

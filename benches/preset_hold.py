@@ -19,7 +19,7 @@ def main():
     # fastest band, far above every channel, so free detectors would pump hard
     worst = 0.0
     for name, tap in TAPS.items():
-        data = loop_deck(env, cells, 0, True, 0.0, str(vdd), HOLD, RING_STEP, HOLD,
+        data = loop_deck(env, cells, 0, 0.0, str(vdd), HOLD, RING_STEP, HOLD,
                          {"xpll.xvco.n1": 0.0}, PROBES, f"hold_{name}", tap=tap)
         late = data["time"] > HOLD - 50e-9
         for node in ("va", "vb", "vi"):
