@@ -1,4 +1,4 @@
-.subckt bias vdd vss en tap1 tap0 nbias icp_ref vbias_amp vpre
+.subckt bias vdd vss en tap1 tap0 nbias icp_ref vpre
 
 * enable
 XMen1 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -21,7 +21,6 @@ XMs4 start enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd
 XMd1 core_p en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd2 core_n enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMd3 nbias enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMd4 vbias_amp enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMd5 icp_ref enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMd6 vr_gate enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMd7 vr_p en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,10 +28,6 @@ XMd7 vr_p en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 * ring bias, 20 uA
 XMo1 nbias core_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMo2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-
-* spare amplifier bias, 10 uA
-XMo3 vbias_amp core_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMo4 vbias_amp vbias_amp vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preset ladder, ten sections, the top one shortened by the header resistance
 XMl0 ladder_top enb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -98,7 +93,6 @@ Cw1 core_p vss 5f
 Cw2 core_n vss 5f
 Cw3 nbias vss 10f
 Cw4 icp_ref vss 10f
-Cw5 vbias_amp vss 10f
 Cw6 vpre vss 5f
 Cw7 vr_sense vss 3f
 Cw8 tap_ref vss 3f

@@ -1,4 +1,4 @@
-.subckt daltwin_pll vdd vss ref_in clk_out ref_clk fb_clk win band4 band3 band2 band1 band0
+.subckt daltwin_pll vdd vss ref_in clk_out ref_clk fb_clk good band4 band3 band2 band1 band0
 + trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 dual preset tap1 tap0 en
 + up_skew_a=0 up_skew_b=0
 * up_skew_a and up_skew_b are bench hooks for the pump A-against-B mismatch runs, zero in the product
@@ -19,10 +19,10 @@ Xlf vdd vss va vb vi preset vpre lf
 
 * ring and divider
 Xvco vdd vss va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div vco
-Xdiv vdd vss ck_div ratio1 ratio0 fb fb_b fb_clk win div
+Xdiv vdd vss ck_div ref ratio1 ratio0 fb fb_b fb_clk win good div
 
 * bias and output
-Xbias vdd vss en tap1 tap0 nbias icp_ref vbias_amp vpre bias
+Xbias vdd vss en tap1 tap0 nbias icp_ref vpre bias
 Xobuf vdd vss ck_out en clk_out obuf
 
 * wire estimates between blocks
@@ -44,4 +44,5 @@ Cw_nbias nbias vss 20f
 Cw_icp icp_ref vss 20f
 Cw_ck_out ck_out vss 5f
 Cw_ck_div ck_div vss 5f
+Cw_win win vss 3f
 .ends

@@ -82,7 +82,7 @@ Cw1 s vss 0.5f
 Cw2 sb vss 0.5f
 .ends
 
-.subckt div vdd vss ck ratio1 ratio0 fb fb_b fb_clk win
+.subckt div vdd vss ck ref ratio1 ratio0 fb fb_b fb_clk win good
 * clock buffer, small first stage to load the ring tap lightly
 XM1 ckn ck vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM2 ckn ck vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -171,6 +171,14 @@ XM63 wd last_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.
 XM64 wd fb_clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xwin vdd vss wd q1d win div_tspc
 
+* good, win captured on the reference's rising edge and held for the whole reference period
+* the logic samples good after its clock tree, so it must not sample win itself
+XM65 refn ref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM66 refn ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM67 refp refn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM68 refp refn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xgood vdd vss win refp refn good good_b div_dff
+
 * wire estimates
 Cw1 ckp vss 2f
 Cw2 q1 vss 1f
@@ -181,4 +189,6 @@ Cw6 c1 vss 1f
 Cw7 swallow vss 1f
 Cw8 fbd vss 0.5f
 Cw9 wd vss 0.5f
+Cw10 refp vss 1f
+Cw11 refn vss 1f
 .ends

@@ -11,18 +11,15 @@ Vtap1 tap1_s 0 0
 Rtap1 tap1_s tap1 1k
 Vtap0 tap0_s 0 0
 Rtap0 tap0_s tap0 1k
-Xbias vdd 0 en tap1 tap0 nbias icp_ref vbias_amp vpre bias
+Xbias vdd 0 en tap1 tap0 nbias icp_ref vpre bias
 
-* copies of the three outputs, drains held at the diode voltage
+* copies of the two current outputs, drains held at the diode voltage
 Enbias nbias_copy 0 nbias 0 1
 Vnbias nbias_copy nbias_d 0
 XMnbias nbias_d nbias 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Eicp icp_copy 0 icp_ref 0 1
 Vicp icp_copy icp_d 0
 XMicp icp_d icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Eamp amp_copy 0 vbias_amp 0 1
-Vamp amp_copy amp_d 0
-XMamp amp_d vbias_amp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preset load, the filter's three preset switches and 0.1 pF of wire
 Iprobe 0 vpre 0
@@ -51,13 +48,11 @@ set vhigh = "$&vdd_now"
 let nbias_ua = 1e6*i(vnbias)
 let icp_ref_ua = 1e6*i(vicp)
 let iunit_ua = icp_ref_ua/4
-let vbias_amp_ua = 1e6*i(vamp)
 let power_mw = -1000*i(vsupply)*v(vdd)
 let vpre_00 = v(vpre)/v(vdd)
 echo "nbias_ua = $&nbias_ua"
 echo "icp_ref_ua = $&icp_ref_ua"
 echo "iunit_ua = $&iunit_ua"
-echo "vbias_amp_ua = $&vbias_amp_ua"
 echo "power_bias_mw = $&power_mw"
 echo "vpre_00_ratio = $&vpre_00"
 let vpre_mid_v = v(vpre)

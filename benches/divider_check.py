@@ -46,8 +46,8 @@ def divider_instance(name, ratio):
         f"Vdd_{name} vdd_{name} 0 {{vdd}}",
         f"Vratio1_{name} ratio1_{name} 0 {level[ratio1]}",
         f"Vratio0_{name} ratio0_{name} 0 {level[ratio0]}",
-        f"Xdiv_{name} vdd_{name} 0 ck_{name} ratio1_{name} ratio0_{name} fb_{name} fb_b_{name} "
-        f"fb_clk_{name} win_{name} div",
+        f"Xdiv_{name} vdd_{name} 0 ck_{name} 0 ratio1_{name} ratio0_{name} fb_{name} fb_b_{name} "
+        f"fb_clk_{name} win_{name} good_{name} div",
         f"Cpfd_{name} fb_{name} 0 {PFD_LOAD}",
         f"Cpfd_b_{name} fb_b_{name} 0 {PFD_LOAD}",
         f"Cw_fb_{name} fb_{name} 0 {FB_WIRE}",

@@ -129,13 +129,13 @@ def probe_deck(env, cells, settings, name, stop=PROBE_STOP, retry=True):
         f".include {cells}",
         f".include {ROOT / 'benches' / 'serializer_load.spice'}",
         f"Vdd vdd 0 {vdd}",
-        "Xbias vdd 0 vdd 0 0 nbias icp_ref vbias_amp vpre bias",
+        "Xbias vdd 0 vdd 0 0 nbias icp_ref vpre bias",
         "Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias vdd ck_out ck_div vco",
-        "Xdiv vdd 0 ck_div vdd 0 fb fb_b fb_clk win div",
+        "Xdiv vdd 0 ck_div 0 vdd 0 fb fb_b fb_clk win good div",
         "Xobuf vdd 0 ck_out vdd clk_out obuf",
         "Xload vdd 0 clk_out serializer_load",
         "Cw_nbias nbias 0 20f", "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f",
-        "Cw_fb fb 0 13f", "Cw_fb_b fb_b 0 13f", "Cfb_clk fb_clk 0 10f", "Cwin win 0 5f",
+        "Cw_fb fb 0 13f", "Cw_fb_b fb_b 0 13f", "Cfb_clk fb_clk 0 10f", "Cwin win 0 5f", "Cgood good 0 5f",
         f"Vva va_src 0 {vdd / 2}", "Rva va_src va 1k",
         f"Vvb vb_src 0 {vdd / 2}", "Rvb vb_src vb 1k",
         "Cicp icp_ref 0 20f",
@@ -194,7 +194,7 @@ def ring_fit(env, cells):
 def pll_line():
     # pump A up and pump B down by half the A-against-B budget
     skew = f" up_skew_a={UP_SKEW} up_skew_b={-UP_SKEW}"
-    return ("Xpll vdd 0 ref_in clk_out ref_clk fb_clk win band4 band3 band2 band1 band0 "
+    return ("Xpll vdd 0 ref_in clk_out ref_clk fb_clk good band4 band3 band2 band1 band0 "
             "trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 dual preset tap1 tap0 en "
             f"daltwin_pll{skew}")
 
@@ -213,7 +213,7 @@ def loop_deck(env, cells, band, ref_delay, preset, stop, step, fine_from, initia
         "* reference through 50 Ohm with real edges",
         f"Vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD:.6e})",
         "Rref ref_src ref_in 50",
-        "Cref_clk ref_clk 0 10f", "Cfb_clk fb_clk 0 10f", "Cwin win 0 5f",
+        "Cref_clk ref_clk 0 10f", "Cfb_clk fb_clk 0 10f", "Cgood good 0 5f",
     ]
     if load:
         lines += [f".include {ROOT / 'benches' / 'serializer_load.spice'}",

@@ -54,7 +54,7 @@ def deck(points, wire, vdd, folder, name):
         f"Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div vco wire={wire}",
         "Xobuf vdd 0 ck_out high clk_out obuf",
         "Xload vdd 0 clk_out serializer_load",
-        "Xdiv vdd 0 ck_div ratio 0 fb fb_b fb_clk win div",
+        "Xdiv vdd 0 ck_div 0 ratio 0 fb fb_b fb_clk win good div",
         "",
         "* the first stage starts low, away from the balanced operating point",
         ".ic v(xvco.n1)=0",
