@@ -2,20 +2,36 @@ CONFIG := signoff/daltwin.toml
 TARGETS := benches/targets.toml
 CORNER ?= tt
 
-.PHONY: loop test pytest signoff osc loop-after-fall preset-hold loop-full blocks plots
+PYTHON ?= python3
+
+.PHONY: setup loop test pytest signoff logic model osc loop-after-fall preset-hold loop-full blocks plots
+
+# python packages that the benches and tests import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # main job: the transistor loop at 1.0 GHz, both reference duties
-loop:
+loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # README test command
-test: pytest signoff
+test: setup
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 pytest:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
+
+# control logic: cocotb bench around the loop model, and the Icarus reset test
+logic: setup
+	$(PYTHON) benches/logic.py
+
+# loop model on the nominal parameter file, with the enable and mode-switch sweeps
+model:
+	$(PYTHON) -m daltwin.model tests/cases/model_nominal.toml --sweeps
 
 osc:
 	for corner in tt ss ff; do signoff sim $(CONFIG) osc --corner $$corner || exit 1; done

@@ -1,5 +1,7 @@
 """Calibration arithmetic and lock rule of the control logic, as the RTL computes them."""
 
+import numbers
+
 F_REF_HZ = 50e6
 RATIOS = {16: 0b00, 18: 0b01, 20: 0b10}
 
@@ -11,7 +13,9 @@ GAIN_CYCLES = 1024
 ACQUIRE_WAIT_CYCLES = 64
 ACQUIRE_TIMEOUT_CYCLES = 1024
 GOOD_TO_DUAL = 16
-GOOD_TO_LOCK = 32
+# 64, not 32: a loop railed 0.24% off keeps the reference edge inside win for up to 52 cycles
+# of each slip at 0.8 GHz, and must not be declared locked
+GOOD_TO_LOCK = 64
 BAD_TO_LOSS = 4
 SLIP_TO_LOSS = 2
 
@@ -24,13 +28,32 @@ BAND_BITS = 5
 BAND_LAST = (1 << BAND_BITS) - 1
 TRIM_LAST = 63
 
+# fb_clk counter, and so the largest count or count difference the logic can hold
+COUNT_BITS = 12
+COUNT_LAST = (1 << COUNT_BITS) - 1
+
 # 17 units a pump at Kv 250 MHz/V and N 20, with the taps 0.2 vdd apart at 1.8 V:
 # D = 1024 x 250 MHz/V x 0.36 V / (20 x 50 MHz) = 92.16, so k = 17 x 92.16
 TRIM_K = 1567
 
 
+def _count(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise TypeError(f"{name} must be an integer count, not {value!r}")
+    return int(value)
+
+
+def _band(value):
+    band = _count(value, "band")
+    if not 0 <= band <= BAND_LAST:
+        raise ValueError(f"band {band} is outside 0 to {BAND_LAST}")
+    return band
+
+
 def trim_from_count(difference, k=TRIM_K):
     """Pump trim round(k / D) - 1 for a gain-measure count difference D; None is cal_fail."""
+    difference = _count(difference, "count difference")
+    k = _count(k, "k")
     if difference <= 0:
         return None
     # round half up in integers, as the RTL divides
@@ -50,17 +73,21 @@ def binary_search(count_mid, target=None):
 
     A higher code adds bank capacitance, so the count falls as the code rises.
     """
-    target = search_target() if target is None else target
+    target = search_target() if target is None else _count(target, "target")
     code = 0
     for bit in range(BAND_BITS - 1, -1, -1):
         trial = code | (1 << bit)
-        if count_mid(trial) >= target:
+        if _count(count_mid(trial), "count") >= target:
             code = trial
     return code
 
 
 def reach_margin(count_low, count_high, target):
     # the short side of the fine range around the target, in counts
+    count_low = _count(count_low, "count at the low tap")
+    count_high = _count(count_high, "count at the high tap")
+    if count_low < 0 or count_high < 0:
+        raise ValueError(f"negative count ({count_low}, {count_high})")
     return min(count_high - target, target - count_low)
 
 
@@ -69,7 +96,7 @@ def choose_band(count_mid, count_tap, target=None):
 
     count_mid(band) counts at the mid tap, count_tap(band, tap) at the low or high tap.
     """
-    target = search_target() if target is None else target
+    target = search_target() if target is None else _count(target, "target")
     final = binary_search(count_mid, target)
     neighbour = final + 1 if final < BAND_LAST else final - 1
     margins = {}
@@ -84,6 +111,8 @@ def choose_band(count_mid, count_tap, target=None):
 
 def band_step_toward(band, slip):
     """Band after an Acquire timeout: slip > 0 means fewer fb edges than reference edges."""
+    band = _band(band)
+    slip = _count(slip, "slip")
     if slip > 0:
         return max(band - 1, 0)
     if slip < 0:
@@ -92,34 +121,53 @@ def band_step_toward(band, slip):
 
 
 class LockDetector:
-    """Lock and loss of lock from the divider's good flag and the edge count, one call a cycle."""
+    """Lock and loss of lock from the divider's good flag and the edge count, one call a cycle.
 
-    def __init__(self):
+    With dual_request set, the detector starts in fallback and sets dual after GOOD_TO_DUAL
+    good cycles, then locks after GOOD_TO_LOCK good cycles in dual. It drops back to fallback
+    after BAD_TO_LOSS bad cycles in dual before lock. Once locked, dual follows the request.
+    """
+
+    def __init__(self, dual_request=False):
+        self.dual_request = bool(dual_request)
         self.good_run = 0
         self.bad_run = 0
         self.slip = 0
+        self.dual = False
         self.locked = False
 
     def reset(self):
-        self.__init__()
+        self.__init__(self.dual_request)
 
     def cycle(self, good, fb_edges=1):
-        self.slip += 1 - fb_edges
-        if good:
-            self.good_run += 1
-            self.bad_run = 0
-        else:
-            self.good_run = 0
-            self.bad_run += 1
+        if not isinstance(good, (bool, int)) or good not in (0, 1):
+            raise ValueError(f"good must be 0 or 1, not {good!r}")
+        fb_edges = _count(fb_edges, "fb_edges")
+        if fb_edges < 0:
+            raise ValueError(f"negative edge count {fb_edges}")
+
+        slip = self.slip + 1 - fb_edges
+        good_run = self.good_run + 1 if good else 0
+        bad_run = 0 if good else self.bad_run + 1
+
         if not self.locked:
             # the slip count only matters once locked
             self.slip = 0
-            if self.good_run >= GOOD_TO_LOCK:
-                self.locked = True
+            if self.dual and (not self.dual_request or bad_run >= BAD_TO_LOSS):
+                self.dual = False
+                self.good_run = self.bad_run = 0
+            elif not self.dual and self.dual_request and good_run >= GOOD_TO_DUAL:
+                self.dual = True
+                self.good_run = self.bad_run = 0
+            else:
+                self.good_run, self.bad_run = good_run, bad_run
+                self.locked = good_run >= GOOD_TO_LOCK
             return self.locked
-        if self.bad_run >= BAD_TO_LOSS or abs(self.slip) >= SLIP_TO_LOSS:
+
+        self.good_run, self.bad_run, self.slip = good_run, bad_run, slip
+        self.dual = self.dual_request
+        if bad_run >= BAD_TO_LOSS or abs(slip) >= SLIP_TO_LOSS:
             self.locked = False
-            self.good_run = 0
-            self.bad_run = 0
-            self.slip = 0
+            self.dual = False
+            self.good_run = self.bad_run = self.slip = 0
         return self.locked

@@ -1,0 +1,77 @@
+module trim_divider #(
+  parameter int Width = 12,
+  parameter int K     = 1567
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,
+  input  logic signed [Width:0] difference,
+  output logic               done,
+  output logic               fail,
+  output logic [5:0]         trim
+);
+
+  // trim = round(K / D) - 1 with halves up, as floor((2 K + D) / (2 D)) - 1,
+  // by restoring division over the seven quotient bits that can give 0 to 63
+  localparam int Wide = Width + 12;
+
+  logic            busy;
+  logic [2:0]      bit_index;
+  logic [Wide-1:0] remainder;
+  logic [Wide-1:0] divisor;
+  logic [6:0]      quotient;
+
+  logic [Wide-1:0] numerator;
+  logic [Wide-1:0] doubled;
+  logic [Wide-1:0] shifted;
+  logic            take;
+  logic [6:0]      quotient_next;
+
+  assign numerator     = Wide'(2 * K) + Wide'(difference[Width-1:0]);
+  assign doubled       = Wide'(difference[Width-1:0]) << 1;
+  assign shifted       = divisor << bit_index;
+  assign take          = remainder >= shifted;
+  assign quotient_next = quotient | (7'(take) << bit_index);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy      <= 1'b0;
+      bit_index <= '0;
+      remainder <= '0;
+      divisor   <= '0;
+      quotient  <= '0;
+      done      <= 1'b0;
+      fail      <= 1'b0;
+      trim      <= '0;
+    end else begin
+      done <= 1'b0;
+      if (start) begin
+        if (difference <= 0 || numerator >= (doubled << 7)) begin
+          busy <= 1'b0;
+          done <= 1'b1;
+          fail <= 1'b1;
+        end else begin
+          busy      <= 1'b1;
+          bit_index <= 3'd6;
+          remainder <= numerator;
+          divisor   <= doubled;
+          quotient  <= '0;
+        end
+      end else if (busy) begin
+        if (take) begin
+          remainder <= remainder - shifted;
+        end
+        quotient <= quotient_next;
+        if (bit_index == 3'd0) begin
+          busy <= 1'b0;
+          done <= 1'b1;
+          fail <= (quotient_next == 7'd0) || (quotient_next > 7'd64);
+          trim <= 6'(quotient_next - 7'd1);
+        end else begin
+          bit_index <= bit_index - 1'b1;
+        end
+      end
+    end
+  end
+
+endmodule

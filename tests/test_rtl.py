@@ -1,0 +1,58 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "daltwin_logic"
+
+LATCH = """
+module leaky (input logic enable, input logic data, output logic held);
+  always_comb begin
+    if (enable) held = data;
+  end
+endmodule
+"""
+
+
+def sources():
+    found = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    assert found, "no RTL"
+    return found
+
+
+def synthesise(files, top):
+    # read_slang can leave a latch as a mux that feeds itself, so loops fail as well
+    script = (f"read_slang {' '.join(files)}; synth -top {top}; check -assert; "
+              "select -assert-none t:$dlatch t:$_DLATCH_*")
+    return subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+
+
+def test_icarus_compiles(tmp_path):
+    ran = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "logic.vvp"), *sources()],
+                         capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stderr
+
+
+def test_verilator_lint():
+    ran = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", TOP, *sources()],
+                         capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stderr
+
+
+def test_yosys_synthesis_without_latches():
+    ran = synthesise(sources(), TOP)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+
+
+def test_latch_check_catches_a_latch(tmp_path):
+    path = tmp_path / "leaky.sv"
+    path.write_text(LATCH)
+    assert synthesise([str(path)], "leaky").returncode != 0
+
+
+@pytest.mark.parametrize("top", ["trim_divider", "band_choice"])
+def test_bench_tops_elaborate(top):
+    ran = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", top, *sources()],
+                         capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stderr
