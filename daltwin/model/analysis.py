@@ -175,9 +175,7 @@ def released(params, release, freq_error, phase_error):
 def lock_run(params, mode, release, freq_error, phase_error, cycles):
     """One acquisition as the logic runs it; times in s from release, inf where never reached."""
     loop = released(params, release, freq_error, phase_error)
-    detector = cal.LockDetector()
-    good_run = 0
-    dual = False
+    detector = cal.LockDetector(dual_request=mode == "dual")
     lock_time = math.inf
     dual_time = None
     errors = []
@@ -185,15 +183,15 @@ def lock_run(params, mode, release, freq_error, phase_error, cycles):
         good, fb_edges, error = step_cycle(loop, params)
         errors.append(error)
         now = (k + 1) * params.period
-        good_run = good_run + 1 if good else 0
-        if mode == "dual" and not dual:
-            if good_run >= cal.GOOD_TO_DUAL:
-                dual = True
+
+        # the logic's own rule sets and drops dual before lock
+        was_dual = detector.dual
+        locked = detector.cycle(good, fb_edges)
+        if detector.dual != was_dual:
+            set_mode(loop, params, "dual" if detector.dual else "fallback")
+            if detector.dual and dual_time is None:
                 dual_time = now
-                set_mode(loop, params, "dual")
-                detector.reset()
-            continue
-        if detector.cycle(good, fb_edges) and lock_time == math.inf:
+        if locked and lock_time == math.inf:
             lock_time = now
 
     errors = np.array(errors)

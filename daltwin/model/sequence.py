@@ -82,23 +82,18 @@ class Sequencer:
         outcome = self.outcome
         self.wait(cal.ACQUIRE_WAIT_CYCLES, band=band, trim=trim, tap=cal.TAP_MID, preset=1, dual=0)
         outcome.release_cycle = outcome.cycles
-        detector = cal.LockDetector()
-        good_run = 0
-        dual = 0
+        detector = cal.LockDetector(dual_request=self.dual_wanted)
         slip = 0
         self.outputs["preset"] = 0
         for _ in range(cal.ACQUIRE_TIMEOUT_CYCLES):
-            result = self.step(dual=dual)
+            result = self.step(dual=int(detector.dual))
             fb_edges = len(result.fb_clk_rises)
             slip += 1 - fb_edges
-            good_run = good_run + 1 if result.good else 0
-            if self.dual_wanted and not dual:
-                if good_run >= cal.GOOD_TO_DUAL:
-                    dual = 1
-                    outcome.dual_cycle = outcome.cycles
-                    detector.reset()
-                continue
-            if detector.cycle(result.good, fb_edges):
+            was_dual = detector.dual
+            locked = detector.cycle(result.good, fb_edges)
+            if detector.dual and not was_dual and outcome.dual_cycle is None:
+                outcome.dual_cycle = outcome.cycles
+            if locked:
                 outcome.locked = True
                 outcome.lock_cycle = outcome.cycles
                 return slip
