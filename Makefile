@@ -49,7 +49,7 @@ loop-full:
 
 # block decks at every corner
 blocks:
-	for bench in cp bias pfd refrx obuf div; do \
+	for bench in cp cp_compliance lf bias pfd refrx obuf div; do \
 	  for corner in tt ss ff; do signoff sim $(TARGETS) $$bench --corner $$corner || exit 1; done; done
 
 plots:

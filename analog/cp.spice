@@ -127,14 +127,16 @@ XMt5f dn_g5 trimb5 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.14
 
 * steering switches
 * lvt devices, because a pfet_01v8 gate at 0 V barely turns on with the tail at mid-rail
-XMs1 out up up_tail vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs2 out upb up_tail vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs3 dump upb up_tail vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs4 dump up up_tail vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs5 out dn dn_tail vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs6 out dnb dn_tail vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs7 dump dnb dn_tail vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs8 dump dn dn_tail vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pfets W=6 keep the up current within 2.1% up to 1.35 V at 134 uA (trim 63 doubled, ff at 1.71 V
+* and 125 C), where W=2 lost 29%. every gate gets the same nfet and pfet, so up, upb, dn and dnb load alike
+XMs1 out up up_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs2 out upb up_tail vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMs3 dump upb up_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs4 dump up up_tail vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMs5 out dn dn_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs6 out dnb dn_tail vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMs7 dump dnb dn_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs8 dump dn dn_tail vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * replica amplifier, nmos half, 32 uA tail mirrored from icp_ref
 * lvt pairs, so that the two halves overlap over 0.35 to 1.35 V at 1.71 V

@@ -1,5 +1,7 @@
 import csv
+import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,26 +11,114 @@ from daltwin import spice  # noqa: E402
 from daltwin.measure import crossings, frequency, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CONTROLS = [0.45, 0.675, 0.9, 1.125, 1.35]
+LOW, HIGH = 0.45, 1.35
 BANDS = range(32)
-PROCESSES = 3
+PROCESSES = 2
 
 SKIP_CYCLES = 4
 COUNT_CYCLES = 5
 STEPS_PER_CYCLE = 52
 CALIBRATION_BANDS = [0, 1, 2, 4, 8, 16]
+DIVIDER_OUTPUTS = ["fb", "fb_b", "fb_clk", "win", "good"]
 
 
-def deck(points, wire, vdd, folder, name):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    lines = [
-        f"osc {name}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{ROOT / "benches/serializer_load.spice"}"',
+def header_lines(title):
+    return [
+        title,
+        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         "",
         "Vdd vdd 0 {vdd}",
+    ]
+
+
+def bias_lines():
+    return [
+        "",
+        "* bias block at the mid tap, enabled",
+        "Ven en_src 0 {vdd}",
+        "Ren en_src en 1k",
+        "Vtap1 tap1_src 0 0",
+        "Rtap1 tap1_src tap1 1k",
+        "Vtap0 tap0_src 0 0",
+        "Rtap0 tap0_src tap0 1k",
+        "Xbias vdd 0 en tap1 tap0 nbias icp_ref vpre bias",
+        "Cw_nbias nbias 0 20f",
+        "Cw_icp icp_ref 0 20f",
+        "Cw_vpre vpre 0 20f",
+    ]
+
+
+def tap_deck():
+    lines = header_lines("osc mid tap") + bias_lines()
+    lines += [".control", "op", "let vpre_v = v(vpre)", 'echo "vpre_v = $&vpre_v"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_tap(text, vdd):
+    """The mid tap voltage printed by the tap deck."""
+    found = re.findall(r"^vpre_v = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"tap deck printed {len(found)} vpre_v lines")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RuntimeError(f"tap deck printed vpre_v = {found[0]}") from None
+    if not math.isfinite(value) or not 0 < value < vdd:
+        raise RuntimeError(f"mid tap at {value} V is off the supply range")
+    return value
+
+
+def mid_tap(folder, vdd):
+    path = folder / "tap.sp"
+    path.write_text(tap_deck())
+    return read_tap(spice.run(path), vdd)
+
+
+def state_deck():
+    lines = header_lines("osc divider state") + [
+        "Vck ck 0 0",
+        "Vratio ratio 0 {vdd}",
+        "Xdiv vdd 0 ck 0 ratio 0 fb fb_b fb_clk win good div",
+        ".options method=trap klu",
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_state(text):
+    """Every divider node from the printed operating point, as node -> volts."""
+    state = {}
+    for name, value in re.findall(r"^(\S+) = (\S+)\s*$", text, re.M):
+        if not (name.startswith("xdiv.") or name in DIVIDER_OUTPUTS) or "#" in name:
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise RuntimeError(f"divider state deck printed {name} = {value}") from None
+        if not math.isfinite(volts):
+            raise RuntimeError(f"divider state deck printed {name} = {value}")
+        state[name] = volts
+    missing = [name for name in DIVIDER_OUTPUTS if name not in state]
+    if missing or len(state) <= len(DIVIDER_OUTPUTS):
+        raise RuntimeError(f"divider state deck printed no state for {missing or 'the inner nodes'}")
+    return state
+
+
+def divider_state(folder):
+    path = folder / "state.sp"
+    path.write_text(state_deck())
+    return read_state(spice.run(path))
+
+
+def deck(points, wire, vdd, folder, name, state):
+    lines = header_lines(f"osc {name}")
+    lines[3:3] = [f'.include "{ROOT / "benches/serializer_load.spice"}"']
+    lines += bias_lines() + [
         "",
         "* controls and band bits through a source resistance",
         "Vva va_src 0 0.9",
@@ -40,12 +130,6 @@ def deck(points, wire, vdd, folder, name):
         lines += [f"Vband{bit} band{bit}_src 0 0", f"Rband{bit} band{bit}_src band{bit} 1k"]
     lines += [
         "",
-        "* ring bias, output stage of the bias block",
-        "Ibias vdd nbias 20u",
-        "XMbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32",
-        "",
-        "Ven en_src 0 {vdd}",
-        "Ren en_src en 1k",
         "Vhigh high_src 0 {vdd}",
         "Rhigh high_src high 1k",
         "Vratio ratio_src 0 {vdd}",
@@ -58,8 +142,16 @@ def deck(points, wire, vdd, folder, name):
         "",
         "* the first stage starts low, away from the balanced operating point",
         ".ic v(xvco.n1)=0",
-        ".options method=trap",
+        "",
+        "* divider held in its own state for ck low, because its latches stop the operating point",
+        "* from converging at ss once the ring is held",
+    ]
+    lines += [f".ic v({node})={volts:.6g}" for node, volts in sorted(state.items())]
+    lines += [
+        ".options method=trap klu",
         ".control",
+        "* a failed operating point must stop the run, not start a transient search that never ends",
+        "optran 1 1 1 1p 10p 0",
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(ck_out)",
@@ -80,10 +172,12 @@ def deck(points, wire, vdd, folder, name):
 
 
 def simulate(job):
-    points, wire, vdd, folder, name = job
+    points, wire, vdd, folder, name, state = job
     path = folder / f"{name}.sp"
-    path.write_text(deck(points, wire, vdd, folder, name))
-    spice.run(path, folder / f"{name}.log")
+    path.write_text(deck(points, wire, vdd, folder, name, state))
+    text = spice.run(path, folder / f"{name}.log")
+    if "Transient op" in text:
+        raise RuntimeError(f"no operating point in {path}, see {name}.log")
 
     results = []
     for index, point in enumerate(points):
@@ -107,12 +201,12 @@ def plan(band, control, f_low, f_high):
     return (band, control, tstop, 1 / (f_high * STEPS_PER_CYCLE))
 
 
-def run(points, wire, vdd, folder, label):
+def run(points, wire, vdd, folder, label, state):
     """Frequency of every point; a point short of cycles or of steps runs again, wider, at most twice."""
     found = {}
     for attempt in range(3):
         groups = [points[k::PROCESSES] for k in range(PROCESSES)]
-        jobs = [(group, wire, vdd, folder, f"{label}{attempt}_{k}") for k, group in enumerate(groups) if group]
+        jobs = [(group, wire, vdd, folder, f"{label}{attempt}_{k}", state) for k, group in enumerate(groups) if group]
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
             results = [result for batch in pool.map(simulate, jobs) for result in batch]
         points = []
@@ -151,35 +245,35 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    mid = round(vdd / 2, 4)
-    controls = sorted(set(CONTROLS + [mid]))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    missing = [cell for cell in ("bias", "vco", "obuf", "div") if not re.search(rf"^\.subckt {cell}\s", netlist, re.M | re.I)]
+    if missing:
+        sys.exit(f"osc: the netlist holds no {', '.join(missing)} cell, so the bench's cell list must name it")
+    mid = round(mid_tap(folder, vdd), 4)
+    state = divider_state(folder)
+    controls = [LOW, mid, HIGH]
 
     # calibration: bands of single bits at the mid tap, and the ends of two bands, with wide margins
     rough = {band: 1.8e9 / (1 + 0.08 * band) for band in BANDS}
     calibration = [plan(band, mid, 0.5 * rough[band], 1.8 * rough[band]) for band in CALIBRATION_BANDS]
-    calibration += [plan(band, control, 0.4 * rough[band], 1.8 * rough[band]) for band in (0, 16) for control in (CONTROLS[0], CONTROLS[-1])]
-    table = run(calibration, 1, vdd, folder, "calibration")
+    calibration += [plan(band, control, 0.4 * rough[band], 1.8 * rough[band]) for band in (0, 16) for control in (LOW, HIGH)]
+    table = run(calibration, 1, vdd, folder, "calibration", state)
     expected = band_model({band: table[(band, mid)] for band in CALIBRATION_BANDS})
-    shape = {control: 0.5 * sum(table[(band, control)] / table[(band, mid)] for band in (0, 16)) for control in (CONTROLS[0], CONTROLS[-1])}
+    shape = {control: 0.5 * sum(table[(band, control)] / table[(band, mid)] for band in (0, 16)) for control in (LOW, HIGH)}
+    shape[mid] = 1.0
 
-    # every band at every control voltage, sized from the calibration
-    def ratio(control):
-        low, high = CONTROLS[0], CONTROLS[-1]
-        if control <= mid:
-            return 1 + (shape[low] - 1) * (mid - control) / (mid - low)
-        return 1 + (shape[high] - 1) * (control - mid) / (high - mid)
-
-    sweep = [plan(band, control, 0.92 * expected[band] * ratio(control), 1.06 * expected[band] * ratio(control))
+    # every band at the mid tap and at both ends of the control range, sized from the calibration
+    sweep = [plan(band, control, 0.92 * expected[band] * shape[control], 1.06 * expected[band] * shape[control])
              for band in BANDS for control in controls if (band, control) not in table]
-    table.update(run(sweep, 1, vdd, folder, "sweep"))
+    table.update(run(sweep, 1, vdd, folder, "sweep", state))
     f_mid = {band: table[(band, mid)] for band in BANDS}
 
     # gain of the band nearest 1.0 GHz, and the fastest band without wire estimates
     kv_band = min(BANDS, key=lambda band: abs(f_mid[band] - 1e9))
     fastest = max(BANDS, key=lambda band: f_mid[band])
     gain = [plan(kv_band, round(mid + delta, 4), 0.85 * f_mid[kv_band], 1.15 * f_mid[kv_band]) for delta in (-0.1, 0.1)]
-    table.update(run(gain, 1, vdd, folder, "gain"))
-    bare = run([plan(fastest, mid, 0.9 * f_mid[fastest], 1.5 * f_mid[fastest])], 0, vdd, folder, "bare")[(fastest, mid)]
+    table.update(run(gain, 1, vdd, folder, "gain", state))
+    bare = run([plan(fastest, mid, 0.9 * f_mid[fastest], 1.5 * f_mid[fastest])], 0, vdd, folder, "bare", state)[(fastest, mid)]
 
     with open(folder / "tuning.csv", "w", newline="") as out:
         writer = csv.writer(out)
@@ -187,8 +281,8 @@ def main():
         for (band, control), f in sorted(table.items()):
             writer.writerow([band, f"{control:.4g}", f"{f / 1e9:.5f}"])
 
-    low = {band: table[(band, CONTROLS[0])] for band in BANDS}
-    high = {band: table[(band, CONTROLS[-1])] for band in BANDS}
+    low = {band: table[(band, LOW)] for band in BANDS}
+    high = {band: table[(band, HIGH)] for band in BANDS}
     overlaps, ratios = band_pairs(f_mid, low, high)
     order = sorted(BANDS, key=lambda band: f_mid[band])
 
@@ -200,6 +294,7 @@ def main():
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
     print(f"fine_to_step_min = {min(ratios):.3f}")
     print(f"fmax_bare_ghz = {bare / 1e9:.4f}")
+    print(f"mid_tap_v = {mid:.4f}")
     print(f"gain measured on band {kv_band}, fastest band {fastest}, slowest band {order[0]}")
 
 
