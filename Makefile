@@ -4,7 +4,7 @@ CORNER ?= tt
 
 PYTHON ?= python3
 
-.PHONY: setup loop test pytest signoff logic model osc loop-after-fall preset-hold loop-full blocks plots
+.PHONY: setup loop test pytest signoff logic model preset-sequence osc loop-after-fall preset-hold loop-full blocks plots
 
 # python packages that the benches and tests import
 setup:
@@ -42,6 +42,10 @@ loop-after-fall:
 
 preset-hold:
 	signoff sim $(TARGETS) preset_hold --corner $(CORNER) --at ref_duty=0.505
+
+# preset settling through the gain measure's taps; crossings with AT, for example AT=temp=-40
+preset-sequence:
+	signoff sim $(TARGETS) preset_sequence --corner $(CORNER) $(foreach at,$(AT),--at $(at))
 
 # full transistor settling, for its run time
 loop-full:

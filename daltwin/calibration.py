@@ -10,7 +10,9 @@ POWER_UP_CYCLES = 1024
 SKIP_CYCLES = 8
 SEARCH_CYCLES = 128
 GAIN_CYCLES = 1024
-ACQUIRE_WAIT_CYCLES = 64
+# C1 settles through the vi preset gate and the ladder tap: at ss 64 cycles left vi 0.37% of
+# frequency off at release, 96 leave 0.15%
+ACQUIRE_WAIT_CYCLES = 96
 ACQUIRE_TIMEOUT_CYCLES = 1024
 GOOD_TO_DUAL = 16
 # 64, not 32: a loop railed 0.24% off keeps the reference edge inside win for up to 52 cycles

@@ -174,6 +174,35 @@ Each line gives the failure, its cause and the fix.
   That took several minutes a trial. The bench now probes the ring with its real taps alone, 14 ns
   a trial, and finds the band in two sweeps.
 
+- The oscillator bench's operating point at ss fell into ngspice's transient operating-point search
+  for more than 12 minutes, because the divider's latches are singular with the ring held by its
+  initial condition. The bench now solves the divider alone with ck low, starts every run from that
+  state, and stops if an operating point falls back to that search.
+- Pump A's up current fell 27 to 29% at 1.35 V at 105 uA (ss, trim 63 doubled) and 134 uA (fast and
+  hot), because the W = 2 um pfet switch dropped 0.49 V. Every steering switch is now an nfet lvt of
+  W = 2 um and a pfet lvt of W = 6 um, so every detector output sees the same load (7.5 to 17 fF of
+  gate). No trim cap is needed.
+- With the ring fed from the bias block, bands 2 and 1 overlap by only 2.1% at ss (nbias 22 uA),
+  1.5% at fast and hot, and leave a gap with ss transistors and low passives. A high nbias grows the
+  ring's fixed current against its control current and shrinks the fine range. This is open and
+  listed (band_overlap, crossings).
+- The filter's preset gates reach 3.6 MOhm at the high tap at slow and cold (standard-threshold
+  gates in their dead zone). This is open and listed (crossings).
+- Bus writes just after rst_n rose were lost, because the reset synchroniser holds the register
+  block two more edges. The testbench waits three cycles after release.
+- Icarus refused constant selects in an ``always_comb`` loop of the Gray decode. The decode moved
+  into a function.
+- The Yosys latch check passed a latch, because ``read_slang`` turns an incomplete ``always_comb``
+  into a mux that feeds itself. The check adds ``check -assert``.
+- With lock after 32 good cycles the logic declared lock on a loop railed 0.24% off, in fallback at
+  1.0 GHz and in dual at 0.8 GHz (the reference edge stays inside ``win`` for 41 and 52 cycles of
+  each slip). Lock now takes 64 good cycles (review finding R3-L1).
+- The model's static phase error read -1000 ps when its run stopped exactly at the last reference
+  edge, about 1e-20 s before that edge's fb. The model runs one period past the last edge analysed.
+- The model's preset gave C1 a time constant of 0.18 us with one resistor from each node to the tap.
+  The ladder tap is now shared through a gate for each node, which gives 0.31 us, as the bias
+  block's ladder does.
+
 Recorded runs
 -------------
 

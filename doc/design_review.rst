@@ -167,3 +167,114 @@ These cases came from a second reading of the plan and the specification.
      - Time lock_dual through the real sequence, from release in fallback to settled dual-edge lock,
        with a shorter count of good cycles before the switch.
      - Open (model, lock_dual).
+
+Review of the first landing
+---------------------------
+
+The first landing (every block on transistors, the loop locked at the typical corner) was read as a
+designer would, and the loop bench was rerun at tt to read its settling waveform. The findings below
+came from that reading and from one reviewer with no part in the plan. The last row was found by the
+logic bench itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - major
+     - The oscillator bench fed the ring from an ideal 20 uA source, so the range and overlap rows
+       never saw the bias block's spread (12 to 36 uA between the crossings).
+     - Every oscillator bench feeds the ring from the ``bias`` block.
+     - R3-1-COVER
+   * - R3-2
+     - major
+     - The loop ran trim 16 at every corner. At ss (Kv 115 MHz/V) the bandwidth halved and the loop had
+       not settled 1.8 us after release (wander 33.9 ps).
+     - The loop bench measures D on the transistor ring and divider at the low and high taps, as the
+       gain measure does, and applies the logic's trim arithmetic.
+     - R3-2-COVER
+   * - R3-3
+     - major
+     - The loop's A-against-B pump mismatch was a fixed 2.5%, so a pump pair three times worse would
+       still pass spur_1g0.
+     - The pump's fixed-seed mismatch samples give the 3 sigma A-against-B figure at each corner, and
+       the loop applies it.
+     - R3-3-COVER
+   * - R3-4
+     - major
+     - The bare fastest band reaches 1.39 GHz at ss, so the drawn ring will likely lose the 1.0 GHz
+       channel at ss.
+     - Draw and extract one stage first and size the ring from the measured ratio.
+     - Open (layout): ring_range_high, range_high and temperature_hold on the extracted ring.
+   * - R3-5
+     - major
+     - ``win`` closes about one ring period after fb rises, and the logic sampled it after its clock
+       tree, so at ss the sample could land past the window's end.
+     - The divider captures ``win`` on the reference's rising edge and hands the logic ``good``, a
+       level held for a whole reference period.
+     - R3-5-COVER
+   * - R3-6
+     - major
+     - The search kept the band nearer the target at the mid tap, but the ring's upward reach is about
+       a third of its fine range, so at ss a target in that gap rails the loop and the part fails.
+     - The final pair is chosen by reach, from each band's counts at the low and high taps, and an
+       Acquire time-out steps one band toward the count error.
+     - R3-6-COVER
+   * - R3-7
+     - major
+     - At ss the trim is near 38, so pump A in fallback carries about 78 uA, where its 2 um switch
+       drops about 0.2 V and the up current collapses above about 1.2 V.
+     - Switches and cascodes sized for every current the logic can command, or the trim capped to
+       what the pump holds.
+     - R3-7-COVER
+   * - R3-8
+     - major
+     - C1 charges through the ladder tap in about 0.35 us, so 16 cycles' wait before release leaves
+       about 70 mV on vi after the gain measure's tap changes, more than the lock-time row's 1%.
+     - The ladder impedance and the Acquire wait are set together from the measured settling at ss.
+     - R3-8-COVER
+   * - R3-9
+     - major
+     - The transistor lock run was not at equilibrium: its phase error still fell 5 ps a cycle at the
+       end of the ten cycles, so lock_tt passed only because the window ended first.
+     - The lock run starts at the transistor loop's own equilibrium, and the drift over the last five
+       cycles is printed beside the wander.
+     - R3-9-COVER
+   * - R3-10
+     - minor
+     - Kv falls from 288 to 176 MHz/V between 0.7 and 1.1 V, so a model taking Kv at the mid tap
+       misstates the bandwidth of a channel that settles away from it.
+     - The model takes Kv from the ring curve at each channel's settled control voltage.
+     - The model's tests (Kv at the settled control voltage) and R3-10-COVER
+   * - R3-11
+     - minor
+     - ``bias`` drove ``vbias_amp``, which no block takes.
+     - The branch and the port were removed.
+     - The netlists (``bias`` and ``daltwin_pll``), and the ``bias`` bench at tt.
+   * - R3-12
+     - minor
+     - CI's sign-off took 55 minutes on 8 cores with six loop runs, and more benches were coming.
+     - The other benches are kept light enough to run beside the loop, and the oscillator sweep's
+       points were cut first.
+     - The bench time table in the design notes, and the CI run of this landing.
+   * - R3-13
+     - minor
+     - ``make test`` on a fresh machine stopped at once with "No module named pytest".
+     - ``make test`` and ``make loop`` install the Python requirements first (``make setup``).
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - R3-L1
+     - major
+     - With lock after 32 good cycles, a loop railed 0.24% off keeps the reference edge inside
+       ``win`` for about 41 cycles of each slip at 1.0 GHz and 52 at 0.8 GHz, so lock was declared in
+       fallback and, at 0.8 GHz, in dual, and lost a few cycles later. With the band override set,
+       lock, loss and reacquire repeated and Acquire never timed out.
+     - Lock is declared after 64 consecutive good cycles in the requested mode. This refuses a
+       railed loop down to about 0.2% off at 0.8 GHz, and adds 0.64 us to the lock flag.
+     - The logic bench's cases ``railed_ratio20_fallback``, ``railed_ratio16_dual`` and
+       ``railed_ratio20_dual``, which pass; lock_dual and lock_fallback on the model use the same
+       rule.

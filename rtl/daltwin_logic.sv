@@ -1,4 +1,4 @@
-module daltwin_logic #(parameter int AcquireWaitCycles = 64) (
+module daltwin_logic #(parameter int AcquireWaitCycles = 96) (
   input  logic        ref_clk,
   input  logic        fb_clk,
   input  logic        rst_n,

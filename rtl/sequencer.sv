@@ -1,6 +1,6 @@
 module sequencer #(
   parameter int Width             = 12,
-  parameter int AcquireWaitCycles = 64,
+  parameter int AcquireWaitCycles = 96,
   parameter int TrimK             = 1567
 ) (
   input  logic             clk,

@@ -1,0 +1,601 @@
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from daltwin import calibration, measure, spice  # noqa: E402
+
+CELLS = ["refrx", "pfd", "cp", "lf", "vco", "div", "bias", "obuf"]
+F_REF = calibration.F_REF_HZ
+TAPS = {"mid": calibration.TAP_MID, "low": calibration.TAP_LOW, "high": calibration.TAP_HIGH}
+RING_STEP = 20e-12
+PROBE_STOP = 14e-9
+PROBE_FROM = 4e-9
+PROBE_EDGES = 5
+SLOW_PROBE = 2.5
+CURVE_SETTLE = 16e-9
+CURVE_MEASURE = 10e-9
+CURVE_SETTLED = 2e-3
+CURVE_EDGES = 6
+PUMP_VOLTS = (0.35, 1.35, 0.05)
+PUMP_RAMP = (200e-9, 2e-6, 200e-9)
+PUMP_STEP = 10e-9
+
+
+def fail(message):
+    sys.exit(f"blocks: {message}")
+
+
+def environment():
+    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "dir": "SIGNOFF_DIR",
+             "vdd": "SIGNOFF_VDD", "corner": "SIGNOFF_CORNER"}
+    missing = [variable for variable in names.values() if not os.environ.get(variable)]
+    if missing:
+        fail(f"{missing[0]} is not set")
+    env = {key: os.environ[variable] for key, variable in names.items()}
+    for key in ("header", "netlist", "dir"):
+        env[key] = Path(env[key])
+    try:
+        env["vdd"] = float(env["vdd"])
+    except ValueError:
+        fail(f"SIGNOFF_VDD is {env['vdd']!r}, not a number")
+    if os.environ.get("SIGNOFF_REF_DUTY"):
+        try:
+            env["duty"] = float(os.environ["SIGNOFF_REF_DUTY"])
+        except ValueError:
+            fail(f"SIGNOFF_REF_DUTY is {os.environ['SIGNOFF_REF_DUTY']!r}, not a number")
+    return env
+
+
+def subcircuits(text):
+    return {match.group(1).lower(): match.group(0)
+            for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)}
+
+
+def cell_library(netlist, swaps, workdir, name="cells"):
+    # transistor cells from the netlist, with the named cells swapped for stand-ins
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        fail(f"netlist {netlist} is missing")
+    text = netlist.read_text()
+    circuits = subcircuits(text)
+    for cell in CELLS:
+        if cell not in circuits and cell not in swaps:
+            fail(f"cell {cell} is missing from {netlist}")
+    for cell, folder in swaps.items():
+        if cell in circuits:
+            text = text.replace(circuits[cell], "")
+        text += "\n" + (Path(folder) / f"{cell}.spice").read_text()
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.spice"
+    path.write_text(text + "\n")
+    return path
+
+
+def run_ngspice(deck):
+    try:
+        return spice.run(deck)
+    except RuntimeError as error:
+        fail(str(error))
+
+
+def read(path):
+    try:
+        return measure.read_wrdata(path)
+    except ValueError as error:
+        fail(str(error))
+
+
+def sources(name, bits, value, vdd):
+    # logic-driven pins reach the IP through 1 kOhm, as from a standard cell
+    lines = []
+    for bit in range(bits - 1, -1, -1):
+        level = vdd if (value >> bit) & 1 else 0.0
+        lines.append(f"V{name}{bit} {name}{bit}_src 0 {level}")
+        lines.append(f"R{name}{bit} {name}{bit}_src {name}{bit} 1k")
+    return lines
+
+
+def alters(name, bits, value, vdd):
+    return [f"alter v{name}{bit} dc={vdd if (value >> bit) & 1 else 0}" for bit in range(bits)]
+
+
+def control(data_name, probes, runs):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+             "save " + " ".join(probes)]
+    for index, (changes, analysis) in enumerate(runs):
+        lines += changes + [analysis, f"wrdata {data_name}{index}.dat " + " ".join(probes)]
+    return lines + ["quit", ".endc"]
+
+
+def transient(step, stop):
+    return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
+
+
+# ring with its real taps, divider, buffer, serializer load and bias; controls driven by sources
+def ring_lines(env, cells, title, control_source, band, ratio):
+    vdd = env["vdd"]
+    lines = [
+        title,
+        f".include {env['header']}",
+        f".include {cells}",
+        f".include {ROOT / 'benches' / 'serializer_load.spice'}",
+        f"Vdd vdd 0 {vdd}",
+        "Xbias vdd 0 vdd 0 0 nbias icp_ref vpre bias",
+        "Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias vdd ck_out ck_div vco",
+        "Xdiv vdd 0 ck_div 0 ratio1 ratio0 fb fb_b fb_clk win good div",
+        "Xobuf vdd 0 ck_out vdd clk_out obuf",
+        "Xload vdd 0 clk_out serializer_load",
+        "Cw_nbias nbias 0 20f", "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f",
+        "Cw_fb fb 0 13f", "Cw_fb_b fb_b 0 13f", "Cfb_clk fb_clk 0 10f", "Cwin win 0 5f", "Cgood good 0 5f",
+        f"Vva va_src 0 {control_source}", "Rva va_src va 1k",
+        f"Vvb vb_src 0 {control_source}", "Rvb vb_src vb 1k",
+        "Cicp icp_ref 0 20f",
+    ]
+    lines += sources("band", 5, band, vdd)
+    lines += sources("ratio", 2, calibration.RATIOS[ratio], vdd)
+    # a defined start, so the ring does not wait on its metastable point
+    return lines + [".ic v(xvco.n1)=0", ".options method=trap klu"]
+
+
+def ring_probe(env, cells, settings, name, ratio=20, stop=PROBE_STOP, retry=True):
+    vdd = env["vdd"]
+    settings = [tuple(setting) for setting in settings]
+    if not settings:
+        return []
+    lines = ring_lines(env, cells, "ring probe", f"{vdd / 2}", 0, ratio)
+    runs = []
+    for band, va, vb in settings:
+        changes = alters("band", 5, band, vdd) + [f"alter vva dc={va}", f"alter vvb dc={vb}"]
+        runs.append((changes, transient(RING_STEP, stop)))
+    lines += control(name, ["v(ck_out)"], runs) + [".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    found = []
+    for index in range(len(settings)):
+        data = read(Path(env["dir"]) / f"{name}{index}.dat")
+        edges = measure.crossings(data["time"], data["v(ck_out)"], vdd / 2, "rise")
+        edges = edges[edges > PROBE_FROM]
+        found.append(measure.frequency(edges) if edges.size >= PROBE_EDGES else None)
+
+    # the slowest bands at ss need a longer look
+    slow = [index for index, value in enumerate(found) if value is None]
+    if slow and retry:
+        again = ring_probe(env, cells, [settings[index] for index in slow], f"{name}_long", ratio,
+                           stop=SLOW_PROBE * stop, retry=False)
+        for index, value in zip(slow, again):
+            found[index] = value
+    if any(value is None for value in found):
+        fail(f"ring does not run at band, va, vb = {settings[found.index(None)]}")
+    return found
+
+
+def ring_curve(env, cells, band, volts, name, start, ratio=20):
+    """Ring frequency at start and at each common control voltage of one band, stepped in one transient.
+
+    The run starts at start (the mid tap), where every band finds its operating point. A fresh
+    operating point at 0.45 V fails to converge on some bands at ss, so the other points are
+    reached by stepping both controls within the run.
+    """
+    vdd = env["vdd"]
+    points = [start] + [float(v) for v in volts]
+    segment = CURVE_SETTLE + CURVE_MEASURE
+    edge = 100e-12
+    pwl = [(0.0, start)]
+    for index, level in enumerate(points[1:], start=1):
+        pwl += [(index * segment, points[index - 1]), (index * segment + edge, level)]
+    text = " ".join(f"{when:.6e} {level:.6f}" for when, level in pwl)
+    lines = ring_lines(env, cells, "ring curve", f"pwl({text})", band, ratio)
+    lines += control(name, ["v(ck_out)"], [([], transient(RING_STEP, len(points) * segment))]) + [".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    data = read(Path(env["dir"]) / f"{name}0.dat")
+    try:
+        return segment_frequencies(data, vdd, len(points), segment)
+    except ValueError as error:
+        fail(f"{name}: band {band}: {error}")
+
+
+def segment_frequencies(data, vdd, count, segment):
+    """Frequency over the last CURVE_MEASURE of each segment; the two halves must agree."""
+    edges = measure.crossings(data["time"], data["v(ck_out)"], vdd / 2, "rise")
+    found = []
+    for index in range(count):
+        stop = (index + 1) * segment
+        inside = edges[(edges > stop - CURVE_MEASURE) & (edges <= stop)]
+        if inside.size < CURVE_EDGES:
+            raise ValueError(f"{inside.size} ring edges in segment {index}, too slow to measure")
+        half = inside.size // 2
+        first, second = measure.frequency(inside[:half + 1]), measure.frequency(inside[half:])
+        if abs(second / first - 1) > CURVE_SETTLED:
+            raise ValueError(f"segment {index} still settling ({first:.6g} and {second:.6g} Hz)")
+        found.append(measure.frequency(inside))
+    return found
+
+
+def tap_voltages(env, cells, name="taps"):
+    """vpre of the bias block at each preset tap, from operating points."""
+    vdd = env["vdd"]
+    lines = [
+        "preset taps",
+        f".include {env['header']}",
+        f".include {cells}",
+        f"Vdd vdd 0 {vdd}",
+        "Xbias vdd 0 vdd tap1 tap0 nbias icp_ref vpre bias",
+        "Cw_nbias nbias 0 20f", "Cicp icp_ref 0 20f", "Cvpre vpre 0 10f",
+    ]
+    lines += sources("tap", 2, 0, vdd)
+    lines += [".control", "set numdgt=12"]
+    for tap, code in TAPS.items():
+        lines += alters("tap", 2, code, vdd) + ["op", f"echo \"tap_{tap} = $&v(vpre)\""]
+    lines += ["quit", ".endc", ".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return parse_taps(run_ngspice(deck), vdd)
+
+
+def parse_taps(log, vdd):
+    found = {}
+    for tap in TAPS:
+        values = re.findall(rf"^tap_{tap} = (\S+)\s*$", log, re.M)
+        if len(values) != 1:
+            fail(f"the tap deck printed {len(values)} values for tap {tap}")
+        try:
+            found[tap] = float(values[0])
+        except ValueError:
+            fail(f"tap {tap} reads {values[0]!r}")
+    # the ladder puts the taps at 0.4, 0.5 and 0.6 of vdd
+    for tap, share in (("low", 0.4), ("mid", 0.5), ("high", 0.6)):
+        if not math.isfinite(found[tap]) or abs(found[tap] / vdd - share) > 0.05:
+            fail(f"tap {tap} is at {found[tap]:.4f} V, not near {share} vdd")
+    return found
+
+
+def count(frequency, ratio, cycles):
+    """fb_clk rising edges over cycles reference periods; the counter's start phase can add one."""
+    return math.floor(cycles * frequency / (ratio * F_REF))
+
+
+class RingTable:
+    """Ring probes by band and control voltages, run in batches and kept for the rest of the bench.
+
+    The divider's ratio pins move the ring by under 1e-7 (band 10 at tt, ratio 16 against 20),
+    so every channel reads the same probes.
+    """
+
+    def __init__(self, env, cells, taps, name="probe", workers=1):
+        self.env, self.cells, self.taps, self.name, self.workers = env, cells, taps, name, workers
+        self.found = {}
+        self.batches = 0
+
+    @staticmethod
+    def key(band, va, vb):
+        return (int(band), round(float(va), 6), round(float(vb), 6))
+
+    def missing(self, wanted):
+        return list(dict.fromkeys(key for key in (self.key(*item) for item in wanted) if key not in self.found))
+
+    def fetch(self, wanted, ratio=20):
+        missing = self.missing(wanted)
+        if not missing:
+            return
+        name = f"{self.name}_{self.batches}"
+        self.batches += 1
+        parts = [missing[index::self.workers] for index in range(min(self.workers, len(missing)))]
+        if len(parts) == 1:
+            self.found.update(zip(missing, ring_probe(self.env, self.cells, missing, name, ratio)))
+            return
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            jobs = [pool.submit(ring_probe, self.env, self.cells, part, f"{name}_{index}", ratio)
+                    for index, part in enumerate(parts)]
+            for part, job in zip(parts, jobs):
+                self.found.update(zip(part, job.result()))
+
+    def __call__(self, band, va, vb):
+        return self.found[self.key(band, va, vb)]
+
+    def tap(self, band, tap):
+        volts = self.taps[tap]
+        return self(band, volts, volts)
+
+
+class Missing(Exception):
+    pass
+
+
+def search_step(table, ratio):
+    """The logic's band search on the probes known so far; Missing names the probes it needs next."""
+    taps = table.taps
+
+    def count_mid(band):
+        wanted = [(band, taps["mid"], taps["mid"])]
+        if table.missing(wanted):
+            raise Missing(wanted)
+        return count(table.tap(band, "mid"), ratio, calibration.SEARCH_CYCLES)
+
+    def count_tap(band, code):
+        # the final code and its neighbour are counted at both taps, so all four are asked at once
+        final = calibration.binary_search(count_mid)
+        neighbour = final + 1 if final < calibration.BAND_LAST else final - 1
+        wanted = [(each, taps[tap], taps[tap]) for each in (final, neighbour) for tap in ("low", "high")]
+        if table.missing(wanted):
+            raise Missing(wanted)
+        tap = {calibration.TAP_LOW: "low", calibration.TAP_HIGH: "high"}[code]
+        return count(table.tap(band, tap), ratio, calibration.SEARCH_CYCLES)
+
+    band, failed = calibration.choose_band(count_mid, count_tap)
+    counts = {tap: {} for tap in taps}
+    for (each, va, vb), value in sorted(table.found.items()):
+        for tap, volts in taps.items():
+            if va == vb == round(volts, 6):
+                counts[tap][each] = count(value, ratio, calibration.SEARCH_CYCLES)
+    return {"band": band, "failed": failed, "counts": counts}
+
+
+def band_searches(env, cells, ratios, table=None, limit=12):
+    """Band search of every ratio, each round's probes for all ratios in one deck."""
+    if table is None:
+        table = RingTable(env, cells, tap_voltages(env, cells))
+    results = {}
+    for _ in range(limit):
+        wanted = []
+        for ratio in ratios:
+            if ratio in results:
+                continue
+            try:
+                results[ratio] = search_step(table, ratio)
+            except Missing as missing:
+                wanted += missing.args[0]
+        if not wanted:
+            break
+        table.fetch(wanted)
+    if len(results) != len(ratios):
+        fail(f"band search did not finish in {limit} rounds")
+    for ratio, result in results.items():
+        if result["failed"]:
+            fail(f"band search at ratio {ratio} fails: band {result['band']} cannot reach the target")
+    return results
+
+
+def band_search(env, cells, ratio, table=None):
+    return band_searches(env, cells, [ratio], table)[ratio]
+
+
+def gain_from_frequencies(f_low, f_high, ratio):
+    count_low = count(f_low, ratio, calibration.GAIN_CYCLES)
+    count_high = count(f_high, ratio, calibration.GAIN_CYCLES)
+    difference = count_high - count_low
+    return {"count_low": count_low, "count_high": count_high, "difference": difference,
+            "trim": calibration.trim_from_count(difference)}
+
+
+def gain_measure(env, cells, band, ratio, table=None):
+    """Counts at the low and high taps over the gain window and the logic's trim (None is cal_fail)."""
+    if table is None:
+        table = RingTable(env, cells, tap_voltages(env, cells))
+    table.fetch([(band, table.taps[tap], table.taps[tap]) for tap in ("low", "high")], ratio)
+    return gain_from_frequencies(table.tap(band, "low"), table.tap(band, "high"), ratio)
+
+
+# pump pairs as in the loop top, each sample with its own bias, outputs held by one swept source
+def pump_lines(index):
+    tag = f"s{index}"
+    return [
+        f"Xbias_{tag} vdd 0 vdd 0 0 nbias_{tag} icp_{tag} vpre_{tag} bias",
+        f"Cw_icp_{tag} icp_{tag} 0 20f",
+        f"Xcp_a_{tag} vdd 0 up upb dn dnb vdd x2b_a t5 t4 t3 t2 t1 t0 icp_{tag} out_a_{tag} cp",
+        f"Xcp_b_{tag} vdd 0 up upb dn dnb en_b vdd t5 t4 t3 t2 t1 t0 icp_{tag} out_b_{tag} cp",
+        f"Va_{tag} vout out_a_{tag} 0",
+        f"Vb_{tag} vout out_b_{tag} 0",
+    ]
+
+
+def pump_curves(env, cells, trim, samples=1, seed=1, fallback=False, mismatch=False, name=None):
+    """Up and down currents against the output voltage for every sample, pumps as in the loop top.
+
+    Fallback turns pump B off and doubles pump A (x2b low), as the dual bit does.
+    """
+    vdd = env["vdd"]
+    name = name or f"pump_{'fallback' if fallback else 'dual'}_t{trim}{'_mm' if mismatch else ''}"
+    low, high, _ = PUMP_VOLTS
+    lines = [f"pump currents, trim {trim}"]
+    if mismatch:
+        # the first seed option wins, so it goes ahead of the header's own
+        lines.append(f".option seed={seed}")
+    lines.append(f".include {env['header']}")
+    if mismatch:
+        lines.append(".param MC_MM_SWITCH=1")
+    lines += [f".include {cells}", f"Vdd vdd 0 {vdd}"]
+
+    # output ramped up with the up switches on, then down with the down switches on.
+    # a dc sweep of this deck needs gmin stepping at every point, so the ramps are slow transients
+    settle, ramp, hold = PUMP_RAMP
+    up_end = settle + ramp
+    down_start = up_end + hold
+    swap = up_end + hold / 2
+    lines.append(f"Vout vout 0 pwl(0 {low} {settle:.4e} {low} {up_end:.4e} {high} "
+                 f"{down_start:.4e} {high} {down_start + ramp:.4e} {low})")
+    for pin, first in (("up", vdd), ("upb", 0.0), ("dn", 0.0), ("dnb", vdd)):
+        second = vdd - first
+        lines += [f"V{pin} {pin}_src 0 pwl(0 {first} {swap:.4e} {first} {swap + 1e-9:.4e} {second})",
+                  f"R{pin} {pin}_src {pin} 1k"]
+    dual = 0.0 if fallback else vdd
+    lines += [f"Vx2b_a x2b_a_src 0 {dual}", "Rx2b_a x2b_a_src x2b_a 1k",
+              f"Ven_b en_b_src 0 {dual}", "Ren_b en_b_src en_b 1k"]
+    lines += sources("t", 6, trim, vdd)
+    for index in range(samples):
+        lines += pump_lines(index)
+    lines.append(".options method=trap klu")
+    probes = ["v(vout)"] + [f"i(v{pump}_s{index})" for index in range(samples) for pump in "ab"]
+    lines += control(name, probes, [([], transient(PUMP_STEP, down_start + ramp))]) + [".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    try:
+        return pump_tables(read(Path(env["dir"]) / f"{name}0.dat"), samples, (settle, up_end),
+                           (down_start, down_start + ramp))
+    except ValueError as error:
+        fail(f"{name}: {error}")
+
+
+def pump_tables(data, samples, up_span, down_span):
+    """Volts and, per sample, pump a and b up and down currents in A, both positive."""
+    low, high, step = PUMP_VOLTS
+    volts = np.round(np.arange(low, high + step / 2, step), 6)
+    time, vout = data["time"], data["v(vout)"]
+    spans = {}
+    for side, (start, stop) in (("up", up_span), ("dn", down_span)):
+        # a picosecond either way, since the breakpoints are printed to four digits
+        inside = (time >= start - 1e-12) & (time <= stop + 1e-12)
+        order = np.argsort(vout[inside])
+        if np.count_nonzero(inside) < volts.size or vout[inside][order][0] > low + 1e-3 \
+                or vout[inside][order][-1] < high - 1e-3:
+            raise ValueError(f"the {side} ramp does not cover {low} to {high} V")
+        spans[side] = (inside, order)
+    curves = []
+    for index in range(samples):
+        pair = {}
+        for pump in ("a", "b"):
+            column = f"i(v{pump}_s{index})"
+            if column not in data:
+                raise ValueError(f"{column} is not in the simulation output")
+            pair[pump] = {}
+            for side, (inside, order) in spans.items():
+                current = np.interp(volts, vout[inside][order], data[column][inside][order])
+                # the ammeter runs from vout into the pump, so current the pump sources reads negative
+                pair[pump][side] = -current if side == "up" else current
+        curves.append(pair)
+    return volts, curves
+
+
+def net_mismatch(volts, curves, at):
+    """A-against-B net charge per edge at voltage at, as a share of the sample's own pump current.
+
+    In lock both switches of a pump conduct for the reset width, so its net charge per edge is
+    (up - down) times that width. The width is common to A and B and cancels in the share.
+    """
+    shares = []
+    for pair in curves:
+        value = {(pump, side): float(np.interp(at, volts, pair[pump][side])) for pump in ("a", "b")
+                 for side in ("up", "dn")}
+        current = np.mean(list(value.values()))
+        if not current > 0:
+            fail(f"a pump sample carries no current at {at} V")
+        net_a = value[("a", "up")] - value[("a", "dn")]
+        net_b = value[("b", "up")] - value[("b", "dn")]
+        shares.append((net_a - net_b) / current)
+    return shares
+
+
+def three_sigma(values):
+    """Magnitude of the mean plus three standard deviations."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        fail(f"three sigma needs at least two finite samples, got {values.tolist()}")
+    return float(abs(np.mean(values)) + 3 * np.std(values, ddof=1))
+
+
+def pump_mismatch(env, cells, trim, samples=10, seed=1, name=None):
+    """3 sigma A-against-B net charge mismatch per edge in dual mode, as a fraction, fixed-seed samples.
+
+    The loop applies it as pump A up by half and pump B down by half.
+    """
+    volts, curves = pump_curves(env, cells, trim, samples, seed, mismatch=True, name=name)
+    shares = net_mismatch(volts, curves, env["vdd"] / 2)
+    return {"three_sigma": three_sigma(shares), "samples": shares, "volts": volts, "curves": curves}
+
+
+# preset through the tap sequence of the gain measure: bias, filter and both pumps with their
+# detectors held in reset, as in the loop top
+def preset_sequence(env, cells, trim, wait_cycles, after_cycles=0, name="preset_sequence", step=20e-9):
+    """vi, va and vb through mid, low, high and back to mid; the state at release after wait_cycles.
+
+    The ring is parked (en low), because a running ring needs picosecond steps over tens of
+    microseconds; its control inputs still load va and vb.
+    """
+    vdd = env["vdd"]
+    period = 1 / F_REF
+    hold = (calibration.SKIP_CYCLES + calibration.GAIN_CYCLES) * period
+    to_low, to_high, to_mid = period, period + hold, period + 2 * hold
+    release = to_mid + wait_cycles * period
+    stop = release + after_cycles * period + period
+    lines = [
+        "preset tap sequence",
+        f".include {env['header']}",
+        f".include {cells}",
+        f"Vdd vdd 0 {vdd}",
+        "Xbias vdd 0 en tap1 tap0 nbias icp_ref vpre bias",
+        "Xpfd_a vdd 0 ref fb en preset up_a upb_a dn_a dnb_a pfd",
+        "Xcp_a vdd 0 up_a upb_a dn_a dnb_a en dual trim5 trim4 trim3 trim2 trim1 trim0 icp_ref va cp",
+        "Xpfd_b vdd 0 ref_b fb_b dual preset up_b upb_b dn_b dnb_b pfd",
+        "Xcp_b vdd 0 up_b upb_b dn_b dnb_b dual vdd trim5 trim4 trim3 trim2 trim1 trim0 icp_ref vb cp",
+        "Xlf vdd 0 va vb vi preset vpre lf",
+        "Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias park ck_out ck_div vco",
+        "Cw_va va 0 10f", "Cw_vb vb 0 10f", "Cw_nbias nbias 0 20f", "Cw_icp icp_ref 0 20f",
+        "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f",
+    ]
+    for node in ("ref", "ref_b", "fb", "fb_b"):
+        lines += [f"V{node} {node}_src 0 0", f"R{node} {node}_src {node} 1k"]
+    for pin, level in (("en", vdd), ("dual", 0.0), ("preset", vdd), ("park", 0.0)):
+        lines += [f"V{pin} {pin}_src 0 {level}", f"R{pin} {pin}_src {pin} 1k"]
+    lines += sources("trim", 6, trim, vdd)
+    lines += sources("band", 5, 0, vdd)
+
+    # tap pins: mid, then low and high for the gain measure's skip and count, then mid
+    edge = 100e-12
+    for bit in (1, 0):
+        levels = [(TAPS[tap] >> bit) & 1 for tap in ("mid", "low", "high", "mid")]
+        points = [(0.0, levels[0])]
+        for when, level, before in zip((to_low, to_high, to_mid), levels[1:], levels):
+            points += [(when, before), (when + edge, level)]
+        text = " ".join(f"{when:.6e} {vdd * level}" for when, level in points)
+        lines += [f"Vtap{bit} tap{bit}_src 0 pwl({text})", f"Rtap{bit} tap{bit}_src tap{bit} 1k"]
+
+    lines.append(".options method=trap")
+    probes = ["v(vi)", "v(va)", "v(vb)", "v(vpre)"]
+    lines += control(name, probes, [([], f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")]) + [".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    data = read(Path(env["dir"]) / f"{name}0.dat")
+    try:
+        return settling(data, {"low": to_low, "high": to_high, "mid": to_mid}, period)
+    except ValueError as error:
+        fail(f"{name}: {error}")
+
+
+def settling(data, changes, period):
+    """Errors of vi, va and vb from their settled mid-tap values, after each tap change.
+
+    The run starts at its operating point on the mid tap, so the first sample is the settled state.
+    """
+    time = data["time"]
+    if time[0] != 0.0 or time[-1] <= changes["mid"]:
+        raise ValueError("the run does not cover the return to the mid tap")
+    settled = {node: float(data[f"v({node})"][0]) for node in ("vi", "va", "vb")}
+    result = {"settled": settled, "time": time - changes["mid"]}
+    for node in ("vi", "va", "vb"):
+        result[node] = data[f"v({node})"] - settled[node]
+    # end of each hold, as a check that the low and high taps were reached
+    for tap in ("low", "high"):
+        end = changes["high"] if tap == "low" else changes["mid"]
+        result[f"vi_{tap}"] = float(np.interp(end - period, time, data["v(vi)"]))
+    return result
+
+
+def error_at(result, cycles, node="vi"):
+    """Error of node at release, cycles reference periods after the return to the mid tap."""
+    when = cycles / F_REF
+    if not result["time"][0] <= when <= result["time"][-1]:
+        fail(f"release at {cycles} cycles is outside the run")
+    return float(np.interp(when, result["time"], result[node]))

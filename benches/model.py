@@ -1,0 +1,514 @@
+import math
+import resource
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+from blocks import control, fail, read, run_ngspice, sources  # noqa: E402
+from daltwin import calibration, measure  # noqa: E402
+from daltwin.model import (ParameterError, enable_sweep, load_params, lock_time, mode_switch,  # noqa: E402
+                           settled, small_signal)
+from divider_check import analyse, check_divider  # noqa: E402
+
+RATIOS = (16, 18, 20)
+PERIOD = 1 / calibration.F_REF_HZ
+CURVE_ENDS = (0.45, 1.35)
+MISMATCH_SAMPLES = 10
+MISMATCH_SEED = 1
+BW_WINDOW = (2.0, 4.0)
+AC_FREQUENCY = 1e6
+PFD_EDGE = 150e-12
+PFD_STEP = 10e-12
+PFD_CYCLES = 3
+WORKERS = 2
+
+
+# filter values from an ac run at the corner
+def filter_deck(env, cells, name="filter"):
+    """R, C1 and C2 of the lf cell, C2 as the loop sees it with the ring's input, and the preset path."""
+    vdd = env["vdd"]
+    mid = vdd / 2
+    lines = [
+        "filter values",
+        f".include {env['header']}",
+        f".include {cells}",
+        f"Vdd vdd 0 {vdd}",
+        "Voff off_src 0 0", "Roff off_src off 1k",
+        f"Von on_src 0 {vdd}", "Ron on_src on 1k",
+    ]
+    # one lf per driven node, every other node held by a source at mid-rail
+    for tag, driven, preset in (("a", "va", "off"), ("i", "vi", "off"), ("g", "vpre", "on"),
+                                ("r", "va", "off")):
+        for node in ("va", "vb", "vi"):
+            stimulus = " ac 1" if node == driven else ""
+            lines.append(f"V{node}_{tag} {node}_{tag} 0 {mid}{stimulus}")
+        vpre = f"vpre_{tag}"
+        lines.append(f"Vpre_{tag} {vpre} 0 {mid}" + (" ac 1" if driven == "vpre" else ""))
+        lines.append(f"Xlf_{tag} vdd 0 va_{tag} vb_{tag} vi_{tag} {preset} {vpre} lf")
+    # the ring's control inputs and the loop top's wire on va
+    lines += ["Xbias vdd 0 vdd 0 0 nbias icp_ref vpre_bias bias", "Cw_nbias nbias 0 20f", "Cicp icp_ref 0 20f",
+              "Xvco vdd 0 va_r vb_r band4 band3 band2 band1 band0 nbias vdd ck_out ck_div vco",
+              "Cw_va va_r 0 10f", "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f"]
+    lines += sources("band", 5, 0, vdd)
+    # tap resistance of the bias block at the mid tap
+    lines += ["Xtap vdd 0 vdd 0 0 nbias_t icp_t vpre_t bias", "Cw_nbias_t nbias_t 0 20f",
+              "Cicp_t icp_t 0 20f", "Itap 0 vpre_t dc 0 ac 1"]
+    currents = {"y_va": "i(vva_a)", "y_vi": "i(vvi_i)", "y_gate": "i(vvi_g)", "y_ring": "i(vva_r)"}
+    lines += [".control", f"ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}"]
+    for key, vector in currents.items() | {"z_tap": "v(vpre_t)"}.items():
+        lines += [f"let {key}_re = real({vector})", f"let {key}_im = imag({vector})",
+                  f"echo \"{key} = $&{key}_re $&{key}_im\""]
+    lines += ["quit", ".endc", ".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return filter_values(run_ngspice(deck))
+
+
+def complex_lines(log, keys):
+    found = {}
+    for key in keys:
+        values = [line.split("=", 1)[1].split() for line in log.splitlines()
+                  if line.split("=", 1)[0].strip() == key]
+        if len(values) != 1 or len(values[0]) != 2:
+            fail(f"the filter run printed {len(values)} lines for {key}")
+        try:
+            found[key] = complex(float(values[0][0]), float(values[0][1]))
+        except ValueError:
+            fail(f"{key} reads {values[0]}")
+    return found
+
+
+def filter_values(log, frequency=AC_FREQUENCY):
+    """Filter elements from the admittances; a source sinks the current it drives, so each reads negative."""
+    y = complex_lines(log, ("y_va", "y_vi", "y_gate", "y_ring", "z_tap"))
+    omega = 2 * math.pi * frequency
+    y_va, y_vi, y_ring = -y["y_va"], -y["y_vi"], -y["y_ring"]
+    # the held vi source takes the gate's current, so it reads positive
+    y_gate = y["y_gate"]
+    values = {
+        "r_ohm": 1 / y_va.real,
+        "r_from_vi_ohm": 2 / y_vi.real,
+        "c1_f": y_vi.imag / omega,
+        "c2_f": y_va.imag / omega,
+        "c2_loaded_f": y_ring.imag / omega,
+        "r_gate_ohm": 1 / y_gate.real if y_gate.real > 0 else math.inf,
+        "r_preset_ohm": y["z_tap"].real,
+    }
+    for key, value in values.items():
+        if not math.isfinite(value) or value <= 0:
+            fail(f"filter {key} reads {value}")
+    if abs(values["r_from_vi_ohm"] / values["r_ohm"] - 1) > 0.05:
+        fail(f"the two halves of the filter differ: {values['r_ohm']:.4g} and {values['r_from_vi_ohm']:.4g} Ohm")
+    return values
+
+
+# detector timing with the pump as its load, reference and feedback in phase
+def pfd_deck(env, cells, trim, name="pfd_timing"):
+    vdd = env["vdd"]
+    width = PERIOD / 2 - PFD_EDGE
+    start = PERIOD / 4
+    stop = start + (PFD_CYCLES + 0.3) * PERIOD
+    lines = [
+        "detector reset width",
+        f".include {env['header']}",
+        f".include {cells}",
+        f"Vdd vdd 0 {vdd}",
+    ]
+    # both inputs through 100 Ohm into a kit inverter, inverted sources so the inverters give rising edges
+    for node in ("ref", "fb"):
+        lines += [f"V{node}_src {node}_src 0 pulse({vdd} 0 {start:.6e} {PFD_EDGE:.3e} {PFD_EDGE:.3e} "
+                  f"{width:.6e} {PERIOD:.6e})",
+                  f"R{node} {node}_src {node}_drive 100",
+                  f"XM{node}_n {node} {node}_drive 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 "
+                  "ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                  f"XM{node}_p {node} {node}_drive vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 "
+                  "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"Cw_{node} {node} 0 8f"]
+    lines += [
+        f"Ven en_src 0 {vdd}", "Ren en_src en 1k",
+        "Vhold hold_src 0 0", "Rhold hold_src hold 1k",
+        "Xpfd vdd 0 ref fb en hold up upb dn dnb pfd",
+        "Xbias vdd 0 vdd 0 0 nbias icp_ref vpre bias", "Cw_nbias nbias 0 20f", "Cw_icp icp_ref 0 20f",
+        "Xcp vdd 0 up upb dn dnb vdd vdd trim5 trim4 trim3 trim2 trim1 trim0 icp_ref out cp",
+        f"Vout out 0 {vdd / 2}",
+        "Cw_up up 0 3f", "Cw_upb upb 0 3f", "Cw_dn dn 0 3f", "Cw_dnb dnb 0 3f",
+        ".options method=trap",
+    ]
+    lines += sources("trim", 6, trim, vdd)
+    probes = ["v(ref)", "v(up)", "v(dn)", "i(vout)"]
+    lines += control(name, probes, [([], blocks.transient(PFD_STEP, stop))]) + [".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    try:
+        return pfd_timing(read(Path(env["dir"]) / f"{name}0.dat"), vdd)
+    except ValueError as error:
+        fail(f"{name}: {error}")
+
+
+def pfd_timing(data, vdd):
+    """Up and down pulse widths, their overlap and the net charge, at the last reference edge."""
+    time = data["time"]
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    if ref.size < 2:
+        raise ValueError(f"only {ref.size} reference edges")
+    edge = ref[-1]
+    pulses = {}
+    for node in ("up", "dn"):
+        rises = measure.crossings(time, data[f"v({node})"], vdd / 2, "rise")
+        falls = measure.crossings(time, data[f"v({node})"], vdd / 2, "fall")
+        rises = rises[(rises > edge - 0.25 * PERIOD) & (rises < edge + 0.25 * PERIOD)]
+        if rises.size != 1:
+            raise ValueError(f"{rises.size} {node} pulses at the last reference edge")
+        falls = falls[falls > rises[0]]
+        if falls.size == 0 or falls[0] - rises[0] > 0.25 * PERIOD:
+            raise ValueError(f"the {node} pulse does not end")
+        pulses[node] = (rises[0], falls[0])
+    overlap = min(pulses["up"][1], pulses["dn"][1]) - max(pulses["up"][0], pulses["dn"][0])
+
+    # net charge over the last whole period; the pump sources current into the held output
+    inside = (time >= edge - 0.5 * PERIOD) & (time <= edge + 0.25 * PERIOD)
+    if time[-1] < edge + 0.25 * PERIOD - 1e-12:
+        raise ValueError("the run ends before the last pulse has settled")
+    charge = -float(np.trapezoid(data["i(vout)"][inside], time[inside]))
+    return {
+        "up_s": pulses["up"][1] - pulses["up"][0],
+        "dn_s": pulses["dn"][1] - pulses["dn"][0],
+        "overlap_s": overlap,
+        "charge_c": charge,
+    }
+
+
+# divider delay from the divider check's own run
+def divider_delays(workdir, vdd):
+    data = read(Path(workdir) / "divider_check.dat")
+    delays = {}
+    for ratio in RATIOS:
+        name = f"r{ratio}"
+        try:
+            found = analyse(data["time"], data[f"v(ck_{name})"], data[f"v(fb_{name})"], data[f"v(fb_b_{name})"],
+                            vdd, ratio)
+        except (KeyError, RuntimeError) as error:
+            fail(f"divider delay at ratio {ratio}: {error}")
+        delays[ratio] = delay_from_edges(found["ck_rise"], found["fb_rise"])
+    return delays
+
+
+def delay_from_edges(clock, out):
+    """Median time from the latest clock rise to each output rise.
+
+    fb carries no mark of the ring edge that moved it, so a delay longer than a ring period
+    reads modulo that period (under a degree of phase margin at these bandwidths).
+    """
+    clock = np.sort(np.asarray(clock, dtype=float))
+    delays = []
+    for edge in np.asarray(out, dtype=float):
+        before = clock[clock <= edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise ValueError("no clock edge before an output edge")
+    return float(np.median(delays))
+
+
+# ring curves and pumps
+def curve_steps(taps):
+    # down from the mid tap first, then up, so each step stays within the band's fine range
+    return [taps["low"], CURVE_ENDS[0], taps["high"], CURVE_ENDS[1]]
+
+
+def ring_curve(env, cells, band, taps):
+    steps = curve_steps(taps)
+    found = blocks.ring_curve(env, cells, band, steps, f"curve_band{band}", taps["mid"])
+    order = np.argsort([taps["mid"]] + steps)
+    return np.array([taps["mid"]] + steps)[order], np.array(found)[order]
+
+
+def deviation(volts, current):
+    # largest departure over the compliance range from the current at mid-rail
+    middle = np.interp(0.5 * (volts[0] + volts[-1]), volts, current)
+    return float(np.max(np.abs(current / middle - 1)))
+
+
+def pump_figures(volts, curves, fallback):
+    pair = curves[0]
+    sides = [pair["a"]["up"], pair["a"]["dn"]] + ([] if fallback else [pair["b"]["up"], pair["b"]["dn"]])
+    return max(deviation(volts, side) for side in sides)
+
+
+def updn_three_sigma(volts, curves, at):
+    # pump A's own up-against-down share over the samples, of its own current
+    shares = []
+    for pair in curves:
+        up, dn = (float(np.interp(at, volts, pair["a"][side])) for side in ("up", "dn"))
+        shares.append((up - dn) / (0.5 * (up + dn)))
+    return blocks.three_sigma(shares)
+
+
+# parameter files
+def toml_value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return f"{float(value):.9g}"
+
+
+def write_params(path, table):
+    lines = ["# written by benches/model.py from the block runs at this corner"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in table.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def channel_params(corner, ratio, mode, env, ring, pumps, mismatch, blocks_found):
+    """Model parameters of one channel and mode from the block runs."""
+    volts, nominal = pumps
+    pair = nominal[0]
+    if mode == "dual":
+        # pump A up by half the 3 sigma A-against-B mismatch and pump B down by half, as the loop runs
+        up_a = pair["a"]["up"] * (1 + mismatch["a_b"] / 2)
+        up_b = pair["b"]["up"] * (1 - mismatch["a_b"] / 2)
+        dn_a, dn_b = pair["a"]["dn"], pair["b"]["dn"]
+    else:
+        # pump A alone, its own 3 sigma up-against-down mismatch added to up
+        up_a = pair["a"]["up"] * (1 + mismatch["up_dn"])
+        dn_a = pair["a"]["dn"]
+        up_b = dn_b = np.zeros_like(volts)
+    middle = env["vdd"] / 2
+    icp_a = float(np.interp(middle, volts, 0.5 * (up_a + dn_a)))
+    icp_b = float(np.interp(middle, volts, 0.5 * (up_b + dn_b)))
+    ring_v, ring_hz = ring
+    kv = float(np.interp(middle, ring_v, np.gradient(ring_hz, ring_v)))
+    lf, pfd, divider, release = (blocks_found[key] for key in ("lf", "pfd", "divider", "release"))
+    return {
+        "name": f"{corner}_n{ratio}_{mode}",
+        "mode": mode,
+        "n": ratio,
+        "f_ref_hz": calibration.F_REF_HZ,
+        "icp_a": icp_a,
+        "icp_b": icp_b,
+        "r_ohm": lf["r_ohm"],
+        "c1_f": lf["c1_f"],
+        "c2_f": lf["c2_loaded_f"],
+        "kv_hz_per_v": kv,
+        "ring_v": list(ring_v),
+        "ring_hz": list(ring_hz),
+        "pump_v": list(volts),
+        "pump_up_a": list(up_a),
+        "pump_dn_a": list(dn_a),
+        "pump_up_b": list(up_b),
+        "pump_dn_b": list(dn_b),
+        "reset_width_s": 0.5 * (pfd["up_s"] + pfd["dn_s"]),
+        "div_delay_s": divider["delay"][ratio],
+        "skew_s": 1e-12 * divider["counts"][ratio]["skew_ps"],
+        "ref_duty": env["duty"],
+        "vdd": env["vdd"],
+        "r_preset_ohm": lf["r_preset_ohm"],
+        "r_gate_ohm": lf["r_gate_ohm"],
+        "release_tap": release["tap"] / env["vdd"],
+        "release_va": release["va"],
+        "release_vb": release["vb"],
+        "release_vi": release["vi"],
+    }
+
+
+def run_model(path, sweeps):
+    """Model figures of one parameter file, in its own mode."""
+    params = load_params(path)
+    mode = params.mode
+    found = small_signal(params, mode)
+    result = {"bw_mhz": found["bw_mhz"], "pm_deg": found["pm_deg"], "kv_mhz_per_v": found["kv_mhz_per_v"],
+              "v_lock_v": found["v_lock_v"]}
+    result["spur_dbc"] = settled(params, mode)["spur_dbc"]
+    result["lock_us"] = lock_time(params, mode)["lock_us"]
+    if sweeps:
+        result["false_locks"] = enable_sweep(params, mode)["false_locks"]
+        if mode == "dual":
+            switch = mode_switch(params)
+            result["switch_excursion_ps"] = switch["excursion_ps"]
+            result["switch_half_period"] = switch["half_period"]
+            result["switch_not_locked"] = switch["not_locked"]
+    return result
+
+
+def bw_worst(values, window=BW_WINDOW):
+    """The value furthest outside the window or, if all are inside, the one nearest an edge."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        fail(f"bandwidths {values.tolist()} are missing or not finite")
+    margins = np.minimum(values - window[0], window[1] - values)
+    return float(values[int(np.argmin(margins))])
+
+
+def cpu_seconds():
+    # this process and every finished child, ngspice and the model workers included
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    start_wall, start_cpu = time.time(), cpu_seconds()
+    env = blocks.environment()
+    if "duty" not in env:
+        fail("SIGNOFF_REF_DUTY is not set")
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    cells = blocks.cell_library(env["netlist"], {}, env["dir"])
+    found = {}
+
+    # band search, each round's probes split over both workers
+    taps = blocks.tap_voltages(env, cells)
+    table = blocks.RingTable(env, cells, taps, workers=WORKERS)
+    searches = blocks.band_searches(env, cells, RATIOS, table)
+    search_wall = time.time() - start_wall
+
+    # gain measure and trim, from the probes the search already made
+    gains = {ratio: blocks.gain_measure(env, cells, searches[ratio]["band"], ratio, table) for ratio in RATIOS}
+    for ratio, gain in gains.items():
+        if gain["trim"] is None:
+            fail(f"the gain measure at ratio {ratio} reads D = {gain['difference']}, which is cal_fail")
+    trims = sorted({gain["trim"] for gain in gains.values()})
+
+    # divider, filter, ring curves, the pumps at every commanded trim, the detector and the preset
+    # longest runs first
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        mismatch_job = pool.submit(blocks.pump_mismatch, env, cells, trims[0], MISMATCH_SAMPLES, MISMATCH_SEED)
+        bands = sorted({searches[ratio]["band"] for ratio in RATIOS})
+        curve_jobs = {band: pool.submit(ring_curve, env, cells, band, taps) for band in bands}
+        preset_job = pool.submit(blocks.preset_sequence, env, cells, gains[20]["trim"],
+                                 calibration.ACQUIRE_WAIT_CYCLES)
+        pfd_job = pool.submit(pfd_deck, env, cells, gains[20]["trim"])
+        divider = pool.submit(check_divider, env["header"], cells, env["dir"] / "divider", vdd)
+        pump_jobs = {(trim, fallback): pool.submit(blocks.pump_curves, env, cells, trim, fallback=fallback)
+                     for trim in trims for fallback in (False, True)}
+        lf = pool.submit(filter_deck, env, cells)
+        curves = {band: job.result() for band, job in curve_jobs.items()}
+        mismatch = mismatch_job.result()
+        pumps = {key: job.result() for key, job in pump_jobs.items()}
+        found["pfd"] = pfd_job.result()
+        sequence = preset_job.result()
+        found["lf"] = lf.result()
+        try:
+            counts = divider.result()
+        except RuntimeError as error:
+            fail(f"divider check failed: {error}")
+    found["divider"] = {"counts": counts, "delay": divider_delays(env["dir"] / "divider", vdd)}
+
+    # block figures
+    print(f"search_wall_s = {search_wall:.1f}")
+    print(f"block_wall_s = {time.time() - start_wall:.1f}")
+    lf = found["lf"]
+    print(f"lf_r_kohm = {1e-3 * lf['r_ohm']:.3f}")
+    print(f"lf_c1_pf = {1e12 * lf['c1_f']:.4f}")
+    print(f"lf_c2_pf = {1e12 * lf['c2_f']:.4f}")
+    print(f"lf_c2_loaded_pf = {1e12 * lf['c2_loaded_f']:.4f}")
+    print(f"preset_gate_kohm = {1e-3 * lf['r_gate_ohm']:.3f}")
+    print(f"preset_tap_kohm = {1e-3 * lf['r_preset_ohm']:.3f}")
+    for tap, volts in taps.items():
+        print(f"tap_{tap}_v = {volts:.5f}")
+    pfd = found["pfd"]
+    print(f"pfd_up_ps = {1e12 * pfd['up_s']:.2f}")
+    print(f"pfd_dn_ps = {1e12 * pfd['dn_s']:.2f}")
+    print(f"pfd_overlap_ps = {1e12 * pfd['overlap_s']:.2f}")
+    # the pump's own current at mid-rail, not the commanded one, since the unit moves with the corner
+    volts, nominal = pumps[(gains[20]["trim"], False)]
+    icp_20 = float(np.interp(vdd / 2, volts, 0.5 * (nominal[0]["a"]["up"] + nominal[0]["a"]["dn"])))
+    print(f"pump_unit_ua = {1e6 * icp_20 / (1 + gains[20]['trim']):.4f}")
+    print(f"pump_q_edge_pct = {100 * pfd['charge_c'] / (icp_20 * pfd['overlap_s']):.3f}")
+    for ratio in RATIOS:
+        print(f"div{ratio}_skew_ps = {found['divider']['counts'][ratio]['skew_ps']:.2f}")
+        print(f"div{ratio}_delay_ps = {1e12 * found['divider']['delay'][ratio]:.1f}")
+
+    for ratio in RATIOS:
+        band, gain = searches[ratio]["band"], gains[ratio]
+        print(f"band_n{ratio} = {band}")
+        print(f"count_d_n{ratio} = {gain['difference']}")
+        print(f"trim_n{ratio} = {gain['trim']}")
+        f_mid = table.tap(band, "mid")
+        print(f"band_offset_n{ratio}_pct = {100 * (f_mid / (ratio * calibration.F_REF_HZ) - 1):.3f}")
+
+    shares = np.array(mismatch["samples"])
+    a_b = mismatch["three_sigma"]
+    up_dn = updn_three_sigma(mismatch["volts"], mismatch["curves"], vdd / 2)
+    print(f"pump_mismatch_3sigma_pct = {100 * a_b:.3f}")
+    print(f"pump_mismatch_mean_pct = {100 * float(np.mean(shares)):.3f}")
+    print(f"pump_mismatch_trim = {trims[0]}")
+    print(f"pump_updn_3sigma_pct = {100 * up_dn:.3f}")
+    print(f"pump_dev_dual_pct = {100 * max(pump_figures(*pumps[(t, False)], False) for t in trims):.3f}")
+    print(f"pump_dev_fallback_pct = {100 * max(pump_figures(*pumps[(t, True)], True) for t in trims):.3f}")
+
+    wait = calibration.ACQUIRE_WAIT_CYCLES
+    release = {node: sequence["settled"][node] + blocks.error_at(sequence, wait, node) for node in ("va", "vb", "vi")}
+    release["tap"] = sequence["settled"]["vi"]
+    found["release"] = release
+    print(f"preset_wait_cycles = {wait}")
+    print(f"preset_vi_error_mv = {1e3 * (release['vi'] - release['tap']):.3f}")
+
+    # parameter files and the model, two processes
+    files = {}
+    for ratio in RATIOS:
+        band, trim = searches[ratio]["band"], gains[ratio]["trim"]
+        ring = curves[band]
+        for mode in ("dual", "fallback"):
+            table_params = channel_params(env["corner"], ratio, mode, env, ring, pumps[(trim, mode == "fallback")],
+                                          {"a_b": a_b, "up_dn": up_dn}, found)
+            path = env["dir"] / f"model_n{ratio}_{mode}.toml"
+            write_params(path, table_params)
+            files[(ratio, mode)] = path
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {key: pool.submit(run_model, path, True) for key, path in files.items()}
+        results = {}
+        for key, job in jobs.items():
+            try:
+                results[key] = job.result()
+            except ParameterError as error:
+                fail(f"the model cannot run {files[key]}: {error}")
+
+    # per channel, for the datasheet
+    for (ratio, mode), result in sorted(results.items()):
+        for key in ("bw_mhz", "pm_deg", "spur_dbc", "lock_us", "false_locks"):
+            name = key.replace("_", f"_{mode}_n{ratio}_", 1) if key != "false_locks" else f"false_locks_{mode}_n{ratio}"
+            print(f"{name} = {result[key]:.4g}" if isinstance(result[key], float) else f"{name} = {result[key]}")
+        if mode == "dual":
+            print(f"kv_n{ratio}_mhz_per_v = {result['kv_mhz_per_v']:.2f}")
+            print(f"v_lock_n{ratio}_v = {result['v_lock_v']:.4f}")
+            print(f"switch_excursion_n{ratio}_ps = {result['switch_excursion_ps']:.2f}")
+            print(f"switch_half_period_n{ratio} = {result['switch_half_period']}")
+
+    # rows
+    dual = [results[(ratio, "dual")] for ratio in RATIOS]
+    fallback = [results[(ratio, "fallback")] for ratio in RATIOS]
+    print(f"spur_0g8_dbc = {results[(16, 'dual')]['spur_dbc']:.2f}")
+    print(f"spur_0g9_dbc = {results[(18, 'dual')]['spur_dbc']:.2f}")
+    print(f"spur_1g0_model_dbc = {results[(20, 'dual')]['spur_dbc']:.2f}")
+    print(f"spur_fallback_dbc = {measure.worst([r['spur_dbc'] for r in fallback], 'max'):.2f}")
+    for mode, group in (("dual", dual), ("fallback", fallback)):
+        bws = [r["bw_mhz"] for r in group]
+        print(f"bw_{mode}_mhz = {bw_worst(bws):.4f}")
+        print(f"bw_{mode}_min_mhz = {min(bws):.4f}")
+        print(f"bw_{mode}_max_mhz = {max(bws):.4f}")
+        print(f"pm_{mode}_deg = {measure.worst([r['pm_deg'] for r in group], 'min'):.2f}")
+        print(f"lock_{mode}_us = {measure.worst([r['lock_us'] for r in group], 'max'):.3f}")
+        print(f"false_locks_{mode} = {sum(r['false_locks'] for r in group)}")
+    print(f"switch_excursion_ps = {measure.worst([r['switch_excursion_ps'] for r in dual], 'max'):.2f}")
+    print(f"switch_half_period = {sum(r['switch_half_period'] for r in dual)}")
+    print(f"switch_not_locked = {sum(r['switch_not_locked'] for r in dual)}")
+    print(f"model_wall_s = {time.time() - start_wall:.1f}")
+    print(f"model_cpu_s = {cpu_seconds() - start_cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,269 @@
+import numpy as np
+import pytest
+
+import blocks
+from daltwin import calibration
+
+VDD = 1.8
+TAPS = {"mid": 0.9, "low": 0.72, "high": 1.08}
+
+
+def test_count_known_answer():
+    # 1.0 GHz at N 20 is exactly the reference, so 128 cycles count 128
+    assert blocks.count(1.0e9, 20, 128) == 128
+    assert blocks.count(0.999e9, 20, 128) == 127
+    assert blocks.count(1.0e9, 16, 1024) == 1280
+    assert blocks.count(0.9e9, 18, 1024) == 1024
+
+
+def test_gain_from_frequencies():
+    # 84 counts apart at N 20 gives round(1567 / 84) - 1 = 18
+    found = blocks.gain_from_frequencies(0.953e9, 1.035e9, 20)
+    assert found["count_low"] == 975
+    assert found["count_high"] == 1059
+    assert found["difference"] == 84
+    assert found["trim"] == calibration.trim_from_count(84) == 18
+
+
+def test_gain_with_swapped_taps_is_cal_fail():
+    found = blocks.gain_from_frequencies(1.035e9, 0.953e9, 20)
+    assert found["difference"] < 0
+    assert found["trim"] is None
+
+
+class FakeTable(blocks.RingTable):
+    """Ring with bands 3% apart and a fine range of -4% and +3% at the low and high taps."""
+
+    def __init__(self, top=1.3e9):
+        self.taps, self.found, self.batches, self.top = dict(TAPS), {}, 0, top
+
+    def frequency(self, band, volts):
+        share = {TAPS["low"]: -0.04, TAPS["mid"]: 0.0, TAPS["high"]: 0.03}[volts]
+        return self.top / (1 + 0.03 * band) * (1 + share)
+
+    def fetch(self, wanted, ratio=20):
+        missing = self.missing(wanted)
+        if missing:
+            self.batches += 1
+            self.found.update({key: self.frequency(key[0], key[1]) for key in missing})
+
+
+def expected_band(table, ratio):
+    def count_mid(band):
+        return blocks.count(table.frequency(band, TAPS["mid"]), ratio, calibration.SEARCH_CYCLES)
+
+    def count_tap(band, tap):
+        volts = TAPS["low"] if tap == calibration.TAP_LOW else TAPS["high"]
+        return blocks.count(table.frequency(band, volts), ratio, calibration.SEARCH_CYCLES)
+
+    return calibration.choose_band(count_mid, count_tap)[0]
+
+
+def test_band_searches_follow_the_logic():
+    table = FakeTable()
+    found = blocks.band_searches(None, None, [16, 18, 20], table)
+    for ratio in (16, 18, 20):
+        assert found[ratio]["band"] == expected_band(FakeTable(), ratio)
+        assert not found[ratio]["failed"]
+    # a slower channel needs more bank, so a higher code
+    assert found[16]["band"] > found[18]["band"] > found[20]["band"]
+    # five rounds of the binary search and one of taps
+    assert table.batches == 6
+    band = found[20]["band"]
+    assert found[20]["counts"]["mid"][band] == blocks.count(table.frequency(band, 0.9), 20, 128)
+
+
+def test_band_search_past_the_last_band_fails():
+    # every band far above the target, so the search ends at the last band and cannot reach it
+    with pytest.raises(SystemExit):
+        blocks.band_searches(None, None, [20], FakeTable(top=4e9))
+
+
+def test_gain_measure_reads_the_taps():
+    table = FakeTable()
+    found = blocks.gain_measure(None, None, 10, 20, table)
+    assert found["count_low"] == blocks.count(table.frequency(10, 0.72), 20, 1024)
+    assert found["difference"] == found["count_high"] - found["count_low"] > 0
+
+
+TAP_LOG = "tap_mid = 0.900268\ntap_low = 0.720214\ntap_high = 1.08032\n"
+
+
+def test_parse_taps():
+    assert blocks.parse_taps(TAP_LOG, VDD) == {"mid": 0.900268, "low": 0.720214, "high": 1.08032}
+
+
+@pytest.mark.parametrize("log", [
+    TAP_LOG.replace("tap_high", "tap_hi"),
+    TAP_LOG.replace("0.720214", "0.72x"),
+    TAP_LOG + "tap_mid = 0.9\n",
+    TAP_LOG.replace("tap_low = 0.720214", "tap_low = 1.08032").replace("tap_high = 1.08032", "tap_high = 0.720214"),
+], ids=["missing", "garbled", "repeated", "swapped"])
+def test_parse_bad_taps(log):
+    with pytest.raises(SystemExit):
+        blocks.parse_taps(log, VDD)
+
+
+def ramp_data(samples, up_a, dn_a, up_b, dn_b):
+    # output ramped 0.35 to 1.35 V and back, currents as functions of the output voltage
+    settle, ramp, hold = blocks.PUMP_RAMP
+    time = np.linspace(0, 2 * ramp + settle + hold, 441)
+    vout = np.interp(time, [0, settle, settle + ramp, settle + ramp + hold, 2 * ramp + settle + hold],
+                     [0.35, 0.35, 1.35, 1.35, 0.35])
+    up = time < settle + ramp + hold / 2
+    data = {"time": time, "v(vout)": vout}
+    for index in range(samples):
+        data[f"i(va_s{index})"] = np.where(up, -up_a(vout, index), dn_a(vout, index))
+        data[f"i(vb_s{index})"] = np.where(up, -up_b(vout, index), dn_b(vout, index))
+    return data, (settle, settle + ramp), (settle + ramp + hold, 2 * ramp + settle + hold)
+
+
+def test_pump_tables_and_mismatch_known_answer():
+    icp = 17e-6
+    data, up_span, down_span = ramp_data(
+        3,
+        lambda v, k: icp * (1 + 0.01 * k) * (1 + 0.02 * (v - 0.9)),
+        lambda v, k: icp * np.ones_like(v),
+        lambda v, k: icp * np.ones_like(v),
+        lambda v, k: icp * (1 + 0.005 * k) * np.ones_like(v))
+    volts, curves = blocks.pump_tables(data, 3, up_span, down_span)
+    assert volts[0] == pytest.approx(0.35) and volts[-1] == pytest.approx(1.35)
+    assert curves[1]["a"]["up"][np.argmin(abs(volts - 1.35))] == pytest.approx(icp * 1.01 * 1.009, rel=1e-6)
+    assert curves[2]["b"]["dn"][0] == pytest.approx(icp * 1.01)
+    shares = blocks.net_mismatch(volts, curves, 0.9)
+    # net a - net b = (0.01 k + 0.005 k) icp, over the mean of the four currents
+    means = [icp * (4 + 0.015 * k) / 4 for k in range(3)]
+    assert shares == pytest.approx([0.015 * k * icp / mean for k, mean in enumerate(means)])
+
+
+def test_mismatch_sign_follows_pump_order():
+    icp = 17e-6
+    same = lambda v, k: icp * np.ones_like(v)  # noqa: E731
+    strong = lambda v, k: 1.02 * icp * np.ones_like(v)  # noqa: E731
+    data, up_span, down_span = ramp_data(1, strong, same, same, same)
+    share = 0.02 / 1.005
+    assert blocks.net_mismatch(*blocks.pump_tables(data, 1, up_span, down_span), 0.9) == pytest.approx([share])
+    data, up_span, down_span = ramp_data(1, same, same, strong, same)
+    assert blocks.net_mismatch(*blocks.pump_tables(data, 1, up_span, down_span), 0.9) == pytest.approx([-share])
+
+
+def test_pump_tables_short_ramp_fails():
+    data, up_span, down_span = ramp_data(1, *[lambda v, k: 1e-5 * np.ones_like(v)] * 4)
+    with pytest.raises(ValueError):
+        blocks.pump_tables(data, 1, (up_span[0], up_span[0] + 0.5 * (up_span[1] - up_span[0])), down_span)
+    del data["i(vb_s0)"]
+    with pytest.raises(ValueError):
+        blocks.pump_tables(data, 1, up_span, down_span)
+
+
+def test_three_sigma():
+    values = [0.01, -0.01, 0.03, -0.03]
+    expected = 3 * np.std(values, ddof=1)
+    assert blocks.three_sigma(values) == pytest.approx(expected)
+    assert blocks.three_sigma([value + 0.02 for value in values]) == pytest.approx(expected + 0.02)
+    assert blocks.three_sigma([value - 0.02 for value in values]) == pytest.approx(expected + 0.02)
+    with pytest.raises(SystemExit):
+        blocks.three_sigma([0.01])
+    with pytest.raises(SystemExit):
+        blocks.three_sigma([0.01, float("nan")])
+
+
+def test_environment_needs_every_variable(monkeypatch, tmp_path):
+    values = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(tmp_path / "n.spice"),
+              "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.71", "SIGNOFF_CORNER": "ss"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    env = blocks.environment()
+    assert env["vdd"] == 1.71 and env["corner"] == "ss" and env["dir"] == tmp_path
+    monkeypatch.setenv("SIGNOFF_VDD", "high")
+    with pytest.raises(SystemExit):
+        blocks.environment()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(SystemExit):
+        blocks.environment()
+
+
+def test_cell_library_swaps_and_checks(tmp_path):
+    cells = "".join(f".subckt {cell} a b\nR1 a b 1k\n.ends\n" for cell in blocks.CELLS)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    stand_ins = tmp_path / "stand_ins"
+    stand_ins.mkdir()
+    (stand_ins / "vco.spice").write_text(".subckt vco a b\nR9 a b 9k\n.ends\n")
+    text = blocks.cell_library(netlist, {"vco": stand_ins}, tmp_path, "swapped").read_text()
+    assert "R9 a b 9k" in text and text.count(".subckt vco") == 1
+    netlist.write_text(cells.replace(".subckt div", ".subckt divider"))
+    with pytest.raises(SystemExit):
+        blocks.cell_library(netlist, {}, tmp_path)
+
+
+def stepped_ring(frequencies, segment, settle_tau=0.0):
+    # a ring that moves to each segment's frequency with time constant settle_tau
+    time = np.arange(0, len(frequencies) * segment, 2e-12)
+    target = np.repeat(frequencies, int(round(segment / 2e-12)))[:time.size]
+    rate = target.copy()
+    if settle_tau:
+        for index in range(1, rate.size):
+            rate[index] = rate[index - 1] + (target[index] - rate[index - 1]) * 2e-12 / settle_tau
+    phase = np.cumsum(rate) * 2e-12
+    return {"time": time, "v(ck_out)": VDD * (np.sin(2 * np.pi * phase) > 0)}
+
+
+def test_segment_frequencies_known_answer():
+    segment = blocks.CURVE_SETTLE + blocks.CURVE_MEASURE
+    wanted = [1.0e9, 0.95e9, 0.88e9, 1.04e9]
+    found = blocks.segment_frequencies(stepped_ring(wanted, segment), VDD, len(wanted), segment)
+    assert found == pytest.approx(wanted, rel=1e-3)
+
+
+def test_segment_still_settling_fails():
+    segment = blocks.CURVE_SETTLE + blocks.CURVE_MEASURE
+    data = stepped_ring([1.0e9, 0.9e9], segment, settle_tau=8e-9)
+    with pytest.raises(ValueError):
+        blocks.segment_frequencies(data, VDD, 2, segment)
+
+
+def test_segment_too_slow_fails():
+    segment = blocks.CURVE_SETTLE + blocks.CURVE_MEASURE
+    with pytest.raises(ValueError):
+        blocks.segment_frequencies(stepped_ring([1.0e9, 0.3e9], segment), VDD, 2, segment)
+
+
+def preset_wave(tau=0.5e-6, stop_cycles=200):
+    period = 1 / blocks.F_REF
+    hold = 1032 * period
+    changes = {"low": period, "high": period + hold, "mid": period + 2 * hold}
+    time = np.arange(0, changes["mid"] + stop_cycles * period, 5e-9)
+    target = np.select([time < changes["low"], time < changes["high"], time < changes["mid"]], [0.9, 0.72, 1.08], 0.9)
+    vi = target.copy()
+    after = time >= changes["mid"]
+    vi[after] = 0.9 + 0.18 * np.exp(-(time[after] - changes["mid"]) / tau)
+    data = {"time": time, "v(vi)": vi, "v(va)": vi - 0.001, "v(vb)": vi + 0.001, "v(vpre)": target}
+    return data, changes, period
+
+
+def test_preset_settling_known_answer():
+    data, changes, period = preset_wave()
+    result = blocks.settling(data, changes, period)
+    assert result["settled"]["vi"] == pytest.approx(0.9)
+    assert result["vi_low"] == pytest.approx(0.72) and result["vi_high"] == pytest.approx(1.08)
+    # 64 cycles is 1.28 us, 2.56 time constants
+    assert blocks.error_at(result, 64) == pytest.approx(0.18 * np.exp(-2.56), rel=1e-3)
+    assert blocks.error_at(result, 0) == pytest.approx(0.18, rel=1e-3)
+    # va sits 1 mV below vi throughout, so its error from its own settled value is the same
+    assert blocks.error_at(result, 64, "va") == pytest.approx(blocks.error_at(result, 64), abs=1e-9)
+
+
+def test_preset_release_outside_the_run_fails():
+    data, changes, period = preset_wave(stop_cycles=50)
+    result = blocks.settling(data, changes, period)
+    with pytest.raises(SystemExit):
+        blocks.error_at(result, 64)
+
+
+def test_preset_run_short_of_the_mid_tap_fails():
+    data, changes, period = preset_wave()
+    short = data["time"] < changes["mid"] - period
+    with pytest.raises(ValueError):
+        blocks.settling({key: value[short] for key, value in data.items()}, changes, period)

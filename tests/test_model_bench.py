@@ -1,0 +1,175 @@
+import math
+
+import numpy as np
+import pytest
+
+import model
+from daltwin.model import load_params
+
+VDD = 1.8
+OMEGA = 2 * math.pi * model.AC_FREQUENCY
+
+
+def admittance_log(r=60e3, c1=12e-12, c2=0.2e-12, c2_loaded=0.23e-12, gate=23e3, tap=22e3):
+    # sources that drive a node read the negative of the admittance, the held vi reads the gate's current
+    lines = {
+        "y_va": -complex(1 / r, OMEGA * c2),
+        "y_vi": -complex(2 / r, OMEGA * c1),
+        "y_gate": complex(1 / gate, 1e-9),
+        "y_ring": -complex(1 / r, OMEGA * c2_loaded),
+        "z_tap": complex(tap, -5.0),
+    }
+    return "\n".join(f"{key} = {value.real:.9e} {value.imag:.9e}" for key, value in lines.items()) + "\n"
+
+
+def test_filter_values_known_answer():
+    values = model.filter_values(admittance_log())
+    assert values["r_ohm"] == pytest.approx(60e3)
+    assert values["c1_f"] == pytest.approx(12e-12)
+    assert values["c2_f"] == pytest.approx(0.2e-12)
+    assert values["c2_loaded_f"] == pytest.approx(0.23e-12)
+    assert values["r_gate_ohm"] == pytest.approx(23e3)
+    assert values["r_preset_ohm"] == pytest.approx(22e3)
+
+
+@pytest.mark.parametrize("log", [
+    admittance_log().replace("y_vi", "y_v"),
+    admittance_log().replace("z_tap = ", "z_tap = x"),
+    admittance_log() + "y_va = 1 2\n",
+    admittance_log().replace("y_va = -", "y_va = "),
+], ids=["missing", "garbled", "repeated", "sign"])
+def test_filter_values_bad_log(log):
+    with pytest.raises(SystemExit):
+        model.filter_values(log)
+
+
+def test_filter_halves_must_agree():
+    log = admittance_log()
+    bent = log.replace(f"y_vi = {-2 / 60e3:.9e}", f"y_vi = {-2 / 40e3:.9e}")
+    assert bent != log
+    with pytest.raises(SystemExit):
+        model.filter_values(bent)
+
+
+def pulse_wave(time, start, width):
+    return VDD * np.clip((time - start) / 10e-12 + 0.5, 0, 1) * np.clip((start + width - time) / 10e-12 + 0.5, 0, 1)
+
+
+def pfd_data(up_start, up_width, dn_start, dn_width, stop=None):
+    period = model.PERIOD
+    stop = stop or 3.4 * period
+    time = np.arange(0, stop, 2e-12)
+    edges = np.arange(0.1 * period, stop, period)
+    ref = sum(pulse_wave(time, edge, 0.5 * period) for edge in edges)
+    up = sum(pulse_wave(time, edge + up_start, up_width) for edge in edges)
+    dn = sum(pulse_wave(time, edge + dn_start, dn_width) for edge in edges)
+    # 1 uA of net up current during the up pulse alone
+    current = -1e-6 * (up / VDD) * (1 - dn / VDD)
+    return {"time": time, "v(ref)": ref, "v(up)": up, "v(dn)": dn, "i(vout)": current}
+
+
+def test_pfd_timing_known_answer():
+    found = model.pfd_timing(pfd_data(50e-12, 300e-12, 80e-12, 270e-12), VDD)
+    assert found["up_s"] == pytest.approx(300e-12, abs=1e-12)
+    assert found["dn_s"] == pytest.approx(270e-12, abs=1e-12)
+    assert found["overlap_s"] == pytest.approx(270e-12, abs=1e-12)
+    assert found["charge_c"] == pytest.approx(1e-6 * 30e-12, rel=0.05)
+
+
+def test_pfd_timing_with_down_first():
+    found = model.pfd_timing(pfd_data(80e-12, 270e-12, 50e-12, 300e-12), VDD)
+    assert found["up_s"] == pytest.approx(270e-12, abs=1e-12)
+    assert found["dn_s"] == pytest.approx(300e-12, abs=1e-12)
+    assert found["overlap_s"] == pytest.approx(270e-12, abs=1e-12)
+
+
+def test_pfd_timing_missing_pulse_fails():
+    data = pfd_data(50e-12, 300e-12, 80e-12, 270e-12)
+    data["v(dn)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        model.pfd_timing(data, VDD)
+
+
+def test_divider_delay_known_answer():
+    clock = np.arange(0, 100e-9, 1e-9) + 0.25e-9
+    out = np.array([20.55e-9, 40.55e-9, 60.55e-9])
+    assert model.delay_from_edges(clock, out) == pytest.approx(0.3e-9)
+    with pytest.raises(ValueError):
+        model.delay_from_edges(clock, [0.1e-9])
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([2.9, 3.4, 3.1], 3.4),
+    ([3.4, 2.9, 3.1], 3.4),
+    ([2.2, 3.7, 3.0], 2.2),
+    ([3.7, 2.2, 3.0], 2.2),
+    ([1.8, 3.95, 3.0], 1.8),
+    ([3.95, 4.3, 3.0], 4.3),
+])
+def test_bw_worst_is_nearest_an_edge(values, expected):
+    assert model.bw_worst(values) == pytest.approx(expected)
+
+
+def test_bw_worst_missing_fails():
+    with pytest.raises(SystemExit):
+        model.bw_worst([])
+    with pytest.raises(SystemExit):
+        model.bw_worst([3.0, float("nan")])
+
+
+def test_deviation_known_answer():
+    volts = np.linspace(0.35, 1.35, 21)
+    current = 17e-6 * (1 + 0.1 * (volts - 0.85))
+    assert model.deviation(volts, current) == pytest.approx(0.05)
+
+
+def test_curve_steps_go_down_then_up():
+    assert model.curve_steps({"low": 0.72, "mid": 0.9, "high": 1.08}) == [0.72, 0.45, 1.08, 1.35]
+
+
+def fake_found():
+    return {
+        "lf": {"r_ohm": 60e3, "c1_f": 12e-12, "c2_loaded_f": 0.23e-12, "r_gate_ohm": 23e3, "r_preset_ohm": 22e3},
+        "pfd": {"up_s": 280e-12, "dn_s": 290e-12},
+        "divider": {"delay": {20: 0.42e-9}, "counts": {20: {"skew_ps": -4.6}}},
+        "release": {"tap": 0.9, "va": 0.914, "vb": 0.914, "vi": 0.92},
+    }
+
+
+def fake_pumps(icp=19e-6):
+    volts = np.round(np.arange(0.35, 1.3501, 0.05), 6)
+    flat = icp * np.ones_like(volts)
+    pair = {pump: {"up": flat.copy(), "dn": flat.copy()} for pump in ("a", "b")}
+    return volts, [pair]
+
+
+def test_channel_params_round_trip(tmp_path):
+    env = {"vdd": VDD, "duty": 0.505}
+    ring = (np.array([0.45, 0.72, 0.9, 1.08, 1.35]), np.array([0.88e9, 0.95e9, 1.0e9, 1.04e9, 1.07e9]))
+    table = model.channel_params("tt", 20, "dual", env, ring, fake_pumps(), {"a_b": 0.04, "up_dn": 0.02}, fake_found())
+    # pump A up by half the A-against-B mismatch and pump B down by half
+    assert table["pump_up_a"][0] == pytest.approx(19e-6 * 1.02)
+    assert table["pump_up_b"][0] == pytest.approx(19e-6 * 0.98)
+    assert table["pump_dn_a"][0] == pytest.approx(19e-6)
+    assert table["reset_width_s"] == pytest.approx(285e-12)
+    path = tmp_path / "dual.toml"
+    model.write_params(path, table)
+    params = load_params(path)
+    assert params.n == 20 and params.mode == "dual"
+    assert params.release_vi == pytest.approx(0.92)
+    assert params.skew_s == pytest.approx(-4.6e-12)
+
+    table = model.channel_params("tt", 20, "fallback", env, ring, fake_pumps(38e-6), {"a_b": 0.04, "up_dn": 0.02},
+                                 fake_found())
+    assert table["pump_up_a"][0] == pytest.approx(38e-6 * 1.02)
+    assert table["icp_b"] == 0
+    model.write_params(path, table)
+    assert load_params(path).mode == "fallback"
+
+
+def test_updn_three_sigma_known_answer():
+    volts = np.linspace(0.35, 1.35, 21)
+    shares = [0.02, -0.02, 0.04, -0.04]
+    curves = [{"a": {"up": (1 + share / 2) * 17e-6 * np.ones_like(volts),
+                     "dn": (1 - share / 2) * 17e-6 * np.ones_like(volts)}} for share in shares]
+    assert model.updn_three_sigma(volts, curves, 0.9) == pytest.approx(3 * np.std(shares, ddof=1))
