@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,29 +9,49 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from daltwin import measure, spice  # noqa: E402
+import blocks  # noqa: E402
+from blocks import RING_STEP, cell_library, sources, transient  # noqa: E402,F401
+from daltwin import calibration, measure  # noqa: E402
+from daltwin.model import LoopParams, ParameterError, simulate  # noqa: E402
 from divider_check import check_divider  # noqa: E402
 
-CELLS = ["refrx", "pfd", "cp", "lf", "vco", "div", "bias", "obuf"]
-F_REF = 50e6
+F_REF = calibration.F_REF_HZ
 PERIOD = 1 / F_REF
 RATIO = 20
 TARGET = RATIO * F_REF
-TRIM = 16
 OFFSET = 5e-9
 LOCK_OFFSET = 10e-12
 SETTLE = 1.8e-6
 WINDOW_CYCLES = 10
-RING_STEP = 20e-12
+DRIFT_CYCLES = 5
 SETTLE_STEP = 100e-12
 FINE_STEP = 5e-12
 EDGE = 200e-12
-UP_SKEW = 0.025
-PROBE_STOP = 14e-9
-PROBE_FROM = 4e-9
 FIT_SPAN = 0.15
+MODEL_SPAN = 0.45
+MODEL_PLACEMENTS = 4
+MODEL_PLACE_TOLERANCE = 0.1e-12
 TRIAL_CYCLES = 6
+TRIAL_OFFSET = 40e-12
+CHECK_CYCLES = 5
+CHECKS = 2
+SKIP_EDGES = 1
+DRIFT_LIMIT = 1e-12
+GAIN_SPAN = 10e-12
+GOOD_LEAD = 100e-12
+QUIET = 0.25 * PERIOD
+START_RUN = 8e-9
+FREE_RUN = 50e-9
+LOOK = 2e-9
+LOOK_POINTS = 2000
+FLOAT_FLOOR = 0.1
+SHUNT = 1e12
+SEGMENT_END = PERIOD - QUIET + 0.2e-9
 STAND_INS = ROOT / "benches" / "behavioural"
+# a defined start, so the ring does not wait on its metastable point
+RING_START = {"xpll.xvco.n1": 0.0}
+PROBES = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.va)", "v(xpll.vb)", "v(xpll.vi)"]
+LOCK_PROBES = PROBES + ["v(clk_out)", "v(good)", "i(vdd)"]
 
 
 def parse_args():
@@ -46,161 +65,129 @@ def parse_args():
     return parser.parse_args()
 
 
+def fail(message):
+    sys.exit(f"loop: {message}")
+
+
 def environment():
-    try:
-        return {
-            "header": Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "duty": float(os.environ["SIGNOFF_REF_DUTY"]),
-        }
-    except KeyError as missing:
-        sys.exit(f"loop: {missing} is not set")
-
-
-def subcircuits(text):
-    return {match.group(1).lower(): match.group(0)
-            for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)}
-
-
-def cell_library(netlist, swaps, workdir, name="cells"):
-    # transistor cells from the netlist, with the named cells swapped for stand-ins
-    text = netlist.read_text()
-    circuits = subcircuits(text)
-    for cell in CELLS:
-        if cell not in circuits and cell not in swaps:
-            sys.exit(f"loop: cell {cell} is missing from {netlist}")
-    for cell, folder in swaps.items():
-        if cell in circuits:
-            text = text.replace(circuits[cell], "")
-        text += "\n" + (folder / f"{cell}.spice").read_text()
-    path = workdir / f"{name}.spice"
-    path.write_text(text + "\n")
-    return path
-
-
-def run_ngspice(deck):
-    try:
-        spice.run(deck)
-    except RuntimeError as error:
-        sys.exit(f"loop: {error}")
-
-
-def sources(name, bits, value, vdd):
-    # logic-driven pins reach the IP through 1 kOhm, as from a standard cell
-    lines = []
-    for bit in range(bits - 1, -1, -1):
-        level = vdd if (value >> bit) & 1 else 0.0
-        lines.append(f"V{name}{bit} {name}{bit}_src 0 {level}")
-        lines.append(f"R{name}{bit} {name}{bit}_src {name}{bit} 1k")
-    return lines
-
-
-def control(data_name, probes, runs):
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-             "save " + " ".join(probes)]
-    for index, (alters, analysis) in enumerate(runs):
-        lines += alters + [analysis, f"wrdata {data_name}{index}.dat " + " ".join(probes)]
-    return lines + ["quit", ".endc"]
-
-
-def transient(step, stop):
-    return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
-
-
-def read(workdir, name):
-    try:
-        return measure.read_wrdata(workdir / name)
-    except ValueError as error:
-        sys.exit(f"loop: {error}")
+    env = blocks.environment()
+    if "duty" not in env:
+        fail("SIGNOFF_REF_DUTY is not set")
+    return env
 
 
 def rising(data, node, vdd):
     return measure.crossings(data["time"], data[node], vdd / 2, "rise")
 
 
-# ring probes: ring with its real taps and bias, controls held by sources
-def probe_deck(env, cells, settings, name, stop=PROBE_STOP, retry=True):
-    vdd = env["vdd"]
-    lines = [
-        "ring probe",
-        f".include {env['header']}",
-        f".include {cells}",
-        f".include {ROOT / 'benches' / 'serializer_load.spice'}",
-        f"Vdd vdd 0 {vdd}",
-        "Xbias vdd 0 vdd 0 0 nbias icp_ref vpre bias",
-        "Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias vdd ck_out ck_div vco",
-        "Xdiv vdd 0 ck_div 0 vdd 0 fb fb_b fb_clk win good div",
-        "Xobuf vdd 0 ck_out vdd clk_out obuf",
-        "Xload vdd 0 clk_out serializer_load",
-        "Cw_nbias nbias 0 20f", "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f",
-        "Cw_fb fb 0 13f", "Cw_fb_b fb_b 0 13f", "Cfb_clk fb_clk 0 10f", "Cwin win 0 5f", "Cgood good 0 5f",
-        f"Vva va_src 0 {vdd / 2}", "Rva va_src va 1k",
-        f"Vvb vb_src 0 {vdd / 2}", "Rvb vb_src vb 1k",
-        "Cicp icp_ref 0 20f",
-    ]
-    lines += sources("band", 5, 0, vdd)
-    # a defined start, so the ring does not wait on its metastable point
-    lines += [".ic v(xvco.n1)=0", ".options method=trap klu"]
-    runs = []
-    for band, volts in settings:
-        alters = [f"alter vband{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(5)]
-        alters += [f"alter vva dc={volts}", f"alter vvb dc={volts}"]
-        runs.append((alters, transient(RING_STEP, stop)))
-    lines += control(name, ["v(ck_out)"], runs) + [".end"]
-    deck = env["dir"] / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck)
-    found = []
-    for index in range(len(settings)):
-        data = read(env["dir"], f"{name}{index}.dat")
-        edges = rising(data, "v(ck_out)", env["vdd"])
-        edges = edges[edges > PROBE_FROM]
-        found.append(measure.frequency(edges) if edges.size >= 5 else None)
-
-    # the slowest bands at ss need a longer look
-    slow = [index for index, value in enumerate(found) if value is None]
-    if slow and retry:
-        again = probe_deck(env, cells, [settings[index] for index in slow], f"{name}_long",
-                           stop=2.5 * stop, retry=False)
-        for index, value in zip(slow, again):
-            found[index] = value
-    if any(value is None for value in found):
-        sys.exit(f"loop: ring does not run at {settings[found.index(None)]}")
-    return found
-
-
-def ring_fit(env, cells):
+# ring: band nearest the target at the mid tap, and its curve there
+def ring_fit(table, mid):
     # binary bank: 1/f is close to linear in the code, so two sweeps find the band
-    mid = env["vdd"] / 2
     codes = [0, 10, 20, 31]
-    coarse = probe_deck(env, cells, [(code, mid) for code in codes], "probe_coarse")
+    table.fetch([(code, mid, mid) for code in codes], RATIO)
+    coarse = [table(code, mid, mid) for code in codes]
     slope, intercept = np.polyfit(codes, 1 / np.array(coarse), 1)
     guess = int(np.clip(round((1 / TARGET - intercept) / slope), 1, 30))
     near = [guess - 1, guess, guess + 1]
-    fine = probe_deck(env, cells, [(code, mid) for code in near], "probe_band")
-    table = dict(zip(codes, coarse)) | dict(zip(near, fine))
-    band = min(table, key=lambda code: abs(table[code] - TARGET))
+    table.fetch([(code, mid, mid) for code in near], RATIO)
+    found = {code: table(code, mid, mid) for code in codes + near}
+    band = min(found, key=lambda code: abs(found[code] - TARGET))
 
-    # quadratic in the common control around the mid tap, for the fitted ring
-    volts = [mid - FIT_SPAN, mid + FIT_SPAN]
-    sides = probe_deck(env, cells, [(band, level) for level in volts], "probe_fit")
-    k2, k1, f0 = np.polyfit([-FIT_SPAN, 0.0, FIT_SPAN], [sides[0], table[band], sides[1]], 2)
+    # quadratic in the common control and the gain measure's taps, stepped from the mid tap in one
+    # run, because a fresh operating point away from the mid tap fails to converge on some bands at ss
+    taps = [table.taps["low"], table.taps["high"]]
+    curve = blocks.ring_curve(table.env, table.cells, band, [mid - FIT_SPAN, mid + FIT_SPAN] + taps,
+                              "ring_fit", mid)
+    if len(curve) != 5:
+        fail(f"the ring curve gave {len(curve)} frequencies for the mid tap, two sides and two taps")
+    for volts, value in zip(taps, curve[3:]):
+        table.found[table.key(band, volts, volts)] = value
+    k2, k1, f0 = np.polyfit([-FIT_SPAN, 0.0, FIT_SPAN], [curve[1], curve[0], curve[2]], 2)
+    if k1 <= 0:
+        fail(f"band {band} slows as its controls rise ({1e-6 * k1:.1f} MHz/V)")
     return band, {"f0": f0, "k1": k1, "k2": k2, "v_mid": mid}
 
 
+def ring_frequency(fit, va, vb):
+    da, db = va - fit["v_mid"], vb - fit["v_mid"]
+    return fit["f0"] + 0.5 * fit["k1"] * (da + db) + 0.5 * fit["k2"] * (da * da + db * db)
+
+
+def ring_gain(fit, common):
+    return fit["k1"] + 2 * fit["k2"] * (common - fit["v_mid"])
+
+
+# filter as the netlist gives it, at the corner
+def filter_values(env, cells):
+    vdd = env["vdd"]
+    mid = vdd / 2
+    lines = [
+        "filter values",
+        f".include {env['header']}",
+        f".include {cells}",
+        f"Vdd vdd 0 {vdd}",
+        f"Vvpre vpre 0 {mid}",
+        "Vpreset preset 0 0",
+        f"Vva va 0 dc {mid} ac 1",
+        f"Vvb vb 0 dc {mid} ac 1",
+        f"Vvi vi 0 dc {mid} ac 1",
+        "Xlf vdd 0 va vb vi preset vpre lf",
+        ".control",
+        "set numdgt=12",
+        "op",
+        'echo "i_rest = $&i(vva) $&i(vvb)"',
+        f"alter vva dc={mid + 0.01}",
+        f"alter vvb dc={mid + 0.01}",
+        "op",
+        'echo "i_step = $&i(vva) $&i(vvb)"',
+        f"alter vva dc={mid}",
+        f"alter vvb dc={mid}",
+        # equal drive on every node leaves no current in the resistors
+        "ac lin 1 1meg 1meg",
+        "let c_va = -imag(i(vva)) / (2 * pi * 1e6)",
+        "let c_vb = -imag(i(vvb)) / (2 * pi * 1e6)",
+        "let c_vi = -imag(i(vvi)) / (2 * pi * 1e6)",
+        'echo "c_nodes = $&c_va $&c_vb $&c_vi"',
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck = env["dir"] / "filter.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return filter_from_log(blocks.run_ngspice(deck), 0.01)
+
+
+def filter_from_log(log, step):
+    """R, C1 and C2 from the filter deck's printed currents and node capacitances."""
+    found = {}
+    for name in ("i_rest", "i_step", "c_nodes"):
+        lines = re.findall(rf"^{name} = (.+)$", log, re.M)
+        if len(lines) != 1:
+            fail(f"the filter deck printed {len(lines)} lines for {name}")
+        try:
+            found[name] = [float(value) for value in lines[0].split()]
+        except ValueError:
+            fail(f"the filter deck printed {name} = {lines[0]!r}")
+        if len(found[name]) != {"c_nodes": 3}.get(name, 2) or not np.all(np.isfinite(found[name])):
+            fail(f"the filter deck printed {name} = {lines[0]!r}")
+
+    # the sources read negative while they drive current into the filter
+    resistors = [step / (rest - stepped) for rest, stepped in zip(found["i_rest"], found["i_step"])]
+    c_va, c_vb, c_vi = found["c_nodes"]
+    if min(resistors) <= 0 or min(c_va, c_vb, c_vi) <= 0:
+        fail(f"the filter reads R {resistors} and C {found['c_nodes']}")
+    return {"r": float(np.mean(resistors)), "c1": c_vi, "c2": 0.5 * (c_va + c_vb)}
+
+
 # closed loop
-def pll_line():
-    # pump A up and pump B down by half the A-against-B budget
-    skew = f" up_skew_a={UP_SKEW} up_skew_b={-UP_SKEW}"
+def pll_line(skews):
     return ("Xpll vdd 0 ref_in clk_out ref_clk fb_clk good band4 band3 band2 band1 band0 "
             "trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 dual preset tap1 tap0 en "
-            f"daltwin_pll{skew}")
+            f"daltwin_pll up_skew_a={skews[0]:.6f} up_skew_b={skews[1]:.6f}")
 
 
-def loop_deck(env, cells, band, ref_delay, preset, stop, step, fine_from, initial,
-              probes, name, load=True, params=None, tap=0):
+def loop_deck(env, cells, band, ref_delay, preset, stop, step, fine_from, initial, probes, name,
+              load=True, params=None, tap=0, *, trim, skews, keep_state=False):
     vdd = env["vdd"]
     high = env["duty"] * PERIOD - EDGE
     lines = [
@@ -209,7 +196,7 @@ def loop_deck(env, cells, band, ref_delay, preset, stop, step, fine_from, initia
         f".include {cells}",
         f".include {ROOT / 'analog' / 'daltwin_pll.spice'}",
         f"Vdd vdd 0 {vdd}",
-        pll_line(),
+        pll_line(skews),
         "* reference through 50 Ohm with real edges",
         f"Vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD:.6e})",
         "Rref ref_src ref_in 50",
@@ -219,8 +206,8 @@ def loop_deck(env, cells, band, ref_delay, preset, stop, step, fine_from, initia
         lines += [f".include {ROOT / 'benches' / 'serializer_load.spice'}",
                   "Xload vdd 0 clk_out serializer_load"]
     lines += sources("band", 5, band, vdd)
-    lines += sources("trim", 6, TRIM, vdd)
-    lines += sources("ratio", 2, 2, vdd)
+    lines += sources("trim", 6, trim, vdd)
+    lines += sources("ratio", 2, calibration.RATIOS[RATIO], vdd)
     lines += sources("tap", 2, tap, vdd)
     lines += [f"Vdual dual_src 0 {vdd}", "Rdual dual_src dual 1k",
               f"Ven en_src 0 {vdd}", "Ren en_src en 1k",
@@ -231,14 +218,66 @@ def loop_deck(env, cells, band, ref_delay, preset, stop, step, fine_from, initia
                   f"{FINE_STEP:.3e})", "Rfine fine 0 1k"]
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value:.6e}")
-    if initial:
-        lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
-    lines += [".options method=trap klu"]
-    lines += control(name, probes, [([], transient(step, stop))]) + [".end"]
+    items = [f"v({node})={value:.9f}" for node, value in (initial or {}).items()]
+    for start in range(0, len(items), 8):
+        lines.append(".ic " + " ".join(items[start:start + 8]))
+    # 1 TOhm from every node to ground: without it the operating point of the whole loop at ss can
+    # find a pump tail floating, fail its source stepping and hang in the transient search
+    lines += [f".options method=trap klu rshunt={SHUNT:.0e}"]
+
+    # a segment that a later one continues keeps every node, for its last point
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "save all" if keep_state else "save " + " ".join(probes),
+              transient(step, stop), f"wrdata {name}0.dat " + " ".join(probes)]
+    if keep_state:
+        lines += ["set filetype=binary", f"write {name}.raw"]
+    lines += ["quit", ".endc", ".end"]
     deck = env["dir"] / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck)
-    return read(env["dir"], f"{name}0.dat")
+    blocks.run_ngspice(deck)
+    data = blocks.read(env["dir"] / f"{name}0.dat")
+    if not keep_state:
+        return data, None
+    raw = env["dir"] / f"{name}.raw"
+    try:
+        tail = measure.read_raw_tail(raw, LOOK_POINTS)
+    except ValueError as error:
+        fail(str(error))
+    raw.unlink()
+    return data, tail
+
+
+def kept_state(tail):
+    """Last value of every carried node, and its lowest value over the final LOOK of the run."""
+    times = tail["time"]
+    recent = times >= times[-1] - LOOK
+    state = carried_state({name: values[-1] for name, values in tail.items()})
+    lows = {node: float(np.min(tail[f"v({node})"][recent] if f"v({node})" in tail else tail[node][recent]))
+            for node in state}
+    return state, lows
+
+
+def lifted(state, lows):
+    """Kept state with every node that swings below ground by more than FLOAT_FLOOR raised until
+    its lowest point is at ground, and the lifts."""
+    lifts = {node: -low for node, low in lows.items() if low < -FLOAT_FLOOR}
+    return {node: value + lifts.get(node, 0.0) for node, value in state.items()}, lifts
+
+
+def carried_state(last):
+    """Node voltages that a continuation sets with .ic: every node the bench's sources leave free."""
+    state = {}
+    for name, value in last.items():
+        match = re.fullmatch(r"v\((.+)\)", name)
+        node = match.group(1) if match else name
+        if name.lower() == "time" or "#" in node or "(" in node:
+            continue
+        if node in ("vdd", "fine", "0") or node.endswith("_src"):
+            continue
+        state[node] = value
+    if not {"xpll.va", "xpll.vb", "xpll.vi", "xpll.fb"} <= set(state):
+        fail("the kept state lacks the loop's controls")
+    return state
 
 
 def release_source(vdd, release):
@@ -257,16 +296,23 @@ def phase_errors(data, vdd):
     ref = rising(data, "v(xpll.ref)", vdd)
     fb = rising(data, "v(xpll.fb)", vdd)
     try:
-        return ref, measure.phase_errors(ref, fb)
+        return measure.edge_phase_errors(ref, fb)
     except ValueError as error:
-        sys.exit(f"loop: {error}")
+        fail(str(error))
 
 
-SETTLE_PROBES = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.va)", "v(xpll.vb)", "v(xpll.vi)"]
-LOCK_PROBES = SETTLE_PROBES + ["v(clk_out)", "i(vdd)"]
+def receiver_delay(edges, source_delay):
+    """Median delay from the reference source's mid-rail crossings to the detector edges."""
+    source = source_delay + EDGE / 2
+    source = source + PERIOD * np.round((np.asarray(edges) - source) / PERIOD)
+    return float(np.median(edges - source))
 
 
-def settling_run(env, netlist, band, fit, skew, mode):
+def cycle_mean(data, node, start, stop):
+    return measure.window_mean(data["time"], data[node], start, stop)
+
+
+def settling_run(env, netlist, band, trim, skews, fit, skew, mode):
     # fitted ring and divider, the rest on transistors
     vdd = env["vdd"]
     fitted = STAND_INS / "fitted"
@@ -280,29 +326,77 @@ def settling_run(env, netlist, band, fit, skew, mode):
     first_rise = target_fb - OFFSET
     release = release_time(first_rise, env["duty"], mode)
     stop = release + SETTLE + WINDOW_CYCLES * PERIOD + 2e-9
-    data = loop_deck(env, cells, band, first_rise % PERIOD, release_source(vdd, release), stop,
-                     SETTLE_STEP, stop, {"xpll.xvco.x": 0.0, "xpll.xvco.y": -1.0}, SETTLE_PROBES,
-                     "settle", load=False, params=params)
+    data, _ = loop_deck(env, cells, band, first_rise % PERIOD, release_source(vdd, release), stop,
+                        SETTLE_STEP, stop, {"xpll.xvco.x": 0.0, "xpll.xvco.y": -1.0}, PROBES,
+                        "settle", load=False, params=params, trim=trim, skews=skews)
     ref, errors = phase_errors(data, vdd)
-    np.savetxt(env["dir"] / "phase_error.csv", np.column_stack([ref[:len(errors)] - release, errors]),
+    np.savetxt(env["dir"] / "phase_error.csv", np.column_stack([ref - release, errors]),
                delimiter=",", header="time_after_release_s,phase_error_s", comments="")
+
+    # response from the first detector edge, the one after the arming fall, for the model
+    after = ref > first_rise - 0.5 * PERIOD
+    if not np.any(after):
+        fail("the settling run has no detector edge after release")
+    first = ref[after][0]
+    armed = first - (1 - env["duty"]) * PERIOD
+    start = {node: float(np.interp(armed, data["time"], data[f"v(xpll.{node})"])) for node in ("va", "vb", "vi")}
+
     # averages over the last reference period, since va and vb carry the pumps' ripple
-    time = data["time"]
-    last = time >= time[-1] - PERIOD
-    final = {node: float(np.trapezoid(data[f"v(xpll.{node})"][last], time[last]) / (time[last][-1] - time[last][0]))
-             for node in ("va", "vb", "vi")}
+    end = data["time"][-1]
+    final = {node: cycle_mean(data, f"v(xpll.{node})", end - PERIOD, end) for node in ("va", "vb", "vi")}
 
-    # receiver delay, from the source's mid-rail crossing to the detector input
-    source = first_rise % PERIOD + EDGE / 2 + PERIOD * np.round((ref - first_rise % PERIOD) / PERIOD)
-    delay = float(np.median(ref - source))
-    return errors[-WINDOW_CYCLES:], final, delay
-
-
-def ring_frequency(fit, va, vb):
-    da, db = va - fit["v_mid"], vb - fit["v_mid"]
-    return fit["f0"] + 0.5 * fit["k1"] * (da + db) + 0.5 * fit["k2"] * (da * da + db * db)
+    return {
+        "recent": errors[-WINDOW_CYCLES:],
+        "settled": final,
+        "receiver_delay": receiver_delay(ref, first_rise % PERIOD),
+        "response": errors[after],
+        "start": start,
+        "first": first,
+        "release": release,
+    }
 
 
+# model of the settling run
+def model_params(env, fit, trim, pumps, mismatch, lf, skew):
+    mid = fit["v_mid"]
+    ring_v = np.linspace(mid - MODEL_SPAN, mid + MODEL_SPAN, 19)
+    ring_hz = [ring_frequency(fit, v, v) for v in ring_v]
+    volts, curve = pumps
+    icp = (1 + trim) * 1e-6
+    return LoopParams(
+        mode="dual", n=RATIO, f_ref_hz=F_REF, icp_a=icp, icp_b=icp,
+        r_ohm=lf["r"], c1_f=lf["c1"], c2_f=lf["c2"], kv_hz_per_v=float(fit["k1"]),
+        ring_v=tuple(ring_v), ring_hz=tuple(ring_hz),
+        # the same split as the transistor pumps' up_skew hooks
+        pump_v=tuple(volts),
+        pump_up_a=tuple(curve["a"]["up"] * (1 + mismatch / 2)), pump_dn_a=tuple(curve["a"]["dn"]),
+        pump_up_b=tuple(curve["b"]["up"] * (1 - mismatch / 2)), pump_dn_b=tuple(curve["b"]["dn"]),
+        skew_s=skew, ref_duty=env["duty"], vdd=env["vdd"], f_target_hz=TARGET,
+    )
+
+
+def scaled_pumps(curve, share):
+    return {pump: {side: share * values for side, values in sides.items()} for pump, sides in curve.items()}
+
+
+def model_error(params, settling):
+    response = settling["response"]
+    placed = float(response[0])
+    try:
+        # the controls relax through R before the first edge, so fb is placed again until that
+        # edge lands where the settling run's did
+        for _ in range(MODEL_PLACEMENTS):
+            trace = simulate(params, response.size, dict(settling["start"]) | {"phase_error_s": placed})
+            miss = float(trace.phase_error[0] - response[0])
+            if abs(miss) < MODEL_PLACE_TOLERANCE:
+                return measure.response_gap(response, trace.phase_error), trace
+            placed -= miss
+    except (ParameterError, ValueError) as error:
+        fail(f"model against the settling run: {error}")
+    fail(f"the model's first edge stays {1e12 * miss:.2f} ps from the settling run's")
+
+
+# lock run on transistors
 def lock_controls(settled, fit):
     """Settled controls moved together until the transistor ring's fit gives the target."""
     # the fitted ring runs a little slow from its own integration error, so the settled
@@ -315,41 +409,154 @@ def lock_controls(settled, fit):
     return {node: value + shift for node, value in settled.items()}
 
 
-def lock_run(env, cells, band, controls, settled_error, receiver_delay, kv):
-    # transistors alone, started in lock with the reference LOCK_OFFSET further ahead
+def segment_cycles(data, vdd, caps, skip=0):
+    """Per detector edge: phase error and the net charge the pumps add around it; per fb period:
+    ring frequency and mean common control."""
+    time = data["time"]
+    edges, errors = phase_errors(data, vdd)
+    charge = (caps["c1"] * data["v(xpll.vi)"]
+              + caps["c2"] * (data["v(xpll.va)"] + data["v(xpll.vb)"]))
+
+    # both detectors act between two quiet points a reference period apart
+    inside = (edges - QUIET >= time[0]) & (edges + PERIOD - QUIET <= time[-1])
+    inside[:skip] = False
+    before = measure.levels_before(time, charge, edges[inside], QUIET)
+    after = measure.levels_before(time, charge, edges[inside] + PERIOD, QUIET)
+
+    fb = rising(data, "v(xpll.fb)", vdd)
+    fb = fb[fb > (edges[skip] - 0.5 * PERIOD if edges.size > skip else time[-1])]
+    frequency = RATIO / np.diff(fb)
+    common = np.array([0.5 * (cycle_mean(data, "v(xpll.va)", start, stop)
+                              + cycle_mean(data, "v(xpll.vb)", start, stop))
+                       for start, stop in zip(fb, fb[1:])])
+    return {"edges": edges, "errors": errors, "phase": errors[inside], "charge": after - before,
+            "fb": fb, "frequency": frequency, "common": common}
+
+
+def charge_gain(cycles, fallback):
+    """Net pump charge per second of phase error, fitted over a segment whose phase error spans
+    enough to show it; fallback otherwise."""
+    phase, charge = cycles["phase"], cycles["charge"]
+    if phase.size < 3 or np.ptp(phase) < GAIN_SPAN:
+        return fallback
+    slope, _ = np.polyfit(phase, charge, 1)
+    if slope <= 0:
+        fail(f"the pumps' net charge falls as fb lags more ({slope:.3e} C/s)")
+    return float(slope)
+
+
+def equilibrium(cycles, fit, gain, count):
+    """Phase error at which the pumps add no net charge, and common control at which the ring
+    runs on target, each from the last count cycles of a transistor segment."""
+    phase, charge = cycles["phase"][-count:], cycles["charge"][-count:]
+    frequency, common = cycles["frequency"][-count:], cycles["common"][-count:]
+    if phase.size < 2 or frequency.size < 2:
+        fail(f"{phase.size} charge and {frequency.size} frequency cycles, too few to find the lock point")
+    phase_lock = float(np.mean(phase - charge / gain))
+    control_lock = float(np.mean(common - (frequency - TARGET) / ring_gain(fit, common)))
+    return phase_lock, control_lock
+
+
+def continued(state, data, cycles, control_lock, phase_target, lag, ahead=0):
+    """Kept state with the controls moved to the lock point, and the reference delay that puts the
+    next detector edge phase_target ahead of fb; ahead periods later when the detectors still have
+    to arm on a falling edge."""
+    end = data["time"][-1]
+    vi = cycle_mean(data, "v(xpll.vi)", end - PERIOD, end)
+    common = 0.5 * (cycle_mean(data, "v(xpll.va)", end - PERIOD, end)
+                    + cycle_mean(data, "v(xpll.vb)", end - PERIOD, end))
+    initial = dict(state)
+    initial["xpll.vi"] += control_lock - vi
+    initial["xpll.va"] += control_lock - common
+    initial["xpll.vb"] += control_lock - common
+
+    # the ring finishes its fb period at the target once the controls have moved
+    fb_last, f_last = cycles["fb"][-1], cycles["frequency"][-1]
+    fb_next = (RATIO - (end - fb_last) * f_last) / TARGET + ahead * PERIOD
+    rise = fb_next - phase_target
+    source = rise - lag - EDGE / 2 - ahead * PERIOD
+    if source < EDGE and ahead:
+        rise += PERIOD
+        source += PERIOD
+    if not 0 < source < 2 * PERIOD:
+        fail(f"the next detector edge lands {1e9 * rise:.3f} ns after the segment starts")
+    return initial, source, rise
+
+
+def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag, fit, caps, icp):
     vdd = env["vdd"]
 
-    def arranged(controls, name):
-        # free-running start with the reference held low finds the divider's first edge
-        initial = {f"xpll.{node}": value for node, value in controls.items()}
-        initial |= {"xpll.xvco.n1": 0.0, "xpll.xpfd_a.enabled": 0.0, "xpll.xpfd_b.enabled": 0.0}
-        start = loop_deck(env, cells, band, 1.0, "0", 45e-9, RING_STEP, 45e-9, initial,
-                          ["v(xpll.fb)"], name)
-        fb = rising(start, "v(xpll.fb)", vdd)
-        fb = fb[fb > PERIOD + 1e-9]
-        if fb.size == 0:
-            sys.exit("loop: the transistor divider gives no edge in the start run")
-        first_rise = fb[0] - settled_error - LOCK_OFFSET
-        return initial, first_rise, first_rise - PERIOD - receiver_delay - EDGE / 2
+    # ring from its operating point, reference held low and detectors disarmed
+    initial = {f"xpll.{node}": value for node, value in controls.items()}
+    initial |= RING_START | {"xpll.xpfd_a.enabled": 0.0, "xpll.xpfd_b.enabled": 0.0}
+    _, tail = loop_deck(env, cells, band, 1.0, "0", START_RUN, RING_STEP, START_RUN, initial, PROBES,
+                        "lock_start", trim=trim, skews=skews, keep_state=True)
 
-    # a short trial shows how far the transistor ring runs from the fitted one under the pumps' ripple
-    initial, first_rise, ref_delay = arranged(controls, "lock_start")
-    stop = first_rise + TRIAL_CYCLES * PERIOD + 1e-9
-    trial = loop_deck(env, cells, band, ref_delay, "0", stop, RING_STEP, stop, initial,
-                      ["v(xpll.fb)"], "lock_trial")
-    fb = rising(trial, "v(xpll.fb)", vdd)
-    fb = fb[fb > first_rise - 0.5 * PERIOD]
-    if fb.size < TRIAL_CYCLES:
-        sys.exit("loop: the trial run gives too few divider edges")
-    excess = RATIO / float(np.mean(np.diff(fb))) - TARGET
-    controls = {node: value - excess / kv for node, value in controls.items()}
+    # the band bank's unused plates float; from the operating point those of the stages that start
+    # high swing below ground and then charge up through their junctions for microseconds, which
+    # moves the ring by about 1 MHz at tt. a settled chip has long done that, so they start lifted
+    state, lifts = lifted(*kept_state(tail))
 
-    initial, first_rise, ref_delay = arranged(controls, "lock_start_trimmed")
-    window = first_rise + 0.5 * PERIOD
+    # free run on the lifted ring: its frequency and the divider's phase at the settled controls
+    data, tail = loop_deck(env, cells, band, 1.0, "0", FREE_RUN, RING_STEP, FREE_RUN, state, PROBES,
+                           "lock_free", trim=trim, skews=skews, keep_state=True)
+    state, _ = kept_state(tail)
+    fb = rising(data, "v(xpll.fb)", vdd)
+    if fb.size < 2:
+        fail(f"{fb.size} divider edges in the free run of {1e9 * FREE_RUN:.0f} ns")
+    free = {"fb": fb, "frequency": RATIO / np.diff(fb)}
+    end = data["time"][-1]
+    common = 0.5 * (cycle_mean(data, "v(xpll.va)", end - PERIOD, end)
+                    + cycle_mean(data, "v(xpll.vb)", end - PERIOD, end))
+    control_lock = common - (free["frequency"][-1] - TARGET) / ring_gain(fit, common)
+    # the trial starts off the settled phase, so that its phase error spans enough to fit the
+    # pumps' charge against it
+    initial, source, first_rise = continued(state, data, free, control_lock, settled_error + TRIAL_OFFSET,
+                                            settled_lag, ahead=1)
+
+    # trial from the settled controls, then a check from the transistor loop's own lock point.
+    # each placement takes the receiver delay from the segment before it, because the
+    # transistor divider loads ref and the settling run's stand-in does not
+    stop = first_rise + (TRIAL_CYCLES - 1) * PERIOD + SEGMENT_END
+    data, tail = loop_deck(env, cells, band, source, "0", stop, RING_STEP, stop, initial, PROBES,
+                           "lock_trial", trim=trim, skews=skews, keep_state=True)
+    state, _ = kept_state(tail)
+    cycles = segment_cycles(data, vdd, caps, skip=SKIP_EDGES)
+    lag = receiver_delay(cycles["edges"], source)
+    gain = charge_gain(cycles, 2 * icp)
+    count = TRIAL_CYCLES - SKIP_EDGES
+    trials = []
+    for attempt in range(CHECKS):
+        phase_lock, control_lock = equilibrium(cycles, fit, gain, count)
+        initial, source, rise = continued(state, data, cycles, control_lock, phase_lock, lag)
+        stop = rise + (CHECK_CYCLES - 1) * PERIOD + SEGMENT_END
+        data, tail = loop_deck(env, cells, band, source, "0", stop, RING_STEP, stop, initial, PROBES,
+                               f"lock_check{attempt}", trim=trim, skews=skews, keep_state=True)
+        state, _ = kept_state(tail)
+        # the first cycle after a continuation carries the step in the controls and the reference
+        cycles = segment_cycles(data, vdd, caps, skip=SKIP_EDGES)
+        lag = receiver_delay(cycles["edges"], source)
+        try:
+            drift = measure.drift(cycles["errors"][SKIP_EDGES:], CHECK_CYCLES - SKIP_EDGES)
+        except ValueError as error:
+            fail(f"check segment {attempt}: {error}")
+        trials.append({"phase": phase_lock, "control": control_lock, "drift": drift,
+                       "placed": cycles["errors"][0] - phase_lock})
+        count = CHECK_CYCLES - SKIP_EDGES
+        if abs(drift) <= DRIFT_LIMIT:
+            break
+
+    # ten cycles from the lock point with the reference LOCK_OFFSET further ahead
+    phase_lock, control_lock = equilibrium(cycles, fit, gain, count)
+    initial, source, rise = continued(state, data, cycles, control_lock, phase_lock + LOCK_OFFSET, lag)
+    window = rise + 0.5 * PERIOD
     stop = window + WINDOW_CYCLES * PERIOD + 1e-9
-    data = loop_deck(env, cells, band, ref_delay, "0", stop, RING_STEP, window, initial,
-                     LOCK_PROBES, "lock")
-    return data, window, excess
+    data, _ = loop_deck(env, cells, band, source, "0", stop, RING_STEP, window, initial, LOCK_PROBES,
+                        "lock", trim=trim, skews=skews)
+    point = {"phase": phase_lock, "control": control_lock, "gain": gain, "lag": lag,
+             "lift": max(lifts.values(), default=0.0), "lifted": len(lifts),
+             "free": float(free["frequency"][-1])}
+    return data, window, trials, point
 
 
 def ring_counts(data, vdd):
@@ -359,27 +566,42 @@ def ring_counts(data, vdd):
     return [int(np.count_nonzero((out >= start) & (out < stop))) for start, stop in zip(fb, fb[1:])]
 
 
-def full_run(env, netlist, band, behavioural, mode):
+def good_check(data, vdd):
+    """good just before every reference edge after the first: (cycles, missed)."""
+    ref = rising(data, "v(xpll.ref)", vdd)[1:]
+    ref = ref[ref - GOOD_LEAD > data["time"][0]]
+    if ref.size == 0:
+        fail("no reference edge to check good at")
+    if "v(good)" not in data:
+        fail("good is not in the transistor run's output")
+    try:
+        levels = measure.levels_before(data["time"], data["v(good)"], ref, GOOD_LEAD)
+    except ValueError as error:
+        fail(f"good: {error}")
+    return int(levels.size), int(np.count_nonzero(levels < vdd / 2))
+
+
+def full_run(env, netlist, band, behavioural, mode, trim, skews):
     # make target: settle on transistors, the named blocks excepted
     vdd = env["vdd"]
     swaps = {cell: STAND_INS for cell in behavioural}
     cells = cell_library(netlist, swaps, env["dir"], "cells_full")
-    initial = {"xpll.xvco.x": 1.0, "xpll.xvco.y": 0.0} if "vco" in behavioural else {"xpll.xvco.n1": 0.0}
+    initial = {"xpll.xvco.x": 1.0, "xpll.xvco.y": 0.0} if "vco" in behavioural else RING_START
     hold = 100e-9
-    start = loop_deck(env, cells, band, 0.0, str(vdd), hold, RING_STEP, hold, initial,
-                      ["v(xpll.fb)"], "full_start")
+    start, _ = loop_deck(env, cells, band, 0.0, str(vdd), hold, RING_STEP, hold, initial,
+                         ["v(xpll.fb)"], "full_start", trim=trim, skews=skews)
     fb = rising(start, "v(xpll.fb)", vdd)
     fb = fb[fb > 60e-9]
     if fb.size == 0:
-        sys.exit("loop: no divider edge while preset is held")
+        fail("no divider edge while preset is held")
     first_rise = fb[0] - OFFSET
     release = release_time(first_rise, env["duty"], mode)
     settle_end = release + SETTLE
     stop = settle_end + WINDOW_CYCLES * PERIOD + 2e-9
-    data = loop_deck(env, cells, band, first_rise % PERIOD, release_source(vdd, release), stop,
-                     RING_STEP, settle_end, initial, LOCK_PROBES, "full")
+    data, _ = loop_deck(env, cells, band, first_rise % PERIOD, release_source(vdd, release), stop,
+                        RING_STEP, settle_end, initial, LOCK_PROBES, "full", trim=trim, skews=skews)
     ref, errors = phase_errors(data, vdd)
-    np.savetxt(env["dir"] / "phase_error.csv", np.column_stack([ref[:len(errors)] - release, errors]),
+    np.savetxt(env["dir"] / "phase_error.csv", np.column_stack([ref - release, errors]),
                delimiter=",", header="time_after_release_s,phase_error_s", comments="")
     return data, settle_end, errors[-WINDOW_CYCLES:]
 
@@ -403,51 +625,107 @@ def main():
     try:
         counts = check_divider(env["header"], cells, env["dir"] / "divider", vdd)
     except RuntimeError as error:
-        sys.exit(f"loop: divider check failed: {error}")
+        fail(f"divider check failed: {error}")
     skew = max((result["skew_ps"] for result in counts.values()), key=abs) * 1e-12
     print(f"div_skew_ps = {1e12 * skew:.2f}")
 
-    # band nearest the target at the mid tap
-    band, fit = ring_fit(env, cells)
+    # band nearest the target at the mid tap, then the logic's gain measure on it
+    taps = blocks.tap_voltages(env, cells)
+    table = blocks.RingTable(env, cells, taps)
+    band, fit = ring_fit(table, taps["mid"])
     print(f"band_code = {band}")
     print(f"band_offset_pct = {100 * (fit['f0'] - TARGET) / TARGET:.3f}")
     print(f"kv_mhz_per_v = {1e-6 * fit['k1']:.1f}")
+    gain = blocks.gain_measure(env, cells, band, RATIO, table)
+    print(f"gain_count_low = {gain['count_low']}")
+    print(f"gain_count_high = {gain['count_high']}")
+    print(f"gain_difference = {gain['difference']}")
+    trim = gain["trim"]
+    if trim is None:
+        fail(f"the gain measure reads D = {gain['difference']}, which the logic fails as cal_fail")
+    print(f"trim = {trim}")
+
+    # pumps at that trim; the A-against-B mismatch splits between them
+    mismatch = blocks.pump_mismatch(env, cells, trim)["three_sigma"]
+    skews = (mismatch / 2, -mismatch / 2)
+    print(f"pump_mismatch_pct = {100 * mismatch:.3f}")
+    volts, curves = blocks.pump_curves(env, cells, trim)
+    curve = curves[0]
 
     if args.full:
         behavioural = [cell for cell in args.behavioural.split(",") if cell]
-        data, window, recent = full_run(env, env["netlist"], band, behavioural, args.release)
+        data, window, recent = full_run(env, env["netlist"], band, behavioural, args.release, trim, skews)
         print(f"wander_ps = {1e12 * measure.wander(recent, WINDOW_CYCLES):.3f}")
         print(f"static_phase_error_ps = {1e12 * measure.static_phase_error(recent):.3f}")
         report_output(data, window, vdd)
         return
 
+    lf = filter_values(env, cells)
+    print(f"filter_r_kohm = {1e-3 * lf['r']:.3f}")
+    print(f"filter_c1_pf = {1e12 * lf['c1']:.4f}")
+    print(f"filter_c2_pf = {1e12 * lf['c2']:.4f}")
+
     # settling run
-    recent, settled, receiver_delay = settling_run(env, env["netlist"], band, fit, skew, args.release)
-    settled_error = float(np.mean(recent))
+    settling = settling_run(env, env["netlist"], band, trim, skews, fit, skew, args.release)
+    recent, settled = settling["recent"], settling["settled"]
     print(f"static_phase_error_ps = {1e12 * measure.static_phase_error(recent):.3f}")
     print(f"settle_wander_ps = {1e12 * measure.wander(recent, WINDOW_CYCLES):.3f}")
     for node, value in settled.items():
         print(f"{node}_settled_v = {value:.4f}")
+    print(f"receiver_delay_ps = {1e12 * settling['receiver_delay']:.2f}")
 
-    # ten cycles on transistors
-    print(f"receiver_delay_ps = {1e12 * receiver_delay:.2f}")
+    # the model on the same settling
+    params = model_params(env, fit, trim, (volts, curve), mismatch, lf, skew)
+    gap, trace = model_error(params, settling)
+    np.savetxt(env["dir"] / "model_phase_error.csv",
+               np.column_stack([trace.times + settling["first"] - settling["release"], trace.phase_error]),
+               delimiter=",", header="time_after_release_s,phase_error_s", comments="")
+    print(f"settle_peak_ps = {1e12 * np.max(np.abs(settling['response'])):.1f}")
+    print(f"model_error_pct = {100 * gap:.2f}")
+
+    # transistors alone from the transistor loop's own lock point
+    icp = 0.25 * sum(float(np.interp(settled["vi"], volts, curve[pump][side]))
+                     for pump in ("a", "b") for side in ("up", "dn"))
+    print(f"icp_ua = {1e6 * icp:.3f}")
     start = lock_controls(settled, fit)
-    print(f"lock_start_shift_mv = {1e3 * (start['vi'] - settled['vi']):.3f}")
-    data, window, excess = lock_run(env, cells, band, start, settled_error, receiver_delay, fit["k1"])
-    print(f"lock_trial_excess_mhz = {1e-6 * excess:.4f}")
+    data, window, trials, point = lock_run(env, cells, band, trim, skews, start, float(np.mean(recent)),
+                                           settling["receiver_delay"], fit, lf, icp)
+    print(f"ring_lifted_nodes = {point['lifted']}")
+    print(f"ring_lift_mv = {1e3 * point['lift']:.1f}")
+    print(f"ring_free_offset_mhz = {1e-6 * (point['free'] - TARGET):.4f}")
+    print(f"pump_charge_gain_pct = {100 * point['gain'] / (2 * icp):.1f}")
+    for index, trial in enumerate(trials):
+        print(f"lock_point{index}_phase_ps = {1e12 * trial['phase']:.3f}")
+        print(f"lock_point{index}_vi_mv = {1e3 * trial['control']:.3f}")
+        print(f"lock_check{index}_placed_ps = {1e12 * trial['placed']:.3f}")
+        print(f"lock_check{index}_drift_ps_per_cycle = {1e12 * trial['drift']:.3f}")
+    share = point["gain"] / (2 * icp)
+    scaled = model_params(env, fit, trim, (volts, scaled_pumps(curve, share)), mismatch, lf, skew)
+    print(f"model_error_at_loop_gain_pct = {100 * model_error(scaled, settling)[0]:.2f}")
+    print(f"lock_phase_ps = {1e12 * point['phase']:.3f}")
+    print(f"lock_vi_mv = {1e3 * point['control']:.3f}")
+    print(f"lock_receiver_delay_ps = {1e12 * point['lag']:.2f}")
+
     ref, errors = phase_errors(data, vdd)
     if errors.size < WINDOW_CYCLES + 1:
-        sys.exit(f"loop: only {errors.size} detector edges in the transistor run")
+        fail(f"only {errors.size} detector edges in the transistor run")
     counts = ring_counts(data, vdd)
     if any(count != RATIO for count in counts[1:]):
-        sys.exit(f"loop: ring cycles per fb period {counts}, expected {RATIO}")
-    correction = errors[0] - np.mean(errors[-5:])
+        fail(f"ring cycles per fb period {counts}, expected {RATIO}")
+    correction = errors[0] - np.mean(errors[-DRIFT_CYCLES:])
     print(f"lock_first_error_ps = {1e12 * errors[0]:.3f}")
     print(f"lock_correction_ps = {1e12 * correction:.3f}")
-    if correction <= 0:
-        sys.exit("loop: the transistor run did not correct the phase offset toward lock")
     print(f"wander_ps = {1e12 * measure.wander(errors[-WINDOW_CYCLES:], WINDOW_CYCLES):.3f}")
+    print(f"drift_ps_per_cycle = {1e12 * measure.drift(errors[-WINDOW_CYCLES:], DRIFT_CYCLES):.3f}")
     report_output(data, window, vdd)
+
+    good_cycles, good_missed = good_check(data, vdd)
+    print(f"good_cycles = {good_cycles}")
+    print(f"good_missed = {good_missed}")
+    if correction <= 0:
+        fail("the transistor run did not correct the phase offset toward lock")
+    if good_missed:
+        fail(f"good was low before {good_missed} of {good_cycles} reference edges in lock")
 
 
 if __name__ == "__main__":

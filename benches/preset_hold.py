@@ -7,6 +7,8 @@ from loop import RING_STEP, cell_library, environment, loop_deck
 TAPS = {"mid": 0, "low": 1, "high": 2}
 HOLD = 150e-9
 LIMIT = 5e-3
+# the detectors stay in reset while preset is held, so the pumps' trim plays no part
+TRIM = 16
 PROBES = ["v(xpll.va)", "v(xpll.vb)", "v(xpll.vi)", "v(xpll.vpre)"]
 
 
@@ -19,8 +21,9 @@ def main():
     # fastest band, far above every channel, so free detectors would pump hard
     worst = 0.0
     for name, tap in TAPS.items():
-        data = loop_deck(env, cells, 0, 0.0, str(vdd), HOLD, RING_STEP, HOLD,
-                         {"xpll.xvco.n1": 0.0}, PROBES, f"hold_{name}", tap=tap)
+        data, _ = loop_deck(env, cells, 0, 0.0, str(vdd), HOLD, RING_STEP, HOLD,
+                            {"xpll.xvco.n1": 0.0}, PROBES, f"hold_{name}", tap=tap,
+                            trim=TRIM, skews=(0.0, 0.0))
         late = data["time"] > HOLD - 50e-9
         for node in ("va", "vb", "vi"):
             error = float(np.max(np.abs(data[f"v(xpll.{node})"][late] - data["v(xpll.vpre)"][late])))

@@ -45,6 +45,60 @@ def read_wrdata(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
+def read_raw_last(path):
+    """Every vector's last value from an ngspice binary raw file of real data, as name -> value."""
+    return {name: float(values[-1]) for name, values in read_raw_tail(path, 1).items()}
+
+
+def read_raw_tail(path, points):
+    """Every vector's last points values (fewer if the file holds fewer) from an ngspice binary raw
+    file of real data, as name -> array."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    if points < 1:
+        raise ValueError(f"points must be 1 or more, not {points}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: no binary section")
+    header = blob[:marker].decode("ascii", errors="replace").splitlines()
+
+    fields = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing and line[:1].isspace():
+            parts = line.split()
+            if len(parts) < 3:
+                raise ValueError(f"{path}: variable line {line.strip()!r}")
+            names.append(parts[1])
+            continue
+        listing = False
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            listing = True
+    if "complex" in fields.get("flags", "").lower():
+        raise ValueError(f"{path}: complex data")
+    try:
+        count = int(fields["no. variables"])
+        total = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+    if len(names) != count or total < 1:
+        raise ValueError(f"{path}: {len(names)} variables listed, header says {count}, {total} points")
+
+    data = blob[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * total:
+        raise ValueError(f"{path}: {len(data)} bytes of data, expected {8 * count * total}")
+    kept = min(points, total)
+    table = np.frombuffer(data[-8 * count * kept:], dtype="<f8").reshape(kept, count)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: the last points hold nan or inf")
+    return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
 def _all_numeric(fields):
     try:
         [float(field) for field in fields]
@@ -92,6 +146,11 @@ def frequency(edges):
 
 def phase_errors(ref_edges, fb_edges):
     """Nearest feedback edge minus each reference edge in seconds, positive when fb lags."""
+    return edge_phase_errors(ref_edges, fb_edges)[1]
+
+
+def edge_phase_errors(ref_edges, fb_edges):
+    """Reference edges that have a feedback edge within half a period, and their phase errors."""
     ref_edges = np.sort(np.asarray(ref_edges, dtype=float))
     fb_edges = np.sort(np.asarray(fb_edges, dtype=float))
     if ref_edges.size < 2 or fb_edges.size < 1:
@@ -106,10 +165,11 @@ def phase_errors(ref_edges, fb_edges):
     early = fb_edges[before] - ref_edges
     errors = np.where(np.abs(late) < np.abs(early), late, early)
 
-    errors = errors[np.abs(errors) < half_period]
-    if errors.size < 2:
-        raise ValueError(f"only {errors.size} reference edges have a feedback edge within half a period")
-    return errors
+    matched = np.abs(errors) < half_period
+    if np.count_nonzero(matched) < 2:
+        raise ValueError(f"only {np.count_nonzero(matched)} reference edges have a feedback edge "
+                         "within half a period")
+    return ref_edges[matched], errors[matched]
 
 
 def _values(values, what):
@@ -133,6 +193,44 @@ def wander(errors, count=10):
         raise ValueError(f"wander needs {count} errors, got {errors.size}")
     tail = errors[-count:]
     return float(np.max(np.abs(tail - np.mean(tail))))
+
+
+def drift(errors, count=5):
+    """Least-squares slope of the last count errors, per cycle."""
+    errors = _values(errors, "drift")
+    if count < 2 or errors.size < count:
+        raise ValueError(f"drift needs {max(count, 2)} errors, got {errors.size}")
+    slope, _ = np.polyfit(np.arange(count), errors[-count:], 1)
+    return float(slope)
+
+
+def levels_before(t, v, edges, lead):
+    """v at lead before each edge, by linear interpolation; every sample must lie inside the data."""
+    t, v = _pair(t, v)
+    edges = np.asarray(edges, dtype=float)
+    if t.size < 2 or edges.size == 0:
+        raise ValueError("levels_before needs at least 2 samples and 1 edge")
+    if lead < 0:
+        raise ValueError(f"lead must not be negative, got {lead}")
+    times = edges - lead
+    if np.any(np.isnan(times)) or times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("a sample time lies outside the data")
+    return np.interp(times, t, v)
+
+
+def response_gap(reference, other):
+    """Largest gap between two responses aligned by index, as a share of the reference's peak.
+
+    other must cover every point of reference; any points it has beyond that are ignored.
+    """
+    reference = _values(reference, "response_gap reference")
+    other = _values(other, "response_gap other")
+    if other.size < reference.size:
+        raise ValueError(f"response_gap: {other.size} points against {reference.size} in the reference")
+    peak = float(np.max(np.abs(reference)))
+    if peak == 0:
+        raise ValueError("response_gap: the reference response is zero")
+    return float(np.max(np.abs(other[:reference.size] - reference)) / peak)
 
 
 def spur_dbc(edges, f_spur):
@@ -164,19 +262,23 @@ def spur_dbc(edges, f_spur):
     return 20 * math.log10(amplitude / 2)
 
 
-def average_power(t, i_supply, vdd, t_start, t_stop):
-    """Supply power in W over [t_start, t_stop], from the ngspice source current."""
-    t, i_supply = _pair(t, i_supply)
+def window_mean(t, v, t_start, t_stop):
+    """Time average of v over [t_start, t_stop], trapezoidal on the samples and the window's ends."""
+    t, v = _pair(t, v)
     if t.size < 2 or not t[0] <= t_start < t_stop <= t[-1]:
         raise ValueError(f"window {t_start} to {t_stop} is empty or outside the data")
 
     inside = (t > t_start) & (t < t_stop)
     times = np.concatenate(([t_start], t[inside], [t_stop]))
-    currents = np.interp(times, t, i_supply)
-    charge = np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times))
+    values = np.interp(times, t, v)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (t_stop - t_start))
 
+
+def average_power(t, i_supply, vdd, t_start, t_stop):
+    """Supply power in W over [t_start, t_stop], from the ngspice source current."""
     # ngspice counts current into the + terminal, so a supply delivering power reads negative
-    return float(-vdd * charge / (t_stop - t_start))
+    return -vdd * window_mean(t, i_supply, t_start, t_stop)
 
 
 def worst(values, bound="max"):

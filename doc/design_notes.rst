@@ -108,6 +108,49 @@ Without steps 1 to 3 the lock run at tt drifted by 80 to 90 ps over its ten cycl
 duty 50.5% and 45.8 ps at 49.5%, ``runs/top/t6`` and ``t7``), because vi must move by about 2 mV
 through the integrator before the transistor loop is at its own equilibrium.
 
+Bench run time
+--------------
+
+Each bench was timed alone on this 8-core machine, one corner at a time, beside the other work of
+the session, with ``signoff sim``. CI runs every corner and duty side by side, so its wall time is
+set by the loop bench. The whole CI run of each landing is given in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Wall time per run
+     - CPU time per run
+   * - ``osc`` (2 ngspice processes)
+     - tt, ss, ff
+     - 4.3, 3.1 and 4.3 min
+     - 479, 347 and 498 s
+   * - ``model``
+     - tt, ss, ff, and again at each for the pump fault
+     - 5.4, 8.0 and 5.3 min
+     - 9.4, 11.5 and 9.1 min
+   * - ``loop``
+     - tt, ss, ff at both duties
+     - about 20 min at ss (each duty alone, two at a time)
+     - about the same (one thread)
+   * - ``logic``
+     - once, and once more for the logic fault
+     - 71 s
+     - 72 s
+   * - ``cp_compliance``
+     - no (``make blocks``)
+     - 84 to 110 s
+     - about the same
+   * - ``preset_sequence``
+     - no (``make preset-sequence``)
+     - 1.1 min at tt, 1.8 min at ss
+     - about the same
+
+Before this landing ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
+once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the
+mid tap and 1.35 V, and mid plus and minus 0.1 V on the gain band) with KLU.
+
 Design failures
 ---------------
 
@@ -239,3 +282,14 @@ These runs are outside CI. Each was run once at the corner named, on the schemat
        eight other ngspice runs, so the two-run method stands in CI. The settling run of the
        two-run method at the same corner and duty follows this transient within 246 ps, 5.3% of the
        4.67 ns peak, and settles at 82.3 ps instead of 53.5 ps
+   * - ``signoff sim signoff/daltwin.toml loop --corner ss`` (both duties, loop bench of this
+       landing, schematic)
+     - band 4, D 40, trim 38, measured pump mismatch 16.9%. Wander 11.8 ps at duty 49.5% and 5.7 ps
+       at 50.5%, drift -1.3 and -0.55 ps a cycle, spur -70.5 and -50.4 dBc, 2.64 mW, good high at
+       every cycle of the lock run. model_error_pct 26.6 and 27.1% (limit 20%): the model, run on
+       the bench's measured figures, departs from the settling run, and at the settling run's own
+       apparent loop gain the gap falls to 17.0%. 20 minutes of wall time per duty
+   * - ``signoff sim signoff/daltwin.toml loop --corner tt`` (both duties, an earlier form of the
+       same bench, schematic)
+     - wander 5.5 ps at both duties, static phase error 79.1 ps at 50.5%, spur -50.0 dBc, 3.03 mW,
+       model_error_pct 21.2% (limit 20%)

@@ -28,8 +28,9 @@ First review
        stays in reset while preset is held. Acquisition starts in fallback and dual is set after lock.
      - ``loop`` releases preset mid reference-high phase. ``make loop-after-fall`` releases it just
        after the reference falls: the settling run locked at 81.6 ps with no half-period state
-       (design notes). Model sweep of enable phases and the
-       cocotb half-period case are open (model, logic).
+       (design notes). ``model`` sweeps 96 enable phases in both modes at every corner: no false
+       lock (49 of 96 end half a period off with the retime removed, in the model's tests). The
+       logic bench's half-period case expects locked low and recovery through fallback, and passes.
    * - DR-2
      - major
      - The pumps fight the preset ladder (about 22 kOhm at the mid tap) during band search and gain
@@ -37,24 +38,25 @@ First review
      - Both PFDs are held in reset while preset is high. The tap returns to mid and waits 16 cycles
        before release, and counting skips 8 cycles after every band or tap change.
      - ``make preset-hold`` holds preset at each tap with band 0, far above every channel, and
-       requires va, vb and vi within 5 mV of vpre (0.072 mV at tt). The cocotb check of the tap at
-       release is open (logic).
+       requires va, vb and vi within 5 mV of vpre (0.072 mV at tt). The logic bench checks at every
+       preset release that the tap is mid and has been for the whole Acquire wait.
    * - DR-3
      - major
      - The band search can keep a band up to one step from the target on one side and never counts
        the final code, so Acquire never exits at the end bands.
      - Count the final code and its neighbour and keep the nearer one. cal_fail only at the first or
        last band. Acquire times out after 1024 cycles, searches once more, then fails.
-     - Open (logic): cocotb cases for a target 0.95 step below a band, targets between the first two
-       and last two bands, and a fine range cut to one step.
+     - The logic bench's cases for a target 0.95 step below a band, targets between the first two
+       and the last two bands, and a fine range cut to one step (cal_fail, never a hang). All pass.
    * - DR-4
      - major
      - A frequency-count lock detector cannot see phase and declares lock in the half-period state and
        on a railed loop 0.24% off. It takes 5 to 8 us to assert.
      - Lock is declared after 32 reference cycles with every active reference edge inside ``win``, and
        lost after four edges outside or a count error of 2.
-     - The divider's ``win`` is built (decoded around fb's rising edge only). The lock detector and its
-       cocotb cases are open (logic), and so are lock_dual and lock_fallback (model).
+     - The logic bench's half-period and railed cases (railed 0.24% off at 0.8 and 1.0 GHz in both
+       modes, see R3-L1) and a small step after lock; lock_dual and lock_fallback on ``model`` at the
+       lock flag.
    * - DR-5
      - major
      - The fastest band allowed only a 13% slow-down from schematic to layout, so the extracted ring
@@ -70,14 +72,16 @@ First review
        six bits.
      - Pump A's ``x2b`` input is wired to ``dual`` and doubles the unit current in fallback in every
        state. One trim code serves both modes.
-     - ``cp`` has ``x2b`` (pump bench, x2b low). The cocotb cases writing dual in Acquire and Locked are
-       open (logic), and so are bw in both modes (model).
+     - ``cp`` has ``x2b`` (pump bench, x2b low). The logic bench writes dual in Acquire and in Locked
+       and checks that the trim never moves with the mode. ``model`` gives bw in both modes.
    * - DR-7
      - major
      - Trimming by round(k N / Kv) with a count difference that already carries 1/N made Icp follow N
        squared over Kv, so the 0.8 GHz channel ran at 1.9 MHz.
      - trim = round(k / D) - 1 with no N. The loop is centred at 17 uA per pump (trim 16).
-     - The transistor loop runs at trim 16. bw_dual and bw_fallback at every ratio are open (model).
+     - ``model`` gives bw_dual and bw_fallback at N = 16, 18 and 20 with the logic's arithmetic on the
+       transistor ring's counts at each corner, and the logic bench checks the RTL's trim against the
+       Python twin for every count.
    * - DR-8
      - major
      - The ring's fixed bias carries about three quarters of the ring current, and its unfiltered noise
@@ -97,15 +101,17 @@ First review
      - major
      - Ratios 16 and 18 never ran on transistors, so a swallow counter stuck at 8 would pass every row.
      - The divider is checked at 16, 18 and 20 for ring cycles per fb period and high phase.
-     - ``loop`` runs the divider check first and fails on a wrong count. The planted swallow fault is
-       open (model bench).
+     - ``loop`` and ``model`` run the divider check first and fail on a wrong count. The planted
+       swallow fault is still open: it would stop the bench, which is a crash and not a catch
+       (listed as ``swallow_fault``).
    * - DR-11
      - major
      - Without mismatch the two pumps' kicks cancel exactly, so a pump pair eight times over budget
        would still pass the spur row.
-     - The loop runs pump A 2.5% up and pump B 2.5% down, the 3 sigma A-against-B budget.
-     - ``loop`` at both duties. The pump mismatch samples and the comparison with the model are open
-       (model).
+     - The loop runs pump A up and pump B down by half the measured 3 sigma A-against-B mismatch
+       (R3-3).
+     - ``loop`` at both duties; ``model`` and ``loop`` measure the mismatch over 10 fixed-seed
+       samples. The spur with and without the mismatch against the model within 2 dB is not run.
 
 Second review
 -------------
@@ -128,8 +134,8 @@ These cases came from a second reading of the plan and the specification.
        Opening ``win`` at both fb edges instead would accept the half-period false lock.
      - Lock is judged in both modes only by the reference's rising edge inside ``win``, and ``win``
        opens only around fb's rising edge.
-     - The divider bench reports the window's position (rising edge only). The lock rule is open
-       (logic).
+     - The divider bench reports the window's position (rising edge only). The logic judges lock by
+       ``good`` alone in both modes, and its bench locks every normal start in dual.
    * - R2-2
      - major
      - A detector enabled on its own rising reference edge leaves reset just as its feedback edge
@@ -137,8 +143,10 @@ These cases came from a second reading of the plan and the specification.
        and pulls the loop to the half-period false lock.
      - Each PFD retimes its enable on the falling edge of its own ``ref``, half a period from both
        edges in lock.
-     - ``pfd`` bench (enable released in either reference phase). The fallback-to-dual switch on
-       transistors at both duties is open.
+     - ``pfd`` bench (enable released in either reference phase). ``model`` switches a locked
+       fallback loop to dual at 24 enable phases at every corner: no half-period end, largest
+       excursion 87 to 94 ps. The same switch on transistors at both duties is open
+       (``fallback_to_dual``).
    * - R2-3
      - major
      - The band is fixed at start-up. A part locked at -40 C that warms to 125 C may run out of fine
@@ -159,14 +167,16 @@ These cases came from a second reading of the plan and the specification.
      - Aim the bare schematic at 2.3 GHz at ss, or extract one drawn stage first and size from its
        ratio.
      - ``osc`` prints fmax_bare_ghz at every corner (1.39 GHz at ss). Still open and listed
-       (``osc_bare_speed``). The extracted stage is open (layout).
+       (``osc_bare_speed``). The extracted stage is open (layout). With the bias block feeding the
+       ring it reaches 1.40 GHz at ss.
    * - R2-6
      - major
      - The dual-edge lock time left out the fallback acquisition that always comes first, so a model
        run started in dual-edge mode passes 3 us with a sequence the chip never uses.
      - Time lock_dual through the real sequence, from release in fallback to settled dual-edge lock,
        with a shorter count of good cycles before the switch.
-     - Open (model, lock_dual).
+     - ``model`` times lock_dual from release in fallback, through dual set after 16 good cycles, to
+       the lock flag in dual, with the logic's own lock detector.
 
 Review of the first landing
 ---------------------------
@@ -190,21 +200,25 @@ logic bench itself.
      - The oscillator bench fed the ring from an ideal 20 uA source, so the range and overlap rows
        never saw the bias block's spread (12 to 36 uA between the crossings).
      - Every oscillator bench feeds the ring from the ``bias`` block.
-     - R3-1-COVER
+     - ``osc`` in CI feeds the ring from ``bias`` at tt, ss and ff. With it, band_overlap misses at ss
+       (2.1% against 3%) and stays listed (``band_overlap``).
    * - R3-2
      - major
      - The loop ran trim 16 at every corner. At ss (Kv 115 MHz/V) the bandwidth halved and the loop had
        not settled 1.8 us after release (wander 33.9 ps).
      - The loop bench measures D on the transistor ring and divider at the low and high taps, as the
        gain measure does, and applies the logic's trim arithmetic.
-     - R3-2-COVER
+     - ``loop`` prints band, D and trim at each corner (D 84 and trim 18 at tt, D 40 and trim 38 at
+       ss in the loop bench's runs) and runs both loop runs at that trim. lock_corners at ss and ff.
    * - R3-3
      - major
      - The loop's A-against-B pump mismatch was a fixed 2.5%, so a pump pair three times worse would
        still pass spur_1g0.
      - The pump's fixed-seed mismatch samples give the 3 sigma A-against-B figure at each corner, and
        the loop applies it.
-     - R3-3-COVER
+     - ``model`` and ``loop`` print the measured 3 sigma figure (17.4% at tt, 16.9% at ss, 24.2% at
+       ff), and ``loop`` applies it. It is far over the plan's 5% budget and stays listed
+       (``pump_mismatch``), although every spur row still holds with it applied.
    * - R3-4
      - major
      - The bare fastest band reaches 1.39 GHz at ss, so the drawn ring will likely lose the 1.0 GHz
@@ -217,40 +231,48 @@ logic bench itself.
        tree, so at ss the sample could land past the window's end.
      - The divider captures ``win`` on the reference's rising edge and hands the logic ``good``, a
        level held for a whole reference period.
-     - R3-5-COVER
+     - ``div`` has the capture flop and the loop top hands ``good`` to the logic. ``loop`` checks
+       that ``good`` is high at every reference cycle of the lock run and fails otherwise.
    * - R3-6
      - major
      - The search kept the band nearer the target at the mid tap, but the ring's upward reach is about
        a third of its fine range, so at ss a target in that gap rails the loop and the part fails.
      - The final pair is chosen by reach, from each band's counts at the low and high taps, and an
        Acquire time-out steps one band toward the count error.
-     - R3-6-COVER
+     - The logic bench's ss case (``ss`` ring kind, lopsided curves) and its checks of the band
+       choice against the Python twin on 2009 tables; ``model`` lock rows at ss on every channel.
    * - R3-7
      - major
      - At ss the trim is near 38, so pump A in fallback carries about 78 uA, where its 2 um switch
        drops about 0.2 V and the up current collapses above about 1.2 V.
      - Switches and cascodes sized for every current the logic can command, or the trim capped to
        what the pump holds.
-     - R3-7-COVER
+     - ``cp_compliance`` (outside CI) at tt, ss, ff and the crossings: worst deviation 3.9% over
+       0.35 to 1.35 V at every commanded current after the switches were resized (26.9% before).
+       ``model`` prints the pump's deviation at the commanded currents (9.1% in fallback at ss).
    * - R3-8
      - major
      - C1 charges through the ladder tap in about 0.35 us, so 16 cycles' wait before release leaves
        about 70 mV on vi after the gain measure's tap changes, more than the lock-time row's 1%.
      - The ladder impedance and the Acquire wait are set together from the measured settling at ss.
-     - R3-8-COVER
+     - ``make preset-sequence CORNER=ss``: after the tap sequence mid, low, high, mid, vi is 14.0 mV
+       (0.15% of frequency) from its tap at release after 96 cycles at ss, 34.8 mV after 64. The
+       Acquire wait is 96 cycles and the ladder is unchanged. ``model`` times lock from that
+       release state. The crossings of this run are not done yet (listed under ``crossings``).
    * - R3-9
      - major
      - The transistor lock run was not at equilibrium: its phase error still fell 5 ps a cycle at the
        end of the ten cycles, so lock_tt passed only because the window ended first.
      - The lock run starts at the transistor loop's own equilibrium, and the drift over the last five
        cycles is printed beside the wander.
-     - R3-9-COVER
+     - ``loop`` prints ``drift_ps_per_cycle`` beside ``wander_ps`` at every corner and duty.
    * - R3-10
      - minor
      - Kv falls from 288 to 176 MHz/V between 0.7 and 1.1 V, so a model taking Kv at the mid tap
        misstates the bandwidth of a channel that settles away from it.
      - The model takes Kv from the ring curve at each channel's settled control voltage.
-     - The model's tests (Kv at the settled control voltage) and R3-10-COVER
+     - The model's tests (Kv at the settled control voltage) and ``model`` takes each channel's curve from the transistor ring and prints Kv at the lock
+       point (77 to 112 MHz/V at ss, 225 to 239 at tt).
    * - R3-11
      - minor
      - ``bias`` drove ``vbias_amp``, which no block takes.

@@ -5,6 +5,7 @@ import divider_check
 import loop
 import osc
 from daltwin import spice
+from daltwin.model import simulate
 
 VDD = 1.8
 
@@ -141,3 +142,298 @@ def test_spiceinit_sets_the_kit_bins(tmp_path):
     text = (tmp_path / ".spiceinit").read_text()
     assert "ngbehavior=hsa" in text and "num_threads=1" in text
     assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
+
+
+# loop bench: filter deck, lock point and continuation
+
+FILTER_LOG = """
+i_rest = -2.0e-12 -1.0e-12
+i_step = -1.6668e-07 -1.6395e-07
+c_nodes = 2.05e-13 2.15e-13 1.21e-11
+"""
+
+
+def test_filter_from_log():
+    lf = loop.filter_from_log(FILTER_LOG, 0.01)
+    expected_r = 0.5 * (0.01 / (1.6668e-07 - 2.0e-12) + 0.01 / (1.6395e-07 - 1.0e-12))
+    assert lf["r"] == pytest.approx(expected_r)
+    assert lf["c1"] == pytest.approx(1.21e-11)
+    assert lf["c2"] == pytest.approx(2.1e-13)
+
+
+@pytest.mark.parametrize("log", [
+    FILTER_LOG.replace("c_nodes", "c_node"),
+    FILTER_LOG.replace("-1.6395e-07", "-1.6395e-07x"),
+    FILTER_LOG.replace("2.15e-13 ", ""),
+    FILTER_LOG.replace("i_step = -1.6668e-07 -1.6395e-07", "i_step = 1.6668e-07 1.6395e-07"),
+    FILTER_LOG + "c_nodes = 2.05e-13 2.15e-13 1.21e-11\n",
+], ids=["missing", "garbled", "short", "sign", "repeated"])
+def test_filter_from_bad_log(log):
+    with pytest.raises(SystemExit):
+        loop.filter_from_log(log, 0.01)
+
+
+def test_carried_state_keeps_free_nodes():
+    last = {"time": 2e-7, "v(xpll.va)": 0.91, "v(xpll.vb)": 0.89, "v(xpll.vi)": 0.9, "v(xpll.fb)": 1.8,
+            "v(ref_in)": 0.0, "v(vdd)": 1.8, "v(band0_src)": 0.0, "v(band0)": 0.0, "i(vdd)": -1e-3,
+            "v(xpll.xcp_a.xmu0.m1#dbody)": 1.8}
+    state = loop.carried_state(last)
+    assert state == {"xpll.va": 0.91, "xpll.vb": 0.89, "xpll.vi": 0.9, "xpll.fb": 1.8,
+                     "ref_in": 0.0, "band0": 0.0}
+    del last["v(xpll.vi)"]
+    with pytest.raises(SystemExit):
+        loop.carried_state(last)
+
+
+CAPS = {"c1": 12e-12, "c2": 0.2e-12}
+TIME_STEP = 5e-12
+
+
+def segment_waves(phase, charge, common):
+    """Detector edges every period from 4.8 ns, fb phase[k] late, the pumps' net charge[k] landing
+    2 ns after each edge, and the controls moving with common from one fb period to the next."""
+    period = loop.PERIOD
+    count = len(phase)
+    time = np.arange(0, count * period + 15.2e-9, TIME_STEP)
+    rises = 4.8e-9 + period * np.arange(count)
+    fb_rises = rises + np.asarray(phase)
+    vi = 0.9 + np.interp(time, fb_rises, common, left=common[0], right=common[-1])
+    total = CAPS["c1"] + 2 * CAPS["c2"]
+    for rise, step in zip(rises, charge):
+        vi += step / total * np.clip((time - rise - 2e-9) / 100e-12 + 0.5, 0, 1)
+    return {"time": time, "v(xpll.ref)": square(time, rises, rises + 0.5 * period),
+            "v(xpll.fb)": square(time, fb_rises, fb_rises + 0.5 * period),
+            "v(xpll.va)": vi, "v(xpll.vb)": vi, "v(xpll.vi)": vi}
+
+
+def test_segment_cycles_charge_and_phase():
+    phase = np.array([40e-12, 31e-12, 25e-12, 20e-12, 17e-12])
+    charge = 2 * 20e-6 * (phase - 12e-12)
+    cycles = loop.segment_cycles(segment_waves(phase, charge, np.zeros(5)), VDD, CAPS)
+    # the first edge has no quiet point before it
+    assert cycles["phase"] == pytest.approx(phase[1:], abs=0.05e-12)
+    assert cycles["charge"] == pytest.approx(charge[1:], rel=1e-6)
+    assert cycles["errors"] == pytest.approx(phase, abs=0.05e-12)
+
+
+def test_segment_cycles_frequency_and_control():
+    phase = np.array([20e-12, 24e-12, 30e-12, 38e-12])
+    common = np.array([0.0, 1e-3, 2e-3, 3e-3])
+    cycles = loop.segment_cycles(segment_waves(phase, np.zeros(4), common), VDD, CAPS)
+    assert cycles["frequency"] == pytest.approx(20 / (loop.PERIOD + np.diff(phase)), rel=1e-7)
+    # the controls ramp linearly between fb edges, so each period's mean is the midpoint
+    assert cycles["common"] == pytest.approx(0.9 + 0.5 * (common[1:] + common[:-1]), abs=1e-7)
+
+
+def test_equilibrium_known_answer():
+    fit = {"f0": 1.0e9, "k1": 200e6, "k2": 0.0, "v_mid": 0.9}
+    phase = np.array([50e-12, 40e-12, 33e-12, 27e-12])
+    common = np.array([0.9021, 0.9015, 0.9011, 0.9009])
+    cycles = {"phase": phase, "charge": 2 * 17e-6 * (phase - 15e-12),
+              "common": common, "frequency": 1e9 + 200e6 * (common - 0.9005)}
+    phase_lock, control_lock = loop.equilibrium(cycles, fit, 34e-6, 4)
+    assert phase_lock == pytest.approx(15e-12, abs=1e-18)
+    assert control_lock == pytest.approx(0.9005, abs=1e-12)
+    # pumps read twice as strong put the lock point half as far from the phase
+    assert loop.equilibrium(cycles, fit, 68e-6, 4)[0] == pytest.approx(np.mean(phase - 0.5 * (phase - 15e-12)))
+    # the curve's slope at the control is the gain used
+    curved = dict(fit, k2=-100e6)
+    assert loop.equilibrium(cycles, curved, 34e-6, 2)[1] == pytest.approx(
+        np.mean(common[-2:] - 200e6 * (common[-2:] - 0.9005) / (200e6 - 200e6 * (common[-2:] - 0.9))))
+
+
+def test_equilibrium_needs_cycles():
+    fit = {"f0": 1.0e9, "k1": 200e6, "k2": 0.0, "v_mid": 0.9}
+    cycles = {"phase": np.array([30e-12]), "charge": np.array([1e-15]),
+              "common": np.array([0.9, 0.9]), "frequency": np.array([1e9, 1e9])}
+    with pytest.raises(SystemExit):
+        loop.equilibrium(cycles, fit, 34e-6, 4)
+
+
+def test_charge_gain_from_the_trial():
+    phase = np.array([74e-12, 68e-12, 58e-12, 49e-12, 39e-12, 30e-12])
+    cycles = {"phase": phase, "charge": 28.8e-6 * (phase - 55e-12)}
+    assert loop.charge_gain(cycles, 38e-6) == pytest.approx(28.8e-6)
+    # too little spread of phase keeps the fallback
+    near = {"phase": 50e-12 + phase / 20, "charge": 28.8e-6 * (phase / 20 - 5e-12)}
+    assert loop.charge_gain(near, 38e-6) == 38e-6
+    with pytest.raises(SystemExit):
+        loop.charge_gain({"phase": phase, "charge": -cycles["charge"]}, 38e-6)
+
+
+def test_receiver_delay_from_the_source():
+    source = 4.46e-9
+    edges = source + loop.EDGE / 2 + 233e-12 + loop.PERIOD * np.arange(5)
+    assert loop.receiver_delay(edges, source) == pytest.approx(233e-12, abs=1e-16)
+    assert loop.receiver_delay(edges[2:], source + 2 * loop.PERIOD) == pytest.approx(233e-12, abs=1e-16)
+    assert loop.receiver_delay(edges + 10e-12, source) == pytest.approx(243e-12, abs=1e-16)
+
+
+def test_continued_moves_controls_and_reference():
+    time = np.arange(0, 60e-9, TIME_STEP)
+    data = {"time": time, "v(xpll.vi)": np.full_like(time, 0.9), "v(xpll.va)": np.full_like(time, 0.905),
+            "v(xpll.vb)": np.full_like(time, 0.899)}
+    state = {"xpll.va": 0.91, "xpll.vb": 0.897, "xpll.vi": 0.9001, "xpll.fb": 0.0, "ref_in": 0.0}
+    cycles = {"fb": np.array([25e-9, time[-1] - 15e-9]), "frequency": np.array([1.0001e9])}
+    initial, delay, rise = loop.continued(state, data, cycles, 0.9004, 20e-12, 227e-12)
+    assert initial["xpll.vi"] == pytest.approx(0.9001 + 0.0004)
+    assert initial["xpll.va"] == pytest.approx(0.91 + 0.9004 - 0.902)
+    assert initial["xpll.vb"] == pytest.approx(0.897 + 0.9004 - 0.902)
+    assert initial["ref_in"] == 0.0
+    assert rise == pytest.approx((20 - 15e-9 * 1.0001e9) / 1e9 - 20e-12, abs=1e-16)
+    assert delay == pytest.approx(rise - 227e-12 - loop.EDGE / 2, abs=1e-16)
+    assert state["xpll.vi"] == 0.9001
+
+
+def good_waves(low_from, low_to):
+    time = np.arange(0, 130e-9, TIME_STEP)
+    rises = 4.8e-9 + loop.PERIOD * np.arange(7)
+    good = VDD * np.ones_like(time)
+    good -= VDD * (np.clip((time - low_from) / 20e-12 + 0.5, 0, 1) - np.clip((time - low_to) / 20e-12 + 0.5, 0, 1))
+    return {"time": time, "v(xpll.ref)": square(time, rises, rises + 10e-9), "v(good)": good}
+
+
+def test_good_check_counts_every_edge_after_the_first():
+    assert loop.good_check(good_waves(200e-9, 210e-9), VDD) == (6, 0)
+    # good captured low at the third edge is seen before the fourth
+    assert loop.good_check(good_waves(44.95e-9, 64.95e-9), VDD) == (6, 1)
+    # low before the first edge only is not counted
+    assert loop.good_check(good_waves(1e-9, 4.9e-9), VDD) == (6, 0)
+
+
+def test_good_check_without_good_fails():
+    data = good_waves(200e-9, 210e-9)
+    del data["v(good)"]
+    with pytest.raises(SystemExit):
+        loop.good_check(data, VDD)
+
+
+def model_case():
+    env = {"duty": 0.505, "vdd": VDD}
+    fit = {"f0": 1.0005e9, "k1": 227e6, "k2": -175e6, "v_mid": 0.9}
+    volts = np.linspace(0.35, 1.35, 21)
+    flat = np.full(volts.size, 17e-6)
+    curve = {"a": {"up": flat, "dn": flat}, "b": {"up": flat, "dn": flat}}
+    lf = {"r": 60e3, "c1": 12e-12, "c2": 0.2e-12}
+    return loop.model_params(env, fit, 16, (volts, curve), 0.05, lf, -4.6e-12)
+
+
+def test_model_params_follow_the_measurements():
+    params = model_case()
+    assert params.pump_up_a[0] == pytest.approx(17e-6 * 1.025)
+    assert params.pump_up_b[0] == pytest.approx(17e-6 * 0.975)
+    assert params.pump_dn_a[0] == params.pump_dn_b[0] == pytest.approx(17e-6)
+    # the fitted ring's quadratic, each control adding half
+    assert np.interp(0.9, params.ring_v, params.ring_hz) == pytest.approx(1.0005e9)
+    assert np.interp(1.05, params.ring_v, params.ring_hz) == pytest.approx(1.0005e9 + 227e6 * 0.15 - 175e6 * 0.0225)
+    assert params.skew_s == -4.6e-12 and params.ref_duty == 0.505
+
+
+def test_model_error_against_its_own_response():
+    params = model_case()
+    start = {"va": 0.8983, "vb": 0.8983, "vi": 0.9002}
+    response = simulate(params, 40, start | {"phase_error_s": 4.6e-9}).phase_error
+    assert np.max(np.abs(response)) == pytest.approx(4.6e-9, rel=0.05)
+    settling = {"response": response.copy(), "start": start}
+    assert loop.model_error(params, settling)[0] == pytest.approx(0.0, abs=1e-4)
+    # one edge of the transistor response 0.5 ns away from the model
+    settling["response"][12] += 0.5e-9
+    assert loop.model_error(params, settling)[0] == pytest.approx(0.5e-9 / np.max(np.abs(response)), rel=1e-3)
+
+
+class FakeTable:
+    """Ring probes from a formula: band code slows the ring, the controls speed it up."""
+
+    def __init__(self, gain=227e6):
+        self.env, self.cells = {"vdd": VDD}, None
+        self.taps = {"low": 0.72, "mid": 0.9, "high": 1.08}
+        self.gain = gain
+        self.found = {}
+
+    @staticmethod
+    def key(band, va, vb):
+        return (int(band), round(float(va), 6), round(float(vb), 6))
+
+    def frequency(self, band, volts):
+        return 1.8e9 / (1 + 0.08 * band) + self.gain * (volts - 0.9) - 150e6 * (volts - 0.9) ** 2
+
+    def fetch(self, wanted, ratio=20):
+        for band, va, vb in wanted:
+            self.found[self.key(band, va, vb)] = self.frequency(band, va)
+
+    def __call__(self, band, va, vb):
+        return self.found[self.key(band, va, vb)]
+
+
+def test_ring_fit_band_and_curve(monkeypatch):
+    table = FakeTable()
+    monkeypatch.setattr(loop.blocks, "ring_curve",
+                        lambda env, cells, band, volts, name, start: [table.frequency(band, v) for v in [start] + volts])
+    band, fit = loop.ring_fit(table, 0.9)
+    # 1.8 GHz / (1 + 0.08 band) is nearest 1.0 GHz at band 10
+    assert band == 10
+    assert fit["f0"] == pytest.approx(1.8e9 / 1.8)
+    assert fit["k1"] == pytest.approx(227e6)
+    assert fit["k2"] == pytest.approx(-150e6)
+    # the taps come from the same curve, for the gain measure
+    assert table(10, 1.08, 1.08) == pytest.approx(table.frequency(10, 1.08))
+    assert table(10, 0.72, 0.72) == pytest.approx(table.frequency(10, 0.72))
+
+
+def test_ring_fit_with_falling_gain_fails(monkeypatch):
+    table = FakeTable(gain=-227e6)
+    monkeypatch.setattr(loop.blocks, "ring_curve",
+                        lambda env, cells, band, volts, name, start: [table.frequency(band, v) for v in [start] + volts])
+    with pytest.raises(SystemExit):
+        loop.ring_fit(table, 0.9)
+
+
+def test_scaled_pumps():
+    flat = np.full(3, 19e-6)
+    curve = {"a": {"up": flat, "dn": 0.5 * flat}, "b": {"up": 2 * flat, "dn": flat}}
+    scaled = loop.scaled_pumps(curve, 0.55)
+    assert scaled["a"]["up"] == pytest.approx(0.55 * flat)
+    assert scaled["a"]["dn"] == pytest.approx(0.275 * flat)
+    assert scaled["b"]["up"] == pytest.approx(1.1 * flat)
+    assert curve["a"]["up"][0] == 19e-6
+
+
+def test_continued_before_the_detectors_arm():
+    time = np.arange(0, 50e-9, TIME_STEP)
+    flat = np.full_like(time, 0.9)
+    data = {"time": time, "v(xpll.vi)": flat, "v(xpll.va)": flat, "v(xpll.vb)": flat}
+    state = {"xpll.va": 0.9, "xpll.vb": 0.9, "xpll.vi": 0.9}
+    # fb rose 12 ns before the end at the target, so the next one is 8 ns in; the source must fall
+    # once before the first detector edge, which therefore comes a period later
+    cycles = {"fb": np.array([time[-1] - 32e-9, time[-1] - 12e-9]), "frequency": np.array([1e9])}
+    _, source, rise = loop.continued(state, data, cycles, 0.9, 50e-12, 230e-12, ahead=1)
+    assert rise == pytest.approx(28e-9 - 50e-12, abs=1e-15)
+    assert source == pytest.approx(rise - loop.PERIOD - 230e-12 - loop.EDGE / 2, abs=1e-15)
+    # an fb edge right after the end leaves no room for that fall, so one more period is taken
+    cycles["fb"] = cycles["fb"] - 7.9e-9
+    _, source, rise = loop.continued(state, data, cycles, 0.9, 50e-12, 230e-12, ahead=1)
+    assert rise == pytest.approx(40.1e-9 - 50e-12, abs=1e-15)
+    assert source == pytest.approx(rise - loop.PERIOD - 230e-12 - loop.EDGE / 2, abs=1e-15)
+
+
+def test_lifted_raises_nodes_below_ground():
+    state = {"xpll.xvco.b2_4": 0.31, "xpll.xvco.b1_4": 0.84, "xpll.xvco.n2": 0.02, "xpll.vi": 0.9}
+    lows = {"xpll.xvco.b2_4": -0.52, "xpll.xvco.b1_4": 0.02, "xpll.xvco.n2": -0.06, "xpll.vi": 0.899}
+    raised, lifts = loop.lifted(state, lows)
+    assert lifts == {"xpll.xvco.b2_4": pytest.approx(0.52)}
+    assert raised["xpll.xvco.b2_4"] == pytest.approx(0.83)
+    assert raised["xpll.xvco.n2"] == 0.02 and raised["xpll.vi"] == 0.9
+
+
+def test_kept_state_lows_over_the_last_look():
+    time = np.arange(0, 10e-9, 10e-12)
+    swing = 0.3 + 0.8 * np.sin(2 * np.pi * time / 1e-9)
+    swing[:200] -= 1.0
+    tail = {"time": time, "v(xpll.xvco.b2_4)": swing, "v(xpll.va)": np.full_like(time, 0.9),
+            "v(xpll.vb)": np.full_like(time, 0.9), "v(xpll.vi)": np.full_like(time, 0.9),
+            "v(xpll.fb)": np.zeros_like(time), "i(vdd)": np.ones_like(time)}
+    state, lows = loop.kept_state(tail)
+    assert state["xpll.xvco.b2_4"] == pytest.approx(swing[-1])
+    # the deeper swing early in the run is outside the look window
+    assert lows["xpll.xvco.b2_4"] == pytest.approx(-0.5, abs=1e-3)
+    assert "i(vdd)" not in state and "vdd" not in lows

@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -7,18 +8,46 @@ import pytest
 from daltwin.measure import (
     average_power,
     crossings,
+    drift,
+    edge_phase_errors,
     frequency,
+    levels_before,
     phase_errors,
+    read_raw_last,
+    read_raw_tail,
     read_wrdata,
+    response_gap,
     spur_dbc,
     static_phase_error,
     wander,
+    window_mean,
     worst,
 )
 
 # rc_step.txt is ngspice wrdata (numdgt=12) of a 0 to 1.8 V pulse with 1 ns delay,
 # 100 ps edges and 4 ns period, driven through 1 kOhm into 1 pF
 CASES = Path(__file__).parent / "cases"
+
+RC_DECK = """rc raw
+V1 in 0 pulse(0 1.8 1n 100p 100p 2n 4n)
+R1 in x1 1k
+C1 x1 0 1p
+.control
+set filetype=binary
+tran 10p 6n
+write rc_step.raw
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    # the same circuit to 6 ns, every vector, binary, written by ngspice itself
+    folder = tmp_path_factory.mktemp("rc")
+    (folder / "rc_step.sp").write_text(RC_DECK)
+    subprocess.run(["ngspice", "-b", "rc_step.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / "rc_step.raw"
 
 
 def modulated_clock(beta, f_mod, f_carrier=1e9, cycles=201, start=3.7e-9):
@@ -73,6 +102,62 @@ def test_read_bad_file(tmp_path, text):
 def test_read_missing_file(tmp_path):
     with pytest.raises(ValueError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+# read_raw_last
+
+def raw_file(path, names, rows, flags="real", points=None, cut=0):
+    lines = ["Title: case", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data[:len(data) - cut])
+    return path
+
+
+def test_read_raw_of_ngspice(rc_raw):
+    last = read_raw_last(rc_raw)
+    assert sorted(last) == ["i(v1)", "time", "v(in)", "v(x1)"]
+    assert last["time"] == pytest.approx(6e-9)
+    assert last["v(in)"] == pytest.approx(1.8)
+    # 0.95 ns into the second high phase, from a numerical solution of the RC
+    assert last["v(x1)"] == pytest.approx(1.195, abs=0.002)
+
+
+def test_read_raw_takes_the_last_point(tmp_path):
+    path = raw_file(tmp_path / "case.raw", ["time", "v(xpll.vi)", "v(xpll.va)"],
+                    [[0, 0.9, 0.8], [1e-9, 0.91, 0.7], [2e-9, 0.92, 0.6]])
+    assert read_raw_last(path) == {"time": 2e-9, "v(xpll.vi)": 0.92, "v(xpll.va)": 0.6}
+
+
+def test_read_raw_tail(tmp_path, rc_raw):
+    rows = [[0, 0.9, 0.8], [1e-9, 0.91, 0.7], [2e-9, 0.92, 0.6]]
+    path = raw_file(tmp_path / "case.raw", ["time", "v(xpll.vi)", "v(xpll.va)"], rows)
+    tail = read_raw_tail(path, 2)
+    assert tail["time"] == pytest.approx([1e-9, 2e-9])
+    assert tail["v(xpll.va)"] == pytest.approx([0.7, 0.6])
+    assert read_raw_tail(path, 10)["v(xpll.vi)"] == pytest.approx([0.9, 0.91, 0.92])
+    with pytest.raises(ValueError):
+        read_raw_tail(path, 0)
+    rc = read_raw_tail(rc_raw, 10**6)
+    assert rc["time"][0] == 0 and rc["v(in)"].max() == pytest.approx(1.8)
+
+
+def test_read_raw_bad_files(tmp_path):
+    names, rows = ["time", "v(a)"], [[0, 0.1], [1e-9, 0.2]]
+    with pytest.raises(ValueError):
+        read_raw_last(raw_file(tmp_path / "cut.raw", names, rows, cut=3))
+    with pytest.raises(ValueError):
+        read_raw_last(raw_file(tmp_path / "count.raw", names, rows, points=3))
+    with pytest.raises(ValueError):
+        read_raw_last(raw_file(tmp_path / "complex.raw", names, rows, flags="complex"))
+    with pytest.raises(ValueError):
+        read_raw_last(raw_file(tmp_path / "nan.raw", names, [[0, 0.1], [1e-9, float("nan")]]))
+    with pytest.raises(ValueError):
+        read_raw_last(CASES / "rc_step.txt")
+    with pytest.raises(ValueError):
+        read_raw_last(tmp_path / "absent.raw")
 
 
 # crossings and frequency
@@ -136,6 +221,100 @@ def test_static_phase_error_and_wander():
         wander(errors[:9])
 
 
+def test_edge_phase_errors_keep_their_edges():
+    ref = 20e-9 * np.arange(12)
+    fb = np.concatenate([ref[:3] + 10e-12, ref[6:] - 20e-12])
+    edges, errors = edge_phase_errors(ref, fb)
+    assert edges == pytest.approx(np.concatenate([ref[:3], ref[6:]]), abs=1e-18)
+    assert errors == pytest.approx([10e-12] * 3 + [-20e-12] * 6, abs=1e-18)
+
+
+# drift
+
+def test_drift_of_the_last_cycles():
+    errors = np.concatenate([[90e-12, 60e-12, 40e-12], 30e-12 + 3e-12 * np.arange(5)])
+    assert drift(errors) == pytest.approx(3e-12, rel=1e-9)
+    assert drift(-errors) == pytest.approx(-3e-12, rel=1e-9)
+    assert drift(errors[:4], count=3) == pytest.approx(-15e-12, rel=1e-9)
+    assert drift(np.full(10, 7e-12)) == pytest.approx(0.0, abs=1e-24)
+
+
+def test_drift_needs_enough_errors():
+    with pytest.raises(ValueError):
+        drift([1e-12, 2e-12, 3e-12, 4e-12])
+    with pytest.raises(ValueError):
+        drift([1e-12, 2e-12, float("nan"), 4e-12, 5e-12])
+    with pytest.raises(ValueError):
+        drift([1e-12, 2e-12], count=1)
+
+
+# sampled levels
+
+def flag(t, falls, rises):
+    # high flag that is low from each fall to the following rise, 20 ps ramps
+    level = np.ones_like(t)
+    for fall, rise in zip(falls, rises):
+        level -= np.clip((t - fall) / 20e-12 + 0.5, 0, 1) - np.clip((t - rise) / 20e-12 + 0.5, 0, 1)
+    return 1.8 * level
+
+
+def test_levels_before_each_edge():
+    t = np.arange(0, 100e-9, 5e-12)
+    edges = 20e-9 * np.arange(1, 5) + 0.3e-9
+    # low through the third period only, switching 150 ps after the edges
+    good = flag(t, [edges[1] + 150e-12], [edges[2] + 150e-12])
+    assert levels_before(t, good, edges, 100e-12) == pytest.approx([1.8, 1.8, 0.0, 1.8], abs=1e-9)
+    # sampled after the flag has switched, the low period shows one edge early
+    assert levels_before(t, good, edges + 300e-12, 100e-12) == pytest.approx([1.8, 0.0, 1.8, 1.8], abs=1e-9)
+
+
+def test_levels_before_outside_the_data():
+    t = np.arange(0, 100e-9, 5e-12)
+    good = np.full_like(t, 1.8)
+    with pytest.raises(ValueError):
+        levels_before(t, good, [50e-12], 100e-12)
+    with pytest.raises(ValueError):
+        levels_before(t, good, [120e-9], 100e-12)
+    with pytest.raises(ValueError):
+        levels_before(t, good, [], 100e-12)
+    with pytest.raises(ValueError):
+        levels_before(t, good[:-1], [50e-9], 100e-12)
+    with pytest.raises(ValueError):
+        levels_before(t, good, [50e-9], -100e-12)
+
+
+# model against transistors
+
+def test_response_gap_known_answer():
+    settle = np.array([5e-9, 3e-9, 1e-9, -0.5e-9, 0.1e-9, 0.08e-9])
+    model = settle + np.array([0, 0.2e-9, -0.4e-9, 0.1e-9, 0, 0])
+    assert response_gap(settle, model) == pytest.approx(0.08)
+    assert response_gap(settle, 2 * settle) == pytest.approx(1.0)
+    assert response_gap(settle, -settle) == pytest.approx(2.0)
+    # the reference's peak is a magnitude, whichever sign it has
+    assert response_gap(-settle, -model) == pytest.approx(0.08)
+    assert response_gap(model, settle) == pytest.approx(0.4e-9 / 5e-9)
+
+
+def test_response_gap_aligns_by_index():
+    settle = np.array([4e-9, 2e-9, 1e-9, 0.5e-9])
+    late = np.concatenate([[4e-9], settle])
+    assert response_gap(settle, late) == pytest.approx(0.5)
+    assert response_gap(settle, np.concatenate([settle, [9e-9]])) == 0.0
+
+
+def test_response_gap_bad_input():
+    settle = np.array([4e-9, 2e-9, 1e-9, 0.5e-9])
+    with pytest.raises(ValueError):
+        response_gap(settle, settle[:3])
+    with pytest.raises(ValueError):
+        response_gap(settle, [])
+    with pytest.raises(ValueError):
+        response_gap(np.zeros(4), settle)
+    with pytest.raises(ValueError):
+        response_gap(settle, [4e-9, float("nan"), 1e-9, 0.5e-9])
+
+
 # spur
 
 def test_spur_of_known_modulation():
@@ -169,6 +348,19 @@ def test_average_power_sign():
         average_power(t, i, 1.8, 5e-9, 11e-9)
     with pytest.raises(ValueError):
         average_power(t, i, 1.8, 5e-9, 5e-9)
+
+
+def test_window_mean():
+    t = np.linspace(0, 20e-9, 201)
+    ramp = 0.9 + 0.1 * t / 20e-9
+    assert window_mean(t, ramp, 0, 20e-9) == pytest.approx(0.95)
+    assert window_mean(t, ramp, 5.05e-9, 15.05e-9) == pytest.approx(0.95 + 0.1 * 0.05 / 20)
+    ripple = 0.9 + 0.02 * np.sin(2 * np.pi * t / 10e-9)
+    assert window_mean(t, ripple, 2e-9, 12e-9) == pytest.approx(0.9, abs=1e-5)
+    with pytest.raises(ValueError):
+        window_mean(t, ramp, 10e-9, 21e-9)
+    with pytest.raises(ValueError):
+        window_mean(t, ramp, 10e-9, 10e-9)
 
 
 def test_worst():
