@@ -132,7 +132,7 @@ set by the loop bench. The whole CI run of each landing is given in the README.
      - 9.4, 11.5 and 9.1 min
    * - ``loop``
      - tt, ss, ff at both duties
-     - about 20 min at ss (each duty alone, two at a time)
+     - about 20 min at ss alone, two runs at a time; up to 45 min in CI beside the rest
      - about the same (one thread)
    * - ``logic``
      - once, and once more for the logic fault
@@ -146,6 +146,12 @@ set by the loop bench. The whole CI run of each landing is given in the README.
      - no (``make preset-sequence``)
      - 1.1 min at tt, 1.8 min at ss
      - about the same
+
+The whole ``.ci/run`` of this landing on a clean clone took 59 minutes (3544 s) on 8 cores, of
+which the sign-off's spec check took 49.5 minutes and the two faults 9.2 minutes. One loop run of
+the session's own work (two ngspice processes) ran beside it for about 20 of those minutes. That
+leaves no margin under the 60 minutes aimed at, and a 2-core machine would pass 120 minutes, so the
+loop bench's probes and divider checks are the next cost to cut.
 
 Before this landing ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the

@@ -7,7 +7,9 @@ one integrating capacitor and each drives its own proportional resistor and ripp
 top nodes are the two fine controls of one three-stage current-starved ring. The two pumps act half
 a reference period apart, so ripple that both make alike lands at 100 MHz and the 50 MHz spur
 cancels. A five-bit capacitor bank sets the band, and a mode bit turns the falling-edge pump off
-(fallback). Every analog block is hand-written SPICE on the kit's devices.
+(fallback). Every analog block is hand-written SPICE on the kit's devices. SystemVerilog logic on
+the reference clock starts the loop, searches the band, trims the pump current to hold the
+bandwidth, and watches lock.
 
 ```
  ref_in ─► refrx ─┬─ ref ───► pfd_a ─► cp_a ─► va ──┐
@@ -16,81 +18,134 @@ cancels. A five-bit capacitor bank sets the band, and a mode bit turns the falli
                                                     ▼
    fb ◄─ div ◄── vco (3-stage ring, band[4:0], va + vb) ─► obuf ─► clk_out ─► serializer clock load
    fb_b ◄┘ ├─► fb_clk ─► logic
-           └─► win ────► logic (lock window)
+           └─► good ───► logic (win captured on the reference's rising edge)
    bias ─► ring bias (filtered in vco), pump unit current, preset taps
+   logic ─► en, preset, tap[1:0], band[4:0], trim[5:0], ratio[1:0], dual
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with estimated wire loads, at
-the corner named, from the sign-off benches `osc` and `loop` of `signoff/daltwin.toml`. The loop
-figures come from the two-run method described below. A row that is not met or not built yet is listed in
-`signoff/pending` and printed by CI.
+Every figure below comes from the CI sign-off run of this landing (`signoff run
+signoff/daltwin.toml` on a clean clone, through `.ci/run`), in `build/signoff/daltwin/spec/BENCH/CORNER`.
+Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire
+loads. The model rows come from the loop model run on block figures that the `model` bench measured
+on the schematic at the same corner. Loop figures are given as duty 50.5% / duty 49.5%, and the
+transistor loop figures come from the two-run method described below. A row that is not met or not
+built yet is listed in `signoff/pending`, which CI prints.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Lowest band at the mid tap (range_low) | at most 0.8 GHz | 0.521 | 0.352 | 0.739 | met |
-| Highest band at the mid tap (range_high) | at least 1.0 GHz | 1.745 | 1.298 | 2.234 | met |
-| Smallest adjacent-band overlap (band_overlap) | at least 3% | 12.7 | 3.41 | 27.2 | met |
-| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | -51.9 / -58.9 | -56.2 / -74.0 | -47.3 / -49.0 | met |
-| Static phase error, rising edge, trim 16 (static_phase_error) | at most 200 ps | 82.3 / 16.1 | 25.9 / 76.2 | 64.5 / 22.2 | met |
-| Power at 1.0 GHz with buffer and load (power) | at most 14 mW | 3.03 / 3.03 | | | met |
-| Lock on transistors at tt, wander over 10 cycles (lock_tt) | at most 25 ps | 22.1 / 22.0 | | | met |
-| Lock on transistors at every corner (lock_corners) | at most 25 ps | 22.1 / 22.0 | 33.9 / 33.7 | 12.8 / 14.6 | not met at ss |
-| Model against transistors (model_agreement) | at most 20% | | | | not built |
-| Spur at 0.8 and 0.9 GHz, fallback spur, bandwidth, phase margin, lock time, jitter | model rows | | | | not built |
-| Duty cycle at the serializer input (duty) | 47 to 53% | | | | not built |
-| Control logic bench, reset test and flow | logic rows | | | | not built |
+| Row | Limit | View | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.521 | 0.356 | 0.739 | met |
+| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.744 | 1.311 | 2.233 | met |
+| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 12.8 | 2.13 | 27.3 | not met at ss, listed |
+| Band held over temperature (temperature_hold) | at least 0% | | | | | not built |
+| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -50.7 / -72.8 | -50.4 / -70.5 | -51.1 / -65.6 | met |
+| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -47.3 | -52.0 | -45.5 | met |
+| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -46.8 | -51.4 | -44.2 | met |
+| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -81.2 | -81.5 | -80.8 | met |
+| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 21.7 / 86.4 | 22.2 / 82.4 | 69.1 / 170.9 | met |
+| Duty cycle at the serializer input (duty) | 47 to 53% | | | | | not built |
+| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 3.38 | 2.21 | 3.20 | met |
+| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 3.71 | 2.35 | 3.59 | met |
+| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 67.6 | 67.7 | 66.3 | met |
+| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 66.1 | 66.8 | 65.0 | met |
+| Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.34 | 2.68 | 2.18 | met |
+| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 2.02 | 2.36 | 1.86 | met |
+| Integrated jitter, 10 kHz to 25 MHz (jitter) | at most 14 ps at ss | | | | | not built |
+| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 3.03 / 3.03 | | | met |
+| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 5.5 / 5.0 | | | met |
+| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 5.5 / 5.0 | 5.7 / 11.8 | 1.1 / 4.8 | met |
+| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 21.9 / 21.6 | 27.1 / 26.6 | 21.7 / 21.9 | not met, listed |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 28, 0 | | | met |
+| Flow: routing violations, slack at slow and fast corners | 0, at least 0 ns | | | | | not built |
 
-Loop figures are given as duty 50.5% / duty 49.5%. Every figure in the table comes from the CI
-sign-off run of this landing (`signoff run signoff/daltwin.toml` on a clean clone), in
-`build/signoff/daltwin/spec/osc/CORNER` and `build/signoff/daltwin/spec/loop/CORNER_ref_duty_DUTY`.
-Other figures of the same run, at tt: Kv 227 MHz/V on band 10 (0.05% above 1.0 GHz at the mid tap),
-fb against fb_b skew -4.6 ps, receiver delay 227 ps, and the divider counting 16, 18 and 20 ring
-cycles with the right high phase. At ss the loop has not settled within 1.8 us at trim 16 (Kv
-115 MHz/V), which is why lock_corners is not met there. The pump trim that holds the bandwidth is
-part of the control logic.
-
-The control logic, the loop model, the duty bench, the drawn ring and the planted faults are not built
-yet. They are listed in `signoff/pending` with every row that waits on them.
+Other figures of the same run. The logic's trim, from the transistor ring's counts at the low and
+high taps, is 18 at tt (D 84), 38 at ss (D 40) and 9 at ff (D 164) on the 1.0 GHz channel, and 17,
+37 and 9 on 0.8 and 0.9 GHz. The phase error drifts by -0.9 / -0.7 ps a cycle over the last five
+cycles of the lock run at tt, -0.5 / -1.3 at ss and -0.3 / -0.8 at ff, and `good` is high at every
+cycle of every lock run. The pump's A-against-B mismatch at 3 sigma over 10 fixed-seed samples is
+17.4 to 18.0% at tt, 16.9% at ss and 24.2% at ff (the plan budgets 5%). It is applied in the loop and the
+model, and every spur row holds with it, but it stays listed until the pump's matching is mended.
+The model finds no false lock over 96 enable phases in either mode at any corner, and switching a
+locked fallback loop to dual-edge mode moves the phase by at most 87, 94 and 91 ps at tt, ss and ff
+with no half-period slip. The two planted faults (a pump trim leg at half weight, and the trim
+rounding truncated in the RTL) are each caught by their rows.
 
 ![Tuning curves](doc/tuning_curves.png)
 
 Tuning curves of every band at tt, from `osc` (schematic, `signoff sim signoff/daltwin.toml osc
---corner tt`). The grey band is 0.8 to 1.0 GHz.
+--corner tt`, three control voltages a band). The grey band is 0.8 to 1.0 GHz.
 
 ![Lock transient](doc/lock_transient.png)
 
-Phase error at the rising-edge detector after preset release at tt, duty 50.5% (schematic): every
-block on transistors (`benches/loop.py --full`) against the settling run of the two-run method.
+Phase error at the rising-edge detector after preset release at tt, duty 50.5% (schematic, from the
+first landing, trim 16): every block on transistors (`benches/loop.py --full`) against the settling
+run of the two-run method. It was not rerun at the logic's trim.
+
+## Start-up and calibration
+
+The logic runs on `ref_clk`. After reset it raises `en` and holds the filter preset at the mid tap
+for 1024 reference cycles while the bias settles. The band search then counts `fb_clk` over 128
+reference cycles for each trial code of a binary search, with the filter held at the mid tap, and
+counts the final code and its neighbour at the low and high taps. It keeps the band whose fine
+range holds the target with the larger margin on its short side. The gain measure counts at the low
+and high taps over 1024 cycles each, and the difference D sets the pump trim, `trim = round(1567 /
+D) - 1`. Counting starts 8 cycles after every band or tap change. Acquire returns the tap to mid,
+waits 96 cycles for C1 to settle through the preset path, and releases the filter in fallback. If
+dual-edge mode is requested, dual is set after 16 consecutive good cycles. Lock is declared after 64
+consecutive good cycles in the requested mode, and lost after four cycles that are not good or a
+slip of two edges between the reference and fb_clk. A loss of lock presets the filter and starts the
+band search again. An Acquire time-out (1024 cycles) steps one band toward the count error and tries
+once more, then stops in Fail with the codes held.
+
+| Address | Register | Bits | Access |
+|---|---|---|---|
+| 0 | control | [0] enable, [1] dual request, [3:2] ratio (00 16, 01 18, 10 20), [4] start, [5] band override enable, [6] trim override enable | read and write, reset 0x000B |
+| 1 | band override | [4:0] | read and write |
+| 2 | trim override | [5:0] | read and write |
+| 3 | status | [0] locked, [1] loss of lock (sticky, cleared by start), [2] cal_done, [3] cal_fail, [7:4] state | read only |
+| 4 | count | [11:0] last count window | read only |
+| 5 | codes | [4:0] band, [10:5] trim, [12:11] tap, [13] preset, [14] dual, [15] en | read only |
+
+The trim arithmetic, the band choice and the lock rule also live in Python (`daltwin/calibration.py`),
+which the model uses and against which the logic bench checks the RTL for every count.
 
 ## How the loop is simulated
 
 The full transistor loop holds about 900 MOSFETs with the serializer load, and settling it from
-preset for 1.8 us takes far longer than a sign-off run may, so the `loop` bench uses two runs. The
-design notes give the timing.
+preset for 1.8 us takes far longer than a sign-off run may, so the `loop` bench uses two runs.
 
 | Run | Transistor blocks | What it gives |
 |---|---|---|
-| settling run | receiver, both PFDs, both pumps, filter, bias; the ring and divider are stand-ins fitted to the transistor ring and divider at the same corner | static phase error after 1.8 us from preset release, settled va, vb and vi |
-| lock run | every block and the serializer load | 10 reference cycles started in lock with a 10 ps phase offset: wander, 50 MHz spur, power, the ring count per fb period and the sign of the correction |
+| settling run | receiver, both PFDs, both pumps, filter, bias; the ring and divider are stand-ins fitted to the transistor ring and divider at the same corner | static phase error after 1.8 us from preset release, settled va, vb and vi, and the response that the model is compared with |
+| lock run | every block and the serializer load | 10 reference cycles started at the transistor loop's own equilibrium with a 10 ps phase offset: wander and drift, 50 MHz spur, power, the ring count per fb period, the sign of the correction, and `good` at every cycle |
 
-Every block on transistors was also settled from preset once at tt, duty 50.5%, outside CI
-(`benches/loop.py --full`, 58 minutes): wander 0.9 ps, static phase error 53.5 ps, spur -53.4 dBc,
-3.03 mW. The settling run follows that transient within 5.3% of its peak, but settles 29 ps higher,
-so the static phase error in the table is the larger of the two at tt.
+Before the two runs the bench checks the transistor divider at 16, 18 and 20, searches the band as
+the logic does on the transistor ring with its real taps, measures D at the low and high taps and
+applies the logic's trim, and applies the pump A-against-B mismatch measured at that corner over
+10 fixed-seed samples (pump A up by half, pump B down by half). The lock run's start is corrected
+on transistors: short runs measure the fb period against the reference, vi is moved by that error
+over Kv, and the phase is taken from the transistor run itself. The reference comes through 50 Ohm
+with 200 ps edges at 49.5% and 50.5% duty.
 
-Before the two runs the bench checks the transistor divider at 16, 18 and 20 (ring cycles per fb
-period and high phase) and probes the transistor ring with its real taps to pick the band nearest
-1.0 GHz at the mid tap. Pump A runs 2.5% up and pump B 2.5% down, the 3 sigma A-against-B budget.
-The reference comes through 50 Ohm with 200 ps edges at 49.5% and 50.5% duty.
+The `model` bench measures every block the loop model needs at the corner (band search and gain
+measure for each channel, the chosen bands' curves, pump current against output voltage at the
+commanded trim in both modes with mismatch samples, PFD reset width, divider delay and skew at every
+ratio, R and C of the filter, and the preset's settling through the tap sequence), writes a
+parameter file, and runs the model. The model advances from one detector edge to the next with the
+filter solved exactly between edges (`doc/model.rst`). It runs by hand on any parameter file:
+
+```
+python3 -m daltwin.model tests/cases/model_nominal.toml
+```
 
 ## Running
 
 The project needs `signoff` (the sign-off command on this machine), ngspice 45, the SKY130 PDK in
-`$PDK_ROOT`, Python 3.11 with NumPy and pytest, and GNU make. Only a final line of `SIGNOFF PASS`
-from `signoff run` is signed off. While rows are listed in `signoff/pending` the run ends with
-`SIGNOFF OPEN`, and a row failing outside that list ends it with `SIGNOFF FAIL`.
+`$PDK_ROOT`, Icarus Verilog, Python 3.11 and GNU make. The Python packages (NumPy, pytest, cocotb)
+are installed by the make targets. Only a final line of `SIGNOFF PASS` from `signoff run` is signed
+off. While rows are listed in `signoff/pending` the run ends with `SIGNOFF OPEN`, and a row failing
+outside that list ends it with `SIGNOFF FAIL`.
 
 The main job, the transistor loop at 1.0 GHz at the typical corner, both reference duties, printing
 its lock figures (about 20 minutes on a free machine, one ngspice thread per duty):
@@ -99,26 +154,29 @@ its lock figures (about 20 minutes on a free machine, one ngspice thread per dut
 make loop
 ```
 
-The tests: pytest on the measurement code, then the whole sign-off run, `osc` and `loop` at tt, ss
-and ff (fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`, about 45 minutes on 8 cores):
+The tests: pytest, then the whole sign-off run (`osc`, `model` and `loop` at tt, ss and ff, `logic`
+once, and the two planted faults), which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`:
 
 ```
 make test
 ```
 
-Other targets run outside CI and record their results in `doc/design_notes.rst`: `make osc`
-(oscillator bench at every corner), `make loop-after-fall` (preset released just after the reference
-falls), `make preset-hold` (preset held at each tap with the band off target, va within 5 mV of
-vpre) and `make plots` (needs matplotlib).
+Other targets run outside CI and record their results in `doc/design_notes.rst`: `make logic`
+(logic bench alone), `make model` (model on the nominal parameter file with its sweeps), `make osc`,
+`make blocks` (block decks at every corner), `make preset-sequence CORNER=ss` (tap sequence on
+transistors), `make loop-after-fall`, `make preset-hold`, `make loop-full` and `make plots` (needs
+matplotlib).
 
 ## Contents
 
 | Path | What it holds |
 |---|---|
 | `analog/` | one subcircuit per block, and the loop top `daltwin_pll` |
-| `benches/` | the `osc` and `loop` benches, the divider check, block decks, the serializer load |
+| `rtl/` | the control logic, one module a file, top `daltwin_logic` |
+| `benches/` | the `osc`, `model`, `loop` and `logic` benches, the shared block measurements, the divider check, block decks, the serializer load |
+| `benches/logic/` | the cocotb testbench and the Icarus reset test |
 | `benches/behavioural/` | stand-ins used to close the loop, and the fitted ring and divider of the settling run |
-| `daltwin/` | measurement code (edges, frequency, phase error, wander, spur, power) and the ngspice runner |
+| `daltwin/` | measurement code, the ngspice runner, the calibration arithmetic and the loop model (`daltwin/model`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, plots |
-| `tests/` | pytest for the measurement code and the benches' own measurements |
+| `doc/` | design review, design notes, the loop model, plots |
+| `tests/` | pytest, test cases and the planted faults |
