@@ -15,41 +15,56 @@ from daltwin import calibration, measure  # noqa: E402
 from daltwin.model import LoopParams, ParameterError, simulate  # noqa: E402
 from divider_check import check_divider  # noqa: E402
 
+# reference and channel
 F_REF = calibration.F_REF_HZ
 PERIOD = 1 / F_REF
 RATIO = 20
 TARGET = RATIO * F_REF
-OFFSET = 5e-9
-LOCK_OFFSET = 10e-12
-SETTLE = 1.8e-6
-WINDOW_CYCLES = 10
-DRIFT_CYCLES = 5
-SETTLE_STEP = 100e-12
-FINE_STEP = 5e-12
 EDGE = 200e-12
+
+# settling run and its model
+OFFSET = 5e-9
+SETTLE = 1.8e-6
+SETTLE_STEP = 100e-12
 FIT_SPAN = 0.15
 MODEL_SPAN = 0.45
 MODEL_PLACEMENTS = 4
 MODEL_PLACE_TOLERANCE = 0.1e-12
+STAND_INS = ROOT / "benches" / "behavioural"
+
+# transistor segments: start, free run, trial, checks, then the lock run
+START_RUN = 8e-9
+FREE_RUN = 50e-9
 TRIAL_CYCLES = 6
 TRIAL_OFFSET = 40e-12
 CHECK_CYCLES = 5
 CHECKS = 2
 SKIP_EDGES = 1
+QUIET = 0.25 * PERIOD
+SEGMENT_END = PERIOD - QUIET + 0.2e-9
+LOCK_OFFSET = 10e-12
+WINDOW_CYCLES = 10
+DRIFT_CYCLES = 5
+FINE_STEP = 5e-12
+
+# lock point and its checks
 DRIFT_LIMIT = 1e-12
 GAIN_SPAN = 10e-12
+FREE_CHARGE = 1e-15
 GOOD_LEAD = 100e-12
-QUIET = 0.25 * PERIOD
-START_RUN = 8e-9
-FREE_RUN = 50e-9
+
+# state carried between segments
 LOOK = 2e-9
 LOOK_POINTS = 2000
-FLOAT_FLOOR = 0.1
+FLOAT_FLOOR = 0.2
+RING = "xpll.xvco."
 SHUNT = 1e12
-SEGMENT_END = PERIOD - QUIET + 0.2e-9
-STAND_INS = ROOT / "benches" / "behavioural"
 # a defined start, so the ring does not wait on its metastable point
 RING_START = {"xpll.xvco.n1": 0.0}
+# both detectors disarmed until a falling reference edge. with the reference low the retime slave
+# is open, so its master latch must start low as well, or the operating point can arm a detector
+DISARMED = {f"xpll.xpfd_{side}.{node}": 0.0 for side in "ab" for node in ("master", "enabled")}
+
 PROBES = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.va)", "v(xpll.vb)", "v(xpll.vi)"]
 LOCK_PROBES = PROBES + ["v(clk_out)", "v(good)", "i(vdd)"]
 
@@ -258,9 +273,11 @@ def kept_state(tail):
 
 
 def lifted(state, lows):
-    """Kept state with every node that swings below ground by more than FLOAT_FLOOR raised until
-    its lowest point is at ground, and the lifts."""
-    lifts = {node: -low for node, low in lows.items() if low < -FLOAT_FLOOR}
+    """Kept state with every ring node that swings below ground by more than FLOAT_FLOOR raised
+    until its lowest point is at ground, and the lifts."""
+    # the divider's and detectors' dynamic nodes undershoot too, and raising them would change
+    # their logic state, so only the ring's own nodes are considered
+    lifts = {node: -low for node, low in lows.items() if node.startswith(RING) and low < -FLOAT_FLOOR}
     return {node: value + lifts.get(node, 0.0) for node, value in state.items()}, lifts
 
 
@@ -488,7 +505,7 @@ def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag
 
     # ring from its operating point, reference held low and detectors disarmed
     initial = {f"xpll.{node}": value for node, value in controls.items()}
-    initial |= RING_START | {"xpll.xpfd_a.enabled": 0.0, "xpll.xpfd_b.enabled": 0.0}
+    initial |= RING_START | DISARMED
     _, tail = loop_deck(env, cells, band, 1.0, "0", START_RUN, RING_STEP, START_RUN, initial, PROBES,
                         "lock_start", trim=trim, skews=skews, keep_state=True)
 
@@ -501,6 +518,9 @@ def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag
     data, tail = loop_deck(env, cells, band, 1.0, "0", FREE_RUN, RING_STEP, FREE_RUN, state, PROBES,
                            "lock_free", trim=trim, skews=skews, keep_state=True)
     state, _ = kept_state(tail)
+    held = caps["c1"] * data["v(xpll.vi)"] + caps["c2"] * (data["v(xpll.va)"] + data["v(xpll.vb)"])
+    if abs(held[-1] - held[0]) > FREE_CHARGE:
+        fail(f"the filter gained {1e15 * (held[-1] - held[0]):.2f} fC in the free run, with the detectors disarmed")
     fb = rising(data, "v(xpll.fb)", vdd)
     if fb.size < 2:
         fail(f"{fb.size} divider edges in the free run of {1e9 * FREE_RUN:.0f} ns")

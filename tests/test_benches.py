@@ -416,13 +416,17 @@ def test_continued_before_the_detectors_arm():
     assert source == pytest.approx(rise - loop.PERIOD - 230e-12 - loop.EDGE / 2, abs=1e-15)
 
 
-def test_lifted_raises_nodes_below_ground():
-    state = {"xpll.xvco.b2_4": 0.31, "xpll.xvco.b1_4": 0.84, "xpll.xvco.n2": 0.02, "xpll.vi": 0.9}
-    lows = {"xpll.xvco.b2_4": -0.52, "xpll.xvco.b1_4": 0.02, "xpll.xvco.n2": -0.06, "xpll.vi": 0.899}
+def test_lifted_raises_ring_nodes_below_ground():
+    state = {"xpll.xvco.b2_4": 0.31, "xpll.xvco.b1_4": 0.84, "xpll.xvco.b1_2": 0.006, "xpll.vi": 0.9,
+             "xpll.xpfd_a.rb_s0": -0.165, "xpll.xdiv.xp1.b": -0.156}
+    lows = {"xpll.xvco.b2_4": -0.52, "xpll.xvco.b1_4": 0.02, "xpll.xvco.b1_2": -0.115, "xpll.vi": 0.899,
+            "xpll.xpfd_a.rb_s0": -0.167, "xpll.xdiv.xp1.b": -0.171}
     raised, lifts = loop.lifted(state, lows)
     assert lifts == {"xpll.xvco.b2_4": pytest.approx(0.52)}
     assert raised["xpll.xvco.b2_4"] == pytest.approx(0.83)
-    assert raised["xpll.xvco.n2"] == 0.02 and raised["xpll.vi"] == 0.9
+    # a plate held by its switch undershoots a little, and the detector and divider nodes stay
+    assert raised["xpll.xvco.b1_2"] == 0.006 and raised["xpll.vi"] == 0.9
+    assert raised["xpll.xpfd_a.rb_s0"] == -0.165 and raised["xpll.xdiv.xp1.b"] == -0.156
 
 
 def test_kept_state_lows_over_the_last_look():
