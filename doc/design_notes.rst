@@ -89,24 +89,25 @@ probes of the transistor ring (band nearest 1.0 GHz, both controls at the mid ta
 side), taken in the same run with the ring's real taps, divider, buffer, load and bias. The fitted
 divider adds the fb against fb_b skew that the divider check measures in the same run.
 
-The lock run starts from the settled state as follows.
+The lock run starts at the transistor loop's own equilibrium, found on transistors in short
+segments. Each segment continues the previous one's whole node state (441 nodes).
 
-1. va, vb and vi are averaged over the settling run's last reference period, because the last
-   sample still carries the pumps' ripple (1.25 mV too high in the first form).
-2. The three controls are moved together until the transistor ring's fit gives exactly 1.0 GHz.
-   The fitted ring runs slow by about (omega h) squared over 12 from its own trapezoidal integration,
-   so it settles about 0.35 mV high.
-3. A trial of six reference cycles on transistors measures how far the transistor ring runs from the
-   fitted one once the pumps act. At tt it ran 0.3 to 0.6 MHz fast at equal average controls, which
-   the static fit cannot show (the ring is symmetric in va and vb to 0.01 MHz statically). The
-   controls are moved by that excess over Kv.
-4. Both PFDs are held disarmed by an initial condition on their retimed enable until the first
-   falling reference edge, and the reference is placed 10 ps further ahead of fb than the settled
-   phase error, with the receiver delay measured in the settling run.
+1. A start segment runs the ring from its operating point for 8 ns with the reference held low and
+   both detectors disarmed, their retime master latch as well as its output.
+2. Ring nodes that swing more than 0.2 V below ground (the unused, floating plates of the band bank)
+   are raised to ground.
+3. A free run of 50 ns measures the ring's frequency. It fails if the filter's charge moves by more
+   than 1 fC, which would mean a detector armed.
+4. A trial of six reference cycles starts 40 ps off the settled phase. Its net pump charge against
+   phase gives the pumps' gain in lock, the phase of zero net charge, and the control that puts the
+   ring on target.
+5. A check of five cycles follows, repeated once if its drift is over 1 ps a cycle.
+6. The ten cycles of the lock run start 10 ps from the lock point so found.
 
-Without steps 1 to 3 the lock run at tt drifted by 80 to 90 ps over its ten cycles (wander 45.6 ps at
-duty 50.5% and 45.8 ps at 49.5%, ``runs/top/t6`` and ``t7``), because vi must move by about 2 mV
-through the integrator before the transistor loop is at its own equilibrium.
+The first form of the bench started from the settled state of the fitted ring, with the controls
+moved by a six-cycle trial. At tt it drifted -4.6 and -4.4 ps a cycle over its ten cycles (wander
+20.7 and 20.8 ps at trim 16, ``/work/runs/loop/before_tt`` of that session), because the trial was
+taken while the loop was still correcting.
 
 Bench run time
 --------------
@@ -251,6 +252,32 @@ Each line gives the failure, its cause and the fix.
 - The model's preset gave C1 a time constant of 0.18 us with one resistor from each node to the tap.
   The ladder tap is now shared through a gate for each node, which gives 0.31 us, as the bias
   block's ladder does.
+- The lock run was placed about 6 ps late, because the receiver delay came from the settling run,
+  whose stand-in divider does not load ``ref`` (227 ps against 233 ps on transistors at tt). The
+  delay is measured in each transistor segment.
+- The ring drifted upward for microseconds after its operating point: the unused bank plates of the
+  stages that start high swing to -0.5 V and charge through their junctions (band 10 at tt, +1.07 MHz
+  over 2.2 us). The lock run raises those plates first. The ring probes still read the early state,
+  about 0.26% slow at tt (listed as ``ring_plates``).
+- Starting every stage low instead hung the operating point at ss. The first stage alone starts low.
+- The ss operating point hung on a floating pump tail. Every loop deck carries 1 TOhm from each node
+  to ground (``rshunt``).
+- The fit probe away from the mid tap hung at ss. The fit and the tap points are stepped from the
+  mid tap in one transient (``ring_curve``).
+- The plate lift first raised detector and divider nodes that undershoot ground as well, which armed
+  a detector. Only ring nodes are lifted.
+- pfd_a armed in the free run at ss, duty 49.5%, and drained va to 65 mV, because only the retime
+  flop's output started low while its master latch, transparent with the reference low, started
+  high. Both start low now, and the free run's charge check catches a repeat. The first CI run of
+  this landing (commit d6079ec) still held this fault.
+- The model's first edge landed up to 79 ps off its placement, because the controls relax through R
+  before the first edge. The model run is placed again until its first edge matches the settling
+  run's within 0.1 ps.
+- In lock the transistor pumps add only 52 to 58% of their DC current per unit phase error, and
+  single up pulses deliver 64 to 75% of current times width. Charge sharing with the trim legs'
+  cascode tail node is the likely cause, inferred and not shown. The model with DC pump curves
+  therefore departs from the settling run by 21.6 to 27.1% (model_agreement, listed). With the gain
+  measured in the loop the gap is 2.1 to 4.3% at tt and ss.
 
 Recorded runs
 -------------
@@ -288,14 +315,10 @@ These runs are outside CI. Each was run once at the corner named, on the schemat
        eight other ngspice runs, so the two-run method stands in CI. The settling run of the
        two-run method at the same corner and duty follows this transient within 246 ps, 5.3% of the
        4.67 ns peak, and settles at 82.3 ps instead of 53.5 ps
-   * - ``signoff sim signoff/daltwin.toml loop --corner ss`` (both duties, loop bench of this
-       landing, schematic)
-     - band 4, D 40, trim 38, measured pump mismatch 16.9%. Wander 11.8 ps at duty 49.5% and 5.7 ps
-       at 50.5%, drift -1.3 and -0.55 ps a cycle, spur -70.5 and -50.4 dBc, 2.64 mW, good high at
-       every cycle of the lock run. model_error_pct 26.6 and 27.1% (limit 20%): the model, run on
-       the bench's measured figures, departs from the settling run, and at the settling run's own
-       apparent loop gain the gap falls to 17.0%. 20 minutes of wall time per duty
-   * - ``signoff sim signoff/daltwin.toml loop --corner tt`` (both duties, an earlier form of the
-       same bench, schematic)
-     - wander 5.5 ps at both duties, static phase error 79.1 ps at 50.5%, spur -50.0 dBc, 3.03 mW,
-       model_error_pct 21.2% (limit 20%)
+   * - ``signoff sim signoff/daltwin.toml loop`` at tt, ss and ff, both duties, the loop bench of
+       commit 5172a76 (run folders ``/work/runs/loop/new10_tt``, ``new9_ss`` and ``new11_ff`` of
+       that session, schematic)
+     - trim 18, 38 and 9. Wander 5.0 / 5.3, 6.8 / 5.7 and 4.5 / 2.6 ps at duty 49.5 / 50.5%, drift
+       -0.3 to -0.8 ps a cycle, good high at every lock cycle. model_error_pct 21.6 to 27.1%, and
+       2.1 to 8.2% with the pumps' gain measured in lock (26.1% at ff 50.5%, where the trial's gain
+       fit is unreliable). 16, 24 and 20 minutes of wall time per duty at tt, ss and ff
