@@ -21,14 +21,17 @@ XMi_trimb4p trimb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0
 XMi_trimb5n trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMi_trimb5p trimb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference input, 4 uA from icp_ref
-XMr1 ref_d icp_ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* reference input, 5 uA from icp_ref
+* the unit leg carries 1.25 uA, because the switched tails return about 30% of each edge's
+* charge to dump when the filter node moves
+XMr1 ref_d icp_ref vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMr2 pline en ref_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * up reference diode, half b drops out in fallback to double the current
 XMp1 pdiode pline vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMp2 pdiode pline_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp3 pline pcasc pdiode vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode at the shared output cascode's current density
+XMp3 pline pcasc pdiode vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMp4 pline_b x2b pline vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp5 pline_b x2 pline vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp6 pline_b x2b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,7 +48,7 @@ XMb6 ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=
 * down reference diode
 XMn1 nmir_s pline vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMn2 nline pcasc nmir_s vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn3 nline ncasc ndiode vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn3 nline ncasc ndiode vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn4 ndiode nline vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down clamps
@@ -56,36 +59,28 @@ XMe4 ncasc enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd
 XMe5 amp_bias en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * up sources, unit leg and trim legs
-XMu0 up_c0 pline vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu0c up_tail pcasc up_c0 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu1 up_c1 up_g0 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu1c up_tail pcasc up_c1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu2 up_c2 up_g1 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=2 mult=2 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu2c up_tail pcasc up_c2 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu3 up_c3 up_g2 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=4 mult=4 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu3c up_tail pcasc up_c3 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu4 up_c4 up_g3 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=8 mult=8 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu4c up_tail pcasc up_c4 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu5 up_c5 up_g4 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=16 mult=16 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu5c up_tail pcasc up_c5 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu6 up_c6 up_g5 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=32 mult=32 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu6c up_tail pcasc up_c6 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMu0 up_sum pline vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
+XMu1 up_sum up_g0 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
+XMu2 up_sum up_g1 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=2 mult=2 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
+XMu3 up_sum up_g2 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=4 mult=4 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
+XMu4 up_sum up_g3 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=8 mult=8 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
+XMu5 up_sum up_g4 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=16 mult=16 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
+XMu6 up_sum up_g5 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=32 mult=32 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
 
 * down sinks, unit leg and trim legs
-XMd0 dn_c0 nline vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd0c dn_tail ncasc dn_c0 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd1 dn_c1 dn_g0 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd1c dn_tail ncasc dn_c1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd2 dn_c2 dn_g1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd2c dn_tail ncasc dn_c2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd3 dn_c3 dn_g2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd3c dn_tail ncasc dn_c3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd4 dn_c4 dn_g3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd4c dn_tail ncasc dn_c4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd5 dn_c5 dn_g4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd5c dn_tail ncasc dn_c5 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd6 dn_c6 dn_g5 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd6c dn_tail ncasc dn_c6 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd0 dn_sum nline vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd1 dn_sum dn_g0 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd2 dn_sum dn_g1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd3 dn_sum dn_g2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd4 dn_sum dn_g3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd5 dn_sum dn_g4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd6 dn_sum dn_g5 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* shared cascodes
+* one cascode per side keeps the tail that the switches toggle small: every leg's own cascode put
+* 0.2 pF there, which shares the edge's charge with the filter node and lost half of it
+XMuc up_tail pcasc up_sum vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdc dn_tail ncasc dn_sum vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trim leg gates
 XMt0a up_g0 trim0 pline vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -127,16 +122,16 @@ XMt5f dn_g5 trimb5 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.14
 
 * steering switches
 * lvt devices, because a pfet_01v8 gate at 0 V barely turns on with the tail at mid-rail
-* pfets W=6 keep the up current within 2.1% up to 1.35 V at 134 uA (trim 63 doubled, ff at 1.71 V
-* and 125 C), where W=2 lost 29%. every gate gets the same nfet and pfet, so up, upb, dn and dnb load alike
+* pfets W=8 keep the up current within 6.5% up to 1.35 V at trim 63 doubled at ss, where W=6 lost 9.9%
+* every gate gets the same nfet and pfet, so up, upb, dn and dnb load alike
 XMs1 out up up_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs2 out upb up_tail vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMs2 out upb up_tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMs3 dump upb up_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4 dump up up_tail vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMs4 dump up up_tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMs5 out dn dn_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs6 out dnb dn_tail vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMs6 out dnb dn_tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMs7 dump dnb dn_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs8 dump dn dn_tail vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMs8 dump dn dn_tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * replica amplifier, nmos half, 32 uA tail mirrored from icp_ref
 * lvt pairs, so that the two halves overlap over 0.35 to 1.35 V at 1.71 V

@@ -515,6 +515,83 @@ def pump_mismatch(env, cells, trim, samples=10, seed=1, name=None):
     return {"three_sigma": three_sigma(shares), "samples": shares, "volts": volts, "curves": curves}
 
 
+# one detector and pump into the filter, fb moved by a set offset at each reference edge
+EDGE_OFFSETS = (0.0, 60e-12, -60e-12, 0.0, 120e-12, -120e-12)
+EDGE_SKIP = 1
+EDGE_SLEW = 50e-12
+EDGE_STEP = 2e-12
+
+
+def edge_source(name, offsets, start, vdd):
+    """Inverted PWL edges a reference period apart, each moved by its offset, into a kit inverter."""
+    points = [(0.0, vdd)]
+    for index, offset in enumerate(offsets):
+        edge = start + index / F_REF + offset
+        points += [(edge, vdd), (edge + EDGE_SLEW, 0.0), (edge + 0.5 / F_REF, 0.0),
+                   (edge + 0.5 / F_REF + EDGE_SLEW, vdd)]
+    wave = " ".join(f"{time:.6e} {level}" for time, level in points)
+    return [f"V{name} {name}_src 0 pwl({wave})",
+            f"R{name} {name}_src {name}_drive 100",
+            f"XM{name}_n {name} {name}_drive 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 "
+            "ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            f"XM{name}_p {name} {name}_drive vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 "
+            "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"Cw_{name} {name} 0 8f"]
+
+
+def pump_edge_gain(env, cells, trim, load_f=0.0, name=None):
+    """Net charge per second of phase error that pump A puts into the filter, in dual mode at this trim.
+
+    The pump's switched tails share each edge's charge with va and return part of it to dump,
+    so the filter and the ring's input (load_f on va) are the load and not a held voltage.
+    """
+    vdd = env["vdd"]
+    name = name or f"pump_edge_t{trim}"
+    start = 0.25 / F_REF
+    stop = start + len(EDGE_OFFSETS) / F_REF
+    lines = [f"pump charge per edge, trim {trim}", f".include {env['header']}", f".include {cells}",
+             f"Vdd vdd 0 {vdd}"]
+    lines += edge_source("ref", [0.0] * len(EDGE_OFFSETS), start, vdd)
+    lines += edge_source("fb", EDGE_OFFSETS, start, vdd)
+    lines += [
+        f"Ven en_src 0 {vdd}", "Ren en_src en 1k",
+        "Vhold hold_src 0 0", "Rhold hold_src hold 1k",
+        "Vpreset preset_src 0 0", "Rpreset preset_src preset 1k",
+        "Xbias vdd 0 vdd 0 0 nbias icp_ref vpre bias", "Cw_nbias nbias 0 20f", "Cw_icp icp_ref 0 20f",
+        "Xpfd vdd 0 ref fb en hold up upb dn dnb pfd",
+        "Xcp vdd 0 up upb dn dnb en en t5 t4 t3 t2 t1 t0 icp_ref out cp",
+        "Vcharge out va 0",
+        "Xlf vdd 0 va vb vi preset vpre lf",
+        f".ic v(va)={vdd / 2} v(vb)={vdd / 2} v(vi)={vdd / 2}",
+        ".options method=trap",
+    ]
+    if load_f > 0:
+        lines += [f"Cload_a va 0 {load_f:.4e}", f"Cload_b vb 0 {load_f:.4e}"]
+    lines += sources("t", 6, trim, vdd)
+    lines += control(name, ["i(vcharge)"], [([], transient(EDGE_STEP, stop))]) + [".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    data = read(Path(env["dir"]) / f"{name}0.dat")
+    try:
+        centres = start + np.arange(EDGE_SKIP, len(EDGE_OFFSETS)) / F_REF
+        charges = measure.window_charges(data["time"], data["i(vcharge)"], centres, 0.5 / F_REF)
+        gain = measure.edge_gain(EDGE_OFFSETS[EDGE_SKIP:], charges)
+    except (KeyError, ValueError) as error:
+        fail(f"{name}: {error}")
+    if not gain > 0:
+        fail(f"{name}: the net charge falls as fb lags more ({gain:.4g} A)")
+    return {"gain_a": gain, "charges": charges}
+
+
+def edge_share(gain, volts, curve, at):
+    """Edge gain as a share of the pump's mean DC up and down current at voltage at."""
+    current = 0.5 * float(np.interp(at, volts, curve["up"]) + np.interp(at, volts, curve["dn"]))
+    if not current > 0:
+        fail(f"the pump carries no DC current at {at} V")
+    return gain / current
+
+
 # preset through the tap sequence of the gain measure: bias, filter and both pumps with their
 # detectors held in reset, as in the loop top
 def preset_sequence(env, cells, trim, wait_cycles, after_cycles=0, name="preset_sequence", step=20e-9):

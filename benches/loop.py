@@ -1,6 +1,7 @@
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -374,7 +375,7 @@ def settling_run(env, netlist, band, trim, skews, fit, skew, mode):
 
 
 # model of the settling run
-def model_params(env, fit, trim, pumps, mismatch, lf, skew):
+def model_params(env, fit, trim, pumps, mismatch, lf, skew, edge_gain):
     mid = fit["v_mid"]
     ring_v = np.linspace(mid - MODEL_SPAN, mid + MODEL_SPAN, 19)
     ring_hz = [ring_frequency(fit, v, v) for v in ring_v]
@@ -388,12 +389,8 @@ def model_params(env, fit, trim, pumps, mismatch, lf, skew):
         pump_v=tuple(volts),
         pump_up_a=tuple(curve["a"]["up"] * (1 + mismatch / 2)), pump_dn_a=tuple(curve["a"]["dn"]),
         pump_up_b=tuple(curve["b"]["up"] * (1 - mismatch / 2)), pump_dn_b=tuple(curve["b"]["dn"]),
-        skew_s=skew, ref_duty=env["duty"], vdd=env["vdd"], f_target_hz=TARGET,
+        pump_edge_gain=edge_gain, skew_s=skew, ref_duty=env["duty"], vdd=env["vdd"], f_target_hz=TARGET,
     )
-
-
-def scaled_pumps(curve, share):
-    return {pump: {side: share * values for side, values in sides.items()} for pump, sides in curve.items()}
 
 
 def model_error(params, settling):
@@ -685,8 +682,14 @@ def main():
     print(f"filter_c1_pf = {1e12 * lf['c1']:.4f}")
     print(f"filter_c2_pf = {1e12 * lf['c2']:.4f}")
 
-    # settling run
-    settling = settling_run(env, env["netlist"], band, trim, skews, fit, skew, args.release)
+    # settling run, and beside it the pump's charge per edge into the filter; the settling run's
+    # ring is a fitted stand-in without input capacitance, so the filter alone is the load
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        edge_job = pool.submit(blocks.pump_edge_gain, env, cells, trim)
+        settling = settling_run(env, env["netlist"], band, trim, skews, fit, skew, args.release)
+        edge = edge_job.result()
+    edge_gain = blocks.edge_share(edge["gain_a"], volts, curve["a"], vdd / 2)
+    print(f"pump_edge_gain_pct = {100 * edge_gain:.1f}")
     recent, settled = settling["recent"], settling["settled"]
     print(f"static_phase_error_ps = {1e12 * measure.static_phase_error(recent):.3f}")
     print(f"settle_wander_ps = {1e12 * measure.wander(recent, WINDOW_CYCLES):.3f}")
@@ -695,7 +698,7 @@ def main():
     print(f"receiver_delay_ps = {1e12 * settling['receiver_delay']:.2f}")
 
     # the model on the same settling
-    params = model_params(env, fit, trim, (volts, curve), mismatch, lf, skew)
+    params = model_params(env, fit, trim, (volts, curve), mismatch, lf, skew, edge_gain)
     gap, trace = model_error(params, settling)
     np.savetxt(env["dir"] / "model_phase_error.csv",
                np.column_stack([trace.times + settling["first"] - settling["release"], trace.phase_error]),
@@ -719,9 +722,6 @@ def main():
         print(f"lock_point{index}_vi_mv = {1e3 * trial['control']:.3f}")
         print(f"lock_check{index}_placed_ps = {1e12 * trial['placed']:.3f}")
         print(f"lock_check{index}_drift_ps_per_cycle = {1e12 * trial['drift']:.3f}")
-    share = point["gain"] / (2 * icp)
-    scaled = model_params(env, fit, trim, (volts, scaled_pumps(curve, share)), mismatch, lf, skew)
-    print(f"model_error_at_loop_gain_pct = {100 * model_error(scaled, settling)[0]:.2f}")
     print(f"lock_phase_ps = {1e12 * point['phase']:.3f}")
     print(f"lock_vi_mv = {1e3 * point['control']:.3f}")
     print(f"lock_receiver_delay_ps = {1e12 * point['lag']:.2f}")

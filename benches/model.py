@@ -310,6 +310,7 @@ def channel_params(corner, ratio, mode, env, ring, pumps, mismatch, blocks_found
         "pump_dn_a": list(dn_a),
         "pump_up_b": list(up_b),
         "pump_dn_b": list(dn_b),
+        "pump_edge_gain": blocks_found["edge_gain"],
         "reset_width_s": 0.5 * (pfd["up_s"] + pfd["dn_s"]),
         "div_delay_s": divider["delay"][ratio],
         "skew_s": 1e-12 * divider["counts"][ratio]["skew_ps"],
@@ -382,10 +383,15 @@ def main():
             fail(f"the gain measure at ratio {ratio} reads D = {gain['difference']}, which is cal_fail")
     trims = sorted({gain["trim"] for gain in gains.values()})
 
-    # divider, filter, ring curves, the pumps at every commanded trim, the detector and the preset
+    # filter first, since the pump's charge per edge takes the ring's input on va from it
+    found["lf"] = filter_deck(env, cells)
+    ring_input = found["lf"]["c2_loaded_f"] - found["lf"]["c2_f"]
+
+    # divider, ring curves, the pumps at every commanded trim, the detector and the preset,
     # longest runs first
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         mismatch_job = pool.submit(blocks.pump_mismatch, env, cells, trims[0], MISMATCH_SAMPLES, MISMATCH_SEED)
+        edge_job = pool.submit(blocks.pump_edge_gain, env, cells, gains[20]["trim"], ring_input)
         bands = sorted({searches[ratio]["band"] for ratio in RATIOS})
         curve_jobs = {band: pool.submit(ring_curve, env, cells, band, taps) for band in bands}
         preset_job = pool.submit(blocks.preset_sequence, env, cells, gains[20]["trim"],
@@ -394,13 +400,12 @@ def main():
         divider = pool.submit(check_divider, env["header"], cells, env["dir"] / "divider", vdd)
         pump_jobs = {(trim, fallback): pool.submit(blocks.pump_curves, env, cells, trim, fallback=fallback)
                      for trim in trims for fallback in (False, True)}
-        lf = pool.submit(filter_deck, env, cells)
         curves = {band: job.result() for band, job in curve_jobs.items()}
         mismatch = mismatch_job.result()
         pumps = {key: job.result() for key, job in pump_jobs.items()}
         found["pfd"] = pfd_job.result()
         sequence = preset_job.result()
-        found["lf"] = lf.result()
+        edge = edge_job.result()
         try:
             counts = divider.result()
         except RuntimeError as error:
@@ -428,6 +433,8 @@ def main():
     icp_20 = float(np.interp(vdd / 2, volts, 0.5 * (nominal[0]["a"]["up"] + nominal[0]["a"]["dn"])))
     print(f"pump_unit_ua = {1e6 * icp_20 / (1 + gains[20]['trim']):.4f}")
     print(f"pump_q_edge_pct = {100 * pfd['charge_c'] / (icp_20 * pfd['overlap_s']):.3f}")
+    found["edge_gain"] = blocks.edge_share(edge["gain_a"], volts, nominal[0]["a"], vdd / 2)
+    print(f"pump_edge_gain_pct = {100 * found['edge_gain']:.1f}")
     for ratio in RATIOS:
         print(f"div{ratio}_skew_ps = {found['divider']['counts'][ratio]['skew_ps']:.2f}")
         print(f"div{ratio}_delay_ps = {1e12 * found['divider']['delay'][ratio]:.1f}")

@@ -287,3 +287,24 @@ def worst(values, bound="max"):
         raise ValueError(f"bound must be 'max' or 'min', not {bound!r}")
     values = _values(values, "worst")
     return float(np.max(values) if bound == "max" else np.min(values))
+
+
+def window_charges(t, i, centres, half_width):
+    """Charge of current i in each window centre +- half_width, which must lie inside the data."""
+    centres = np.asarray(centres, dtype=float)
+    if centres.size == 0 or half_width <= 0:
+        raise ValueError("window_charges needs at least one window of positive width")
+    return np.array([2 * half_width * window_mean(t, i, centre - half_width, centre + half_width)
+                     for centre in centres])
+
+
+def edge_gain(offsets, charges):
+    """Net charge per second of phase offset, fitted over edges with at least two offsets."""
+    offsets = _values(offsets, "edge_gain offsets")
+    charges = _values(charges, "edge_gain charges")
+    if offsets.size != charges.size or offsets.size < 3:
+        raise ValueError(f"edge_gain needs 3 or more offset and charge pairs, got {offsets.size} and {charges.size}")
+    if np.ptp(offsets) == 0:
+        raise ValueError("edge_gain needs more than one phase offset")
+    slope, _ = np.polyfit(offsets, charges, 1)
+    return float(slope)

@@ -273,11 +273,18 @@ Each line gives the failure, its cause and the fix.
 - The model's first edge landed up to 79 ps off its placement, because the controls relax through R
   before the first edge. The model run is placed again until its first edge matches the settling
   run's within 0.1 ps.
-- In lock the transistor pumps add only 52 to 58% of their DC current per unit phase error, and
-  single up pulses deliver 64 to 75% of current times width. Charge sharing with the trim legs'
-  cascode tail node is the likely cause, inferred and not shown. The model with DC pump curves
-  therefore departs from the settling run by 21.6 to 27.1% (model_agreement, listed). With the gain
-  measured in the loop the gap is 2.1 to 4.3% at tt and ss.
+- In lock the transistor pumps added only 52 to 58% of their DC current per unit phase error, so
+  the model on DC pump curves departed from the settling run by 21.6 to 27.1% (model_agreement).
+  One detector and pump driven with fb moved by -120 to +120 ps (``/work/runs/pgain`` of this
+  session, tt, trim 18) gave 113% of the DC current per unit phase into a held output, and 52.8%
+  into the filter. The switched tails follow va while a switch is on and fall back to dump, which
+  lags va, when it turns off, so each edge shares its charge with the tail and returns that share
+  to dump. Every trim leg's own cascode put about 0.2 pF on each tail. With one shared cascode per
+  side the pulsed pump bench gives 70.4% at tt with the filter alone (loop bench) and 72.4, 76.6 and
+  69.5% at tt, ss and ff with the ring's input on va (model bench), and the model takes that share
+  (``pump_edge_gain``). The settling run and the model then agree within 3.8 and 4.0% at tt, and the
+  trial of the lock run finds 68.9 and 71.7%. The unit leg went from 1 uA to 1.4 uA to restore the
+  loop gain, which put bw_fallback at 4.12 MHz at tt (limit 4), so it was set to 1.25 uA.
 
 Recorded runs
 -------------

@@ -89,6 +89,11 @@ a value out of range or a curve with a missing partner fails the file.
    * - ``up_dn_mismatch``
      - 0
      - (UP - DN) / Icp of both pumps, with scalar currents only
+   * - ``pump_edge_gain``
+     - 1
+     - net charge a pump puts into the filter per second of phase error, as a share of its DC
+       current; every pump current is scaled by it. The switched tails share each edge's charge
+       with the filter node and return part of it to dump, so it is measured with the filter as load
    * - ``reset_width_s``
      - 0
      - time both currents flow before the detector's reset

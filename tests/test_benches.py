@@ -315,7 +315,7 @@ def model_case():
     flat = np.full(volts.size, 17e-6)
     curve = {"a": {"up": flat, "dn": flat}, "b": {"up": flat, "dn": flat}}
     lf = {"r": 60e3, "c1": 12e-12, "c2": 0.2e-12}
-    return loop.model_params(env, fit, 16, (volts, curve), 0.05, lf, -4.6e-12)
+    return loop.model_params(env, fit, 16, (volts, curve), 0.05, lf, -4.6e-12, 0.7)
 
 
 def test_model_params_follow_the_measurements():
@@ -327,6 +327,7 @@ def test_model_params_follow_the_measurements():
     assert np.interp(0.9, params.ring_v, params.ring_hz) == pytest.approx(1.0005e9)
     assert np.interp(1.05, params.ring_v, params.ring_hz) == pytest.approx(1.0005e9 + 227e6 * 0.15 - 175e6 * 0.0225)
     assert params.skew_s == -4.6e-12 and params.ref_duty == 0.505
+    assert params.pump_edge_gain == 0.7
 
 
 def test_model_error_against_its_own_response():
@@ -388,14 +389,18 @@ def test_ring_fit_with_falling_gain_fails(monkeypatch):
         loop.ring_fit(table, 0.9)
 
 
-def test_scaled_pumps():
-    flat = np.full(3, 19e-6)
-    curve = {"a": {"up": flat, "dn": 0.5 * flat}, "b": {"up": 2 * flat, "dn": flat}}
-    scaled = loop.scaled_pumps(curve, 0.55)
-    assert scaled["a"]["up"] == pytest.approx(0.55 * flat)
-    assert scaled["a"]["dn"] == pytest.approx(0.275 * flat)
-    assert scaled["b"]["up"] == pytest.approx(1.1 * flat)
-    assert curve["a"]["up"][0] == 19e-6
+def test_edge_share_of_the_mean_dc_current():
+    volts = np.array([0.4, 0.9, 1.4])
+    curve = {"up": np.array([20e-6, 19e-6, 16e-6]), "dn": np.array([18e-6, 21e-6, 22e-6])}
+    assert loop.blocks.edge_share(12e-6, volts, curve, 0.9) == pytest.approx(0.6)
+    assert loop.blocks.edge_share(12e-6, volts, curve, 1.15) == pytest.approx(12 / 19.5)
+
+
+def test_edge_share_without_current_fails():
+    volts = np.array([0.4, 0.9, 1.4])
+    curve = {"up": np.zeros(3), "dn": np.zeros(3)}
+    with pytest.raises(SystemExit):
+        loop.blocks.edge_share(12e-6, volts, curve, 0.9)
 
 
 def test_continued_before_the_detectors_arm():

@@ -9,6 +9,7 @@ from daltwin.measure import (
     average_power,
     crossings,
     drift,
+    edge_gain,
     edge_phase_errors,
     frequency,
     levels_before,
@@ -20,6 +21,7 @@ from daltwin.measure import (
     spur_dbc,
     static_phase_error,
     wander,
+    window_charges,
     window_mean,
     worst,
 )
@@ -372,3 +374,54 @@ def test_worst():
         worst([])
     with pytest.raises(ValueError):
         worst([1.0, float("nan")])
+
+
+def pulse_train(widths, period=20e-9, current=10e-6, step=1e-12):
+    # one rectangular current pulse a period, starting a quarter period in
+    t = np.arange(0.0, len(widths) * period, step)
+    i = np.zeros_like(t)
+    for index, width in enumerate(widths):
+        start = index * period + period / 4
+        i[(t >= start) & (t < start + width)] = current
+    return t, i
+
+
+def test_window_charges_of_known_pulses():
+    t, i = pulse_train([100e-12, 300e-12, 0.0])
+    charges = window_charges(t, i, [10e-9, 30e-9, 50e-9], 10e-9 - 2e-12)
+    assert charges == pytest.approx([1e-15, 3e-15, 0.0], abs=2e-17)
+
+
+def test_window_charges_sign_follows_current():
+    t, i = pulse_train([200e-12])
+    assert window_charges(t, -i, [10e-9], 9e-9)[0] == pytest.approx(-2e-15, rel=0.02)
+
+
+def test_window_charges_outside_or_empty():
+    t, i = pulse_train([100e-12])
+    with pytest.raises(ValueError):
+        window_charges(t, i, [15e-9], 10e-9)
+    with pytest.raises(ValueError):
+        window_charges(t, i, [], 5e-9)
+    with pytest.raises(ValueError):
+        window_charges(t, i, [10e-9], 0.0)
+
+
+def test_edge_gain_slope_and_sign():
+    offsets = [0.0, 60e-12, -60e-12, 120e-12, -120e-12]
+    charges = [0.4e-15 + 12e-6 * offset for offset in offsets]
+    assert edge_gain(offsets, charges) == pytest.approx(12e-6, rel=1e-6)
+    assert edge_gain(offsets, [-q for q in charges]) == pytest.approx(-12e-6, rel=1e-6)
+    # the same pairs in another order give the same slope
+    assert edge_gain(offsets[::-1], charges[::-1]) == pytest.approx(12e-6, rel=1e-6)
+
+
+def test_edge_gain_needs_spread_and_pairs():
+    with pytest.raises(ValueError):
+        edge_gain([0.0, 0.0, 0.0], [1e-15, 2e-15, 3e-15])
+    with pytest.raises(ValueError):
+        edge_gain([0.0, 1e-11], [1e-15, 2e-15])
+    with pytest.raises(ValueError):
+        edge_gain([0.0, 1e-11, 2e-11], [1e-15, 2e-15])
+    with pytest.raises(ValueError):
+        edge_gain([0.0, 1e-11, float("nan")], [1e-15, 2e-15, 3e-15])

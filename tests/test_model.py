@@ -182,6 +182,23 @@ def test_nominal_loop_budget(nominal):
     assert fallback["icp_ua"] == pytest.approx(34)
 
 
+def test_pump_edge_gain_scales_the_pumps(nominal):
+    # half the charge per edge is half the pump current, in both modes and with curves
+    halved = dataclasses.replace(nominal, pump_edge_gain=0.5)
+    weak = dataclasses.replace(nominal, icp_a=0.5 * nominal.icp_a, icp_b=0.5 * nominal.icp_b)
+    for mode in ("dual", "fallback"):
+        assert small_signal(halved, mode)["bw_mhz"] == pytest.approx(small_signal(weak, mode)["bw_mhz"], rel=1e-6)
+    curved = load_params(CURVES)
+    assert small_signal(dataclasses.replace(curved, pump_edge_gain=0.6), "dual")["bw_mhz"] < \
+        0.8 * small_signal(curved, "dual")["bw_mhz"]
+
+
+@pytest.mark.parametrize("gain", [0.0, -0.5, 3.0, "half"])
+def test_pump_edge_gain_out_of_range_fails(nominal, gain):
+    with pytest.raises(ParameterError):
+        dataclasses.replace(nominal, pump_edge_gain=gain)
+
+
 def test_kv_taken_at_settled_control(nominal):
     curved = load_params(CURVES)
     figures = small_signal(curved, "dual")

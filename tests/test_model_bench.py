@@ -133,6 +133,7 @@ def fake_found():
         "pfd": {"up_s": 280e-12, "dn_s": 290e-12},
         "divider": {"delay": {20: 0.42e-9}, "counts": {20: {"skew_ps": -4.6}}},
         "release": {"tap": 0.9, "va": 0.914, "vb": 0.914, "vi": 0.92},
+        "edge_gain": 0.69,
     }
 
 
@@ -158,6 +159,7 @@ def test_channel_params_round_trip(tmp_path):
     assert params.n == 20 and params.mode == "dual"
     assert params.release_vi == pytest.approx(0.92)
     assert params.skew_s == pytest.approx(-4.6e-12)
+    assert params.pump_edge_gain == pytest.approx(0.69)
 
     table = model.channel_params("tt", 20, "fallback", env, ring, fake_pumps(38e-6), {"a_b": 0.04, "up_dn": 0.02},
                                  fake_found())

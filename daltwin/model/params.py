@@ -34,6 +34,7 @@ class LoopParams:
     pump_up_b: tuple = ()
     pump_dn_b: tuple = ()
     up_dn_mismatch: float = 0.0
+    pump_edge_gain: float = 1.0
     reset_width_s: float = 0.0
     div_delay_s: float = 0.0
     skew_s: float = 0.0
@@ -157,6 +158,7 @@ def _check(params):
     _number(params, "skew_s", low=-0.1 / params.f_ref_hz, high=0.1 / params.f_ref_hz)
     _number(params, "ref_duty", low=0.4, high=0.6)
     _number(params, "up_dn_mismatch", low=-0.5, high=0.5)
+    _number(params, "pump_edge_gain", low=0.1, high=2.0)
     _number(params, "release_tap", low=0.0, high=1.0)
     release = [key for key in ("release_va", "release_vb", "release_vi") if getattr(params, key) is not None]
     if release and len(release) < 3:

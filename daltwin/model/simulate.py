@@ -24,16 +24,17 @@ class Trace:
 def pumps(params, mode):
     """Pumps A and B as they run in mode; pump A doubles in fallback and pump B is off."""
     scale = {("dual", "fallback"): 2.0, ("fallback", "dual"): 0.5}.get((params.mode, mode), 1.0)
+    gain = params.pump_edge_gain
     if mode == "dual" and params.icp_b <= 0:
         raise ParameterError("dual mode needs icp_b")
     if params.has_pump_curves:
         v = params.pump_v
-        pump_a = CurvePump(Curve(v, params.pump_up_a), Curve(v, params.pump_dn_a), scale)
-        pump_b = CurvePump(Curve(v, params.pump_up_b), Curve(v, params.pump_dn_b))
+        pump_a = CurvePump(Curve(v, params.pump_up_a), Curve(v, params.pump_dn_a), gain * scale)
+        pump_b = CurvePump(Curve(v, params.pump_up_b), Curve(v, params.pump_dn_b), gain)
     else:
         m = params.up_dn_mismatch
-        pump_a = Pump(scale * params.icp_a * (1 + m / 2), scale * params.icp_a * (1 - m / 2))
-        pump_b = Pump(params.icp_b * (1 + m / 2), params.icp_b * (1 - m / 2))
+        pump_a = Pump(gain * scale * params.icp_a * (1 + m / 2), gain * scale * params.icp_a * (1 - m / 2))
+        pump_b = Pump(gain * params.icp_b * (1 + m / 2), gain * params.icp_b * (1 - m / 2))
     return pump_a, pump_b if mode == "dual" else OFF
 
 
