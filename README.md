@@ -123,14 +123,18 @@ preset for 1.8 us takes far longer than a sign-off run may, so the `loop` bench 
 Before the two runs the bench checks the transistor divider at 16, 18 and 20, searches the band as
 the logic does on the transistor ring with its real taps, measures D at the low and high taps and
 applies the logic's trim, and applies the pump A-against-B mismatch measured at that corner over
-10 fixed-seed samples (pump A up by half, pump B down by half). The lock run's start is corrected
+10 fixed-seed samples (pump A up by half, pump B down by half). Beside the settling run, one PFD
+and pump drive the filter with fb moved by up to 120 ps either way, which gives the charge per
+edge that the pump really delivers into the moving filter node (70% of its DC current at tt); the
+model that is compared with the settling run takes it. The lock run's start is corrected
 on transistors: short runs measure the fb period against the reference, vi is moved by that error
 over Kv, and the phase is taken from the transistor run itself. The reference comes through 50 Ohm
 with 200 ps edges at 49.5% and 50.5% duty.
 
 The `model` bench measures every block the loop model needs at the corner (band search and gain
 measure for each channel, the chosen bands' curves, pump current against output voltage at the
-commanded trim in both modes with mismatch samples, PFD reset width, divider delay and skew at every
+commanded trim in both modes with mismatch samples, the pump's charge per edge into the filter
+with the ring's input, PFD reset width, divider delay and skew at every
 ratio, R and C of the filter, and the preset's settling through the tap sequence), writes a
 parameter file, and runs the model. The model advances from one detector edge to the next with the
 filter solved exactly between edges (`doc/model.rst`). It runs by hand on any parameter file:
