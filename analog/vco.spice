@@ -22,21 +22,12 @@ XMvi_a_en bot_a en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 XMvi_b pvi vb src_b vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XRvi_b src_b bot_b vss sky130_fd_pr__res_xhigh_po w=1 l=50
 XMvi_b_en bot_b en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* knee branches, two lvt thresholds above ground, so they open only in the top half of the range,
-* where the ring's own delay limits it and Kv would otherwise fall
-XMk_a pvi va knee_a vss sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16
-XMkd_a knee_a knee_a kd_a vss sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16
-XRk_a kd_a bot_a vss sky130_fd_pr__res_xhigh_po w=1 l=10
-XMk_b pvi vb knee_b vss sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16
-XMkd_b knee_b knee_b kd_b vss sky130_fd_pr__nfet_01v8_lvt W=7 L=0.5 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16
-XRk_b kd_b bot_b vss sky130_fd_pr__res_xhigh_po w=1 l=10
 * lvt diode keeps pvi high, so the input devices stay saturated up to 1.35 V at 1.71 V supply
-XMvi_d pvi pvi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-XMvi_m nvi pvi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-* gain of 4.5 from the summed branches into the ring current, wide for a low nvi, because pctl falls
-* to 0.23 V at ss with the controls at 1.35 V
-XMvi_n nvi nvi vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-XMvi_s pctl nvi vss vss sky130_fd_pr__nfet_01v8 W=18 L=1 nf=4 ad=2.61 as=3.915 pd=1.16 ps=10.74
+XMvi_d pvi pvi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMvi_m nvi pvi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gain of 5 from the summed branches into the ring current
+XMvi_n nvi nvi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvi_s pctl nvi vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 
 * starving gates, ratio 10 to the stage devices
 XMdp pctl pctl vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

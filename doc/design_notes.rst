@@ -127,14 +127,16 @@ set by the loop bench. The whole CI run of each landing is given in the README.
      - tt, ss, ff
      - 4.3, 3.1 and 4.3 min
      - 479, 347 and 498 s
-   * - ``model``
+   * - ``model`` (with the pulsed pump bench, before its edges were cut from eight to six)
      - tt, ss, ff, and again at each for the pump fault
-     - 5.4, 8.0 and 5.3 min
-     - 9.4, 11.5 and 9.1 min
-   * - ``loop``
+     - 6.7, 11.1 and 7.1 min
+     - 12.1, 17.0 and 12.4 min
+   * - ``loop`` (the same)
      - tt, ss, ff at both duties
-     - about 20 min at ss alone, two runs at a time; up to 45 min in CI beside the rest
-     - about the same (one thread)
+     - 15.4, 16.4 and 19.2 min, both duties of a corner at once beside one or two other benches;
+       up to 45 min in CI beside the rest
+     - about the same (one thread, and a second for 2.4 min while the pulsed pump bench runs beside
+       the settling run)
    * - ``logic``
      - once, and once more for the logic fault
      - 71 s
@@ -286,6 +288,18 @@ Each line gives the failure, its cause and the fix.
   trial of the lock run finds 68.9 and 71.7%. The unit leg went from 1 uA to 1.4 uA to restore the
   loop gain, which put bw_fallback at 4.12 MHz at tt (limit 4), so it was set to 1.25 uA.
 
+- band_overlap missed at ss (2.1%, bands 2 and 1) once the ring took the bias block. A second form
+  of the control path raised its gain into the ring current against the fixed bias (XMvi_s W=18,
+  mirror W=8) and added knee branches, two lvt thresholds above ground, that open in the top half
+  of the control range. The oscillator bench gave 18.1, 5.6 and 34.6% at tt, ss and ff, and Kv at
+  tt held within 4% between 0.7 and 1.1 V (``/work/runs/ring/f1_*`` of this session). The whole CI
+  run on it stopped at ss, because the ring probes of the loop and model benches found no operating
+  point there (singular matrix at stage 2, then source stepping failed, and the transient operating
+  point ran for over 15 minutes). 1 TOhm shunts on every node and initial values on all three stages
+  did not mend it at the low tap, so the ring of the previous landing stands and band_overlap stays
+  listed. The reshaped ring goes with the ring's redesign for layout, with a probe that steps its
+  controls from the mid tap as the curve probe does.
+
 Recorded runs
 -------------
 
@@ -322,6 +336,27 @@ These runs are outside CI. Each was run once at the corner named, on the schemat
        eight other ngspice runs, so the two-run method stands in CI. The settling run of the
        two-run method at the same corner and duty follows this transient within 246 ps, 5.3% of the
        4.67 ns peak, and settles at 82.3 ps instead of 53.5 ps
+   * - One PFD and pump at tt, trim 18, fb moved by -120 to +120 ps at a 10 ns period, into a held
+       output and into the filter (``/work/runs/pgain`` of this session, the experiment behind the
+       pulsed pump bench)
+     - per-leg cascodes: 113% of the DC current per unit phase into the held output, 52.8% into the
+       filter. One shared cascode per side: 69.0%. The same with a 1.5 uA unit leg: 68.8%
+   * - ``cp_compliance`` at ss with the shared cascodes and a 1.4 uA unit leg
+     - worst deviation 9.9% (up, trim 63 doubled) with switch pfets of W=6, 6.4% with W=8
+       (limit 10%)
+   * - ``signoff sim signoff/daltwin.toml model`` at tt, ss and ff with a 1.4 uA unit leg, and at tt
+       with 1.25 uA (``/work/runs/snap/modelA_*`` and ``modelB_tt`` of this session)
+     - 1.4 uA: pump_edge_gain 72.4, 76.6 and 69.5%, bw_dual 2.99 to 3.53, 2.42 to 3.02 and 3.09 to
+       3.24 MHz, bw_fallback up to 4.12 MHz at tt (limit 4). 1.25 uA at tt: bw_dual 2.71 to 3.19,
+       bw_fallback 3.10 to 3.69 MHz
+   * - The same model bench at tt on a copy with the pump trim-leg fault (``modelC_tt``)
+     - bw_dual 1.65 MHz (limit 2 to 4), so the fault is caught at tt, where every channel's trim
+       has bit 4 set
+   * - ``signoff sim signoff/daltwin.toml loop`` at tt (1.4 uA unit leg) and at ss and ff (1.25 uA),
+       both duties, ring of the previous landing (``loopA_tt``, ``loopD_ss``, ``loopD_ff``)
+     - model_error_pct 3.82 / 4.03 at tt, 1.89 / 1.82 at ss and 7.32 / 6.87 at ff (duty 50.5 /
+       49.5%). Wander 6.1 / 7.4, 6.6 / 6.5 and 5.5 / 9.2 ps. The lock run's trial finds a pump
+       gain of 60 to 72% of the DC current, beside the pulsed bench's 66 to 73%
    * - ``signoff sim signoff/daltwin.toml loop`` at tt, ss and ff, both duties, the loop bench of
        commit 5172a76 (run folders ``/work/runs/loop/new10_tt``, ``new9_ss`` and ``new11_ff`` of
        that session, schematic)
