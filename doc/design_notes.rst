@@ -150,11 +150,12 @@ set by the loop bench. The whole CI run of each landing is given in the README.
      - 1.1 min at tt, 1.8 min at ss
      - about the same
 
-The whole ``.ci/run`` of this landing on a clean clone took 59 minutes (3544 s) on 8 cores, of
-which the sign-off's spec check took 49.5 minutes and the two faults 9.2 minutes. One loop run of
-the session's own work (two ngspice processes) ran beside it for about 20 of those minutes. That
-leaves no margin under the 60 minutes aimed at, and a 2-core machine would pass 120 minutes, so the
-loop bench's probes and divider checks are the next cost to cut.
+The whole ``.ci/run`` of commit e113cde on a clean clone took 51 minutes (3036 s) on 8 cores, of
+which the sign-off's spec check took 39.7 minutes and the two faults 10.5 minutes. A helper's ring
+runs (two ngspice processes) ran beside it throughout. The run before it, on commit 012ec11, was
+stopped after 40 minutes because the ss ring probes hung (design failures). A 2-core machine would
+still pass 120 minutes, so the loop bench's duty-independent block runs and the model bench's
+probes are the next cost to cut.
 
 Before this landing ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the

@@ -25,7 +25,7 @@ bandwidth, and watches lock.
 
 ## Results
 
-Every figure below comes from the CI sign-off run of this landing (`signoff run
+Every figure below comes from the CI sign-off run of commit e113cde (`signoff run
 signoff/daltwin.toml` on a clean clone, through `.ci/run`), in `build/signoff/daltwin/spec/BENCH/CORNER`.
 Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire
 loads. The model rows come from the loop model run on block figures that the `model` bench measured
@@ -39,35 +39,38 @@ built yet is listed in `signoff/pending`, which CI prints.
 | Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.744 | 1.311 | 2.233 | met |
 | Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 12.8 | 2.13 | 27.3 | not met at ss, listed |
 | Band held over temperature (temperature_hold) | at least 0% | | | | | not built |
-| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -50.7 / -72.8 | -50.4 / -70.5 | -51.1 / -65.6 | met |
-| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -47.3 | -52.0 | -45.5 | met |
-| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -46.8 | -51.4 | -44.2 | met |
-| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -81.2 | -81.5 | -80.8 | met |
-| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 21.7 / 86.4 | 22.2 / 82.4 | 69.1 / 170.9 | met |
+| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -48.4 / -56.8 | -50.4 / -61.5 | -47.6 / -52.4 | met |
+| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -48.1 | -53.1 | -46.7 | met |
+| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -47.6 | -52.5 | -45.4 | met |
+| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -76.4 | -79.8 | -75.2 | met |
+| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 63.9 / 17.2 | 49.3 / 26.4 | 58.6 / 43.5 | met |
 | Duty cycle at the serializer input (duty) | 47 to 53% | | | | | not built |
-| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 3.38 | 2.21 | 3.20 | met |
-| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 3.71 | 2.35 | 3.59 | met |
-| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 67.6 | 67.7 | 66.3 | met |
-| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 66.1 | 66.8 | 65.0 | met |
-| Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.34 | 2.68 | 2.18 | met |
-| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 2.02 | 2.36 | 1.86 | met |
+| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.65 | 2.13 | 2.77 | met |
+| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 3.60 | 2.32 | 3.44 | met |
+| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 67.4 | 67.7 | 65.6 | met |
+| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 66.2 | 66.8 | 64.9 | met |
+| Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.34 | 2.66 | 2.20 | met |
+| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 2.06 | 2.36 | 1.90 | met |
 | Integrated jitter, 10 kHz to 25 MHz (jitter) | at most 14 ps at ss | | | | | not built |
-| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 3.03 / 3.03 | | | met |
-| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 5.5 / 5.0 | | | met |
-| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 5.5 / 5.0 | 5.7 / 11.8 | 1.1 / 4.8 | met |
-| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 21.9 / 21.6 | 27.1 / 26.6 | 21.7 / 21.9 | not met, listed |
+| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 3.06 / 3.06 | | | met |
+| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 5.8 / 6.1 | | | met |
+| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 5.8 / 6.1 | 6.6 / 6.5 | 5.5 / 9.2 | met |
+| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 4.96 / 5.34 | 1.89 / 1.82 | 7.32 / 6.87 | met |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 28, 0 | | | met |
 | Flow: routing violations, slack at slow and fast corners | 0, at least 0 ns | | | | | not built |
 
 Other figures of the same run. The logic's trim, from the transistor ring's counts at the low and
-high taps, is 18 at tt (D 84), 38 at ss (D 40) and 9 at ff (D 164) on the 1.0 GHz channel, and 17,
-37 and 9 on 0.8 and 0.9 GHz. The phase error drifts by -0.9 / -0.7 ps a cycle over the last five
-cycles of the lock run at tt, -0.5 / -1.3 at ss and -0.3 / -0.8 at ff, and `good` is high at every
-cycle of every lock run. The pump's A-against-B mismatch at 3 sigma over 10 fixed-seed samples is
-17.4 to 18.0% at tt, 16.9% at ss and 24.2% at ff (the plan budgets 5%). It is applied in the loop and the
+high taps, is 18 at tt (D 84), 38 at ss (D 40) and 9 at ff (D 164 in `model`, 158 in `loop`) on the
+1.0 GHz channel, and 17, 37 and 9 on 0.8 and 0.9 GHz. The phase error drifts by -0.45 / -0.47 ps a
+cycle over the last five cycles of the lock run at tt, -0.30 / -0.36 at ss and -0.19 / -0.54 at
+ff, and `good` is high at every cycle of every lock run. The pump delivers 68.7, 72.8 and 65.9% of
+its DC current per unit phase error into the filter at tt, ss and ff (pulsed pump bench in `loop`),
+and 70.9, 75.0 and 68.1% with the ring's input on va (`model`). The lock run's own trial finds 60
+to 72%. The pump's A-against-B mismatch at 3 sigma over 10 fixed-seed samples is 16.6 to 17.1% at
+tt, 13.0 to 13.3% at ss and 23.2% at ff (the plan budgets 5%). It is applied in the loop and the
 model, and every spur row holds with it, but it stays listed until the pump's matching is mended.
 The model finds no false lock over 96 enable phases in either mode at any corner, and switching a
-locked fallback loop to dual-edge mode moves the phase by at most 87, 94 and 91 ps at tt, ss and ff
+locked fallback loop to dual-edge mode moves the phase by at most 86, 86 and 90 ps at tt, ss and ff
 with no half-period slip. The two planted faults (a pump trim leg at half weight, and the trim
 rounding truncated in the RTL) are each caught by their rows.
 
@@ -125,7 +128,7 @@ the logic does on the transistor ring with its real taps, measures D at the low 
 applies the logic's trim, and applies the pump A-against-B mismatch measured at that corner over
 10 fixed-seed samples (pump A up by half, pump B down by half). Beside the settling run, one PFD
 and pump drive the filter with fb moved by up to 120 ps either way, which gives the charge per
-edge that the pump really delivers into the moving filter node (70% of its DC current at tt); the
+edge that the pump really delivers into the moving filter node (69% of its DC current at tt); the
 model that is compared with the settling run takes it. The lock run's start is corrected
 on transistors: short runs measure the fb period against the reference, vi is moved by that error
 over Kv, and the phase is taken from the transistor run itself. The reference comes through 50 Ohm
@@ -134,7 +137,8 @@ with 200 ps edges at 49.5% and 50.5% duty.
 The `model` bench measures every block the loop model needs at the corner (band search and gain
 measure for each channel, the chosen bands' curves, pump current against output voltage at the
 commanded trim in both modes with mismatch samples, the pump's charge per edge into the filter
-with the ring's input, PFD reset width, divider delay and skew at every
+with the ring's input (once, in dual mode at the 1.0 GHz trim, and applied to every channel and
+both modes), PFD reset width, divider delay and skew at every
 ratio, R and C of the filter, and the preset's settling through the tap sequence), writes a
 parameter file, and runs the model. The model advances from one detector edge to the next with the
 filter solved exactly between edges (`doc/model.rst`). It runs by hand on any parameter file:
