@@ -21,35 +21,41 @@ XMi_trimb4p trimb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0
 XMi_trimb5n trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMi_trimb5p trimb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference input, 5 uA from icp_ref
-* the unit leg carries 1.25 uA, because the switched tails return about 30% of each edge's
+* reference input, 8 x 5.2 uA from icp_ref
+* the unit leg carries 1.3 uA, because the switched tails return about 30% of each edge's
 * charge to dump when the filter node moves
-XMr1 ref_d icp_ref vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMr2 pline en ref_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* eight copies, so that pline, which the large mirrors load heavily, settles quickly when dual
+* enables pump b
+XMr1 ref_d icp_ref vss vss sky130_fd_pr__nfet_01v8 W=10.4 L=1 m=8 mult=8 ad=3.016 as=3.016 pd=21.38 ps=21.38
+XMr2 pline en ref_d vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * up reference diode, half b drops out in fallback to double the current
-XMp1 pdiode pline vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp2 pdiode pline_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascode at the shared output cascode's current density
-XMp3 pline pcasc pdiode vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one unit for diodes, legs and the down mirror (pfet W=12 L=3, nfet W=8 L=4): large for the
+* a against b matching, at W/L of 4 and 2 for the headroom at 1.35 and 0.35 V
+XMp1 pdiode pline vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 m=16 mult=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMp2 pdiode pline_b vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 m=16 mult=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* reference cascodes at the shared cascodes' density near trim 18, so each diode sits at the
+* legs' drain voltage
+XMp3 pline pcasc pdiode vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=28 mult=28 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMp4 pline_b x2b pline vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp5 pline_b x2 pline vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp6 pline_b x2b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascode biases
-XMb1 pcasc_d icp_ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode biases, three times the current to settle with the larger cascodes
+XMb1 pcasc_d icp_ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb2 pcasc en pcasc_d vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMb3 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb3 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * narrow long diodes leave about 0.2 V across the sources below the cascodes
-XMb4 ncasc_s pline vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMb5 ncasc pcasc ncasc_s vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMb6 ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMb4 ncasc_s pline vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 m=3 mult=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMb5 ncasc pcasc ncasc_s vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb6 ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * down reference diode
-XMn1 nmir_s pline vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn2 nline pcasc nmir_s vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn3 nline ncasc ndiode vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn4 ndiode nline vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 32 units each, since this mirror and diode set most of the pump's net charge offset
+XMn1 nmir_s pline vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=3 m=32 mult=32 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMn2 nline pcasc nmir_s vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=27 mult=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn3 nline ncasc ndiode vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=27 mult=27 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn4 ndiode nline vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 m=32 mult=32 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * power-down clamps
 XMe1 pline en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,22 +65,22 @@ XMe4 ncasc enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd
 XMe5 amp_bias en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * up sources, unit leg and trim legs
-XMu0 up_sum pline vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu1 up_sum up_g0 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu2 up_sum up_g1 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=2 mult=2 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu3 up_sum up_g2 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=4 mult=4 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu4 up_sum up_g3 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=8 mult=8 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu5 up_sum up_g4 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=16 mult=16 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
-XMu6 up_sum up_g5 vdd vdd sky130_fd_pr__pfet_01v8 W={4*(1+up_skew)} L=1 m=32 mult=32 ad={1.16*(1+up_skew)} as={1.16*(1+up_skew)} pd={8.58+8*up_skew} ps={8.58+8*up_skew}
+XMu0 up_sum pline vdd vdd sky130_fd_pr__pfet_01v8 W={12*(1+up_skew)} L=3 ad={3.48*(1+up_skew)} as={3.48*(1+up_skew)} pd={24.58+24*up_skew} ps={24.58+24*up_skew}
+XMu1 up_sum up_g0 vdd vdd sky130_fd_pr__pfet_01v8 W={12*(1+up_skew)} L=3 ad={3.48*(1+up_skew)} as={3.48*(1+up_skew)} pd={24.58+24*up_skew} ps={24.58+24*up_skew}
+XMu2 up_sum up_g1 vdd vdd sky130_fd_pr__pfet_01v8 W={12*(1+up_skew)} L=3 m=2 mult=2 ad={3.48*(1+up_skew)} as={3.48*(1+up_skew)} pd={24.58+24*up_skew} ps={24.58+24*up_skew}
+XMu3 up_sum up_g2 vdd vdd sky130_fd_pr__pfet_01v8 W={12*(1+up_skew)} L=3 m=4 mult=4 ad={3.48*(1+up_skew)} as={3.48*(1+up_skew)} pd={24.58+24*up_skew} ps={24.58+24*up_skew}
+XMu4 up_sum up_g3 vdd vdd sky130_fd_pr__pfet_01v8 W={12*(1+up_skew)} L=3 m=8 mult=8 ad={3.48*(1+up_skew)} as={3.48*(1+up_skew)} pd={24.58+24*up_skew} ps={24.58+24*up_skew}
+XMu5 up_sum up_g4 vdd vdd sky130_fd_pr__pfet_01v8 W={12*(1+up_skew)} L=3 m=16 mult=16 ad={3.48*(1+up_skew)} as={3.48*(1+up_skew)} pd={24.58+24*up_skew} ps={24.58+24*up_skew}
+XMu6 up_sum up_g5 vdd vdd sky130_fd_pr__pfet_01v8 W={12*(1+up_skew)} L=3 m=32 mult=32 ad={3.48*(1+up_skew)} as={3.48*(1+up_skew)} pd={24.58+24*up_skew} ps={24.58+24*up_skew}
 
 * down sinks, unit leg and trim legs
-XMd0 dn_sum nline vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd1 dn_sum dn_g0 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd2 dn_sum dn_g1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd3 dn_sum dn_g2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd4 dn_sum dn_g3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd5 dn_sum dn_g4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd6 dn_sum dn_g5 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd0 dn_sum nline vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMd1 dn_sum dn_g0 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMd2 dn_sum dn_g1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMd3 dn_sum dn_g2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMd4 dn_sum dn_g3 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMd5 dn_sum dn_g4 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMd6 dn_sum dn_g5 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 m=32 mult=32 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * shared cascodes
 * one cascode per side keeps the tail that the switches toggle small: every leg's own cascode put

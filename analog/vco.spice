@@ -22,12 +22,20 @@ XMvi_a_en bot_a en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 XMvi_b pvi vb src_b vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 XRvi_b src_b bot_b vss sky130_fd_pr__res_xhigh_po w=1 l=50
 XMvi_b_en bot_b en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* knee branches, gated from the input sources, so they open about two lvt thresholds up, near the mid
+* tap, and hold Kv up where the stage delay no longer follows the ring current. A device stacked on
+* a diode would leave a floating node that stops the operating point at ss with the controls low.
+XMk_a pvi src_a knee_a vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+XRk_a knee_a bot_a vss sky130_fd_pr__res_xhigh_po w=1 l=20
+XMk_b pvi src_b knee_b vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+XRk_b knee_b bot_b vss sky130_fd_pr__res_xhigh_po w=1 l=20
 * lvt diode keeps pvi high, so the input devices stay saturated up to 1.35 V at 1.71 V supply
-XMvi_d pvi pvi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMvi_m nvi pvi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gain of 5 from the summed branches into the ring current
-XMvi_n nvi nvi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvi_s pctl nvi vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XMvi_d pvi pvi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XMvi_m nvi pvi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+* gain of 4.5 from the summed branches into the ring current, wide for a low nvi, because pctl falls
+* to 0.23 V at ss with the controls at 1.35 V
+XMvi_n nvi nvi vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+XMvi_s pctl nvi vss vss sky130_fd_pr__nfet_01v8 W=18 L=1 nf=4 ad=2.61 as=3.915 pd=1.16 ps=10.74
 
 * starving gates, ratio 10 to the stage devices
 XMdp pctl pctl vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,6 +68,13 @@ XCb1_3 n1 b1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
 XMsw1_3 b1_3 band3 vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 nf=2 ad=0.487 as=0.974 pd=0.58 ps=4.52
 XCb1_4 n1 b1_4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
 XMsw1_4 b1_4 band4 vss vss sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 nf=4 ad=0.974 as=1.462 pd=1.16 ps=5.1
+* an off plate is tied to its node, so it follows the node and its switch stays off over the
+* whole swing; left floating it starts wherever the switch opened and charges for microseconds.
+* the half-step plate keeps its series unit to ground, so it has no tie
+XMpl1_1 b1_1 band1 n1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpl1_2 b1_2 band2 n1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpl1_3 b1_3 band3 n1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpl1_4 b1_4 band4 n1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * stage 2
 XMsp2 sp2 pctl vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.3 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
@@ -79,6 +94,10 @@ XCb2_3 n2 b2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
 XMsw2_3 b2_3 band3 vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 nf=2 ad=0.487 as=0.974 pd=0.58 ps=4.52
 XCb2_4 n2 b2_4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
 XMsw2_4 b2_4 band4 vss vss sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 nf=4 ad=0.974 as=1.462 pd=1.16 ps=5.1
+XMpl2_1 b2_1 band1 n2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpl2_2 b2_2 band2 n2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpl2_3 b2_3 band3 n2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpl2_4 b2_4 band4 n2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * stage 3
 XMsp3 sp3 pctl vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.3 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
@@ -98,6 +117,10 @@ XCb3_3 n3 b3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
 XMsw3_3 b3_3 band3 vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 nf=2 ad=0.487 as=0.974 pd=0.58 ps=4.52
 XCb3_4 n3 b3_4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
 XMsw3_4 b3_4 band4 vss vss sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 nf=4 ad=0.974 as=1.462 pd=1.16 ps=5.1
+XMpl3_1 b3_1 band1 n3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpl3_2 b3_2 band2 n3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpl3_3 b3_3 band3 n3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpl3_4 b3_4 band4 n3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * taps to the output buffer, the divider and a dummy
 XMtn1 ck_out n1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,7 +1,9 @@
 import math
 import os
 import re
+import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,18 +14,19 @@ sys.path.insert(0, str(ROOT))
 
 from daltwin import calibration, measure, spice  # noqa: E402
 
+import osc  # noqa: E402
+
 CELLS = ["refrx", "pfd", "cp", "lf", "vco", "div", "bias", "obuf"]
 F_REF = calibration.F_REF_HZ
 TAPS = {"mid": calibration.TAP_MID, "low": calibration.TAP_LOW, "high": calibration.TAP_HIGH}
 RING_STEP = 20e-12
-PROBE_STOP = 14e-9
-PROBE_FROM = 4e-9
-PROBE_EDGES = 5
+PROBE_SETTLE = 10e-9
+PROBE_MEASURE = 10e-9
 SLOW_PROBE = 2.5
-CURVE_SETTLE = 16e-9
-CURVE_MEASURE = 10e-9
+CURVE_SETTLE = 24e-9
+CURVE_MEASURE = 12e-9
 CURVE_SETTLED = 2e-3
-CURVE_EDGES = 6
+CURVE_EDGES = 5
 PUMP_VOLTS = (0.35, 1.35, 0.05)
 PUMP_RAMP = (200e-9, 2e-6, 200e-9)
 PUMP_STEP = 10e-9
@@ -78,6 +81,13 @@ def cell_library(netlist, swaps, workdir, name="cells"):
     path = workdir / f"{name}.spice"
     path.write_text(text + "\n")
     return path
+
+
+def cpu_seconds():
+    # this process and every finished child, ngspice and the model workers included
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run_ngspice(deck):
@@ -143,39 +153,95 @@ def ring_lines(env, cells, title, control_source, band, ratio):
     lines += sources("band", 5, band, vdd)
     lines += sources("ratio", 2, calibration.RATIOS[ratio], vdd)
     # a defined start, so the ring does not wait on its metastable point
-    return lines + [".ic v(xvco.n1)=0", ".options method=trap klu"]
+    lines.append(".ic v(xvco.n1)=0")
+    # divider held in its own state for ck low, because its latches stop the operating point
+    # from converging at ss once the ring is held
+    lines += [f".ic v({node})={volts:.6g}" for node, volts in sorted(divider_state(env, cells, ratio).items())]
+    return lines + [".options method=trap klu"]
 
 
-def ring_probe(env, cells, settings, name, ratio=20, stop=PROBE_STOP, retry=True):
+DIVIDER_STATES = {}
+DIVIDER_STATE_LOCK = threading.Lock()
+
+
+def divider_state(env, cells, ratio):
+    """Divider nodes at the operating point with ck_div held low, worked out once a bench."""
+    key = (str(env["header"]), str(cells), ratio)
+    with DIVIDER_STATE_LOCK:
+        if key not in DIVIDER_STATES:
+            vdd = env["vdd"]
+            lines = [f"divider state, ratio {ratio}", f".include {env['header']}", f".include {cells}",
+                     f"Vdd vdd 0 {vdd}", "Vck ck_div 0 0",
+                     "Xdiv vdd 0 ck_div 0 ratio1 ratio0 fb fb_b fb_clk win good div"]
+            lines += sources("ratio", 2, calibration.RATIOS[ratio], vdd)
+            lines += [".options method=trap klu", ".control", "op", "print all", ".endc", ".end"]
+            deck = Path(env["dir"]) / f"divider_state_n{ratio}.sp"
+            deck.write_text("\n".join(lines) + "\n")
+            try:
+                DIVIDER_STATES[key] = osc.read_state(run_ngspice(deck))
+            except RuntimeError as error:
+                fail(f"{deck.name}: {error}")
+        return DIVIDER_STATES[key]
+
+
+def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE, retry=True):
+    """Ring frequency at each (band, va, vb), stepped in one transient from the mid tap.
+
+    A fresh operating point for each setting fails on some bands at the low tap at ss (a singular
+    matrix in the ring, then a transient operating point that runs for minutes), so the run finds
+    one operating point at the first band and the mid tap and steps band and controls from there.
+    """
     vdd = env["vdd"]
     settings = [tuple(setting) for setting in settings]
     if not settings:
         return []
-    lines = ring_lines(env, cells, "ring probe", f"{vdd / 2}", 0, ratio)
-    runs = []
-    for band, va, vb in settings:
-        changes = alters("band", 5, band, vdd) + [f"alter vva dc={va}", f"alter vvb dc={vb}"]
-        runs.append((changes, transient(RING_STEP, stop)))
-    lines += control(name, ["v(ck_out)"], runs) + [".end"]
+    segment = PROBE_SETTLE + measure_time
+    edge = 100e-12
+    lines = ring_lines(env, cells, "ring probe", f"{vdd / 2}", settings[0][0], ratio)
+    waves = {"vva": [(0.0, vdd / 2)], "vvb": [(0.0, vdd / 2)]}
+    waves.update({f"vband{bit}": [(0.0, vdd if (settings[0][0] >> bit) & 1 else 0.0)] for bit in range(5)})
+    for index, (band, va, vb) in enumerate(settings):
+        levels = {"vva": va, "vvb": vb}
+        levels.update({f"vband{bit}": vdd if (band >> bit) & 1 else 0.0 for bit in range(5)})
+        for source, level in levels.items():
+            waves[source] += [(index * segment + edge / 2, waves[source][-1][1]), (index * segment + edge, level)]
+    for source, points in waves.items():
+        text = " ".join(f"{when:.6e} {level:.6f}" for when, level in points[1:])
+        lines = [line if not line.startswith(f"{source[0].upper()}{source[1:]} ") else
+                 f"{source[0].upper()}{source[1:]} {source[1:]}_src 0 pwl(0 {points[0][1]:.6f} {text})"
+                 for line in lines]
+    lines += control(name, ["v(ck_out)"], [([], transient(RING_STEP, len(settings) * segment))]) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)
-    found = []
-    for index in range(len(settings)):
-        data = read(Path(env["dir"]) / f"{name}{index}.dat")
-        edges = measure.crossings(data["time"], data["v(ck_out)"], vdd / 2, "rise")
-        edges = edges[edges > PROBE_FROM]
-        found.append(measure.frequency(edges) if edges.size >= PROBE_EDGES else None)
+    data = read(Path(env["dir"]) / f"{name}0.dat")
+    found = probe_frequencies(data, vdd, len(settings), segment, measure_time)
 
     # the slowest bands at ss need a longer look
     slow = [index for index, value in enumerate(found) if value is None]
     if slow and retry:
         again = ring_probe(env, cells, [settings[index] for index in slow], f"{name}_long", ratio,
-                           stop=SLOW_PROBE * stop, retry=False)
+                           measure_time=SLOW_PROBE * measure_time, retry=False)
         for index, value in zip(slow, again):
             found[index] = value
     if any(value is None for value in found):
-        fail(f"ring does not run at band, va, vb = {settings[found.index(None)]}")
+        fail(f"ring does not run steadily at band, va, vb = {settings[found.index(None)]}")
+    return found
+
+
+def probe_frequencies(data, vdd, count, segment, measure_time):
+    """Frequency over the last measure_time of each segment, None where too few edges or unsettled."""
+    edges = measure.crossings(data["time"], data["v(ck_out)"], vdd / 2, "rise")
+    found = []
+    for index in range(count):
+        stop = (index + 1) * segment
+        inside = edges[(edges > stop - measure_time) & (edges <= stop)]
+        if inside.size < CURVE_EDGES:
+            found.append(None)
+            continue
+        half = inside.size // 2
+        first, second = measure.frequency(inside[:half + 1]), measure.frequency(inside[half:])
+        found.append(measure.frequency(inside) if abs(second / first - 1) <= CURVE_SETTLED else None)
     return found
 
 
@@ -387,6 +453,88 @@ def gain_measure(env, cells, band, ratio, table=None):
     return gain_from_frequencies(table.tap(band, "low"), table.tap(band, "high"), ratio)
 
 
+# filter from an ac run at the corner
+FILTER_FREQUENCY = 1e6
+
+
+def filter_values(env, cells, name="filter"):
+    """R, C1 and C2 of the lf cell, C2 as the loop sees it with the ring's input, and the preset path."""
+    vdd = env["vdd"]
+    mid = vdd / 2
+    lines = [
+        "filter values",
+        f".include {env['header']}",
+        f".include {cells}",
+        f"Vdd vdd 0 {vdd}",
+        "Voff off_src 0 0", "Roff off_src off 1k",
+        f"Von on_src 0 {vdd}", "Ron on_src on 1k",
+    ]
+    # one lf per driven node, every other node held by a source at mid-rail
+    for tag, driven, preset in (("a", "va", "off"), ("i", "vi", "off"), ("g", "vpre", "on"),
+                                ("r", "va", "off")):
+        for node in ("va", "vb", "vi"):
+            stimulus = " ac 1" if node == driven else ""
+            lines.append(f"V{node}_{tag} {node}_{tag} 0 {mid}{stimulus}")
+        vpre = f"vpre_{tag}"
+        lines.append(f"Vpre_{tag} {vpre} 0 {mid}" + (" ac 1" if driven == "vpre" else ""))
+        lines.append(f"Xlf_{tag} vdd 0 va_{tag} vb_{tag} vi_{tag} {preset} {vpre} lf")
+    # the ring's control inputs and the loop top's wire on va
+    lines += ["Xbias vdd 0 vdd 0 0 nbias icp_ref vpre_bias bias", "Cw_nbias nbias 0 20f", "Cicp icp_ref 0 20f",
+              "Xvco vdd 0 va_r vb_r band4 band3 band2 band1 band0 nbias vdd ck_out ck_div vco",
+              "Cw_va va_r 0 10f", "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f"]
+    lines += sources("band", 5, 0, vdd)
+    # tap resistance of the bias block at the mid tap
+    lines += ["Xtap vdd 0 vdd 0 0 nbias_t icp_t vpre_t bias", "Cw_nbias_t nbias_t 0 20f",
+              "Cicp_t icp_t 0 20f", "Itap 0 vpre_t dc 0 ac 1"]
+    currents = {"y_va": "i(vva_a)", "y_vi": "i(vvi_i)", "y_gate": "i(vvi_g)", "y_ring": "i(vva_r)"}
+    lines += [".control", f"ac lin 1 {FILTER_FREQUENCY} {FILTER_FREQUENCY}"]
+    for key, vector in currents.items() | {"z_tap": "v(vpre_t)"}.items():
+        lines += [f"let {key}_re = real({vector})", f"let {key}_im = imag({vector})",
+                  f"echo \"{key} = $&{key}_re $&{key}_im\""]
+    lines += ["quit", ".endc", ".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return filter_from_log(run_ngspice(deck))
+
+
+def complex_lines(log, keys):
+    found = {}
+    for key in keys:
+        values = [line.split("=", 1)[1].split() for line in log.splitlines()
+                  if line.split("=", 1)[0].strip() == key]
+        if len(values) != 1 or len(values[0]) != 2:
+            fail(f"the filter run printed {len(values)} lines for {key}")
+        try:
+            found[key] = complex(float(values[0][0]), float(values[0][1]))
+        except ValueError:
+            fail(f"{key} reads {values[0]}")
+    return found
+
+
+def filter_from_log(log, frequency=FILTER_FREQUENCY):
+    """Filter elements from the admittances; a source sinks the current it drives, so each reads negative."""
+    y = complex_lines(log, ("y_va", "y_vi", "y_gate", "y_ring", "z_tap"))
+    omega = 2 * math.pi * frequency
+    y_va, y_vi, y_ring = -y["y_va"], -y["y_vi"], -y["y_ring"]
+    # the held vi source takes the gate's current, so it reads positive
+    y_gate = y["y_gate"]
+    values = {
+        "r_ohm": 1 / y_va.real,
+        "r_from_vi_ohm": 2 / y_vi.real,
+        "c1_f": y_vi.imag / omega,
+        "c2_f": y_va.imag / omega,
+        "c2_loaded_f": y_ring.imag / omega,
+        "r_gate_ohm": 1 / y_gate.real if y_gate.real > 0 else math.inf,
+        "r_preset_ohm": y["z_tap"].real,
+    }
+    for key, value in values.items():
+        if not math.isfinite(value) or value <= 0:
+            fail(f"filter {key} reads {value}")
+    if abs(values["r_from_vi_ohm"] / values["r_ohm"] - 1) > 0.05:
+        fail(f"the two halves of the filter differ: {values['r_ohm']:.4g} and {values['r_from_vi_ohm']:.4g} Ohm")
+    return values
+
+
 # pump pairs as in the loop top, each sample with its own bias, outputs held by one swept source
 def pump_lines(index):
     tag = f"s{index}"
@@ -519,7 +667,9 @@ def pump_mismatch(env, cells, trim, samples=10, seed=1, name=None):
 EDGE_OFFSETS = (0.0, 60e-12, -60e-12, 0.0, 120e-12, -120e-12)
 EDGE_SKIP = 1
 EDGE_SLEW = 50e-12
-EDGE_STEP = 2e-12
+EDGE_STEP = 5e-12
+EDGE_FINE = (-0.2e-9, 1.0e-9)
+EDGE_COARSE = 100e-12
 
 
 def edge_source(name, offsets, start, vdd):
@@ -537,6 +687,27 @@ def edge_source(name, offsets, start, vdd):
             f"XM{name}_p {name} {name}_drive vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 "
             "ad=0.58 as=0.58 pd=4.58 ps=4.58",
             f"Cw_{name} {name} 0 8f"]
+
+
+def fine_windows(name, centres, window, step):
+    """A source with a breakpoint every step inside the window around each centre and none between.
+
+    It is a PWL triangle wave, because a pulse of zero width sets breakpoints at its first corners
+    only and then leaves the step to the maximum.
+    """
+    points = []
+    for centre in sorted(centres):
+        first = centre + window[0]
+        count = int(round((window[1] - window[0]) / step))
+        points += [(first + index * step, index % 2) for index in range(count + 1)]
+    if not points or points[0][0] <= 0 or np.any(np.diff([when for when, _ in points]) <= 0):
+        fail(f"the fine windows around {list(centres)} overlap or start before zero")
+    items = [f"{when:.6e} {level}" for when, level in [(0.0, 0)] + points]
+    lines = [f"V{name} {name} 0 pwl("]
+    for start in range(0, len(items), 8):
+        lines.append("+ " + " ".join(items[start:start + 8]))
+    lines[-1] += ")"
+    return lines + [f"R{name} {name} 0 1k"]
 
 
 def pump_edge_gain(env, cells, trim, load_f=0.0, name=None):
@@ -568,7 +739,13 @@ def pump_edge_gain(env, cells, trim, load_f=0.0, name=None):
     if load_f > 0:
         lines += [f"Cload_a va 0 {load_f:.4e}", f"Cload_b vb 0 {load_f:.4e}"]
     lines += sources("t", 6, trim, vdd)
-    lines += control(name, ["i(vcharge)"], [([], transient(EDGE_STEP, stop))]) + [".end"]
+
+    # fine steps only while the detector and pump switch. between edges the filter and the pump's
+    # inner nodes relax over nanoseconds, and the coarse step follows them
+    edges = start + np.arange(len(EDGE_OFFSETS)) / F_REF
+    lines += fine_windows("fine", edges, EDGE_FINE, EDGE_STEP)
+    lines += control(name, ["i(vcharge)"], [([], f"tran {EDGE_STEP:.4e} {stop:.6e} 0 {EDGE_COARSE:.4e}")])
+    lines.append(".end")
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)

@@ -1,6 +1,7 @@
 import argparse
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,6 +33,11 @@ MODEL_SPAN = 0.45
 MODEL_PLACEMENTS = 4
 MODEL_PLACE_TOLERANCE = 0.1e-12
 STAND_INS = ROOT / "benches" / "behavioural"
+
+# band probes
+GUESS_CODES = (4, 16)
+BAND_LAST = calibration.BAND_LAST
+BAND_ROUNDS = 6
 
 # transistor segments: start, free run, trial, checks, then the lock run
 START_RUN = 8e-9
@@ -97,17 +103,29 @@ def rising(data, node, vdd):
 
 
 # ring: band nearest the target at the mid tap, and its curve there
+def nearest_band(table, mid):
+    # binary bank: 1/f is close to linear in the code, so two probes give a guess. the frequency
+    # falls steadily with the code, so the nearest band found is the nearest of all once both
+    # its neighbours are known
+    table.fetch([(code, mid, mid) for code in GUESS_CODES], RATIO)
+    coarse = [table(code, mid, mid) for code in GUESS_CODES]
+    slope, intercept = np.polyfit(GUESS_CODES, 1 / np.array(coarse), 1)
+    guess = int(np.clip(round((1 / TARGET - intercept) / slope), 0, BAND_LAST))
+    found = dict(zip(GUESS_CODES, coarse))
+    wanted = [guess - 1, guess, guess + 1]
+    for _ in range(BAND_ROUNDS):
+        wanted = [code for code in wanted if 0 <= code <= BAND_LAST and code not in found]
+        table.fetch([(code, mid, mid) for code in wanted], RATIO)
+        found |= {code: table(code, mid, mid) for code in wanted}
+        band = min(found, key=lambda code: abs(found[code] - TARGET))
+        wanted = [band - 1, band + 1]
+        if all(code in found for code in wanted if 0 <= code <= BAND_LAST):
+            return band
+    fail(f"no band is nearest the target with both neighbours probed after {BAND_ROUNDS} rounds")
+
+
 def ring_fit(table, mid):
-    # binary bank: 1/f is close to linear in the code, so two sweeps find the band
-    codes = [0, 10, 20, 31]
-    table.fetch([(code, mid, mid) for code in codes], RATIO)
-    coarse = [table(code, mid, mid) for code in codes]
-    slope, intercept = np.polyfit(codes, 1 / np.array(coarse), 1)
-    guess = int(np.clip(round((1 / TARGET - intercept) / slope), 1, 30))
-    near = [guess - 1, guess, guess + 1]
-    table.fetch([(code, mid, mid) for code in near], RATIO)
-    found = {code: table(code, mid, mid) for code in codes + near}
-    band = min(found, key=lambda code: abs(found[code] - TARGET))
+    band = nearest_band(table, mid)
 
     # quadratic in the common control and the gain measure's taps, stepped from the mid tap in one
     # run, because a fresh operating point away from the mid tap fails to converge on some bands at ss
@@ -131,68 +149,6 @@ def ring_frequency(fit, va, vb):
 
 def ring_gain(fit, common):
     return fit["k1"] + 2 * fit["k2"] * (common - fit["v_mid"])
-
-
-# filter as the netlist gives it, at the corner
-def filter_values(env, cells):
-    vdd = env["vdd"]
-    mid = vdd / 2
-    lines = [
-        "filter values",
-        f".include {env['header']}",
-        f".include {cells}",
-        f"Vdd vdd 0 {vdd}",
-        f"Vvpre vpre 0 {mid}",
-        "Vpreset preset 0 0",
-        f"Vva va 0 dc {mid} ac 1",
-        f"Vvb vb 0 dc {mid} ac 1",
-        f"Vvi vi 0 dc {mid} ac 1",
-        "Xlf vdd 0 va vb vi preset vpre lf",
-        ".control",
-        "set numdgt=12",
-        "op",
-        'echo "i_rest = $&i(vva) $&i(vvb)"',
-        f"alter vva dc={mid + 0.01}",
-        f"alter vvb dc={mid + 0.01}",
-        "op",
-        'echo "i_step = $&i(vva) $&i(vvb)"',
-        f"alter vva dc={mid}",
-        f"alter vvb dc={mid}",
-        # equal drive on every node leaves no current in the resistors
-        "ac lin 1 1meg 1meg",
-        "let c_va = -imag(i(vva)) / (2 * pi * 1e6)",
-        "let c_vb = -imag(i(vvb)) / (2 * pi * 1e6)",
-        "let c_vi = -imag(i(vvi)) / (2 * pi * 1e6)",
-        'echo "c_nodes = $&c_va $&c_vb $&c_vi"',
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    deck = env["dir"] / "filter.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return filter_from_log(blocks.run_ngspice(deck), 0.01)
-
-
-def filter_from_log(log, step):
-    """R, C1 and C2 from the filter deck's printed currents and node capacitances."""
-    found = {}
-    for name in ("i_rest", "i_step", "c_nodes"):
-        lines = re.findall(rf"^{name} = (.+)$", log, re.M)
-        if len(lines) != 1:
-            fail(f"the filter deck printed {len(lines)} lines for {name}")
-        try:
-            found[name] = [float(value) for value in lines[0].split()]
-        except ValueError:
-            fail(f"the filter deck printed {name} = {lines[0]!r}")
-        if len(found[name]) != {"c_nodes": 3}.get(name, 2) or not np.all(np.isfinite(found[name])):
-            fail(f"the filter deck printed {name} = {lines[0]!r}")
-
-    # the sources read negative while they drive current into the filter
-    resistors = [step / (rest - stepped) for rest, stepped in zip(found["i_rest"], found["i_step"])]
-    c_va, c_vb, c_vi = found["c_nodes"]
-    if min(resistors) <= 0 or min(c_va, c_vb, c_vi) <= 0:
-        fail(f"the filter reads R {resistors} and C {found['c_nodes']}")
-    return {"r": float(np.mean(resistors)), "c1": c_vi, "c2": 0.5 * (c_va + c_vb)}
 
 
 # closed loop
@@ -383,7 +339,7 @@ def model_params(env, fit, trim, pumps, mismatch, lf, skew, edge_gain):
     icp = (1 + trim) * 1e-6
     return LoopParams(
         mode="dual", n=RATIO, f_ref_hz=F_REF, icp_a=icp, icp_b=icp,
-        r_ohm=lf["r"], c1_f=lf["c1"], c2_f=lf["c2"], kv_hz_per_v=float(fit["k1"]),
+        r_ohm=lf["r_ohm"], c1_f=lf["c1_f"], c2_f=lf["c2_f"], kv_hz_per_v=float(fit["k1"]),
         ring_v=tuple(ring_v), ring_hz=tuple(ring_hz),
         # the same split as the transistor pumps' up_skew hooks
         pump_v=tuple(volts),
@@ -428,8 +384,8 @@ def segment_cycles(data, vdd, caps, skip=0):
     ring frequency and mean common control."""
     time = data["time"]
     edges, errors = phase_errors(data, vdd)
-    charge = (caps["c1"] * data["v(xpll.vi)"]
-              + caps["c2"] * (data["v(xpll.va)"] + data["v(xpll.vb)"]))
+    charge = (caps["c1_f"] * data["v(xpll.vi)"]
+              + caps["c2_f"] * (data["v(xpll.va)"] + data["v(xpll.vb)"]))
 
     # both detectors act between two quiet points a reference period apart
     inside = (edges - QUIET >= time[0]) & (edges + PERIOD - QUIET <= time[-1])
@@ -515,7 +471,7 @@ def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag
     data, tail = loop_deck(env, cells, band, 1.0, "0", FREE_RUN, RING_STEP, FREE_RUN, state, PROBES,
                            "lock_free", trim=trim, skews=skews, keep_state=True)
     state, _ = kept_state(tail)
-    held = caps["c1"] * data["v(xpll.vi)"] + caps["c2"] * (data["v(xpll.va)"] + data["v(xpll.vb)"])
+    held = caps["c1_f"] * data["v(xpll.vi)"] + caps["c2_f"] * (data["v(xpll.va)"] + data["v(xpll.vb)"])
     if abs(held[-1] - held[0]) > FREE_CHARGE:
         fail(f"the filter gained {1e15 * (held[-1] - held[0]):.2f} fC in the free run, with the detectors disarmed")
     fb = rising(data, "v(xpll.fb)", vdd)
@@ -632,6 +588,7 @@ def report_output(data, window, vdd):
 
 
 def main():
+    start_wall, start_cpu = time.time(), blocks.cpu_seconds()
     args = parse_args()
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
@@ -677,10 +634,12 @@ def main():
         report_output(data, window, vdd)
         return
 
-    lf = filter_values(env, cells)
-    print(f"filter_r_kohm = {1e-3 * lf['r']:.3f}")
-    print(f"filter_c1_pf = {1e12 * lf['c1']:.4f}")
-    print(f"filter_c2_pf = {1e12 * lf['c2']:.4f}")
+    lf = blocks.filter_values(env, cells)
+    print(f"filter_r_kohm = {1e-3 * lf['r_ohm']:.3f}")
+    print(f"filter_c1_pf = {1e12 * lf['c1_f']:.4f}")
+    print(f"filter_c2_pf = {1e12 * lf['c2_f']:.4f}")
+
+    print(f"block_wall_s = {time.time() - start_wall:.1f}")
 
     # settling run, and beside it the pump's charge per edge into the filter; the settling run's
     # ring is a fitted stand-in without input capacitance, so the filter alone is the load
@@ -742,6 +701,8 @@ def main():
     good_cycles, good_missed = good_check(data, vdd)
     print(f"good_cycles = {good_cycles}")
     print(f"good_missed = {good_missed}")
+    print(f"loop_wall_s = {time.time() - start_wall:.1f}")
+    print(f"loop_cpu_s = {blocks.cpu_seconds() - start_cpu:.1f}")
     if correction <= 0:
         fail("the transistor run did not correct the phase offset toward lock")
     if good_missed:

@@ -1,5 +1,3 @@
-import math
-import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -24,90 +22,10 @@ CURVE_ENDS = (0.45, 1.35)
 MISMATCH_SAMPLES = 10
 MISMATCH_SEED = 1
 BW_WINDOW = (2.0, 4.0)
-AC_FREQUENCY = 1e6
 PFD_EDGE = 150e-12
 PFD_STEP = 10e-12
 PFD_CYCLES = 3
 WORKERS = 2
-
-
-# filter values from an ac run at the corner
-def filter_deck(env, cells, name="filter"):
-    """R, C1 and C2 of the lf cell, C2 as the loop sees it with the ring's input, and the preset path."""
-    vdd = env["vdd"]
-    mid = vdd / 2
-    lines = [
-        "filter values",
-        f".include {env['header']}",
-        f".include {cells}",
-        f"Vdd vdd 0 {vdd}",
-        "Voff off_src 0 0", "Roff off_src off 1k",
-        f"Von on_src 0 {vdd}", "Ron on_src on 1k",
-    ]
-    # one lf per driven node, every other node held by a source at mid-rail
-    for tag, driven, preset in (("a", "va", "off"), ("i", "vi", "off"), ("g", "vpre", "on"),
-                                ("r", "va", "off")):
-        for node in ("va", "vb", "vi"):
-            stimulus = " ac 1" if node == driven else ""
-            lines.append(f"V{node}_{tag} {node}_{tag} 0 {mid}{stimulus}")
-        vpre = f"vpre_{tag}"
-        lines.append(f"Vpre_{tag} {vpre} 0 {mid}" + (" ac 1" if driven == "vpre" else ""))
-        lines.append(f"Xlf_{tag} vdd 0 va_{tag} vb_{tag} vi_{tag} {preset} {vpre} lf")
-    # the ring's control inputs and the loop top's wire on va
-    lines += ["Xbias vdd 0 vdd 0 0 nbias icp_ref vpre_bias bias", "Cw_nbias nbias 0 20f", "Cicp icp_ref 0 20f",
-              "Xvco vdd 0 va_r vb_r band4 band3 band2 band1 band0 nbias vdd ck_out ck_div vco",
-              "Cw_va va_r 0 10f", "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f"]
-    lines += sources("band", 5, 0, vdd)
-    # tap resistance of the bias block at the mid tap
-    lines += ["Xtap vdd 0 vdd 0 0 nbias_t icp_t vpre_t bias", "Cw_nbias_t nbias_t 0 20f",
-              "Cicp_t icp_t 0 20f", "Itap 0 vpre_t dc 0 ac 1"]
-    currents = {"y_va": "i(vva_a)", "y_vi": "i(vvi_i)", "y_gate": "i(vvi_g)", "y_ring": "i(vva_r)"}
-    lines += [".control", f"ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}"]
-    for key, vector in currents.items() | {"z_tap": "v(vpre_t)"}.items():
-        lines += [f"let {key}_re = real({vector})", f"let {key}_im = imag({vector})",
-                  f"echo \"{key} = $&{key}_re $&{key}_im\""]
-    lines += ["quit", ".endc", ".end"]
-    deck = Path(env["dir"]) / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return filter_values(run_ngspice(deck))
-
-
-def complex_lines(log, keys):
-    found = {}
-    for key in keys:
-        values = [line.split("=", 1)[1].split() for line in log.splitlines()
-                  if line.split("=", 1)[0].strip() == key]
-        if len(values) != 1 or len(values[0]) != 2:
-            fail(f"the filter run printed {len(values)} lines for {key}")
-        try:
-            found[key] = complex(float(values[0][0]), float(values[0][1]))
-        except ValueError:
-            fail(f"{key} reads {values[0]}")
-    return found
-
-
-def filter_values(log, frequency=AC_FREQUENCY):
-    """Filter elements from the admittances; a source sinks the current it drives, so each reads negative."""
-    y = complex_lines(log, ("y_va", "y_vi", "y_gate", "y_ring", "z_tap"))
-    omega = 2 * math.pi * frequency
-    y_va, y_vi, y_ring = -y["y_va"], -y["y_vi"], -y["y_ring"]
-    # the held vi source takes the gate's current, so it reads positive
-    y_gate = y["y_gate"]
-    values = {
-        "r_ohm": 1 / y_va.real,
-        "r_from_vi_ohm": 2 / y_vi.real,
-        "c1_f": y_vi.imag / omega,
-        "c2_f": y_va.imag / omega,
-        "c2_loaded_f": y_ring.imag / omega,
-        "r_gate_ohm": 1 / y_gate.real if y_gate.real > 0 else math.inf,
-        "r_preset_ohm": y["z_tap"].real,
-    }
-    for key, value in values.items():
-        if not math.isfinite(value) or value <= 0:
-            fail(f"filter {key} reads {value}")
-    if abs(values["r_from_vi_ohm"] / values["r_ohm"] - 1) > 0.05:
-        fail(f"the two halves of the filter differ: {values['r_ohm']:.4g} and {values['r_from_vi_ohm']:.4g} Ohm")
-    return values
 
 
 # detector timing with the pump as its load, reference and feedback in phase
@@ -353,15 +271,8 @@ def bw_worst(values, window=BW_WINDOW):
     return float(values[int(np.argmin(margins))])
 
 
-def cpu_seconds():
-    # this process and every finished child, ngspice and the model workers included
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
-    start_wall, start_cpu = time.time(), cpu_seconds()
+    start_wall, start_cpu = time.time(), blocks.cpu_seconds()
     env = blocks.environment()
     if "duty" not in env:
         fail("SIGNOFF_REF_DUTY is not set")
@@ -384,20 +295,20 @@ def main():
     trims = sorted({gain["trim"] for gain in gains.values()})
 
     # filter first, since the pump's charge per edge takes the ring's input on va from it
-    found["lf"] = filter_deck(env, cells)
+    found["lf"] = blocks.filter_values(env, cells)
     ring_input = found["lf"]["c2_loaded_f"] - found["lf"]["c2_f"]
 
     # divider, ring curves, the pumps at every commanded trim, the detector and the preset,
     # longest runs first
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        mismatch_job = pool.submit(blocks.pump_mismatch, env, cells, trims[0], MISMATCH_SAMPLES, MISMATCH_SEED)
-        edge_job = pool.submit(blocks.pump_edge_gain, env, cells, gains[20]["trim"], ring_input)
+        divider = pool.submit(check_divider, env["header"], cells, env["dir"] / "divider", vdd)
         bands = sorted({searches[ratio]["band"] for ratio in RATIOS})
         curve_jobs = {band: pool.submit(ring_curve, env, cells, band, taps) for band in bands}
+        mismatch_job = pool.submit(blocks.pump_mismatch, env, cells, trims[0], MISMATCH_SAMPLES, MISMATCH_SEED)
+        edge_job = pool.submit(blocks.pump_edge_gain, env, cells, gains[20]["trim"], ring_input)
         preset_job = pool.submit(blocks.preset_sequence, env, cells, gains[20]["trim"],
                                  calibration.ACQUIRE_WAIT_CYCLES)
         pfd_job = pool.submit(pfd_deck, env, cells, gains[20]["trim"])
-        divider = pool.submit(check_divider, env["header"], cells, env["dir"] / "divider", vdd)
         pump_jobs = {(trim, fallback): pool.submit(blocks.pump_curves, env, cells, trim, fallback=fallback)
                      for trim in trims for fallback in (False, True)}
         curves = {band: job.result() for band, job in curve_jobs.items()}
@@ -514,7 +425,7 @@ def main():
     print(f"switch_half_period = {sum(r['switch_half_period'] for r in dual)}")
     print(f"switch_not_locked = {sum(r['switch_not_locked'] for r in dual)}")
     print(f"model_wall_s = {time.time() - start_wall:.1f}")
-    print(f"model_cpu_s = {cpu_seconds() - start_cpu:.1f}")
+    print(f"model_cpu_s = {blocks.cpu_seconds() - start_cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -289,6 +289,23 @@ Each line gives the failure, its cause and the fix.
   trial of the lock run finds 68.9 and 71.7%. The unit leg went from 1 uA to 1.4 uA to restore the
   loop gain, which put bw_fallback at 4.12 MHz at tt (limit 4), so it was set to 1.25 uA.
 
+- The pumps' A-against-B net charge mismatch per edge was 13 to 23% at 3 sigma (plan budget 5%).
+  Runs with mismatch on one device group at a time (tt, trim 18, ``/work/runs/pump_mm/diag``) put
+  it in the down mirror XMn1 (3.5% of 5.5% at one sigma), the down diode XMn4 (2.9%), the down legs
+  (2.0%), the up legs (1.7%) and the cascodes (1.0%). The up diode cancels, since the up legs and
+  XMn1 both copy it. Diodes, legs and the down mirror now share one larger unit at the same W/L
+  (pfet W=12 L=3, nfet W=8 L=4), XMn1 and XMn4 carry 32 units each, and the reference cascodes run
+  at the shared cascodes' density. The mismatch is 3.3 to 3.5% at tt, 1.5 to 1.7% at ss and 3.5%
+  at ff over the 10 samples of seed 1, and 2.8 and 3.7% at tt and ff over 30 samples of seed 2.
+  Gate area grows from about 660 to 8,300 um2 a pump.
+- The pumps' down current ran 2 to 6% above up, and up fell 9% short of down at trim 63 doubled,
+  because the reference cascodes ran at other densities than the shared cascodes. With the
+  densities matched and the longer legs, up and down agree within 0.5% at trim 18, and the unit is
+  1.3 uA (XMr1 W=10.4 restores the mean, which fell 4%).
+- With 32-unit mirrors fed from one 5 uA diode, pump B took 2 us to start when dual was set,
+  because pline and the cascode bias nodes carry about 10 pF. Eight reference copies (41.6 uA) and
+  three times the cascode bias current bring it to 0.21 to 0.38 us at tt. The switch from fallback
+  to dual settles in 33 to 219 ns, against 7 to 93 ns before.
 - band_overlap missed at ss (2.1%, bands 2 and 1) once the ring took the bias block. A second form
   of the control path raised its gain into the ring current against the fixed bias (XMvi_s W=18,
   mirror W=8) and added knee branches, two lvt thresholds above ground, that open in the top half
@@ -297,9 +314,27 @@ Each line gives the failure, its cause and the fix.
   run on it stopped at ss, because the ring probes of the loop and model benches found no operating
   point there (singular matrix at stage 2, then source stepping failed, and the transient operating
   point ran for over 15 minutes). 1 TOhm shunts on every node and initial values on all three stages
-  did not mend it at the low tap, so the ring of the previous landing stands and band_overlap stays
-  listed. The reshaped ring goes with the ring's redesign for layout, with a probe that steps its
-  controls from the mid tap as the curve probe does.
+  did not mend it at the low tap, so the ring of the previous landing stood and band_overlap stayed
+  listed.
+- The third form keeps that control gain, but its knee branches hang from the input devices'
+  sources, since a device stacked on a diode left a floating node at ss with the controls low. The
+  ring probes then still hung at ss, and the cause was in the bench, not the ring: each probe solved
+  a fresh operating point with the divider's clock at mid-rail, where its latches make the matrix
+  singular (the oscillator bench had met and mended the same fault). A probe now solves one
+  operating point at the mid tap with the divider held in its own state for ck low, and steps band
+  and controls within one transient, 10 ns to settle and 10 ns to measure each setting.
+- Stepping the band showed the plate fault of ``ring_plates`` in full: band 0 read 0.8% slower after
+  band 31 than before it at ss, because the plates that band 31 had grounded float at whatever level
+  the switch opened on. Bits 1 to 4 of every stage now tie their off plate to the stage node through
+  a minimum pfet gated by the band bit, and band 0 reads the same before and after band 31 within
+  0.04%. The ties cost 4.5% on the fastest band at ss (1.315 to 1.256 GHz). The half-step plate
+  keeps its series unit to ground and has no tie.
+- The third form's control path settles slowly at the bottom of the control range: band 18 at ff
+  moved from 821 to 749 MHz over 20 ns after a step to 0.45 V, with a time constant near 4 ns,
+  because the input devices carry little current there and the knee gates load their sources.
+  The curve probe's settling check stopped the model bench at ff. Curve points settle 24 ns now
+  (16 ns before) and measure 12 ns with five edges, since band 27 gave only five edges in 10 ns at
+  0.45 V. The loop holds the controls near the mid tap, where the tail is under 0.2%.
 
 Recorded runs
 -------------
@@ -365,3 +400,35 @@ These runs are outside CI. Each was run once at the corner named, on the schemat
        -0.3 to -0.8 ps a cycle, good high at every lock cycle. model_error_pct 21.6 to 27.1%, and
        2.1 to 8.2% with the pumps' gain measured in lock (26.1% at ff 50.5%, where the trial's gain
        fit is unreliable). 16, 24 and 20 minutes of wall time per duty at tt, ss and ff
+   * - Ring probes at ss on the third form of the control path, stepped from one operating point
+       (``/work/runs/ringop/drv``): band 0, 31, 0, 16, 15, 16 at the mid tap, with and without the
+       plate ties
+     - without ties band 0 read 1.3152 then 1.3044 GHz after band 31 (0.8% apart); with ties
+       1.2559 and 1.2554 GHz, and band 16 0.54674 and 0.54676 GHz around band 15
+   * - ``osc`` at tt, ss and ff, and at the four crossings of ``/work/runs/ring/cfg/cross.toml``,
+       third form with plate ties (``/work/runs/snap/oscF_*``)
+     - overlap 17.8, 6.0 and 34.3% at tt, ss and ff; 34% at slow and cold, 3.8% at fast and hot,
+       0.8% with ss transistors and low passives, 56% at ff with high passives. fmin 0.517, 0.357 and
+       0.730 GHz, fmax 1.664, 1.256 and 2.121 GHz. Kv on band 10 at tt in 0.1 V chords
+       (``/work/runs/ring/kv_g1leak_tt``): 299, 279, 303, 324 and 295 MHz/V centred 0.7 to 1.1 V
+   * - ``model`` at ss, third form with ties and stepped probes (``/work/runs/snap/modelF_ss``)
+     - every model row met: bw_dual 2.36, bw_fallback 2.62 MHz, pm 67.8 and 66.8 deg, lock 2.38 and
+       2.10 us, spurs -51.4, -49.9 and -77.0 dBc. Band search 117 s, whole bench 807 s of wall time
+       and 935 s of CPU time
+   * - ``loop`` at tt, ss and ff, both duties, third form with ties and stepped probes (``loopF_tt``,
+       ``loopF_ss``, ``loopF_ff``; probes settled 6 ns, curves 16 ns)
+     - trim 13, 26 and 7 (D 111, 58 and 202). Wander 6.4 / 5.8, 8.0 / 7.4 and 9.4 / 6.2 ps at duty
+       50.5 / 49.5%, model_error_pct 7.0 / 7.5, 3.4 / 2.8 and 6.7 / 7.0, spur_1g0 -47.5, -49.7 and
+       -47.4 dBc at worst, good high at every lock cycle. 16, 14 and 22 minutes of wall time
+   * - ``model`` at ff, the same (``modelF_ff``)
+     - stopped twice in the curve probe: band 18 still moving 0.2% at 0.45 V after 16 ns (the
+       control path's tail at low current), then band 27 with five edges in 10 ns at 0.45 V. Curve
+       points now settle 24 ns and measure 12 ns, and probes settle 10 ns. The third run met every
+       model row: bw_dual 2.58, bw_fallback 3.23 MHz, pm 65.0 and 64.5 deg,
+       lock 2.14 and 1.84 us, spurs -47.4, -46.8 and -76.7 dBc
+   * - ``model`` at tt with the repaired pump matching (``/work/runs/snap/modelG_tt``), and at ss on
+       a copy with the pump trim-leg fault (``modelH_ss``)
+     - tt: trim 12 to 13, unit 1.30 uA, A-against-B mismatch 3.1%, pump_edge_gain 71.0%, bw_dual
+       2.33, bw_fallback 2.42 MHz, every model row met. Fault at ss (trims 23 and 24, bit 4 set):
+       bw_dual 1.64 and bw_fallback 1.69 MHz, so the fault is caught at ss. At tt and ff the logic's
+       trims (12 to 13, and 7) leave bit 4 clear, so the fault moves nothing there

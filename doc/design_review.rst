@@ -200,10 +200,11 @@ logic bench itself.
      - The oscillator bench fed the ring from an ideal 20 uA source, so the range and overlap rows
        never saw the bias block's spread (12 to 36 uA between the crossings).
      - Every oscillator bench feeds the ring from the ``bias`` block.
-     - ``osc`` in CI feeds the ring from ``bias`` at tt, ss and ff. With it, band_overlap misses at ss
-       (2.1% against 3%) and stays listed (``band_overlap``). A reshaped control path met it on the
-       oscillator bench (5.6% at ss) but left the ring probes of the loop and model benches without
-       an operating point at ss, so it waits for the ring's redesign (design notes).
+     - ``osc`` in CI feeds the ring from ``bias`` at tt, ss and ff. With it band_overlap first missed
+       at ss (2.1% against 3%). The third form of the ring's control path, with ties on the off bank
+       plates, gives 17.8, 6.0 and 34.3% at tt, ss and ff (``/work/runs/snap/oscF_*``, schematic),
+       and the ring probes of ``loop`` and ``model`` now step band and controls from one operating
+       point. The crossings still miss at ss with low passives (0.8%, listed as ``crossings``).
    * - R3-2
      - major
      - The loop ran trim 16 at every corner. At ss (Kv 115 MHz/V) the bandwidth halved and the loop had
@@ -218,10 +219,10 @@ logic bench itself.
        still pass spur_1g0.
      - The pump's fixed-seed mismatch samples give the 3 sigma A-against-B figure at each corner, and
        the loop applies it.
-     - ``model`` and ``loop`` print the measured 3 sigma figure (16.6 to 17.1% at tt, 13.0 to 13.3% at
-       ss, 23.2% at ff, pump with shared cascodes), and ``loop`` applies it. It is far over the plan's
-       5% budget and stays listed (``pump_mismatch``), although every spur row still holds with it
-       applied.
+     - ``model`` and ``loop`` print the measured 3 sigma figure, and ``loop`` applies it. It was 13 to
+       23% with the pump's first mirrors. With the larger mirror unit it is 3.1% at tt in ``model``
+       (``/work/runs/snap/modelG_tt``, schematic) and 1.5 to 3.5% at tt, ss and ff in the pump's own
+       runs, inside the plan's 5% budget.
    * - R3-4
      - major
      - The bare fastest band reaches 1.39 GHz at ss, so the drawn ring will likely lose the 1.0 GHz

@@ -144,34 +144,7 @@ def test_spiceinit_sets_the_kit_bins(tmp_path):
     assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
 
 
-# loop bench: filter deck, lock point and continuation
-
-FILTER_LOG = """
-i_rest = -2.0e-12 -1.0e-12
-i_step = -1.6668e-07 -1.6395e-07
-c_nodes = 2.05e-13 2.15e-13 1.21e-11
-"""
-
-
-def test_filter_from_log():
-    lf = loop.filter_from_log(FILTER_LOG, 0.01)
-    expected_r = 0.5 * (0.01 / (1.6668e-07 - 2.0e-12) + 0.01 / (1.6395e-07 - 1.0e-12))
-    assert lf["r"] == pytest.approx(expected_r)
-    assert lf["c1"] == pytest.approx(1.21e-11)
-    assert lf["c2"] == pytest.approx(2.1e-13)
-
-
-@pytest.mark.parametrize("log", [
-    FILTER_LOG.replace("c_nodes", "c_node"),
-    FILTER_LOG.replace("-1.6395e-07", "-1.6395e-07x"),
-    FILTER_LOG.replace("2.15e-13 ", ""),
-    FILTER_LOG.replace("i_step = -1.6668e-07 -1.6395e-07", "i_step = 1.6668e-07 1.6395e-07"),
-    FILTER_LOG + "c_nodes = 2.05e-13 2.15e-13 1.21e-11\n",
-], ids=["missing", "garbled", "short", "sign", "repeated"])
-def test_filter_from_bad_log(log):
-    with pytest.raises(SystemExit):
-        loop.filter_from_log(log, 0.01)
-
+# loop bench: lock point and continuation
 
 def test_carried_state_keeps_free_nodes():
     last = {"time": 2e-7, "v(xpll.va)": 0.91, "v(xpll.vb)": 0.89, "v(xpll.vi)": 0.9, "v(xpll.fb)": 1.8,
@@ -185,7 +158,7 @@ def test_carried_state_keeps_free_nodes():
         loop.carried_state(last)
 
 
-CAPS = {"c1": 12e-12, "c2": 0.2e-12}
+CAPS = {"c1_f": 12e-12, "c2_f": 0.2e-12}
 TIME_STEP = 5e-12
 
 
@@ -198,7 +171,7 @@ def segment_waves(phase, charge, common):
     rises = 4.8e-9 + period * np.arange(count)
     fb_rises = rises + np.asarray(phase)
     vi = 0.9 + np.interp(time, fb_rises, common, left=common[0], right=common[-1])
-    total = CAPS["c1"] + 2 * CAPS["c2"]
+    total = CAPS["c1_f"] + 2 * CAPS["c2_f"]
     for rise, step in zip(rises, charge):
         vi += step / total * np.clip((time - rise - 2e-9) / 100e-12 + 0.5, 0, 1)
     return {"time": time, "v(xpll.ref)": square(time, rises, rises + 0.5 * period),
@@ -314,7 +287,7 @@ def model_case():
     volts = np.linspace(0.35, 1.35, 21)
     flat = np.full(volts.size, 17e-6)
     curve = {"a": {"up": flat, "dn": flat}, "b": {"up": flat, "dn": flat}}
-    lf = {"r": 60e3, "c1": 12e-12, "c2": 0.2e-12}
+    lf = {"r_ohm": 60e3, "c1_f": 12e-12, "c2_f": 0.2e-12}
     return loop.model_params(env, fit, 16, (volts, curve), 0.05, lf, -4.6e-12, 0.7)
 
 
@@ -345,10 +318,11 @@ def test_model_error_against_its_own_response():
 class FakeTable:
     """Ring probes from a formula: band code slows the ring, the controls speed it up."""
 
-    def __init__(self, gain=227e6):
+    def __init__(self, gain=227e6, bands=None):
         self.env, self.cells = {"vdd": VDD}, None
         self.taps = {"low": 0.72, "mid": 0.9, "high": 1.08}
         self.gain = gain
+        self.bands = bands or (lambda band: 1.8e9 / (1 + 0.08 * band))
         self.found = {}
 
     @staticmethod
@@ -356,7 +330,7 @@ class FakeTable:
         return (int(band), round(float(va), 6), round(float(vb), 6))
 
     def frequency(self, band, volts):
-        return 1.8e9 / (1 + 0.08 * band) + self.gain * (volts - 0.9) - 150e6 * (volts - 0.9) ** 2
+        return self.bands(band) + self.gain * (volts - 0.9) - 150e6 * (volts - 0.9) ** 2
 
     def fetch(self, wanted, ratio=20):
         for band, va, vb in wanted:
@@ -379,6 +353,34 @@ def test_ring_fit_band_and_curve(monkeypatch):
     # the taps come from the same curve, for the gain measure
     assert table(10, 1.08, 1.08) == pytest.approx(table.frequency(10, 1.08))
     assert table(10, 0.72, 0.72) == pytest.approx(table.frequency(10, 0.72))
+
+
+@pytest.mark.parametrize("bands, expected", [
+    (lambda band: 1.8e9 / (1 + 0.08 * band), 10),
+    (lambda band: 0.99e9 / (1 + 0.08 * band), 0),
+    (lambda band: 3.5e9 / (1 + 0.08 * band), 31),
+    # 1/f bends away from a line, so the guess from two probes misses
+    (lambda band: 2.2e9 * np.exp(-0.04 * band), 20),
+    (lambda band: 1.25e9 - 2e6 * band - 0.6e6 * band ** 2, 19),
+    (lambda band: 1.2e9 * np.exp(-0.0004 * band ** 3), 8),
+], ids=["middle", "first", "last", "bent", "guess_high", "guess_low"])
+def test_nearest_band_against_every_band(bands, expected):
+    table = FakeTable(bands=bands)
+    every = min(range(32), key=lambda band: abs(bands(band) - 1e9))
+    assert every == expected
+    assert loop.nearest_band(table, 0.9) == expected
+
+
+def test_nearest_band_probes_few_bands():
+    table = FakeTable()
+    assert loop.nearest_band(table, 0.9) == 10
+    assert sorted(band for band, _, _ in table.found) == [4, 9, 10, 11, 16]
+
+
+def test_nearest_band_out_of_rounds_fails(monkeypatch):
+    monkeypatch.setattr(loop, "BAND_ROUNDS", 1)
+    with pytest.raises(SystemExit):
+        loop.nearest_band(FakeTable(bands=lambda band: 1.25e9 - 2e6 * band - 0.6e6 * band ** 2), 0.9)
 
 
 def test_ring_fit_with_falling_gain_fails(monkeypatch):

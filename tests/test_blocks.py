@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -219,7 +221,7 @@ def test_segment_frequencies_known_answer():
 
 def test_segment_still_settling_fails():
     segment = blocks.CURVE_SETTLE + blocks.CURVE_MEASURE
-    data = stepped_ring([1.0e9, 0.9e9], segment, settle_tau=8e-9)
+    data = stepped_ring([1.0e9, 0.9e9], segment, settle_tau=blocks.CURVE_SETTLE / 2)
     with pytest.raises(ValueError):
         blocks.segment_frequencies(data, VDD, 2, segment)
 
@@ -267,3 +269,73 @@ def test_preset_run_short_of_the_mid_tap_fails():
     short = data["time"] < changes["mid"] - period
     with pytest.raises(ValueError):
         blocks.settling({key: value[short] for key, value in data.items()}, changes, period)
+
+
+# filter deck
+
+OMEGA = 2 * math.pi * blocks.FILTER_FREQUENCY
+
+
+def admittance_log(r=60e3, c1=12e-12, c2=0.2e-12, c2_loaded=0.23e-12, gate=23e3, tap=22e3):
+    # sources that drive a node read the negative of the admittance, the held vi reads the gate's current
+    lines = {
+        "y_va": -complex(1 / r, OMEGA * c2),
+        "y_vi": -complex(2 / r, OMEGA * c1),
+        "y_gate": complex(1 / gate, 1e-9),
+        "y_ring": -complex(1 / r, OMEGA * c2_loaded),
+        "z_tap": complex(tap, -5.0),
+    }
+    return "\n".join(f"{key} = {value.real:.9e} {value.imag:.9e}" for key, value in lines.items()) + "\n"
+
+
+def test_filter_values_known_answer():
+    values = blocks.filter_from_log(admittance_log())
+    assert values["r_ohm"] == pytest.approx(60e3)
+    assert values["c1_f"] == pytest.approx(12e-12)
+    assert values["c2_f"] == pytest.approx(0.2e-12)
+    assert values["c2_loaded_f"] == pytest.approx(0.23e-12)
+    assert values["r_gate_ohm"] == pytest.approx(23e3)
+    assert values["r_preset_ohm"] == pytest.approx(22e3)
+
+
+@pytest.mark.parametrize("log", [
+    admittance_log().replace("y_vi", "y_v"),
+    admittance_log().replace("z_tap = ", "z_tap = x"),
+    admittance_log() + "y_va = 1 2\n",
+    admittance_log().replace("y_va = -", "y_va = "),
+], ids=["missing", "garbled", "repeated", "sign"])
+def test_filter_values_bad_log(log):
+    with pytest.raises(SystemExit):
+        blocks.filter_from_log(log)
+
+
+def test_filter_halves_must_agree():
+    log = admittance_log()
+    bent = log.replace(f"y_vi = {-2 / 60e3:.9e}", f"y_vi = {-2 / 40e3:.9e}")
+    assert bent != log
+    with pytest.raises(SystemExit):
+        blocks.filter_from_log(bent)
+
+
+# fine steps around the pump's edges
+
+def pwl_points(lines):
+    text = " ".join(line.lstrip("+ ") for line in lines if not line.startswith("R"))
+    values = [float(item) for item in text.split("pwl(", 1)[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_fine_windows_known_answer():
+    lines = blocks.fine_windows("fine", [3e-9, 1e-9], (-0.2e-9, 0.3e-9), 0.1e-9)
+    assert lines[0].startswith("Vfine fine 0 pwl(") and lines[-1] == "Rfine fine 0 1k"
+    times, levels = pwl_points(lines)
+    expected = np.concatenate(([0.0], np.arange(0.8, 1.35, 0.1) * 1e-9, np.arange(2.8, 3.35, 0.1) * 1e-9))
+    assert times == pytest.approx(expected, abs=1e-18)
+    # a corner at every point inside a window, none between them
+    assert list(levels) == [0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("centres", [[1e-9, 1.3e-9], [0.1e-9, 2e-9]], ids=["overlap", "before_zero"])
+def test_fine_windows_that_overlap_fail(centres):
+    with pytest.raises(SystemExit):
+        blocks.fine_windows("fine", centres, (-0.2e-9, 0.3e-9), 0.1e-9)

@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 import pytest
 
@@ -7,48 +5,6 @@ import model
 from daltwin.model import load_params
 
 VDD = 1.8
-OMEGA = 2 * math.pi * model.AC_FREQUENCY
-
-
-def admittance_log(r=60e3, c1=12e-12, c2=0.2e-12, c2_loaded=0.23e-12, gate=23e3, tap=22e3):
-    # sources that drive a node read the negative of the admittance, the held vi reads the gate's current
-    lines = {
-        "y_va": -complex(1 / r, OMEGA * c2),
-        "y_vi": -complex(2 / r, OMEGA * c1),
-        "y_gate": complex(1 / gate, 1e-9),
-        "y_ring": -complex(1 / r, OMEGA * c2_loaded),
-        "z_tap": complex(tap, -5.0),
-    }
-    return "\n".join(f"{key} = {value.real:.9e} {value.imag:.9e}" for key, value in lines.items()) + "\n"
-
-
-def test_filter_values_known_answer():
-    values = model.filter_values(admittance_log())
-    assert values["r_ohm"] == pytest.approx(60e3)
-    assert values["c1_f"] == pytest.approx(12e-12)
-    assert values["c2_f"] == pytest.approx(0.2e-12)
-    assert values["c2_loaded_f"] == pytest.approx(0.23e-12)
-    assert values["r_gate_ohm"] == pytest.approx(23e3)
-    assert values["r_preset_ohm"] == pytest.approx(22e3)
-
-
-@pytest.mark.parametrize("log", [
-    admittance_log().replace("y_vi", "y_v"),
-    admittance_log().replace("z_tap = ", "z_tap = x"),
-    admittance_log() + "y_va = 1 2\n",
-    admittance_log().replace("y_va = -", "y_va = "),
-], ids=["missing", "garbled", "repeated", "sign"])
-def test_filter_values_bad_log(log):
-    with pytest.raises(SystemExit):
-        model.filter_values(log)
-
-
-def test_filter_halves_must_agree():
-    log = admittance_log()
-    bent = log.replace(f"y_vi = {-2 / 60e3:.9e}", f"y_vi = {-2 / 40e3:.9e}")
-    assert bent != log
-    with pytest.raises(SystemExit):
-        model.filter_values(bent)
 
 
 def pulse_wave(time, start, width):
