@@ -81,7 +81,8 @@ the plan allows a run, so the loop bench uses the two-run method.
      - static_phase_error_ps, settled va, vb, vi
    * - lock run
      - every block, with the serializer load
-     - 10.5 reference cycles from the settled state, 20 ps steps, 5 ps over the spur window
+     - 10.5 reference cycles from the settled state, 20 ps maximum step throughout (the 5 ps
+       source meant for the spur window adds no breakpoints, see design failures)
      - wander_ps, spur_dbc, power_mw, ring count, sign of the correction
 
 The fitted ring integrates the divided phase directly. Its frequency is the quadratic through three
@@ -125,18 +126,16 @@ set by the loop bench. The whole CI run of each landing is given in the README.
      - CPU time per run
    * - ``osc`` (2 ngspice processes)
      - tt, ss, ff
-     - 4.3, 3.1 and 4.3 min
-     - 479, 347 and 498 s
-   * - ``model`` (with the pulsed pump bench, before its edges were cut from eight to six)
+     - 7.8, 7.6 and 9.0 min, all three at once beside a model run; 9.9, 8.3 and 11.2 min in CI
+     - 654, 587 and 785 s
+   * - ``model`` (two workers)
      - tt, ss, ff, and again at each for the pump fault
-     - 6.7, 11.1 and 7.1 min
-     - 12.1, 17.0 and 12.4 min
-   * - ``loop`` (the same)
+     - 7.3, 13.5 and 7.6 min beside other runs; 7.1, 8.2 and 8.0 min in CI
+     - 775, 935 and 780 s beside other runs; 616, 745 and 812 s in CI
+   * - ``loop`` (one process a duty, two while the pulsed pump bench runs)
      - tt, ss, ff at both duties
-     - 15.4, 16.4 and 19.2 min, both duties of a corner at once beside one or two other benches;
-       up to 45 min in CI beside the rest
-     - about the same (one thread, and a second for 2.4 min while the pulsed pump bench runs beside
-       the settling run)
+     - 16, 14 and 22 min for both duties at once beside other runs; 22 to 30 min per duty in CI
+     - 1040 / 1043, 1216 / 1256 and 1559 / 1454 s per duty in CI (duty 50.5 / 49.5%)
    * - ``logic``
      - once, and once more for the logic fault
      - 71 s
@@ -150,12 +149,13 @@ set by the loop bench. The whole CI run of each landing is given in the README.
      - 1.1 min at tt, 1.8 min at ss
      - about the same
 
-The whole ``.ci/run`` of commit e113cde on a clean clone took 51 minutes (3036 s) on 8 cores, of
-which the sign-off's spec check took 39.7 minutes and the two faults 10.5 minutes. A helper's ring
-runs (two ngspice processes) ran beside it throughout. The run before it, on commit 012ec11, was
-stopped after 40 minutes because the ss ring probes hung (design failures). A 2-core machine would
-still pass 120 minutes, so the loop bench's duty-independent block runs and the model bench's
-probes are the next cost to cut.
+The whole ``.ci/run`` of commit 3c504bc on a clean clone took 45 minutes (2719 s) on 8 cores, of
+which the sign-off's spec check took 36.7 minutes and the two faults 8.2 minutes. The commit before
+it, e113cde, took 51 minutes. The sign-off used about 3.9 CPU hours by the benches' own
+counts (loop 126 CPU minutes, model 36, osc about 34, and the fault's model runs 36 more), so a
+2-core machine would still take near 120 minutes. Benches share no results across runs, so the
+loop's duty-independent block runs stay in each duty's run; the next cuts are the divider check's
+operating point at ss and the pump fault's three model runs.
 
 Before this landing ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the
@@ -306,6 +306,20 @@ Each line gives the failure, its cause and the fix.
   because pline and the cascode bias nodes carry about 10 pF. Eight reference copies (41.6 uA) and
   three times the cascode bias current bring it to 0.21 to 0.38 us at tt. The switch from fallback
   to dual settles in 33 to 219 ns, against 7 to 93 ns before.
+- The lock run was meant to step 5 ps over the spur window, through a pulse source of zero width,
+  but ngspice adds no breakpoints for a zero-width pulse (121 points against 9654 with a 1 fs
+  width), so the whole lock run steps 20 ps. Run at 5 ps from the same start (tt, duty 50.5%,
+  ``/work/runs/bench_cpu/lock5ps``) the run read wander 39.3 ps and spur -52.8 dBc, against 5.8 ps
+  and -48.4 dBc, because the lock point was found at 20 ps. The whole lock sequence at 5 ps (about
+  four times its CPU time) is not run yet, so the step's effect on the lock figures is open and
+  listed (``lock_step``).
+- The pulsed pump bench took 130 s for one figure at a 2 ps step over six whole periods. Its
+  breakpoints now fall every 5 ps from 0.2 ns before to 1 ns after each edge, with 100 ps between
+  (19 to 23 s, within 0.02% of a 1 ps run). Breakpoints 2 ps apart gave about 0.5 ps steps,
+  because ngspice shortens the step after each breakpoint.
+- The divider check spends about 200 s of its ss run in its operating point, which fails gmin and
+  source stepping and falls back to a transient operating point. A defined start state, as the
+  ring decks now have, is not yet given to it.
 - band_overlap missed at ss (2.1%, bands 2 and 1) once the ring took the bias block. A second form
   of the control path raised its gain into the ring current against the fixed bias (XMvi_s W=18,
   mirror W=8) and added knee branches, two lvt thresholds above ground, that open in the top half

@@ -211,8 +211,9 @@ logic bench itself.
        not settled 1.8 us after release (wander 33.9 ps).
      - The loop bench measures D on the transistor ring and divider at the low and high taps, as the
        gain measure does, and applies the logic's trim arithmetic.
-     - ``loop`` prints band, D and trim at each corner (D 84 and trim 18 at tt, D 40 and trim 38 at
-       ss in the loop bench's runs) and runs both loop runs at that trim. lock_corners at ss and ff.
+     - ``loop`` prints band, D and trim at each corner (D 110 and trim 13 at tt, D 58 and trim 26 at
+       ss, D 202 and trim 7 at ff in the CI run of commit 3c504bc) and runs both loop runs at that
+       trim. lock_corners at ss and ff.
    * - R3-3
      - major
      - The loop's A-against-B pump mismatch was a fixed 2.5%, so a pump pair three times worse would

@@ -25,7 +25,7 @@ bandwidth, and watches lock.
 
 ## Results
 
-Every figure below comes from the CI sign-off run of commit e113cde (`signoff run
+Every figure below comes from the CI sign-off run of commit 3c504bc (`signoff run
 signoff/daltwin.toml` on a clean clone, through `.ci/run`), in `build/signoff/daltwin/spec/BENCH/CORNER`.
 Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire
 loads. The model rows come from the loop model run on block figures that the `model` bench measured
@@ -35,49 +35,54 @@ built yet is listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | View | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.521 | 0.356 | 0.739 | met |
-| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.744 | 1.311 | 2.233 | met |
-| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 12.8 | 2.13 | 27.3 | not met at ss, listed |
+| Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.517 | 0.357 | 0.730 | met |
+| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.664 | 1.256 | 2.121 | met |
+| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 17.8 | 6.0 | 34.3 | met |
 | Band held over temperature (temperature_hold) | at least 0% | | | | | not built |
-| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -48.4 / -56.8 | -50.4 / -61.5 | -47.6 / -52.4 | met |
-| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -48.1 | -53.1 | -46.7 | met |
-| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -47.6 | -52.5 | -45.4 | met |
-| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -76.4 | -79.8 | -75.2 | met |
-| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 63.9 / 17.2 | 49.3 / 26.4 | 58.6 / 43.5 | met |
+| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -52.4 / -51.9 | -54.3 / -54.5 | -51.4 / -49.6 | met |
+| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -53.4 | -54.9 | -50.0 | met |
+| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -51.5 | -53.1 | -49.4 | met |
+| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -91.3 | -88.2 | -95.9 | met |
+| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 16.1 / 110.8 | 26.0 / 94.5 | 42.6 / 67.6 | met |
 | Duty cycle at the serializer input (duty) | 47 to 53% | | | | | not built |
-| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.65 | 2.13 | 2.77 | met |
-| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 3.60 | 2.32 | 3.44 | met |
-| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 67.4 | 67.7 | 65.6 | met |
-| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 66.2 | 66.8 | 64.9 | met |
-| Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.34 | 2.66 | 2.20 | met |
-| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 2.06 | 2.36 | 1.90 | met |
+| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.33 | 2.38 | 2.55 | met |
+| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 2.42 | 2.48 | 2.67 | met |
+| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 66.7 | 67.8 | 64.9 | met |
+| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 65.9 | 66.9 | 63.7 | met |
+| Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.24 | 2.38 | 2.14 | met |
+| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 1.92 | 2.06 | 1.84 | met |
 | Integrated jitter, 10 kHz to 25 MHz (jitter) | at most 14 ps at ss | | | | | not built |
-| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 3.06 / 3.06 | | | met |
-| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 5.8 / 6.1 | | | met |
-| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 5.8 / 6.1 | 6.6 / 6.5 | 5.5 / 9.2 | met |
-| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 4.96 / 5.34 | 1.89 / 1.82 | 7.32 / 6.87 | met |
+| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 3.37 / 3.37 | | | met |
+| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 6.6 / 6.5 | | | met |
+| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 6.6 / 6.5 | 6.9 / 6.6 | 4.1 / 4.2 | met |
+| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 8.72 / 8.62 | 3.65 / 4.11 | 8.00 / 8.45 | met |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 28, 0 | | | met |
 | Flow: routing violations, slack at slow and fast corners | 0, at least 0 ns | | | | | not built |
 
 Other figures of the same run. The logic's trim, from the transistor ring's counts at the low and
-high taps, is 18 at tt (D 84), 38 at ss (D 40) and 9 at ff (D 164 in `model`, 158 in `loop`) on the
-1.0 GHz channel, and 17, 37 and 9 on 0.8 and 0.9 GHz. The phase error drifts by -0.45 / -0.47 ps a
-cycle over the last five cycles of the lock run at tt, -0.30 / -0.36 at ss and -0.19 / -0.54 at
-ff, and `good` is high at every cycle of every lock run. The pump delivers 68.7, 72.8 and 65.9% of
-its DC current per unit phase error into the filter at tt, ss and ff (pulsed pump bench in `loop`),
-and 70.9, 75.0 and 68.1% with the ring's input on va (`model`). The lock run's own trial finds 60
-to 72%. The pump's A-against-B mismatch at 3 sigma over 10 fixed-seed samples is 16.6 to 17.1% at
-tt, 13.0 to 13.3% at ss and 23.2% at ff (the plan budgets 5%). It is applied in the loop and the
-model, and every spur row holds with it, but it stays listed until the pump's matching is mended.
+high taps, is 13 at tt (D 114 in `model`, 110 in `loop`), 24 at ss (D 62, 58 in `loop`, which
+trims 26) and 7 at ff (D 202) on the 1.0 GHz channel, and 12 to 13, 23 to 24 and 7 on 0.8 and 0.9
+GHz. The phase error drifts by -0.44 / -0.42 ps a cycle over the last five cycles of the lock run
+at tt, -0.59 / -0.63 at ss and -0.93 / -0.94 at ff, and `good` is high at every cycle of every lock
+run. The pump delivers 68.9, 73.3 and 66.1% of its DC current per unit phase error into the filter
+at tt, ss and ff (pulsed pump bench in `loop`), and 71.0, 75.6 and 68.2% with the ring's input on
+va (`model`). The lock run's own trial finds 68 to 75%. The pump's A-against-B mismatch at 3
+sigma over 10 fixed-seed samples is 3.1, 2.3 and 2.7% at tt, ss and ff in `model` (2.7, 2.5 and
+2.7% at the loop's trims in `loop`), inside the plan's 5%, and the unit leg carries 1.30 uA at tt.
 The model finds no false lock over 96 enable phases in either mode at any corner, and switching a
-locked fallback loop to dual-edge mode moves the phase by at most 86, 86 and 90 ps at tt, ss and ff
+locked fallback loop to dual-edge mode moves the phase by at most 66, 65 and 67 ps at tt, ss and ff
 with no half-period slip. The two planted faults (a pump trim leg at half weight, and the trim
-rounding truncated in the RTL) are each caught by their rows.
+rounding truncated in the RTL) are each caught by their rows. The pump fault shows at ss, the one
+corner whose trims set bit 4.
+
+The lock run steps 20 ps throughout. A run from the same start at 5 ps read a far larger wander,
+because its lock point was found at 20 ps, and the whole lock sequence at 5 ps has not been run, so
+the step's effect on the lock figures stays listed (`lock_step`).
 
 ![Tuning curves](doc/tuning_curves.png)
 
-Tuning curves of every band at tt, from `osc` (schematic, `signoff sim signoff/daltwin.toml osc
---corner tt`, three control voltages a band). The grey band is 0.8 to 1.0 GHz.
+Tuning curves of every band at tt, from `osc` in the CI run of commit 3c504bc (schematic, three
+control voltages a band), drawn by `scripts/plot_tuning.py`. The grey band is 0.8 to 1.0 GHz.
 
 ![Lock transient](doc/lock_transient.png)
 
