@@ -234,15 +234,23 @@ def probe_frequencies(data, vdd, count, segment, measure_time):
     edges = measure.crossings(data["time"], data["v(ck_out)"], vdd / 2, "rise")
     found = []
     for index in range(count):
-        stop = (index + 1) * segment
-        inside = edges[(edges > stop - measure_time) & (edges <= stop)]
-        if inside.size < CURVE_EDGES:
+        try:
+            found.append(settled_frequency(edges, (index + 1) * segment, measure_time))
+        except ValueError:
             found.append(None)
-            continue
-        half = inside.size // 2
-        first, second = measure.frequency(inside[:half + 1]), measure.frequency(inside[half:])
-        found.append(measure.frequency(inside) if abs(second / first - 1) <= CURVE_SETTLED else None)
     return found
+
+
+def settled_frequency(edges, stop, measure_time):
+    """Frequency of the edges within measure_time before stop; the two halves must agree."""
+    inside = edges[(edges > stop - measure_time) & (edges <= stop)]
+    if inside.size < CURVE_EDGES:
+        raise ValueError(f"{inside.size} ring edges, too slow to measure")
+    half = inside.size // 2
+    first, second = measure.frequency(inside[:half + 1]), measure.frequency(inside[half:])
+    if abs(second / first - 1) > CURVE_SETTLED:
+        raise ValueError(f"still settling ({first:.6g} and {second:.6g} Hz)")
+    return measure.frequency(inside)
 
 
 def ring_curve(env, cells, band, volts, name, start, ratio=20):
@@ -277,15 +285,10 @@ def segment_frequencies(data, vdd, count, segment):
     edges = measure.crossings(data["time"], data["v(ck_out)"], vdd / 2, "rise")
     found = []
     for index in range(count):
-        stop = (index + 1) * segment
-        inside = edges[(edges > stop - CURVE_MEASURE) & (edges <= stop)]
-        if inside.size < CURVE_EDGES:
-            raise ValueError(f"{inside.size} ring edges in segment {index}, too slow to measure")
-        half = inside.size // 2
-        first, second = measure.frequency(inside[:half + 1]), measure.frequency(inside[half:])
-        if abs(second / first - 1) > CURVE_SETTLED:
-            raise ValueError(f"segment {index} still settling ({first:.6g} and {second:.6g} Hz)")
-        found.append(measure.frequency(inside))
+        try:
+            found.append(settled_frequency(edges, (index + 1) * segment, CURVE_MEASURE))
+        except ValueError as error:
+            raise ValueError(f"segment {index}: {error}") from None
     return found
 
 
