@@ -1,10 +1,11 @@
 CONFIG := signoff/daltwin.toml
 TARGETS := benches/targets.toml
+CROSSINGS := benches/crossings.toml
 CORNER ?= tt
 
 PYTHON ?= python3
 
-.PHONY: setup loop test pytest signoff logic model preset-sequence osc loop-after-fall preset-hold loop-full blocks plots
+.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full blocks plots
 
 # python packages that the benches and tests import
 setup:
@@ -43,9 +44,17 @@ loop-after-fall:
 preset-hold:
 	signoff sim $(TARGETS) preset_hold --corner $(CORNER) --at ref_duty=0.505
 
-# preset settling through the gain measure's taps; crossings with AT, for example AT=temp=-40
+# preset settling through the gain measure's taps; AT sets temperature or supply, for example AT=temp=-40
 preset-sequence:
 	signoff sim $(TARGETS) preset_sequence --corner $(CORNER) $(foreach at,$(AT),--at $(at))
+
+# the same at the four crossings
+preset-crossings:
+	signoff sim $(CROSSINGS) preset_sequence --corner slow_cold,fast_hot,slow_low_passives,fast_high_passives
+
+# filter preset gates and ladder taps from operating points, at the corners and the crossings
+preset-gates:
+	signoff sim $(CROSSINGS) preset_gates --corner tt,ss,ff,slow_cold,fast_hot,slow_low_passives,fast_high_passives
 
 # full transistor settling, for its run time
 loop-full:

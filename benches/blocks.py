@@ -774,8 +774,10 @@ def edge_share(gain, volts, curve, at):
 
 # preset through the tap sequence of the gain measure: bias, filter and both pumps with their
 # detectors held in reset, as in the loop top
-def preset_sequence(env, cells, trim, wait_cycles, after_cycles=0, name="preset_sequence", step=20e-9):
+def preset_sequence(env, cells, trim, wait_cycles, after_cycles=0, name="preset_sequence", step=20e-9, taps=None):
     """vi, va and vb through mid, low, high and back to mid; the state at release after wait_cycles.
+
+    With taps (the unloaded tap voltages) the result also holds the gain measure's count shortfall.
 
     The ring is parked (en low), because a running ring needs picosecond steps over tens of
     microseconds; its control inputs still load va and vb.
@@ -825,10 +827,14 @@ def preset_sequence(env, cells, trim, wait_cycles, after_cycles=0, name="preset_
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)
     data = read(Path(env["dir"]) / f"{name}0.dat")
+    changes = {"low": to_low, "high": to_high, "mid": to_mid}
     try:
-        return settling(data, {"low": to_low, "high": to_high, "mid": to_mid}, period)
+        result = settling(data, changes, period)
+        if taps is not None:
+            result["count_shortfall"] = count_shortfall(data, changes, taps, period)
     except ValueError as error:
         fail(f"{name}: {error}")
+    return result
 
 
 def settling(data, changes, period):
@@ -848,6 +854,28 @@ def settling(data, changes, period):
         end = changes["high"] if tap == "low" else changes["mid"]
         result[f"vi_{tap}"] = float(np.interp(end - period, time, data["v(vi)"]))
     return result
+
+
+def count_shortfall(data, changes, taps, period):
+    """Share of the tap step by which the gain measure's D reads short.
+
+    The ring follows the mean of va and vb, so each count window reads that mean's lag behind its
+    tap. The low tap is reached from above and the high tap from below, so a positive lag at
+    either shortens D.
+    """
+    time = data["time"]
+    control = 0.5 * (data["v(va)"] + data["v(vb)"])
+    step = taps["high"] - taps["low"]
+    if not step > 0:
+        raise ValueError(f"the high tap ({taps['high']:.4f} V) is not above the low tap ({taps['low']:.4f} V)")
+    lag = {}
+    for tap, sign in (("low", 1), ("high", -1)):
+        start = changes[tap] + calibration.SKIP_CYCLES * period
+        stop = start + calibration.GAIN_CYCLES * period
+        if time[0] > start or time[-1] < stop:
+            raise ValueError(f"the run does not cover the count window at the {tap} tap")
+        lag[tap] = sign * (measure.window_mean(time, control, start, stop) - taps[tap])
+    return (lag["low"] + lag["high"]) / step
 
 
 def error_at(result, cycles, node="vi"):

@@ -31,9 +31,21 @@ def main():
     kv = (table.tap(band, "high") - table.tap(band, "mid")) / (taps["high"] - taps["mid"])
     print(f"kv_upper_mhz_per_v = {1e-6 * kv:.2f}")
 
-    result = blocks.preset_sequence(env, cells, gain["trim"], 0, after_cycles=max(WAITS))
+    result = blocks.preset_sequence(env, cells, gain["trim"], 0, after_cycles=max(WAITS), taps=taps)
     print(f"vi_low_tap_v = {result['vi_low']:.5f}")
     print(f"vi_high_tap_v = {result['vi_high']:.5f}")
+
+    # the count as the controls' lag through the skip leaves it
+    shortfall = result["count_shortfall"]
+    difference = round(gain["difference"] * (1 - shortfall))
+    print(f"count_d = {gain['difference']}")
+    print(f"count_shortfall_pct = {100 * shortfall:.3f}")
+    print(f"count_d_lagged = {difference}")
+    lagged = calibration.trim_from_count(difference)
+    if lagged is None:
+        print("cal_fail_lagged = 1")
+    else:
+        print(f"trim_lagged = {lagged}")
     needed = None
     for wait in WAITS:
         error = blocks.error_at(result, wait)

@@ -339,3 +339,53 @@ def test_fine_windows_known_answer():
 def test_fine_windows_that_overlap_fail(centres):
     with pytest.raises(SystemExit):
         blocks.fine_windows("fine", centres, (-0.2e-9, 0.3e-9), 0.1e-9)
+
+
+def lagging_controls(tau, taps=TAPS):
+    # controls following each tap change of the gain measure with one time constant
+    period = 1 / blocks.F_REF
+    hold = (calibration.SKIP_CYCLES + calibration.GAIN_CYCLES) * period
+    changes = {"low": period, "high": period + hold, "mid": period + 2 * hold}
+    time = np.arange(0, changes["mid"] + 10 * period, 2e-9)
+    control = np.full_like(time, taps["mid"])
+    for tap, before in (("low", "mid"), ("high", "low")):
+        after = time >= changes[tap]
+        control[after] = taps[tap] + (taps[before] - taps[tap]) * np.exp(-(time[after] - changes[tap]) / tau)
+    return {"time": time, "v(va)": control - 0.002, "v(vb)": control + 0.002}, changes, period
+
+
+def test_count_shortfall_known_answer():
+    tau = 0.5e-6
+    data, changes, period = lagging_controls(tau)
+    skip = calibration.SKIP_CYCLES * period
+    window = calibration.GAIN_CYCLES * period
+    # mean lag over each window, 0.18 V into the low tap and 0.36 V into the high tap
+    lag = tau / window * np.exp(-skip / tau) * (1 - np.exp(-window / tau))
+    expected = (0.18 + 0.36) * lag / 0.36
+    assert blocks.count_shortfall(data, changes, TAPS, period) == pytest.approx(expected, rel=2e-3)
+    assert expected == pytest.approx(0.0266, abs=1e-4)
+
+
+def test_count_shortfall_of_settled_controls_is_zero():
+    data, changes, period = lagging_controls(1e-12)
+    assert blocks.count_shortfall(data, changes, TAPS, period) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_count_shortfall_with_swapped_taps_fails():
+    data, changes, period = lagging_controls(0.5e-6)
+    swapped = dict(TAPS, low=TAPS["high"], high=TAPS["low"])
+    with pytest.raises(ValueError):
+        blocks.count_shortfall(data, changes, swapped, period)
+
+
+def test_controls_that_overshoot_read_negative():
+    # controls past each tap read as a long D
+    data, changes, period = lagging_controls(0.5e-6, {"mid": 0.9, "low": 0.6, "high": 1.2})
+    assert blocks.count_shortfall(data, changes, TAPS, period) < -0.05
+
+
+def test_count_shortfall_short_run_fails():
+    data, changes, period = lagging_controls(0.5e-6)
+    short = data["time"] < changes["mid"] - 100 * period
+    with pytest.raises(ValueError):
+        blocks.count_shortfall({key: value[short] for key, value in data.items()}, changes, TAPS, period)
