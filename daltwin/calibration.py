@@ -10,8 +10,8 @@ POWER_UP_CYCLES = 1024
 SKIP_CYCLES = 8
 SEARCH_CYCLES = 128
 GAIN_CYCLES = 1024
-# C1 settles through the vi preset gate and the ladder tap: at ss 64 cycles left vi 0.37% of
-# frequency off at release, 96 leave 0.15%
+# C1 settles through the ladder tap and the vi preset gate, slowest at ss and -40 C, where 64 cycles
+# leave vi 0.51% of frequency off at release and 96 leave 0.13%
 ACQUIRE_WAIT_CYCLES = 96
 ACQUIRE_TIMEOUT_CYCLES = 1024
 GOOD_TO_DUAL = 16
