@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -61,7 +62,7 @@ def values(log, keys):
             found[key] = float(lines[0])
         except ValueError:
             raise ValueError(f"{key} reads {lines[0]!r}") from None
-        if found[key] != found[key] or abs(found[key]) == float("inf"):
+        if not math.isfinite(found[key]):
             raise ValueError(f"{key} reads {lines[0]!r}")
     return found
 
