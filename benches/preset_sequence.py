@@ -46,6 +46,7 @@ def main():
         print("cal_fail_lagged = 1")
     else:
         print(f"trim_lagged = {lagged}")
+
     needed = None
     for wait in WAITS:
         error = blocks.error_at(result, wait)
