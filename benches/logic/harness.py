@@ -27,6 +27,9 @@ COUNT_LATENCY = 3
 # a locked loop puts one fb_clk rise this close to the reference edge
 LOCK_PHASE_PS = 2_500
 
+# the divider re-latches good on the reference's falling edge
+GOOD_DELAY_PS = REF_PERIOD_PS // 2
+
 OUTPUTS = ("en", "preset", "tap", "band", "trim", "ratio", "dual")
 
 
@@ -50,6 +53,7 @@ class LoopBench:
         self.events = []
         self.last_rise = None
         self.fb_half_ps = REF_PERIOD_PS // 2
+        self.good_delay_ps = GOOD_DELAY_PS
         self.writes = []
         self.reads = []
         self.read_pending = None
@@ -186,7 +190,7 @@ class LoopBench:
                                       outputs["band"], outputs["trim"], outputs["dual"],
                                       outputs["ratio"])
             good = bool(result.good)
-            dut.good.value = int(good)
+            cocotb.start_soon(self.drive_good(int(good), edge_ps + self.good_delay_ps))
             rises = [float(time) for time in result.fb_clk_rises]
             if any(not 0 <= time < REF_PERIOD_PS * 1e-12 for time in rises):
                 self.error(f"plant gave fb_clk rises outside the cycle: {rises}")
@@ -215,6 +219,12 @@ class LoopBench:
             bisect.insort(self.events, (rise_ps, 1))
             bisect.insort(self.events, (rise_ps + self.fb_half_ps, 0))
             self.last_rise = rise_ps
+
+    async def drive_good(self, level, when_ps):
+        now = get_sim_time(unit="ps")
+        if when_ps > now:
+            await Timer(when_ps - now, unit="ps")
+        self.dut.good.value = level
 
     async def drive_fb(self, until_ps):
         while self.events and self.events[0][0] < until_ps + GUARD_PS:

@@ -8,7 +8,9 @@ from harness import (
     CODES,
     COUNT,
     FAIL,
+    GUARD_PS,
     LOCKED,
+    REF_PERIOD_PS,
     STATUS,
     TRIM_OVERRIDE,
     LoopBench,
@@ -294,6 +296,32 @@ async def acquire_timeout_slow_band(dut):
 async def acquire_timeout_fast_band(dut):
     # the fine range reaches far further down than up, so the fast band is well away
     await wrong_band(dut, "Acquire on a band too fast", -8)
+
+
+# good beside the sampling edge
+
+@cocotb.test()
+async def good_beside_the_sampling_edge(dut):
+    # good changes 1 ps after one reference edge and 1 ps before the next, in turn, where the
+    # divider moves it half a period from either. This is a zero-delay simulation, so either change
+    # is sampled at the next edge: the case shows that the logic takes good one cycle late wherever
+    # it changes in the cycle and that its good and bad runs never disagree. It cannot show a hold
+    # race, which needs the divider bench's margin and the flow's timing on good.
+    bench = await open_loop(dut, "good beside the sampling edge", ratio=16)
+    detector = dut.detector
+    split = []
+
+    def alternate():
+        after = bench.cycle % 2 == 0
+        bench.good_delay_ps = GUARD_PS if after else REF_PERIOD_PS - GUARD_PS
+        if int(detector.good_run.value) and int(detector.bad_run.value) and not split:
+            split.append(bench.cycle)
+
+    bench.hooks.append(alternate)
+    await expect_lock(bench, True)
+    if split:
+        bench.error(f"good and bad runs both counting at cycle {split[0]}")
+    bench.finish()
 
 
 # lock rule against frequency errors
