@@ -171,13 +171,19 @@ XM63 wd last_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.
 XM64 wd fb_clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xwin vdd vss wd q1d win div_tspc
 
-* good, win captured on the reference's rising edge and held for the whole reference period
-* the logic samples good after its clock tree, so it must not sample win itself
+* good, win captured on the reference's rise and re-latched on its fall
+* good then moves half a reference period from the rise on which the logic samples it, so
+* neither the launch delay nor the logic's clock tree can race it
 XM65 refn ref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM66 refn ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM67 refp refn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM68 refp refn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xgood vdd vss win refp refn good good_b div_dff
+* refp clocks one flip-flop and is the early clock of the other, so it is twice refn
+XM67 refp refn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM68 refp refn vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* ref_low clocks the re-latch, and refp is its early clock a stage ahead
+XM69 ref_low refp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM70 ref_low refp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xcapture vdd vss win refp refn captured captured_b div_dff
+Xgood vdd vss captured ref_low refp good good_b div_dff
 
 * wire estimates
 Cw1 ckp vss 2f
@@ -191,4 +197,6 @@ Cw8 fbd vss 0.5f
 Cw9 wd vss 0.5f
 Cw10 refp vss 1f
 Cw11 refn vss 1f
+Cw12 ref_low vss 1f
+Cw13 captured vss 0.5f
 .ends

@@ -597,10 +597,15 @@ def main():
 
     # divider counts at every ratio
     try:
-        counts = check_divider(env["header"], cells, env["dir"] / "divider", vdd)
+        checked = check_divider(env["header"], cells, env["dir"] / "divider", vdd, fastest=False,
+                                duty=env.get("duty", 0.5))
     except RuntimeError as error:
         fail(f"divider check failed: {error}")
-    skew = max((result["skew_ps"] for result in counts.values()), key=abs) * 1e-12
+    wrong = [entry["reason"] for entry in checked["counts"].values() if entry["wrong"]]
+    if wrong:
+        fail(f"divider check failed: {wrong[0]}")
+    print(f"good_margin_ns = {1e9 * checked['good_margin_s']:.3f}")
+    skew = max((entry["skew_ps"] for entry in checked["counts"].values()), key=abs) * 1e-12
     print(f"div_skew_ps = {1e12 * skew:.2f}")
 
     # band nearest the target at the mid tap, then the logic's gain measure on it

@@ -14,7 +14,7 @@ from blocks import control, fail, read, run_ngspice, sources  # noqa: E402
 from daltwin import calibration, measure  # noqa: E402
 from daltwin.model import (ParameterError, enable_sweep, load_params, lock_time, mode_switch,  # noqa: E402
                            settled, small_signal)
-from divider_check import analyse, check_divider  # noqa: E402
+from divider_check import analyse, check_divider, report  # noqa: E402
 
 RATIOS = (16, 18, 20)
 PERIOD = 1 / calibration.F_REF_HZ
@@ -301,7 +301,8 @@ def main():
     # divider, ring curves, the pumps at every commanded trim, the detector and the preset,
     # longest runs first
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        divider = pool.submit(check_divider, env["header"], cells, env["dir"] / "divider", vdd)
+        divider = pool.submit(check_divider, env["header"], cells, env["dir"] / "divider", vdd,
+                              duty=env.get("duty", 0.5))
         bands = sorted({searches[ratio]["band"] for ratio in RATIOS})
         curve_jobs = {band: pool.submit(ring_curve, env, cells, band, taps) for band in bands}
         mismatch_job = pool.submit(blocks.pump_mismatch, env, cells, trims[0], MISMATCH_SAMPLES, MISMATCH_SEED)
@@ -318,10 +319,17 @@ def main():
         sequence = preset_job.result()
         edge = edge_job.result()
         try:
-            counts = divider.result()
+            checked = divider.result()
         except RuntimeError as error:
             fail(f"divider check failed: {error}")
-    found["divider"] = {"counts": counts, "delay": divider_delays(env["dir"] / "divider", vdd)}
+
+    # a miscount is a figure, but the model needs fb at every ratio
+    for line in report(checked):
+        print(line)
+    stopped = [ratio for ratio, entry in checked["counts"].items() if entry["skew_ps"] is None]
+    if stopped:
+        fail(f"the divider gives no whole fb period at ratio {stopped[0]} at 1.0 GHz")
+    found["divider"] = {"counts": checked["counts"], "delay": divider_delays(env["dir"] / "divider", vdd)}
 
     # block figures
     print(f"search_wall_s = {search_wall:.1f}")
@@ -347,7 +355,6 @@ def main():
     found["edge_gain"] = blocks.edge_share(edge["gain_a"], volts, nominal[0]["a"], vdd / 2)
     print(f"pump_edge_gain_pct = {100 * found['edge_gain']:.1f}")
     for ratio in RATIOS:
-        print(f"div{ratio}_skew_ps = {found['divider']['counts'][ratio]['skew_ps']:.2f}")
         print(f"div{ratio}_delay_ps = {1e12 * found['divider']['delay'][ratio]:.1f}")
 
     for ratio in RATIOS:

@@ -448,3 +448,97 @@ def test_kept_state_lows_over_the_last_look():
     # the deeper swing early in the run is outside the look window
     assert lows["xpll.xvco.b2_4"] == pytest.approx(-0.5, abs=1e-3)
     assert "i(vdd)" not in state and "vdd" not in lows
+
+
+def good_and_clock(changes, duty=0.505, stop=70e-9):
+    # ref_clk rising every 20 ns from 5 ns, good toggling at the given times
+    time = np.arange(0, stop, 5e-12)
+    rises = np.arange(5e-9, stop, 20e-9)
+    clock = square(time, rises, rises + duty * 20e-9)
+    level = np.zeros_like(time)
+    for change in changes:
+        level = np.where(time >= change, 1 - level, level)
+    return time, VDD * level, clock
+
+
+def test_good_margin_half_a_period_away():
+    time, good, clock = good_and_clock([15.3e-9, 35.3e-9])
+    margin, changes = divider_check.good_margin(time, good, clock, VDD)
+    assert margin == pytest.approx(9.7e-9, abs=10e-12)
+    assert changes == 2
+
+
+def test_good_margin_takes_the_nearer_edge_either_side():
+    # 9.0 ns after an edge and 9.7 ns before one, in both orders
+    for first, second in ((14.0e-9, 35.3e-9), (15.3e-9, 34.0e-9)):
+        time, good, clock = good_and_clock([first, second])
+        margin, _ = divider_check.good_margin(time, good, clock, VDD)
+        assert margin == pytest.approx(9.0e-9, abs=10e-12)
+
+
+def test_good_margin_of_a_launch_on_the_sampling_edge():
+    time, good, clock = good_and_clock([5.3e-9, 25.3e-9])
+    margin, _ = divider_check.good_margin(time, good, clock, VDD)
+    assert margin == pytest.approx(0.3e-9, abs=10e-12)
+
+
+def test_good_margin_reads_rising_clock_edges_only():
+    # the same changes against an inverted clock sit next to its rising edges
+    time, good, clock = good_and_clock([15.3e-9, 35.3e-9])
+    margin, _ = divider_check.good_margin(time, good, VDD - clock, VDD)
+    assert margin == pytest.approx(0.2e-9, abs=10e-12)
+
+
+def test_good_margin_without_a_change_fails():
+    time, good, clock = good_and_clock([])
+    with pytest.raises(RuntimeError):
+        divider_check.good_margin(time, good, clock, VDD)
+    # a change before the first edge has no edge on one side
+    time, good, clock = good_and_clock([2e-9])
+    with pytest.raises(RuntimeError):
+        divider_check.good_margin(time, good, clock, VDD)
+
+
+def test_good_margin_without_a_clock_fails():
+    time, good, _ = good_and_clock([15.3e-9])
+    with pytest.raises(RuntimeError):
+        divider_check.good_margin(time, good, np.zeros_like(time), VDD)
+    with pytest.raises(ValueError):
+        divider_check.good_margin(time, good[:-1], good, VDD)
+
+
+def test_divider_judge_reports_a_miscount():
+    found = divider_check.judge(*divider_waves(16, 8, 0.0), VDD, 18)
+    assert found["wrong"] and found["cycles"] == 16 and found["high"] == 8
+    assert "ratio 18" in found["reason"]
+    assert not divider_check.judge(*divider_waves(18, 9, 0.0), VDD, 18)["wrong"]
+
+
+def test_divider_judge_reports_a_stopped_divider():
+    time, ck, fb, fb_b = divider_waves(20, 10, 0.0)
+    found = divider_check.judge(time, ck, np.zeros_like(time), fb_b, VDD, 20)
+    assert found["wrong"] and found["cycles"] is None
+
+
+def test_divider_report_counts_each_ratio_once():
+    right = {"wrong": False, "reason": "", "cycles": 20, "high": 10, "skew_ps": -4.6}
+    wrong = {"wrong": True, "reason": "ratio 18: low", "cycles": 16, "high": 8, "skew_ps": -4.6}
+    result = {"counts": {20: right, 18: wrong}, "fast": {20: right, 18: wrong}, "fast_hz": 2.1e9,
+              "good_margin_s": 9.7e-9, "good_changes": 2, "errors": 1}
+    lines = divider_check.report(result)
+    assert "divider_errors = 1" in lines
+    assert "good_margin_ns = 9.700" in lines
+    assert "divider_fast_ghz = 2.1000" in lines
+    assert "div18_cycles_fast = 16" in lines
+
+
+def test_held_state_names_the_instance():
+    lines = divider_check.held_state({"xdiv.xp1.a": 1.8, "fb": 0.0}, "r16")
+    assert lines == [".ic v(fb_r16)=0 v(xdiv_r16.xp1.a)=1.8"]
+
+
+def test_divider_errors_count_a_ratio_once():
+    right, wrong = {"wrong": False}, {"wrong": True}
+    assert divider_check.miscounted({16: right, 18: wrong, 20: wrong}, {16: wrong, 18: wrong, 20: right}) == 3
+    assert divider_check.miscounted({16: right, 18: wrong, 20: right}, {16: right, 18: wrong, 20: right}) == 1
+    assert divider_check.miscounted({16: right, 18: right, 20: right}, {}) == 0

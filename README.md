@@ -18,7 +18,7 @@ bandwidth, and watches lock.
                                                     ▼
    fb ◄─ div ◄── vco (3-stage ring, band[4:0], va + vb) ─► obuf ─► clk_out ─► serializer clock load
    fb_b ◄┘ ├─► fb_clk ─► logic
-           └─► good ───► logic (win captured on the reference's rising edge)
+           └─► good ───► logic (win taken on the reference's rise, re-latched on its fall)
    bias ─► ring bias (filtered in vco), pump unit current, preset taps
    logic ─► en, preset, tap[1:0], band[4:0], trim[5:0], ratio[1:0], dual
 ```
