@@ -25,7 +25,7 @@ SOURCE_RESISTANCE = "1k"
 MEASURED_PERIODS = 3
 START_PERIODS = 1
 
-# fastest ring setting: band 0 with both controls at the top of their range
+# fastest ring setting, band 0 with both controls at the top of their range
 FAST_BAND = 0
 FAST_CONTROL = 1.35
 FAST_ORDER = (20, 18, 16)
@@ -259,7 +259,12 @@ def good_timing(header, netlist, workdir, vdd, state, fb_rise, duty):
 
 
 def fastest_run(env, cells, f_probe):
-    """Counts at each ratio with the ring itself at its fastest setting, ratios stepped in one run."""
+    """Counts at each ratio with the ring itself at its fastest setting, ratios stepped in one run.
+
+    The ring drives the divider through its own tap, so the divider sees the tap's edges and duty at
+    that speed, which a pulse source would idealise. f_probe, from a probe of the same setting, sizes
+    each ratio's segment to whole fb periods.
+    """
     vdd = env["vdd"]
     segments, start = [], 0.0
     for index, ratio in enumerate(FAST_ORDER):
