@@ -308,3 +308,30 @@ def edge_gain(offsets, charges):
         raise ValueError("edge_gain needs more than one phase offset")
     slope, _ = np.polyfit(offsets, charges, 1)
     return float(slope)
+
+
+def duty_cycles(rises, falls):
+    """High share of each whole cycle: rising edge to the next falling edge, over the rising-edge period.
+
+    Falling edges before the first rise or after the last are dropped, and every cycle must hold
+    exactly one falling edge.
+    """
+    rises = _values(rises, "duty_cycles rises")
+    falls = _values(falls, "duty_cycles falls")
+    if rises.ndim != 1 or falls.ndim != 1:
+        raise ValueError("duty_cycles takes one-dimensional edge lists")
+    if not np.all(np.isfinite(rises)) or not np.all(np.isfinite(falls)):
+        raise ValueError("duty_cycles: an edge time is not finite")
+    if rises.size < 2:
+        raise ValueError(f"duty_cycles needs at least 2 rising edges, got {rises.size}")
+    if np.any(np.diff(rises) <= 0) or np.any(np.diff(falls) <= 0):
+        raise ValueError("duty_cycles: edge times are not increasing")
+
+    # falls inside each cycle
+    first = np.searchsorted(falls, rises[:-1], side="right")
+    last = np.searchsorted(falls, rises[1:], side="left")
+    counts = last - first
+    if np.any(counts != 1):
+        cycle = int(np.flatnonzero(counts != 1)[0])
+        raise ValueError(f"duty_cycles: cycle {cycle} holds {counts[cycle]} falling edges, not 1")
+    return (falls[first] - rises[:-1]) / np.diff(rises)

@@ -9,6 +9,7 @@ from daltwin.measure import (
     average_power,
     crossings,
     drift,
+    duty_cycles,
     edge_gain,
     edge_phase_errors,
     frequency,
@@ -425,3 +426,82 @@ def test_edge_gain_needs_spread_and_pairs():
         edge_gain([0.0, 1e-11, 2e-11], [1e-15, 2e-15])
     with pytest.raises(ValueError):
         edge_gain([0.0, 1e-11, float("nan")], [1e-15, 2e-15, 3e-15])
+
+
+# duty_cycles
+
+def clock_edges(period, duty, cycles=8, start=0.3e-9):
+    rises = start + period * np.arange(cycles + 1)
+    return rises, rises[:-1] + duty * period
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_duty_known_answer(duty):
+    rises, falls = clock_edges(1e-9, duty)
+    assert duty_cycles(rises, falls) == pytest.approx([duty] * 8, abs=1e-9)
+
+
+def test_duty_of_a_sampled_square_wave():
+    # 40% high, 200 points a 1 ns cycle, 20 ps edges
+    t = np.arange(0.0, 10e-9, 5e-12)
+    phase = (t / 1e-9) % 1.0
+    v = np.clip((0.2 - np.abs(phase - 0.21)) / 0.02 + 0.5, 0.0, 1.0) * 1.8
+    rises, falls = crossings(t, v, 0.9, "rise"), crossings(t, v, 0.9, "fall")
+    assert np.mean(duty_cycles(rises, falls)) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_duty_against_a_factor_of_two():
+    # the same high time over twice the period halves the duty
+    rises, falls = clock_edges(1e-9, 0.5)
+    slow_rises, slow_falls = clock_edges(2e-9, 0.25)
+    assert np.mean(duty_cycles(slow_rises, slow_falls)) == pytest.approx(0.25, abs=1e-9)
+    assert np.mean(duty_cycles(rises, falls)) == pytest.approx(2 * np.mean(duty_cycles(slow_rises, slow_falls)))
+
+
+def test_duty_over_unequal_periods():
+    # 0.5 ns high in periods of 1 and 1.25 ns, then in the other order
+    for periods in ([1e-9, 1.25e-9], [1.25e-9, 1e-9]):
+        rises = np.concatenate(([0.0], np.cumsum(periods * 3)))
+        falls = rises[:-1] + 0.5e-9
+        expected = [0.5e-9 / period for period in periods * 3]
+        assert duty_cycles(rises, falls) == pytest.approx(expected, abs=1e-9)
+
+
+def test_duty_drops_falls_outside_the_cycles():
+    rises, falls = clock_edges(1e-9, 0.4, cycles=3)
+    falls = np.concatenate(([rises[0] - 0.5e-9], falls, [rises[-1] + 0.4e-9]))
+    assert duty_cycles(rises, falls) == pytest.approx([0.4] * 3, abs=1e-9)
+
+
+def test_duty_swapped_edges_read_the_complement():
+    rises, falls = clock_edges(1e-9, 0.4)
+    later = np.concatenate((falls, [falls[-1] + 1e-9]))
+    assert np.mean(duty_cycles(later, rises[1:])) == pytest.approx(0.6, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "case",
+    ["no-falls", "one-rise", "missing-fall", "extra-fall", "nan", "inf", "backwards", "two-dimensional"],
+)
+def test_duty_bad_input(case):
+    rises, falls = clock_edges(1e-9, 0.5)
+    if case == "no-falls":
+        falls = np.array([])
+    elif case == "one-rise":
+        rises = rises[:1]
+    elif case == "missing-fall":
+        falls = np.delete(falls, 3)
+    elif case == "extra-fall":
+        falls = np.sort(np.append(falls, rises[2] + 0.7e-9))
+    elif case == "nan":
+        falls = falls.copy()
+        falls[2] = np.nan
+    elif case == "inf":
+        rises = rises.copy()
+        rises[-1] = np.inf
+    elif case == "backwards":
+        rises = rises[::-1]
+    else:
+        rises, falls = np.vstack((rises, rises)), np.vstack((falls, falls))
+    with pytest.raises(ValueError):
+        duty_cycles(rises, falls)
