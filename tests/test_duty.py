@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -155,3 +157,18 @@ def test_check_cells(tmp_path):
         duty.check_cells(netlist)
     with pytest.raises(SystemExit):
         duty.check_cells(tmp_path / "absent.spice")
+
+
+# planted fault
+
+def test_tap_fault_still_applies():
+    root = Path(__file__).resolve().parents[1]
+    patch = (root / "tests" / "faults" / "duty_tap_ratio.patch").read_text()
+    assert patch.startswith("This patch is a deliberate test bug")
+    hunk = patch[patch.index("\n@@"):].split("\n")[2:]
+    old = [line[1:] for line in hunk if line[:1] in (" ", "-")]
+    new = [line[1:] for line in hunk if line[:1] in (" ", "+")]
+    text = (root / "analog" / "vco.spice").read_text()
+    assert "\n".join(old) in text
+    changed = [line for line in new if line not in old]
+    assert len(changed) == 1 and changed[0].startswith("XMtp1 ck_out n1 vdd vdd")
