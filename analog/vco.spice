@@ -124,13 +124,14 @@ XMpl3_4 b3_4 band4 n3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as
 
 * taps to the output buffer, the divider and a dummy
 * lvt, the pfet at the stages' length, so the threshold follows the ring's swing over supply and
-* temperature. svt taps (1 and 2 um) shifted the tap's duty by -2.5% at ff and +1.6% at ss
+* temperature. svt taps (1 and 2 um) shifted the tap's duty by -2.5% at ff and +1.6% at ss.
+* 1.85 um against 0.7 centres the duty at ss, where mismatch spreads it most
 XMtn1 ck_out n1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMtp1 ck_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.8 L=0.35 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMtp1 ck_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.85 L=0.35 nf=1 ad=0.537 as=0.537 pd=4.28 ps=4.28
 XMtn2 ck_div n2 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMtp2 ck_div n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.8 L=0.35 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMtp2 ck_div n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.85 L=0.35 nf=1 ad=0.537 as=0.537 pd=4.28 ps=4.28
 XMtn3 dummy n3 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMtp3 dummy n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.8 L=0.35 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMtp3 dummy n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.85 L=0.35 nf=1 ad=0.537 as=0.537 pd=4.28 ps=4.28
 * dummy load, the size of the output buffer input
 XMdum_n dummy_x dummy vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdum_p dummy_x dummy vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
