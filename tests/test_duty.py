@@ -53,6 +53,43 @@ def test_nearest_at_the_ends_of_the_bank():
     assert duty.nearest({31: 1.05e9, 20: 1.2e9}, 1e9) == (31, None)
 
 
+def model_ring(fastest=1.8e9, step=0.08, gain=0.3, mid=0.9):
+    """Probe stand-in: 1/f linear in the band code, frequency rising 30% a volt on the controls."""
+    runs = []
+
+    def probe(env, cells, settings, name, ratio, measure_time):
+        runs.append(list(settings))
+        return [fastest / (1 + step * band) * (1 + gain * (va - mid)) for band, va, vb in settings]
+    return probe, runs
+
+
+@pytest.mark.parametrize("fastest, band", [(1.8e9, 10), (1.5e9, 6), (2.2e9, 15)])
+def test_search_finds_the_band_and_the_control(monkeypatch, fastest, band):
+    probe, runs = model_ring(fastest)
+    monkeypatch.setattr(duty.blocks, "ring_probe", probe)
+    found, volts = duty.search(duty.Probes({}, None), 0.9)
+    assert found == band
+    # the model is linear in the controls, so the secant lands on the target
+    assert fastest / (1 + 0.08 * band) * (1 + 0.3 * (volts - 0.9)) == pytest.approx(1e9, rel=1e-4)
+    assert len(runs) <= 3
+
+
+def test_search_takes_the_neighbour_when_the_guess_misses(monkeypatch):
+    # bands 4 and 12 fit a line that puts the target on band 8, but band 9 is nearer
+    frequencies = {4: 1.3e9, 8: 1.05e9, 9: 1.005e9, 10: 0.97e9, 12: 0.84e9}
+    runs = []
+
+    def probe(env, cells, settings, name, ratio, measure_time):
+        runs.append(list(settings))
+        return [frequencies[band] * (1 + 0.3 * (va - 0.9)) for band, va, vb in settings]
+    monkeypatch.setattr(duty.blocks, "ring_probe", probe)
+    found, volts = duty.search(duty.Probes({}, None), 0.9)
+    assert found == 9
+    assert 1.005e9 * (1 + 0.3 * (volts - 0.9)) == pytest.approx(1e9, rel=1e-4)
+    assert [band for band, _, _ in runs[1]] == [8, 8, 9]
+    assert [band for band, _, _ in runs[2]] == [9, 10]
+
+
 # controls
 
 def test_second_control_steps_toward_the_target():
