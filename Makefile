@@ -4,7 +4,7 @@ CORNER ?= tt
 
 PYTHON ?= python3
 
-.PHONY: setup loop test pytest signoff logic model preset-sequence osc loop-after-fall preset-hold loop-full blocks plots
+.PHONY: setup loop test pytest signoff logic model preset-sequence osc loop-after-fall preset-hold loop-full lock-convergence loop-settle blocks plots
 
 # python packages that the benches and tests import
 setup:
@@ -50,6 +50,14 @@ preset-sequence:
 # full transistor settling, for its run time
 loop-full:
 	signoff sim $(TARGETS) loop_full --corner $(CORNER) --at ref_duty=0.505
+
+# the whole lock sequence at 20, 10 and 5 ps, each from its own start
+lock-convergence:
+	signoff sim $(TARGETS) lock_convergence --corner $(CORNER) --at ref_duty=0.505
+
+# the loop bench's block runs and settling run alone
+loop-settle:
+	signoff sim $(TARGETS) loop_settle --corner $(CORNER) --at ref_duty=0.505
 
 # block decks at every corner
 blocks:

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
 from blocks import RING_STEP, cell_library, sources, transient  # noqa: E402,F401
-from daltwin import calibration, measure  # noqa: E402
+from daltwin import calibration, measure, spice  # noqa: E402
 from daltwin.model import LoopParams, ParameterError, simulate  # noqa: E402
 from divider_check import check_divider  # noqa: E402
 
@@ -28,6 +28,10 @@ EDGE = 200e-12
 OFFSET = 5e-9
 SETTLE = 1.8e-6
 SETTLE_STEP = 100e-12
+SETTLE_FINE = 5e-12
+# fine steps from before the detectors' reference edge until the pumps have switched off
+SETTLE_WINDOW = (-0.3e-9, 1.0e-9)
+DETECTOR_LAG = 0.25e-9
 FIT_SPAN = 0.15
 MODEL_SPAN = 0.45
 MODEL_PLACEMENTS = 4
@@ -52,7 +56,13 @@ SEGMENT_END = PERIOD - QUIET + 0.2e-9
 LOCK_OFFSET = 10e-12
 WINDOW_CYCLES = 10
 DRIFT_CYCLES = 5
-FINE_STEP = 5e-12
+
+# one step for the lock run and every segment that finds its start, since a closed loop's
+# equilibrium belongs to the step that found it
+LOCK_STEP = RING_STEP
+CONVERGENCE_STEPS = (20e-12, 10e-12, 5e-12)
+CONVERGENCE_FIGURES = ("wander_ps", "drift_ps_per_cycle", "lock_phase_error_ps", "spur_dbc", "power_mw",
+                       "good_missed", "lock_phase_ps", "lock_wall_s", "lock_cpu_s")
 
 # lock point and its checks
 DRIFT_LIMIT = 1e-12
@@ -84,7 +94,29 @@ def parse_args():
                         help="settle on transistors alone instead of the two-run method")
     parser.add_argument("--behavioural", default="",
                         help="with --full: comma-separated blocks taken from benches/behavioural")
-    return parser.parse_args()
+    parser.add_argument("--lock-step", type=float, default=LOCK_STEP,
+                        help="maximum step of the lock run and the segments that find its start (s)")
+    parser.add_argument("--convergence", action="store_true",
+                        help="the whole lock sequence at each step of --steps, side by side")
+    parser.add_argument("--steps", default=",".join(f"{step:g}" for step in CONVERGENCE_STEPS),
+                        help="with --convergence: comma-separated lock steps (s)")
+    parser.add_argument("--workers", type=int, default=len(CONVERGENCE_STEPS),
+                        help="with --convergence: lock sequences run at once")
+    parser.add_argument("--settle-only", action="store_true",
+                        help="stop after the settling run")
+    parser.add_argument("--settle-step", type=float, default=SETTLE_STEP,
+                        help="maximum step of the settling run (s)")
+    parser.add_argument("--settle-fine", type=float, default=SETTLE_FINE,
+                        help="step around the detectors' reference edges in the settling run (s), 0 for none")
+    args = parser.parse_args()
+    try:
+        args.steps = [float(step) for step in args.steps.split(",") if step]
+    except ValueError:
+        fail(f"--steps {args.steps!r} is not a list of steps")
+    if not args.steps or min(args.steps + [args.lock_step, args.settle_step]) <= 0 or args.workers < 1 \
+            or args.settle_fine < 0:
+        fail("steps must be positive and --workers at least 1")
+    return args
 
 
 def fail(message):
@@ -158,8 +190,8 @@ def pll_line(skews):
             f"daltwin_pll up_skew_a={skews[0]:.6f} up_skew_b={skews[1]:.6f}")
 
 
-def loop_deck(env, cells, band, ref_delay, preset, stop, step, fine_from, initial, probes, name,
-              load=True, params=None, tap=0, *, trim, skews, keep_state=False):
+def loop_deck(env, cells, band, ref_delay, preset, stop, step, initial, probes, name,
+              load=True, params=None, tap=0, *, trim, skews, keep_state=False, extra=()):
     vdd = env["vdd"]
     high = env["duty"] * PERIOD - EDGE
     lines = [
@@ -184,10 +216,7 @@ def loop_deck(env, cells, band, ref_delay, preset, stop, step, fine_from, initia
     lines += [f"Vdual dual_src 0 {vdd}", "Rdual dual_src dual 1k",
               f"Ven en_src 0 {vdd}", "Ren en_src en 1k",
               f"Vpreset preset_src 0 {preset}", "Rpreset preset_src preset 1k"]
-    if fine_from < stop:
-        # breakpoints every fine step over the spur window, since .tran has one maximum step
-        lines += [f"Vfine fine 0 pulse(0 1 {fine_from:.6e} {FINE_STEP / 2:.3e} {FINE_STEP / 2:.3e} 0 "
-                  f"{FINE_STEP:.3e})", "Rfine fine 0 1k"]
+    lines += list(extra)
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value:.6e}")
     items = [f"v({node})={value:.9f}" for node, value in (initial or {}).items()]
@@ -198,9 +227,10 @@ def loop_deck(env, cells, band, ref_delay, preset, stop, step, fine_from, initia
     lines += [f".options method=trap klu rshunt={SHUNT:.0e}"]
 
     # a segment that a later one continues keeps every node, for its last point
+    analysis = transient(step, stop) if np.isscalar(step) else f"tran {step[0]:.4e} {stop:.6e} 0 {step[1]:.4e}"
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "save all" if keep_state else "save " + " ".join(probes),
-              transient(step, stop), f"wrdata {name}0.dat " + " ".join(probes)]
+              analysis, f"wrdata {name}0.dat " + " ".join(probes)]
     if keep_state:
         lines += ["set filetype=binary", f"write {name}.raw"]
     lines += ["quit", ".endc", ".end"]
@@ -246,7 +276,7 @@ def carried_state(last):
         node = match.group(1) if match else name
         if name.lower() == "time" or "#" in node or "(" in node:
             continue
-        if node in ("vdd", "fine", "0") or node.endswith("_src"):
+        if node in ("vdd", "0") or node.endswith("_src"):
             continue
         state[node] = value
     if not {"xpll.va", "xpll.vb", "xpll.vi", "xpll.fb"} <= set(state):
@@ -286,7 +316,17 @@ def cycle_mean(data, node, start, stop):
     return measure.window_mean(data["time"], data[node], start, stop)
 
 
-def settling_run(env, netlist, band, trim, skews, fit, skew, mode):
+def detector_windows(ref_delay, duty, start, stop, step):
+    """Breakpoint source for fine steps around every rising and falling reference edge at the
+    detectors between start and stop."""
+    rises = ref_delay + EDGE / 2 + PERIOD * np.arange(np.ceil((start - ref_delay) / PERIOD),
+                                                      np.floor((stop - ref_delay) / PERIOD) + 1)
+    edges = np.concatenate([rises, rises + duty * PERIOD]) + DETECTOR_LAG
+    edges = edges[(edges + SETTLE_WINDOW[0] > start) & (edges + SETTLE_WINDOW[1] < stop)]
+    return blocks.fine_windows("fine", edges, SETTLE_WINDOW, step)
+
+
+def settling_run(env, netlist, band, trim, skews, fit, skew, mode, step=SETTLE_STEP, fine=SETTLE_FINE):
     # fitted ring and divider, the rest on transistors
     vdd = env["vdd"]
     fitted = STAND_INS / "fitted"
@@ -300,9 +340,11 @@ def settling_run(env, netlist, band, trim, skews, fit, skew, mode):
     first_rise = target_fb - OFFSET
     release = release_time(first_rise, env["duty"], mode)
     stop = release + SETTLE + WINDOW_CYCLES * PERIOD + 2e-9
-    data, _ = loop_deck(env, cells, band, first_rise % PERIOD, release_source(vdd, release), stop,
-                        SETTLE_STEP, stop, {"xpll.xvco.x": 0.0, "xpll.xvco.y": -1.0}, PROBES,
-                        "settle", load=False, params=params, trim=trim, skews=skews)
+    ref_delay = first_rise % PERIOD
+    extra = detector_windows(ref_delay, env["duty"], release, stop, fine) if fine else []
+    data, _ = loop_deck(env, cells, band, ref_delay, release_source(vdd, release), stop,
+                        (fine, step) if fine else step, {"xpll.xvco.x": 0.0, "xpll.xvco.y": -1.0},
+                        PROBES, "settle", load=False, params=params, trim=trim, skews=skews, extra=extra)
     ref, errors = phase_errors(data, vdd)
     np.savetxt(env["dir"] / "phase_error.csv", np.column_stack([ref - release, errors]),
                delimiter=",", header="time_after_release_s,phase_error_s", comments="")
@@ -453,13 +495,13 @@ def continued(state, data, cycles, control_lock, phase_target, lag, ahead=0):
     return initial, source, rise
 
 
-def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag, fit, caps, icp):
+def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag, fit, caps, icp, step):
     vdd = env["vdd"]
 
     # ring from its operating point, reference held low and detectors disarmed
     initial = {f"xpll.{node}": value for node, value in controls.items()}
     initial |= RING_START | DISARMED
-    _, tail = loop_deck(env, cells, band, 1.0, "0", START_RUN, RING_STEP, START_RUN, initial, PROBES,
+    _, tail = loop_deck(env, cells, band, 1.0, "0", START_RUN, step, initial, PROBES,
                         "lock_start", trim=trim, skews=skews, keep_state=True)
 
     # the band bank's unused plates float; from the operating point those of the stages that start
@@ -468,7 +510,7 @@ def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag
     state, lifts = lifted(*kept_state(tail))
 
     # free run on the lifted ring: its frequency and the divider's phase at the settled controls
-    data, tail = loop_deck(env, cells, band, 1.0, "0", FREE_RUN, RING_STEP, FREE_RUN, state, PROBES,
+    data, tail = loop_deck(env, cells, band, 1.0, "0", FREE_RUN, step, state, PROBES,
                            "lock_free", trim=trim, skews=skews, keep_state=True)
     state, _ = kept_state(tail)
     held = caps["c1_f"] * data["v(xpll.vi)"] + caps["c2_f"] * (data["v(xpll.va)"] + data["v(xpll.vb)"])
@@ -491,7 +533,7 @@ def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag
     # each placement takes the receiver delay from the segment before it, because the
     # transistor divider loads ref and the settling run's stand-in does not
     stop = first_rise + (TRIAL_CYCLES - 1) * PERIOD + SEGMENT_END
-    data, tail = loop_deck(env, cells, band, source, "0", stop, RING_STEP, stop, initial, PROBES,
+    data, tail = loop_deck(env, cells, band, source, "0", stop, step, initial, PROBES,
                            "lock_trial", trim=trim, skews=skews, keep_state=True)
     state, _ = kept_state(tail)
     cycles = segment_cycles(data, vdd, caps, skip=SKIP_EDGES)
@@ -503,7 +545,7 @@ def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag
         phase_lock, control_lock = equilibrium(cycles, fit, gain, count)
         initial, source, rise = continued(state, data, cycles, control_lock, phase_lock, lag)
         stop = rise + (CHECK_CYCLES - 1) * PERIOD + SEGMENT_END
-        data, tail = loop_deck(env, cells, band, source, "0", stop, RING_STEP, stop, initial, PROBES,
+        data, tail = loop_deck(env, cells, band, source, "0", stop, step, initial, PROBES,
                                f"lock_check{attempt}", trim=trim, skews=skews, keep_state=True)
         state, _ = kept_state(tail)
         # the first cycle after a continuation carries the step in the controls and the reference
@@ -524,7 +566,7 @@ def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag
     initial, source, rise = continued(state, data, cycles, control_lock, phase_lock + LOCK_OFFSET, lag)
     window = rise + 0.5 * PERIOD
     stop = window + WINDOW_CYCLES * PERIOD + 1e-9
-    data, _ = loop_deck(env, cells, band, source, "0", stop, RING_STEP, window, initial, LOCK_PROBES,
+    data, _ = loop_deck(env, cells, band, source, "0", stop, step, initial, LOCK_PROBES,
                         "lock", trim=trim, skews=skews)
     point = {"phase": phase_lock, "control": control_lock, "gain": gain, "lag": lag,
              "lift": max(lifts.values(), default=0.0), "lifted": len(lifts),
@@ -561,7 +603,7 @@ def full_run(env, netlist, band, behavioural, mode, trim, skews):
     cells = cell_library(netlist, swaps, env["dir"], "cells_full")
     initial = {"xpll.xvco.x": 1.0, "xpll.xvco.y": 0.0} if "vco" in behavioural else RING_START
     hold = 100e-9
-    start, _ = loop_deck(env, cells, band, 0.0, str(vdd), hold, RING_STEP, hold, initial,
+    start, _ = loop_deck(env, cells, band, 0.0, str(vdd), hold, RING_STEP, initial,
                          ["v(xpll.fb)"], "full_start", trim=trim, skews=skews)
     fb = rising(start, "v(xpll.fb)", vdd)
     fb = fb[fb > 60e-9]
@@ -572,25 +614,105 @@ def full_run(env, netlist, band, behavioural, mode, trim, skews):
     settle_end = release + SETTLE
     stop = settle_end + WINDOW_CYCLES * PERIOD + 2e-9
     data, _ = loop_deck(env, cells, band, first_rise % PERIOD, release_source(vdd, release), stop,
-                        RING_STEP, settle_end, initial, LOCK_PROBES, "full", trim=trim, skews=skews)
+                        RING_STEP, initial, LOCK_PROBES, "full", trim=trim, skews=skews)
     ref, errors = phase_errors(data, vdd)
     np.savetxt(env["dir"] / "phase_error.csv", np.column_stack([ref - release, errors]),
                delimiter=",", header="time_after_release_s,phase_error_s", comments="")
     return data, settle_end, errors[-WINDOW_CYCLES:]
 
 
-def report_output(data, window, vdd):
+def output_figures(data, window, vdd):
     out = rising(data, "v(clk_out)", vdd)
     out = out[out > window]
     power = measure.average_power(data["time"], data["i(vdd)"], vdd, window, data["time"][-1])
-    print(f"spur_dbc = {measure.spur_dbc(out, F_REF):.2f}")
-    print(f"power_mw = {1e3 * power:.4f}")
+    return {"spur_dbc": f"{measure.spur_dbc(out, F_REF):.2f}", "power_mw": f"{1e3 * power:.4f}"}
+
+
+def lock_figures(data, window, vdd):
+    """Lock run figures by name, and what the run failed."""
+    ref, errors = phase_errors(data, vdd)
+    if errors.size < WINDOW_CYCLES + 1:
+        fail(f"only {errors.size} detector edges in the transistor run")
+    recent = errors[-WINDOW_CYCLES:]
+    correction = errors[0] - np.mean(errors[-DRIFT_CYCLES:])
+    figures = {
+        "lock_first_error_ps": f"{1e12 * errors[0]:.3f}",
+        "lock_correction_ps": f"{1e12 * correction:.3f}",
+        "wander_ps": f"{1e12 * measure.wander(recent, WINDOW_CYCLES):.3f}",
+        "drift_ps_per_cycle": f"{1e12 * measure.drift(recent, DRIFT_CYCLES):.3f}",
+        "lock_phase_error_ps": f"{1e12 * measure.static_phase_error(recent):.3f}",
+    } | output_figures(data, window, vdd)
+    good_cycles, good_missed = good_check(data, vdd)
+    figures |= {"good_cycles": str(good_cycles), "good_missed": str(good_missed)}
+
+    problems = []
+    counts = ring_counts(data, vdd)
+    if any(count != RATIO for count in counts[1:]):
+        problems.append(f"ring cycles per fb period {counts}, expected {RATIO}")
+    if correction <= 0:
+        problems.append("the transistor run did not correct the phase offset toward lock")
+    if good_missed:
+        problems.append(f"good was low before {good_missed} of {good_cycles} reference edges in lock")
+    return figures, problems
+
+
+def lock_sequence(env, cells, band, trim, skews, settled, settling, fit, lf, icp, step):
+    """The lock run and its start segments at one step: figures by name, and what failed."""
+    start_wall, start_cpu = time.time(), spice.thread_cpu_seconds()
+    start = lock_controls(settled, fit)
+    data, window, trials, point = lock_run(env, cells, band, trim, skews, start,
+                                           float(np.mean(settling["recent"])), settling["receiver_delay"],
+                                           fit, lf, icp, step)
+    figures = {
+        "ring_lifted_nodes": str(point["lifted"]),
+        "ring_lift_mv": f"{1e3 * point['lift']:.1f}",
+        "ring_free_offset_mhz": f"{1e-6 * (point['free'] - TARGET):.4f}",
+        "pump_charge_gain_pct": f"{100 * point['gain'] / (2 * icp):.1f}",
+    }
+    for index, trial in enumerate(trials):
+        figures |= {
+            f"lock_point{index}_phase_ps": f"{1e12 * trial['phase']:.3f}",
+            f"lock_point{index}_vi_mv": f"{1e3 * trial['control']:.3f}",
+            f"lock_check{index}_placed_ps": f"{1e12 * trial['placed']:.3f}",
+            f"lock_check{index}_drift_ps_per_cycle": f"{1e12 * trial['drift']:.3f}",
+        }
+    figures |= {
+        "lock_phase_ps": f"{1e12 * point['phase']:.3f}",
+        "lock_vi_mv": f"{1e3 * point['control']:.3f}",
+        "lock_receiver_delay_ps": f"{1e12 * point['lag']:.2f}",
+        "lock_step_ps": f"{1e12 * step:g}",
+    }
+    found, problems = lock_figures(data, window, env["vdd"])
+    figures |= found
+    figures["lock_wall_s"] = f"{time.time() - start_wall:.1f}"
+    figures["lock_cpu_s"] = f"{spice.thread_cpu_seconds() - start_cpu:.1f}"
+    return figures, problems
+
+
+def convergence(env, cells, band, trim, skews, settled, settling, fit, lf, icp, steps, workers):
+    # each step from its own start, in its own folder; the finest first, since it takes longest
+    def one(step):
+        own = dict(env, dir=env["dir"] / f"lock_{1e12 * step:g}ps")
+        own["dir"].mkdir(parents=True, exist_ok=True)
+        return lock_sequence(own, cells, band, trim, skews, settled, settling, fit, lf, icp, step)
+
+    order = sorted(steps)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(zip(order, pool.map(one, order)))
+    problems = []
+    for step in sorted(steps, reverse=True):
+        figures, failed = results[step]
+        for key in CONVERGENCE_FIGURES:
+            print(f"step{1e12 * step:g}_{key} = {figures[key]}")
+        problems += [f"at {1e12 * step:g} ps: {problem}" for problem in failed]
+    return problems
 
 
 def main():
     start_wall, start_cpu = time.time(), blocks.cpu_seconds()
     args = parse_args()
     env = environment()
+    env["dir"] = env["dir"].resolve()
     env["dir"].mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
     cells = cell_library(env["netlist"], {}, env["dir"])
@@ -631,7 +753,8 @@ def main():
         data, window, recent = full_run(env, env["netlist"], band, behavioural, args.release, trim, skews)
         print(f"wander_ps = {1e12 * measure.wander(recent, WINDOW_CYCLES):.3f}")
         print(f"static_phase_error_ps = {1e12 * measure.static_phase_error(recent):.3f}")
-        report_output(data, window, vdd)
+        for key, value in output_figures(data, window, vdd).items():
+            print(f"{key} = {value}")
         return
 
     lf = blocks.filter_values(env, cells)
@@ -643,70 +766,55 @@ def main():
 
     # settling run, and beside it the pump's charge per edge into the filter; the settling run's
     # ring is a fitted stand-in without input capacitance, so the filter alone is the load
+    settle_wall, settle_cpu = time.time(), spice.thread_cpu_seconds()
+    model_wanted = not (args.convergence or args.settle_only)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        edge_job = pool.submit(blocks.pump_edge_gain, env, cells, trim)
-        settling = settling_run(env, env["netlist"], band, trim, skews, fit, skew, args.release)
-        edge = edge_job.result()
-    edge_gain = blocks.edge_share(edge["gain_a"], volts, curve["a"], vdd / 2)
-    print(f"pump_edge_gain_pct = {100 * edge_gain:.1f}")
+        edge_job = pool.submit(blocks.pump_edge_gain, env, cells, trim) if model_wanted else None
+        settling = settling_run(env, env["netlist"], band, trim, skews, fit, skew, args.release,
+                                args.settle_step, args.settle_fine)
+        edge = edge_job.result() if model_wanted else None
     recent, settled = settling["recent"], settling["settled"]
+    print(f"settle_step_ps = {1e12 * args.settle_step:g}")
+    print(f"settle_fine_step_ps = {1e12 * args.settle_fine:g}")
     print(f"static_phase_error_ps = {1e12 * measure.static_phase_error(recent):.3f}")
     print(f"settle_wander_ps = {1e12 * measure.wander(recent, WINDOW_CYCLES):.3f}")
     for node, value in settled.items():
         print(f"{node}_settled_v = {value:.4f}")
     print(f"receiver_delay_ps = {1e12 * settling['receiver_delay']:.2f}")
-
-    # the model on the same settling
-    params = model_params(env, fit, trim, (volts, curve), mismatch, lf, skew, edge_gain)
-    gap, trace = model_error(params, settling)
-    np.savetxt(env["dir"] / "model_phase_error.csv",
-               np.column_stack([trace.times + settling["first"] - settling["release"], trace.phase_error]),
-               delimiter=",", header="time_after_release_s,phase_error_s", comments="")
-    print(f"settle_peak_ps = {1e12 * np.max(np.abs(settling['response'])):.1f}")
-    print(f"model_error_pct = {100 * gap:.2f}")
+    print(f"settle_wall_s = {time.time() - settle_wall:.1f}")
+    print(f"settle_cpu_s = {spice.thread_cpu_seconds() - settle_cpu:.1f}")
+    if args.settle_only:
+        print(f"settle_last_errors_ps = {' '.join(f'{1e12 * error:.1f}' for error in settling['response'][-15:])}")
+        return
 
     # transistors alone from the transistor loop's own lock point
     icp = 0.25 * sum(float(np.interp(settled["vi"], volts, curve[pump][side]))
                      for pump in ("a", "b") for side in ("up", "dn"))
     print(f"icp_ua = {1e6 * icp:.3f}")
-    start = lock_controls(settled, fit)
-    data, window, trials, point = lock_run(env, cells, band, trim, skews, start, float(np.mean(recent)),
-                                           settling["receiver_delay"], fit, lf, icp)
-    print(f"ring_lifted_nodes = {point['lifted']}")
-    print(f"ring_lift_mv = {1e3 * point['lift']:.1f}")
-    print(f"ring_free_offset_mhz = {1e-6 * (point['free'] - TARGET):.4f}")
-    print(f"pump_charge_gain_pct = {100 * point['gain'] / (2 * icp):.1f}")
-    for index, trial in enumerate(trials):
-        print(f"lock_point{index}_phase_ps = {1e12 * trial['phase']:.3f}")
-        print(f"lock_point{index}_vi_mv = {1e3 * trial['control']:.3f}")
-        print(f"lock_check{index}_placed_ps = {1e12 * trial['placed']:.3f}")
-        print(f"lock_check{index}_drift_ps_per_cycle = {1e12 * trial['drift']:.3f}")
-    print(f"lock_phase_ps = {1e12 * point['phase']:.3f}")
-    print(f"lock_vi_mv = {1e3 * point['control']:.3f}")
-    print(f"lock_receiver_delay_ps = {1e12 * point['lag']:.2f}")
+    if args.convergence:
+        problems = convergence(env, cells, band, trim, skews, settled, settling, fit, lf, icp, args.steps,
+                               args.workers)
+    else:
+        # the model on the same settling
+        edge_gain = blocks.edge_share(edge["gain_a"], volts, curve["a"], vdd / 2)
+        print(f"pump_edge_gain_pct = {100 * edge_gain:.1f}")
+        params = model_params(env, fit, trim, (volts, curve), mismatch, lf, skew, edge_gain)
+        gap, trace = model_error(params, settling)
+        np.savetxt(env["dir"] / "model_phase_error.csv",
+                   np.column_stack([trace.times + settling["first"] - settling["release"], trace.phase_error]),
+                   delimiter=",", header="time_after_release_s,phase_error_s", comments="")
+        print(f"settle_peak_ps = {1e12 * np.max(np.abs(settling['response'])):.1f}")
+        print(f"model_error_pct = {100 * gap:.2f}")
 
-    ref, errors = phase_errors(data, vdd)
-    if errors.size < WINDOW_CYCLES + 1:
-        fail(f"only {errors.size} detector edges in the transistor run")
-    counts = ring_counts(data, vdd)
-    if any(count != RATIO for count in counts[1:]):
-        fail(f"ring cycles per fb period {counts}, expected {RATIO}")
-    correction = errors[0] - np.mean(errors[-DRIFT_CYCLES:])
-    print(f"lock_first_error_ps = {1e12 * errors[0]:.3f}")
-    print(f"lock_correction_ps = {1e12 * correction:.3f}")
-    print(f"wander_ps = {1e12 * measure.wander(errors[-WINDOW_CYCLES:], WINDOW_CYCLES):.3f}")
-    print(f"drift_ps_per_cycle = {1e12 * measure.drift(errors[-WINDOW_CYCLES:], DRIFT_CYCLES):.3f}")
-    report_output(data, window, vdd)
+        figures, problems = lock_sequence(env, cells, band, trim, skews, settled, settling, fit, lf, icp,
+                                          args.lock_step)
+        for key, value in figures.items():
+            print(f"{key} = {value}")
 
-    good_cycles, good_missed = good_check(data, vdd)
-    print(f"good_cycles = {good_cycles}")
-    print(f"good_missed = {good_missed}")
     print(f"loop_wall_s = {time.time() - start_wall:.1f}")
     print(f"loop_cpu_s = {blocks.cpu_seconds() - start_cpu:.1f}")
-    if correction <= 0:
-        fail("the transistor run did not correct the phase offset toward lock")
-    if good_missed:
-        fail(f"good was low before {good_missed} of {good_cycles} reference edges in lock")
+    if problems:
+        fail("; ".join(problems))
 
 
 if __name__ == "__main__":

@@ -2,10 +2,13 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 
 # the kit's model bins take the width per finger, as HSPICE does, so every run sets hsa
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+
+_usage = threading.local()
 
 FAILURE = re.compile(r"^\s*(error|fatal)|aborted|timestep too small|simulation interrupted",
                      re.M | re.I)
@@ -22,6 +25,11 @@ def prepare(folder):
     os.replace(temporary, path)
 
 
+def thread_cpu_seconds():
+    """CPU time of every ngspice run that this thread has finished."""
+    return getattr(_usage, "seconds", 0.0)
+
+
 def run(deck, log=None):
     """Run one deck in batch mode in its own folder; RuntimeError on any failure."""
     deck = Path(deck).resolve()
@@ -29,13 +37,19 @@ def run(deck, log=None):
     prepare(deck.parent)
     try:
         with log.open("w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                                    stderr=subprocess.STDOUT, check=False)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                                       stderr=subprocess.STDOUT)
     except OSError as error:
         raise RuntimeError(f"ngspice did not start: {error}") from None
+
+    # reaped here rather than by Popen, for the child's own CPU time
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _usage.seconds = thread_cpu_seconds() + usage.ru_utime + usage.ru_stime
+
     text = log.read_text(errors="replace")
     found = FAILURE.search(text)
-    if result.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit {result.returncode}"
+    if process.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit {process.returncode}"
         raise RuntimeError(f"ngspice failed on {deck} ({reason}), see {log}")
     return text

@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -448,3 +450,80 @@ def test_kept_state_lows_over_the_last_look():
     # the deeper swing early in the run is outside the look window
     assert lows["xpll.xvco.b2_4"] == pytest.approx(-0.5, abs=1e-3)
     assert "i(vdd)" not in state and "vdd" not in lows
+
+
+def window_starts(lines):
+    # first breakpoint of each window in a fine_windows source
+    text = " ".join(line.lstrip("+ ").replace("pwl(", "").rstrip(")") for line in lines[1:-1])
+    values = np.array(text.split(), dtype=float)
+    times = values[0::2][1:]
+    return times[np.concatenate(([True], np.diff(times) > 50e-12))], times
+
+
+def test_detector_windows_cover_both_reference_edges():
+    lines = loop.detector_windows(3e-9, 0.505, 20e-9, 100e-9, 5e-12)
+    starts, times = window_starts(lines)
+    rises = 3e-9 + loop.EDGE / 2 + loop.DETECTOR_LAG + loop.PERIOD * np.arange(1, 5)
+    expected = np.sort(np.concatenate([rises, rises + 0.505 * loop.PERIOD])) + loop.SETTLE_WINDOW[0]
+    assert starts == pytest.approx(expected, abs=1e-12)
+    inside = np.diff(times)[np.diff(times) < 50e-12]
+    assert inside == pytest.approx(5e-12, abs=1e-12)
+    assert times.size == expected.size * (round((loop.SETTLE_WINDOW[1] - loop.SETTLE_WINDOW[0]) / 5e-12) + 1)
+
+
+def test_detector_windows_stay_inside_the_run():
+    starts, times = window_starts(loop.detector_windows(3e-9, 0.495, 40.5e-9, 80e-9, 10e-12))
+    assert times.min() > 40.5e-9 and times.max() < 80e-9
+    assert starts.size == 4
+
+
+def lock_waves(errors, step_out=1e-9, current=-1.5e-3):
+    # ref at 50 MHz, fb lagging by errors, clk_out at 20 edges a fb period
+    time = np.arange(0, 10e-9 + loop.PERIOD * len(errors), TIME_STEP)
+    rises = 5e-9 + loop.PERIOD * np.arange(len(errors))
+    fb = rises + np.asarray(errors)
+    out = (fb[:, None] + step_out * np.arange(20)[None, :]).ravel()
+    return {"time": time, "v(xpll.ref)": square(time, rises, rises + 10e-9),
+            "v(xpll.fb)": square(time, fb, fb + 10e-9), "v(clk_out)": square(time, out, out + 0.5e-9),
+            "v(good)": VDD * np.ones_like(time), "i(vdd)": current * np.ones_like(time)}
+
+
+def test_lock_figures_read_a_settling_phase():
+    errors = 30e-12 + 10e-12 * 0.5 ** np.arange(12)
+    figures, problems = loop.lock_figures(lock_waves(errors), 14e-9, VDD)
+    assert problems == []
+    assert float(figures["lock_phase_error_ps"]) == pytest.approx(1e12 * np.mean(errors[-10:]), abs=0.05)
+    assert float(figures["wander_ps"]) == pytest.approx(1e12 * np.max(np.abs(errors[-10:] - np.mean(errors[-10:]))), abs=0.05)
+    assert float(figures["lock_correction_ps"]) > 0
+    assert float(figures["power_mw"]) == pytest.approx(2.7, rel=1e-3)
+    assert figures["good_missed"] == "0"
+
+
+def test_lock_figures_see_a_phase_walking_away():
+    errors = 30e-12 - 10e-12 * 0.5 ** np.arange(12)
+    figures, problems = loop.lock_figures(lock_waves(errors), 14e-9, VDD)
+    assert float(figures["lock_correction_ps"]) < 0
+    assert any("did not correct" in problem for problem in problems)
+
+
+def test_lock_figures_see_a_wrong_ring_count():
+    _, problems = loop.lock_figures(lock_waves(np.full(12, 20e-12), step_out=1.1e-9), 14e-9, VDD)
+    assert any("ring cycles per fb period" in problem for problem in problems)
+
+
+def test_lock_figures_without_edges_fail():
+    data = lock_waves(np.full(12, 20e-12))
+    data["v(xpll.fb)"] = np.zeros_like(data["time"])
+    with pytest.raises(SystemExit):
+        loop.lock_figures(data, 14e-9, VDD)
+
+
+def test_thread_cpu_counts_this_thread_only(tmp_path):
+    deck = tmp_path / "work.sp"
+    deck.write_text("work deck\nV1 a 0 sin(0 1 1e6)\nR1 a b 1k\nC1 b 0 1n\n"
+                    ".control\ntran 1n 0.5m\nquit\n.endc\n.end\n")
+    before = spice.thread_cpu_seconds()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        other = pool.submit(lambda: (spice.run(deck), spice.thread_cpu_seconds())[1]).result()
+    assert other > 0.05
+    assert spice.thread_cpu_seconds() == before
