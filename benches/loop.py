@@ -27,11 +27,9 @@ EDGE = 200e-12
 # settling run and its model
 OFFSET = 5e-9
 SETTLE = 1.8e-6
-SETTLE_STEP = 100e-12
-SETTLE_FINE = 5e-12
-# fine steps from before the detectors' reference edge until the pumps have switched off
-SETTLE_WINDOW = (-0.3e-9, 1.0e-9)
-DETECTOR_LAG = 0.25e-9
+# at 100 ps the pumps' short pulses are integrated coarsely enough that the loop falls into a
+# limit cycle at ss and ff, with the phase error jumping by some 30 ps from cycle to cycle
+SETTLE_STEP = 50e-12
 FIT_SPAN = 0.15
 MODEL_SPAN = 0.45
 MODEL_PLACEMENTS = 4
@@ -106,15 +104,12 @@ def parse_args():
                         help="stop after the settling run")
     parser.add_argument("--settle-step", type=float, default=SETTLE_STEP,
                         help="maximum step of the settling run (s)")
-    parser.add_argument("--settle-fine", type=float, default=SETTLE_FINE,
-                        help="step around the detectors' reference edges in the settling run (s), 0 for none")
     args = parser.parse_args()
     try:
         args.steps = [float(step) for step in args.steps.split(",") if step]
     except ValueError:
         fail(f"--steps {args.steps!r} is not a list of steps")
-    if not args.steps or min(args.steps + [args.lock_step, args.settle_step]) <= 0 or args.workers < 1 \
-            or args.settle_fine < 0:
+    if not args.steps or min(args.steps + [args.lock_step, args.settle_step]) <= 0 or args.workers < 1:
         fail("steps must be positive and --workers at least 1")
     return args
 
@@ -191,7 +186,7 @@ def pll_line(skews):
 
 
 def loop_deck(env, cells, band, ref_delay, preset, stop, step, initial, probes, name,
-              load=True, params=None, tap=0, *, trim, skews, keep_state=False, extra=()):
+              load=True, params=None, tap=0, *, trim, skews, keep_state=False):
     vdd = env["vdd"]
     high = env["duty"] * PERIOD - EDGE
     lines = [
@@ -216,7 +211,6 @@ def loop_deck(env, cells, band, ref_delay, preset, stop, step, initial, probes, 
     lines += [f"Vdual dual_src 0 {vdd}", "Rdual dual_src dual 1k",
               f"Ven en_src 0 {vdd}", "Ren en_src en 1k",
               f"Vpreset preset_src 0 {preset}", "Rpreset preset_src preset 1k"]
-    lines += list(extra)
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value:.6e}")
     items = [f"v({node})={value:.9f}" for node, value in (initial or {}).items()]
@@ -227,10 +221,9 @@ def loop_deck(env, cells, band, ref_delay, preset, stop, step, initial, probes, 
     lines += [f".options method=trap klu rshunt={SHUNT:.0e}"]
 
     # a segment that a later one continues keeps every node, for its last point
-    analysis = transient(step, stop) if np.isscalar(step) else f"tran {step[0]:.4e} {stop:.6e} 0 {step[1]:.4e}"
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "save all" if keep_state else "save " + " ".join(probes),
-              analysis, f"wrdata {name}0.dat " + " ".join(probes)]
+              transient(step, stop), f"wrdata {name}0.dat " + " ".join(probes)]
     if keep_state:
         lines += ["set filetype=binary", f"write {name}.raw"]
     lines += ["quit", ".endc", ".end"]
@@ -316,17 +309,7 @@ def cycle_mean(data, node, start, stop):
     return measure.window_mean(data["time"], data[node], start, stop)
 
 
-def detector_windows(ref_delay, duty, start, stop, step):
-    """Breakpoint source for fine steps around every rising and falling reference edge at the
-    detectors between start and stop."""
-    rises = ref_delay + EDGE / 2 + PERIOD * np.arange(np.ceil((start - ref_delay) / PERIOD),
-                                                      np.floor((stop - ref_delay) / PERIOD) + 1)
-    edges = np.concatenate([rises, rises + duty * PERIOD]) + DETECTOR_LAG
-    edges = edges[(edges + SETTLE_WINDOW[0] > start) & (edges + SETTLE_WINDOW[1] < stop)]
-    return blocks.fine_windows("fine", edges, SETTLE_WINDOW, step)
-
-
-def settling_run(env, netlist, band, trim, skews, fit, skew, mode, step=SETTLE_STEP, fine=SETTLE_FINE):
+def settling_run(env, netlist, band, trim, skews, fit, skew, mode, step=SETTLE_STEP):
     # fitted ring and divider, the rest on transistors
     vdd = env["vdd"]
     fitted = STAND_INS / "fitted"
@@ -340,11 +323,9 @@ def settling_run(env, netlist, band, trim, skews, fit, skew, mode, step=SETTLE_S
     first_rise = target_fb - OFFSET
     release = release_time(first_rise, env["duty"], mode)
     stop = release + SETTLE + WINDOW_CYCLES * PERIOD + 2e-9
-    ref_delay = first_rise % PERIOD
-    extra = detector_windows(ref_delay, env["duty"], release, stop, fine) if fine else []
-    data, _ = loop_deck(env, cells, band, ref_delay, release_source(vdd, release), stop,
-                        (fine, step) if fine else step, {"xpll.xvco.x": 0.0, "xpll.xvco.y": -1.0},
-                        PROBES, "settle", load=False, params=params, trim=trim, skews=skews, extra=extra)
+    data, _ = loop_deck(env, cells, band, first_rise % PERIOD, release_source(vdd, release), stop, step,
+                        {"xpll.xvco.x": 0.0, "xpll.xvco.y": -1.0}, PROBES, "settle", load=False,
+                        params=params, trim=trim, skews=skews)
     ref, errors = phase_errors(data, vdd)
     np.savetxt(env["dir"] / "phase_error.csv", np.column_stack([ref - release, errors]),
                delimiter=",", header="time_after_release_s,phase_error_s", comments="")
@@ -771,11 +752,10 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         edge_job = pool.submit(blocks.pump_edge_gain, env, cells, trim) if model_wanted else None
         settling = settling_run(env, env["netlist"], band, trim, skews, fit, skew, args.release,
-                                args.settle_step, args.settle_fine)
+                                args.settle_step)
         edge = edge_job.result() if model_wanted else None
     recent, settled = settling["recent"], settling["settled"]
     print(f"settle_step_ps = {1e12 * args.settle_step:g}")
-    print(f"settle_fine_step_ps = {1e12 * args.settle_fine:g}")
     print(f"static_phase_error_ps = {1e12 * measure.static_phase_error(recent):.3f}")
     print(f"settle_wander_ps = {1e12 * measure.wander(recent, WINDOW_CYCLES):.3f}")
     for node, value in settled.items():

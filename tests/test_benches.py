@@ -452,31 +452,6 @@ def test_kept_state_lows_over_the_last_look():
     assert "i(vdd)" not in state and "vdd" not in lows
 
 
-def window_starts(lines):
-    # first breakpoint of each window in a fine_windows source
-    text = " ".join(line.lstrip("+ ").replace("pwl(", "").rstrip(")") for line in lines[1:-1])
-    values = np.array(text.split(), dtype=float)
-    times = values[0::2][1:]
-    return times[np.concatenate(([True], np.diff(times) > 50e-12))], times
-
-
-def test_detector_windows_cover_both_reference_edges():
-    lines = loop.detector_windows(3e-9, 0.505, 20e-9, 100e-9, 5e-12)
-    starts, times = window_starts(lines)
-    rises = 3e-9 + loop.EDGE / 2 + loop.DETECTOR_LAG + loop.PERIOD * np.arange(1, 5)
-    expected = np.sort(np.concatenate([rises, rises + 0.505 * loop.PERIOD])) + loop.SETTLE_WINDOW[0]
-    assert starts == pytest.approx(expected, abs=1e-12)
-    inside = np.diff(times)[np.diff(times) < 50e-12]
-    assert inside == pytest.approx(5e-12, abs=1e-12)
-    assert times.size == expected.size * (round((loop.SETTLE_WINDOW[1] - loop.SETTLE_WINDOW[0]) / 5e-12) + 1)
-
-
-def test_detector_windows_stay_inside_the_run():
-    starts, times = window_starts(loop.detector_windows(3e-9, 0.495, 40.5e-9, 80e-9, 10e-12))
-    assert times.min() > 40.5e-9 and times.max() < 80e-9
-    assert starts.size == 4
-
-
 def lock_waves(errors, step_out=1e-9, current=-1.5e-3):
     # ref at 50 MHz, fb lagging by errors, clk_out at 20 edges a fb period
     time = np.arange(0, 10e-9 + loop.PERIOD * len(errors), TIME_STEP)
