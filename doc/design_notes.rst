@@ -77,12 +77,12 @@ the plan allows a run, so the loop bench uses the two-run method.
      - Gives
    * - settling run
      - receiver, PFDs, pumps, filter, bias; ring and divider are stand-ins fitted at the corner
-     - 1.8 us from preset release, 100 ps maximum step
+     - 1.8 us from preset release, 50 ps maximum step
      - static_phase_error_ps, settled va, vb, vi
    * - lock run
      - every block, with the serializer load
-     - 10.5 reference cycles from the settled state, 20 ps maximum step throughout (the 5 ps
-       source meant for the spur window adds no breakpoints, see design failures)
+     - 10.5 reference cycles from the settled state, 20 ps maximum step, the same in every
+       segment that finds its start
      - wander_ps, spur_dbc, power_mw, ring count, sign of the correction
 
 The fitted ring integrates the divided phase directly. Its frequency is the quadratic through three
@@ -109,6 +109,70 @@ The first form of the bench started from the settled state of the fitted ring, w
 moved by a six-cycle trial. At tt it drifted -4.6 and -4.4 ps a cycle over its ten cycles (wander
 20.7 and 20.8 ps at trim 16, ``/work/runs/loop/before_tt`` of that session), because the trial was
 taken while the loop was still correcting.
+
+Time step of the lock run
+-------------------------
+
+A closed loop's equilibrium belongs to the step that found it, so the lock run and every segment
+before it use one maximum step (``--lock-step`` of ``benches/loop.py``), and ``loop`` prints it
+(``lock_step_ps``) beside the lock figures. ``make lock-convergence`` runs the whole lock sequence at
+20, 10 and 5 ps, each from its own start, after one set of block runs and one settling run, at duty
+50.5%. It was run at tt and ss (``build/signoff/targets.sim.lock_convergence*`` of this landing,
+copied to ``/work/runs/step/conv_tt`` and ``conv_ss``). The phase error is the lock run's own mean
+over its ten cycles (``lock_phase_error_ps``). Times are per lock sequence, with two sequences
+running at once beside other work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step
+     - Wander (ps)
+     - Drift (ps a cycle)
+     - Phase error (ps)
+     - Spur (dBc)
+     - Wall / CPU (s)
+   * - tt, 20 ps
+     - 6.33
+     - -0.36
+     - 1.26
+     - -52.55
+     - 755 / 745
+   * - tt, 10 ps
+     - 6.53
+     - -0.40
+     - 1.33
+     - -52.18
+     - 1156 / 1126
+   * - tt, 5 ps
+     - 6.65
+     - -0.40
+     - 1.90
+     - -52.07
+     - 1986 / 1944
+   * - ss, 20 ps
+     - 6.70
+     - -0.60
+     - 10.56
+     - -54.29
+     - 653 / 649
+   * - ss, 10 ps
+     - 6.96
+     - -0.57
+     - 9.18
+     - -54.30
+     - 1135 / 1121
+   * - ss, 5 ps
+     - 7.13
+     - -0.51
+     - 8.70
+     - -54.23
+     - 1872 / 1856
+
+At 20 ps the figures stay within 0.43 ps of wander, 1.86 ps of phase error and 0.48 dB of spur of
+the 5 ps run at both corners, inside the 2 ps, 10 ps and 2 dB that allow a coarser step, so CI runs
+the lock sequence at 20 ps. The 5 ps sequence costs 2.6 to 2.9 times its CPU time. The earlier wander
+of 39.3 ps at 5 ps came from a lock point found at 20 ps, and does not appear once each step finds
+its own.
 
 Bench run time
 --------------
@@ -308,11 +372,24 @@ Each line gives the failure, its cause and the fix.
   to dual settles in 33 to 219 ns, against 7 to 93 ns before.
 - The lock run was meant to step 5 ps over the spur window, through a pulse source of zero width,
   but ngspice adds no breakpoints for a zero-width pulse (121 points against 9654 with a 1 fs
-  width), so the whole lock run steps 20 ps. Run at 5 ps from the same start (tt, duty 50.5%,
-  ``/work/runs/bench_cpu/lock5ps``) the run read wander 39.3 ps and spur -52.8 dBc, against 5.8 ps
-  and -48.4 dBc, because the lock point was found at 20 ps. The whole lock sequence at 5 ps (about
-  four times its CPU time) is not run yet, so the step's effect on the lock figures is open and
-  listed (``lock_step``).
+  width), so the whole lock run stepped 20 ps while its start was found at 20 ps too. Run at 5 ps
+  from that start (tt, duty 50.5%, ``/work/runs/bench_cpu/lock5ps``) it read wander 39.3 ps against
+  5.8 ps. The source is gone, one step serves the lock run and every segment that finds its start,
+  and the convergence run (see Time step of the lock run) shows 20 ps within 0.5 ps of wander of
+  5 ps once each step finds its own lock point.
+- The settling run at a 100 ps maximum step fell into a limit cycle at ss and ff at duty 50.5%. Its
+  phase error repeated 35, 39, 29 and 8 ps every four cycles at ss (settle_wander_ps 19.6, static
+  phase error 26.0 ps, ``/work/runs/step/settle100_ss``), because the pumps' pulses of a few hundred
+  picoseconds were integrated in two or three steps. The same deck at 50 ps read 2.6 ps and 13.2 ps
+  (``ss_50ps``), and at 20 ps 3.0 ps and 31.4 ps (``ss_20ps``), where the phase error was still
+  falling by 0.3 ps a cycle. At ff, duty 50.5%, the 100 ps deck read FF100 and the 50 ps run 3.1 ps
+  and 9.0 ps (``ff_100ps``, and the loop bench in ``ff_505``). Breakpoints every 5 ps from 0.3 ns
+  before to 1 ns after each detector edge gave 0.12 ps at tt but cost 1543 s of CPU time against
+  about 160 s, because ngspice cuts the step to a tenth after every breakpoint. The settling run
+  steps 50 ps, at 2.6 times its former CPU time (420 s at ss). The settled phase at ss still
+  differs by 18 ps between 50 and 20 ps, since at 1.8 us the loop is in its slow tail and its phase
+  error climbs down in steps of about 50 ps at the coarser step, so static_phase_error at ss carries
+  that much doubt, well inside its 200 ps limit (listed as ``settle_step``).
 - The pulsed pump bench took 130 s for one figure at a 2 ps step over six whole periods. Its
   breakpoints now fall every 5 ps from 0.2 ns before to 1 ns after each edge, with 100 ps between
   (19 to 23 s, within 0.02% of a 1 ps run). Breakpoints 2 ps apart gave about 0.5 ps steps,

@@ -75,9 +75,10 @@ with no half-period slip. The two planted faults (a pump trim leg at half weight
 rounding truncated in the RTL) are each caught by their rows. The pump fault shows at ss, the one
 corner whose trims set bit 4.
 
-The lock run steps 20 ps throughout. A run from the same start at 5 ps read a far larger wander,
-because its lock point was found at 20 ps, and the whole lock sequence at 5 ps has not been run, so
-the step's effect on the lock figures stays listed (`lock_step`).
+The lock run and every segment that finds its start step 20 ps. The whole lock sequence run at 20,
+10 and 5 ps, each from its own start (`make lock-convergence` at tt and ss, duty 50.5%), agrees
+within 0.43 ps of wander, 1.9 ps of phase error and 0.5 dB of spur, so CI keeps 20 ps
+(Design notes, Time step of the lock run).
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -125,8 +126,8 @@ preset for 1.8 us takes far longer than a sign-off run may, so the `loop` bench 
 
 | Run | Transistor blocks | What it gives |
 |---|---|---|
-| settling run | receiver, both PFDs, both pumps, filter, bias; the ring and divider are stand-ins fitted to the transistor ring and divider at the same corner | static phase error after 1.8 us from preset release, settled va, vb and vi, and the response that the model is compared with |
-| lock run | every block and the serializer load | 10 reference cycles started at the transistor loop's own equilibrium with a 10 ps phase offset: wander and drift, 50 MHz spur, power, the ring count per fb period, the sign of the correction, and `good` at every cycle |
+| settling run, 50 ps maximum step | receiver, both PFDs, both pumps, filter, bias; the ring and divider are stand-ins fitted to the transistor ring and divider at the same corner | static phase error after 1.8 us from preset release, settled va, vb and vi, and the response that the model is compared with |
+| lock run, 20 ps maximum step | every block and the serializer load | 10 reference cycles started at the transistor loop's own equilibrium with a 10 ps phase offset: wander and drift, 50 MHz spur, power, the ring count per fb period, the sign of the correction, and `good` at every cycle |
 
 Before the two runs the bench checks the transistor divider at 16, 18 and 20, searches the band as
 the logic does on the transistor ring with its real taps, measures D at the low and high taps and
@@ -177,8 +178,9 @@ make test
 Other targets run outside CI and record their results in `doc/design_notes.rst`: `make logic`
 (logic bench alone), `make model` (model on the nominal parameter file with its sweeps), `make osc`,
 `make blocks` (block decks at every corner), `make preset-sequence CORNER=ss` (tap sequence on
-transistors), `make loop-after-fall`, `make preset-hold`, `make loop-full` and `make plots` (needs
-matplotlib).
+transistors), `make loop-after-fall`, `make preset-hold`, `make loop-full`, `make lock-convergence
+CORNER=ss` (the whole lock sequence at 20, 10 and 5 ps), `make loop-settle CORNER=ss` (the loop
+bench's block runs and settling run alone) and `make plots` (needs matplotlib).
 
 ## Contents
 
