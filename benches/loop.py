@@ -27,8 +27,8 @@ EDGE = 200e-12
 # settling run and its model
 OFFSET = 5e-9
 SETTLE = 1.8e-6
-# at 100 ps the pumps' short pulses are integrated coarsely enough that the loop falls into a
-# limit cycle at ss and ff, with the phase error jumping by some 30 ps from cycle to cycle
+# at 100 ps the settling run falls into a limit cycle at ss and ff, its phase error jumping by
+# some 30 ps from cycle to cycle, which 50 ps and 20 ps do not show
 SETTLE_STEP = 50e-12
 FIT_SPAN = 0.15
 MODEL_SPAN = 0.45

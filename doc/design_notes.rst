@@ -221,6 +221,12 @@ counts (loop 126 CPU minutes, model 36, osc about 34, and the fault's model runs
 loop's duty-independent block runs stay in each duty's run; the next cuts are the divider check's
 operating point at ss and the pump fault's three model runs.
 
+With the settling run at 50 ps and the lock sequence at 20 ps, the loop bench took 1121 to 1729 s
+of wall time and 1142 to 1749 s of CPU time per duty at tt, ss and ff, one duty a run beside two or
+three other ngspice runs (``/work/runs/step``, runs table below). Of that the settling run took 289
+to 450 s and the lock sequence 563 to 970 s. Against the CI run of commit 3c504bc that is 84 to 190 s
+more CPU time a duty, all of it in the settling run. CI was not rerun.
+
 Before this landing ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the
 mid tap and 1.35 V, and mid plus and minus 0.1 V on the gain band) with KLU.
@@ -379,17 +385,19 @@ Each line gives the failure, its cause and the fix.
   5 ps once each step finds its own lock point.
 - The settling run at a 100 ps maximum step fell into a limit cycle at ss and ff at duty 50.5%. Its
   phase error repeated 35, 39, 29 and 8 ps every four cycles at ss (settle_wander_ps 19.6, static
-  phase error 26.0 ps, ``/work/runs/step/settle100_ss``), because the pumps' pulses of a few hundred
-  picoseconds were integrated in two or three steps. The same deck at 50 ps read 2.6 ps and 13.2 ps
-  (``ss_50ps``), and at 20 ps 3.0 ps and 31.4 ps (``ss_20ps``), where the phase error was still
-  falling by 0.3 ps a cycle. At ff, duty 50.5%, the 100 ps deck read FF100 and the 50 ps run 3.1 ps
-  and 9.0 ps (``ff_100ps``, and the loop bench in ``ff_505``). Breakpoints every 5 ps from 0.3 ns
-  before to 1 ns after each detector edge gave 0.12 ps at tt but cost 1543 s of CPU time against
-  about 160 s, because ngspice cuts the step to a tenth after every breakpoint. The settling run
-  steps 50 ps, at 2.6 times its former CPU time (420 s at ss). The settled phase at ss still
-  differs by 18 ps between 50 and 20 ps, since at 1.8 us the loop is in its slow tail and its phase
-  error climbs down in steps of about 50 ps at the coarser step, so static_phase_error at ss carries
-  that much doubt, well inside its 200 ps limit (listed as ``settle_step``).
+  phase error 26.0 ps, ``/work/runs/step/settle100_ss``). It came from the step and not from the
+  loop, since the same deck read 2.6 ps and 13.2 ps at 50 ps (``ss_50ps``), and 3.0 ps and 31.4 ps
+  at 20 ps (``ss_20ps``), where the phase error was still falling by 0.3 ps a cycle. At ff the
+  100 ps deck read 24.4 ps and 42.6 ps and the 50 ps run 3.1 ps and 9.0 ps (``ff_100ps``, and the
+  loop bench in ``ff_505``). Breakpoints every 5 ps from 0.3 ns before to 1 ns after each detector
+  edge (tt, the one such run that finished) cost 1543 s of CPU time against about 160 s, because
+  ngspice cuts the step to a tenth after every breakpoint, so they were dropped. The settling run
+  steps 50 ps, at 1.5 to 2.6 times its former CPU time (419 s at ss, 450 s at ff). The settled
+  phase at ss still differs by 18 ps between 50 and 20 ps: at 1.8 us the loop is in its slow tail,
+  and at the coarser step its phase error climbs down in steps of about 50 ps, each held for 7 to
+  17 cycles. At tt, duty 50.5%, it reads 5.0 ps at 50 ps (``tt_505``) against 15.6 ps with the
+  5 ps breakpoints (``conv_tt``). static_phase_error therefore carries 10 to 20 ps of doubt, far
+  inside its 200 ps limit (listed as ``settle_step``).
 - The pulsed pump bench took 130 s for one figure at a 2 ps step over six whole periods. Its
   breakpoints now fall every 5 ps from 0.2 ns before to 1 ns after each edge, with 100 ps between
   (19 to 23 s, within 0.02% of a 1 ps run). Breakpoints 2 ps apart gave about 0.5 ps steps,
@@ -523,3 +531,13 @@ These runs are outside CI. Each was run once at the corner named, on the schemat
        2.33, bw_fallback 2.42 MHz, every model row met. Fault at ss (trims 23 and 24, bit 4 set):
        bw_dual 1.64 and bw_fallback 1.69 MHz, so the fault is caught at ss. At tt and ff the logic's
        trims (12 to 13, and 7) leave bit 4 clear, so the fault moves nothing there
+   * - ``loop`` at tt, ss and ff, both duties, lock step 20 ps and settling step 50 ps, one duty a
+       run through copies of the bench in ``benches/targets.toml`` (``/work/runs/step/tt_505``,
+       ``tt_495``, ``ss_505``, ``ss_495``, ``ff_505``, ``ff_495``)
+     - trim 13, 26 and 7. Wander 6.35 / 5.86, SS505W / 6.69 and 5.16 / 5.25 ps at duty 50.5 / 49.5%,
+       drift -0.36 / -0.61, SS505D / -0.66 and -0.85 / -0.74 ps a cycle. static_phase_error_ps
+       5.0 / 93.0, SS505S / 84.2 and 9.0 / 105.0, where the lock run's own mean reads 1.2 / 105.0,
+       SS505L / 111.8 and 16.6 / 83.9. spur_1g0 -52.49 / -51.93, SS505P / -54.47 and -51.22 /
+       -49.73 dBc, power 3.37, 2.97 and 3.97 mW, model_error_pct 7.84 / 8.08, SS505M / 4.79 and
+       7.10 / 7.81, good high at every lock cycle. Wall time per duty 1121 / 1202, SS505T / 1318
+       and 1729 / 1576 s, CPU time 1142 / 1229, SS505C / 1340 and 1749 / 1601 s
