@@ -478,12 +478,21 @@ def continued(state, data, cycles, control_lock, phase_target, lag, ahead=0):
     return initial, source, rise
 
 
+def held_divider(env, cells):
+    """Divider nodes of the loop top in the divider's own state for ck and the reference low."""
+    state = blocks.divider_state(env, cells, RATIO)
+    return {f"xpll.{node}": value for node, value in state.items()
+            if node.startswith("xdiv.") or node in ("fb", "fb_b", "win")}
+
+
 def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag, fit, caps, icp, step):
     vdd = env["vdd"]
 
-    # ring from its operating point, reference held low and detectors disarmed
+    # ring from its operating point, reference held low and detectors disarmed. the divider starts
+    # in its own held state, because at ss its latches leave the operating point to a transient
+    # search that ran for over 15 minutes
     initial = {f"xpll.{node}": value for node, value in controls.items()}
-    initial |= RING_START | DISARMED
+    initial |= RING_START | DISARMED | held_divider(env, cells)
     _, tail = loop_deck(env, cells, band, 1.0, "0", START_RUN, step, initial, PROBES,
                         "lock_start", trim=trim, skews=skews, keep_state=True)
 
@@ -585,6 +594,8 @@ def full_run(env, netlist, band, behavioural, mode, trim, skews):
     swaps = {cell: STAND_INS for cell in behavioural}
     cells = cell_library(netlist, swaps, env["dir"], "cells_full")
     initial = {"xpll.xvco.x": 1.0, "xpll.xvco.y": 0.0} if "vco" in behavioural else RING_START
+    if "div" not in behavioural:
+        initial = initial | held_divider(env, cells)
     hold = 100e-9
     start, _ = loop_deck(env, cells, band, 0.0, str(vdd), hold, RING_STEP, initial,
                          ["v(xpll.fb)"], "full_start", trim=trim, skews=skews)

@@ -596,3 +596,10 @@ def test_thread_cpu_counts_this_thread_only(tmp_path):
         other = pool.submit(lambda: (spice.run(deck), spice.thread_cpu_seconds())[1]).result()
     assert other > 0.05
     assert spice.thread_cpu_seconds() == before
+
+
+def test_held_divider_maps_the_divider_into_the_loop_top(monkeypatch):
+    state = {"xdiv.q1": 1.71, "fb": 0.0, "win": 0.0, "good": 1.71, "fb_clk": 1.71, "ck_div": 0.0}
+    monkeypatch.setattr(loop.blocks, "divider_state", lambda env, cells, ratio: state)
+    held = loop.held_divider({}, "cells")
+    assert held == {"xpll.xdiv.q1": 1.71, "xpll.fb": 0.0, "xpll.win": 0.0}
