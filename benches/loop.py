@@ -27,9 +27,10 @@ EDGE = 200e-12
 # settling run and its model
 OFFSET = 5e-9
 SETTLE = 1.8e-6
-# at 100 ps the settling run falls into a limit cycle at ss and ff, its phase error jumping by
-# some 30 ps from cycle to cycle, which 50 ps and 20 ps do not show
-SETTLE_STEP = 50e-12
+# at this step the settling run falls into a limit cycle at ss and ff, its phase error jumping by
+# some 30 ps from cycle to cycle. 50 ps removes it, but its settled controls leave the lock run's
+# start at ss without an operating point, so the step stays until that start is made robust
+SETTLE_STEP = 100e-12
 FIT_SPAN = 0.15
 MODEL_SPAN = 0.45
 MODEL_PLACEMENTS = 4

@@ -77,7 +77,7 @@ the plan allows a run, so the loop bench uses the two-run method.
      - Gives
    * - settling run
      - receiver, PFDs, pumps, filter, bias; ring and divider are stand-ins fitted at the corner
-     - 1.8 us from preset release, 50 ps maximum step
+     - 1.8 us from preset release, 100 ps maximum step
      - static_phase_error_ps, settled va, vb, vi
    * - lock run
      - every block, with the serializer load
@@ -225,7 +225,8 @@ With the settling run at 50 ps and the lock sequence at 20 ps, the loop bench to
 of wall time and 1142 to 1749 s of CPU time per duty at tt, ss and ff, one duty a run beside two or
 three other ngspice runs (``/work/runs/step``, runs table below). Of that the settling run took 289
 to 450 s and the lock sequence 563 to 970 s. Against the CI run of commit 3c504bc that is 84 to 190 s
-more CPU time a duty, all of it in the settling run. CI was not rerun.
+more CPU time a duty, all of it in the settling run, which is back at 100 ps (see design failures).
+The lock sequence at 20 ps is unchanged from that CI run. CI was not rerun.
 
 Before this landing ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the
@@ -391,9 +392,12 @@ Each line gives the failure, its cause and the fix.
   100 ps deck read 24.4 ps and 42.6 ps and the 50 ps run 3.1 ps and 9.0 ps (``ff_100ps``, and the
   loop bench in ``ff_505``). Breakpoints every 5 ps from 0.3 ns before to 1 ns after each detector
   edge (tt, the one such run that finished) cost 1543 s of CPU time against about 160 s, because
-  ngspice cuts the step to a tenth after every breakpoint, so they were dropped. The settling run
-  steps 50 ps, at 1.5 to 2.6 times its former CPU time (419 s at ss, 450 s at ff). The settled
-  phase at ss still differs by 18 ps between 50 and 20 ps: at 1.8 us the loop is in its slow tail,
+  ngspice cuts the step to a tenth after every breakpoint, so they were dropped. A 50 ps step costs
+  1.5 to 2.6 times the CPU time (419 s at ss, 450 s at ff), but with its settled controls the lock
+  run's start at ss, duty 50.5%, failed gmin and source stepping and hung in ngspice's transient
+  operating point for 20 minutes (``ss_505``), where the controls of the 100 ps run, 1 mV away,
+  converged. The settling run therefore keeps 100 ps and the limit cycle is open. The settled
+  phase at ss also differs by 18 ps between 50 and 20 ps: at 1.8 us the loop is in its slow tail,
   and at the coarser step its phase error climbs down in steps of about 50 ps, each held for 7 to
   17 cycles. At tt, duty 50.5%, it reads 5.0 ps at 50 ps (``tt_505``) against 15.6 ps with the
   5 ps breakpoints (``conv_tt``). static_phase_error therefore carries 10 to 20 ps of doubt, far
@@ -534,10 +538,11 @@ These runs are outside CI. Each was run once at the corner named, on the schemat
    * - ``loop`` at tt, ss and ff, both duties, lock step 20 ps and settling step 50 ps, one duty a
        run through copies of the bench in ``benches/targets.toml`` (``/work/runs/step/tt_505``,
        ``tt_495``, ``ss_505``, ``ss_495``, ``ff_505``, ``ff_495``)
-     - trim 13, 26 and 7. Wander 6.35 / 5.86, SS505W / 6.69 and 5.16 / 5.25 ps at duty 50.5 / 49.5%,
-       drift -0.36 / -0.61, SS505D / -0.66 and -0.85 / -0.74 ps a cycle. static_phase_error_ps
-       5.0 / 93.0, SS505S / 84.2 and 9.0 / 105.0, where the lock run's own mean reads 1.2 / 105.0,
-       SS505L / 111.8 and 16.6 / 83.9. spur_1g0 -52.49 / -51.93, SS505P / -54.47 and -51.22 /
-       -49.73 dBc, power 3.37, 2.97 and 3.97 mW, model_error_pct 7.84 / 8.08, SS505M / 4.79 and
-       7.10 / 7.81, good high at every lock cycle. Wall time per duty 1121 / 1202, SS505T / 1318
-       and 1729 / 1576 s, CPU time 1142 / 1229, SS505C / 1340 and 1749 / 1601 s
+     - trim 13, 26 and 7. Wander 6.35 / 5.86, 6.69 at ss 49.5% and 5.16 / 5.25 ps at duty 50.5 /
+       49.5%, drift -0.36 / -0.61, -0.66 and -0.85 / -0.74 ps a cycle. static_phase_error_ps
+       5.0 / 93.0, 13.2 / 84.2 and 9.0 / 105.0, where the lock run's own mean reads 1.2 / 105.0,
+       111.8 at ss 49.5% and 16.6 / 83.9. spur_1g0 -52.49 / -51.93, -54.47 and -51.22 / -49.73
+       dBc, power 3.37, 2.97 and 3.97 mW, model_error_pct 7.84 / 8.08, 4.98 / 4.79 and 7.10 /
+       7.81, good high at every lock cycle. At ss, duty 50.5%, the lock start hung in its operating
+       point and was stopped after 20 minutes. Wall time per duty 1121 / 1202, 1318 at ss 49.5%
+       and 1729 / 1576 s, CPU time 1142 / 1229, 1340 and 1749 / 1601 s

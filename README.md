@@ -126,7 +126,7 @@ preset for 1.8 us takes far longer than a sign-off run may, so the `loop` bench 
 
 | Run | Transistor blocks | What it gives |
 |---|---|---|
-| settling run, 50 ps maximum step | receiver, both PFDs, both pumps, filter, bias; the ring and divider are stand-ins fitted to the transistor ring and divider at the same corner | static phase error after 1.8 us from preset release, settled va, vb and vi, and the response that the model is compared with |
+| settling run, 100 ps maximum step | receiver, both PFDs, both pumps, filter, bias; the ring and divider are stand-ins fitted to the transistor ring and divider at the same corner | static phase error after 1.8 us from preset release, settled va, vb and vi, and the response that the model is compared with |
 | lock run, 20 ps maximum step | every block and the serializer load | 10 reference cycles started at the transistor loop's own equilibrium with a 10 ps phase offset: wander and drift, 50 MHz spur, power, the ring count per fb period, the sign of the correction, and `good` at every cycle |
 
 Before the two runs the bench checks the transistor divider at 16, 18 and 20, searches the band as
