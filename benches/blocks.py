@@ -666,6 +666,66 @@ def pump_mismatch(env, cells, trim, samples=10, seed=1, name=None):
     return {"three_sigma": three_sigma(shares), "samples": shares, "volts": volts, "curves": curves}
 
 
+# pump b's mirrors starting when dual rises, both pumps as in the loop top
+START_DELAY = 100e-9
+START_RUN = 3e-6
+START_SETTLE = 300e-9
+START_STEP = 1e-9
+
+
+def pump_start(env, cells, trim, name=None):
+    """Time from dual's rise to 90% of pump B's up and down currents, and their final values.
+
+    One pump pair holds its up switches on and another its down switches, outputs at mid-rail,
+    each pair with its own bias. dual enables pump B and halves pump A, as in the loop top.
+    """
+    vdd = env["vdd"]
+    name = name or f"pump_start_t{trim}"
+    lines = [f"pump b start-up, trim {trim}", f".include {env['header']}", f".include {cells}",
+             f"Vdd vdd 0 {vdd}", f"Vout vout 0 {vdd / 2}",
+             f"Vdual dual_src 0 pwl(0 0 {START_DELAY:.4e} 0 {START_DELAY + 100e-12:.4e} {vdd})",
+             "Rdual dual_src dual 1k", "Cw_dual dual 0 10f"]
+    for side, on in (("u", ("up", "dnb")), ("d", ("dn", "upb"))):
+        for pin in ("up", "upb", "dn", "dnb"):
+            lines += [f"V{pin}_{side} {pin}_{side}_src 0 {vdd if pin in on else 0.0}",
+                      f"R{pin}_{side} {pin}_{side}_src {pin}_{side} 1k"]
+        switches = f"up_{side} upb_{side} dn_{side} dnb_{side}"
+        lines += [
+            f"Xbias_{side} vdd 0 vdd 0 0 nbias_{side} icp_{side} vpre_{side} bias",
+            f"Cw_icp_{side} icp_{side} 0 20f",
+            f"Xcp_a_{side} vdd 0 {switches} vdd dual t5 t4 t3 t2 t1 t0 icp_{side} out_a_{side} cp",
+            f"Xcp_b_{side} vdd 0 {switches} dual vdd t5 t4 t3 t2 t1 t0 icp_{side} out_b_{side} cp",
+            f"Va_{side} vout out_a_{side} 0",
+            f"Vb_{side} vout out_b_{side} 0",
+        ]
+    lines += sources("t", 6, trim, vdd)
+    # gear, because trap rings from point to point in the held outputs' currents after the step
+    # and the ringing outlasts the start by microseconds
+    lines.append(".options method=gear")
+    probes = ["v(dual)", "i(vb_u)", "i(vb_d)", "i(va_u)", "i(va_d)"]
+    stop = START_DELAY + START_RUN
+    lines += control(name, probes, [([], transient(START_STEP, stop))]) + [".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    try:
+        return start_times(read(Path(env["dir"]) / f"{name}0.dat"), vdd)
+    except (KeyError, ValueError) as error:
+        fail(f"{name}: {error}")
+
+
+def start_times(data, vdd):
+    """Pump B's start-up from dual's rise, the slower of up and down, with each side's own time."""
+    time = data["time"]
+    rises = measure.crossings(time, data["v(dual)"], vdd / 2, "rise")
+    if rises.size != 1:
+        raise ValueError(f"dual rises {rises.size} times")
+    # the ammeter runs from vout into the pump, so current the pump sources reads negative
+    up = measure.start_time(time, -data["i(vb_u)"], rises[0], START_SETTLE)
+    down = measure.start_time(time, data["i(vb_d)"], rises[0], START_SETTLE)
+    return {"start_s": max(up, down), "up_s": up, "dn_s": down}
+
+
 # one detector and pump into the filter, fb moved by a set offset at each reference edge
 EDGE_OFFSETS = (0.0, 60e-12, -60e-12, 0.0, 120e-12, -120e-12)
 EDGE_SKIP = 1

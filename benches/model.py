@@ -229,6 +229,8 @@ def channel_params(corner, ratio, mode, env, ring, pumps, mismatch, blocks_found
         "pump_up_b": list(up_b),
         "pump_dn_b": list(dn_b),
         "pump_edge_gain": blocks_found["edge_gain"],
+        "pump_b_up_start_s": blocks_found["pump_start"][ratio]["up_s"],
+        "pump_b_dn_start_s": blocks_found["pump_start"][ratio]["dn_s"],
         "reset_width_s": 0.5 * (pfd["up_s"] + pfd["dn_s"]),
         "div_delay_s": divider["delay"][ratio],
         "skew_s": 1e-12 * divider["counts"][ratio]["skew_ps"],
@@ -311,9 +313,11 @@ def main():
         pfd_job = pool.submit(pfd_deck, env, cells, gains[20]["trim"])
         pump_jobs = {(trim, fallback): pool.submit(blocks.pump_curves, env, cells, trim, fallback=fallback)
                      for trim in trims for fallback in (False, True)}
+        start_jobs = {trim: pool.submit(blocks.pump_start, env, cells, trim) for trim in trims}
         curves = {band: job.result() for band, job in curve_jobs.items()}
         mismatch = mismatch_job.result()
         pumps = {key: job.result() for key, job in pump_jobs.items()}
+        starts = {trim: job.result() for trim, job in start_jobs.items()}
         found["pfd"] = pfd_job.result()
         sequence = preset_job.result()
         edge = edge_job.result()
@@ -346,6 +350,11 @@ def main():
     print(f"pump_q_edge_pct = {100 * pfd['charge_c'] / (icp_20 * pfd['overlap_s']):.3f}")
     found["edge_gain"] = blocks.edge_share(edge["gain_a"], volts, nominal[0]["a"], vdd / 2)
     print(f"pump_edge_gain_pct = {100 * found['edge_gain']:.1f}")
+    found["pump_start"] = {ratio: starts[gains[ratio]["trim"]] for ratio in RATIOS}
+    for trim, start in sorted(starts.items()):
+        print(f"pump_b_start_up_t{trim}_us = {1e6 * start['up_s']:.4f}")
+        print(f"pump_b_start_dn_t{trim}_us = {1e6 * start['dn_s']:.4f}")
+    print(f"pump_b_start_us = {1e6 * max(start['start_s'] for start in starts.values()):.4f}")
     for ratio in RATIOS:
         print(f"div{ratio}_skew_ps = {found['divider']['counts'][ratio]['skew_ps']:.2f}")
         print(f"div{ratio}_delay_ps = {1e12 * found['divider']['delay'][ratio]:.1f}")

@@ -34,9 +34,27 @@ TRIM_LAST = 63
 COUNT_BITS = 12
 COUNT_LAST = (1 << COUNT_BITS) - 1
 
-# 17 units a pump at Kv 250 MHz/V and N 20, with the taps 0.2 vdd apart at 1.8 V:
-# D = 1024 x 250 MHz/V x 0.36 V / (20 x 50 MHz) = 92.16, so k = 17 x 92.16
-TRIM_K = 1567
+# pump trim, 1 + trim = k / D
+# The loop gain is Icp Kv / N, where Icp is the charge per second of phase error that one pump
+# puts into the filter, EDGE_SHARE x PUMP_UNIT_A x (1 + trim). The gain measure reads
+# D = GAIN_CYCLES x Kv_chord x TAP_SPAN_V / (N x F_REF_HZ), and Kv at lock is KV_LOCK_SHARE of
+# that chord, so
+#   Icp Kv / N = EDGE_SHARE x PUMP_UNIT_A x KV_LOCK_SHARE x k x F_REF_HZ / (GAIN_CYCLES x TAP_SPAN_V)
+# whatever the ratio and the ring, and k follows from the loop gain that the bandwidth needs.
+BW_TARGET_HZ = 2.8e6
+# Icp Kv / N at which the sampled loop on the filter at tt (59.9 kOhm, 12.03 pF, 0.233 pF with
+# the ring's input) reaches 2.75 MHz in dual and 2.85 MHz in fallback, BW_TARGET_HZ between them
+# on a log scale
+LOOP_GAIN_A_HZ_PER_V = 207.1
+# pump_edge_gain of the model bench, 71.0, 75.6 and 68.2% at tt, ss and ff
+EDGE_SHARE = 0.716
+# the unit is 0.2 vdd over the filter's own resistor type, so unit times R holds over process
+PUMP_UNIT_A = 1.30e-6
+# model bench at tt: 0.92, 0.97 and 0.91 at N 16, 18 and 20
+KV_LOCK_SHARE = 0.93
+TAP_SPAN_V = 0.36
+TRIM_K = round(LOOP_GAIN_A_HZ_PER_V * GAIN_CYCLES * TAP_SPAN_V
+               / (EDGE_SHARE * PUMP_UNIT_A * KV_LOCK_SHARE * F_REF_HZ))
 
 
 def _count(value, name):

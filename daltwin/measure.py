@@ -308,3 +308,27 @@ def edge_gain(offsets, charges):
         raise ValueError("edge_gain needs more than one phase offset")
     slope, _ = np.polyfit(offsets, charges, 1)
     return float(slope)
+
+
+def start_time(t, v, since, settle, share=0.9, tolerance=0.02):
+    """Time from since until v last rises through share of its final value and stays above it.
+
+    The final value is the mean over the last settle seconds, and v must hold within tolerance
+    of it there, or the start is not over. The last rise, not the first, so that the coupling
+    spike of the enable edge does not read as the start.
+    """
+    t, v = _pair(t, v)
+    if t.size < 3 or settle <= 0 or not t[0] <= since < t[-1] - settle:
+        raise ValueError(f"a start at {since} with {settle} s to settle is outside the data")
+    tail = t >= t[-1] - settle
+    final = window_mean(t, v, t[-1] - settle, t[-1])
+    if not final > 0:
+        raise ValueError(f"the signal never starts (final value {final:.4g})")
+    if np.ptp(v[tail]) > tolerance * final:
+        raise ValueError(f"the signal still moves {np.ptp(v[tail]) / final:.1%} over its last {settle} s")
+    level = share * final
+    if np.interp(since, t, v) >= level:
+        raise ValueError(f"the signal is at {np.interp(since, t, v) / final:.0%} of its final value at the start")
+    after = t >= since
+    rises = crossings(t[after], v[after], level, "rise")
+    return float(rises[-1] - since)

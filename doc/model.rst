@@ -94,6 +94,11 @@ a value out of range or a curve with a missing partner fails the file.
      - net charge a pump puts into the filter per second of phase error, as a share of its DC
        current; every pump current is scaled by it. The switched tails share each edge's charge
        with the filter node and return part of it to dump, so it is measured with the filter as load
+   * - ``pump_b_up_start_s``, ``pump_b_dn_start_s``
+     - 0, 0
+     - time from dual's rise on a running fallback loop until pump B's up or down side runs. Each
+       side delivers nothing before it and its whole current after it, because the mirrors wait
+       for their cascode bias and then rise in tens of nanoseconds
    * - ``reset_width_s``
      - 0
      - time both currents flow before the detector's reset
@@ -147,7 +152,8 @@ on a 50 ps phase step (``tests/test_model.py``).
 Lock time starts at preset release, just after a reference rising edge, with every node at the tap
 (or at the file's release state) and the ring 1% off target at the tap. Preset is
 released in fallback. For a dual-edge lock the dual bit is set after ``GOOD_TO_DUAL`` consecutive good
-cycles, and the time runs to the flag after ``GOOD_TO_LOCK`` good cycles in dual. The worst case is
+cycles, pump B starts as the two start times give, and the time runs to the flag after
+``GOOD_TO_LOCK`` good cycles in dual. The worst case is
 taken over eight start phases of fb and both signs of the frequency error. The time to 100 ps is the
 last reference edge at which the rising detector's error is 100 ps or more. A loop that has not
 locked within the run reads infinite.
@@ -157,8 +163,8 @@ edges over 20 reference periods, after 600 periods of settling from the lock poi
 
 The enable sweep starts with the ring on target, fb 5 ns late and preset held, then releases
 preset and raises the enables at 96 phases over a period, and counts the phases that do not end
-locked. The mode switch settles a fallback lock, sets dual at 24 phases over a period, and gives the
-largest departure of the rising detector's error from its fallback value, with the number of phases
+locked. The mode switch settles a fallback lock, sets dual at 24 phases over a period with pump B
+starting as in lock time, and gives the largest departure of the rising detector's error from its fallback value, with the number of phases
 that end half a period off.
 
 Results
@@ -267,7 +273,7 @@ or band 31 between the end pair. The bank is binary, so the period is linear in 
 ``daltwin.model.sequence.Sequencer`` is the control logic's start-up sequence in Python, built on
 ``daltwin.calibration``: power-up, band search, gain measure, trim and Acquire with its timeout and
 one band step. It drives a plant and returns the band, trim, cal_fail, the lock flag and the cycles
-at release, dual and lock. On the typical ring at 1.0 GHz it locks on band 10 at trim 18, 48 cycles
+at release, dual and lock. On the typical ring at 1.0 GHz it locks on band 10 at trim 20, 107 cycles
 after release, and the ``too_slow`` ring ends in cal_fail.
 
 Command line
@@ -277,6 +283,9 @@ Command line
 
    python3 -m daltwin.model tests/cases/model_nominal.toml [--sweeps]
 
-It prints one ``name = value`` line for every figure and exits with status 2 on a missing or faulty
-parameter file. ``--sweeps`` adds the enable sweep in both modes and the mode switch (about 12 s on
+It prints one ``name = value`` line for every figure. A figure that the loop does not have is
+printed as ``name: not computed`` with the reason, for example ``bw_mhz_fallback: not computed (no
+-3 dB point below Nyquist)`` for ``tests/cases/model_dual_200ua.toml``, whose fallback loop at 400
+uA has no -3 dB point below Nyquist. The status is 1 when such a figure belongs to the file's own
+mode and 0 otherwise, and 2 on a missing or faulty parameter file. ``--sweeps`` adds the enable sweep in both modes and the mode switch (about 12 s on
 the nominal file and 36 s on the curves file, one core).

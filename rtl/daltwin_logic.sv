@@ -19,7 +19,6 @@ module daltwin_logic #(parameter int AcquireWaitCycles = 96) (
 );
 
   localparam int CountBits = 12;
-  localparam int TrimK     = 1567;
 
   logic                 rst_ref_n;
   logic [CountBits-1:0] fb_gray;
@@ -92,8 +91,7 @@ module daltwin_logic #(parameter int AcquireWaitCycles = 96) (
 
   sequencer #(
     .Width            (CountBits),
-    .AcquireWaitCycles(AcquireWaitCycles),
-    .TrimK            (TrimK)
+    .AcquireWaitCycles(AcquireWaitCycles)
   ) control (
     .clk                 (ref_clk),
     .rst_n               (rst_ref_n),

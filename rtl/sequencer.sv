@@ -1,7 +1,6 @@
 module sequencer #(
   parameter int Width             = 12,
-  parameter int AcquireWaitCycles = 96,
-  parameter int TrimK             = 1567
+  parameter int AcquireWaitCycles = 96
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -124,7 +123,7 @@ module sequencer #(
     .fail          (choice_fail)
   );
 
-  trim_divider #(.Width(Width), .K(TrimK)) divider (
+  trim_divider #(.Width(Width)) divider (
     .clk       (clk),
     .rst_n     (rst_n),
     .start     (divide_start),

@@ -19,12 +19,12 @@ def test_count_known_answer():
 
 
 def test_gain_from_frequencies():
-    # 84 counts apart at N 20 gives round(1567 / 84) - 1 = 18
+    # 84 counts apart at N 20 gives round(1764 / 84) - 1 = 20
     found = blocks.gain_from_frequencies(0.953e9, 1.035e9, 20)
     assert found["count_low"] == 975
     assert found["count_high"] == 1059
     assert found["difference"] == 84
-    assert found["trim"] == calibration.trim_from_count(84) == 18
+    assert found["trim"] == calibration.trim_from_count(84) == 20
 
 
 def test_gain_with_swapped_taps_is_cal_fail():
@@ -339,3 +339,46 @@ def test_fine_windows_known_answer():
 def test_fine_windows_that_overlap_fail(centres):
     with pytest.raises(SystemExit):
         blocks.fine_windows("fine", centres, (-0.2e-9, 0.3e-9), 0.1e-9)
+
+
+# pump b start-up
+
+def start_data(up_at=300e-9, dn_at=360e-9, stop=3.1e-6):
+    time = np.arange(0, stop + 0.5e-9, 1e-9)
+    dual = VDD * np.clip((time - 100e-9) / 2e-9, 0, 1)
+    # each side rises over 40 ns to 24.7 uA; sourced current reads negative in the ammeter
+    up = 24.7e-6 * np.clip((time - up_at + 40e-9) / 40e-9, 0, 1)
+    dn = 24.7e-6 * np.clip((time - dn_at + 40e-9) / 40e-9, 0, 1)
+    return {"time": time, "v(dual)": dual, "i(vb_u)": -up, "i(vb_d)": dn}
+
+
+def test_pump_start_known_answer():
+    found = blocks.start_times(start_data(), VDD)
+    # 90% of a 40 ns rise falls 4 ns before its end, and dual crosses mid-rail at 101 ns
+    assert found["up_s"] == pytest.approx(195e-9, abs=1e-12)
+    assert found["dn_s"] == pytest.approx(255e-9, abs=1e-12)
+    assert found["start_s"] == found["dn_s"]
+    swapped = blocks.start_times(start_data(up_at=360e-9, dn_at=300e-9), VDD)
+    assert swapped["start_s"] == swapped["up_s"] == pytest.approx(found["dn_s"])
+
+
+def test_pump_start_with_the_sign_swapped_fails():
+    data = start_data()
+    data["i(vb_u)"] = -data["i(vb_u)"]
+    with pytest.raises(ValueError, match="never starts"):
+        blocks.start_times(data, VDD)
+
+
+def test_pump_start_that_never_starts_or_lacks_dual_fails():
+    data = start_data()
+    data["i(vb_d)"] = 0 * data["i(vb_d)"]
+    with pytest.raises(ValueError, match="never starts"):
+        blocks.start_times(data, VDD)
+    data = start_data()
+    data["v(dual)"] = 0 * data["v(dual)"]
+    with pytest.raises(ValueError, match="dual rises 0 times"):
+        blocks.start_times(data, VDD)
+    data = start_data()
+    del data["i(vb_u)"]
+    with pytest.raises(KeyError):
+        blocks.start_times(data, VDD)

@@ -19,6 +19,7 @@ from daltwin.measure import (
     read_wrdata,
     response_gap,
     spur_dbc,
+    start_time,
     static_phase_error,
     wander,
     window_charges,
@@ -425,3 +426,60 @@ def test_edge_gain_needs_spread_and_pairs():
         edge_gain([0.0, 1e-11, 2e-11], [1e-15, 2e-15])
     with pytest.raises(ValueError):
         edge_gain([0.0, 1e-11, float("nan")], [1e-15, 2e-15, 3e-15])
+
+
+# start-up time
+
+def ramp(stop=3e-6, step=1e-9):
+    t = np.arange(0, stop + step / 2, step)
+    return t, 20e-6 * np.clip((t - 100e-9) / 400e-9, 0, 1)
+
+
+def test_start_time_of_a_ramp():
+    t, v = ramp()
+    # 90% of a 400 ns ramp is 360 ns after it starts
+    assert start_time(t, v, 100e-9, 500e-9) == pytest.approx(360e-9, abs=1e-10)
+    assert start_time(t, v, 50e-9, 500e-9, share=0.5) == pytest.approx(250e-9, abs=1e-10)
+
+
+def test_start_time_of_an_exponential():
+    t = np.arange(0, 4e-6, 1e-9)
+    v = 5e-6 * (1 - np.exp(-np.clip(t - 0.2e-6, 0, None) / 150e-9))
+    assert start_time(t, v, 0.2e-6, 0.5e-6) == pytest.approx(150e-9 * math.log(10), rel=1e-3)
+
+
+def test_start_time_skips_the_enable_spike_and_a_dip():
+    t, v = ramp()
+    spike = (t > 101e-9) & (t < 103e-9)
+    v = np.where(spike, 100e-6, v)
+    assert start_time(t, v, 100e-9, 500e-9) == pytest.approx(360e-9, abs=1e-10)
+    # a dip under 90% after the first crossing moves the start to the last rise
+    dip = (t > 700e-9) & (t < 800e-9)
+    assert start_time(t, np.where(dip, 10e-6, v), 100e-9, 500e-9) == pytest.approx(700e-9, abs=1.5e-9)
+
+
+def test_start_time_never_starts():
+    t, v = ramp()
+    with pytest.raises(ValueError, match="never starts"):
+        start_time(t, 0 * v, 100e-9, 500e-9)
+    with pytest.raises(ValueError, match="never starts"):
+        start_time(t, -v, 100e-9, 500e-9)
+
+
+def test_start_time_still_moving_or_already_on():
+    t, v = ramp(stop=450e-9)
+    with pytest.raises(ValueError, match="still moves"):
+        start_time(t, v, 100e-9, 100e-9)
+    t, v = ramp()
+    with pytest.raises(ValueError, match="at 100%"):
+        start_time(t, v, 1e-6, 500e-9)
+
+
+def test_start_time_bad_input():
+    t, v = ramp()
+    with pytest.raises(ValueError):
+        start_time(t, v[:-1], 100e-9, 500e-9)
+    with pytest.raises(ValueError):
+        start_time(t, v, 2.8e-6, 500e-9)
+    with pytest.raises(ValueError):
+        start_time(t, v, 100e-9, 0)

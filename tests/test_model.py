@@ -9,6 +9,7 @@ import pytest
 
 from daltwin import calibration as cal
 from daltwin.model import (
+    FigureError,
     ParameterError,
     enable_sweep,
     figures,
@@ -23,12 +24,15 @@ from daltwin.model import (
 from daltwin.model.__main__ import main
 from daltwin.model.analysis import classify
 from daltwin.model.loop import Network
+from daltwin.model.params import params_from
 from daltwin.model.plant import Plant, ring_bands
+from daltwin.model.simulate import set_mode, started
 from daltwin.model.sequence import Sequencer
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = CASES / "model_nominal.toml"
 CURVES = CASES / "model_curves.toml"
+DUAL_200UA = CASES / "model_dual_200ua.toml"
 R, C1, C2 = 60e3, 12e-12, 0.2e-12
 
 
@@ -110,6 +114,38 @@ def test_command_line_fails_on_bad_files(tmp_path, capsys):
     missing.write_text(NOMINAL.read_text().replace("kv_hz_per_v = 250e6\n", ""))
     assert main([str(missing)]) != 0
     assert "kv_hz_per_v" in capsys.readouterr().err
+
+
+def test_command_line_names_a_figure_it_cannot_compute(capsys):
+    assert main([str(DUAL_200UA)]) == 0
+    out = capsys.readouterr().out
+    assert "bw_mhz_fallback: not computed (no -3 dB point below Nyquist)" in out
+    lines = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(lines["bw_mhz_dual"]) == pytest.approx(30.4, abs=0.5)
+    assert float(lines["bw_mhz"]) == float(lines["bw_mhz_dual"])
+    assert float(lines["lock_dual_us"]) < 3
+    assert "lock_fallback_us" in lines
+
+
+def test_command_line_fails_when_the_file_mode_has_no_figure(tmp_path, capsys):
+    # the same loop asked for in fallback
+    path = tmp_path / "fallback_400ua.toml"
+    path.write_text(DUAL_200UA.read_text().replace('mode = "dual"', 'mode = "fallback"')
+                    .replace("icp_a = 200e-6", "icp_a = 400e-6"))
+    assert main([str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "bw_mhz: not computed" in captured.out
+    assert "bw_mhz_dual = " in captured.out
+    assert "bw_mhz_fallback" in captured.err
+
+
+def test_small_signal_raises_on_a_missing_figure():
+    params = load_params(DUAL_200UA)
+    with pytest.raises(FigureError, match="no -3 dB point"):
+        small_signal(params, "fallback")
+    partial = small_signal(params, "fallback", partial=True)
+    assert isinstance(partial["bw_mhz"], FigureError)
+    assert partial["icp_ua"] == pytest.approx(400)
 
 
 # filter
@@ -212,9 +248,9 @@ def test_kv_taken_at_settled_control(nominal):
 
 
 def test_trim_holds_bandwidth_over_ratio(nominal):
-    # D = 1024 x 250 MHz/V x 0.36 V / (N x 50 MHz), trim = round(1567 / D) - 1
+    # D = 1024 x 250 MHz/V x 0.36 V / (N x 50 MHz), trim = round(1764 / D) - 1
     widths = {}
-    for n, trim in ((16, 13), (18, 14), (20, 16)):
+    for n, trim in ((16, 14), (18, 16), (20, 18)):
         params, found, _ = trimmed(dataclasses.replace(nominal, n=n))
         assert found == trim
         assert params.icp_a == pytest.approx((1 + trim) * 1e-6)
@@ -222,6 +258,25 @@ def test_trim_holds_bandwidth_over_ratio(nominal):
     assert max(widths.values()) / min(widths.values()) < 1.1
     with pytest.raises(ParameterError):
         trimmed(load_params(CURVES))
+
+
+def test_trim_constant_centres_the_bandwidth():
+    # the loop gain behind k, on the filter at tt with the ring's input, gives the target between
+    # the two modes, and the trim arithmetic turns it into that loop gain at any ratio
+    filter_tt = dict(name="tt", mode="dual", f_ref_hz=cal.F_REF_HZ, r_ohm=59.906e3, c1_f=12.0333e-12,
+                     c2_f=0.2334e-12, kv_hz_per_v=250e6)
+    widths = {}
+    for n in (16, 20):
+        icp = cal.LOOP_GAIN_A_HZ_PER_V * n / 250e6
+        params = params_from(dict(filter_tt, n=n, icp_a=icp, icp_b=icp))
+        widths[n] = [small_signal(params, mode)["bw_mhz"] for mode in ("dual", "fallback")]
+        assert math.sqrt(widths[n][0] * widths[n][1]) == pytest.approx(cal.BW_TARGET_HZ / 1e6, rel=0.005)
+    assert widths[16] == pytest.approx(widths[20], rel=0.005)
+
+    chord = 300e6
+    difference = cal.GAIN_CYCLES * chord * cal.TAP_SPAN_V / (20 * cal.F_REF_HZ)
+    icp = cal.EDGE_SHARE * cal.PUMP_UNIT_A * cal.TRIM_K / difference
+    assert icp * cal.KV_LOCK_SHARE * chord / 20 == pytest.approx(cal.LOOP_GAIN_A_HZ_PER_V, rel=1e-3)
 
 
 @pytest.mark.parametrize("mode", ["dual", "fallback"])
@@ -357,6 +412,49 @@ def test_mode_switch_holds_lock(nominal):
     assert result["half_period"] == 0
     assert result["not_locked"] == 0
     assert 40 < result["excursion_ps"] < 200
+
+
+def test_pump_b_starts_when_dual_is_set(nominal):
+    params = dataclasses.replace(nominal, pump_b_up_start_s=0.2e-6, pump_b_dn_start_s=0.3e-6)
+    start = {"va": 0.9, "vb": 0.9, "vi": 0.9}
+    loop = started(params, start, mode="fallback")
+    loop.run(1e-6)
+    set_mode(loop, params, "dual")
+    loop.a.up = loop.a.dn = loop.b.up = loop.b.dn = True
+    assert loop.b_started() == (False, False)
+    assert loop._currents() == (0.0, 0.0)
+
+    # up runs first, so pump B alone pushes vb up until down starts
+    loop.t = 1.25e-6
+    assert loop.b_started() == (True, False)
+    assert loop._currents() == (0.0, pytest.approx(17e-6))
+    loop.t = 1.3e-6
+    assert loop.b_started() == (True, True)
+    loop.a.dn = loop.b.dn = False
+    assert loop._currents() == (pytest.approx(17e-6), pytest.approx(17e-6))
+
+    # a loop that starts in dual, and a loop without start times, have pump B whole at once
+    assert started(params, start, mode="dual").b_started() == (True, True)
+    loop = started(nominal, start, mode="fallback")
+    loop.run(1e-6)
+    set_mode(loop, nominal, "dual")
+    assert loop.b_started() == (True, True)
+
+
+def test_pump_b_start_moves_the_mode_switch(nominal):
+    params = dataclasses.replace(nominal, ref_duty=0.495, reset_width_s=250e-12)
+    whole = mode_switch(params, phases=3, after_cycles=100)
+    late = mode_switch(dataclasses.replace(params, pump_b_up_start_s=0.2e-6, pump_b_dn_start_s=0.3e-6),
+                       phases=3, after_cycles=100)
+    assert late["not_locked"] == 0
+    assert late["excursion_ps"] > whole["excursion_ps"] + 10
+
+
+@pytest.mark.parametrize("start", [-1e-9, 20e-6, "slow"])
+@pytest.mark.parametrize("key", ["pump_b_up_start_s", "pump_b_dn_start_s"])
+def test_pump_b_start_out_of_range_fails(nominal, key, start):
+    with pytest.raises(ParameterError):
+        dataclasses.replace(nominal, **{key: start})
 
 
 def test_mode_switch_finds_the_rising_edge_retime(nominal):

@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import model
-from daltwin.model import load_params
+from daltwin.model import ParameterError, load_params
 
 VDD = 1.8
 
@@ -90,6 +92,7 @@ def fake_found():
         "divider": {"delay": {20: 0.42e-9}, "counts": {20: {"skew_ps": -4.6}}},
         "release": {"tap": 0.9, "va": 0.914, "vb": 0.914, "vi": 0.92},
         "edge_gain": 0.69,
+        "pump_start": {20: {"up_s": 0.2e-6, "dn_s": 0.3e-6, "start_s": 0.3e-6}},
     }
 
 
@@ -116,6 +119,8 @@ def test_channel_params_round_trip(tmp_path):
     assert params.release_vi == pytest.approx(0.92)
     assert params.skew_s == pytest.approx(-4.6e-12)
     assert params.pump_edge_gain == pytest.approx(0.69)
+    assert params.pump_b_up_start_s == pytest.approx(0.2e-6)
+    assert params.pump_b_dn_start_s == pytest.approx(0.3e-6)
 
     table = model.channel_params("tt", 20, "fallback", env, ring, fake_pumps(38e-6), {"a_b": 0.04, "up_dn": 0.02},
                                  fake_found())
@@ -131,3 +136,13 @@ def test_updn_three_sigma_known_answer():
     curves = [{"a": {"up": (1 + share / 2) * 17e-6 * np.ones_like(volts),
                      "dn": (1 - share / 2) * 17e-6 * np.ones_like(volts)}} for share in shares]
     assert model.updn_three_sigma(volts, curves, 0.9) == pytest.approx(3 * np.std(shares, ddof=1))
+
+
+def test_run_model_fails_on_a_missing_figure(tmp_path):
+    # fallback at 400 uA has no -3 dB point below Nyquist, and the bench must stop on it
+    case = Path(__file__).parent / "cases" / "model_dual_200ua.toml"
+    path = tmp_path / "fallback.toml"
+    path.write_text(case.read_text().replace('mode = "dual"', 'mode = "fallback"')
+                    .replace("icp_a = 200e-6", "icp_a = 400e-6"))
+    with pytest.raises(ParameterError, match="no -3 dB point"):
+        model.run_model(path, False)

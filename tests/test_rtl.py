@@ -1,7 +1,10 @@
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from daltwin import calibration
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "daltwin_logic"
@@ -56,3 +59,12 @@ def test_bench_tops_elaborate(top):
     ran = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", top, *sources()],
                          capture_output=True, text=True)
     assert ran.returncode == 0, ran.stderr
+
+
+def test_trim_constant_matches_calibration():
+    # k lives once in the RTL, as the trim divider's default, and no instance overrides it
+    texts = {path.name: path.read_text() for path in (ROOT / "rtl").glob("*.sv")}
+    found = [(name, value) for name, text in texts.items()
+             for value in re.findall(r"\bparameter\s+int\s+K\s*=\s*(\d+)", text)]
+    assert found == [("trim_divider.sv", str(calibration.TRIM_K))]
+    assert not any(re.search(r"\.K\s*\(", text) for text in texts.values())

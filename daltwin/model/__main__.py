@@ -2,8 +2,8 @@ import argparse
 import math
 import sys
 
-from .analysis import enable_sweep, figures, mode_switch
-from .params import ParameterError, load_params
+from .analysis import enable_sweep, failed_figures, figures, mode_switch
+from .params import FigureError, ParameterError, load_params
 
 
 def main(argv=None):
@@ -32,8 +32,21 @@ def main(argv=None):
     if params.name:
         print(f"name = {params.name}")
     for key, value in result.items():
-        print(f"{key} = {_format(value)}")
+        if isinstance(value, FigureError):
+            print(f"{key}: not computed ({_reason(value)})")
+        else:
+            print(f"{key} = {_format(value)}")
+
+    # a figure missing only in the other mode leaves the file's own figures standing
+    failed = failed_figures(result, params.mode)
+    if failed:
+        print(f"daltwin.model: {params.mode} mode has no {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
+
+
+def _reason(error):
+    return str(error).split(": ", 1)[-1]
 
 
 def _format(value):

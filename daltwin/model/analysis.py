@@ -7,7 +7,7 @@ import numpy as np
 from daltwin import calibration as cal
 from daltwin.measure import spur_dbc, worst
 
-from .params import ParameterError
+from .params import FigureError, ParameterError
 from .simulate import engine, good_flags, nearest, pumps, ring, set_mode, started
 
 LOCK_PHASE_S = 100e-12
@@ -92,8 +92,11 @@ def open_loop(params, mode):
     return gain_at, sample, icp, kv, v_lock
 
 
-def small_signal(params, mode=None):
-    """Closed-loop -3 dB bandwidth and phase margin of the exact sampled loop."""
+def small_signal(params, mode=None, partial=False):
+    """Closed-loop -3 dB bandwidth and phase margin of the exact sampled loop.
+
+    A figure the loop does not have raises FigureError, or with partial is returned as one.
+    """
     mode = mode or params.mode
     gain_at, sample, icp, kv, v_lock = open_loop(params, mode)
     nyquist = 0.5 / sample
@@ -107,25 +110,29 @@ def small_signal(params, mode=None):
             return None
         return below[0]
 
+    result = {"kv_mhz_per_v": kv / 1e6, "icp_ua": icp * 1e6, "v_lock_v": v_lock}
     index = first_drop(closed, 1 / math.sqrt(2))
     if index is None:
-        raise ParameterError(f"{mode}: the closed loop has no -3 dB point below Nyquist")
-    bandwidth = _refine(lambda f: abs(gain_at(f) / (1 + gain_at(f))) - 1 / math.sqrt(2), grid[index - 1], grid[index])
+        result["bw_mhz"] = FigureError(f"{mode}: no -3 dB point below Nyquist")
+    else:
+        bandwidth = _refine(lambda f: abs(gain_at(f) / (1 + gain_at(f))) - 1 / math.sqrt(2),
+                            grid[index - 1], grid[index])
+        result["bw_mhz"] = bandwidth / 1e6
     index = first_drop(np.abs(loop_gain), 1.0)
     if index is None:
-        raise ParameterError(f"{mode}: the loop gain does not cross unity below Nyquist")
-    crossover = _refine(lambda f: abs(gain_at(f)) - 1.0, grid[index - 1], grid[index])
-    angle = math.degrees(np.angle(gain_at(crossover)))
-    if angle > 0:
-        angle -= 360
-    return {
-        "bw_mhz": bandwidth / 1e6,
-        "pm_deg": 180 + angle,
-        "crossover_mhz": crossover / 1e6,
-        "kv_mhz_per_v": kv / 1e6,
-        "icp_ua": icp * 1e6,
-        "v_lock_v": v_lock,
-    }
+        result["pm_deg"] = result["crossover_mhz"] = FigureError(f"{mode}: no unity loop gain below Nyquist")
+    else:
+        crossover = _refine(lambda f: abs(gain_at(f)) - 1.0, grid[index - 1], grid[index])
+        angle = math.degrees(np.angle(gain_at(crossover)))
+        if angle > 0:
+            angle -= 360
+        result["pm_deg"] = 180 + angle
+        result["crossover_mhz"] = crossover / 1e6
+    if not partial:
+        for value in result.values():
+            if isinstance(value, FigureError):
+                raise value
+    return result
 
 
 def _refine(function, low, high):
@@ -166,6 +173,7 @@ def released(params, release, freq_error, phase_error):
     x = (release["va"], release["vb"], release["vi"])
     loop.start(0.0, x, 0.0, params.n)
     loop.pump_a, loop.pump_b = pumps(params, "fallback")
+    loop.b_off = True
     loop.run(0.0, inclusive=True)
     loop.place_fb(phase_error)
     loop.request(loop.a, True)
@@ -327,11 +335,14 @@ def mode_switch(params, phases=24, settle_cycles=400, after_cycles=300, tail=20)
 
 
 def figures(params):
-    """Small-signal figures in both modes, and the settled spur and lock times in the file's mode."""
+    """Small-signal figures in both modes, and the settled spur and lock times.
+
+    A figure that the loop does not have is a FigureError in place of its value.
+    """
     result = {}
     modes = ["dual", "fallback"] if params.mode == "dual" or params.icp_b > 0 else ["fallback"]
     for mode in modes:
-        for key, value in small_signal(params, mode).items():
+        for key, value in small_signal(params, mode, partial=True).items():
             result[f"{key}_{mode}" if key in ("bw_mhz", "pm_deg", "crossover_mhz", "icp_ua") else key] = value
     result["bw_mhz"] = result[f"bw_mhz_{params.mode}"]
     result["pm_deg"] = result[f"pm_deg_{params.mode}"]
@@ -345,3 +356,9 @@ def figures(params):
         result[f"lock_100ps_{mode}_us"] = timing["settle_us"]
     result["spur_dbc"] = result[f"spur_{params.mode}_dbc"]
     return result
+
+
+def failed_figures(result, mode):
+    """Figures of result missing in mode, or in neither mode's name."""
+    other = "fallback" if mode == "dual" else "dual"
+    return [key for key, value in result.items() if isinstance(value, FigureError) and other not in key]

@@ -180,6 +180,9 @@ class Loop:
         self.next_edge = 1
         self.pump_a = None
         self.pump_b = None
+        self.b_off = False
+        self.b_enabled_at = None
+        self.b_start = (0.0, 0.0)
         self.preset = False
         self.v_tap = 0.0
         self.a = Detector("a")
@@ -310,8 +313,20 @@ class Loop:
             i_a = (up if a.up else 0.0) - (dn if a.dn else 0.0)
         if b.up or b.dn:
             up, dn = self.pump_b.currents(self.x[1])
-            i_b = (up if b.up else 0.0) - (dn if b.dn else 0.0)
+            up_on, dn_on = self.b_started()
+            i_b = (up if b.up and up_on else 0.0) - (dn if b.dn and dn_on else 0.0)
         return i_a, i_b
+
+    def b_started(self):
+        """Whether pump B's up and down sides run, b_start after its mirrors were enabled.
+
+        Each side is dead until then and whole after, as its mirrors wait on their cascode bias
+        and then rise in tens of nanoseconds. Taken at the segment's start.
+        """
+        if self.b_enabled_at is None:
+            return True, True
+        since = self.t - self.b_enabled_at
+        return since >= self.b_start[0], since >= self.b_start[1]
 
     def _threshold(self):
         threshold = self.n / 2 if not self.half_done else self.n

@@ -14,6 +14,10 @@ class ParameterError(ValueError):
     pass
 
 
+class FigureError(ParameterError):
+    """A figure that this loop does not have, such as a -3 dB point past Nyquist."""
+
+
 @dataclass(frozen=True)
 class LoopParams:
     mode: str
@@ -35,6 +39,8 @@ class LoopParams:
     pump_dn_b: tuple = ()
     up_dn_mismatch: float = 0.0
     pump_edge_gain: float = 1.0
+    pump_b_up_start_s: float = 0.0
+    pump_b_dn_start_s: float = 0.0
     reset_width_s: float = 0.0
     div_delay_s: float = 0.0
     skew_s: float = 0.0
@@ -159,6 +165,8 @@ def _check(params):
     _number(params, "ref_duty", low=0.4, high=0.6)
     _number(params, "up_dn_mismatch", low=-0.5, high=0.5)
     _number(params, "pump_edge_gain", low=0.1, high=2.0)
+    for key in ("pump_b_up_start_s", "pump_b_dn_start_s"):
+        _number(params, key, low=0.0, high=10e-6)
     _number(params, "release_tap", low=0.0, high=1.0)
     release = [key for key in ("release_va", "release_vb", "release_vi") if getattr(params, key) is not None]
     if release and len(release) < 3:

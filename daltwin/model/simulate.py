@@ -51,7 +51,13 @@ def engine(params, record_edges=False):
 
 
 def set_mode(loop, params, mode):
+    # pump B's mirrors start from off only when dual is set on a running fallback loop
+    starting = mode == "dual" and loop.b_off
     loop.pump_a, loop.pump_b = pumps(params, mode)
+    loop.b_off = mode != "dual"
+    if starting:
+        loop.b_enabled_at = loop.t
+        loop.b_start = (params.pump_b_up_start_s, params.pump_b_dn_start_s)
     loop.request(loop.a, True)
     loop.request(loop.b, mode == "dual")
 

@@ -97,9 +97,10 @@ for 1024 reference cycles while the bias settles. The band search then counts `f
 reference cycles for each trial code of a binary search, with the filter held at the mid tap, and
 counts the final code and its neighbour at the low and high taps. It keeps the band whose fine
 range holds the target with the larger margin on its short side. The gain measure counts at the low
-and high taps over 1024 cycles each, and the difference D sets the pump trim, `trim = round(1567 /
-D) - 1`. Counting starts 8 cycles after every band or tap change. Acquire returns the tap to mid,
-waits 96 cycles for C1 to settle through the preset path, and releases the filter in fallback. If
+and high taps over 1024 cycles each, and the difference D sets the pump trim, `trim = round(1764 /
+D) - 1`, where k = 1764 follows from the loop gain that 2.8 MHz needs and the pump's measured charge
+per edge into the filter (`daltwin/calibration.py`). Counting starts 8 cycles after every band or
+tap change. Acquire returns the tap to mid, waits 96 cycles for C1 to settle through the preset path, and releases the filter in fallback. If
 dual-edge mode is requested, dual is set after 16 consecutive good cycles. Lock is declared after 64
 consecutive good cycles in the requested mode, and lost after four cycles that are not good or a
 slip of two edges between the reference and fb_clk. A loss of lock presets the filter and starts the
@@ -143,7 +144,8 @@ The `model` bench measures every block the loop model needs at the corner (band 
 measure for each channel, the chosen bands' curves, pump current against output voltage at the
 commanded trim in both modes with mismatch samples, the pump's charge per edge into the filter
 with the ring's input (once, in dual mode at the 1.0 GHz trim, and applied to every channel and
-both modes), PFD reset width, divider delay and skew at every
+both modes), the time pump B's up and down currents take to start when dual is set (at every
+commanded trim), PFD reset width, divider delay and skew at every
 ratio, R and C of the filter, and the preset's settling through the tap sequence), writes a
 parameter file, and runs the model. The model advances from one detector edge to the next with the
 filter solved exactly between edges (`doc/model.rst`). It runs by hand on any parameter file:
