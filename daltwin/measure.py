@@ -315,7 +315,7 @@ def start_time(t, v, since, settle, share=0.9, tolerance=0.02):
 
     The final value is the mean over the last settle seconds, and v must hold within tolerance
     of it there, or the start is not over. The last rise, not the first, so that the coupling
-    spike of the enable edge does not read as the start.
+    spike of the enable edge, which can be under way at since, does not read as the start.
     """
     t, v = _pair(t, v)
     if t.size < 3 or settle <= 0 or not t[0] <= since < t[-1] - settle:
@@ -326,9 +326,8 @@ def start_time(t, v, since, settle, share=0.9, tolerance=0.02):
         raise ValueError(f"the signal never starts (final value {final:.4g})")
     if np.ptp(v[tail]) > tolerance * final:
         raise ValueError(f"the signal still moves {np.ptp(v[tail]) / final:.1%} over its last {settle} s")
-    level = share * final
-    if np.interp(since, t, v) >= level:
-        raise ValueError(f"the signal is at {np.interp(since, t, v) / final:.0%} of its final value at the start")
     after = t >= since
-    rises = crossings(t[after], v[after], level, "rise")
+    rises = crossings(t[after], v[after], share * final, "rise")
+    if rises.size == 0:
+        raise ValueError(f"the signal does not rise through {share:.0%} of its final value after the start")
     return float(rises[-1] - since)

@@ -471,8 +471,11 @@ def test_start_time_still_moving_or_already_on():
     with pytest.raises(ValueError, match="still moves"):
         start_time(t, v, 100e-9, 100e-9)
     t, v = ramp()
-    with pytest.raises(ValueError, match="at 100%"):
+    with pytest.raises(ValueError, match="does not rise"):
         start_time(t, v, 1e-6, 500e-9)
+    # a spike under way at the start is not the start
+    spike = (t >= 99e-9) & (t < 102e-9)
+    assert start_time(t, np.where(spike, 40e-6, v), 100e-9, 500e-9) == pytest.approx(360e-9, abs=1e-10)
 
 
 def test_start_time_bad_input():
