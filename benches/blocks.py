@@ -674,7 +674,7 @@ START_STEP = 1e-9
 
 
 def pump_start(env, cells, trim, name=None):
-    """Time from dual's rise to 90% of pump B's up and down currents, and their final values.
+    """Time from dual's rise to 90% of pump B's up current and of its down current.
 
     One pump pair holds its up switches on and another its down switches, outputs at mid-rail,
     each pair with its own bias. dual enables pump B and halves pump A, as in the loop top.
