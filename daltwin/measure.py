@@ -335,3 +335,26 @@ def duty_cycles(rises, falls):
         cycle = int(np.flatnonzero(counts != 1)[0])
         raise ValueError(f"duty_cycles: cycle {cycle} holds {counts[cycle]} falling edges, not 1")
     return (falls[first] - rises[:-1]) / np.diff(rises)
+
+
+def start_time(t, v, since, settle, share=0.9, tolerance=0.02):
+    """Time from since until v last rises through share of its final value and stays above it.
+
+    The final value is the mean over the last settle seconds, and v must hold within tolerance
+    of it there, or the start is not over. The last rise, not the first, so that the coupling
+    spike of the enable edge, which can be under way at since, does not read as the start.
+    """
+    t, v = _pair(t, v)
+    if t.size < 3 or settle <= 0 or not t[0] <= since < t[-1] - settle:
+        raise ValueError(f"a start at {since} with {settle} s to settle is outside the data")
+    tail = t >= t[-1] - settle
+    final = window_mean(t, v, t[-1] - settle, t[-1])
+    if not final > 0:
+        raise ValueError(f"the signal never starts (final value {final:.4g})")
+    if np.ptp(v[tail]) > tolerance * final:
+        raise ValueError(f"the signal still moves {np.ptp(v[tail]) / final:.1%} over its last {settle} s")
+    after = t >= since
+    rises = crossings(t[after], v[after], share * final, "rise")
+    if rises.size == 0:
+        raise ValueError(f"the signal does not rise through {share:.0%} of its final value after the start")
+    return float(rises[-1] - since)

@@ -20,6 +20,7 @@ from daltwin.measure import (
     read_wrdata,
     response_gap,
     spur_dbc,
+    start_time,
     static_phase_error,
     wander,
     window_charges,
@@ -505,3 +506,63 @@ def test_duty_bad_input(case):
         rises, falls = np.vstack((rises, rises)), np.vstack((falls, falls))
     with pytest.raises(ValueError):
         duty_cycles(rises, falls)
+
+
+# start-up time
+
+def ramp(stop=3e-6, step=1e-9):
+    t = np.arange(0, stop + step / 2, step)
+    return t, 20e-6 * np.clip((t - 100e-9) / 400e-9, 0, 1)
+
+
+def test_start_time_of_a_ramp():
+    t, v = ramp()
+    # 90% of a 400 ns ramp is 360 ns after it starts
+    assert start_time(t, v, 100e-9, 500e-9) == pytest.approx(360e-9, abs=1e-10)
+    assert start_time(t, v, 50e-9, 500e-9, share=0.5) == pytest.approx(250e-9, abs=1e-10)
+
+
+def test_start_time_of_an_exponential():
+    t = np.arange(0, 4e-6, 1e-9)
+    v = 5e-6 * (1 - np.exp(-np.clip(t - 0.2e-6, 0, None) / 150e-9))
+    assert start_time(t, v, 0.2e-6, 0.5e-6) == pytest.approx(150e-9 * math.log(10), rel=1e-3)
+
+
+def test_start_time_skips_the_enable_spike_and_a_dip():
+    t, v = ramp()
+    spike = (t > 101e-9) & (t < 103e-9)
+    v = np.where(spike, 100e-6, v)
+    assert start_time(t, v, 100e-9, 500e-9) == pytest.approx(360e-9, abs=1e-10)
+    # a dip under 90% after the first crossing moves the start to the last rise
+    dip = (t > 700e-9) & (t < 800e-9)
+    assert start_time(t, np.where(dip, 10e-6, v), 100e-9, 500e-9) == pytest.approx(700e-9, abs=1.5e-9)
+
+
+def test_start_time_never_starts():
+    t, v = ramp()
+    with pytest.raises(ValueError, match="never starts"):
+        start_time(t, 0 * v, 100e-9, 500e-9)
+    with pytest.raises(ValueError, match="never starts"):
+        start_time(t, -v, 100e-9, 500e-9)
+
+
+def test_start_time_still_moving_or_already_on():
+    t, v = ramp(stop=450e-9)
+    with pytest.raises(ValueError, match="still moves"):
+        start_time(t, v, 100e-9, 100e-9)
+    t, v = ramp()
+    with pytest.raises(ValueError, match="does not rise"):
+        start_time(t, v, 1e-6, 500e-9)
+    # a spike under way at the start is not the start
+    spike = (t >= 99e-9) & (t < 102e-9)
+    assert start_time(t, np.where(spike, 40e-6, v), 100e-9, 500e-9) == pytest.approx(360e-9, abs=1e-10)
+
+
+def test_start_time_bad_input():
+    t, v = ramp()
+    with pytest.raises(ValueError):
+        start_time(t, v[:-1], 100e-9, 500e-9)
+    with pytest.raises(ValueError):
+        start_time(t, v, 2.8e-6, 500e-9)
+    with pytest.raises(ValueError):
+        start_time(t, v, 100e-9, 0)
