@@ -27,10 +27,9 @@ EDGE = 200e-12
 # settling run and its model
 OFFSET = 5e-9
 SETTLE = 1.8e-6
-# at this step the settling run falls into a limit cycle at ss and ff, its phase error jumping by
-# some 30 ps from cycle to cycle. 50 ps removes it, but its settled controls leave the lock run's
-# start at ss without an operating point, so the step stays until that start is made robust
-SETTLE_STEP = 100e-12
+# at 100 ps the fitted loop falls into a limit cycle at ss and ff, its phase error jumping by some
+# 30 ps from cycle to cycle
+SETTLE_STEP = 50e-12
 FIT_SPAN = 0.15
 MODEL_SPAN = 0.45
 MODEL_PLACEMENTS = 4
