@@ -305,3 +305,114 @@ logic bench itself.
      - The logic bench's cases ``railed_ratio20_fallback``, ``railed_ratio16_dual`` and
        ``railed_ratio20_dual``, which pass; lock_dual and lock_fallback on the model use the same
        rule.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop was read again as a designer would: the ring, pump and divider netlists, the
+control logic, the loop model, the benches, the design notes and the pending list, with the loop
+model checked against the exact impulse-sampled loop gain and the oscillator bench run at both ends
+of the temperature range. R4-2 to R4-6 came from one reviewer who had no part in the design.
+Findings that belong to the ring's redesign or its layout stay open here and are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - major
+     - STEP_CASE
+     - STEP_FIX
+     - STEP_RUN
+   * - R4-2
+     - major
+     - The loop sat at 2.33 to 2.55 MHz because k assumed the pump's whole DC current per unit
+       phase, while 69 to 76% of it reaches the filter. A part trimmed hot and cooled loses about a
+       fifth of its loop gain, which would take it under 2 MHz.
+     - TRIM_FIX
+     - TRIM_RUN
+   * - R4-3
+     - major
+     - The divider was checked at 1.0 GHz only, and a miscount stopped the bench. A TSPC prescaler
+       past its speed drops pulses, so a fast band would count low and the band search would walk
+       the wrong way.
+     - The model bench's divider check also runs the ring itself at band 0 with both controls at
+       1.35 V, steps the ratio pins 20, 18 and 16 in one run, and prints ``divider_errors`` (ratios
+       wrong at either frequency) and ``divider_fast_ghz``. The planted swallow fault of DR-10 is a
+       ``[[fault]]`` on that row.
+     - Row divider_counts in ``model`` at tt, ss and ff: no miscount at 1.85, 1.34 and 2.48 GHz
+       (divider check alone, ``signoff sim benches/targets.toml divider_check``), so the prescaler
+       kept its sizes. The swallow fault reads 2 on a patched copy at tt. The resized ring of the
+       redesign for temperature must hold the row again (open there).
+   * - R4-4
+     - major
+     - ``good`` was launched on the reference's rising edge and sampled by the logic on ref_clk's
+       rising edge from the same receiver node, a same-edge hold race.
+     - A second flip-flop in ``div``, clocked on the reference's falling edge, re-latches the
+       captured window as ``good``. The cocotb harness drives ``good`` on that edge.
+     - ``good_margin_ns`` from the model bench's divider check: 9.59, 9.53 and 9.65 ns from the
+       nearest rising edge of ref_clk at tt, ss and ff. The logic bench's case
+       ``good_beside_the_sampling_edge`` (a zero-delay simulation, so it shows the one-cycle
+       latency, not a hold race). ``loop`` checks ``good`` before every reference edge in lock. The
+       flow's constraint on ``good`` is open (``good_flow``).
+   * - R4-5
+     - major
+     - The benches assume the schematic (``wire=`` on the vco instance, ``.ic`` on inner ring nodes,
+       and a carried state that drops every node whose name holds ``#``), so on the extracted ring
+       the lock run's segments would restart unlabelled nodes.
+     - The layout labels every net a bench names, benches pass no schematic-only parameter to the
+       drawn cell, and the carried state keeps every node.
+     - Open: carried by the drawing of the ring (``layout``, ``ring``).
+   * - R4-6
+     - major
+     - The band step at the fast end is one 9.2 fF unit over a shrinking stage capacitance, so
+       speeding the ring up grows the step while the fine range does not. The ss crossing with low
+       passives has 0.8% overlap.
+     - Finer steps at the fast end, or Kv that grows with speed, and the overlap run at the four
+       crossings.
+     - Open: carried by the ring's redesign (``crossings``).
+   * - R4-7
+     - minor
+     - The filter's preset gates read 3.8 MOhm at the high tap at slow and cold, so C1 did not reach
+       the tap within the gain measure's skip. D read 21.5% short and the trim came out at 11
+       against 8.
+     - The preset gates are an lvt pair (nfet W = 2, pfet W = 4, both L = 0.5), at most 6.0 kOhm at
+       every tap, corner and crossing, with at most 160 pA of off-state leakage at fast and hot.
+     - ``make preset-sequence CORNER=ss AT=temp=-40``: vi reaches the high tap, the count is 1.8%
+       short (trim 8), and vi is 0.13% of frequency from its tap at release after 96 cycles.
+       ``make preset-gates`` and ``make preset-crossings`` cover the crossings. The count's
+       remaining lag is listed (``preset_count_lag``).
+   * - R4-8
+     - minor
+     - When dual is set, pump B's mirrors take 0.2 to 0.4 us to start, while the model made pump B
+       whole at once.
+     - PUMPB_FIX
+     - PUMPB_RUN
+   * - R4-9
+     - minor
+     - The README's lock-transient plot came from the first landing at trim 16, and design-note
+       figures cited run folders outside the repository.
+     - Plots are redrawn from the run that the README cites, and every figure names its bench,
+       corner and commit, or a make target.
+     - RECORD_RUN
+   * - R4-10
+     - minor
+     - The model on a dual-mode parameter file stopped with exit 2 and printed nothing when the
+       fallback loop of the same file had no -3 dB point below Nyquist (200 uA a pump).
+     - MODEL_FIX
+     - MODEL_RUN
+   * - R4-11
+     - major
+     - Kv reads 491 MHz/V at -40 C and 177 MHz/V at 125 C at tt (490 and 172 at ss, 513 and 150 at
+       ff), so a part calibrated at one end and run at the other sees its loop gain move by 2.8 to
+       3.4 times, where 2 to 4 MHz allows 2.
+     - The ring's control becomes a degenerated voltage-to-current stage whose gain follows the
+       resistor type of the pump's V/R current, and the model bench runs the loop on the curves at
+       the other end of the temperature range (row bw_swing).
+     - Open: carried by the ring's redesign (``bw_swing``, ``temperature_hold``, ``kv_flatness``).
