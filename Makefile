@@ -73,9 +73,10 @@ blocks:
 	for bench in cp cp_compliance lf bias pfd refrx obuf div; do \
 	  for corner in tt ss ff; do signoff sim $(TARGETS) $$bench --corner $$corner || exit 1; done; done
 
+# README plots from the last whole sign-off run (build/signoff/daltwin)
 plots:
-	python3 scripts/plot_tuning.py build/signoff/daltwin.sim.osc/spec/osc/tt/tuning.csv --labels tt --out doc/tuning_curves.png
-	rm -rf build/plots && mkdir -p "build/plots/every block on transistors" "build/plots/settling run, ring and divider fitted"
-	cp build/signoff/targets.sim.loop_full/spec/loop_full/tt_ref_duty_0.505/phase_error.csv "build/plots/every block on transistors/"
-	cp build/signoff/daltwin.sim.loop/spec/loop/tt_ref_duty_0.505/phase_error.csv "build/plots/settling run, ring and divider fitted/"
+	python3 scripts/plot_tuning.py build/signoff/daltwin/spec/osc/tt/tuning.csv --labels tt --out doc/tuning_curves.png
+	rm -rf build/plots && mkdir -p "build/plots/settling run, ring and divider fitted" "build/plots/loop model"
+	cp build/signoff/daltwin/spec/loop/tt_ref_duty_0.505/phase_error.csv "build/plots/settling run, ring and divider fitted/"
+	cp build/signoff/daltwin/spec/loop/tt_ref_duty_0.505/model_phase_error.csv "build/plots/loop model/phase_error.csv"
 	python3 scripts/plot_lock.py build/plots doc/lock_transient.png "lock from preset at tt, duty 50.5%, 1.0 GHz, schematic"

@@ -50,8 +50,8 @@ LOOP_GAIN_A_HZ_PER_V = 207.1
 EDGE_SHARE = 0.716
 # the unit is 0.2 vdd over the filter's own resistor type, so unit times R holds over process
 PUMP_UNIT_A = 1.30e-6
-# model bench at tt: 0.92, 0.97 and 0.91 at N 16, 18 and 20
-KV_LOCK_SHARE = 0.93
+# model bench at tt with the lvt ring taps: 0.974, 1.065 and 0.977 at N 16, 18 and 20
+KV_LOCK_SHARE = 1.00
 TAP_SPAN_V = 0.36
 TRIM_K = round(LOOP_GAIN_A_HZ_PER_V * GAIN_CYCLES * TAP_SPAN_V
                / (EDGE_SHARE * PUMP_UNIT_A * KV_LOCK_SHARE * F_REF_HZ))

@@ -11,8 +11,8 @@ Closing order
 The loop was first closed with every block as a behavioural stand-in (``benches/behavioural``), then
 the transistor blocks were swapped in one group at a time. The stand-ins have the cells' ports, so a
 swap changes only which subcircuit is included. The first three runs are the loop bench's full
-settling with the named blocks on transistors and the rest as stand-ins (run folders
-``runs/top/beh``, ``c1_lf`` and ``c2_rx_obuf``). All are at tt, duty 50.5%, 1.8 us from preset
+settling with the named blocks on transistors and the rest as stand-ins (``benches/loop.py --full
+--behavioural``, recorded with commit 7596a3c). All are at tt, duty 50.5%, 1.8 us from preset
 release, with the nearest band at the mid tap.
 
 .. list-table::
@@ -43,12 +43,12 @@ release, with the nearest band at the mid tap.
      - not finished
      - not finished
      - stopped after 9 min at 0.46 us
-   * - all but the ring and divider (settling run, ``runs/top/t6``)
+   * - all but the ring and divider (settling run, recorded with commit d9a0c39)
      - 6.5
      - 82.3
      - not taken
      - 10 min
-   * - every block (``runs/top/full_tt``)
+   * - every block (``make loop-full``, recorded with commit 7596a3c)
      - 0.9
      - 53.5
      - -53.4
@@ -64,7 +64,7 @@ Run time of the transistor loop
 The finished blocks hold about 900 MOSFETs with the serializer load (pumps 126 each, PFDs 106 each,
 divider about 200 after expansion, ring 58, bias 59). A 20 ns stretch of the loop with the
 transistor PFDs, pumps, filter, bias, receiver and buffer took 58 s with ngspice's default solver
-and 37 s with KLU (``runs/top/diag``: 9,248 Newton iterations, about 4 ms each, two thirds of it in
+and 37 s with KLU (first-cut loop deck of commit 4fee18b: 9,248 Newton iterations, about 4 ms each, two thirds of it in
 device evaluation). A full 1.8 us transistor settling therefore takes well over the 15 minutes that
 the plan allows a run, so the loop bench uses the two-run method.
 
@@ -77,7 +77,7 @@ the plan allows a run, so the loop bench uses the two-run method.
      - Gives
    * - settling run
      - receiver, PFDs, pumps, filter, bias; ring and divider are stand-ins fitted at the corner
-     - 1.8 us from preset release, 100 ps maximum step
+     - 1.8 us from preset release, 50 ps maximum step
      - static_phase_error_ps, settled va, vb, vi
    * - lock run
      - every block, with the serializer load
@@ -107,7 +107,7 @@ segments. Each segment continues the previous one's whole node state (441 nodes)
 
 The first form of the bench started from the settled state of the fitted ring, with the controls
 moved by a six-cycle trial. At tt it drifted -4.6 and -4.4 ps a cycle over its ten cycles (wander
-20.7 and 20.8 ps at trim 16, ``/work/runs/loop/before_tt`` of that session), because the trial was
+20.7 and 20.8 ps at trim 16, recorded with commit d83a9c3), because the trial was
 taken while the loop was still correcting.
 
 Time step of the lock run
@@ -117,8 +117,7 @@ A closed loop's equilibrium belongs to the step that found it, so the lock run a
 before it use one maximum step (``--lock-step`` of ``benches/loop.py``), and ``loop`` prints it
 (``lock_step_ps``) beside the lock figures. ``make lock-convergence`` runs the whole lock sequence at
 20, 10 and 5 ps, each from its own start, after one set of block runs and one settling run, at duty
-50.5%. It was run at tt and ss (``build/signoff/targets.sim.lock_convergence*`` of this landing,
-copied to ``/work/runs/step/conv_tt`` and ``conv_ss``). The phase error is the lock run's own mean
+50.5%. It was run at tt and ss (``make lock-convergence`` at commit 598b735). The phase error is the lock run's own mean
 over its ten cycles (``lock_phase_error_ps``). Times are per lock sequence, with two sequences
 running at once beside other work.
 
@@ -223,10 +222,10 @@ operating point at ss and the pump fault's three model runs.
 
 With the settling run at 50 ps and the lock sequence at 20 ps, the loop bench took 1121 to 1729 s
 of wall time and 1142 to 1749 s of CPU time per duty at tt, ss and ff, one duty a run beside two or
-three other ngspice runs (``/work/runs/step``, runs table below). Of that the settling run took 289
+three other ngspice runs (runs table below). Of that the settling run took 289
 to 450 s and the lock sequence 563 to 970 s. Against the CI run of commit 3c504bc that is 84 to 190 s
-more CPU time a duty, all of it in the settling run, which is back at 100 ps (see design failures).
-The lock sequence at 20 ps is unchanged from that CI run. CI was not rerun.
+more CPU time a duty, all of it in the settling run. The lock sequence at 20 ps is unchanged from
+that CI run.
 
 Before this landing ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the
@@ -349,7 +348,7 @@ Each line gives the failure, its cause and the fix.
   run's within 0.1 ps.
 - In lock the transistor pumps added only 52 to 58% of their DC current per unit phase error, so
   the model on DC pump curves departed from the settling run by 21.6 to 27.1% (model_agreement).
-  One detector and pump driven with fb moved by -120 to +120 ps (``/work/runs/pgain`` of this
+  One detector and pump driven with fb moved by -120 to +120 ps (recorded with commit fd358ba,
   session, tt, trim 18) gave 113% of the DC current per unit phase into a held output, and 52.8%
   into the filter. The switched tails follow va while a switch is on and fall back to dump, which
   lags va, when it turns off, so each edge shares its charge with the tail and returns that share
@@ -361,7 +360,7 @@ Each line gives the failure, its cause and the fix.
   loop gain, which put bw_fallback at 4.12 MHz at tt (limit 4), so it was set to 1.25 uA.
 
 - The pumps' A-against-B net charge mismatch per edge was 13 to 23% at 3 sigma (plan budget 5%).
-  Runs with mismatch on one device group at a time (tt, trim 18, ``/work/runs/pump_mm/diag``) put
+  Runs with mismatch on one device group at a time (tt, trim 18, recorded with commit 3c504bc) put
   it in the down mirror XMn1 (3.5% of 5.5% at one sigma), the down diode XMn4 (2.9%), the down legs
   (2.0%), the up legs (1.7%) and the cascodes (1.0%). The up diode cancels, since the up legs and
   XMn1 both copy it. Diodes, legs and the down mirror now share one larger unit at the same W/L
@@ -380,40 +379,44 @@ Each line gives the failure, its cause and the fix.
 - The lock run was meant to step 5 ps over the spur window, through a pulse source of zero width,
   but ngspice adds no breakpoints for a zero-width pulse (121 points against 9654 with a 1 fs
   width), so the whole lock run stepped 20 ps while its start was found at 20 ps too. Run at 5 ps
-  from that start (tt, duty 50.5%, ``/work/runs/bench_cpu/lock5ps``) it read wander 39.3 ps against
+  from that start (tt, duty 50.5%, recorded with commit 7ba0df0) it read wander 39.3 ps against
   5.8 ps. The source is gone, one step serves the lock run and every segment that finds its start,
   and the convergence run (see Time step of the lock run) shows 20 ps within 0.5 ps of wander of
   5 ps once each step finds its own lock point.
 - The settling run at a 100 ps maximum step fell into a limit cycle at ss and ff at duty 50.5%. Its
   phase error repeated 35, 39, 29 and 8 ps every four cycles at ss (settle_wander_ps 19.6, static
-  phase error 26.0 ps, ``/work/runs/step/settle100_ss``). It came from the step and not from the
-  loop, since the same deck read 2.6 ps and 13.2 ps at 50 ps (``ss_50ps``), and 3.0 ps and 31.4 ps
-  at 20 ps (``ss_20ps``), where the phase error was still falling by 0.3 ps a cycle. At ff the
-  100 ps deck read 24.4 ps and 42.6 ps and the 50 ps run 3.1 ps and 9.0 ps (``ff_100ps``, and the
-  loop bench in ``ff_505``). Breakpoints every 5 ps from 0.3 ns before to 1 ns after each detector
-  edge (tt, the one such run that finished) cost 1543 s of CPU time against about 160 s, because
-  ngspice cuts the step to a tenth after every breakpoint, so they were dropped. A 50 ps step costs
-  1.5 to 2.6 times the CPU time (419 s at ss, 450 s at ff), but with its settled controls the lock
-  run's start at ss, duty 50.5%, failed gmin and source stepping and hung in ngspice's transient
-  operating point for 20 minutes (``ss_505``), where the controls of the 100 ps run, 1 mV away,
-  converged. The settling run therefore keeps 100 ps and the limit cycle is open. The settled
-  phase at ss also differs by 18 ps between 50 and 20 ps: at 1.8 us the loop is in its slow tail,
-  and at the coarser step its phase error climbs down in steps of about 50 ps, each held for 7 to
-  17 cycles. At tt, duty 50.5%, it reads 5.0 ps at 50 ps (``tt_505``) against 15.6 ps with the
-  5 ps breakpoints (``conv_tt``). static_phase_error therefore carries 10 to 20 ps of doubt, far
-  inside its 200 ps limit (listed as ``settle_step``).
+  phase error 26.0 ps, ``make loop-settle CORNER=ss`` at commit 598b735). It came from the step and
+  not from the loop, since the same deck read 2.6 ps and 13.2 ps at 50 ps, and 3.0 ps and 31.4 ps at
+  20 ps, where the phase error was still falling by 0.3 ps a cycle. At ff the 100 ps deck read
+  24.4 ps and 42.6 ps and the 50 ps run 3.1 ps and 9.0 ps. Breakpoints every 5 ps from 0.3 ns
+  before to 1 ns after each detector edge (tt, the one such run that finished) cost 1543 s of CPU
+  time against about 160 s, because ngspice cuts the step to a tenth after every breakpoint, so
+  they were dropped. The settling run steps 50 ps, which costs 1.5 to 2.6 times the CPU time of the
+  100 ps run (419 s at ss, 450 s at ff). The settled phase still depends on the step: at 1.8 us the
+  loop is in its slow tail, and at the coarser step its phase error climbs down in steps of about
+  50 ps, each held for 7 to 17 cycles. At tt, duty 50.5%, it reads 5.0 ps at 50 ps against 15.6 ps
+  with the 5 ps breakpoints, so static_phase_error carries 10 to 20 ps of doubt, far inside its
+  200 ps limit (listed as ``settle_step``).
+- With the 50 ps settling run's controls, the lock run's start at ss, duty 50.5%, failed gmin and
+  source stepping and hung in ngspice's transient operating point for over 15 minutes (at commit
+  598b735, and again at ss, duty 49.5%, with the trim of k = 1764), while the controls of the 100 ps
+  run, 1 mV away, converged. The divider's latches have no defined state while the ring is held.
+  The lock run's start now sets the divider's nodes to its own held state for ck and the reference
+  low (``held_divider``, from the same operating point the ring probes use), and the start at ss
+  then converged in under a minute.
 - The pulsed pump bench took 130 s for one figure at a 2 ps step over six whole periods. Its
   breakpoints now fall every 5 ps from 0.2 ns before to 1 ns after each edge, with 100 ps between
   (19 to 23 s, within 0.02% of a 1 ps run). Breakpoints 2 ps apart gave about 0.5 ps steps,
   because ngspice shortens the step after each breakpoint.
-- The divider check spends about 200 s of its ss run in its operating point, which fails gmin and
-  source stepping and falls back to a transient operating point. A defined start state, as the
-  ring decks now have, is not yet given to it.
+- The divider check spent about 200 s of its ss run in its operating point, which failed gmin and
+  source stepping and fell back to a transient operating point. Every divider deck now starts from
+  the divider's held state for ck low, with the clock source starting low, and the whole check at
+  ss, its new runs included, takes 183 s of wall time against 230 s for the 1.0 GHz counts alone.
 - band_overlap missed at ss (2.1%, bands 2 and 1) once the ring took the bias block. A second form
   of the control path raised its gain into the ring current against the fixed bias (XMvi_s W=18,
   mirror W=8) and added knee branches, two lvt thresholds above ground, that open in the top half
   of the control range. The oscillator bench gave 18.1, 5.6 and 34.6% at tt, ss and ff, and Kv at
-  tt held within 4% between 0.7 and 1.1 V (``/work/runs/ring/f1_*`` of this session). The whole CI
+  tt held within 4% between 0.7 and 1.1 V (recorded with commit e113cde). The whole CI
   run on it stopped at ss, because the ring probes of the loop and model benches found no operating
   point there (singular matrix at stage 2, then source stepping failed, and the transient operating
   point ran for over 15 minutes). 1 TOhm shunts on every node and initial values on all three stages
@@ -438,6 +441,56 @@ Each line gives the failure, its cause and the fix.
   The curve probe's settling check stopped the model bench at ff. Curve points settle 24 ns now
   (16 ns before) and measure 12 ns with five edges, since band 27 gave only five edges in 10 ns at
   0.45 V. The loop holds the controls near the mid tap, where the tail is under 0.2%.
+
+- ``good`` was captured on the reference's rising edge and sampled by the logic on ref_clk's rising
+  edge from the same receiver node, so it changed 0.2 to 0.5 ns after the edge while the logic's
+  clock tree delays its sampling edge by 0.3 to 1.2 ns (R4-4). A second flip-flop in ``div``,
+  clocked by ``ref_low`` on the reference's falling edge with refp as its early clock, re-latches
+  the captured window as ``good``. The divider check puts ``good``'s changes 9.59, 9.53 and 9.65 ns
+  from the nearest rising edge of ref_clk at the receiver's output at tt, ss and ff
+  (``good_margin_ns``).
+- The divider was counted at 1.0 GHz only (R4-3), and a miscount stopped the model bench, so the
+  planted swallow fault read as a crash. The check now also runs the ring itself at band 0 with
+  both controls at 1.35 V, through its own tap, with the ratio pins stepped 20, 18 and 16 in one
+  run, and prints the ratios miscounted as ``divider_errors``. Every ratio counts right at 1.85,
+  1.34 and 2.48 GHz at tt, ss and ff, so the prescaler kept its sizes. The swallow fault reads 2
+  (ratios 18 and 20 count 16).
+- The duty at the serializer clock input read 46.41% at ff at 3 sigma (mean 48.00%) with the ring's
+  standard-threshold taps. Their switching point stays near 0.875 V at every corner, while the
+  ring's swing is centred on half the supply (0.855 V at ss, 0.945 V at ff) and its edges take 160
+  to 210 ps, so the tap moved the duty by -2.5% at ff and +1.6% at ss. No P to N ratio of
+  standard devices fixes both ends. The taps are lvt, nfet 0.7/0.15 and pfet 1.85/0.35, and the
+  duty without mismatch is 50.05 to 50.23% at tt, ss and ff. The ring runs 1.4 to 1.8% slower at
+  equal settings.
+- The filter's preset gates (standard nfet and pfet, W = 1, L = 0.5) read 3.8 MOhm at the high tap
+  and 83 kOhm at the mid tap at slow and cold, because the nfet is held off by body effect and the
+  pfet lacks gate drive there (R4-7). C1 reached only 0.988 V of the 1.026 V tap in the gain
+  measure's hold, D read 21.5% short, the trim came out at 11 against 8, and vi was 49.5 mV (2.2%
+  of frequency) off at release. The gates are an lvt pair, nfet W = 2 and pfet W = 4 at L = 0.5,
+  at 1.3 to 6.0 kOhm at every tap at tt, ss, ff and the four crossings (``make preset-gates``), with
+  a net off-state leakage of 58 pA at ss and 160 pA at fast and hot against 1.3 uA at trim 0. lvt
+  gates at L = 0.35 leaked 1.7 nA. vi now settles with a time constant of 0.48 us at slow and cold,
+  set mostly by the ladder tap, so the 96-cycle Acquire wait leaves 0.13% of frequency. The count
+  still reads 1.2 to 1.8% short at tt, ss and slow and cold, because vpre follows C1 through the tap
+  during the 8-cycle skip (``preset_count_lag``).
+- The loop sat at 2.33 to 2.67 MHz because k = 1567 assumed whole 1 uA units per unit phase (R4-2).
+  The pump puts 68 to 76% of its DC current into the filter, the unit is 1.30 uA at tt, and Kv at
+  lock is 0.91 to 1.02 of the gain measure's chord. k is now derived in the trim arithmetic from the
+  loop gain that 2.8 MHz needs on the filter (207.1 A Hz/V), the mean edge share 0.716, the unit
+  and a Kv share of 0.93, which gives 1764. It lives once in ``daltwin/calibration.py`` and once as
+  the default of ``trim_divider``, and a test reads the RTL's value against the Python one.
+- Pump B's mirrors take 0.16 to 0.33 us to start when dual rises, and its up side starts 45 to 67 ns
+  before its down side (R4-8, ``pump_b_start_us``). The model keeps each side dead until its
+  measured time. This leaves the lock time unchanged and adds up to 80 ps at ss to the phase
+  excursion of the switch from fallback to dual. Biasing pump B's mirrors while dual is low would
+  remove it, and is not built.
+- The first pump start-up run rang from point to point under trap integration for microseconds
+  after the step (60% of the current), so that run uses gear. At ff the start-up measure read the
+  coupling spike at dual's edge (100 uA for 50 ps) as an output already on, so it takes the last
+  rise through 90%.
+- The model stopped with exit 2 and printed nothing when the fallback loop of a dual parameter file
+  had no -3 dB point below Nyquist (R4-10). It now names the figure it cannot compute and exits
+  non-zero only for the file's own mode.
 
 Recorded runs
 -------------
@@ -469,14 +522,14 @@ These runs are outside CI. Each was run once at the corner named, on the schemat
      - not finished: the operating point at -40 C with the first-stage initial condition went to
        source stepping, which failed, and the run was stopped after 30 minutes
    * - ``benches/loop.py --full`` at tt, duty 50.5% (the bench of ``make loop-full``, DR-9), run
-       folder ``runs/top/full_tt``: every block on transistors, 1.8 us from preset release
+       recorded with commit 7596a3c: every block on transistors, 1.8 us from preset release
      - locked: wander 0.90 ps, static phase error 53.5 ps, spur -53.4 dBc, power 3.03 mW. The whole
        bench took 58 minutes of wall time (divider check and ring probes included) beside six to
        eight other ngspice runs, so the two-run method stands in CI. The settling run of the
        two-run method at the same corner and duty follows this transient within 246 ps, 5.3% of the
        4.67 ns peak, and settles at 82.3 ps instead of 53.5 ps
    * - One PFD and pump at tt, trim 18, fb moved by -120 to +120 ps at a 10 ns period, into a held
-       output and into the filter (``/work/runs/pgain`` of this session, the experiment behind the
+       output and into the filter (recorded with commit fd358ba, the experiment behind the
        pulsed pump bench)
      - per-leg cascodes: 113% of the DC current per unit phase into the held output, 52.8% into the
        filter. One shared cascode per side: 69.0%. The same with a 1.5 uA unit leg: 68.8%
@@ -484,7 +537,7 @@ These runs are outside CI. Each was run once at the corner named, on the schemat
      - worst deviation 9.9% (up, trim 63 doubled) with switch pfets of W=6, 6.4% with W=8
        (limit 10%)
    * - ``signoff sim signoff/daltwin.toml model`` at tt, ss and ff with a 1.4 uA unit leg, and at tt
-       with 1.25 uA (``/work/runs/snap/modelA_*`` and ``modelB_tt`` of this session)
+       with 1.25 uA (recorded with commit e113cde)
      - 1.4 uA: pump_edge_gain 72.4, 76.6 and 69.5%, bw_dual 2.99 to 3.53, 2.42 to 3.02 and 3.09 to
        3.24 MHz, bw_fallback up to 4.12 MHz at tt (limit 4). 1.25 uA at tt: bw_dual 2.71 to 3.19,
        bw_fallback 3.10 to 3.69 MHz
@@ -497,24 +550,23 @@ These runs are outside CI. Each was run once at the corner named, on the schemat
        49.5%). Wander 6.1 / 7.4, 6.6 / 6.5 and 5.5 / 9.2 ps. The lock run's trial finds a pump
        gain of 60 to 72% of the DC current, beside the pulsed bench's 66 to 73%
    * - ``signoff sim signoff/daltwin.toml loop`` at tt, ss and ff, both duties, the loop bench of
-       commit 5172a76 (run folders ``/work/runs/loop/new10_tt``, ``new9_ss`` and ``new11_ff`` of
-       that session, schematic)
+       commit 5172a76 (schematic)
      - trim 18, 38 and 9. Wander 5.0 / 5.3, 6.8 / 5.7 and 4.5 / 2.6 ps at duty 49.5 / 50.5%, drift
        -0.3 to -0.8 ps a cycle, good high at every lock cycle. model_error_pct 21.6 to 27.1%, and
        2.1 to 8.2% with the pumps' gain measured in lock (26.1% at ff 50.5%, where the trial's gain
        fit is unreliable). 16, 24 and 20 minutes of wall time per duty at tt, ss and ff
    * - Ring probes at ss on the third form of the control path, stepped from one operating point
-       (``/work/runs/ringop/drv``): band 0, 31, 0, 16, 15, 16 at the mid tap, with and without the
+       (recorded with commit 3c504bc): band 0, 31, 0, 16, 15, 16 at the mid tap, with and without the
        plate ties
      - without ties band 0 read 1.3152 then 1.3044 GHz after band 31 (0.8% apart); with ties
        1.2559 and 1.2554 GHz, and band 16 0.54674 and 0.54676 GHz around band 15
-   * - ``osc`` at tt, ss and ff, and at the four crossings of ``/work/runs/ring/cfg/cross.toml``,
-       third form with plate ties (``/work/runs/snap/oscF_*``)
+   * - ``osc`` at tt, ss and ff, and at the four crossings,
+       third form with plate ties (recorded with commit 3c504bc)
      - overlap 17.8, 6.0 and 34.3% at tt, ss and ff; 34% at slow and cold, 3.8% at fast and hot,
        0.8% with ss transistors and low passives, 56% at ff with high passives. fmin 0.517, 0.357 and
        0.730 GHz, fmax 1.664, 1.256 and 2.121 GHz. Kv on band 10 at tt in 0.1 V chords
-       (``/work/runs/ring/kv_g1leak_tt``): 299, 279, 303, 324 and 295 MHz/V centred 0.7 to 1.1 V
-   * - ``model`` at ss, third form with ties and stepped probes (``/work/runs/snap/modelF_ss``)
+       (recorded with commit 3c504bc): 299, 279, 303, 324 and 295 MHz/V centred 0.7 to 1.1 V
+   * - ``model`` at ss, third form with ties and stepped probes (recorded with commit 3c504bc)
      - every model row met: bw_dual 2.36, bw_fallback 2.62 MHz, pm 67.8 and 66.8 deg, lock 2.38 and
        2.10 us, spurs -51.4, -49.9 and -77.0 dBc. Band search 117 s, whole bench 807 s of wall time
        and 935 s of CPU time
@@ -529,15 +581,14 @@ These runs are outside CI. Each was run once at the corner named, on the schemat
        points now settle 24 ns and measure 12 ns, and probes settle 10 ns. The third run met every
        model row: bw_dual 2.58, bw_fallback 3.23 MHz, pm 65.0 and 64.5 deg,
        lock 2.14 and 1.84 us, spurs -47.4, -46.8 and -76.7 dBc
-   * - ``model`` at tt with the repaired pump matching (``/work/runs/snap/modelG_tt``), and at ss on
+   * - ``model`` at tt with the repaired pump matching (recorded with commit 3c504bc), and at ss on
        a copy with the pump trim-leg fault (``modelH_ss``)
      - tt: trim 12 to 13, unit 1.30 uA, A-against-B mismatch 3.1%, pump_edge_gain 71.0%, bw_dual
        2.33, bw_fallback 2.42 MHz, every model row met. Fault at ss (trims 23 and 24, bit 4 set):
        bw_dual 1.64 and bw_fallback 1.69 MHz, so the fault is caught at ss. At tt and ff the logic's
        trims (12 to 13, and 7) leave bit 4 clear, so the fault moves nothing there
    * - ``loop`` at tt, ss and ff, both duties, lock step 20 ps and settling step 50 ps, one duty a
-       run through copies of the bench in ``benches/targets.toml`` (``/work/runs/step/tt_505``,
-       ``tt_495``, ``ss_505``, ``ss_495``, ``ff_505``, ``ff_495``)
+       run through copies of the bench in ``benches/targets.toml``, at commit 598b735
      - trim 13, 26 and 7. Wander 6.35 / 5.86, 6.69 at ss 49.5% and 5.16 / 5.25 ps at duty 50.5 /
        49.5%, drift -0.36 / -0.61, -0.66 and -0.85 / -0.74 ps a cycle. static_phase_error_ps
        5.0 / 93.0, 13.2 / 84.2 and 9.0 / 105.0, where the lock run's own mean reads 1.2 / 105.0,

@@ -202,7 +202,7 @@ logic bench itself.
      - Every oscillator bench feeds the ring from the ``bias`` block.
      - ``osc`` in CI feeds the ring from ``bias`` at tt, ss and ff. With it band_overlap first missed
        at ss (2.1% against 3%). The third form of the ring's control path, with ties on the off bank
-       plates, gives 17.8, 6.0 and 34.3% at tt, ss and ff (``/work/runs/snap/oscF_*``, schematic),
+       plates, gives 17.8, 6.0 and 34.3% at tt, ss and ff (recorded with commit 3c504bc, schematic),
        and the ring probes of ``loop`` and ``model`` now step band and controls from one operating
        point. The crossings still miss at ss with low passives (0.8%, listed as ``crossings``).
    * - R3-2
@@ -222,7 +222,7 @@ logic bench itself.
        the loop applies it.
      - ``model`` and ``loop`` print the measured 3 sigma figure, and ``loop`` applies it. It was 13 to
        23% with the pump's first mirrors. With the larger mirror unit it is 3.1% at tt in ``model``
-       (``/work/runs/snap/modelG_tt``, schematic) and 1.5 to 3.5% at tt, ss and ff in the pump's own
+       (recorded with commit 3c504bc, schematic) and 1.5 to 3.5% at tt, ss and ff in the pump's own
        runs, inside the plan's 5% budget.
    * - R3-4
      - major

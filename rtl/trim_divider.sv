@@ -1,6 +1,6 @@
 module trim_divider #(
   parameter int Width = 12,
-  parameter int K     = 1764
+  parameter int K     = 1640
 ) (
   input  logic               clk,
   input  logic               rst_n,

@@ -248,9 +248,9 @@ def test_kv_taken_at_settled_control(nominal):
 
 
 def test_trim_holds_bandwidth_over_ratio(nominal):
-    # D = 1024 x 250 MHz/V x 0.36 V / (N x 50 MHz), trim = round(1764 / D) - 1
+    # D = 1024 x 250 MHz/V x 0.36 V / (N x 50 MHz), trim = round(1640 / D) - 1
     widths = {}
-    for n, trim in ((16, 14), (18, 16), (20, 18)):
+    for n, trim in ((16, 13), (18, 15), (20, 17)):
         params, found, _ = trimmed(dataclasses.replace(nominal, n=n))
         assert found == trim
         assert params.icp_a == pytest.approx((1 + trim) * 1e-6)
