@@ -477,8 +477,12 @@ Each line gives the failure, its cause and the fix.
   The pump puts 68 to 76% of its DC current into the filter, the unit is 1.30 uA at tt, and Kv at
   lock is 0.91 to 1.02 of the gain measure's chord. k is now derived in the trim arithmetic from the
   loop gain that 2.8 MHz needs on the filter (207.1 A Hz/V), the mean edge share 0.716, the unit
-  and a Kv share of 0.93, which gives 1764. It lives once in ``daltwin/calibration.py`` and once as
-  the default of ``trim_divider``, and a test reads the RTL's value against the Python one.
+  and a Kv share of 0.93, which gave 1764 and a loop at 2.59 to 3.22 MHz (``model`` at tt, ss and
+  ff, commit dbd8328). The lvt ring taps then moved the Kv share at lock to 0.974, 1.065 and 0.977
+  at N 16, 18 and 20 (``model`` at tt, commit 707ee76), and the loop to 2.82 to 3.39 MHz at tt and
+  3.12 to 3.48 MHz at ss with the same counts, so the share is 1.00 and k is 1640. It lives once in
+  ``daltwin/calibration.py`` and once as the default of ``trim_divider``, and a test reads the
+  RTL's value against the Python one.
 - Pump B's mirrors take 0.16 to 0.33 us to start when dual rises, and its up side starts 45 to 67 ns
   before its down side (R4-8, ``pump_b_start_us``). The model keeps each side dead until its
   measured time. This leaves the lock time unchanged and adds up to 80 ps at ss to the phase

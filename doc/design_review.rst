@@ -327,16 +327,29 @@ Findings that belong to the ring's redesign or its layout stay open here and are
      - Covered by
    * - R4-1
      - major
-     - STEP_CASE
-     - STEP_FIX
-     - STEP_RUN
+     - The lock run stepped 20 ps and its start was found at 20 ps, while a 5 ps spur window added
+       no breakpoints. From the same start at 5 ps (tt, duty 50.5%) wander read 39.3 ps against
+       5.8 ps. The settling run at its 100 ps step jumped 18 to 55 ps from cycle to cycle at ss and
+       ff (settle wander 19.6 and 24.4 ps against 0.1 ps at tt).
+     - One maximum step serves the lock run and every segment that finds its start, and ``loop``
+       prints it. The zero-width source is gone. The settling run steps 50 ps, and the lock run's
+       first segment starts the divider in its own held state, which the 50 ps start at ss needed.
+     - ``make lock-convergence`` at tt and ss, duty 50.5% (commit 598b735): the whole sequence at
+       20, 10 and 5 ps, each from its own start, agrees within 0.43 ps of wander, 1.86 ps of phase
+       error and 0.48 dB of spur, so CI keeps 20 ps. ``make loop-settle CORNER=ss``: settle wander
+       19.6 ps at 100 ps, 2.6 ps at 50 ps. lock_tt and lock_corners at both duties in CI. The step
+       dependence left in the settling run is listed (``settle_step``).
    * - R4-2
      - major
      - The loop sat at 2.33 to 2.55 MHz because k assumed the pump's whole DC current per unit
        phase, while 69 to 76% of it reaches the filter. A part trimmed hot and cooled loses about a
        fifth of its loop gain, which would take it under 2 MHz.
-     - TRIM_FIX
-     - TRIM_RUN
+     - k is derived from the loop gain that 2.8 MHz needs on the filter, the pump's measured charge
+       per edge into the filter (0.716 of its DC current), its 1.30 uA unit and the Kv share at
+       lock, and lives once in Python and once as the RTL parameter (k = 1640).
+     - ``model`` bw_dual and bw_fallback at tt, ss and ff in CI. A test reads the RTL's k against
+       the Python one, and the logic bench checks the trim for every D. The bw_swing part is open
+       with the ring's redesign.
    * - R4-3
      - major
      - The divider was checked at 1.0 GHz only, and a miscount stopped the bench. A TSPC prescaler
@@ -392,21 +405,25 @@ Findings that belong to the ring's redesign or its layout stay open here and are
      - minor
      - When dual is set, pump B's mirrors take 0.2 to 0.4 us to start, while the model made pump B
        whole at once.
-     - PUMPB_FIX
-     - PUMPB_RUN
+     - The model bench measures pump B's up and down start-up at each commanded trim on transistors
+       (0.16 to 0.33 us), and the model keeps each side dead until then.
+     - ``model`` prints ``pump_b_start_us`` and the mode switch's phase excursion at every corner.
+       Biasing pump B while dual is low is listed (``pump_b_start``).
    * - R4-9
      - minor
      - The README's lock-transient plot came from the first landing at trim 16, and design-note
        figures cited run folders outside the repository.
      - Plots are redrawn from the run that the README cites, and every figure names its bench,
        corner and commit, or a make target.
-     - RECORD_RUN
+     - The lock-transient plot is drawn by ``make plots`` from the sign-off run that the README
+       cites, and the design notes name commits and make targets instead of run folders.
    * - R4-10
      - minor
      - The model on a dual-mode parameter file stopped with exit 2 and printed nothing when the
        fallback loop of the same file had no -3 dB point below Nyquist (200 uA a pump).
-     - MODEL_FIX
-     - MODEL_RUN
+     - The model prints every figure it can, names the one it cannot compute, and exits non-zero
+       only when the file's own mode fails.
+     - ``tests/cases/model_dual_200ua.toml`` and its tests in the model tests.
    * - R4-11
      - major
      - Kv reads 491 MHz/V at -40 C and 177 MHz/V at 125 C at tt (490 and 172 at ss, 513 and 150 at

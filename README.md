@@ -127,7 +127,7 @@ preset for 1.8 us takes far longer than a sign-off run may, so the `loop` bench 
 
 | Run | Transistor blocks | What it gives |
 |---|---|---|
-| settling run, 100 ps maximum step | receiver, both PFDs, both pumps, filter, bias; the ring and divider are stand-ins fitted to the transistor ring and divider at the same corner | static phase error after 1.8 us from preset release, settled va, vb and vi, and the response that the model is compared with |
+| settling run, 50 ps maximum step | receiver, both PFDs, both pumps, filter, bias; the ring and divider are stand-ins fitted to the transistor ring and divider at the same corner | static phase error after 1.8 us from preset release, settled va, vb and vi, and the response that the model is compared with |
 | lock run, 20 ps maximum step | every block and the serializer load | 10 reference cycles started at the transistor loop's own equilibrium with a 10 ps phase offset: wander and drift, 50 MHz spur, power, the ring count per fb period, the sign of the correction, and `good` at every cycle |
 
 Before the two runs the bench checks the transistor divider at 16, 18 and 20, searches the band as
@@ -138,8 +138,10 @@ and pump drive the filter with fb moved by up to 120 ps either way, which gives 
 edge that the pump really delivers into the moving filter node (69% of its DC current at tt); the
 model that is compared with the settling run takes it. The lock run's start is corrected
 on transistors: short runs measure the fb period against the reference, vi is moved by that error
-over Kv, and the phase is taken from the transistor run itself. The reference comes through 50 Ohm
-with 200 ps edges at 49.5% and 50.5% duty.
+over Kv, and the phase is taken from the transistor run itself. The first of those runs starts the
+divider in its own state for ck and the reference low, because its latches otherwise leave the
+operating point at ss to a transient search. The reference comes through 50 Ohm with 200 ps edges
+at 49.5% and 50.5% duty.
 
 The `model` bench measures every block the loop model needs at the corner (band search and gain
 measure for each channel, the chosen bands' curves, pump current against output voltage at the
@@ -154,6 +156,17 @@ filter solved exactly between edges (`doc/model.rst`). It runs by hand on any pa
 ```
 python3 -m daltwin.model tests/cases/model_nominal.toml
 ```
+
+Before the blocks, the `model` bench checks the divider at 16, 18 and 20 on the ring at 1.0 GHz and
+on the ring at its fastest setting at the corner (band 0, both controls at 1.35 V), prints the
+ratios miscounted (`divider_errors`), and times `good` against the rising edge of `ref_clk`
+(`good_margin_ns`).
+
+The `duty` bench runs the ring from the bias block with its real taps, the divider on its divider
+tap, the output buffer and the serializer load. It finds the band nearest 1.0 GHz at the mid tap,
+sets both controls by a secant step so that the ring runs at 1.0 GHz, and measures the duty at the
+serializer clock input over five cycles at 4.9 ps steps. Sign-off runs it on 10 fixed-seed
+mismatch samples at each corner and judges the mean and 3 sigma.
 
 ## Running
 
@@ -171,7 +184,8 @@ make loop
 ```
 
 The tests: pytest, then the whole sign-off run (`osc`, `model` and `loop` at tt, ss and ff, `logic`
-once, and the two planted faults), which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`:
+once, `duty` at tt, ss and ff with 10 mismatch samples each, and the planted faults), which fails
+on `SIGNOFF FAIL` or `SIGNOFF ERROR`:
 
 ```
 make test
