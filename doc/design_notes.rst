@@ -176,9 +176,11 @@ its own.
 Bench run time
 --------------
 
-Each bench was timed alone on this 8-core machine, one corner at a time, beside the other work of
-the session, with ``signoff sim``. CI runs every corner and duty side by side, so its wall time is
-set by the loop bench. The whole CI run of each landing is given in the README.
+CI runs every corner, duty and mismatch sample side by side on eight job slots, so its wall time
+is set by the loop bench and then by the faults. The figures below are from the whole CI run of
+commit d2ea40a on this 8-core machine (``.ci/run`` on a clean clone), as the benches print them
+(``loop_wall_s``, ``loop_cpu_s``, ``model_wall_s``, ``model_cpu_s``, ``duty_wall_s``,
+``duty_cpu_s``) or as their logs are stamped.
 
 .. list-table::
    :header-rows: 1
@@ -189,43 +191,46 @@ set by the loop bench. The whole CI run of each landing is given in the README.
      - CPU time per run
    * - ``osc`` (2 ngspice processes)
      - tt, ss, ff
-     - 7.8, 7.6 and 9.0 min, all three at once beside a model run; 9.9, 8.3 and 11.2 min in CI
-     - 654, 587 and 785 s
-   * - ``model`` (two workers)
-     - tt, ss, ff, and again at each for the pump fault
-     - 7.3, 13.5 and 7.6 min beside other runs; 7.1, 8.2 and 8.0 min in CI
-     - 775, 935 and 780 s beside other runs; 616, 745 and 812 s in CI
+     - 12 to 16 min
+     - about 650 to 800 s (last measured alone)
+   * - ``model`` (two workers, divider check included)
+     - tt, ss, ff, and again at each for three faults
+     - 706, 623 and 717 s
+     - 1003, 936 and 1191 s
    * - ``loop`` (one process a duty, two while the pulsed pump bench runs)
      - tt, ss, ff at both duties
-     - 16, 14 and 22 min for both duties at once beside other runs; 22 to 30 min per duty in CI
-     - 1040 / 1043, 1216 / 1256 and 1559 / 1454 s per duty in CI (duty 50.5 / 49.5%)
+     - 2089 / 2071, 1985 / 1985 and 2063 / 2479 s (duty 50.5 / 49.5%)
+     - 1502 / 1474, 1383 / 1388 and 1829 / 1852 s, of which the settling run 362 to 427 s and the
+       lock sequence 626 to 980 s
+   * - ``duty``
+     - 10 samples at each of tt, ss, ff, and again for its fault
+     - at most 83, 72 and 114 s
+     - 65, 52 and 94 s on average
    * - ``logic``
      - once, and once more for the logic fault
-     - 71 s
-     - 72 s
-   * - ``cp_compliance``
-     - no (``make blocks``)
-     - 84 to 110 s
-     - about the same
-   * - ``preset_sequence``
-     - no (``make preset-sequence``)
-     - 1.1 min at tt, 1.8 min at ss
+     - about 95 s
+     - about 95 s
+   * - ``lock_convergence`` (``make lock-convergence``)
+     - no
+     - 20, 10 and 5 ps sequences side by side
+     - 650 to 755, 1120 to 1160 and 1860 to 1990 s per sequence
+   * - ``divider_check`` (inside ``model``; alone with ``benches/targets.toml``)
+     - inside ``model``
+     - 183 to 235 s
+     - 175 to 228 s
+   * - ``preset_gates``, ``preset_sequence``
+     - no (``make preset-gates``, ``make preset-sequence``)
+     - 7 s for seven corners; 1.4 min at tt and ss, 2.1 min at slow and cold
      - about the same
 
-The whole ``.ci/run`` of commit 3c504bc on a clean clone took 45 minutes (2719 s) on 8 cores, of
-which the sign-off's spec check took 36.7 minutes and the two faults 8.2 minutes. The commit before
-it, e113cde, took 51 minutes. The sign-off used about 3.9 CPU hours by the benches' own
-counts (loop 126 CPU minutes, model 36, osc about 34, and the fault's model runs 36 more), so a
-2-core machine would still take near 120 minutes. Benches share no results across runs, so the
-loop's duty-independent block runs stay in each duty's run; the next cuts are the divider check's
-operating point at ss and the pump fault's three model runs.
-
-With the settling run at 50 ps and the lock sequence at 20 ps, the loop bench took 1121 to 1729 s
-of wall time and 1142 to 1749 s of CPU time per duty at tt, ss and ff, one duty a run beside two or
-three other ngspice runs (runs table below). Of that the settling run took 289
-to 450 s and the lock sequence 563 to 970 s. Against the CI run of commit 3c504bc that is 84 to 190 s
-more CPU time a duty, all of it in the settling run. The lock sequence at 20 ps is unchanged from
-that CI run.
+The sign-off's spec check took 2896 s (48 minutes) and the faults 1790 s, and the whole
+``.ci/run`` took 4729 s (79 minutes), over the 60 minutes that this machine must hold (listed as ``ci_time``).
+The spec check alone used about 4.7 CPU hours by the benches' own counts (loop 2.6, model 0.9, osc
+about 0.6 and duty 0.6 CPU hours). The faults rerun the model bench nine times, three times for each
+of the two pump faults and the divider fault, and the duty bench 30 times. The duty fault's 30 samples ran one at a time, about a minute each, and set the faults' wall
+time. The next cuts are the duty bench's run time, the
+divider check's run on the ring at its fastest setting (35 s a run with a clock source instead),
+the loop's duty-independent block runs, and the duty bench's band probes.
 
 Before this landing ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the
@@ -601,3 +606,31 @@ These runs are outside CI. Each was run once at the corner named, on the schemat
        7.81, good high at every lock cycle. At ss, duty 50.5%, the lock start hung in its operating
        point and was stopped after 20 minutes. Wall time per duty 1121 / 1202, 1318 at ss 49.5%
        and 1729 / 1576 s, CPU time 1142 / 1229, 1340 and 1749 / 1601 s
+   * - ``make preset-sequence CORNER=ss AT=temp=-40`` before and after the lvt preset gates
+       (commits 537782f and 79c3288), and ``make preset-gates`` at tt, ss, ff and the four crossings
+     - vi at the end of the high hold 0.988 V before and 1.026 V after (tap 1.026 V), count 21.5% and
+       1.8% short, trim 11 and 8, vi 49.5 mV and 3.0 mV from its tap at release after 96 cycles. The
+       worst gate reads 3785 kOhm before and 6.05 kOhm after
+   * - Divider check alone (``signoff sim benches/targets.toml divider_check``) at tt, ss and ff,
+       commit b9f9069, and at tt on a copy with the swallow fault
+     - no miscount at 1.0 GHz and at 1.85, 1.34 and 2.48 GHz, ``good_margin_ns`` 9.59, 9.53 and
+       9.65. The swallow fault gives ``divider_errors`` 2
+   * - ``duty`` with 10 samples at tt, ss and ff, standard-threshold taps (commit 5f855e8) and lvt
+       taps (commit 095adfa), and at tt and ss on a copy with the tap fault
+     - 47.47 to 50.40, 48.19 to 51.40 and 46.41 to 49.58% before (ff missed), 48.19 to 52.14, 47.48
+       to 52.62 and 48.50 to 51.73% after. The fault reads 37.1 to 42.2% at tt and 31.7 to 38.7% at ss
+   * - ``model`` at tt, ss and ff with k = 1764 (commit dbd8328, before the lvt taps), and on copies
+       with the pump faults
+     - bw_dual 2.59 to 2.75, 2.67 to 3.05 and 2.84 to 3.03 MHz, bw_fallback 2.71 to 2.88, 2.80 to
+       3.19 and 3.01 to 3.22 MHz, trims 14, 27 and 8. The half-weight fault at ss gave 1.91 MHz.
+       After the lvt taps (commit 707ee76) the same k gave 2.82 to 3.39 MHz at tt and 3.12 to
+       3.48 MHz at ss, and the half-weight fault 2.22 MHz at ss
+   * - ``model`` at ss with k = 1640 (commit d8699be), on a copy with the half-weight pump fault at
+       ss and on a copy with the bit 4 gate fault at tt
+     - bw_dual 2.90 to 3.06 MHz, bw_fallback 3.02 to 3.22 MHz at ss. Half-weight fault: bw_dual
+       2.006 MHz, inside the row. Gate fault: bw_dual 6.47 and bw_fallback 7.33 MHz, caught
+   * - ``loop`` at ss, both duties (commit e057756, settling at 50 ps, k = 1764), and at
+       ff, both duties (commit d8699be)
+     - ss: trim 28, wander 7.25 / 7.35 ps, spur -52.75 / -53.18 dBc, settle wander 9.75 / 7.66 ps,
+       good high at every lock cycle, 1208 s of CPU time a duty. ff: trim 7, wander 6.52 / 7.69 ps,
+       static phase error 15.2 / 141.1 ps, good high at every lock cycle, 1646 to 1770 s of CPU

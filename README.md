@@ -25,71 +25,85 @@ bandwidth, and watches lock.
 
 ## Results
 
-Every figure below comes from the CI sign-off run of commit 3c504bc (`signoff run
+Every figure below comes from the CI sign-off run of commit d2ea40a (`signoff run
 signoff/daltwin.toml` on a clean clone, through `.ci/run`), in `build/signoff/daltwin/spec/BENCH/CORNER`.
 Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire
 loads. The model rows come from the loop model run on block figures that the `model` bench measured
 on the schematic at the same corner. Loop figures are given as duty 50.5% / duty 49.5%, and the
-transistor loop figures come from the two-run method described below. A row that is not met or not
-built yet is listed in `signoff/pending`, which CI prints.
+transistor loop figures come from the two-run method described below. The duty row gives the
+mean and the 3 sigma ends over 10 fixed-seed mismatch samples. A row that is not met or not built
+yet is listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | View | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.517 | 0.357 | 0.730 | met |
-| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.664 | 1.256 | 2.121 | met |
-| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 17.8 | 6.0 | 34.3 | met |
+| Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.513 | 0.354 | 0.722 | met |
+| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.621 | 1.227 | 2.061 | met |
+| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 18.1 | 6.2 | 34.7 | met |
 | Band held over temperature (temperature_hold) | at least 0% | | | | | not built |
-| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -52.4 / -51.9 | -54.3 / -54.5 | -51.4 / -49.6 | met |
-| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -53.4 | -54.9 | -50.0 | met |
-| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -51.5 | -53.1 | -49.4 | met |
-| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -91.3 | -88.2 | -95.9 | met |
-| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 16.1 / 110.8 | 26.0 / 94.5 | 42.6 / 67.6 | met |
-| Duty cycle at the serializer input (duty) | 47 to 53% | | | | | not built |
-| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.33 | 2.38 | 2.55 | met |
-| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 2.42 | 2.48 | 2.67 | met |
-| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 66.7 | 67.8 | 64.9 | met |
-| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 65.9 | 66.9 | 63.7 | met |
-| Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.24 | 2.38 | 2.14 | met |
-| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 1.92 | 2.06 | 1.84 | met |
+| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -51.5 / -51.5 | -53.7 / -53.5 | -50.5 / -49.1 | met |
+| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -52.4 | -53.6 | -50.5 | met |
+| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -50.2 | -52.1 | -49.0 | met |
+| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -91.0 | -86.3 | -95.6 | met |
+| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 12.3 / 85.1 | 24.8 / 67.4 | 15.2 / 141.1 | met |
+| Duty cycle at the serializer input (duty) | 47 to 53% | schematic, `duty` | 50.01 (48.06 to 51.95) | 49.78 (47.28 to 52.29) | 50.02 (48.40 to 51.65) | met |
+| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.63 | 2.90 | 2.60 | met |
+| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 2.76 | 3.22 | 2.73 | met |
+| Bandwidth after a change of temperature (bw_swing) | 2 to 4 MHz | | | | | not built |
+| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 67.3 | 67.5 | 65.1 | met |
+| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 66.2 | 66.4 | 63.9 | met |
+| Ratios miscounted by the divider (divider_counts) | 0 | schematic, `model` | 0 | 0 | 0 | met |
+| Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.20 | 2.34 | 2.14 | met |
+| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 1.88 | 2.02 | 1.84 | met |
 | Integrated jitter, 10 kHz to 25 MHz (jitter) | at most 14 ps at ss | | | | | not built |
-| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 3.37 / 3.37 | | | met |
-| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 6.6 / 6.5 | | | met |
-| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 6.6 / 6.5 | 6.9 / 6.6 | 4.1 / 4.2 | met |
-| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 8.72 / 8.62 | 3.65 / 4.11 | 8.00 / 8.45 | met |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 28, 0 | | | met |
+| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 3.34 / 3.34 | | | met |
+| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 7.2 / 7.1 | | | met |
+| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 7.2 / 7.1 | 7.0 / 7.1 | 6.5 / 7.7 | met |
+| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 6.27 / 6.08 | 3.80 / 4.06 | 8.60 / 8.41 | met |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 29, 0 | | | met |
 | Flow: routing violations, slack at slow and fast corners | 0, at least 0 ns | | | | | not built |
 
-Other figures of the same run. The logic's trim, from the transistor ring's counts at the low and
-high taps, is 13 at tt (D 114 in `model`, 110 in `loop`), 24 at ss (D 62, 58 in `loop`, which
-trims 26) and 7 at ff (D 202) on the 1.0 GHz channel, and 12 to 13, 23 to 24 and 7 on 0.8 and 0.9
-GHz. The phase error drifts by -0.44 / -0.42 ps a cycle over the last five cycles of the lock run
-at tt, -0.59 / -0.63 at ss and -0.93 / -0.94 at ff, and `good` is high at every cycle of every lock
-run. The pump delivers 68.9, 73.3 and 66.1% of its DC current per unit phase error into the filter
-at tt, ss and ff (pulsed pump bench in `loop`), and 71.0, 75.6 and 68.2% with the ring's input on
-va (`model`). The lock run's own trial finds 68 to 75%. The pump's A-against-B mismatch at 3
-sigma over 10 fixed-seed samples is 3.1, 2.3 and 2.7% at tt, ss and ff in `model` (2.7, 2.5 and
-2.7% at the loop's trims in `loop`), inside the plan's 5%, and the unit leg carries 1.30 uA at tt.
-The model finds no false lock over 96 enable phases in either mode at any corner, and switching a
-locked fallback loop to dual-edge mode moves the phase by at most 66, 65 and 67 ps at tt, ss and ff
-with no half-period slip. The two planted faults (a pump trim leg at half weight, and the trim
-rounding truncated in the RTL) are each caught by their rows. The pump fault shows at ss, the one
-corner whose trims set bit 4.
+Other figures of the same run. The logic's trim, `round(1640 / D) - 1` from the transistor ring's
+counts at the low and high taps, is 13 to 14 at tt (D 113 on the 1.0 GHz channel), 25 to 26 at ss
+(D 61) and 7 at ff (D 200), and the loop bench trims 14, 26 and 7. Across the three channels the
+loop's bandwidth spans 2.63 to 3.00, 2.90 to 3.06 and 2.60 to 2.73 MHz in dual-edge mode and 2.76
+to 3.16, 3.02 to 3.22 and 2.73 to 2.86 MHz in fallback at tt, ss and ff. The lock runs step 20 ps;
+their phase error drifts by -0.56 / -0.34 ps a cycle over the last five cycles at tt, -0.23 / -0.31
+at ss and -1.11 / -0.30 at ff, and `good` is high at every cycle of every lock run. The settling
+runs step 50 ps. The pump delivers 69.0, 73.4 and 66.2% of its DC current per unit phase error into
+the filter at tt, ss and ff (pulsed pump bench in `loop`), and 71.1, 75.7 and 68.3% with the ring's
+input on va (`model`). The pump's A-against-B mismatch at 3 sigma over 10 fixed-seed samples at the
+loop's trims is 2.8, 2.5 and 2.7%, inside the plan's 5%. The divider counts every ratio right on
+the ring at 1.0 GHz and at its fastest setting, 1.81, 1.31 and 2.42 GHz, and `good` changes 9.59,
+9.53 and 9.65 ns from the rising edge of `ref_clk` at duty 50.5%. Pump B takes 0.24, 0.33 and
+0.20 us to start when dual is set, and switching a locked fallback loop to dual-edge mode moves the
+phase by at most 82, 145 and 69 ps in the model. The planted faults and what catches them:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `logic_trim_truncated` | trim rounding truncated in the RTL | logic_bench |
+| `cp_trim_bit4_gate` | the pump's bit 4 trim legs gated by bit 3's lines | bw_dual at tt |
+| `div_swallow_dropped` | the divider's swallow decode dropped | divider_counts |
+| `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty |
+| `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | not caught: bw_dual 2.006 MHz at ss, listed as a miss |
+
+That CI run took 79 minutes on this 8-core machine (spec check 48 minutes, faults 30), over the 60
+minutes it must hold, so the run time is listed (`ci_time`).
 
 The lock run and every segment that finds its start step 20 ps. The whole lock sequence run at 20,
-10 and 5 ps, each from its own start (`make lock-convergence` at tt and ss, duty 50.5%), agrees
-within 0.43 ps of wander, 1.9 ps of phase error and 0.5 dB of spur, so CI keeps 20 ps
-(Design notes, Time step of the lock run).
+10 and 5 ps, each from its own start (`make lock-convergence` at tt and ss, duty 50.5%, commit
+598b735), agrees within 0.43 ps of wander, 1.9 ps of phase error and 0.5 dB of spur, so CI keeps
+20 ps (design notes, "Time step of the lock run").
 
 ![Tuning curves](doc/tuning_curves.png)
 
-Tuning curves of every band at tt, from `osc` in the CI run of commit 3c504bc (schematic, three
-control voltages a band), drawn by `scripts/plot_tuning.py`. The grey band is 0.8 to 1.0 GHz.
+Tuning curves of every band at tt, from `osc` in the CI run of commit d2ea40a (schematic, three
+control voltages a band), drawn by `make plots`. The grey band is 0.8 to 1.0 GHz.
 
 ![Lock transient](doc/lock_transient.png)
 
-Phase error at the rising-edge detector after preset release at tt, duty 50.5% (schematic, from the
-first landing, trim 16): every block on transistors (`benches/loop.py --full`) against the settling
-run of the two-run method. It was not rerun at the logic's trim.
+Phase error at the rising-edge detector after preset release at tt, duty 50.5%, 1.0 GHz, trim 14:
+the settling run of the two-run method (schematic, ring and divider fitted) and the loop model on
+the same start, both from `loop` in the CI run of commit d2ea40a, drawn by `make plots`.
 
 ## Start-up and calibration
 
