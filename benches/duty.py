@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -18,16 +19,24 @@ TARGET = RATIO * calibration.F_REF_HZ
 
 # band nearest the target at the mid tap, then its second control voltage
 GUESS_BANDS = (4, 12)
-PROBE_MEASURE = 7e-9
+GUESS_MEASURE = 5e-9
+PROBE_MEASURE = 3.5e-9
+PROBE_EDGES = 3
+PROBE_SETTLED = 2e-3
+SLOW_PROBE = 2.5
 BAND_ROUNDS = 4
 KV_GUESS = 300e6
 SECOND_STEP = (0.05, 0.3)
 CONTROL_RANGE = (0.45, 1.35)
 TOLERANCE = 0.01
 
+# settling after the operating point, a band change and a control change
+SETTLE = {"start": 2.5e-9, "band": 1e-9, "control": 5e-9}
+EDGE = 100e-12
+
 # duty run
-SETTLE_CYCLES = 4
-MEASURE_CYCLES = 5
+SETTLE_CYCLES = 1
+MEASURE_CYCLES = 3
 STEPS_PER_CYCLE = 200
 STEP_MARGIN = 1.02
 PROBES = ["v(ck_out)", "v(clk_out)"]
@@ -80,13 +89,134 @@ def nearest(found, target=TARGET):
     return band, None
 
 
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints, as node -> volts."""
+    part = log.split("Initial Transient Solution", 1)
+    if len(part) < 2:
+        raise ValueError("the log holds no initial transient solution")
+    state = {}
+    rows = part[1].split("\n")
+    start = next((index for index, row in enumerate(rows)
+                  if len(row.split()) == 2 and not row.replace("-", "").split()), None)
+    if start is None:
+        raise ValueError("the initial transient solution has no table")
+    for row in rows[start + 1:]:
+        fields = row.split()
+        if len(fields) != 2:
+            break
+        name, value = fields
+        if "#" in name:
+            continue
+        try:
+            state[name] = float(value)
+        except ValueError:
+            raise ValueError(f"the initial transient solution gives {name} = {value}") from None
+    if not state:
+        raise ValueError("the initial transient solution is empty")
+    return state
+
+
+def nodeset(lines, state):
+    """A .nodeset for every node of state that neither a bench source nor an .ic of the deck holds."""
+    held = {match.group(1).lower() for line in lines for match in [re.match(r"\.ic v\((\S+)\)", line)] if match}
+    return [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(state.items())
+            if node.lower() not in held and not node.endswith("_src")]
+
+
+def segments(settings, measure_time):
+    """Length of each setting's segment, its settling picked by what changed from the one before."""
+    lengths = []
+    for index, (band, va, vb) in enumerate(settings):
+        if index == 0:
+            kind = "start"
+        elif (va, vb) != tuple(settings[index - 1][1:]):
+            kind = "control"
+        else:
+            kind = "band"
+        lengths.append(SETTLE[kind] + measure_time)
+    return lengths
+
+
+def window_frequency(edges, stop, measure_time):
+    """Frequency of the rising edges within measure_time before stop; first and last periods must agree."""
+    inside = edges[(edges > stop - measure_time) & (edges <= stop)]
+    if inside.size < PROBE_EDGES:
+        raise ValueError(f"{inside.size} ring edges, too slow to measure")
+    periods = np.diff(inside)
+    if abs(periods[-1] / periods[0] - 1) > PROBE_SETTLED:
+        raise ValueError(f"still settling ({1 / periods[0]:.6g} and {1 / periods[-1]:.6g} Hz)")
+    return measure.frequency(inside)
+
+
+def ring_probe(env, cells, settings, name, measure_time, state=None, retry=True):
+    """Ring frequency at each (band, va, vb), stepped in one transient; the log's operating point too.
+
+    The settings follow each other in one run from the first one's operating point, because a fresh
+    operating point costs more than the ring's settling. With state (an earlier run's operating
+    point) the run starts from a .nodeset of it.
+    """
+    vdd = env["vdd"]
+    settings = [tuple(setting) for setting in settings]
+    lengths = segments(settings, measure_time)
+    ends = np.cumsum(lengths)
+    lines = blocks.ring_lines(env, cells, "ring probe", f"{vdd / 2}", settings[0][0], RATIO)
+
+    # sources stepped at each segment's start
+    waves = {}
+    for index, (band, va, vb) in enumerate(settings):
+        levels = {"Vva": va, "Vvb": vb}
+        levels.update({f"Vband{bit}": vdd if (band >> bit) & 1 else 0.0 for bit in range(5)})
+        start = ends[index] - lengths[index]
+        for source, level in levels.items():
+            points = waves.setdefault(source, [(0.0, level)])
+            if index:
+                points += [(start, points[-1][1]), (start + EDGE, level)]
+    for source, points in waves.items():
+        text = " ".join(f"{when:.6e} {level:.6f}" for when, level in points + [(ends[-1], points[-1][1])])
+        lines = [f"{source} {source[1:].lower()}_src 0 pwl({text})" if line.startswith(f"{source} ") else line
+                 for line in lines]
+    if state:
+        lines += nodeset(lines, state)
+    lines += blocks.control(name, ["v(ck_out)"], [([], blocks.transient(blocks.RING_STEP, ends[-1]))]) + [".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = blocks.run_ngspice(deck)
+    data = blocks.read(Path(env["dir"]) / f"{name}0.dat")
+    edges = measure.crossings(data["time"], data["v(ck_out)"], vdd / 2, "rise")
+    found = []
+    for stop in ends:
+        try:
+            found.append(window_frequency(edges, stop, measure_time))
+        except ValueError:
+            found.append(None)
+    try:
+        point = operating_point(log)
+    except ValueError as error:
+        fail(f"{deck.name}: {error}")
+
+    # a slow band needs a longer look
+    slow = [index for index, value in enumerate(found) if value is None]
+    if slow and retry:
+        again, _ = ring_probe(env, cells, [settings[index] for index in slow], f"{name}_long",
+                              SLOW_PROBE * measure_time, state or point, retry=False)
+        for index, value in zip(slow, again):
+            found[index] = value
+    if any(value is None for value in found):
+        fail(f"ring does not run steadily at band, va, vb = {settings[found.index(None)]}")
+    return found, point
+
+
 class Probes:
-    """Ring frequencies by band and common control voltage, each batch one stepped run."""
+    """Ring frequencies by band and common control voltage, each batch one stepped run.
+
+    The first run's operating point seeds the later runs, the duty run included.
+    """
 
     def __init__(self, env, cells):
         self.env, self.cells = env, cells
         self.found = {}
         self.runs = 0
+        self.state = None
 
     @staticmethod
     def key(band, volts):
@@ -96,9 +226,13 @@ class Probes:
         missing = list(dict.fromkeys(key for key in (self.key(*item) for item in wanted) if key not in self.found))
         if not missing:
             return
+
+        # settings at the first one's control voltage first, so that the control steps once
+        first = missing[0][1]
+        missing.sort(key=lambda item: item[1] != first)
         settings = [(band, volts, volts) for band, volts in missing]
-        found = blocks.ring_probe(self.env, self.cells, settings, f"probe_{self.runs}", RATIO,
-                                  measure_time=measure_time)
+        found, state = ring_probe(self.env, self.cells, settings, f"probe_{self.runs}", measure_time, self.state)
+        self.state = self.state or state
         self.runs += 1
         self.found.update(zip(missing, found))
 
@@ -121,10 +255,12 @@ def secant(first, second, target=TARGET):
 def search(probes, mid):
     """Band nearest the target at the mid tap, and the control voltage that puts it on the target.
 
-    The band guessed from the first two probes is probed at a second control voltage in the same
-    run as its neighbour, so the secant mostly needs no run of its own.
+    The band guessed from the first two probes is probed with both neighbours and at a second
+    control voltage in one run, so that a guess one band out needs no run of its own. A band
+    without a second point borrows the relative gain of the nearest band that has one, because
+    adjacent bands differ by one unit capacitor.
     """
-    probes.fetch([(code, mid) for code in GUESS_BANDS], PROBE_MEASURE)
+    probes.fetch([(code, mid) for code in GUESS_BANDS], GUESS_MEASURE)
     found = {code: probes(code, mid) for code in GUESS_BANDS}
     try:
         fit = band_fit(GUESS_BANDS, [found[code] for code in GUESS_BANDS])
@@ -132,35 +268,37 @@ def search(probes, mid):
         fail(str(error))
     band = band_guess(fit)
     predicted = 1 / (fit[0] * band + fit[1])
-    neighbour = band + 1 if predicted >= TARGET else band - 1
-    wanted = [(band, mid), (band, second_control(mid, predicted))]
-    if 0 <= neighbour <= calibration.BAND_LAST:
-        wanted.append((neighbour, mid))
+    wanted = [(code, mid) for code in (band, band - 1, band + 1) if 0 <= code <= calibration.BAND_LAST]
+    wanted.append((band, second_control(mid, predicted)))
     for _ in range(BAND_ROUNDS):
         probes.fetch(wanted, PROBE_MEASURE)
         found |= {code: probes(code, volts) for code, volts in wanted if volts == mid}
         band, neighbour = nearest(found)
-        second = second_control(mid, found[band])
-        seconds = [volts for code, volts in probes.found if code == band and volts != mid]
-        if neighbour is None and seconds:
+        if neighbour is None:
             break
-        wanted = [] if seconds else [(band, second)]
-        if neighbour is not None:
-            wanted.append((neighbour, mid))
+        wanted = [(neighbour, mid)]
     else:
         fail(f"no band is nearest {TARGET / 1e9:.3g} GHz with its neighbour probed after {BAND_ROUNDS} rounds")
+
+    seconds = [(code, volts) for code, volts in probes.found if volts != mid]
+    if not seconds:
+        fail("no band was probed at a second control voltage")
+    code, volts = min(seconds, key=lambda item: (abs(item[0] - band), item[0]))
+    gain = probes(code, volts) / probes(code, mid)
     try:
-        volts = secant((mid, found[band]), (seconds[0], probes(band, seconds[0])))
+        volts = secant((mid, found[band]), (volts, gain * found[band]))
     except ValueError as error:
         fail(f"band {band}: {error}")
     return band, volts
 
 
-def duty_deck(env, cells, band, volts, frequency, name="duty"):
+def duty_deck(env, cells, band, volts, frequency, name="duty", state=None):
     # a margin on the step, since the tuned ring may run up to TOLERANCE fast
     step = 1 / (STEP_MARGIN * frequency * STEPS_PER_CYCLE)
-    stop = (SETTLE_CYCLES + MEASURE_CYCLES + 2.5) / frequency
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES + 1.5) / frequency
     lines = blocks.ring_lines(env, cells, "duty at the serializer clock input", f"{volts}", band, RATIO)
+    if state:
+        lines += nodeset(lines, state)
     lines += blocks.control(name, PROBES, [([], blocks.transient(step, stop))]) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -182,7 +320,7 @@ def analyse(data, vdd):
     if steps < STEPS_PER_CYCLE * MEASURE_CYCLES:
         raise ValueError(f"{steps} time points over {MEASURE_CYCLES} cycles, "
                          f"{STEPS_PER_CYCLE} a cycle wanted")
-    frequency = blocks.settled_frequency(rises, stop, stop - start + 1e-15)
+    frequency = window_frequency(rises, stop, stop - start + 1e-15)
     falls = measure.crossings(time_points, data["v(clk_out)"], vdd / 2, "fall")
     duty = measure.duty_cycles(rises, falls[(falls > start) & (falls < stop)])
 
@@ -206,7 +344,7 @@ def main():
     probes = Probes(env, cells)
     band, volts = search(probes, mid)
 
-    deck = duty_deck(env, cells, band, volts, TARGET)
+    deck = duty_deck(env, cells, band, volts, TARGET, state=probes.state)
     blocks.run_ngspice(deck)
     data = blocks.read(Path(env["dir"]) / "duty0.dat")
     try:

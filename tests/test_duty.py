@@ -57,18 +57,20 @@ def model_ring(fastest=1.8e9, step=0.08, gain=0.3, mid=0.9):
     """Probe stand-in: 1/f linear in the band code, frequency rising 30% a volt on the controls."""
     runs = []
 
-    def probe(env, cells, settings, name, ratio, measure_time):
+    def probe(env, cells, settings, name, measure_time, state=None):
         runs.append(list(settings))
-        return [fastest / (1 + step * band) * (1 + gain * (va - mid)) for band, va, vb in settings]
+        return [fastest / (1 + step * band) * (1 + gain * (va - mid)) for band, va, vb in settings], {"va": mid}
     return probe, runs
 
 
 @pytest.mark.parametrize("fastest, band", [(1.8e9, 10), (1.5e9, 6), (2.2e9, 15)])
 def test_search_finds_the_band_and_the_control(monkeypatch, fastest, band):
     probe, runs = model_ring(fastest)
-    monkeypatch.setattr(duty.blocks, "ring_probe", probe)
-    found, volts = duty.search(duty.Probes({}, None), 0.9)
+    monkeypatch.setattr(duty, "ring_probe", probe)
+    probes = duty.Probes({}, None)
+    found, volts = duty.search(probes, 0.9)
     assert found == band
+    assert probes.state == {"va": 0.9}
     # the model is linear in the controls, so the secant lands on the target
     assert fastest / (1 + 0.08 * band) * (1 + 0.3 * (volts - 0.9)) == pytest.approx(1e9, rel=1e-4)
     assert len(runs) <= 3
@@ -76,18 +78,23 @@ def test_search_finds_the_band_and_the_control(monkeypatch, fastest, band):
 
 def test_search_takes_the_neighbour_when_the_guess_misses(monkeypatch):
     # bands 4 and 12 fit a line that puts the target on band 8, but band 9 is nearer
-    frequencies = {4: 1.3e9, 8: 1.05e9, 9: 1.005e9, 10: 0.97e9, 12: 0.84e9}
+    frequencies = {4: 1.3e9, 7: 1.1e9, 8: 1.05e9, 9: 1.005e9, 10: 0.97e9, 12: 0.84e9}
     runs = []
 
-    def probe(env, cells, settings, name, ratio, measure_time):
+    def probe(env, cells, settings, name, measure_time, state=None):
         runs.append(list(settings))
-        return [frequencies[band] * (1 + 0.3 * (va - 0.9)) for band, va, vb in settings]
-    monkeypatch.setattr(duty.blocks, "ring_probe", probe)
+        return [frequencies[band] * (1 + 0.3 * (va - 0.9)) for band, va, vb in settings], {}
+    monkeypatch.setattr(duty, "ring_probe", probe)
     found, volts = duty.search(duty.Probes({}, None), 0.9)
     assert found == 9
+    # band 9 borrows band 8's relative gain, the same in this model
     assert 1.005e9 * (1 + 0.3 * (volts - 0.9)) == pytest.approx(1e9, rel=1e-4)
-    assert [band for band, _, _ in runs[1]] == [8, 8, 9]
-    assert [band for band, _, _ in runs[2]] == [9, 10]
+
+    # both neighbours of the guess, then its second control, which steps the controls once
+    assert [(band, va) for band, va, _ in runs[1][:3]] == [(8, 0.9), (7, 0.9), (9, 0.9)]
+    assert runs[1][3][0] == 8 and runs[1][3][1] != 0.9
+    assert [band for band, _, _ in runs[2]] == [10]
+    assert len(runs) == 3
 
 
 # controls
@@ -171,7 +178,7 @@ def test_analyse_refuses_a_short_run():
 
 def test_analyse_refuses_a_stopped_clock():
     data = run_data()
-    data["v(clk_out)"] = np.where(data["time"] > 6e-9, VDD, data["v(clk_out)"])
+    data["v(clk_out)"] = np.where(data["time"] > 3e-9, VDD, data["v(clk_out)"])
     with pytest.raises(ValueError):
         duty.analyse(data, VDD)
 
@@ -181,6 +188,68 @@ def test_analyse_missing_node():
     del data["v(ck_out)"]
     with pytest.raises(ValueError):
         duty.analyse(data, VDD)
+
+
+# probe runs
+
+SOLUTION = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       1.8
+xvco.n1                                     0
+xvco.pctl                            0.452684
+va_src                                    0.9
+vdd#branch                           -0.001432
+
+
+No. of Data Rows : 2354
+"""
+
+
+def test_operating_point_reads_the_table():
+    state = duty.operating_point("Circuit: ring probe\n" + SOLUTION)
+    assert state == {"vdd": 1.8, "xvco.n1": 0.0, "xvco.pctl": 0.452684, "va_src": 0.9}
+
+
+def test_operating_point_refuses_a_missing_or_garbled_table():
+    with pytest.raises(ValueError):
+        duty.operating_point("Circuit: ring probe\nNo. of Data Rows : 2354\n")
+    with pytest.raises(ValueError):
+        duty.operating_point(SOLUTION.replace("0.452684", "nan?"))
+    with pytest.raises(ValueError):
+        duty.operating_point("Initial Transient Solution\n----\n\n")
+
+
+def test_nodeset_leaves_held_nodes_alone():
+    state = duty.operating_point(SOLUTION)
+    lines = duty.nodeset([".ic v(xvco.n1)=0", "Vva va_src 0 0.9"], state)
+    assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xvco.pctl)=0.452684"]
+
+
+def test_segments_settle_by_what_changed():
+    start, band, control = (duty.SETTLE[kind] + 4e-9 for kind in ("start", "band", "control"))
+    settings = [(9, 0.9, 0.9), (10, 0.9, 0.9), (9, 0.95, 0.95), (9, 0.95, 0.95)]
+    assert duty.segments(settings, 4e-9) == pytest.approx([start, band, control, band])
+    assert duty.SETTLE["control"] > duty.SETTLE["band"]
+
+
+def test_window_frequency_known_answer():
+    edges = np.arange(0.3e-9, 20e-9, 0.8e-9)
+    assert duty.window_frequency(edges, 10e-9, 4.5e-9) == pytest.approx(1.25e9, rel=1e-9)
+    # only the edges inside the window count
+    slower = np.concatenate([np.arange(0.1e-9, 5e-9, 1e-9), 5e-9 + np.arange(0.5e-9, 10e-9, 0.8e-9)])
+    assert duty.window_frequency(slower, 15e-9, 4.5e-9) == pytest.approx(1.25e9, rel=1e-9)
+
+
+def test_window_frequency_refuses_unsettled_or_few_edges():
+    # periods shrinking 0.5% a cycle
+    edges = np.cumsum(1e-9 * 0.995 ** np.arange(10))
+    with pytest.raises(ValueError, match="settling"):
+        duty.window_frequency(edges, edges[-1], 4.5e-9)
+    with pytest.raises(ValueError, match="edges"):
+        duty.window_frequency(np.arange(0.0, 10e-9, 2.4e-9), 10e-9, 4.5e-9)
 
 
 # cells
