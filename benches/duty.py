@@ -209,7 +209,8 @@ def ring_probe(env, cells, settings, name, measure_time, state=None, retry=True)
 class Probes:
     """Ring frequencies by band and common control voltage, each batch one stepped run.
 
-    The first run's operating point seeds the later runs, the duty run included.
+    Each run's operating point seeds the next run, the duty run included. The latest is kept,
+    because at ff a state from another band still leaves the operating point to gmin stepping.
     """
 
     def __init__(self, env, cells):
@@ -232,7 +233,7 @@ class Probes:
         missing.sort(key=lambda item: item[1] != first)
         settings = [(band, volts, volts) for band, volts in missing]
         found, state = ring_probe(self.env, self.cells, settings, f"probe_{self.runs}", measure_time, self.state)
-        self.state = self.state or state
+        self.state = state
         self.runs += 1
         self.found.update(zip(missing, found))
 
