@@ -298,6 +298,8 @@ def duty_deck(env, cells, band, volts, frequency, name="duty", state=None):
     step = 1 / (STEP_MARGIN * frequency * STEPS_PER_CYCLE)
     stop = (SETTLE_CYCLES + MEASURE_CYCLES + 1.5) / frequency
     lines = blocks.ring_lines(env, cells, "duty at the serializer clock input", f"{volts}", band, RATIO)
+
+    # the last probe's operating point as a start, since a fresh one takes seconds of gmin stepping
     if state:
         lines += nodeset(lines, state)
     lines += blocks.control(name, PROBES, [([], blocks.transient(step, stop))]) + [".end"]
