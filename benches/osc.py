@@ -15,9 +15,14 @@ LOW, HIGH = 0.45, 1.35
 BANDS = range(32)
 PROCESSES = 2
 
-SKIP_CYCLES = 4
-COUNT_CYCLES = 5
+# cycles skipped and counted in a run
+# the period settles to within 0.05% in three cycles from the start, and the divider's load
+# alternates the period by 0.05% from cycle to cycle, so an even count of cycles is measured
+MEASURE = (3, 2)
+# sizing runs only place the measured runs, so 0.2% will do
+SIZING = (1, 1)
 STEPS_PER_CYCLE = 52
+ANCHOR_BANDS = [0, 16]
 CALIBRATION_BANDS = [0, 1, 2, 4, 8, 16]
 DIVIDER_OUTPUTS = ["fb", "fb_b", "fb_clk", "win", "good"]
 
@@ -171,8 +176,22 @@ def deck(points, wire, vdd, folder, name, state):
     return "\n".join(lines) + "\n"
 
 
+def ring_frequency(t, v, level, cycles):
+    """Frequency over the counted cycles after the skipped ones, or None when the run holds too
+    few edges or fewer than 50 samples a counted cycle."""
+    skip, count = cycles
+    edges = crossings(t, v, level, "rise")[skip:]
+    if edges.size < count + 1:
+        return None
+    edges = edges[:count + 1]
+    inside = (t >= edges[0]) & (t <= edges[-1])
+    if inside.sum() < 50 * count:
+        return None
+    return frequency(edges)
+
+
 def simulate(job):
-    points, wire, vdd, folder, name, state = job
+    points, wire, vdd, folder, name, state, cycles = job
     path = folder / f"{name}.sp"
     path.write_text(deck(points, wire, vdd, folder, name, state))
     text = spice.run(path, folder / f"{name}.log")
@@ -182,31 +201,22 @@ def simulate(job):
     results = []
     for index, point in enumerate(points):
         data = read_wrdata(folder / f"{name}_{index}.txt")
-        t, v = data["time"], data["v(ck_out)"]
-        edges = crossings(t, v, vdd / 2, "rise")[SKIP_CYCLES:]
-        if edges.size < COUNT_CYCLES + 1:
-            results.append((point, None))
-            continue
-        edges = edges[:COUNT_CYCLES + 1]
-        inside = (t >= edges[0]) & (t <= edges[-1])
-        if inside.sum() < 50 * COUNT_CYCLES:
-            results.append((point, None))
-            continue
-        results.append((point, frequency(edges)))
+        results.append((point, ring_frequency(data["time"], data["v(ck_out)"], vdd / 2, cycles)))
     return results
 
 
-def plan(band, control, f_low, f_high):
-    tstop = (SKIP_CYCLES + COUNT_CYCLES + 1) / f_low
+def plan(band, control, f_low, f_high, cycles=MEASURE):
+    tstop = (sum(cycles) + 1) / f_low
     return (band, control, tstop, 1 / (f_high * STEPS_PER_CYCLE))
 
 
-def run(points, wire, vdd, folder, label, state):
+def run(points, wire, vdd, folder, label, state, cycles=MEASURE):
     """Frequency of every point; a point short of cycles or of steps runs again, wider, at most twice."""
     found = {}
     for attempt in range(3):
         groups = [points[k::PROCESSES] for k in range(PROCESSES)]
-        jobs = [(group, wire, vdd, folder, f"{label}{attempt}_{k}", state) for k, group in enumerate(groups) if group]
+        jobs = [(group, wire, vdd, folder, f"{label}{attempt}_{k}", state, cycles)
+                for k, group in enumerate(groups) if group]
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
             results = [result for batch in pool.map(simulate, jobs) for result in batch]
         points = []
@@ -218,6 +228,13 @@ def run(points, wire, vdd, folder, label, state):
         if not points:
             return found
     raise RuntimeError(f"no frequency for {[(band, control) for band, control, _, _ in points]}")
+
+
+def anchor_line(f_mid):
+    """Mid-tap frequency of every band from two anchor bands, with 1/f linear in the band number."""
+    (first, f_first), (last, f_last) = sorted(f_mid.items())
+    slope = (1 / f_last - 1 / f_first) / (last - first)
+    return {band: 1 / (1 / f_first + slope * (band - first)) for band in BANDS}
 
 
 def band_model(f_mid):
@@ -249,31 +266,43 @@ def main():
     missing = [cell for cell in ("bias", "vco", "obuf", "div") if not re.search(rf"^\.subckt {cell}\s", netlist, re.M | re.I)]
     if missing:
         sys.exit(f"osc: the netlist holds no {', '.join(missing)} cell, so the bench's cell list must name it")
-    mid = round(mid_tap(folder, vdd), 4)
-    state = divider_state(folder)
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        tap = pool.submit(mid_tap, folder, vdd)
+        state = pool.submit(divider_state, folder)
+        mid, state = round(tap.result(), 4), state.result()
     controls = [LOW, mid, HIGH]
 
-    # calibration: bands of single bits at the mid tap, and the ends of two bands, with wide margins
+    # sizing: two anchor bands at the mid tap with wide margins, then the other bands of single
+    # bits and the anchors' control ends placed from them
     rough = {band: 1.8e9 / (1 + 0.08 * band) for band in BANDS}
-    calibration = [plan(band, mid, 0.5 * rough[band], 1.8 * rough[band]) for band in CALIBRATION_BANDS]
-    calibration += [plan(band, control, 0.4 * rough[band], 1.8 * rough[band]) for band in (0, 16) for control in (LOW, HIGH)]
-    table = run(calibration, 1, vdd, folder, "calibration", state)
-    expected = band_model({band: table[(band, mid)] for band in CALIBRATION_BANDS})
-    shape = {control: 0.5 * sum(table[(band, control)] / table[(band, mid)] for band in (0, 16)) for control in (LOW, HIGH)}
+    anchors = [plan(band, mid, 0.5 * rough[band], 1.8 * rough[band], SIZING) for band in ANCHOR_BANDS]
+    sizing = run(anchors, 1, vdd, folder, "anchor", state, SIZING)
+    line = anchor_line({band: sizing[(band, mid)] for band in ANCHOR_BANDS})
+    calibration = [plan(band, mid, 0.92 * line[band], 1.06 * line[band], SIZING)
+                   for band in CALIBRATION_BANDS if band not in ANCHOR_BANDS]
+    for band in ANCHOR_BANDS:
+        f = sizing[(band, mid)]
+        calibration += [plan(band, LOW, 0.6 * f, f, SIZING), plan(band, HIGH, f, 1.5 * f, SIZING)]
+    sizing.update(run(calibration, 1, vdd, folder, "calibration", state, SIZING))
+    expected = band_model({band: sizing[(band, mid)] for band in CALIBRATION_BANDS})
+    shape = {control: sum(sizing[(band, control)] / sizing[(band, mid)] for band in ANCHOR_BANDS) / len(ANCHOR_BANDS)
+             for control in (LOW, HIGH)}
     shape[mid] = 1.0
 
-    # every band at the mid tap and at both ends of the control range, sized from the calibration
-    sweep = [plan(band, control, 0.92 * expected[band] * shape[control], 1.06 * expected[band] * shape[control])
-             for band in BANDS for control in controls if (band, control) not in table]
-    table.update(run(sweep, 1, vdd, folder, "sweep", state))
+    # every band at the mid tap and at both ends of the control range
+    # the sizing runs are measured again here, because a run's frequency reads about 0.1% low at 52
+    # steps a cycle and 0.02% low at 104, and adjacent bands must be compared at one resolution
+    sweep = [plan(band, control, 0.96 * expected[band] * shape[control], 1.04 * expected[band] * shape[control])
+             for band in BANDS for control in controls]
+    table = run(sweep, 1, vdd, folder, "sweep", state)
     f_mid = {band: table[(band, mid)] for band in BANDS}
 
     # gain of the band nearest 1.0 GHz, and the fastest band without wire estimates
     kv_band = min(BANDS, key=lambda band: abs(f_mid[band] - 1e9))
     fastest = max(BANDS, key=lambda band: f_mid[band])
-    gain = [plan(kv_band, round(mid + delta, 4), 0.85 * f_mid[kv_band], 1.15 * f_mid[kv_band]) for delta in (-0.1, 0.1)]
+    gain = [plan(kv_band, round(mid + delta, 4), 0.9 * f_mid[kv_band], 1.1 * f_mid[kv_band]) for delta in (-0.1, 0.1)]
     table.update(run(gain, 1, vdd, folder, "gain", state))
-    bare = run([plan(fastest, mid, 0.9 * f_mid[fastest], 1.5 * f_mid[fastest])], 0, vdd, folder, "bare", state)[(fastest, mid)]
+    bare = run([plan(fastest, mid, f_mid[fastest], 1.2 * f_mid[fastest])], 0, vdd, folder, "bare", state)[(fastest, mid)]
 
     with open(folder / "tuning.csv", "w", newline="") as out:
         writer = csv.writer(out)
