@@ -16,9 +16,9 @@ BANDS = range(32)
 PROCESSES = 2
 
 # cycles skipped and counted in a run
-# the period settles to within 0.05% in three cycles from the start, and the divider's load
+# the period settles to about 0.1% in two cycles from the start, and the divider's load
 # alternates the period by 0.05% from cycle to cycle, so an even count of cycles is measured
-MEASURE = (3, 2)
+MEASURE = (2, 2)
 # sizing runs only place the measured runs, so 0.2% will do
 SIZING = (1, 1)
 STEPS_PER_CYCLE = 52
@@ -292,7 +292,7 @@ def main():
     # every band at the mid tap and at both ends of the control range
     # the sizing runs are measured again here, because a run's frequency reads about 0.1% low at 52
     # steps a cycle and 0.02% low at 104, and adjacent bands must be compared at one resolution
-    sweep = [plan(band, control, 0.96 * expected[band] * shape[control], 1.04 * expected[band] * shape[control])
+    sweep = [plan(band, control, 0.98 * expected[band] * shape[control], 1.02 * expected[band] * shape[control])
              for band in BANDS for control in controls]
     table = run(sweep, 1, vdd, folder, "sweep", state)
     f_mid = {band: table[(band, mid)] for band in BANDS}
