@@ -260,6 +260,11 @@ def ring_curve(env, cells, band, volts, name, start, ratio=20):
     operating point at 0.45 V fails to converge on some bands at ss, so the other points are
     reached by stepping both controls within the run.
     """
+    return ring_curve_run(env, cells, band, volts, name, start, ratio)[0]
+
+
+def ring_curve_run(env, cells, band, volts, name, start, ratio=20, probes=()):
+    """ring_curve's frequencies, and the run's waveforms of ck_out and the probes asked for."""
     vdd = env["vdd"]
     points = [start] + [float(v) for v in volts]
     segment = CURVE_SETTLE + CURVE_MEASURE
@@ -269,13 +274,14 @@ def ring_curve(env, cells, band, volts, name, start, ratio=20):
         pwl += [(index * segment, points[index - 1]), (index * segment + edge, level)]
     text = " ".join(f"{when:.6e} {level:.6f}" for when, level in pwl)
     lines = ring_lines(env, cells, "ring curve", f"pwl({text})", band, ratio)
-    lines += control(name, ["v(ck_out)"], [([], transient(RING_STEP, len(points) * segment))]) + [".end"]
+    saved = ["v(ck_out)"] + [probe for probe in probes if probe != "v(ck_out)"]
+    lines += control(name, saved, [([], transient(RING_STEP, len(points) * segment))]) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)
     data = read(Path(env["dir"]) / f"{name}0.dat")
     try:
-        return segment_frequencies(data, vdd, len(points), segment)
+        return segment_frequencies(data, vdd, len(points), segment), data
     except ValueError as error:
         fail(f"{name}: band {band}: {error}")
 

@@ -1,4 +1,7 @@
 import argparse
+import fcntl
+import hashlib
+import pickle
 import re
 import sys
 import time
@@ -15,7 +18,7 @@ import blocks  # noqa: E402
 from blocks import RING_STEP, cell_library, sources, transient  # noqa: E402,F401
 from daltwin import calibration, measure, spice  # noqa: E402
 from daltwin.model import LoopParams, ParameterError, simulate  # noqa: E402
-from divider_check import check_divider  # noqa: E402
+import divider_check  # noqa: E402
 
 # reference and channel
 F_REF = calibration.F_REF_HZ
@@ -82,6 +85,7 @@ RING_START = {"xpll.xvco.n1": 0.0}
 # is open, so its master latch must start low as well, or the operating point can arm a detector
 DISARMED = {f"xpll.xpfd_{side}.{node}": 0.0 for side in "ab" for node in ("master", "enabled")}
 
+DIVIDER_PROBES = ["v(ck_div)", "v(fb)", "v(fb_b)"]
 PROBES = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.va)", "v(xpll.vb)", "v(xpll.vi)"]
 LOCK_PROBES = PROBES + ["v(clk_out)", "v(good)", "i(vdd)"]
 
@@ -154,13 +158,14 @@ def nearest_band(table, mid):
 
 
 def ring_fit(table, mid):
+    """Band nearest the target, its quadratic fit, and the divider's fb_b against fb skew."""
     band = nearest_band(table, mid)
 
     # quadratic in the common control and the gain measure's taps, stepped from the mid tap in one
     # run, because a fresh operating point away from the mid tap fails to converge on some bands at ss
     taps = [table.taps["low"], table.taps["high"]]
-    curve = blocks.ring_curve(table.env, table.cells, band, [mid - FIT_SPAN, mid + FIT_SPAN] + taps,
-                              "ring_fit", mid)
+    curve, data = blocks.ring_curve_run(table.env, table.cells, band, [mid - FIT_SPAN, mid + FIT_SPAN] + taps,
+                                        "ring_fit", mid, RATIO, DIVIDER_PROBES)
     if len(curve) != 5:
         fail(f"the ring curve gave {len(curve)} frequencies for the mid tap, two sides and two taps")
     for volts, value in zip(taps, curve[3:]):
@@ -168,7 +173,20 @@ def ring_fit(table, mid):
     k2, k1, f0 = np.polyfit([-FIT_SPAN, 0.0, FIT_SPAN], [curve[1], curve[0], curve[2]], 2)
     if k1 <= 0:
         fail(f"band {band} slows as its controls rise ({1e-6 * k1:.1f} MHz/V)")
-    return band, {"f0": f0, "k1": k1, "k2": k2, "v_mid": mid}
+    return band, {"f0": f0, "k1": k1, "k2": k2, "v_mid": mid}, divider_skew(data, table.env["vdd"])
+
+
+def divider_skew(data, vdd):
+    """fb_b against fb of the transistor divider in a ring run, after checking its counts."""
+    # the ring run loads fb and fb_b as the loop's wires and detectors do, so its skew is the loop's
+    try:
+        waves = [data[probe] for probe in DIVIDER_PROBES]
+    except KeyError as missing:
+        fail(f"{missing} is not in the ring run's output")
+    found = divider_check.judge(data["time"], *waves, vdd, RATIO)
+    if found["wrong"]:
+        fail(f"divider in the ring run: {found['reason']}")
+    return 1e-12 * found["skew_ps"]
 
 
 def ring_frequency(fit, va, vb):
@@ -702,6 +720,62 @@ def convergence(env, cells, band, trim, skews, settled, settling, fit, lf, icp, 
     return problems
 
 
+# block runs at one corner, shared by the runs of both reference duties
+SHARED_SOURCES = [ROOT / "benches" / name for name in ("loop.py", "blocks.py", "divider_check.py", "osc.py")] + \
+    [ROOT / "daltwin" / name for name in ("calibration.py", "measure.py", "spice.py")]
+
+
+def corner_key(env, cells):
+    """Digest of what the block runs read: the corner's header less its duty, the cells, the code."""
+    # no block deck uses ref_duty, so the two duties' headers give the same block runs
+    header = [line for line in Path(env["header"]).read_text().splitlines()
+              if not line.startswith("*") and not line.replace(" ", "").startswith(".paramref_duty=")]
+    digest = hashlib.sha256("\n".join(header).encode())
+    for path in [Path(cells)] + SHARED_SOURCES:
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def shared(env, key, name, compute):
+    """compute() once for every run of the corner beside this one; the others wait for it and read it.
+
+    The result carries shared = True in the runs that read it."""
+    folder = Path(env["dir"]).parent / f"corner_{key}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.pickle"
+    with open(folder / f"{name}.lock", "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        if path.is_file():
+            try:
+                with open(path, "rb") as stored:
+                    return pickle.load(stored) | {"shared": True}
+            except (pickle.UnpicklingError, EOFError, TypeError) as error:
+                fail(f"{path}: {error}")
+        value = compute()
+        written = path.with_suffix(".part")
+        with open(written, "wb") as stored:
+            pickle.dump(value, stored)
+        written.replace(path)
+    return value | {"shared": False}
+
+
+def corner_blocks(env, cells):
+    """Band, ring fit, divider skew, gain measure and trim, pump mismatch and curves, filter."""
+    # band nearest the target at the mid tap, then the logic's gain measure on it
+    taps = blocks.tap_voltages(env, cells)
+    table = blocks.RingTable(env, cells, taps)
+    band, fit, skew = ring_fit(table, taps["mid"])
+    gain = blocks.gain_measure(env, cells, band, RATIO, table)
+    found = {"band": band, "fit": fit, "skew": skew, "gain": gain, "trim": gain["trim"]}
+    if gain["trim"] is None:
+        return found | {"mismatch": None, "volts": None, "curve": None, "lf": None}
+
+    # pumps at that trim; the A-against-B mismatch splits between them
+    mismatch = blocks.pump_mismatch(env, cells, gain["trim"])["three_sigma"]
+    volts, curves = blocks.pump_curves(env, cells, gain["trim"])
+    return found | {"mismatch": mismatch, "volts": volts, "curve": curves[0], "lf": blocks.filter_values(env, cells)}
+
+
 def main():
     start_wall, start_cpu = time.time(), blocks.cpu_seconds()
     args = parse_args()
@@ -711,41 +785,24 @@ def main():
     vdd = env["vdd"]
     cells = cell_library(env["netlist"], {}, env["dir"])
 
-    # divider counts at every ratio
-    try:
-        checked = check_divider(env["header"], cells, env["dir"] / "divider", vdd, fastest=False,
-                                duty=env.get("duty", 0.5))
-    except RuntimeError as error:
-        fail(f"divider check failed: {error}")
-    wrong = [entry["reason"] for entry in checked["counts"].values() if entry["wrong"]]
-    if wrong:
-        fail(f"divider check failed: {wrong[0]}")
-    print(f"good_margin_ns = {1e9 * checked['good_margin_s']:.3f}")
-    skew = max((entry["skew_ps"] for entry in checked["counts"].values()), key=abs) * 1e-12
+    # the block runs hold for both reference duties, so whichever duty's run comes first does them
+    key = corner_key(env, cells)
+    found = shared(env, key, "blocks", lambda: corner_blocks(env, cells))
+    band, fit, skew, gain, trim = (found[name] for name in ("band", "fit", "skew", "gain", "trim"))
+    mismatch, volts, curve, lf = (found[name] for name in ("mismatch", "volts", "curve", "lf"))
+    print(f"blocks_shared = {int(found['shared'])}")
     print(f"div_skew_ps = {1e12 * skew:.2f}")
-
-    # band nearest the target at the mid tap, then the logic's gain measure on it
-    taps = blocks.tap_voltages(env, cells)
-    table = blocks.RingTable(env, cells, taps)
-    band, fit = ring_fit(table, taps["mid"])
     print(f"band_code = {band}")
     print(f"band_offset_pct = {100 * (fit['f0'] - TARGET) / TARGET:.3f}")
     print(f"kv_mhz_per_v = {1e-6 * fit['k1']:.1f}")
-    gain = blocks.gain_measure(env, cells, band, RATIO, table)
     print(f"gain_count_low = {gain['count_low']}")
     print(f"gain_count_high = {gain['count_high']}")
     print(f"gain_difference = {gain['difference']}")
-    trim = gain["trim"]
     if trim is None:
         fail(f"the gain measure reads D = {gain['difference']}, which the logic fails as cal_fail")
     print(f"trim = {trim}")
-
-    # pumps at that trim; the A-against-B mismatch splits between them
-    mismatch = blocks.pump_mismatch(env, cells, trim)["three_sigma"]
     skews = (mismatch / 2, -mismatch / 2)
     print(f"pump_mismatch_pct = {100 * mismatch:.3f}")
-    volts, curves = blocks.pump_curves(env, cells, trim)
-    curve = curves[0]
 
     if args.full:
         behavioural = [cell for cell in args.behavioural.split(",") if cell]
@@ -756,7 +813,6 @@ def main():
             print(f"{key} = {value}")
         return
 
-    lf = blocks.filter_values(env, cells)
     print(f"filter_r_kohm = {1e-3 * lf['r_ohm']:.3f}")
     print(f"filter_c1_pf = {1e12 * lf['c1_f']:.4f}")
     print(f"filter_c2_pf = {1e12 * lf['c2_f']:.4f}")
@@ -768,7 +824,8 @@ def main():
     settle_wall, settle_cpu = time.time(), spice.thread_cpu_seconds()
     model_wanted = not (args.convergence or args.settle_only)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        edge_job = pool.submit(blocks.pump_edge_gain, env, cells, trim) if model_wanted else None
+        edge_job = pool.submit(shared, env, key, "edge", lambda: blocks.pump_edge_gain(env, cells, trim)) \
+            if model_wanted else None
         settling = settling_run(env, env["netlist"], band, trim, skews, fit, skew, args.release,
                                 args.settle_step)
         edge = edge_job.result() if model_wanted else None

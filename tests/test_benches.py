@@ -342,11 +342,18 @@ class FakeTable:
         return self.found[self.key(band, va, vb)]
 
 
+def fake_curve_run(table, skew=-4.6e-12, ratio=20, high=10):
+    def run(env, cells, band, volts, name, start, ratio_pins, probes):
+        time, ck, fb, fb_b = divider_waves(ratio, high, skew)
+        data = dict(zip(probes, (ck, fb, fb_b))) | {"time": time}
+        return [table.frequency(band, v) for v in [start] + volts], data
+    return run
+
+
 def test_ring_fit_band_and_curve(monkeypatch):
     table = FakeTable()
-    monkeypatch.setattr(loop.blocks, "ring_curve",
-                        lambda env, cells, band, volts, name, start: [table.frequency(band, v) for v in [start] + volts])
-    band, fit = loop.ring_fit(table, 0.9)
+    monkeypatch.setattr(loop.blocks, "ring_curve_run", fake_curve_run(table))
+    band, fit, skew = loop.ring_fit(table, 0.9)
     # 1.8 GHz / (1 + 0.08 band) is nearest 1.0 GHz at band 10
     assert band == 10
     assert fit["f0"] == pytest.approx(1.8e9 / 1.8)
@@ -355,6 +362,31 @@ def test_ring_fit_band_and_curve(monkeypatch):
     # the taps come from the same curve, for the gain measure
     assert table(10, 1.08, 1.08) == pytest.approx(table.frequency(10, 1.08))
     assert table(10, 0.72, 0.72) == pytest.approx(table.frequency(10, 0.72))
+    # the divider's skew from the same run
+    assert skew == pytest.approx(-4.6e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("skew", [7e-12, -3e-12])
+def test_ring_fit_skew_sign(monkeypatch, skew):
+    table = FakeTable()
+    monkeypatch.setattr(loop.blocks, "ring_curve_run", fake_curve_run(table, skew=skew))
+    assert loop.ring_fit(table, 0.9)[2] == pytest.approx(skew, abs=0.5e-12)
+
+
+def test_ring_fit_with_a_miscounting_divider_fails(monkeypatch):
+    table = FakeTable()
+    monkeypatch.setattr(loop.blocks, "ring_curve_run", fake_curve_run(table, ratio=18, high=9))
+    with pytest.raises(SystemExit):
+        loop.ring_fit(table, 0.9)
+
+
+def test_ring_fit_without_the_divider_probes_fails(monkeypatch):
+    table = FakeTable()
+    run = fake_curve_run(table)
+    monkeypatch.setattr(loop.blocks, "ring_curve_run",
+                        lambda *args: (run(*args)[0], {"time": np.arange(0, 1e-7, 1e-12)}))
+    with pytest.raises(SystemExit):
+        loop.ring_fit(table, 0.9)
 
 
 @pytest.mark.parametrize("bands, expected", [
@@ -387,8 +419,7 @@ def test_nearest_band_out_of_rounds_fails(monkeypatch):
 
 def test_ring_fit_with_falling_gain_fails(monkeypatch):
     table = FakeTable(gain=-227e6)
-    monkeypatch.setattr(loop.blocks, "ring_curve",
-                        lambda env, cells, band, volts, name, start: [table.frequency(band, v) for v in [start] + volts])
+    monkeypatch.setattr(loop.blocks, "ring_curve_run", fake_curve_run(table))
     with pytest.raises(SystemExit):
         loop.ring_fit(table, 0.9)
 
@@ -603,3 +634,62 @@ def test_held_divider_maps_the_divider_into_the_loop_top(monkeypatch):
     monkeypatch.setattr(loop.blocks, "divider_state", lambda env, cells, ratio: state)
     held = loop.held_divider({}, "cells")
     assert held == {"xpll.xdiv.q1": 1.71, "xpll.fb": 0.0, "xpll.win": 0.0}
+
+
+def corner_files(tmp_path, duty, temp=27, name="run"):
+    folder = tmp_path / name
+    folder.mkdir()
+    header = folder / "header.spice"
+    header.write_text(f"* tt ref_duty={duty}\n.temp {temp}\n.param vdd=1.8\n.param ref_duty={duty}\n")
+    cells = tmp_path / "cells.spice"
+    if not cells.exists():
+        cells.write_text(".subckt vco a b\n.ends\n")
+    return {"header": header, "dir": folder}, cells
+
+
+def test_corner_key_is_the_same_for_both_duties(tmp_path):
+    high, cells = corner_files(tmp_path, 0.505, name="high")
+    low, _ = corner_files(tmp_path, 0.495, name="low")
+    hot, _ = corner_files(tmp_path, 0.505, temp=125, name="hot")
+    assert loop.corner_key(high, cells) == loop.corner_key(low, cells)
+    assert loop.corner_key(hot, cells) != loop.corner_key(high, cells)
+    before = loop.corner_key(high, cells)
+    cells.write_text(".subckt vco a b c\n.ends\n")
+    assert loop.corner_key(high, cells) != before
+
+
+def test_shared_blocks_are_computed_once(tmp_path):
+    high, _ = corner_files(tmp_path, 0.505, name="high")
+    low, _ = corner_files(tmp_path, 0.495, name="low")
+    first = loop.shared(high, "k", "blocks", lambda: {"trim": 14, "volts": np.array([0.4, 0.9])})
+    assert first["shared"] is False and first["trim"] == 14
+
+    def again():
+        raise AssertionError("computed twice")
+    second = loop.shared(low, "k", "blocks", again)
+    assert second["shared"] is True and second["trim"] == 14
+    assert second["volts"].tolist() == [0.4, 0.9]
+    # another key is another corner
+    assert loop.shared(low, "other", "blocks", lambda: {"trim": 7})["trim"] == 7
+
+
+def test_shared_blocks_side_by_side_compute_once(tmp_path):
+    runs = [corner_files(tmp_path, duty, name=f"d{duty}")[0] for duty in (0.505, 0.495)]
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return {"trim": 26}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(lambda env: loop.shared(env, "k", "blocks", compute), runs))
+    assert len(calls) == 1
+    assert sorted(entry["shared"] for entry in found) == [False, True]
+
+
+def test_shared_blocks_garbled_file_fails(tmp_path):
+    high, _ = corner_files(tmp_path, 0.505, name="high")
+    folder = tmp_path / "corner_k"
+    folder.mkdir()
+    (folder / "blocks.pickle").write_bytes(b"not a pickle")
+    with pytest.raises(SystemExit):
+        loop.shared(high, "k", "blocks", lambda: {"trim": 1})
