@@ -1,3 +1,4 @@
+import contextlib
 import math
 import os
 import re
@@ -30,6 +31,10 @@ CURVE_EDGES = 5
 PUMP_VOLTS = (0.35, 1.35, 0.05)
 PUMP_RAMP = (200e-9, 2e-6, 200e-9)
 PUMP_STEP = 10e-9
+
+
+# a bench that runs decks from several threads sets a semaphore here to cap its ngspice runs
+SLOTS = contextlib.nullcontext()
 
 
 def fail(message):
@@ -92,7 +97,8 @@ def cpu_seconds():
 
 def run_ngspice(deck):
     try:
-        return spice.run(deck)
+        with SLOTS:
+            return spice.run(deck)
     except RuntimeError as error:
         fail(str(error))
 
@@ -280,6 +286,52 @@ def ring_curve(env, cells, band, volts, name, start, ratio=20):
         fail(f"{name}: band {band}: {error}")
 
 
+def ring_curve_timed(env, cells, band, points, name, ratio=20):
+    """Ring frequency at each (volts, settle, measure) of one band, stepped in one transient.
+
+    As ring_curve, but every point has its own settle and measure time, since a step down to
+    the bottom of the control range settles several times slower than the other steps. The
+    first point is the start, where the operating point is found. A measure time of zero
+    leaves that point unmeasured (None).
+    """
+    vdd = env["vdd"]
+    edge = 100e-12
+    ends = np.cumsum([settle + measure for _, settle, measure in points])
+    pwl = [(0.0, points[0][0])]
+    for index in range(1, len(points)):
+        pwl += [(ends[index - 1], points[index - 1][0]), (ends[index - 1] + edge, points[index][0])]
+    text = " ".join(f"{when:.6e} {level:.6f}" for when, level in pwl)
+    lines = ring_lines(env, cells, "ring curve", f"pwl({text})", band, ratio)
+    lines += control(name, ["v(ck_out)"], [([], transient(RING_STEP, ends[-1]))]) + [".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    data = read(Path(env["dir"]) / f"{name}0.dat")
+    try:
+        return timed_frequencies(data, vdd, points)
+    except ValueError as error:
+        fail(f"{name}: band {band}: {error}")
+
+
+def timed_frequencies(data, vdd, points):
+    """Frequency over the measure time that ends each (volts, settle, measure) point; None where unmeasured."""
+    edges = measure.crossings(data["time"], data["v(ck_out)"], vdd / 2, "rise")
+    stop = 0.0
+    found = []
+    for volts, settle, measure_time in points:
+        stop += settle + measure_time
+        if measure_time <= 0:
+            found.append(None)
+            continue
+        if data["time"][-1] < stop - 1e-12:
+            raise ValueError(f"the run ends before the point at {volts:.4f} V")
+        try:
+            found.append(settled_frequency(edges, stop, measure_time))
+        except ValueError as error:
+            raise ValueError(f"at {volts:.4f} V: {error}") from None
+    return found
+
+
 def segment_frequencies(data, vdd, count, segment):
     """Frequency over the last CURVE_MEASURE of each segment; the two halves must agree."""
     edges = measure.crossings(data["time"], data["v(ck_out)"], vdd / 2, "rise")
@@ -411,11 +463,15 @@ def search_step(table, ratio):
     return {"band": band, "failed": failed, "counts": counts}
 
 
-def band_searches(env, cells, ratios, table=None, limit=12):
-    """Band search of every ratio, each round's probes for all ratios in one deck."""
+def band_searches(env, cells, ratios, table=None, limit=12, extra=()):
+    """Band search of every ratio, each round's probes for all ratios in one deck.
+
+    extra settings go with the first round, whose single probe leaves a worker free.
+    """
     if table is None:
         table = RingTable(env, cells, tap_voltages(env, cells))
     results = {}
+    extra = list(extra)
     for _ in range(limit):
         wanted = []
         for ratio in ratios:
@@ -427,7 +483,8 @@ def band_searches(env, cells, ratios, table=None, limit=12):
                 wanted += missing.args[0]
         if not wanted:
             break
-        table.fetch(wanted)
+        table.fetch(wanted + extra)
+        extra = []
     if len(results) != len(ratios):
         fail(f"band search did not finish in {limit} rounds")
     for ratio, result in results.items():
@@ -551,7 +608,7 @@ def pump_lines(index):
     ]
 
 
-def pump_curves(env, cells, trim, samples=1, seed=1, fallback=False, mismatch=False, name=None):
+def pump_curves(env, cells, trim, samples=1, seed=1, fallback=False, mismatch=False, name=None, step=PUMP_STEP):
     """Up and down currents against the output voltage for every sample, pumps as in the loop top.
 
     Fallback turns pump B off and doubles pump A (x2b low), as the dual bit does.
@@ -588,7 +645,7 @@ def pump_curves(env, cells, trim, samples=1, seed=1, fallback=False, mismatch=Fa
         lines += pump_lines(index)
     lines.append(".options method=trap klu")
     probes = ["v(vout)"] + [f"i(v{pump}_s{index})" for index in range(samples) for pump in "ab"]
-    lines += control(name, probes, [([], transient(PUMP_STEP, down_start + ramp))]) + [".end"]
+    lines += control(name, probes, [([], transient(step, down_start + ramp))]) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)
@@ -656,12 +713,12 @@ def three_sigma(values):
     return float(abs(np.mean(values)) + 3 * np.std(values, ddof=1))
 
 
-def pump_mismatch(env, cells, trim, samples=10, seed=1, name=None):
+def pump_mismatch(env, cells, trim, samples=10, seed=1, name=None, step=PUMP_STEP):
     """3 sigma A-against-B net charge mismatch per edge in dual mode, as a fraction, fixed-seed samples.
 
     The loop applies it as pump A up by half and pump B down by half.
     """
-    volts, curves = pump_curves(env, cells, trim, samples, seed, mismatch=True, name=name)
+    volts, curves = pump_curves(env, cells, trim, samples, seed, mismatch=True, name=name, step=step)
     shares = net_mismatch(volts, curves, env["vdd"] / 2)
     return {"three_sigma": three_sigma(shares), "samples": shares, "volts": volts, "curves": curves}
 
@@ -673,7 +730,7 @@ START_SETTLE = 300e-9
 START_STEP = 1e-9
 
 
-def pump_start(env, cells, trim, name=None):
+def pump_start(env, cells, trim, name=None, run=START_RUN):
     """Time from dual's rise to 90% of pump B's up current and of its down current.
 
     One pump pair holds its up switches on and another its down switches, outputs at mid-rail,
@@ -703,7 +760,7 @@ def pump_start(env, cells, trim, name=None):
     # and the ringing outlasts the start by microseconds
     lines.append(".options method=gear")
     probes = ["v(dual)", "i(vb_u)", "i(vb_d)", "i(va_u)", "i(va_d)"]
-    stop = START_DELAY + START_RUN
+    stop = START_DELAY + run
     lines += control(name, probes, [([], transient(START_STEP, stop))]) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")

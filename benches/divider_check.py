@@ -24,6 +24,8 @@ CK_WIRE = "5f"
 SOURCE_RESISTANCE = "1k"
 MEASURED_PERIODS = 3
 START_PERIODS = 1
+# the count needs five fb rises, and the fifth comes at 90 ns at ratios 18 and 20 at every corner
+COUNT_PERIODS = START_PERIODS + MEASURED_PERIODS + 0.8
 
 # fastest ring setting, band 0 with both controls at the top of their range
 FAST_BAND = 0
@@ -127,7 +129,8 @@ def write_deck(path, header, netlist, f_ghz, instances, stop_ns, data_name,
 
 
 def run_ngspice(deck, workdir):
-    return spice.run(Path(workdir).resolve() / Path(deck).name)
+    with blocks.SLOTS:
+        return spice.run(Path(workdir).resolve() / Path(deck).name)
 
 
 def read_data(path):
@@ -319,7 +322,7 @@ def check_divider(header, netlist, workdir, vdd, fastest=True, duty=0.5):
     # counts at 1.0 GHz, every ratio side by side from its held state
     instances = [(f"r{ratio}", ratio) for ratio in RATIO_PINS]
     initial = [line for name, ratio in instances for line in held_state(states[ratio], name)]
-    stop_ns = (START_PERIODS + MEASURED_PERIODS + 1.5) * 20
+    stop_ns = COUNT_PERIODS * 20
     deck = workdir / "divider_check.sp"
     write_deck(deck, header, netlist, 1.0, instances, stop_ns, "divider_check.dat", initial=initial)
     run_ngspice(deck, workdir)

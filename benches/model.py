@@ -1,4 +1,5 @@
 import sys
+import threading
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +15,8 @@ from blocks import control, fail, read, run_ngspice, sources  # noqa: E402
 from daltwin import calibration, measure  # noqa: E402
 from daltwin.model import (ParameterError, enable_sweep, load_params, lock_time, mode_switch,  # noqa: E402
                            settled, small_signal)
-from divider_check import analyse, check_divider, report  # noqa: E402
+from divider_check import (FAST_BAND, FAST_CONTROL, analyse, check_divider, fastest_run,  # noqa: E402
+                            miscounted, report)
 
 RATIOS = (16, 18, 20)
 PERIOD = 1 / calibration.F_REF_HZ
@@ -26,6 +28,16 @@ PFD_EDGE = 150e-12
 PFD_STEP = 10e-12
 PFD_CYCLES = 3
 WORKERS = 2
+# settle and measure time of each curve point. the 0.45 V point is reached by a step down and
+# settles several times slower than the others. the mid tap is read from the band search's
+# probe where there is one, and the ring then only needs to start there
+CURVE_TIMES = {"mid": (8e-9, 10e-9), "low": (18e-9, 10e-9), "bottom": (24e-9, 12e-9), "high": (14e-9, 10e-9),
+               "top": (12e-9, 10e-9)}
+CURVE_START = 6e-9
+# pump b starts within 0.4 us at every corner and holds still from 0.8 us
+PUMP_START_RUN = 1.5e-6
+# the mismatch samples are read at mid-rail only, where 10 mV steps of the output ramp suffice
+MISMATCH_STEP = 20e-9
 
 
 # detector timing with the pump as its load, reference and feedback in phase
@@ -143,11 +155,18 @@ def curve_steps(taps):
     return [taps["low"], CURVE_ENDS[0], taps["high"], CURVE_ENDS[1]]
 
 
-def ring_curve(env, cells, band, taps):
-    steps = curve_steps(taps)
-    found = blocks.ring_curve(env, cells, band, steps, f"curve_band{band}", taps["mid"])
-    order = np.argsort([taps["mid"]] + steps)
-    return np.array([taps["mid"]] + steps)[order], np.array(found)[order]
+def ring_curve(env, cells, band, table):
+    taps = table.taps
+    volts = [taps["mid"]] + curve_steps(taps)
+    points = [(level, *CURVE_TIMES[name]) for level, name in zip(volts, ("mid", "low", "bottom", "high", "top"))]
+    probed = not table.missing([(band, taps["mid"], taps["mid"])])
+    if probed:
+        points[0] = (taps["mid"], CURVE_START, 0.0)
+    found = blocks.ring_curve_timed(env, cells, band, points, f"curve_band{band}")
+    if probed:
+        found[0] = table.tap(band, "mid")
+    order = np.argsort(volts)
+    return np.array(volts)[order], np.array(found)[order]
 
 
 def deviation(volts, current):
@@ -283,10 +302,21 @@ def main():
     cells = blocks.cell_library(env["netlist"], {}, env["dir"])
     found = {}
 
-    # band search, each round's probes split over both workers
+    # every ngspice run of the bench takes one of two slots, so that the divider check and the
+    # filter fill the worker that the band search's first rounds leave idle
+    blocks.SLOTS = threading.BoundedSemaphore(WORKERS)
+    pool = ThreadPoolExecutor(max_workers=16)
+    divider_dir = env["dir"] / "divider"
+    divider_dir.mkdir(exist_ok=True)
+    divider = pool.submit(check_divider, env["header"], cells, divider_dir, vdd, fastest=False,
+                          duty=env.get("duty", 0.5))
+    filter_job = pool.submit(blocks.filter_values, env, cells)
+
+    # band search, each round's probes split over both workers; the fastest setting goes with the first
     taps = blocks.tap_voltages(env, cells)
     table = blocks.RingTable(env, cells, taps, workers=WORKERS)
-    searches = blocks.band_searches(env, cells, RATIOS, table)
+    fastest = (FAST_BAND, FAST_CONTROL, FAST_CONTROL)
+    searches = blocks.band_searches(env, cells, RATIOS, table, extra=[fastest])
     search_wall = time.time() - start_wall
 
     # gain measure and trim, from the probes the search already made
@@ -297,47 +327,45 @@ def main():
     trims = sorted({gain["trim"] for gain in gains.values()})
 
     # filter first, since the pump's charge per edge takes the ring's input on va from it
-    found["lf"] = blocks.filter_values(env, cells)
+    found["lf"] = filter_job.result()
     ring_input = found["lf"]["c2_loaded_f"] - found["lf"]["c2_f"]
 
-    # divider, ring curves, the pumps at every commanded trim, the detector and the preset,
-    # longest runs first
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        divider = pool.submit(check_divider, env["header"], cells, env["dir"] / "divider", vdd,
-                              duty=env.get("duty", 0.5))
-        bands = sorted({searches[ratio]["band"] for ratio in RATIOS})
-        curve_jobs = {band: pool.submit(ring_curve, env, cells, band, taps) for band in bands}
-        mismatch_job = pool.submit(blocks.pump_mismatch, env, cells, trims[0], MISMATCH_SAMPLES, MISMATCH_SEED)
-        edge_job = pool.submit(blocks.pump_edge_gain, env, cells, gains[20]["trim"], ring_input)
-        preset_job = pool.submit(blocks.preset_sequence, env, cells, gains[20]["trim"],
-                                 calibration.ACQUIRE_WAIT_CYCLES)
-        pfd_job = pool.submit(pfd_deck, env, cells, gains[20]["trim"])
-        pump_jobs = {(trim, fallback): pool.submit(blocks.pump_curves, env, cells, trim, fallback=fallback)
-                     for trim in trims for fallback in (False, True)}
-        start_jobs = {trim: pool.submit(blocks.pump_start, env, cells, trim) for trim in trims}
-        curves = {band: job.result() for band, job in curve_jobs.items()}
-        mismatch = mismatch_job.result()
-        pumps = {key: job.result() for key, job in pump_jobs.items()}
-        starts = {trim: job.result() for trim, job in start_jobs.items()}
-        found["pfd"] = pfd_job.result()
-        sequence = preset_job.result()
-        edge = edge_job.result()
-        try:
-            checked = divider.result()
-        except RuntimeError as error:
-            fail(f"divider check failed: {error}")
+    # ring curves, the pumps at every commanded trim, the detector and the preset, longest runs
+    # first; the divider at the fastest setting goes last, since the model does not wait for it
+    bands = sorted({searches[ratio]["band"] for ratio in RATIOS})
+    curve_jobs = {band: pool.submit(ring_curve, env, cells, band, table) for band in bands}
+    mismatch_job = pool.submit(blocks.pump_mismatch, env, cells, trims[0], MISMATCH_SAMPLES, MISMATCH_SEED,
+                               step=MISMATCH_STEP)
+    preset_job = pool.submit(blocks.preset_sequence, env, cells, gains[20]["trim"], calibration.ACQUIRE_WAIT_CYCLES)
+    pfd_job = pool.submit(pfd_deck, env, cells, gains[20]["trim"])
+    edge_job = pool.submit(blocks.pump_edge_gain, env, cells, gains[20]["trim"], ring_input)
+    start_jobs = {trim: pool.submit(blocks.pump_start, env, cells, trim, run=PUMP_START_RUN) for trim in trims}
+    pump_jobs = {(trim, fallback): pool.submit(blocks.pump_curves, env, cells, trim, fallback=fallback)
+                 for trim in trims for fallback in (False, True)}
+    divider_env = {"header": env["header"], "dir": divider_dir, "vdd": vdd}
+    fast_job = pool.submit(fastest_run, divider_env, cells, table(*fastest))
+    curves = {band: job.result() for band, job in curve_jobs.items()}
+    mismatch = mismatch_job.result()
+    pumps = {key: job.result() for key, job in pump_jobs.items()}
+    starts = {trim: job.result() for trim, job in start_jobs.items()}
+    found["pfd"] = pfd_job.result()
+    sequence = preset_job.result()
+    edge = edge_job.result()
+    try:
+        checked = divider.result()
+    except RuntimeError as error:
+        fail(f"divider check failed: {error}")
 
-    # a miscount is a figure, but the model needs fb at every ratio
-    for line in report(checked):
-        print(line)
+    # a miscount is a figure, but the model needs fb at every ratio at 1.0 GHz
     stopped = [ratio for ratio, entry in checked["counts"].items() if entry["skew_ps"] is None]
     if stopped:
+        for line in report(checked):
+            print(line)
         fail(f"the divider gives no whole fb period at ratio {stopped[0]} at 1.0 GHz")
     found["divider"] = {"counts": checked["counts"], "delay": divider_delays(env["dir"] / "divider", vdd)}
 
     # block figures
-    print(f"search_wall_s = {search_wall:.1f}")
-    print(f"block_wall_s = {time.time() - start_wall:.1f}")
+    block_wall = time.time() - start_wall
     lf = found["lf"]
     print(f"lf_r_kohm = {1e-3 * lf['r_ohm']:.3f}")
     print(f"lf_c1_pf = {1e12 * lf['c1_f']:.4f}")
@@ -402,14 +430,31 @@ def main():
             path = env["dir"] / f"model_n{ratio}_{mode}.toml"
             write_params(path, table_params)
             files[(ratio, mode)] = path
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {key: pool.submit(run_model, path, True) for key, path in files.items()}
+    # each model process holds a slot, so that it shares the two workers with the divider run
+    with ProcessPoolExecutor(max_workers=WORKERS) as processes:
+        def in_slot(path):
+            with blocks.SLOTS:
+                return processes.submit(run_model, path, True).result()
+
+        jobs = {key: pool.submit(in_slot, path) for key, path in files.items()}
         results = {}
         for key, job in jobs.items():
             try:
                 results[key] = job.result()
             except ParameterError as error:
                 fail(f"the model cannot run {files[key]}: {error}")
+
+    # the divider at the fastest setting
+    try:
+        checked["fast"], checked["fast_hz"] = fast_job.result()
+    except RuntimeError as error:
+        fail(f"divider check failed: {error}")
+    pool.shutdown()
+    checked["errors"] = miscounted(checked["counts"], checked["fast"])
+    for line in report(checked):
+        print(line)
+    print(f"search_wall_s = {search_wall:.1f}")
+    print(f"block_wall_s = {block_wall:.1f}")
 
     # per channel, for the datasheet
     for (ratio, mode), result in sorted(results.items()):

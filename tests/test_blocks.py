@@ -432,3 +432,54 @@ def test_pump_start_that_never_starts_or_lacks_dual_fails():
     del data["i(vb_u)"]
     with pytest.raises(KeyError):
         blocks.start_times(data, VDD)
+
+
+def uneven_ring(frequencies, lengths, settle_tau=0.0):
+    # stepped_ring with a length of its own for each segment, and a sample past the last one's end
+    step = 2e-12
+    counts = [int(round(length / step)) for length in lengths]
+    counts[-1] += 1
+    target = np.repeat(frequencies, counts)
+    rate = target.copy()
+    if settle_tau:
+        for index in range(1, rate.size):
+            rate[index] = rate[index - 1] + (target[index] - rate[index - 1]) * step / settle_tau
+    phase = np.cumsum(rate) * step
+    return {"time": np.arange(rate.size) * step, "v(ck_out)": VDD * (np.sin(2 * np.pi * phase) > 0)}
+
+
+CURVE_POINTS = [(0.9, 6e-9, 0.0), (0.72, 18e-9, 10e-9), (0.45, 24e-9, 12e-9), (1.08, 12e-9, 10e-9)]
+
+
+def test_timed_frequencies_known_answer():
+    wanted = [1.0e9, 0.95e9, 0.88e9, 1.04e9]
+    data = uneven_ring(wanted, [settle + measure for _, settle, measure in CURVE_POINTS])
+    found = blocks.timed_frequencies(data, VDD, CURVE_POINTS)
+    assert found[0] is None
+    assert found[1:] == pytest.approx(wanted[1:], rel=1e-3)
+
+
+def test_timed_frequencies_still_settling_fails():
+    data = uneven_ring([1.0e9, 0.9e9, 0.88e9, 1.04e9], [6e-9, 28e-9, 36e-9, 22e-9], settle_tau=10e-9)
+    with pytest.raises(ValueError, match="settling"):
+        blocks.timed_frequencies(data, VDD, CURVE_POINTS)
+
+
+def test_timed_frequencies_short_run_or_slow_ring_fails():
+    data = uneven_ring([1.0e9, 0.95e9, 0.88e9], [6e-9, 28e-9, 36e-9])
+    with pytest.raises(ValueError, match="ends before"):
+        blocks.timed_frequencies(data, VDD, CURVE_POINTS)
+    data = uneven_ring([1.0e9, 0.3e9, 0.88e9, 1.04e9], [6e-9, 28e-9, 36e-9, 22e-9])
+    with pytest.raises(ValueError, match="edges"):
+        blocks.timed_frequencies(data, VDD, CURVE_POINTS)
+
+
+def test_band_searches_fetch_extra_settings_with_the_first_round():
+    plain, extended = FakeTable(), FakeTable()
+    extra = (0, TAPS["high"], TAPS["high"])
+    found = blocks.band_searches(None, None, [16, 20], plain)
+    with_extra = blocks.band_searches(None, None, [16, 20], extended, extra=[extra])
+    assert {ratio: result["band"] for ratio, result in with_extra.items()} == \
+        {ratio: result["band"] for ratio, result in found.items()}
+    assert extended.batches == plain.batches
+    assert extra in extended.found and extra not in plain.found

@@ -85,6 +85,50 @@ def test_curve_steps_go_down_then_up():
     assert model.curve_steps({"low": 0.72, "mid": 0.9, "high": 1.08}) == [0.72, 0.45, 1.08, 1.35]
 
 
+class CurveTable:
+    """Probes of the band search, by band at the mid tap only."""
+
+    taps = {"mid": 0.9, "low": 0.72, "high": 1.08}
+
+    def __init__(self, mids):
+        self.mids = mids
+
+    def missing(self, wanted):
+        return [key for key in wanted if key[0] not in self.mids]
+
+    def tap(self, band, tap):
+        assert tap == "mid"
+        return self.mids[band]
+
+
+def ring_with(monkeypatch, table, band):
+    # ring at 1.0 GHz plus 100 MHz per volt, read 0.2% low wherever the curve run measures it
+    asked = []
+
+    def curve_run(env, cells, band, points, name):
+        asked.append(points)
+        return [None if measure <= 0 else 0.998e9 * (1 + 0.1 * (volts - 0.9)) for volts, _, measure in points]
+
+    monkeypatch.setattr(model.blocks, "ring_curve_timed", curve_run)
+    volts, hz = model.ring_curve({}, None, band, table)
+    return volts, hz, asked[0]
+
+
+def test_ring_curve_takes_the_mid_tap_from_the_search(monkeypatch):
+    volts, hz, points = ring_with(monkeypatch, CurveTable({7: 1.0e9}), 7)
+    assert points[0][2] == 0 and points[0][1] == model.CURVE_START
+    assert list(volts) == [0.45, 0.72, 0.9, 1.08, 1.35]
+    assert hz[2] == 1.0e9
+    assert hz[0] == pytest.approx(0.998e9 * (1 - 0.045))
+
+
+def test_ring_curve_measures_the_mid_tap_without_a_probe(monkeypatch):
+    volts, hz, points = ring_with(monkeypatch, CurveTable({6: 1.0e9}), 7)
+    assert points[0][2] > 0
+    assert hz[2] == pytest.approx(0.998e9)
+    assert [point[0] for point in points] == [0.9, 0.72, 0.45, 1.08, 1.35]
+
+
 def fake_found():
     return {
         "lf": {"r_ohm": 60e3, "c1_f": 12e-12, "c2_loaded_f": 0.23e-12, "r_gate_ohm": 23e3, "r_preset_ohm": 22e3},
