@@ -55,6 +55,9 @@ SKIP_EDGES = 1
 QUIET = 0.25 * PERIOD
 SEGMENT_END = PERIOD - QUIET + 0.2e-9
 LOCK_OFFSET = 10e-12
+SEED_PHASE = 0.0
+# the receiver's delay from the reference source to the detectors, 190 to 290 ps at ff and ss
+RECEIVER_GUESS = 240e-12
 WINDOW_CYCLES = 10
 DRIFT_CYCLES = 5
 
@@ -411,15 +414,24 @@ def model_error(params, settling):
 
 # lock run on transistors
 def lock_controls(settled, fit):
-    """Settled controls moved together until the transistor ring's fit gives the target."""
-    # the fitted ring runs a little slow from its own integration error, so the settled
-    # controls sit slightly high; the shift also removes what ripple is left in the averages
+    """Controls moved together until the transistor ring's fit gives the target."""
     shift = 0.0
     for _ in range(8):
         va, vb = settled["va"] + shift, settled["vb"] + shift
         slope = fit["k1"] + fit["k2"] * (va + vb - 2 * fit["v_mid"])
         shift -= (ring_frequency(fit, va, vb) - TARGET) / slope
     return {node: value + shift for node, value in settled.items()}
+
+
+def lock_seed(fit, volts, curve):
+    """Where the lock sequence starts: controls at the fit's target, a phase and receiver guess,
+    and the pumps' mean current there."""
+    # the trial finds the lock point from any start within the detectors' linear range, so the
+    # sequence needs nothing of the settling run and runs beside it
+    controls = lock_controls({node: fit["v_mid"] for node in ("va", "vb", "vi")}, fit)
+    icp = 0.25 * sum(float(np.interp(controls["vi"], volts, curve[pump][side]))
+                     for pump in ("a", "b") for side in ("up", "dn"))
+    return {"controls": controls, "phase": SEED_PHASE, "lag": RECEIVER_GUESS, "icp": icp}
 
 
 def segment_cycles(data, vdd, caps, skip=0):
@@ -503,7 +515,7 @@ def held_divider(env, cells):
             if node.startswith("xdiv.") or node in ("fb", "fb_b", "win")}
 
 
-def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag, fit, caps, icp, step):
+def lock_run(env, cells, band, trim, skews, controls, seed_phase, seed_lag, fit, caps, icp, step):
     vdd = env["vdd"]
 
     # ring from its operating point, reference held low and detectors disarmed. the divider starts
@@ -519,7 +531,7 @@ def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag
     # moves the ring by about 1 MHz at tt. a settled chip has long done that, so they start lifted
     state, lifts = lifted(*kept_state(tail))
 
-    # free run on the lifted ring: its frequency and the divider's phase at the settled controls
+    # free run on the lifted ring: its frequency and the divider's phase at the seed controls
     data, tail = loop_deck(env, cells, band, 1.0, "0", FREE_RUN, step, state, PROBES,
                            "lock_free", trim=trim, skews=skews, keep_state=True)
     state, _ = kept_state(tail)
@@ -534,14 +546,13 @@ def lock_run(env, cells, band, trim, skews, controls, settled_error, settled_lag
     common = 0.5 * (cycle_mean(data, "v(xpll.va)", end - PERIOD, end)
                     + cycle_mean(data, "v(xpll.vb)", end - PERIOD, end))
     control_lock = common - (free["frequency"][-1] - TARGET) / ring_gain(fit, common)
-    # the trial starts off the settled phase, so that its phase error spans enough to fit the
+    # the trial starts off the seed phase, so that its phase error spans enough to fit the
     # pumps' charge against it
-    initial, source, first_rise = continued(state, data, free, control_lock, settled_error + TRIAL_OFFSET,
-                                            settled_lag, ahead=1)
+    initial, source, first_rise = continued(state, data, free, control_lock, seed_phase + TRIAL_OFFSET,
+                                            seed_lag, ahead=1)
 
-    # trial from the settled controls, then a check from the transistor loop's own lock point.
-    # each placement takes the receiver delay from the segment before it, because the
-    # transistor divider loads ref and the settling run's stand-in does not
+    # trial from the free run's controls, then a check from the transistor loop's own lock point.
+    # each placement takes the receiver delay from the segment before it
     stop = first_rise + (TRIAL_CYCLES - 1) * PERIOD + SEGMENT_END
     data, tail = loop_deck(env, cells, band, source, "0", stop, step, initial, PROBES,
                            "lock_trial", trim=trim, skews=skews, keep_state=True)
@@ -668,13 +679,12 @@ def lock_figures(data, window, vdd):
     return figures, problems
 
 
-def lock_sequence(env, cells, band, trim, skews, settled, settling, fit, lf, icp, step):
+def lock_sequence(env, cells, band, trim, skews, seed, fit, lf, step):
     """The lock run and its start segments at one step: figures by name, and what failed."""
     start_wall, start_cpu = time.time(), spice.thread_cpu_seconds()
-    start = lock_controls(settled, fit)
-    data, window, trials, point = lock_run(env, cells, band, trim, skews, start,
-                                           float(np.mean(settling["recent"])), settling["receiver_delay"],
-                                           fit, lf, icp, step)
+    icp = seed["icp"]
+    data, window, trials, point = lock_run(env, cells, band, trim, skews, seed["controls"], seed["phase"],
+                                           seed["lag"], fit, lf, icp, step)
     figures = {
         "ring_lifted_nodes": str(point["lifted"]),
         "ring_lift_mv": f"{1e3 * point['lift']:.1f}",
@@ -701,12 +711,12 @@ def lock_sequence(env, cells, band, trim, skews, settled, settling, fit, lf, icp
     return figures, problems
 
 
-def convergence(env, cells, band, trim, skews, settled, settling, fit, lf, icp, steps, workers):
+def convergence(env, cells, band, trim, skews, seed, fit, lf, steps, workers):
     # each step from its own start, in its own folder; the finest first, since it takes longest
     def one(step):
         own = dict(env, dir=env["dir"] / f"lock_{1e12 * step:g}ps")
         own["dir"].mkdir(parents=True, exist_ok=True)
-        return lock_sequence(own, cells, band, trim, skews, settled, settling, fit, lf, icp, step)
+        return lock_sequence(own, cells, band, trim, skews, seed, fit, lf, step)
 
     order = sorted(steps)
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -819,39 +829,42 @@ def main():
 
     print(f"block_wall_s = {time.time() - start_wall:.1f}")
 
+    # transistors alone from the transistor loop's own lock point, beside the settling run
+    seed = lock_seed(fit, volts, curve)
+    print(f"icp_ua = {1e6 * seed['icp']:.3f}")
+    if args.convergence:
+        problems = convergence(env, cells, band, trim, skews, seed, fit, lf, args.steps, args.workers)
+        report_time(start_wall, start_cpu)
+        if problems:
+            fail("; ".join(problems))
+        return
+
     # settling run, and beside it the pump's charge per edge into the filter; the settling run's
     # ring is a fitted stand-in without input capacitance, so the filter alone is the load
     settle_wall, settle_cpu = time.time(), spice.thread_cpu_seconds()
-    model_wanted = not (args.convergence or args.settle_only)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    model_wanted = not args.settle_only
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        lock_job = pool.submit(lock_sequence, env, cells, band, trim, skews, seed, fit, lf, args.lock_step) \
+            if model_wanted else None
         edge_job = pool.submit(shared, env, key, "edge", lambda: blocks.pump_edge_gain(env, cells, trim)) \
             if model_wanted else None
         settling = settling_run(env, env["netlist"], band, trim, skews, fit, skew, args.release,
                                 args.settle_step)
-        edge = edge_job.result() if model_wanted else None
-    recent, settled = settling["recent"], settling["settled"]
-    print(f"settle_step_ps = {1e12 * args.settle_step:g}")
-    print(f"static_phase_error_ps = {1e12 * measure.static_phase_error(recent):.3f}")
-    print(f"settle_wander_ps = {1e12 * measure.wander(recent, WINDOW_CYCLES):.3f}")
-    for node, value in settled.items():
-        print(f"{node}_settled_v = {value:.4f}")
-    print(f"receiver_delay_ps = {1e12 * settling['receiver_delay']:.2f}")
-    print(f"settle_wall_s = {time.time() - settle_wall:.1f}")
-    print(f"settle_cpu_s = {spice.thread_cpu_seconds() - settle_cpu:.1f}")
-    if args.settle_only:
-        print(f"settle_last_errors_ps = {' '.join(f'{1e12 * error:.1f}' for error in settling['response'][-15:])}")
-        return
+        recent, settled = settling["recent"], settling["settled"]
+        print(f"settle_step_ps = {1e12 * args.settle_step:g}")
+        print(f"static_phase_error_ps = {1e12 * measure.static_phase_error(recent):.3f}")
+        print(f"settle_wander_ps = {1e12 * measure.wander(recent, WINDOW_CYCLES):.3f}")
+        for node, value in settled.items():
+            print(f"{node}_settled_v = {value:.4f}")
+        print(f"receiver_delay_ps = {1e12 * settling['receiver_delay']:.2f}")
+        print(f"settle_wall_s = {time.time() - settle_wall:.1f}")
+        print(f"settle_cpu_s = {spice.thread_cpu_seconds() - settle_cpu:.1f}")
+        if args.settle_only:
+            print(f"settle_last_errors_ps = {' '.join(f'{1e12 * error:.1f}' for error in settling['response'][-15:])}")
+            return
 
-    # transistors alone from the transistor loop's own lock point
-    icp = 0.25 * sum(float(np.interp(settled["vi"], volts, curve[pump][side]))
-                     for pump in ("a", "b") for side in ("up", "dn"))
-    print(f"icp_ua = {1e6 * icp:.3f}")
-    if args.convergence:
-        problems = convergence(env, cells, band, trim, skews, settled, settling, fit, lf, icp, args.steps,
-                               args.workers)
-    else:
         # the model on the same settling
-        edge_gain = blocks.edge_share(edge["gain_a"], volts, curve["a"], vdd / 2)
+        edge_gain = blocks.edge_share(edge_job.result()["gain_a"], volts, curve["a"], vdd / 2)
         print(f"pump_edge_gain_pct = {100 * edge_gain:.1f}")
         params = model_params(env, fit, trim, (volts, curve), mismatch, lf, skew, edge_gain)
         gap, trace = model_error(params, settling)
@@ -860,16 +873,20 @@ def main():
                    delimiter=",", header="time_after_release_s,phase_error_s", comments="")
         print(f"settle_peak_ps = {1e12 * np.max(np.abs(settling['response'])):.1f}")
         print(f"model_error_pct = {100 * gap:.2f}")
+        sys.stdout.flush()
 
-        figures, problems = lock_sequence(env, cells, band, trim, skews, settled, settling, fit, lf, icp,
-                                          args.lock_step)
+        figures, problems = lock_job.result()
         for key, value in figures.items():
             print(f"{key} = {value}")
 
-    print(f"loop_wall_s = {time.time() - start_wall:.1f}")
-    print(f"loop_cpu_s = {blocks.cpu_seconds() - start_cpu:.1f}")
+    report_time(start_wall, start_cpu)
     if problems:
         fail("; ".join(problems))
+
+
+def report_time(start_wall, start_cpu):
+    print(f"loop_wall_s = {time.time() - start_wall:.1f}")
+    print(f"loop_cpu_s = {blocks.cpu_seconds() - start_cpu:.1f}")
 
 
 if __name__ == "__main__":
