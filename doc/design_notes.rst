@@ -81,25 +81,30 @@ the plan allows a run, so the loop bench uses the two-run method.
      - static_phase_error_ps, settled va, vb, vi
    * - lock run
      - every block, with the serializer load
-     - 10.5 reference cycles from the settled state, 20 ps maximum step, the same in every
-       segment that finds its start
+     - 10.5 reference cycles from the transistor loop's own lock point, 20 ps maximum step, the
+       same in every segment that finds its start
      - wander_ps, spur_dbc, power_mw, ring count, sign of the correction
 
 The fitted ring integrates the divided phase directly. Its frequency is the quadratic through three
 probes of the transistor ring (band nearest 1.0 GHz, both controls at the mid tap and 0.15 V either
 side), taken in the same run with the ring's real taps, divider, buffer, load and bias. The fitted
-divider adds the fb against fb_b skew that the divider check measures in the same run.
+divider adds the fb against fb_b skew of the transistor divider in that run, whose fb and fb_b
+carry the loop's wire and detector loads (-4.61, -5.73 and -5.61 ps at tt, ss and ff, within
+0.11 ps of the divider check's figure).
 
 The lock run starts at the transistor loop's own equilibrium, found on transistors in short
-segments. Each segment continues the previous one's whole node state (441 nodes).
+segments. Each segment continues the previous one's whole node state (441 nodes). The sequence takes
+nothing from the settling run and runs beside it.
 
 1. A start segment runs the ring from its operating point for 8 ns with the reference held low and
-   both detectors disarmed, their retime master latch as well as its output.
+   both detectors disarmed, their retime master latch as well as its output. The controls start
+   where the ring fit gives 1.0 GHz.
 2. Ring nodes that swing more than 0.2 V below ground (the unused, floating plates of the band bank)
    are raised to ground.
 3. A free run of 50 ns measures the ring's frequency. It fails if the filter's charge moves by more
    than 1 fC, which would mean a detector armed.
-4. A trial of six reference cycles starts 40 ps off the settled phase. Its net pump charge against
+4. A trial of six reference cycles starts 40 ps off a zero phase guess, placed with a receiver delay
+   guess of 240 ps (190 to 290 ps at the corners). Its net pump charge against
    phase gives the pumps' gain in lock, the phase of zero net charge, and the control that puts the
    ring on target.
 5. A check of five cycles follows, repeated once if its drift is over 1 ps a cycle.
@@ -500,6 +505,23 @@ Each line gives the failure, its cause and the fix.
 - The model stopped with exit 2 and printed nothing when the fallback loop of a dual parameter file
   had no -3 dB point below Nyquist (R4-10). It now names the figure it cannot compute and exits
   non-zero only for the file's own mode.
+- The oscillator bench measured its ten calibration points at about 100 steps a ring cycle and its
+  sweep at about 55. At 52 steps a ring reads 0.12% slow (0.02% at 104; ``osc`` at ss, bands 0 and
+  1, commit 367b543), so the smallest overlap at ss, between bands 0 and 1, read 6.20% where it is
+  6.32%. Every band end is now measured in the sweep at one resolution, and the calibration runs
+  only size the sweep.
+- A duty bench deck that solved the tap voltages and the divider state together brought the divider
+  up in its other latch state (fb low), so the two stay separate decks. A ``.nodeset`` taken from
+  another band still leaves the ring's operating point at ff to gmin stepping, so each ring run
+  starts from the latest run's state.
+- The model bench's curve points could not take the band search's tap probes. Those are up to 0.3 per
+  mille less settled, which moved the dual bandwidth by up to 0.9% (``model`` at ss, ratio 16). Fine
+  time windows in the detector run moved the net charge per edge by 3.8%, and 20 ns steps in the
+  nominal pump curves moved the fallback deviation by 2%, so both keep their steps.
+- Taking the divider's skew from the ring fit run (-4.61 ps at tt against -4.58 ps from the divider
+  check) moved the settling run's static phase error at tt, duty 50.5%, from 12.3 to 26.9 ps and its
+  settle wander from 2.3 to 0.001 ps (``loop`` at tt, ss and ff, commit c05a3a7). A change of 0.03
+  ps moves the settled phase by 15 ps, which is the step dependence listed as ``settle_step``.
 
 Recorded runs
 -------------

@@ -101,9 +101,9 @@ First review
      - major
      - Ratios 16 and 18 never ran on transistors, so a swallow counter stuck at 8 would pass every row.
      - The divider is checked at 16, 18 and 20 for ring cycles per fb period and high phase.
-     - ``loop`` and ``model`` run the divider check first and fail on a wrong count. The planted
-       swallow fault is still open: it would stop the bench, which is a crash and not a catch
-       (listed as ``swallow_fault``).
+     - ``model`` runs the divider check first and prints the ratios miscounted
+       (``divider_errors``); ``loop`` fails on a wrong count of ratio 20 in its ring fit run. The planted
+       swallow fault (``div_swallow_dropped``) fails the row divider_counts in CI.
    * - DR-11
      - major
      - Without mismatch the two pumps' kicks cancel exactly, so a pump pair eight times over budget

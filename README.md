@@ -179,7 +179,7 @@ ratios miscounted (`divider_errors`), and times `good` against the rising edge o
 The `duty` bench runs the ring from the bias block with its real taps, the divider on its divider
 tap, the output buffer and the serializer load. It finds the band nearest 1.0 GHz at the mid tap,
 sets both controls by a secant step so that the ring runs at 1.0 GHz, and measures the duty at the
-serializer clock input over five cycles at 4.9 ps steps. Sign-off runs it on 10 fixed-seed
+serializer clock input over three cycles after one settling cycle, at 4.9 ps steps. Sign-off runs it on 10 fixed-seed
 mismatch samples at each corner and judges the mean and 3 sigma.
 
 ## Running
