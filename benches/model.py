@@ -27,7 +27,12 @@ BW_WINDOW = (2.0, 4.0)
 PFD_EDGE = 150e-12
 PFD_STEP = 10e-12
 PFD_CYCLES = 3
-WORKERS = 2
+# the band search splits each round's probes over two decks; a probe deck steps its settings in one
+# transient, so this split fixes which probes share a deck and stays at two. every other ngspice run
+# and the model processes take one of four slots: a fault run has the machine's spare cores (one
+# job at a time), and the block runs and the six model files then finish in half the time
+SEARCH_WORKERS = 2
+SLOTS = 4
 # settle and measure time of each curve point. the 0.45 V point is reached by a step down and
 # settles several times slower than the others. the mid tap is read from the band search's
 # probe where there is one, and the ring then only needs to start there
@@ -302,9 +307,9 @@ def main():
     cells = blocks.cell_library(env["netlist"], {}, env["dir"])
     found = {}
 
-    # every ngspice run of the bench takes one of two slots, so that the divider check and the
-    # filter fill the worker that the band search's first rounds leave idle
-    blocks.SLOTS = threading.BoundedSemaphore(WORKERS)
+    # every ngspice run of the bench takes one of the slots, so that the divider check and the
+    # filter fill those that the band search's rounds leave idle
+    blocks.SLOTS = threading.BoundedSemaphore(SLOTS)
     pool = ThreadPoolExecutor(max_workers=16)
     divider_dir = env["dir"] / "divider"
     divider_dir.mkdir(exist_ok=True)
@@ -312,9 +317,9 @@ def main():
                           duty=env.get("duty", 0.5))
     filter_job = pool.submit(blocks.filter_values, env, cells)
 
-    # band search, each round's probes split over both workers; the fastest setting goes with the first
+    # band search, each round's probes split over two decks; the fastest setting goes with the first
     taps = blocks.tap_voltages(env, cells)
-    table = blocks.RingTable(env, cells, taps, workers=WORKERS)
+    table = blocks.RingTable(env, cells, taps, workers=SEARCH_WORKERS)
     fastest = (FAST_BAND, FAST_CONTROL, FAST_CONTROL)
     searches = blocks.band_searches(env, cells, RATIOS, table, extra=[fastest])
     search_wall = time.time() - start_wall
@@ -419,7 +424,7 @@ def main():
     print(f"preset_wait_cycles = {wait}")
     print(f"preset_vi_error_mv = {1e3 * (release['vi'] - release['tap']):.3f}")
 
-    # parameter files and the model, two processes
+    # parameter files and the model, one process a slot
     files = {}
     for ratio in RATIOS:
         band, trim = searches[ratio]["band"], gains[ratio]["trim"]
@@ -430,8 +435,8 @@ def main():
             path = env["dir"] / f"model_n{ratio}_{mode}.toml"
             write_params(path, table_params)
             files[(ratio, mode)] = path
-    # each model process holds a slot, so that it shares the two workers with the divider run
-    with ProcessPoolExecutor(max_workers=WORKERS) as processes:
+    # each model process holds a slot, so that it shares the slots with the divider run
+    with ProcessPoolExecutor(max_workers=SLOTS) as processes:
         def in_slot(path):
             with blocks.SLOTS:
                 return processes.submit(run_model, path, True).result()
