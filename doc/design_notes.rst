@@ -181,11 +181,15 @@ its own.
 Bench run time
 --------------
 
-CI runs every corner, duty and mismatch sample side by side on eight job slots, so its wall time
-is set by the loop bench and then by the faults. The figures below are from the whole CI run of
-commit d2ea40a on this 8-core machine (``.ci/run`` on a clean clone), as the benches print them
+CI runs every corner, duty and mismatch sample side by side on eight job slots, and each fault's
+copy one job at a time, the five faults side by side. The figures below are from the whole CI run
+of commit c718b6c on this 8-core machine (``.ci/run`` on a clean clone), as the benches print them
 (``loop_wall_s``, ``loop_cpu_s``, ``model_wall_s``, ``model_cpu_s``, ``duty_wall_s``,
-``duty_cpu_s``) or as their logs are stamped.
+``duty_cpu_s``) or as their logs are stamped; the rows that CI does not run give their own recorded
+runs. CPU time counts the bench's own process and every finished child. The machine was loaded to
+15 or 16 runnable processes through most of the spec check, and a run then takes 1.3 to 1.7 times
+its CPU time alone: copies of the duty bench's first probe deck (a tt sample of the CI run of
+641cbe0) took 6.6 s of CPU alone, 8.9 s each with eight side by side and 11.1 s each with sixteen.
 
 .. list-table::
    :header-rows: 1
@@ -196,48 +200,77 @@ commit d2ea40a on this 8-core machine (``.ci/run`` on a clean clone), as the ben
      - CPU time per run
    * - ``osc`` (2 ngspice processes)
      - tt, ss, ff
-     - 12 to 16 min
-     - about 650 to 800 s (last measured alone)
-   * - ``model`` (two workers, divider check included)
+     - 279, 208 and 464 s (log stamps)
+     - not printed; 460, 320 and 583 s when last measured alone
+   * - ``model`` (band search on two decks a round, every other run on four slots)
      - tt, ss, ff, and again at each for three faults
-     - 706, 623 and 717 s
-     - 1003, 936 and 1191 s
-   * - ``loop`` (one process a duty, two while the pulsed pump bench runs)
+     - 924, 793 and 476 s in the spec check; 285 to 301, 336 to 345 and 374 to 394 s under the
+       faults
+     - 1126, 1033 and 972 s; 658 to 677, 745 to 757 and 831 to 856 s
+   * - ``loop`` (settling run and lock sequence side by side, block runs once a corner)
      - tt, ss, ff at both duties
-     - 2089 / 2071, 1985 / 1985 and 2063 / 2479 s (duty 50.5 / 49.5%)
-     - 1502 / 1474, 1383 / 1388 and 1829 / 1852 s, of which the settling run 362 to 427 s and the
-       lock sequence 626 to 980 s
+     - 1573 / 1580, 1459 / 1483 and 1656 / 1783 s (duty 50.5 / 49.5%)
+     - 1429 / 1183, 1108 / 1349 and 1451 / 1689 s, of which the settling run 443 to 492 s and the
+       lock sequence 662 to 959 s; the run that makes the corner's block runs carries them
    * - ``duty``
      - 10 samples at each of tt, ss, ff, and again for its fault
-     - at most 83, 72 and 114 s
-     - 65, 52 and 94 s on average
+     - at most 55, 48 and 43 s
+     - 30, 30 and 38 s on average
    * - ``logic``
      - once, and once more for the logic fault
-     - about 95 s
-     - about 95 s
-   * - ``lock_convergence`` (``make lock-convergence``)
+     - 77 s; 103 s under the faults
+     - about the same
+   * - ``lock_convergence`` (``make lock-convergence``, commit 598b735)
      - no
      - 20, 10 and 5 ps sequences side by side
      - 650 to 755, 1120 to 1160 and 1860 to 1990 s per sequence
-   * - ``divider_check`` (inside ``model``; alone with ``benches/targets.toml``)
-     - inside ``model``
-     - 183 to 235 s
-     - 175 to 228 s
+   * - ``divider_check``
+     - inside ``model``, whose slots its runs share
+     - not printed apart
+     - not printed apart
    * - ``preset_gates``, ``preset_sequence``
      - no (``make preset-gates``, ``make preset-sequence``)
      - 7 s for seven corners; 1.4 min at tt and ss, 2.1 min at slow and cold
      - about the same
 
-The sign-off's spec check took 2896 s (48 minutes) and the faults 1790 s, and the whole
-``.ci/run`` took 4729 s (79 minutes), over the 60 minutes that this machine must hold (listed as ``ci_time``).
-The spec check alone used about 4.7 CPU hours by the benches' own counts (loop 2.6, model 0.9, osc
-about 0.6 and duty 0.6 CPU hours). The faults rerun the model bench nine times, three times for each
-of the two pump faults and the divider fault, and the duty bench 30 times. The duty fault's 30 samples ran one at a time, about a minute each, and set the faults' wall
-time. The next cuts are the duty bench's run time, the
-divider check's run on the ring at its fastest setting (35 s a run with a clock source instead),
-the loop's duty-independent block runs, and the duty bench's band probes.
+The whole ``.ci/run`` took 3008 s (50 minutes): pytest 27 s, the spec check 1864 s and the faults
+1108 s. That is under the 60 minutes that this machine must hold and over the specification's aim
+of 30, which stays listed (``ci_time``). The spec check ends with the loop at ff, duty 50.5%, which
+starts when the first ``osc`` run frees a slot (208 s in) and runs its lock check twice; the last
+fault to finish is a model bench fault, whose copy runs the model bench at ss, tt and ff one after
+the other (995 to 1030 s). Listing the loop first in the configuration did not change the order
+in which signoff starts the runs: the CI run of commit c718b6c still started the three ``osc``
+runs and five loop runs first.
 
-Before this landing ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
+How the CI run came down from 79 minutes (commit d2ea40a) to 50:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Whole CI run
+   * - d2ea40a: the benches before the cuts below
+     - 4729 s (spec check 2896 s, faults 1790 s)
+   * - 641cbe0: ``osc`` without its sizing runs and on one sweep resolution; the duty bench on its
+       own probe deck with three measured cycles; the model bench's fastest probe folded into its
+       band search and its ring curves, divider count and pump start shortened; the loop's divider
+       skew from its ring fit run, its duty-independent runs made once a corner, and its lock
+       sequence seeded from the fit and run beside the settling run
+     - 3524 s (spec check 2151 s, faults 1332 s)
+   * - c718b6c: the model bench's block runs and model files on four slots in place of two; at tt
+       every figure that ``model`` prints, its timing lines aside, equals the CI run of 641cbe0's
+       (``signoff sim ... model --corner tt`` on this commit)
+     - 3008 s (spec check 1864 s, faults 1108 s)
+
+The spec tables of the CI runs of 641cbe0 and c718b6c give the same worst, least and greatest
+figure on every row. The machine is now busy through nearly the whole run (5.5 CPU hours by the
+counts that the loop, model and duty benches print, ``osc`` and ``logic`` not counted, in 50
+minutes on 8 cores), so what remains is cutting work, not spreading it: the loop's lock sequence
+(its free run and trial), the model bench's enable sweep in Python (96 phases fixed by DR-1, 400
+cycles each; 36.6 of the 51.3 s that one dual-edge parameter file at tt took under cProfile), and
+the model bench's ring probes, which every fault's copy runs again at each corner.
+
+An earlier form of ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the
 mid tap and 1.35 V, and mid plus and minus 0.1 V on the gain band) with KLU.
 

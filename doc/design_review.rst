@@ -288,7 +288,9 @@ logic bench itself.
      - CI's sign-off took 55 minutes on 8 cores with six loop runs, and more benches were coming.
      - The other benches are kept light enough to run beside the loop, and the oscillator sweep's
        points were cut first.
-     - The bench time table in the design notes, and the CI run of this landing.
+     - The bench time table in the design notes. The whole CI run of commit c718b6c took 50
+       minutes, under the 60 that this machine must hold and over the 30-minute aim, which stays
+       listed (``ci_time``).
    * - R3-13
      - minor
      - ``make test`` on a fresh machine stopped at once with "No module named pytest".
@@ -360,8 +362,9 @@ Findings that belong to the ring's redesign or its layout stay open here and are
        wrong at either frequency) and ``divider_fast_ghz``. The planted swallow fault of DR-10 is a
        ``[[fault]]`` on that row.
      - Row divider_counts in ``model`` at tt, ss and ff: no miscount at 1.85, 1.34 and 2.48 GHz
-       (divider check alone, ``signoff sim benches/targets.toml divider_check``), so the prescaler
-       kept its sizes. The swallow fault reads 2 on a patched copy at tt. The resized ring of the
+       (divider check alone, ``signoff sim benches/targets.toml divider_check``) and at 1.81, 1.31
+       and 2.42 GHz (the model bench in the CI run of commit c718b6c), so the prescaler kept its
+       sizes. The swallow fault reads 2 at tt, ss and ff (its fault copy in the same CI run). The resized ring of the
        redesign for temperature must hold the row again (open there).
    * - R4-4
      - major

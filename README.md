@@ -25,7 +25,7 @@ bandwidth, and watches lock.
 
 ## Results
 
-Every figure below comes from the CI sign-off run of commit d2ea40a (`signoff run
+Every figure below comes from the CI sign-off run of commit c718b6c (`signoff run
 signoff/daltwin.toml` on a clean clone, through `.ci/run`), in `build/signoff/daltwin/spec/BENCH/CORNER`.
 Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire
 loads. The model rows come from the loop model run on block figures that the `model` bench measured
@@ -37,15 +37,15 @@ yet is listed in `signoff/pending`, which CI prints.
 | Row | Limit | View | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.513 | 0.354 | 0.722 | met |
-| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.621 | 1.227 | 2.061 | met |
-| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 18.1 | 6.2 | 34.7 | met |
+| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.619 | 1.225 | 2.058 | met |
+| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 18.3 | 6.3 | 34.8 | met |
 | Band held over temperature (temperature_hold) | at least 0% | | | | | not built |
-| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -51.5 / -51.5 | -53.7 / -53.5 | -50.5 / -49.1 | met |
+| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -51.5 / -51.2 | -53.6 / -53.5 | -50.3 / -49.2 | met |
 | Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -52.4 | -53.6 | -50.5 | met |
 | Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -50.2 | -52.1 | -49.0 | met |
 | Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -91.0 | -86.3 | -95.6 | met |
-| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 12.3 / 85.1 | 24.8 / 67.4 | 15.2 / 141.1 | met |
-| Duty cycle at the serializer input (duty) | 47 to 53% | schematic, `duty` | 50.01 (48.06 to 51.95) | 49.78 (47.28 to 52.29) | 50.02 (48.40 to 51.65) | met |
+| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 26.9 / 79.5 | 25.0 / 66.0 | 17.6 / 136.2 | met |
+| Duty cycle at the serializer input (duty) | 47 to 53% | schematic, `duty` | 50.01 (48.07 to 51.96) | 49.79 (47.29 to 52.29) | 50.03 (48.40 to 51.65) | met |
 | Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.63 | 2.90 | 2.60 | met |
 | Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 2.76 | 3.22 | 2.73 | met |
 | Bandwidth after a change of temperature (bw_swing) | 2 to 4 MHz | | | | | not built |
@@ -56,9 +56,9 @@ yet is listed in `signoff/pending`, which CI prints.
 | Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 1.88 | 2.02 | 1.84 | met |
 | Integrated jitter, 10 kHz to 25 MHz (jitter) | at most 14 ps at ss | | | | | not built |
 | Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 3.34 / 3.34 | | | met |
-| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 7.2 / 7.1 | | | met |
-| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 7.2 / 7.1 | 7.0 / 7.1 | 6.5 / 7.7 | met |
-| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 6.27 / 6.08 | 3.80 / 4.06 | 8.60 / 8.41 | met |
+| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 7.1 / 7.3 | | | met |
+| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 7.1 / 7.3 | 7.0 / 7.3 | 6.1 / 7.8 | met |
+| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 6.27 / 6.08 | 3.80 / 4.06 | 8.60 / 8.46 | met |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 29, 0 | | | met |
 | Flow: routing violations, slack at slow and fast corners | 0, at least 0 ns | | | | | not built |
 
@@ -67,8 +67,8 @@ counts at the low and high taps, is 13 to 14 at tt (D 113 on the 1.0 GHz channel
 (D 61) and 7 at ff (D 200), and the loop bench trims 14, 26 and 7. Across the three channels the
 loop's bandwidth spans 2.63 to 3.00, 2.90 to 3.06 and 2.60 to 2.73 MHz in dual-edge mode and 2.76
 to 3.16, 3.02 to 3.22 and 2.73 to 2.86 MHz in fallback at tt, ss and ff. The lock runs step 20 ps;
-their phase error drifts by -0.56 / -0.34 ps a cycle over the last five cycles at tt, -0.23 / -0.31
-at ss and -1.11 / -0.30 at ff, and `good` is high at every cycle of every lock run. The settling
+their phase error drifts by -0.56 / -0.33 ps a cycle over the last five cycles at tt, -0.38 / -0.25
+at ss and -0.84 / +0.01 at ff, and `good` is high at every cycle of every lock run. The settling
 runs step 50 ps. The pump delivers 69.0, 73.4 and 66.2% of its DC current per unit phase error into
 the filter at tt, ss and ff (pulsed pump bench in `loop`), and 71.1, 75.7 and 68.3% with the ring's
 input on va (`model`). The pump's A-against-B mismatch at 3 sigma over 10 fixed-seed samples at the
@@ -84,10 +84,12 @@ phase by at most 82, 145 and 69 ps in the model. The planted faults and what cat
 | `cp_trim_bit4_gate` | the pump's bit 4 trim legs gated by bit 3's lines | bw_dual at tt |
 | `div_swallow_dropped` | the divider's swallow decode dropped | divider_counts |
 | `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty |
-| `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | not caught: bw_dual 2.006 MHz at ss, listed as a miss |
+| `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | not caught: bw_dual 2.007 MHz at ss, listed as a miss |
 
-That CI run took 79 minutes on this 8-core machine (spec check 48 minutes, faults 30), over the 60
-minutes it must hold, so the run time is listed (`ci_time`).
+That CI run took 50 minutes on this 8-core machine (3008 s: spec check 1864 s, faults 1108 s),
+under the 60 minutes that this machine must hold but over the 30 minutes that the specification
+aims at, so the run time stays listed (`ci_time`); the design notes give each bench's wall and CPU
+time.
 
 The lock run and every segment that finds its start step 20 ps. The whole lock sequence run at 20,
 10 and 5 ps, each from its own start (`make lock-convergence` at tt and ss, duty 50.5%, commit
@@ -96,14 +98,14 @@ The lock run and every segment that finds its start step 20 ps. The whole lock s
 
 ![Tuning curves](doc/tuning_curves.png)
 
-Tuning curves of every band at tt, from `osc` in the CI run of commit d2ea40a (schematic, three
+Tuning curves of every band at tt, from `osc` in the CI run of commit c718b6c (schematic, three
 control voltages a band), drawn by `make plots`. The grey band is 0.8 to 1.0 GHz.
 
 ![Lock transient](doc/lock_transient.png)
 
 Phase error at the rising-edge detector after preset release at tt, duty 50.5%, 1.0 GHz, trim 14:
 the settling run of the two-run method (schematic, ring and divider fitted) and the loop model on
-the same start, both from `loop` in the CI run of commit d2ea40a, drawn by `make plots`.
+the same start, both from `loop` in the CI run of commit c718b6c, drawn by `make plots`.
 
 ## Start-up and calibration
 
@@ -112,9 +114,9 @@ for 1024 reference cycles while the bias settles. The band search then counts `f
 reference cycles for each trial code of a binary search, with the filter held at the mid tap, and
 counts the final code and its neighbour at the low and high taps. It keeps the band whose fine
 range holds the target with the larger margin on its short side. The gain measure counts at the low
-and high taps over 1024 cycles each, and the difference D sets the pump trim, `trim = round(1764 /
-D) - 1`, where k = 1764 follows from the loop gain that 2.8 MHz needs and the pump's measured charge
-per edge into the filter (`daltwin/calibration.py`). Counting starts 8 cycles after every band or
+and high taps over 1024 cycles each, and the difference D sets the pump trim, `trim = round(1640 /
+D) - 1`, where k = 1640 follows from the loop gain that 2.8 MHz needs, the pump's measured charge
+per edge into the filter and Kv at lock against the gain measure's chord (`daltwin/calibration.py`). Counting starts 8 cycles after every band or
 tap change. Acquire returns the tap to mid, waits 96 cycles for C1 to settle through the preset path, and releases the filter in fallback. If
 dual-edge mode is requested, dual is set after 16 consecutive good cycles. Lock is declared after 64
 consecutive good cycles in the requested mode, and lost after four cycles that are not good or a
