@@ -240,7 +240,10 @@ starts when the first ``osc`` run frees a slot (208 s in) and runs its lock chec
 fault to finish is a model bench fault, whose copy runs the model bench at ss, tt and ff one after
 the other (995 to 1030 s). Listing the loop first in the configuration did not change the order
 in which signoff starts the runs: the CI run of commit c718b6c still started the three ``osc``
-runs and five loop runs first.
+runs and five loop runs first. A second clean-clone run, of commit 7f49e0b (documents only after
+c718b6c), gave the same spec table and values and took 3147 s (spec check 1788 s, faults 1321 s):
+there the three model faults' chains took 1230 to 1271 s, against 995 to 1030 s before, so the
+faults took a fifth longer in one of two runs of the same benches on this machine.
 
 How the CI run came down from 79 minutes (commit d2ea40a) to 50:
 

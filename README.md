@@ -66,7 +66,7 @@ Other figures of the same run. The logic's trim, `round(1640 / D) - 1` from the 
 counts at the low and high taps, is 13 to 14 at tt (D 113 on the 1.0 GHz channel), 25 to 26 at ss
 (D 61) and 7 at ff (D 200), and the loop bench trims 14, 26 and 7. Across the three channels the
 loop's bandwidth spans 2.63 to 3.00, 2.90 to 3.06 and 2.60 to 2.73 MHz in dual-edge mode and 2.76
-to 3.16, 3.02 to 3.22 and 2.73 to 2.86 MHz in fallback at tt, ss and ff. The lock runs step 20 ps;
+to 3.17, 3.02 to 3.22 and 2.73 to 2.86 MHz in fallback at tt, ss and ff. The lock runs step 20 ps;
 their phase error drifts by -0.56 / -0.33 ps a cycle over the last five cycles at tt, -0.38 / -0.25
 at ss and -0.84 / +0.01 at ff, and `good` is high at every cycle of every lock run. The settling
 runs step 50 ps. The pump delivers 69.0, 73.4 and 66.2% of its DC current per unit phase error into
@@ -89,7 +89,8 @@ phase by at most 82, 145 and 69 ps in the model. The planted faults and what cat
 That CI run took 50 minutes on this 8-core machine (3008 s: spec check 1864 s, faults 1108 s),
 under the 60 minutes that this machine must hold but over the 30 minutes that the specification
 aims at, so the run time stays listed (`ci_time`); the design notes give each bench's wall and CPU
-time.
+time. A second clean-clone run, of commit 7f49e0b (documents only after c718b6c), gave the same
+figures and took 52 minutes (3147 s: spec check 1788 s, faults 1321 s).
 
 The lock run and every segment that finds its start step 20 ps. The whole lock sequence run at 20,
 10 and 5 ps, each from its own start (`make lock-convergence` at tt and ss, duty 50.5%, commit
