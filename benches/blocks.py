@@ -269,25 +269,34 @@ def ring_curve(env, cells, band, volts, name, start, ratio=20):
     return ring_curve_run(env, cells, band, volts, name, start, ratio)[0]
 
 
-def ring_curve_run(env, cells, band, volts, name, start, ratio=20, probes=()):
-    """ring_curve's frequencies, and the run's waveforms of ck_out and the probes asked for."""
-    vdd = env["vdd"]
-    points = [start] + [float(v) for v in volts]
-    segment = CURVE_SETTLE + CURVE_MEASURE
+def stepped_ring_run(env, cells, band, levels, ends, name, ratio=20, probes=()):
+    """Waveforms of one transient that holds both controls at each level until its end time.
+
+    Each level after the first is reached by a 100 ps step at the previous level's end, and the
+    run stops at the last end. ck_out is always saved, and the probes asked for beside it.
+    """
     edge = 100e-12
-    pwl = [(0.0, start)]
-    for index, level in enumerate(points[1:], start=1):
-        pwl += [(index * segment, points[index - 1]), (index * segment + edge, level)]
+    pwl = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        pwl += [(ends[index - 1], levels[index - 1]), (ends[index - 1] + edge, levels[index])]
     text = " ".join(f"{when:.6e} {level:.6f}" for when, level in pwl)
     lines = ring_lines(env, cells, "ring curve", f"pwl({text})", band, ratio)
     saved = ["v(ck_out)"] + [probe for probe in probes if probe != "v(ck_out)"]
-    lines += control(name, saved, [([], transient(RING_STEP, len(points) * segment))]) + [".end"]
+    lines += control(name, saved, [([], transient(RING_STEP, ends[-1]))]) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)
-    data = read(Path(env["dir"]) / f"{name}0.dat")
+    return read(Path(env["dir"]) / f"{name}0.dat")
+
+
+def ring_curve_run(env, cells, band, volts, name, start, ratio=20, probes=()):
+    """ring_curve's frequencies, and the run's waveforms of ck_out and the probes asked for."""
+    points = [start] + [float(v) for v in volts]
+    segment = CURVE_SETTLE + CURVE_MEASURE
+    ends = [(index + 1) * segment for index in range(len(points))]
+    data = stepped_ring_run(env, cells, band, points, ends, name, ratio, probes)
     try:
-        return segment_frequencies(data, vdd, len(points), segment), data
+        return segment_frequencies(data, env["vdd"], len(points), segment), data
     except ValueError as error:
         fail(f"{name}: band {band}: {error}")
 
@@ -300,21 +309,10 @@ def ring_curve_timed(env, cells, band, points, name, ratio=20):
     first point is the start, where the operating point is found. A measure time of zero
     leaves that point unmeasured (None).
     """
-    vdd = env["vdd"]
-    edge = 100e-12
     ends = np.cumsum([settle + measure for _, settle, measure in points])
-    pwl = [(0.0, points[0][0])]
-    for index in range(1, len(points)):
-        pwl += [(ends[index - 1], points[index - 1][0]), (ends[index - 1] + edge, points[index][0])]
-    text = " ".join(f"{when:.6e} {level:.6f}" for when, level in pwl)
-    lines = ring_lines(env, cells, "ring curve", f"pwl({text})", band, ratio)
-    lines += control(name, ["v(ck_out)"], [([], transient(RING_STEP, ends[-1]))]) + [".end"]
-    deck = Path(env["dir"]) / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck)
-    data = read(Path(env["dir"]) / f"{name}0.dat")
+    data = stepped_ring_run(env, cells, band, [volts for volts, _, _ in points], ends, name, ratio)
     try:
-        return timed_frequencies(data, vdd, points)
+        return timed_frequencies(data, env["vdd"], points)
     except ValueError as error:
         fail(f"{name}: band {band}: {error}")
 
