@@ -29,8 +29,9 @@ PFD_STEP = 10e-12
 PFD_CYCLES = 3
 # the band search splits each round's probes over two decks; a probe deck steps its settings in one
 # transient, so this split fixes which probes share a deck and stays at two. every other ngspice run
-# and the model processes take one of four slots: a fault run has the machine's spare cores (one
-# job at a time), and the block runs and the six model files then finish in half the time
+# and the model processes take one of four slots, since a fault run has the machine's spare cores
+# (one job at a time): at tt the block runs took 80 s and the six model files 74 s on four slots
+# alone, against 143 s and 98 s on two slots in a fault's run beside the other faults
 SEARCH_WORKERS = 2
 SLOTS = 4
 # settle and measure time of each curve point. the 0.45 V point is reached by a step down and
