@@ -243,7 +243,10 @@ in which signoff starts the runs: the CI run of commit c718b6c still started the
 runs and five loop runs first. A second clean-clone run, of commit 7f49e0b (documents only after
 c718b6c), gave the same spec table and values and took 3147 s (spec check 1788 s, faults 1321 s):
 there the three model faults' chains took 1230 to 1271 s, against 995 to 1030 s before, so the
-faults took a fifth longer in one of two runs of the same benches on this machine.
+faults took a fifth longer in one of two runs of the same benches on this machine. A third run,
+of commit 5e659aa (``ring_curve_run`` and ``ring_curve_timed`` sharing one deck builder that
+writes the same decks), gave the same spec table and values in 2543 s (spec check 1641 s, faults
+870 s), so three runs of the same benches took 42 to 52 minutes.
 
 How the CI run came down from 79 minutes (commit d2ea40a) to 50:
 

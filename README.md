@@ -90,7 +90,9 @@ That CI run took 50 minutes on this 8-core machine (3008 s: spec check 1864 s, f
 under the 60 minutes that this machine must hold but over the 30 minutes that the specification
 aims at, so the run time stays listed (`ci_time`); the design notes give each bench's wall and CPU
 time. A second clean-clone run, of commit 7f49e0b (documents only after c718b6c), gave the same
-figures and took 52 minutes (3147 s: spec check 1788 s, faults 1321 s).
+figures and took 52 minutes (3147 s: spec check 1788 s, faults 1321 s), and a third, of commit
+5e659aa (one deck builder shared by two ring-curve functions, writing the same decks), gave the same
+figures again in 42 minutes (2543 s: spec check 1641 s, faults 870 s).
 
 The lock run and every segment that finds its start step 20 ps. The whole lock sequence run at 20,
 10 and 5 ps, each from its own start (`make lock-convergence` at tt and ss, duty 50.5%, commit
