@@ -53,3 +53,19 @@ def run(deck, log=None):
         reason = found.group(0).strip() if found else f"exit {process.returncode}"
         raise RuntimeError(f"ngspice failed on {deck} ({reason}), see {log}")
     return text
+
+
+TEMPERATURE = re.compile(r"^\.temp\s+\S+\s*$", re.M | re.I)
+
+
+def header_at(header, temp, folder):
+    """A copy of the corner's model header in folder with its one .temp line set to temp (deg C),
+    so that a bench can run the corner's process, supply and passives at another temperature."""
+    header = Path(header)
+    text = header.read_text()
+    found = TEMPERATURE.findall(text)
+    if len(found) != 1:
+        raise RuntimeError(f"{header} holds {len(found)} .temp lines, not one")
+    path = Path(folder) / f"header_t{temp:g}.spice"
+    path.write_text(TEMPERATURE.sub(f".temp {temp:g}", text))
+    return path

@@ -693,3 +693,19 @@ def test_shared_blocks_garbled_file_fails(tmp_path):
     (folder / "blocks.pickle").write_bytes(b"not a pickle")
     with pytest.raises(SystemExit):
         loop.shared(high, "k", "blocks", lambda: {"trim": 1})
+
+
+def test_header_at_sets_the_one_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include models.spice\n.temp 125\n.param vdd=1.71\n")
+    cold = spice.header_at(header, -40, tmp_path).read_text()
+    assert ".temp -40\n" in cold and ".temp 125" not in cold
+    assert cold.replace(".temp -40", ".temp 125") == header.read_text()
+
+
+def test_header_at_refuses_a_header_without_one_temperature(tmp_path):
+    for text in ("* tt\n.param vdd=1.8\n", ".temp 27\n.temp 125\n"):
+        header = tmp_path / "header.spice"
+        header.write_text(text)
+        with pytest.raises(RuntimeError, match="temp lines"):
+            spice.header_at(header, 125, tmp_path)
