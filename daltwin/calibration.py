@@ -1,5 +1,6 @@
 """Calibration arithmetic and lock rule of the control logic, as the RTL computes them."""
 
+import math
 import numbers
 
 F_REF_HZ = 50e6
@@ -61,6 +62,20 @@ def _count(value, name):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise TypeError(f"{name} must be an integer count, not {value!r}")
     return int(value)
+
+
+def edge_count(frequency, ratio, cycles):
+    """fb_clk rising edges of a ring at frequency over cycles reference periods; the counter's
+    start phase can add one."""
+    if isinstance(frequency, bool) or not isinstance(frequency, numbers.Real) or not math.isfinite(frequency):
+        raise ValueError(f"frequency must be a finite number, not {frequency!r}")
+    if frequency < 0:
+        raise ValueError(f"negative frequency {frequency}")
+    ratio = _count(ratio, "ratio")
+    cycles = _count(cycles, "cycles")
+    if ratio <= 0 or cycles <= 0:
+        raise ValueError(f"ratio {ratio} and cycles {cycles} must be positive")
+    return math.floor(cycles * frequency / (ratio * F_REF_HZ))
 
 
 def _band(value):

@@ -11,6 +11,7 @@ from daltwin.calibration import (
     band_step_toward,
     binary_search,
     choose_band,
+    edge_count,
     reach_margin,
     trim_from_count,
 )
@@ -54,6 +55,36 @@ def test_trim_refuses_no_gain(difference):
 def test_trim_garbled_count(difference):
     with pytest.raises(TypeError):
         trim_from_count(difference)
+
+
+# edge count
+
+def test_edge_count_known_answers():
+    # each channel's own frequency counts exactly the target over the search window
+    assert edge_count(1.0e9, 20, 128) == 128
+    assert edge_count(0.8e9, 16, 128) == 128
+    assert edge_count(0.9e9, 18, 128) == 128
+    assert edge_count(2.0e9, 20, 128) == 256
+    assert edge_count(1.0e9, 20, 1024) == 1024
+
+
+def test_edge_count_rounds_down():
+    # 126.72 and 128.99 edges
+    assert edge_count(0.99e9, 20, 128) == 126
+    assert edge_count(1.0077e9, 20, 128) == 128
+    assert edge_count(0.0, 20, 128) == 0
+
+
+@pytest.mark.parametrize("frequency", [float("nan"), float("inf"), -1e9, "1e9", None, True])
+def test_edge_count_garbled_frequency(frequency):
+    with pytest.raises(ValueError):
+        edge_count(frequency, 20, 128)
+
+
+@pytest.mark.parametrize("ratio, cycles", [(0, 128), (20, 0), (-16, 128), (20.0, 128), (20, "128")])
+def test_edge_count_garbled_ratio_or_cycles(ratio, cycles):
+    with pytest.raises((TypeError, ValueError)):
+        edge_count(1e9, ratio, cycles)
 
 
 # band search

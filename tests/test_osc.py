@@ -1,36 +1,63 @@
+import re
+
 import numpy as np
 import pytest
 
 import osc
+from daltwin import calibration
 
 VDD = 1.71
 
 
-def test_tap_is_read_from_the_log():
-    text = "Circuit: osc mid tap\nvpre_v = 0.855282\nNote: done\n"
-    assert osc.read_tap(text, VDD) == pytest.approx(0.855282)
+TAP_LOG = """Circuit: osc taps
+tap_mid_v = 0.855282
+tap_low_v = 0.684226
+tap_high_v = 1.026338
+Note: done
+"""
+
+
+def test_taps_are_read_from_the_log():
+    taps = osc.read_taps(TAP_LOG, VDD)
+    assert taps[calibration.TAP_MID] == pytest.approx(0.855282)
+    assert taps[calibration.TAP_LOW] == pytest.approx(0.684226)
+    assert taps[calibration.TAP_HIGH] == pytest.approx(1.026338)
+
+
+def test_tap_deck_sets_the_codes_of_each_tap(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/cells/netlist.spice")
+    text = osc.tap_deck(VDD, "/models/header.spice")
+    assert '.include "/models/header.spice"' in text
+    settings = re.findall(r"alter vtap1 dc=(\S+)\nalter vtap0 dc=(\S+)\nop\nlet (\w+)_v", text)
+    assert settings == [("0", "0", "mid"), ("0", str(VDD), "low"), (str(VDD), "0", "high")]
 
 
 def test_tap_missing_fails():
     with pytest.raises(RuntimeError):
-        osc.read_tap("Circuit: osc mid tap\nNote: done\n", VDD)
+        osc.read_taps(TAP_LOG.replace("tap_low_v = 0.684226\n", ""), VDD)
 
 
 def test_tap_garbled_fails():
     with pytest.raises(RuntimeError):
-        osc.read_tap("vpre_v = 0.85.5\n", VDD)
+        osc.read_taps(TAP_LOG.replace("0.855282", "0.85.5282"), VDD)
 
 
 def test_tap_printed_twice_fails():
     with pytest.raises(RuntimeError):
-        osc.read_tap("vpre_v = 0.85\nvpre_v = 0.86\n", VDD)
+        osc.read_taps(TAP_LOG + "tap_mid_v = 0.86\n", VDD)
 
 
 def test_tap_off_the_supply_fails():
     with pytest.raises(RuntimeError):
-        osc.read_tap("vpre_v = 1.9\n", VDD)
+        osc.read_taps(TAP_LOG.replace("1.026338", "1.9"), VDD)
     with pytest.raises(RuntimeError):
-        osc.read_tap("vpre_v = nan\n", VDD)
+        osc.read_taps(TAP_LOG.replace("0.855282", "nan"), VDD)
+
+
+def test_swapped_taps_fail():
+    text = TAP_LOG.replace("tap_low_v", "tap_swap_v").replace("tap_high_v", "tap_low_v").replace("tap_swap_v", "tap_high_v")
+    with pytest.raises(RuntimeError):
+        osc.read_taps(text, VDD)
 
 
 STATE_LOG = """Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
@@ -121,3 +148,125 @@ def test_plan_covers_the_counted_cycles():
     assert tstop == pytest.approx(6 / 0.5e9)
     assert step == pytest.approx(1 / (2e9 * osc.STEPS_PER_CYCLE))
     assert osc.plan(3, 0.9, 0.5e9, 2e9, (1, 1))[2] == pytest.approx(3 / 0.5e9)
+
+
+# reach of a band over the control range
+
+def test_reach_is_the_short_side():
+    assert osc.reach_pct(0.95e9, 1.10e9, 1.0e9) == pytest.approx(5.0)
+    assert osc.reach_pct(0.90e9, 1.03e9, 1.0e9) == pytest.approx(3.0)
+    assert osc.reach_pct(0.72e9, 0.84e9, 0.8e9) == pytest.approx(5.0)
+
+
+def test_reach_of_a_band_that_misses_is_negative():
+    assert osc.reach_pct(1.02e9, 1.20e9, 1.0e9) == pytest.approx(-2.0)
+    assert osc.reach_pct(0.80e9, 0.97e9, 1.0e9) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("values", [
+    (float("nan"), 1.1e9, 1e9),
+    (0.9e9, float("inf"), 1e9),
+    (0.9e9, 1.1e9, 0.0),
+    (-0.9e9, 1.1e9, 1e9),
+    (None, 1.1e9, 1e9),
+    ("0.9e9", 1.1e9, 1e9),
+    (1.1e9, 0.9e9, 1e9),
+])
+def test_reach_garbled_fails(values):
+    with pytest.raises(ValueError):
+        osc.reach_pct(*values)
+
+
+def reaches(worst_key, worst=-1.5):
+    found = {(ratio, direction): 4.0 + ratio / 10 for ratio in osc.CHANNELS for direction in osc.DIRECTIONS}
+    found[worst_key] = worst
+    return found
+
+
+def test_drift_reach_picks_the_worst_direction_either_way():
+    assert osc.drift_reach(reaches((18, "cold_to_hot"))) == (-1.5, (18, "cold_to_hot"))
+    assert osc.drift_reach(reaches((18, "hot_to_cold"))) == (-1.5, (18, "hot_to_cold"))
+
+
+def test_drift_reach_picks_the_worst_channel_either_way():
+    found = reaches((16, "cold_to_hot"), 2.0)
+    found[(20, "hot_to_cold")] = 2.5
+    assert osc.drift_reach(found) == (2.0, (16, "cold_to_hot"))
+    found[(16, "cold_to_hot")], found[(20, "hot_to_cold")] = 2.5, 2.0
+    assert osc.drift_reach(found) == (2.0, (20, "hot_to_cold"))
+
+
+def test_drift_reach_missing_a_direction_fails():
+    found = reaches((16, "cold_to_hot"))
+    del found[(20, "hot_to_cold")]
+    with pytest.raises(RuntimeError):
+        osc.drift_reach(found)
+
+
+def test_drift_reach_garbled_fails():
+    with pytest.raises(RuntimeError):
+        osc.drift_reach(reaches((16, "cold_to_hot"), float("nan")))
+    with pytest.raises(RuntimeError):
+        osc.drift_reach(reaches((16, "cold_to_hot"), None))
+
+
+# gain band and chord
+
+def test_nearest_band_either_side():
+    assert osc.nearest_band({4: 0.97e9, 5: 1.02e9}, 1e9) == 5
+    assert osc.nearest_band({4: 0.99e9, 5: 1.02e9}, 1e9) == 4
+    with pytest.raises(RuntimeError):
+        osc.nearest_band({}, 1e9)
+
+
+def test_chord_gain_known_answer_and_sign():
+    assert osc.chord_gain(0.97e9, 1.03e9, 0.2) == pytest.approx(300e6)
+    assert osc.chord_gain(1.03e9, 0.97e9, 0.2) == pytest.approx(-300e6)
+
+
+# band search on a made-up ring
+
+TAP_VOLTS = {calibration.TAP_LOW: 0.72, calibration.TAP_MID: 0.9, calibration.TAP_HIGH: 1.08}
+
+
+def made_up_ring(band, control):
+    # 1.6 GHz falling to 0.61 GHz over the codes, 12% of fine range either side of the mid tap
+    return 1.6e9 / (1 + 0.053 * band) * (1 + 0.12 * (control - 0.9) / 0.18)
+
+
+def run_search(ratio, ring=made_up_ring):
+    found, asked = {}, []
+    for _ in range(10):
+        try:
+            return osc.search_step(found, TAP_VOLTS, ratio), asked
+        except osc.Missing as missing:
+            asked.append(missing.args[0])
+            found.update({key: ring(*key) for key in missing.args[0]})
+    raise AssertionError("search did not finish")
+
+
+@pytest.mark.parametrize("ratio", osc.CHANNELS)
+def test_search_matches_the_logic_on_every_count(ratio):
+    def count(band, volts):
+        return calibration.edge_count(made_up_ring(band, volts), ratio, calibration.SEARCH_CYCLES)
+
+    expected = calibration.choose_band(lambda band: count(band, 0.9),
+                                       lambda band, code: count(band, TAP_VOLTS[code]))
+    (band, failed, final), asked = run_search(ratio)
+    assert (band, failed) == expected
+    f_channel = ratio * calibration.F_REF_HZ
+    assert made_up_ring(final, 0.9) >= f_channel > made_up_ring(final + 1, 0.9)
+    # five rounds of one mid probe, then the final code and its neighbour at both taps
+    assert [len(batch) for batch in asked] == [1, 1, 1, 1, 1, 4]
+    assert {key[0] for key in asked[-1]} == {final, final + 1}
+
+
+def test_search_channels_pick_slower_bands_for_lower_channels():
+    bands = [run_search(ratio)[0][0] for ratio in osc.CHANNELS]
+    assert bands == sorted(bands, reverse=True)
+    assert len(set(bands)) == len(bands)
+
+
+def test_search_on_a_ring_too_slow_fails():
+    (band, failed, final), _ = run_search(20, lambda band, control: 0.5 * made_up_ring(band, control))
+    assert (band, failed, final) == (0, True, 0)
