@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
 from blocks import control, fail, read, run_ngspice, sources  # noqa: E402
-from daltwin import calibration, measure  # noqa: E402
+from daltwin import calibration, measure, spice  # noqa: E402
 from daltwin.model import (ParameterError, enable_sweep, load_params, lock_time, mode_switch,  # noqa: E402
                            settled, small_signal)
 from divider_check import (FAST_BAND, FAST_CONTROL, analyse, check_divider, fastest_run,  # noqa: E402
@@ -44,6 +44,11 @@ CURVE_START = 6e-9
 PUMP_START_RUN = 1.5e-6
 # the mismatch samples are read at mid-rail only, where 10 mV steps of the output ramp suffice
 MISMATCH_STEP = 20e-9
+# band and trim are set once, at start-up, so a part calibrated at one end of the temperature
+# range keeps them at the other
+ENDS = {"cold": -40.0, "hot": 125.0}
+DIRECTIONS = (("cold", "hot"), ("hot", "cold"))
+MODES = ("dual", "fallback")
 
 
 # detector timing with the pump as its load, reference and feedback in phase
@@ -215,8 +220,11 @@ def write_params(path, table):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def channel_params(corner, ratio, mode, env, ring, pumps, mismatch, blocks_found):
-    """Model parameters of one channel and mode from the block runs."""
+def channel_params(corner, ratio, mode, env, ring, pumps, mismatch, blocks_found, tag=""):
+    """Model parameters of one channel and mode from the block runs.
+
+    Pump B's start-up goes in only when blocks_found holds it.
+    """
     volts, nominal = pumps
     pair = nominal[0]
     if mode == "dual":
@@ -235,8 +243,12 @@ def channel_params(corner, ratio, mode, env, ring, pumps, mismatch, blocks_found
     ring_v, ring_hz = ring
     kv = float(np.interp(middle, ring_v, np.gradient(ring_hz, ring_v)))
     lf, pfd, divider, release = (blocks_found[key] for key in ("lf", "pfd", "divider", "release"))
+    starts = {}
+    if "pump_start" in blocks_found:
+        starts = {"pump_b_up_start_s": blocks_found["pump_start"][ratio]["up_s"],
+                  "pump_b_dn_start_s": blocks_found["pump_start"][ratio]["dn_s"]}
     return {
-        "name": f"{corner}_n{ratio}_{mode}",
+        "name": f"{corner}_n{ratio}_{mode}" + (f"_{tag}" if tag else ""),
         "mode": mode,
         "n": ratio,
         "f_ref_hz": calibration.F_REF_HZ,
@@ -254,8 +266,7 @@ def channel_params(corner, ratio, mode, env, ring, pumps, mismatch, blocks_found
         "pump_up_b": list(up_b),
         "pump_dn_b": list(dn_b),
         "pump_edge_gain": blocks_found["edge_gain"],
-        "pump_b_up_start_s": blocks_found["pump_start"][ratio]["up_s"],
-        "pump_b_dn_start_s": blocks_found["pump_start"][ratio]["dn_s"],
+        **starts,
         "reset_width_s": 0.5 * (pfd["up_s"] + pfd["dn_s"]),
         "div_delay_s": divider["delay"][ratio],
         "skew_s": 1e-12 * divider["counts"][ratio]["skew_ps"],
@@ -298,6 +309,96 @@ def bw_worst(values, window=BW_WINDOW):
     return float(values[int(np.argmin(margins))])
 
 
+# band and trim at one end of the temperature range, the loop at the other
+def header_temperature(header):
+    try:
+        found = spice.TEMPERATURE.findall(Path(header).read_text())
+    except OSError as error:
+        fail(f"the model header cannot be read: {error}")
+    if len(found) != 1:
+        fail(f"{header} holds {len(found)} .temp lines, not one")
+    try:
+        return float(found[0].split()[1])
+    except ValueError:
+        fail(f"{header} sets {found[0].strip()!r}, not a temperature")
+
+
+def end_environment(env, name, temp):
+    folder = Path(env["dir"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        header = spice.header_at(env["header"], temp, folder)
+    except RuntimeError as error:
+        fail(str(error))
+    return dict(env, header=header, dir=folder)
+
+
+def calibrate(env, cells, where, extra=()):
+    """The logic's band search and gain measure of every ratio on the ring of env's header."""
+    taps = blocks.tap_voltages(env, cells)
+    table = blocks.RingTable(env, cells, taps, workers=SEARCH_WORKERS)
+    searches = blocks.band_searches(env, cells, RATIOS, table, extra=extra)
+    gains = {ratio: blocks.gain_measure(env, cells, searches[ratio]["band"], ratio, table) for ratio in RATIOS}
+    for ratio, gain in gains.items():
+        if gain["trim"] is None:
+            fail(f"the gain measure at ratio {ratio} reads D = {gain['difference']} at {where}, which is cal_fail")
+    return {"env": env, "table": table, "bands": {ratio: searches[ratio]["band"] for ratio in RATIOS},
+            "gains": gains}
+
+
+def swing_cases(ends):
+    """Band and trim of every channel, mode and direction (calibrated end, running end)."""
+    cases = {}
+    for first, other in DIRECTIONS:
+        if other not in ends:
+            fail(f"no calibration at the {other} end")
+        for ratio in RATIOS:
+            try:
+                band, trim = ends[first]["bands"][ratio], ends[first]["gains"][ratio]["trim"]
+            except KeyError:
+                fail(f"no band or trim at ratio {ratio} from the {first} end")
+            if trim is None:
+                fail(f"no trim at ratio {ratio} from the {first} end")
+            for mode in MODES:
+                cases[(ratio, mode, first, other)] = {"band": band, "trim": trim}
+    return cases
+
+
+def swing_curves(cases, ends, corner, corner_bands):
+    """The calibration whose ring runs each (running end, band) curve, None where the corner's own curve serves."""
+    needed = {}
+    for other, band in sorted({(other, case["band"]) for (_, _, _, other), case in cases.items()}):
+        needed[(other, band)] = None if ends[other] is corner and band in corner_bands else ends[other]
+    return needed
+
+
+def case_name(key):
+    ratio, mode, first, other = key
+    return f"bw_swing_{mode}_n{ratio}_{first}_to_{other}_mhz"
+
+
+def swing_lines(cases, bandwidths, lost):
+    """Printed lines of every case and of bw_swing_mhz, the case nearest a bound.
+
+    A case in lost holds the reason the loop has no bandwidth there (it cannot lock, say), and
+    then bw_swing_mhz is left unprinted, so the row is not measured.
+    """
+    missing = [key for key in cases if key not in bandwidths and key not in lost]
+    if missing:
+        fail(f"{case_name(missing[0])} was not computed")
+    lines = []
+    for key in cases:
+        if key in lost:
+            lines.append(f"{case_name(key)} has no value: {lost[key]}")
+        else:
+            lines.append(f"{case_name(key)} = {bandwidths[key]:.4f}")
+    if lost:
+        lines.append(f"bw_swing_mhz is not given, since {len(lost)} of {len(cases)} cases have no bandwidth")
+    else:
+        lines.append(f"bw_swing_mhz = {bw_worst([bandwidths[key] for key in cases]):.4f}")
+    return lines
+
+
 def main():
     start_wall, start_cpu = time.time(), blocks.cpu_seconds()
     env = blocks.environment()
@@ -318,18 +419,19 @@ def main():
                           duty=env.get("duty", 0.5))
     filter_job = pool.submit(blocks.filter_values, env, cells)
 
-    # band search, each round's probes split over two decks; the fastest setting goes with the first
-    taps = blocks.tap_voltages(env, cells)
-    table = blocks.RingTable(env, cells, taps, workers=SEARCH_WORKERS)
-    fastest = (FAST_BAND, FAST_CONTROL, FAST_CONTROL)
-    searches = blocks.band_searches(env, cells, RATIOS, table, extra=[fastest])
-    search_wall = time.time() - start_wall
+    # band search and trim at each end of the temperature range that the corner is not at,
+    # in their own folders beside the corner's runs
+    corner_temp = header_temperature(env["header"])
+    end_jobs = {name: pool.submit(calibrate, end_environment(env, name, temp), cells, f"{temp:g} C")
+                for name, temp in ENDS.items() if temp != corner_temp}
 
-    # gain measure and trim, from the probes the search already made
-    gains = {ratio: blocks.gain_measure(env, cells, searches[ratio]["band"], ratio, table) for ratio in RATIOS}
-    for ratio, gain in gains.items():
-        if gain["trim"] is None:
-            fail(f"the gain measure at ratio {ratio} reads D = {gain['difference']}, which is cal_fail")
+    # band search, each round's probes split over two decks; the fastest setting goes with the first.
+    # the gain measure and trim take the probes the search already made
+    fastest = (FAST_BAND, FAST_CONTROL, FAST_CONTROL)
+    corner = calibrate(env, cells, env["corner"], extra=[fastest])
+    search_wall = time.time() - start_wall
+    taps, table, gains = corner["table"].taps, corner["table"], corner["gains"]
+    chosen = corner["bands"]
     trims = sorted({gain["trim"] for gain in gains.values()})
 
     # filter first, since the pump's charge per edge takes the ring's input on va from it
@@ -338,7 +440,7 @@ def main():
 
     # ring curves, the pumps at every commanded trim, the detector and the preset, longest runs
     # first; the divider at the fastest setting goes last, since the model does not wait for it
-    bands = sorted({searches[ratio]["band"] for ratio in RATIOS})
+    bands = sorted(set(chosen.values()))
     curve_jobs = {band: pool.submit(ring_curve, env, cells, band, table) for band in bands}
     mismatch_job = pool.submit(blocks.pump_mismatch, env, cells, trims[0], MISMATCH_SAMPLES, MISMATCH_SEED,
                                step=MISMATCH_STEP)
@@ -350,6 +452,21 @@ def main():
                  for trim in trims for fallback in (False, True)}
     divider_env = {"header": env["header"], "dir": divider_dir, "vdd": vdd}
     fast_job = pool.submit(fastest_run, divider_env, cells, table(*fastest))
+
+    # ring curves at the running end for the bands chosen at the other, and pump curves at their
+    # trims. the pump, filter, detector, divider and preset are taken at the corner's temperature.
+    # the pump's reference is V/R on res_xhigh_po, which the kit's model holds flat over
+    # temperature, but the pump's own current at tt is still about 2% lower at -40 C and 2% higher
+    # at 125 C than at 27 C
+    ends = {name: corner if temp == corner_temp else end_jobs[name].result() for name, temp in ENDS.items()}
+    cases = swing_cases(ends)
+    swing_curve_jobs = {}
+    for (other, band), end in swing_curves(cases, ends, corner, curve_jobs).items():
+        swing_curve_jobs[(other, band)] = curve_jobs[band] if end is None else \
+            pool.submit(ring_curve, end["env"], cells, band, end["table"])
+    swing_pump_jobs = {(trim, fallback): pool.submit(blocks.pump_curves, env, cells, trim, fallback=fallback)
+                       for trim in sorted({case["trim"] for case in cases.values()} - set(trims))
+                       for fallback in (False, True)}
     curves = {band: job.result() for band, job in curve_jobs.items()}
     mismatch = mismatch_job.result()
     pumps = {key: job.result() for key, job in pump_jobs.items()}
@@ -401,7 +518,7 @@ def main():
         print(f"div{ratio}_delay_ps = {1e12 * found['divider']['delay'][ratio]:.1f}")
 
     for ratio in RATIOS:
-        band, gain = searches[ratio]["band"], gains[ratio]
+        band, gain = chosen[ratio], gains[ratio]
         print(f"band_n{ratio} = {band}")
         print(f"count_d_n{ratio} = {gain['difference']}")
         print(f"trim_n{ratio} = {gain['trim']}")
@@ -428,7 +545,7 @@ def main():
     # parameter files and the model, one process a slot
     files = {}
     for ratio in RATIOS:
-        band, trim = searches[ratio]["band"], gains[ratio]["trim"]
+        band, trim = chosen[ratio], gains[ratio]["trim"]
         ring = curves[band]
         for mode in ("dual", "fallback"):
             table_params = channel_params(env["corner"], ratio, mode, env, ring, pumps[(trim, mode == "fallback")],
@@ -449,6 +566,29 @@ def main():
                 results[key] = job.result()
             except ParameterError as error:
                 fail(f"the model cannot run {files[key]}: {error}")
+
+    # swing cases, small signal alone. their files leave pump B's start-up out rather than
+    # take it at another trim, since small_signal does not read it
+    swing_pumps = {**pumps, **{key: job.result() for key, job in swing_pump_jobs.items()}}
+    swing_found = {key: value for key, value in found.items() if key != "pump_start"}
+    swing, lost = {}, {}
+    for key, case in cases.items():
+        ratio, mode, first, other = key
+        ring = swing_curve_jobs[(other, case["band"])].result()
+        table_params = channel_params(env["corner"], ratio, mode, env, ring,
+                                      swing_pumps[(case["trim"], mode == "fallback")],
+                                      {"a_b": a_b, "up_dn": up_dn}, swing_found, tag=f"{first}_to_{other}")
+        path = env["dir"] / f"swing_n{ratio}_{mode}_{first}_to_{other}.toml"
+        write_params(path, table_params)
+        try:
+            params = load_params(path)
+        except ParameterError as error:
+            fail(f"the model cannot read {path}: {error}")
+        # a loop that cannot lock on this ring is a result of the case, not a fault of the bench
+        try:
+            swing[key] = small_signal(params, params.mode)["bw_mhz"]
+        except ParameterError as error:
+            lost[key] = str(error)
 
     # the divider at the fastest setting
     try:
@@ -491,6 +631,14 @@ def main():
     print(f"switch_excursion_ps = {measure.worst([r['switch_excursion_ps'] for r in dual], 'max'):.2f}")
     print(f"switch_half_period = {sum(r['switch_half_period'] for r in dual)}")
     print(f"switch_not_locked = {sum(r['switch_not_locked'] for r in dual)}")
+
+    for name in ENDS:
+        for ratio in RATIOS:
+            print(f"band_n{ratio}_{name} = {ends[name]['bands'][ratio]}")
+            print(f"count_d_n{ratio}_{name} = {ends[name]['gains'][ratio]['difference']}")
+            print(f"trim_n{ratio}_{name} = {ends[name]['gains'][ratio]['trim']}")
+    for line in swing_lines(cases, swing, lost):
+        print(line)
     print(f"model_wall_s = {time.time() - start_wall:.1f}")
     print(f"model_cpu_s = {blocks.cpu_seconds() - start_cpu:.1f}")
 

@@ -190,3 +190,163 @@ def test_run_model_fails_on_a_missing_figure(tmp_path):
                     .replace("icp_a = 200e-6", "icp_a = 400e-6"))
     with pytest.raises(ParameterError, match="no -3 dB point"):
         model.run_model(path, False)
+
+
+def test_channel_params_without_start_up(tmp_path):
+    env = {"vdd": VDD, "duty": 0.505}
+    ring = (np.array([0.45, 0.72, 0.9, 1.08, 1.35]), np.array([0.88e9, 0.95e9, 1.0e9, 1.04e9, 1.07e9]))
+    found = {key: value for key, value in fake_found().items() if key != "pump_start"}
+    table = model.channel_params("tt", 20, "dual", env, ring, fake_pumps(), {"a_b": 0.04, "up_dn": 0.02}, found,
+                                 tag="cold_to_hot")
+    assert table["name"] == "tt_n20_dual_cold_to_hot"
+    assert "pump_b_up_start_s" not in table and "pump_b_dn_start_s" not in table
+    path = tmp_path / "swing.toml"
+    model.write_params(path, table)
+    assert load_params(path).pump_b_up_start_s == 0.0
+
+
+def calibration_at(bands, trims):
+    return {"bands": dict(zip(model.RATIOS, bands)),
+            "gains": {ratio: {"trim": trim} for ratio, trim in zip(model.RATIOS, trims)}}
+
+
+def two_ends():
+    return {"cold": calibration_at((16, 13, 10), (11, 12, 12)), "hot": calibration_at((14, 11, 8), (16, 17, 17))}
+
+
+def test_swing_cases_take_band_and_trim_from_the_calibrated_end():
+    cases = model.swing_cases(two_ends())
+    assert len(cases) == 12
+    assert cases[(20, "dual", "cold", "hot")] == {"band": 10, "trim": 12}
+    assert cases[(20, "fallback", "cold", "hot")] == {"band": 10, "trim": 12}
+    assert cases[(16, "dual", "hot", "cold")] == {"band": 14, "trim": 16}
+    assert cases[(18, "fallback", "hot", "cold")] == {"band": 11, "trim": 17}
+    assert {(first, other) for _, _, first, other in cases} == {("cold", "hot"), ("hot", "cold")}
+
+
+def test_swing_cases_missing_end_or_ratio_fails():
+    ends = two_ends()
+    del ends["hot"]
+    with pytest.raises(SystemExit):
+        model.swing_cases(ends)
+    ends = two_ends()
+    del ends["cold"]["bands"][18]
+    with pytest.raises(SystemExit):
+        model.swing_cases(ends)
+    ends = two_ends()
+    ends["hot"]["gains"][16]["trim"] = None
+    with pytest.raises(SystemExit):
+        model.swing_cases(ends)
+
+
+def test_case_name():
+    assert model.case_name((20, "dual", "cold", "hot")) == "bw_swing_dual_n20_cold_to_hot_mhz"
+
+
+def swing_values(cases, low_key, low):
+    values = {key: 3.0 + 0.05 * index for index, key in enumerate(cases)}
+    values[low_key] = low
+    return values
+
+
+def swing_figure(lines):
+    found = [line for line in lines if line.startswith("bw_swing_mhz = ")]
+    assert len(found) == 1
+    return float(found[0].split("=")[1])
+
+
+@pytest.mark.parametrize("key, value", [
+    ((16, "fallback", "cold", "hot"), 2.1),
+    ((20, "dual", "hot", "cold"), 2.1),
+    ((18, "dual", "cold", "hot"), 4.2),
+    ((16, "fallback", "hot", "cold"), 1.7),
+])
+def test_swing_lines_pick_the_case_nearest_a_bound_either_way(key, value):
+    cases = model.swing_cases(two_ends())
+    values = swing_values(cases, key, value)
+    lines = model.swing_lines(cases, values, {})
+    assert len(lines) == 13
+    assert f"{model.case_name(key)} = {value:.4f}" in lines
+    assert swing_figure(lines) == pytest.approx(value)
+    backwards = dict(reversed(list(cases.items())))
+    assert swing_figure(model.swing_lines(backwards, dict(reversed(list(values.items()))), {})) == pytest.approx(value)
+
+
+def test_swing_lines_far_outside_beats_near_a_bound():
+    cases = model.swing_cases(two_ends())
+    values = swing_values(cases, (16, "dual", "cold", "hot"), 0.77)
+    values[(20, "fallback", "hot", "cold")] = 10.7
+    assert swing_figure(model.swing_lines(cases, values, {})) == pytest.approx(10.7)
+    values[(20, "fallback", "hot", "cold")] = 4.5
+    assert swing_figure(model.swing_lines(cases, values, {})) == pytest.approx(0.77)
+
+
+def test_swing_lines_without_lock_give_no_figure():
+    cases = model.swing_cases(two_ends())
+    key = (20, "dual", "cold", "hot")
+    values = swing_values(cases, key, 2.5)
+    del values[key]
+    lines = model.swing_lines(cases, values, {key: "the ring curve does not reach 1 GHz"})
+    assert not any(line.startswith("bw_swing_mhz =") for line in lines)
+    assert "bw_swing_dual_n20_cold_to_hot_mhz has no value: the ring curve does not reach 1 GHz" in lines
+    assert not any(line.startswith("bw_swing_dual_n20_cold_to_hot_mhz =") for line in lines)
+
+
+def test_swing_lines_missing_case_fails():
+    cases = model.swing_cases(two_ends())
+    values = swing_values(cases, (20, "dual", "cold", "hot"), 2.5)
+    del values[(18, "fallback", "hot", "cold")]
+    with pytest.raises(SystemExit, match="bw_swing_fallback_n18_hot_to_cold_mhz"):
+        model.swing_lines(cases, values, {})
+    values = swing_values(cases, (20, "dual", "cold", "hot"), float("nan"))
+    with pytest.raises(SystemExit):
+        model.swing_lines(cases, values, {})
+
+
+def test_header_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.option seed=1\n.temp 125\n.param vdd=1.71\n")
+    assert model.header_temperature(header) == 125.0
+    header.write_text("* ss\n.temp 125\n.temp -40\n")
+    with pytest.raises(SystemExit):
+        model.header_temperature(header)
+    header.write_text("* ss\n.temp hot\n")
+    with pytest.raises(SystemExit):
+        model.header_temperature(header)
+    with pytest.raises(SystemExit):
+        model.header_temperature(tmp_path / "none.spice")
+
+
+def test_end_environment_has_its_own_folder_and_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    env = {"header": header, "dir": tmp_path, "vdd": VDD, "corner": "tt"}
+    cold = model.end_environment(env, "cold", -40.0)
+    assert cold["dir"] == tmp_path / "cold" and cold["dir"].is_dir()
+    assert model.header_temperature(cold["header"]) == -40.0
+    assert env["header"] == header and model.header_temperature(header) == 27.0
+
+
+def test_swing_curves_run_each_band_on_the_other_end():
+    ends = two_ends()
+    needed = model.swing_curves(model.swing_cases(ends), ends, {"bands": {}}, {9, 12, 15})
+    assert needed == {("hot", 16): ends["hot"], ("hot", 13): ends["hot"], ("hot", 10): ends["hot"],
+                      ("cold", 14): ends["cold"], ("cold", 11): ends["cold"], ("cold", 8): ends["cold"]}
+    assert all(needed[key] is ends[key[0]] for key in needed)
+
+
+def test_swing_curves_reuse_the_corner_at_its_own_end():
+    # the corner at 125 C is the hot end; its own curves are bands 15, 12 and 9
+    ends = two_ends()
+    ends["hot"]["bands"] = {16: 15, 18: 12, 20: 9}
+    corner = ends["hot"]
+    needed = model.swing_curves(model.swing_cases(ends), ends, corner, {15, 12, 9})
+    assert set(needed) == {("hot", 16), ("hot", 13), ("hot", 10), ("cold", 15), ("cold", 12), ("cold", 9)}
+    assert all(needed[("hot", band)] is corner for band in (16, 13, 10))
+    assert all(needed[("cold", band)] is ends["cold"] for band in (15, 12, 9))
+
+    # band 12 chosen cold is a corner curve already
+    ends["cold"]["bands"][18] = 12
+    needed = model.swing_curves(model.swing_cases(ends), ends, corner, {15, 12, 9})
+    assert needed[("hot", 12)] is None
+    assert needed[("hot", 16)] is corner
