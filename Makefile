@@ -5,7 +5,7 @@ CORNER ?= tt
 
 PYTHON ?= python3
 
-.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence loop-settle blocks plots
+.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence loop-settle blocks plots stage-ratio
 
 # python packages that the benches and tests import
 setup:
@@ -72,6 +72,12 @@ loop-settle:
 blocks:
 	for bench in cp cp_compliance lf bias pfd refrx obuf div; do \
 	  for corner in tt ss ff; do signoff sim $(TARGETS) $$bench --corner $$corner || exit 1; done; done
+
+# one ring stage drawn and extracted, then a ring of it timed against the schematic stage's ring
+stage-ratio:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl
+	$(PYTHON) benches/stage_ratio.py --corner $(CORNER)
 
 # README plots from the last whole sign-off run (build/signoff/daltwin)
 plots:
