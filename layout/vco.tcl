@@ -788,15 +788,19 @@ if {[catch {
     }
     load vco_stage
     cellname delete (UNNAMED)
-    set area [draw_stage $devices 0.0 0.0 $stage_nets $stage_ports ""]
+    draw_stage $devices 0.0 0.0 $stage_nets $stage_ports ""
     foreach probe [lsort -unique $probes] {
         if {[cellname list parents $probe] eq ""} {
             cellname delete $probe
             file delete $probe.mag
         }
     }
-    lassign $area x1 y1 x2 y2
-    puts [format "vco_stage: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set x1 [magic::i2u $x1]; set y1 [magic::i2u $y1]
+    set x2 [magic::i2u $x2]; set y2 [magic::i2u $y2]
+    select clear
+    puts [format "vco_stage: %.2f x %.2f um, wells included" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     writeall force
 
     # DRC on a flattened copy, since a device cell checked alone flags gate pads that the
