@@ -807,6 +807,7 @@ if {[catch {
     # stage wiring completes
     flatten vco_stage_flat
     load vco_stage_flat
+    drc style drc(full)
     select top cell
     drc check
     drc catchup
@@ -815,7 +816,7 @@ if {[catch {
     foreach {why boxes} $found {
         incr errors [llength $boxes]
     }
-    puts "drc errors = $errors"
+    puts "drc errors = $errors ([drc list style], flattened)"
     foreach {why boxes} $found {
         set where [lindex $boxes 0]
         puts "  [llength $boxes] x $why, first at ([magic::i2u [lindex $where 0]], [magic::i2u [lindex $where 1]]) um"
