@@ -167,13 +167,17 @@ def ring_lines(env, cells, title, control_source, band, ratio):
 
 
 DIVIDER_STATES = {}
+DIVIDER_STATE_LOCKS = {}
 DIVIDER_STATE_LOCK = threading.Lock()
 
 
 def divider_state(env, cells, ratio):
     """Divider nodes at the operating point with ck_div held low, worked out once a bench."""
     key = (str(env["header"]), str(cells), ratio)
+    # one lock a key, so that a slow operating point at one temperature holds up no other
     with DIVIDER_STATE_LOCK:
+        lock = DIVIDER_STATE_LOCKS.setdefault(key, threading.Lock())
+    with lock:
         if key not in DIVIDER_STATES:
             vdd = env["vdd"]
             lines = [f"divider state, ratio {ratio}", f".include {env['header']}", f".include {cells}",
@@ -387,8 +391,7 @@ def parse_taps(log, vdd):
 
 
 def count(frequency, ratio, cycles):
-    """fb_clk rising edges over cycles reference periods; the counter's start phase can add one."""
-    return math.floor(cycles * frequency / (ratio * F_REF))
+    return calibration.edge_count(float(frequency), ratio, cycles)
 
 
 class RingTable:
