@@ -25,9 +25,9 @@ PORTS = ["vdd", "vss", "in", "out", "pctl", "nctl", "en", "en_b",
 BANDS = (0, 8, 16, 31)
 PROCESSES = 2
 
-# pctl diode current for 1.0 GHz at band 8 on the schematic ring at tt. Band 16 reaches only 0.92 GHz
-# at 200 uA, and at ss the ring barely speeds up above 100 uA, so one current serves both corners.
-CURRENT = 75e-6
+# pctl diode current for about 1.0 GHz at band 8 on the schematic ring at tt, where the ring runs
+# at 0.96 GHz with 95 uA and 1.08 GHz with 115 uA
+CURRENT = 100e-6
 
 # every run is 3200 steps of 10 ps; 3 cycles are skipped and an even count is measured
 STEP = 10e-12

@@ -387,7 +387,31 @@ proc unit_size {device} {
                  l [dict get $device l]]
     lappend ::probes $def
     set plate [bounds [cell_rects $def metal3]]
-    return [list [expr {[right $plate] - [left $plate]}] [expr {[top $plate] - [bottom $plate]}]]
+    set top [bounds [cell_rects $def mimcapcontact]]
+    return [list [expr {[right $plate] - [left $plate]}] [expr {[top $plate] - [bottom $plate]}] \
+                [expr {[left $top] - [mid $plate x]}]]
+}
+
+# band slots: tie above switch for each bit, left to right from bit 4, each no further left
+# than its floor
+proc place_slots {devices placed floors y_vdd y_vss gap p_options n_options suffix} {
+    set right_p [right [dict get $placed kp box]]
+    set right_n [right [dict get $placed kn box]]
+    foreach bit {4 3 2 1 0} {
+        set start [expr {max([dict get $floors $bit], $right_p, $right_n)}]
+        foreach edge [list $right_p $right_n] {
+            if {$start > $edge + 0.001 && $start < $edge + $gap} {
+                set start [expr {$edge + $gap}]
+            }
+        }
+        if {$bit > 0} {
+            dict set placed pl$bit [place_mos xpl$bit$suffix [dict get $devices pl$bit] $start $y_vdd top $p_options]
+            set right_p [right [dict get $placed pl$bit box]]
+        }
+        dict set placed sw$bit [place_mos xsw$bit$suffix [dict get $devices sw$bit] $start $y_vss bottom $n_options]
+        set right_n [right [dict get $placed sw$bit box]]
+    }
+    return $placed
 }
 
 # Draw one stage with the lower left corner of its rails at (x0, y0). nets maps the stage's
@@ -466,7 +490,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     }
 
     # capacitor bank geometry
-    lassign [unit_size [dict get $devices cb0]] unit_w unit_h
+    lassign [unit_size [dict get $devices cb0]] unit_w unit_h contact_left
     set pitch_x [expr {$unit_w + 1.2}]
     set pitch_y [expr {$unit_h + 1.2}]
     set rows 2
@@ -476,7 +500,6 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     if {$units(0) != 1 || [dict get $devices ch m] != 1} {
         error "the half step is drawn for one unit in XCb0 and one in XCh"
     }
-    set y_bank [grid [expr {$y_vdd + 0.75}]]
     set column 0
     foreach bit {4 3 2 1 0} {
         set count [expr {$bit == 0 ? 2 : $units($bit)}]
@@ -486,31 +509,99 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
             lappend cells($bit) [list [expr {$column + $i / $rows}] [expr {$i % $rows}]]
         }
         set column [expr {$column + ($count + $rows - 1) / $rows}]
-        set span($bit) [list [expr {$x0 + $first($bit) * $pitch_x}] [expr {$x0 + $column * $pitch_x - 1.2}]]
+        set last($bit) $column
     }
     set columns $column
+    set bank_width [expr {$columns * $pitch_x - 1.2}]
 
-    # band slots: each bit's tie and switch lie under that bit's capacitors
-    set right_p [right [dict get $placed kp box]]
-    set right_n [right [dict get $placed kn box]]
+    # band slots, packed after the inverter rows
+    set floors [dict create 4 -1e9 3 -1e9 2 -1e9 1 -1e9 0 -1e9]
+    set placed [place_slots $devices $placed $floors $y_vdd $y_vss $gap $p_options $n_options $suffix]
+    set slots_end $x0
+    foreach role {pl4 pl3 pl2 pl1 sw4 sw3 sw2 sw1 sw0} {
+        set slots_end [expr {max($slots_end, [right [dict get $placed $role box]])}]
+    }
+
+    # The bank ends over the last slot when the rows are the wider, to keep the plate lines
+    # short. Otherwise it starts at the rails and every slot moves under its own capacitors.
+    if {$slots_end - $x0 >= $bank_width} {
+        set bank_x0 [grid [expr {$slots_end - $bank_width}]]
+    } else {
+        set bank_x0 $x0
+    }
     foreach bit {4 3 2 1 0} {
-        set start [expr {max([lindex $span($bit) 0], $right_p, $right_n)}]
-        foreach edge [list $right_p $right_n] {
-            if {$start > $edge + 0.001 && $start < $edge + $gap} {
-                set start [expr {$edge + $gap}]
+        set span($bit) [list [expr {$bank_x0 + $first($bit) * $pitch_x}] [expr {$bank_x0 + $last($bit) * $pitch_x - 1.2}]]
+    }
+    if {$bank_x0 == $x0} {
+        foreach role {pl4 pl3 pl2 pl1 sw4 sw3 sw2 sw1 sw0} {
+            select cell x$role$suffix
+            delete
+        }
+        foreach bit {4 3 2 1 0} {
+            dict set floors $bit [lindex $span($bit) 0]
+        }
+        set placed [place_slots $devices $placed $floors $y_vdd $y_vss $gap $p_options $n_options $suffix]
+    }
+
+    # A tie right of its capacitors reaches them over a metal3 track above the vdd rail, as does
+    # b0 from the half step. A run sits above every earlier run it overlaps, and the bank order
+    # matches the slot order, so no two plate lines cross.
+    set runs {}
+    foreach bit {4 3 2 1} {
+        set x_line [mid [strip [dict get $placed pl$bit] 0] x]
+        lassign $span($bit) s1 s2
+        if {$x_line < $s1 + 0.2} {
+            error "the bit $bit tie lies left of its capacitors"
+        }
+        if {$x_line > $s2 - 0.2} {
+            lappend runs $bit [list [expr {$s2 - 0.4}] [expr {$x_line + 0.2}]]
+        }
+    }
+    set x_drop [expr {$bank_x0 + $first(0) * $pitch_x + $unit_w / 2.0 + $contact_left + 0.7}]
+    set x_line [mid [strip [dict get $placed sw0] 0] x]
+    lappend runs 0 [list [expr {min($x_drop, $x_line) - 0.21}] [expr {max($x_drop, $x_line) + 0.21}]]
+    set levels 0
+    set earlier {}
+    foreach {bit run} $runs {
+        set level 0
+        foreach {other span_other} $earlier {
+            if {[lindex $run 0] < [lindex $span_other 1] + 0.3 && [lindex $run 1] > [lindex $span_other 0] - 0.3} {
+                set level [expr {max($level, $track($other) + 1)}]
             }
         }
-        if {$bit > 0} {
-            dict set placed pl$bit [place_mos xpl$bit$suffix [dict get $devices pl$bit] $start $y_vdd top $p_options]
-            set right_p [right [dict get $placed pl$bit box]]
+        set track($bit) $level
+        set levels [expr {max($levels, $level + 1)}]
+        lappend earlier $bit $run
+    }
+    # unrelated metal3 must keep 1.34 um from the bank's dielectric
+    set y_track0 [grid [expr {$y_vdd + 0.1}]]
+    set y_bank [grid [expr {$y_track0 + ($levels - 1) * 0.8 + 1.35}]]
+
+    # top row wells closer than their spacing are joined
+    set row {}
+    foreach role [dict keys $placed] {
+        if {[dict get $placed $role kind] eq "p"} {
+            lappend row [dict get $placed $role well]
         }
-        dict set placed sw$bit [place_mos xsw$bit$suffix [dict get $devices sw$bit] $start $y_vss bottom $n_options]
-        set right_n [right [dict get $placed sw$bit box]]
-        set slot($bit) $start
+    }
+    set row [lsort -real -index 0 $row]
+    for {set i 1} {$i < [llength $row]} {incr i} {
+        set a [lindex $row [expr {$i - 1}]]
+        set b [lindex $row $i]
+        set space [expr {[left $b] - [right $a]}]
+        if {$space > 0.001 && $space < 1.27} {
+            rect nwell [right $a] [expr {max([bottom $a], [bottom $b])}] [left $b] [expr {min([top $a], [top $b])}]
+        }
+    }
+
+    # The half step's ground line drops right of every plate line, since tracks cross below the bank.
+    set x_ground [expr {$bank_x0 + $first(0) * $pitch_x + $unit_w - 0.5}]
+    foreach role {pl4 pl3 pl2 pl1 sw0} {
+        set x_ground [expr {max($x_ground, [mid [strip [dict get $placed $role] 0] x] + 0.75)}]
     }
 
     # rails
-    set x_end [expr {$x0 + $columns * $pitch_x - 1.2}]
+    set x_end [expr {max($bank_x0 + $bank_width, $x_ground + 0.35)}]
     foreach role [dict keys $placed] {
         set x_end [expr {max($x_end, [right [dict get $placed $role box]] + 0.2)}]
     }
@@ -570,6 +661,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     strap $kp 0 $y_out [list [mid [strip $ip 1] x]]
     name_net out m2 [expr {$x_park - 0.5}] [expr {$y_out - 0.13}] $x_park [expr {$y_out + 0.13}] 
     set y_inout [expr {[top [strip $in 1]] - 0.4}]
+    strap $in [strips_of $in 1] $y_inout
     stack $x_spine $y_inout 3
     via2 $x_spine $y_out
     wire m3 0.3 $x_spine $y_inout $x_spine $y_out
@@ -612,7 +704,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     # capacitor units: every top plate on the output except the half step's, which is b0
     set out_x {}
     for {set c 0} {$c < $columns} {incr c} {
-        lappend out_x [expr {$x0 + $c * $pitch_x + $unit_w / 2.0 - 0.85}]
+        lappend out_x [expr {$bank_x0 + $c * $pitch_x + $unit_w / 2.0 - 0.85}]
     }
     set y_unit0 [expr {$y_bank + $unit_h / 2.0}]
     set y_bus [expr {$y_bank + ($rows - 1) * $pitch_y + $unit_h + 0.55}]
@@ -621,7 +713,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
         set index 0
         foreach cell $cells($bit) {
             lassign $cell c r
-            set cx [expr {$x0 + $c * $pitch_x + $unit_w / 2.0}]
+            set cx [expr {$bank_x0 + $c * $pitch_x + $unit_w / 2.0}]
             set cy [expr {$y_unit0 + $r * $pitch_y}]
             set role [expr {$bit == 0 && $index == 0 ? "ch" : "cb$bit"}]
             set unit [place_cap xc${bit}_$index$suffix [dict get $devices $role] $cx $cy]
@@ -632,14 +724,26 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
             incr index
         }
     }
-    rect m4 $x0 [expr {$y_bus - 0.25}] $x_end [expr {$y_bus + 0.25}]
+    set stubs {}
     dict for {c r} $lowest {
         set sx [lindex $out_x $c]
         wire m4 0.7 $sx [expr {$y_unit0 + $r * $pitch_y}] $sx $y_bus
+        lappend stubs $sx
     }
+    rect m4 [expr {[tcl::mathfunc::min {*}$stubs] - 0.35}] [expr {$y_bus - 0.25}] \
+        [expr {[tcl::mathfunc::max {*}$stubs] + 0.35}] [expr {$y_bus + 0.25}]
 
-    # the output reaches the bank up the second strap
-    set sx [lindex $out_x [expr {min(1, $columns - 1)}]]
+    # the output reaches the bank up the bottom-row strap nearest the inverter
+    set sx {}
+    dict for {c r} $lowest {
+        set x [lindex $out_x $c]
+        if {$r == 0 && ($sx eq "" || abs($x - $x_spine) < abs($sx - $x_spine))} {
+            set sx $x
+        }
+    }
+    if {$sx eq ""} {
+        error "no capacitor on the output sits in the bottom row of the bank"
+    }
     wire m4 0.7 $sx $y_out $sx $y_unit0
     via3 $sx $y_out
     wire m3 0.42 $sx $y_out $x_spine $y_out
@@ -655,7 +759,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
         dict for {c rs} $per_column {
             set y1 [expr {$y_bank + [tcl::mathfunc::min {*}$rs] * $pitch_y}]
             set y2 [expr {$y_bank + [tcl::mathfunc::max {*}$rs] * $pitch_y + $unit_h}]
-            set x1 [expr {$x0 + $c * $pitch_x}]
+            set x1 [expr {$bank_x0 + $c * $pitch_x}]
             rect m3 $x1 $y1 [expr {$x1 + $unit_w}] $y2
             if {$previous ne ""} {
                 lassign $previous py1 py2
@@ -671,15 +775,10 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     }
 
     # band slots: plate lines down to the tie and switch drains
-    set y_low [expr {$y_bank - 0.4}]
     foreach bit {4 3 2 1} {
         set tie [dict get $placed pl$bit]
         set switch [dict get $placed sw$bit]
         set x_line [mid [strip $tie 0] x]
-        lassign $span($bit) s1 s2
-        if {$x_line < $s1 + 0.2 || $x_line > $s2 - 0.2} {
-            error "the bit $bit tie lies outside its capacitors"
-        }
         # tie: drain on the plate, source on the output line
         stack $x_line [mid [strip $tie 0] y] 3
         set x_source [mid [strip $tie 1] x]
@@ -720,8 +819,16 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
             set lower [gate_bar [dict get $switch bottom] [list $x_join]]
             wire m1 0.23 $x_join [mid $lower y] $x_join [mid $upper y]
         }
-        wire m3 0.4 $x_line $y_bank $x_line $y_drain
-        name_net b$bit m3 [expr {$x_line - 0.2}] [expr {$y_bank - 0.6}] [expr {$x_line + 0.2}] [expr {$y_bank - 0.2}]
+        if {[info exists track($bit)]} {
+            set y_run [expr {$y_track0 + $track($bit) * 0.8}]
+            set x_up [expr {[lindex $span($bit) 1] - 0.2}]
+            wire m3 0.4 $x_line $y_run $x_line $y_drain
+            wire m3 0.4 $x_up $y_run $x_line $y_run
+            wire m3 0.4 $x_up $y_bank $x_up $y_run
+        } else {
+            wire m3 0.4 $x_line $y_bank $x_line $y_drain
+        }
+        name_net b$bit m3 [expr {$x_line - 0.2}] [expr {$y_vdd - 0.2}] [expr {$x_line + 0.2}] [expr {$y_vdd + 0.2}]
         set pad [lindex [dict get $tie bottom] 0]
         set x_gate [mid $pad x]
         wire m1 0.23 $x_gate [mid $pad y] $x_gate [mid $upper y]
@@ -742,8 +849,10 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     rect m4 [expr {[right $top_plate] - 0.45}] [mid $top_plate y] [right $top_plate] [expr {$jog_y + 0.15}]
     rect m4 [expr {[right $top_plate] - 0.45}] [expr {$jog_y - 0.15}] [expr {[right $tab] + 0.08}] [expr {$jog_y + 0.15}]
     rect m4 [expr {[left $tab] - 0.08}] [expr {$jog_y - 0.15}] [expr {[right $tab] + 0.08}] [expr {[bottom $tab] + 0.1}]
-    set x_drop [expr {[left $top_plate] + 0.7}]
-    set y_drop [expr {$y_bank - 1.6}]
+    set y_drop [expr {$y_track0 + $track(0) * 0.8}]
+    if {abs($x_drop - ([left $top_plate] + 0.7)) > 0.001} {
+        error "the half step drop misses its top plate"
+    }
     wire m4 0.7 $x_drop $hy $x_drop $y_drop
     via3 $x_drop $y_drop
     set x_line [mid [strip $switch 0] x]
@@ -751,13 +860,16 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     wire m3 0.42 $x_drop $y_drop $x_line $y_drop
     wire m3 0.4 $x_line $y_drop $x_line $y_drain
     stack $x_line $y_drain 3
-    name_net b0 m3 [expr {$x_line - 0.2}] [expr {$y_drop - 0.6}] [expr {$x_line + 0.2}] [expr {$y_drop - 0.2}]
+    name_net b0 m3 [expr {$x_line - 0.2}] [expr {$y_vdd - 0.2}] [expr {$x_line + 0.2}] [expr {$y_vdd + 0.2}]
     to_rail $switch 1 $y_vss
     set pad [lindex [dict get $switch top] 0]
     rect m1 [left $pad] [bottom $pad] [right $pad] [expr {[top $pad] + 0.4}]
     name_net band0 m1 [left $pad] [bottom $pad] [right $pad] [expr {[top $pad] + 0.4}]
-    set x_ground [expr {[right [dict get $half plate]] - 0.5}]
-    wire m3 0.4 $x_ground [bottom [dict get $half plate]] $x_ground $y_vss
+    set plate [dict get $half plate]
+    if {$x_ground > [right $plate] - 0.5} {
+        rect m3 [expr {[right $plate] - 0.5}] [bottom $plate] [expr {$x_ground + 0.2}] [expr {[bottom $plate] + 0.5}]
+    }
+    wire m3 0.4 $x_ground [bottom $plate] $x_ground $y_vss
     via2 $x_ground $y_vss
     via1 $x_ground $y_vss
 
