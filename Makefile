@@ -5,7 +5,7 @@ CORNER ?= tt
 
 PYTHON ?= python3
 
-.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence loop-settle blocks plots stage-ratio
+.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence loop-settle blocks plots stage-ratio osc-crossings
 
 # python packages that the benches and tests import
 setup:
@@ -48,7 +48,11 @@ preset-hold:
 preset-sequence:
 	signoff sim $(TARGETS) preset_sequence --corner $(CORNER) $(foreach at,$(AT),--at $(at))
 
-# the same at the four crossings
+# the oscillator bench at the four crossings
+osc-crossings:
+	signoff sim $(CROSSINGS) osc --corner slow_cold,fast_hot,slow_low_passives,fast_high_passives
+
+# the preset sequence at the four crossings
 preset-crossings:
 	signoff sim $(CROSSINGS) preset_sequence --corner slow_cold,fast_hot,slow_low_passives,fast_high_passives
 

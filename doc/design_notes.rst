@@ -280,6 +280,156 @@ An earlier form of ``osc`` took 8.6 minutes at tt and ff on two processes and di
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the
 mid tap and 1.35 V, and mid plus and minus 0.1 V on the gain band) with KLU.
 
+Ring over temperature
+---------------------
+
+The band and the pump trim are set once, at start-up, so the ring's fine gain and its mid-tap
+frequency must hold over -40 to 125 C with the band and trim they were chosen at. The ring of the
+previous landings read Kv of 491 MHz/V at -40 C and 177 MHz/V at 125 C at tt (R4-11). The cause
+was the ring, not its control path. With the fixed and control paths taken out and an ideal current
+drawn from pctl, band 10 of that ring ran at 0.81, 0.99, 1.08 and 1.12 GHz for 60, 100, 150 and
+200 uA at tt and 27 C, and reached only 0.98 GHz at 200 uA at 125 C (``osc``'s deck builder at
+commit 20dd935, ring and tap loads and bias block as in ``osc``). Near 1.0 GHz the ring gave about
+6, 2.5 and 0.7 MHz per uA at -40, 27 and 125 C. Its stage devices, not its starving devices,
+limited the stage current at 1.0 GHz, so Kv fell with the stage devices' strength when hot.
+
+The kit's xhigh_po is flat over temperature in ngspice. Its body is a resistor whose value is an
+expression of its own voltage, and ngspice applies no ``tc1`` or ``tc2`` of the model card to such
+a resistor (a constant resistor with the same card moves from 113 to 80 kOhm between -40 and 125 C,
+the expression form stays at 100 kOhm). A 50 um xhigh_po reads 105.96, 105.96 and 105.93 kOhm at
+-40, 27 and 125 C at tt, high_po 16.2, 16.6 and 17.6 kOhm and generic_po 2.41, 2.55 and 2.80 kOhm,
+and the bias block's V/R current (``icp_ref``) is 4.06 to 4.07 uA over the range. In simulation the
+control gain V/R is therefore flat and Kv follows the ring's own current-to-frequency gain. In
+silicon xhigh_po would add its coefficient to the control gain, the pump's unit and the filter's R
+alike, so the pump current times the filter's R still cancels and Kv gains the resistor's rise when
+hot, against the ring's fall. This is listed (``xhigh_po_temperature``).
+
+The redesign makes the ring starved at the channels' current and takes the fixed current from the
+V/R current:
+
+- The stage inverters are 2.5 times wider (lvt pfet 20/0.35, nfet 10/0.3) and the starving devices
+  and their diodes twice as wide (pfet 80/0.3, nfet 40/0.3, ratio 10 kept), so the stage devices
+  carry the starving current with margin when hot.
+- The bank unit is 2.4 x 2.4 um with the same weights (a half step, then 1, 2, 4 and 8 units), so
+  that the 31 steps span the corners' range with the larger stage capacitance.
+- The control branches keep their lvt input devices and xhigh_po degeneration (106 kOhm) and lose
+  the knee branches; the summed branch current enters pctl at a gain of 2.
+- The ring's fixed current is five times nbias (80 uA at tt), and nbias is 14 uA mirrored from the
+  bias block's V/R current and 2 uA from its core. The V/R current alone held Kv best but let the
+  mid-tap frequency fall by 7% from -40 to 125 C, and more core current held the frequency but
+  moved Kv more, because a ring that runs faster when hot needs more current there.
+
+Candidates were run with ``osc``'s deck builder (commit 20dd935 to c57f282, bias block, taps and
+loads as in ``osc``) at bands 0, 4, 12 and 31, both controls at 0.45 V, the mid tap plus and minus
+0.1 V and 1.35 V. Kv is the 0.2 V chord around the mid tap on band 4, near 1.0 GHz at tt. Every
+candidate has the 2.4 um unit and a control gain of 2. "Core" is the share of nbias from the bias
+core, the rest being V/R.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Stage, starving (times the old)
+     - Fixed current at tt, core share, degeneration
+     - Kv at tt, -40 / 125 C (MHz/V)
+     - Band 4 mid tap at tt, -40 / 125 C (GHz)
+     - Band 0 at ss, 125 C (GHz)
+     - Band 31 at ff, -40 C (GHz)
+   * - R1
+     - 2, 2.5
+     - 59 uA, 20%, 174 kOhm
+     - 202.5 / 153.0
+     - 0.998 / 1.013
+     - 1.069
+     - 0.507
+   * - R2
+     - 2, 2.5
+     - 81 uA, 20%, 131 kOhm
+     - 215.5 / 137.0
+     - 1.207 / 1.182
+     - 1.214
+     - 0.644
+   * - R3
+     - 2.5, 3
+     - 87 uA, 20%, 131 kOhm
+     - 207.0 / 144.0
+     - 1.235 / 1.198
+     - 1.218
+     - 0.677
+   * - R4
+     - 3, 2
+     - 76 uA, 20%, 116 kOhm
+     - 242.5 / 186.5
+     - 0.956 / 0.963
+     - 0.974
+     - 0.564
+   * - R5
+     - 2.5, 2
+     - 71 uA, 20%, 116 kOhm
+     - 256.5 / 190.5
+     - 1.009 / 1.015
+     - 1.038
+     - 0.567
+   * - R6
+     - 2.5, 2
+     - 78 uA, 25%, 106 kOhm
+     - 266.5 / 184.0
+     - 1.069 / 1.082
+     - 1.095
+     - 0.608
+   * - R7
+     - 2.5, 2
+     - 78 uA, 0%, 106 kOhm
+     - 262.0 / 209.5
+     - 1.087 / 1.011
+     - 1.039
+     - 0.616
+   * - R8, now analog/vco.spice
+     - 2.5, 2
+     - 80 uA, 12.5%, 106 kOhm
+     - see below
+     - see below
+     - see below
+     - see below
+
+More current per stage width (R2, R3, R6) bought speed at ss and cost Kv when hot; wider stage
+devices (R4) held Kv but lost the speed. R8 is the chosen trade. Its figures from ``osc`` at tt,
+ss and ff on the schematic (commit b93a26d, ``signoff sim`` of ``osc``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Kv at -40 / 125 C, band nearest 1.0 GHz (MHz/V)
+     - 227.9 / 171.3
+     - 215.7 / 158.1
+     - 241.6 / 172.0
+   * - Kv at the corner's temperature (MHz/V)
+     - 210.9
+     - 158.1
+     - 241.6
+   * - Lowest and highest band at the mid tap (GHz)
+     - 0.487, 1.352
+     - 0.375, 1.097
+     - 0.647, 1.655
+   * - Fastest band, bare schematic (GHz)
+     - 1.408
+     - 1.138
+     - 1.728
+   * - Smallest overlap (%)
+     - 11.4
+     - 8.3
+     - 14.1
+   * - Smallest reach of a band chosen at one temperature end at the other (%)
+     - 6.65
+     - 5.35
+     - 6.08
+
+Kv moves by 1.33, 1.36 and 1.40 times over the range at tt, ss and ff, against 2.8 to 3.4 before.
+
 Design failures
 ---------------
 
