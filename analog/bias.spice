@@ -25,11 +25,11 @@ XMd5 icp_ref enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 
 XMd6 vr_gate enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMd7 vr_p en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ring bias, 16 uA: 14 uA of the V/R current, so that the ring's current follows the xhigh_po that
-* sets the pump's unit and the ring's control gain, and 2 uA from the core, which rises when hot and
+* ring bias, 16.2 uA: 15 uA of the V/R current, so that the ring's current follows the xhigh_po that
+* sets the pump's unit and the ring's control gain, and 1.2 uA from the core, which rises when hot and
 * offsets part of the ring's slowing there
-XMo1 nbias core_p vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMo1v nbias vr_p vdd vdd sky130_fd_pr__pfet_01v8 W=28 L=2 nf=4 ad=4.06 as=6.09 pd=1.16 ps=17.4
+XMo1 nbias core_p vdd vdd sky130_fd_pr__pfet_01v8 W=0.96 L=2
+XMo1v nbias vr_p vdd vdd sky130_fd_pr__pfet_01v8 W=30.08 L=2 nf=4
 XMo2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * preset ladder, ten sections, the top one shortened by the header resistance

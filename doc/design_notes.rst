@@ -307,17 +307,17 @@ hot, against the ring's fall. This is listed (``xhigh_po_temperature``).
 The redesign makes the ring starved at the channels' current and takes the fixed current from the
 V/R current:
 
-- The stage inverters are 2.5 times wider (lvt pfet 20/0.35, nfet 10/0.3) and the starving devices
-  and their diodes twice as wide (pfet 80/0.3, nfet 40/0.3, ratio 10 kept), so the stage devices
-  carry the starving current with margin when hot.
+- The stage inverters are three times wider (lvt pfet 24/0.35, nfet 12/0.3) and the starving
+  devices and their diodes 2.2 times as wide (pfet 88/0.3, nfet 44/0.3, ratio 10 kept), so the
+  stage devices carry the starving current with margin when hot.
 - The bank unit is 2.4 x 2.4 um with the same weights (a half step, then 1, 2, 4 and 8 units), so
   that the 31 steps span the corners' range with the larger stage capacitance.
 - The control branches keep their lvt input devices and xhigh_po degeneration (106 kOhm) and lose
   the knee branches; the summed branch current enters pctl at a gain of 2.
-- The ring's fixed current is five times nbias (80 uA at tt), and nbias is 14 uA mirrored from the
-  bias block's V/R current and 2 uA from its core. The V/R current alone held Kv best but let the
+- The ring's fixed current is 5.3 times nbias (86 uA at tt), and nbias is 15 uA mirrored from the
+  bias block's V/R current and 1.2 uA from its core. The V/R current alone held Kv best but let the
   mid-tap frequency fall by 7% from -40 to 125 C, and more core current held the frequency but
-  moved Kv more, because a ring that runs faster when hot needs more current there.
+  moved Kv more, because a ring that holds its frequency when hot needs more current there.
 
 Candidates were run with ``osc``'s deck builder (commit 20dd935 to c57f282, bias block, taps and
 loads as in ``osc``) at bands 0, 4, 12 and 31, both controls at 0.45 V, the mid tap plus and minus
@@ -331,7 +331,7 @@ core, the rest being V/R.
    * - Candidate
      - Stage, starving (times the old)
      - Fixed current at tt, core share, degeneration
-     - Kv at tt, -40 / 125 C (MHz/V)
+     - Kv at tt, -40 / 125 C (MHz/V; osc: band nearest 1.0 GHz)
      - Band 4 mid tap at tt, -40 / 125 C (GHz)
      - Band 0 at ss, 125 C (GHz)
      - Band 31 at ff, -40 C (GHz)
@@ -384,17 +384,36 @@ core, the rest being V/R.
      - 1.087 / 1.011
      - 1.039
      - 0.616
-   * - R8, now analog/vco.spice
+   * - R8
      - 2.5, 2
      - 80 uA, 12.5%, 106 kOhm
+     - 227.9 / 171.3 (osc)
+     - see below
+     - 1.097
+     - 0.647
+   * - R9
+     - 2.5, 2
+     - 81 uA, 7.5%, 106 kOhm
+     - 228.2 / 179.6 (osc)
+     - see below
+     - 1.078
+     - 0.645
+   * - R10, now analog/vco.spice
+     - 3, 2.2
+     - 86 uA, 7.5%, 106 kOhm
      - see below
      - see below
      - see below
      - see below
 
-More current per stage width (R2, R3, R6) bought speed at ss and cost Kv when hot; wider stage
-devices (R4) held Kv but lost the speed. R8 is the chosen trade. Its figures from ``osc`` at tt,
-ss and ff on the schematic (commit b93a26d, ``signoff sim`` of ``osc``):
+More current per stage width (R2, R3, R6) bought speed at ss and cost Kv when hot, and wider stage
+devices (R4) held Kv but lost the speed. R8 met every oscillator row, but its Kv moved by 1.33 to
+1.40 times and the model bench read bw_swing at 4.05, 4.45 and 3.98 MHz at tt, ss and ff (the
+trim set at 125 C and run at -40 C in fallback). R9, with less core current, held Kv better but
+missed temperature_hold at ss (-1.08%). R10 is the chosen trade: the wider stage of R4 with 2.2
+times the starving width and R9's bias. Its figures on the schematic, from ``signoff sim`` of
+``osc`` and of ``model`` at tt, ss and ff on the netlist committed with these notes (R8 and R9 from
+the same benches on their own netlists):
 
 .. list-table::
    :header-rows: 1
@@ -404,31 +423,80 @@ ss and ff on the schematic (commit b93a26d, ``signoff sim`` of ``osc``):
      - ss
      - ff
    * - Kv at -40 / 125 C, band nearest 1.0 GHz (MHz/V)
-     - 227.9 / 171.3
-     - 215.7 / 158.1
-     - 241.6 / 172.0
+     - 226.9 / 187.6
+     - 204.1 / 172.0
+     - 241.4 / 196.0
    * - Kv at the corner's temperature (MHz/V)
-     - 210.9
-     - 158.1
-     - 241.6
+     - 215.4
+     - 172.0
+     - 241.4
    * - Lowest and highest band at the mid tap (GHz)
-     - 0.487, 1.352
-     - 0.375, 1.097
-     - 0.647, 1.655
+     - 0.488, 1.267
+     - 0.377, 1.032
+     - 0.646, 1.539
    * - Fastest band, bare schematic (GHz)
-     - 1.408
-     - 1.138
-     - 1.728
+     - 1.314
+     - 1.067
+     - 1.600
    * - Smallest overlap (%)
-     - 11.4
-     - 8.3
-     - 14.1
+     - 12.6
+     - 10.3
+     - 15.1
    * - Smallest reach of a band chosen at one temperature end at the other (%)
-     - 6.65
-     - 5.35
-     - 6.08
+     - 1.85
+     - 1.61
+     - 5.95
+   * - bw_swing, the case nearest a bound (MHz)
+     - 2.114
+     - 2.198
+     - 2.175
 
-Kv moves by 1.33, 1.36 and 1.40 times over the range at tt, ss and ff, against 2.8 to 3.4 before.
+Kv moves by 1.21, 1.19 and 1.23 times over the range at tt, ss and ff, against 2.8 to 3.4 before.
+The price is speed: the fastest band at ss is 1.032 GHz with wire estimates and 1.067 GHz bare,
+where the plan asks 1.1 GHz after extraction. At the stage's extraction ratio of 0.72 at band 0
+the drawn ring would reach about 0.77 GHz there. This stays listed (``ring_speed``).
+
+Extraction ratio of one stage
+-----------------------------
+
+One ring stage is drawn as cell ``vco_stage`` by ``layout/vco.tcl``, which reads the stage-1 sizes
+from ``analog/vco.spice`` when it runs, so the drawing follows every resize. The starving, inverter,
+tap and parking pfets and the plate ties stand in a top row under the vdd rail, the matching nfets
+and the band switches in a bottom row on the ground rail, and the MIM units lie above both rows in
+two rows, one metal3 plate a bit and every top plate on the output through a metal4 bus. The cell is
+48.36 x 19.03 um with the resized ring, and the flattened cell has no error in Magic's drc(full)
+style (the kit's default drc(fast) leaves rules out). ``make stage-ratio`` (CORNER=tt or ss)
+extracts the stage with capacitance only, matches it to the stage-1 devices with netgen, sizes
+included, and times a three-stage ring of extracted stages against a ring of schematic stages
+without wire estimates. Both rings take an ideal 100 uA into diodes sized as the ring's, and each
+tap drives 2 fF and an inverter of the output buffer's input size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Ratio at tt
+     - Ratio at ss
+   * - 0
+     - 0.722
+     - 0.726
+   * - 8
+     - 0.783
+     - 0.784
+   * - 16
+     - 0.824
+     - 0.825
+   * - 31
+     - 0.869
+     - 0.869
+
+These are from ``make stage-ratio`` on commit 680613b (the resized ring). The first ring's stage
+gave 0.651 and 0.658 at band 0 and 0.846 and 0.858 at band 31. The loss is largest at band 0,
+where the bank is off: the ties hold every off bottom plate at the output, so the plates' own
+capacitance to the substrate and the switches' drains load it. With the extracted capacitors on
+the output net removed the ratio at band 0 reads 0.838, and with those on the plate nets removed
+0.804 (copies of the extraction, tt). Each 2.4 um unit's metal3 plate is drawn 4.26 x 2.8 um for
+its via tab, so the bank sets the cell's width.
 
 Design failures
 ---------------
