@@ -35,7 +35,9 @@ SETTLE = {"start": 2.5e-9, "band": 1e-9, "control": 5e-9}
 EDGE = 100e-12
 
 # duty run
-SETTLE_CYCLES = 1
+# the starving gates are wide, so the ring's period settles over a few cycles from the
+# probe's state
+SETTLE_CYCLES = 4
 MEASURE_CYCLES = 3
 STEPS_PER_CYCLE = 200
 STEP_MARGIN = 1.02

@@ -452,6 +452,17 @@ the same benches on their own netlists):
      - 2.175
 
 Kv moves by 1.21, 1.19 and 1.23 times over the range at tt, ss and ff, against 2.8 to 3.4 before.
+Over the fine range that lock uses, Kv in 0.1 V chords from 0.2 V below to 0.2 V above the mid tap
+on the band nearest 1.0 GHz (bands 6, 2 and 13) reads 206 to 211, 163 to 169 and 234 to 237 MHz/V
+at tt, ss and ff, within 2.4, 3.6 and 1.3% of its mean (``osc``'s deck builder, commit e105040),
+so the knee branches are no longer needed.
+At the four crossings (``make osc-crossings``, commit 515ebee) the smallest overlap is 10.3, 11.9,
+8.1 and 16.7% at slow and cold, fast and hot, ss with low passives and ff with high passives
+(0.8% at ss with low passives before), the slowest band reaches 0.622 GHz at fast and hot at most,
+the fastest 1.119 GHz at slow and cold at least, and temperature_hold reads 1.64, 6.42, 0.05 and
+4.89%. The ss crossing with low passives keeps only 0.05% of reach: its 1.0 GHz band chosen at 125 C
+reaches the channel at -40 C with that much to spare at 0.45 V.
+
 The price is speed: the fastest band at ss is 1.032 GHz with wire estimates and 1.067 GHz bare,
 where the plan asks 1.1 GHz after extraction. At the stage's extraction ratio of 0.72 at band 0
 the drawn ring would reach about 0.77 GHz there. This stays listed (``ring_speed``).

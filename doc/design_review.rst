@@ -229,7 +229,10 @@ logic bench itself.
      - The bare fastest band reaches 1.39 GHz at ss, so the drawn ring will likely lose the 1.0 GHz
        channel at ss.
      - Draw and extract one stage first and size the ring from the measured ratio.
-     - Open (layout): ring_range_high, range_high and temperature_hold on the extracted ring.
+     - One stage is drawn and extracted (``make stage-ratio``): 0.722 and 0.726 of the schematic's
+       speed at band 0 at tt and ss, 0.869 at band 31. The redesigned ring reaches 1.032 GHz at ss
+       with wire estimates and 1.067 GHz bare, about 0.77 GHz at that ratio, short of the 1.1 GHz
+       asked. Open (``ring_speed``, ``layout``).
    * - R3-5
      - major
      - ``win`` closes about one ring period after fb rises, and the logic sampled it after its clock
@@ -350,8 +353,11 @@ Findings that belong to the ring's redesign or its layout stay open here and are
        per edge into the filter (0.716 of its DC current), its 1.30 uA unit and the Kv share at
        lock, and lives once in Python and once as the RTL parameter (k = 1640).
      - ``model`` bw_dual and bw_fallback at tt, ss and ff in CI. A test reads the RTL's k against
-       the Python one, and the logic bench checks the trim for every D. The bw_swing part is open
-       with the ring's redesign.
+       the Python one, and the logic bench checks the trim for every D. The model bench runs the
+       band search and trim at -40 and 125 C and the loop on the other end's ring curves, both
+       ways (row bw_swing): 2.114, 2.198 and 2.175 MHz nearest a bound at tt, ss and ff on the
+       redesigned ring. The pump and filter are taken at the corner's temperature there, and the
+       kit's xhigh_po is flat over temperature in ngspice (``xhigh_po_temperature``).
    * - R4-3
      - major
      - The divider was checked at 1.0 GHz only, and a miscount stopped the bench. A TSPC prescaler
@@ -364,8 +370,10 @@ Findings that belong to the ring's redesign or its layout stay open here and are
      - Row divider_counts in ``model`` at tt, ss and ff: no miscount at 1.85, 1.34 and 2.48 GHz
        (divider check alone, ``signoff sim benches/targets.toml divider_check``) and at 1.81, 1.31
        and 2.42 GHz (the model bench in the CI run of commit c718b6c), so the prescaler kept its
-       sizes. The swallow fault reads 2 at tt, ss and ff (its fault copy in the same CI run). The resized ring of the
-       redesign for temperature must hold the row again (open there).
+       sizes. The swallow fault reads 2 at tt, ss and ff (its fault copy in the same CI run). The
+       redesigned ring's fastest setting is 1.38, 1.12 and 1.67 GHz at tt, ss and ff, and the
+       divider counts every ratio right there (``signoff sim`` of ``model``, the design notes'
+       "Ring over temperature").
    * - R4-4
      - major
      - ``good`` was launched on the reference's rising edge and sampled by the logic on ref_clk's
@@ -392,7 +400,9 @@ Findings that belong to the ring's redesign or its layout stay open here and are
        passives has 0.8% overlap.
      - Finer steps at the fast end, or Kv that grows with speed, and the overlap run at the four
        crossings.
-     - Open: carried by the ring's redesign (``crossings``).
+     - The redesigned ring keeps the half-step bit 0 with a larger unit and a larger stage
+       capacitance, so the fast-end step is a smaller share: band_overlap is 12.6, 10.3 and 15.1%
+       at tt, ss and ff (``osc``). The crossings are run by ``make osc-crossings`` (design notes).
    * - R4-7
      - minor
      - The filter's preset gates read 3.8 MOhm at the high tap at slow and cold, so C1 did not reach
@@ -435,4 +445,9 @@ Findings that belong to the ring's redesign or its layout stay open here and are
      - The ring's control becomes a degenerated voltage-to-current stage whose gain follows the
        resistor type of the pump's V/R current, and the model bench runs the loop on the curves at
        the other end of the temperature range (row bw_swing).
-     - Open: carried by the ring's redesign (``bw_swing``, ``temperature_hold``, ``kv_flatness``).
+     - The ring was starved harder (stage inverters three times wider) and its fixed current taken
+       mostly from the V/R current; the control keeps two xhigh_po-degenerated branches at a gain
+       of 2 without knee branches. ``osc`` prints Kv at both ends: 226.9 and 187.6, 204.1 and 172.0,
+       241.4 and 196.0 MHz/V at tt, ss and ff, 1.19 to 1.23 times, and temperature_hold reads
+       1.85, 1.61 and 5.95%. bw_swing in ``model`` as for R4-2. In simulation the gain's resistor
+       has no temperature coefficient (``xhigh_po_temperature``).
