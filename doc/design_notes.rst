@@ -276,6 +276,17 @@ minutes on 8 cores), so what remains is cutting work, not spreading it: the loop
 cycles each; 36.6 of the 51.3 s that one dual-edge parameter file at tt took under cProfile), and
 the model bench's ring probes, which every fault's copy runs again at each corner.
 
+The redesigned ring (``signoff run`` of commit 515ebee, not a clean clone) took 2734 s: the spec
+check 1431 s and the faults 1303 s. Its duty bench stopped on seven of 30 samples (the settling
+fault that commit c2633f9 mends), so the spec check ran some 20 duty runs short. The model bench
+now runs the band search, gain measure and ring curves at -40 and 125 C too, and at tt, where both
+ends are new, it took 612 s of wall time and 1110 s of CPU; at ss and ff one end is the corner's
+own and is taken from the corner's runs (501 and 325 s, 870 and 955 s of CPU). Run alone at tt on
+the ring before the redesign, its CPU time rose from 487 to 1019 s with the temperature ends
+(``signoff sim`` of ``model`` before and after commit 034d1cc). The loop took 1108 to 1391
+s a duty. ``osc`` with both temperature ends took 3 min 18 s at tt alone against 2 min 7 s before
+(its own search at each end, 58 probes at about 2.3 s each).
+
 An earlier form of ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the
 mid tap and 1.35 V, and mid plus and minus 0.1 V on the gain band) with KLU.

@@ -25,74 +25,77 @@ bandwidth, and watches lock.
 
 ## Results
 
-Every figure below comes from the CI sign-off run of commit c718b6c (`signoff run
-signoff/daltwin.toml` on a clean clone, through `.ci/run`), in `build/signoff/daltwin/spec/BENCH/CORNER`.
-Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire
-loads. The model rows come from the loop model run on block figures that the `model` bench measured
-on the schematic at the same corner. Loop figures are given as duty 50.5% / duty 49.5%, and the
-transistor loop figures come from the two-run method described below. The duty row gives the
-mean and the 3 sigma ends over 10 fixed-seed mismatch samples. A row that is not met or not built
-yet is listed in `signoff/pending`, which CI prints.
+Every figure below comes from the sign-off run of commit 515ebee (`signoff run
+signoff/daltwin.toml` on that commit), in `build/signoff/daltwin/spec/BENCH/CORNER`, except the duty
+row, which comes from `signoff sim signoff/daltwin.toml duty` at tt, ss and ff on commit c2633f9
+(the duty bench's longer settling; that sign-off run's duty bench stopped on seven samples that
+were still settling). Nothing is drawn yet, so every transistor figure comes from the schematic
+with estimated wire loads. The model rows come from the loop model run on block figures that the
+`model` bench measured on the schematic at the same corner. Loop figures are given as duty 50.5% /
+duty 49.5%, and the transistor loop figures come from the two-run method described below. The duty
+row gives the mean and the 3 sigma ends over 10 fixed-seed mismatch samples. A row that is not met
+or not built yet is listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | View | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.513 | 0.354 | 0.722 | met |
-| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.619 | 1.225 | 2.058 | met |
-| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 18.3 | 6.3 | 34.8 | met |
-| Band held over temperature (temperature_hold) | at least 0% | | | | | not built |
-| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -51.5 / -51.2 | -53.6 / -53.5 | -50.3 / -49.2 | met |
-| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -52.4 | -53.6 | -50.5 | met |
-| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -50.2 | -52.1 | -49.0 | met |
-| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -91.0 | -86.3 | -95.6 | met |
-| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 26.9 / 79.5 | 25.0 / 66.0 | 17.6 / 136.2 | met |
-| Duty cycle at the serializer input (duty) | 47 to 53% | schematic, `duty` | 50.01 (48.07 to 51.96) | 49.79 (47.29 to 52.29) | 50.03 (48.40 to 51.65) | met |
-| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.63 | 2.90 | 2.60 | met |
-| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 2.76 | 3.22 | 2.73 | met |
-| Bandwidth after a change of temperature (bw_swing) | 2 to 4 MHz | | | | | not built |
-| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 67.3 | 67.5 | 65.1 | met |
-| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 66.2 | 66.4 | 63.9 | met |
+| Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.488 | 0.377 | 0.646 | met |
+| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.267 | 1.032 | 1.539 | met |
+| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 12.6 | 10.3 | 15.1 | met |
+| Band held over temperature (temperature_hold) | at least 0% | schematic, `osc` | 1.85 | 1.61 | 5.95 | met |
+| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -51.7 / -51.4 | -54.0 / -53.4 | -49.9 / -48.9 | met |
+| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -52.0 | -53.7 | -50.1 | met |
+| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -51.0 | -52.6 | -49.0 | met |
+| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -91.2 | -89.4 | -94.9 | met |
+| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 40.0 / 47.6 | 20.3 / 75.7 | 30.9 / 71.2 | met |
+| Duty cycle at the serializer input (duty) | 47 to 53% | schematic, `duty` | 49.76 (47.78 to 51.74) | 49.99 (47.68 to 52.30) | 49.64 (47.86 to 51.42) | met |
+| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.78 | 2.88 | 2.68 | met |
+| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 2.90 | 3.10 | 2.81 | met |
+| Bandwidth after a change of temperature (bw_swing) | 2 to 4 MHz | model, `model` | 2.11 | 2.20 | 2.18 | met |
+| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 67.4 | 67.6 | 65.3 | met |
+| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 66.3 | 66.6 | 64.1 | met |
 | Ratios miscounted by the divider (divider_counts) | 0 | schematic, `model` | 0 | 0 | 0 | met |
-| Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.20 | 2.34 | 2.14 | met |
-| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 1.88 | 2.02 | 1.84 | met |
+| Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.24 | 2.30 | 2.20 | met |
+| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 1.94 | 1.98 | 1.88 | met |
 | Integrated jitter, 10 kHz to 25 MHz (jitter) | at most 14 ps at ss | | | | | not built |
-| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 3.34 / 3.34 | | | met |
-| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 7.1 / 7.3 | | | met |
-| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 7.1 / 7.3 | 7.0 / 7.3 | 6.1 / 7.8 | met |
-| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 6.27 / 6.08 | 3.80 / 4.06 | 8.60 / 8.46 | met |
+| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 4.08 / 4.07 | | | met |
+| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 7.6 / 6.8 | | | met |
+| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 7.6 / 6.8 | 6.6 / 7.1 | 6.8 / 5.9 | met |
+| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 4.71 / 4.92 | 3.95 / 4.21 | 7.15 / 7.06 | met |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 29, 0 | | | met |
 | Flow: routing violations, slack at slow and fast corners | 0, at least 0 ns | | | | | not built |
 
 Other figures of the same run. The logic's trim, `round(1640 / D) - 1` from the transistor ring's
-counts at the low and high taps, is 13 to 14 at tt (D 113 on the 1.0 GHz channel), 25 to 26 at ss
-(D 61) and 7 at ff (D 200), and the loop bench trims 14, 26 and 7. Across the three channels the
-loop's bandwidth spans 2.63 to 3.00, 2.90 to 3.06 and 2.60 to 2.73 MHz in dual-edge mode and 2.76
-to 3.17, 3.02 to 3.22 and 2.73 to 2.86 MHz in fallback at tt, ss and ff. The lock runs step 20 ps;
-their phase error drifts by -0.56 / -0.33 ps a cycle over the last five cycles at tt, -0.38 / -0.25
-at ss and -0.84 / +0.01 at ff, and `good` is high at every cycle of every lock run. The settling
-runs step 50 ps. The pump delivers 69.0, 73.4 and 66.2% of its DC current per unit phase error into
-the filter at tt, ss and ff (pulsed pump bench in `loop`), and 71.1, 75.7 and 68.3% with the ring's
-input on va (`model`). The pump's A-against-B mismatch at 3 sigma over 10 fixed-seed samples at the
-loop's trims is 2.8, 2.5 and 2.7%, inside the plan's 5%. The divider counts every ratio right on
-the ring at 1.0 GHz and at its fastest setting, 1.81, 1.31 and 2.42 GHz, and `good` changes 9.59,
-9.53 and 9.65 ns from the rising edge of `ref_clk` at duty 50.5%. Pump B takes 0.24, 0.33 and
-0.20 us to start when dual is set, and switching a locked fallback loop to dual-edge mode moves the
-phase by at most 82, 145 and 69 ps in the model. The planted faults and what catches them:
+counts at the low and high taps, is 19 to 20 at tt (D 79 on the 1.0 GHz channel), 23 to 26 at ss
+(D 60) and 16 to 17 at ff (D 92), and the loop bench trims 20, 26 and 17. Across the three channels
+the loop's bandwidth spans 2.78 to 2.81, 2.88 to 2.96 and 2.68 to 2.70 MHz in dual-edge mode and
+2.90 to 2.93, 3.02 to 3.10 and 2.81 to 2.84 MHz in fallback at tt, ss and ff. With the band and
+trim chosen at -40 C and the loop run on the ring at 125 C, or the reverse, the bandwidth stays
+within 2.11 to 3.49, 2.20 to 3.55 and 2.18 to 3.59 MHz at tt, ss and ff (bw_swing, every channel
+and mode, both ways). Kv on the band nearest
+1.0 GHz reads 226.9 and 187.6 MHz/V at -40 and 125 C at tt, 204.1 and 172.0 at ss and 241.4 and
+196.0 at ff (`osc`). The lock runs step 20 ps; their phase error drifts by -0.48 / -0.52 ps a cycle
+at tt, -0.37 / -0.37 at ss and -0.56 / -0.42 at ff, and `good` is high at every cycle of every lock
+run. The settling runs step 50 ps. The pump delivers 68.9, 73.4 and 66.2% of its DC current per
+unit phase error into the filter at tt, ss and ff (pulsed pump bench in `loop`), and 71.0, 75.7
+and 68.3% with the ring's input on va (`model`). The pump's A-against-B mismatch at 3 sigma over 10
+fixed-seed samples is 2.5, 1.8 and 3.2%, inside the plan's 5%. The divider counts every ratio right
+on the ring at 1.0 GHz and at its fastest setting, 1.38, 1.12 and 1.67 GHz, and `good` changes
+9.59, 9.53 and 9.65 ns from the rising edge of `ref_clk` at duty 50.5%. Pump B takes 0.28, 0.33
+and 0.24 us to start when dual is set, and switching a locked fallback loop to dual-edge mode moves
+the phase by at most 106, 140 and 70 ps in the model. The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `logic_trim_truncated` | trim rounding truncated in the RTL | logic_bench |
-| `cp_trim_bit4_gate` | the pump's bit 4 trim legs gated by bit 3's lines | bw_dual at tt |
+| `cp_trim_bit4_gate` | the pump's bit 4 trim legs gated by bit 3's lines | bw_dual, 0.39 to 1.06 MHz |
+| `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | bw_dual, 1.58 to 1.96 MHz |
 | `div_swallow_dropped` | the divider's swallow decode dropped | divider_counts |
-| `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty |
-| `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | not caught: bw_dual 2.007 MHz at ss, listed as a miss |
+| `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty (not judged in that run, since its duty bench stopped; caught in the CI run of commit c718b6c on the ring before) |
 
-That CI run took 50 minutes on this 8-core machine (3008 s: spec check 1864 s, faults 1108 s),
-under the 60 minutes that this machine must hold but over the 30 minutes that the specification
-aims at, so the run time stays listed (`ci_time`); the design notes give each bench's wall and CPU
-time. A second clean-clone run, of commit 7f49e0b (documents only after c718b6c), gave the same
-figures and took 52 minutes (3147 s: spec check 1788 s, faults 1321 s), and a third, of commit
-5e659aa (one deck builder shared by two ring-curve functions, writing the same decks), gave the same
-figures again in 42 minutes (2543 s: spec check 1641 s, faults 870 s).
+That sign-off run took 46 minutes on this 8-core machine (2734 s: spec check 1431 s, faults 1303
+s), under the 60 minutes that this machine must hold but over the 30 minutes that the
+specification aims at, so the run time stays listed (`ci_time`); the design notes give each bench's
+wall and CPU time.
 
 The lock run and every segment that finds its start step 20 ps. The whole lock sequence run at 20,
 10 and 5 ps, each from its own start (`make lock-convergence` at tt and ss, duty 50.5%, commit
