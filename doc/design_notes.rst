@@ -276,7 +276,10 @@ minutes on 8 cores), so what remains is cutting work, not spreading it: the loop
 cycles each; 36.6 of the 51.3 s that one dual-edge parameter file at tt took under cProfile), and
 the model bench's ring probes, which every fault's copy runs again at each corner.
 
-The redesigned ring (``signoff run`` of commit 515ebee, not a clean clone) took 2734 s: the spec
+The CI run of commit 009dc69 (``.ci/run`` on a clean clone, the redesigned ring with the duty
+bench's longer settling) took 2879 s: pytest 20 s, the spec check 1367 s and the faults 1487 s,
+with the same figures as the run below. The redesigned ring (``signoff run`` of commit 515ebee, not
+a clean clone) took 2734 s: the spec
 check 1431 s and the faults 1303 s. Its duty bench stopped on seven of 30 samples (the settling
 fault that commit c2633f9 mends), so the spec check ran some 20 duty runs short. The model bench
 now runs the band search, gain measure and ring curves at -40 and 125 C too, and at tt, where both
@@ -300,7 +303,8 @@ previous landings read Kv of 491 MHz/V at -40 C and 177 MHz/V at 125 C at tt (R4
 was the ring, not its control path. With the fixed and control paths taken out and an ideal current
 drawn from pctl, band 10 of that ring ran at 0.81, 0.99, 1.08 and 1.12 GHz for 60, 100, 150 and
 200 uA at tt and 27 C, and reached only 0.98 GHz at 200 uA at 125 C (``osc``'s deck builder at
-commit 20dd935, ring and tap loads and bias block as in ``osc``). Near 1.0 GHz the ring gave about
+commit 20dd935, ring and tap loads and bias block as in ``osc``, the ring's XMfix and XMvi_s taken
+out and a current source drawn from pctl; the edited netlist was not kept). Near 1.0 GHz the ring gave about
 6, 2.5 and 0.7 MHz per uA at -40, 27 and 125 C. Its stage devices, not its starving devices,
 limited the stage current at 1.0 GHz, so Kv fell with the stage devices' strength when hot.
 
@@ -309,7 +313,9 @@ expression of its own voltage, and ngspice applies no ``tc1`` or ``tc2`` of the 
 a resistor (a constant resistor with the same card moves from 113 to 80 kOhm between -40 and 125 C,
 the expression form stays at 100 kOhm). A 50 um xhigh_po reads 105.96, 105.96 and 105.93 kOhm at
 -40, 27 and 125 C at tt, high_po 16.2, 16.6 and 17.6 kOhm and generic_po 2.41, 2.55 and 2.80 kOhm,
-and the bias block's V/R current (``icp_ref``) is 4.06 to 4.07 uA over the range. In simulation the
+and the bias block's V/R current (``icp_ref``) is 4.06 to 4.07 uA over the range (operating points
+of one resistor of each type at 1 V, and of the bias block alone with icp_ref mirrored into a 0.9 V
+source, at tt; those decks were not kept). In simulation the
 control gain V/R is therefore flat and Kv follows the ring's own current-to-frequency gain. In
 silicon xhigh_po would add its coefficient to the control gain, the pump's unit and the filter's R
 alike, so the pump current times the filter's R still cancels and Kv gains the resistor's rise when

@@ -90,12 +90,13 @@ the phase by at most 106, 140 and 70 ps in the model. The planted faults and wha
 | `cp_trim_bit4_gate` | the pump's bit 4 trim legs gated by bit 3's lines | bw_dual, 0.39 to 1.06 MHz |
 | `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | bw_dual, 1.58 to 1.96 MHz |
 | `div_swallow_dropped` | the divider's swallow decode dropped | divider_counts |
-| `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty (not judged in that run, since its duty bench stopped; caught in the CI run of commit c718b6c on the ring before) |
+| `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty, 31.9% at ss (CI run of commit 009dc69) |
 
-That sign-off run took 46 minutes on this 8-core machine (2734 s: spec check 1431 s, faults 1303
-s), under the 60 minutes that this machine must hold but over the 30 minutes that the
-specification aims at, so the run time stays listed (`ci_time`); the design notes give each bench's
-wall and CPU time.
+The CI run of commit 009dc69 (`.ci/run` on a clean clone, with the duty bench's longer settling)
+gave the same figures on every row, the duty row included, and caught every planted fault. It took
+48 minutes on this 8-core machine (2879 s: spec check 1367 s, faults 1487 s), under the 60 minutes
+that this machine must hold but over the 30 minutes that the specification aims at, so the run time
+stays listed (`ci_time`); the design notes give each bench's wall and CPU time.
 
 The lock run and every segment that finds its start step 20 ps. The whole lock sequence run at 20,
 10 and 5 ps, each from its own start (`make lock-convergence` at tt and ss, duty 50.5%, commit
@@ -104,14 +105,14 @@ The lock run and every segment that finds its start step 20 ps. The whole lock s
 
 ![Tuning curves](doc/tuning_curves.png)
 
-Tuning curves of every band at tt, from `osc` in the CI run of commit c718b6c (schematic, three
+Tuning curves of every band at tt, from `osc` in the CI run of commit 009dc69 (schematic, three
 control voltages a band), drawn by `make plots`. The grey band is 0.8 to 1.0 GHz.
 
 ![Lock transient](doc/lock_transient.png)
 
-Phase error at the rising-edge detector after preset release at tt, duty 50.5%, 1.0 GHz, trim 14:
+Phase error at the rising-edge detector after preset release at tt, duty 50.5%, 1.0 GHz, trim 20:
 the settling run of the two-run method (schematic, ring and divider fitted) and the loop model on
-the same start, both from `loop` in the CI run of commit c718b6c, drawn by `make plots`.
+the same start, both from `loop` in the CI run of commit 009dc69, drawn by `make plots`.
 
 ## Start-up and calibration
 
