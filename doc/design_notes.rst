@@ -481,8 +481,8 @@ the fastest 1.119 GHz at slow and cold at least, and temperature_hold reads 1.64
 reaches the channel at -40 C with that much to spare at 0.45 V.
 
 The price is speed: the fastest band at ss is 1.032 GHz with wire estimates and 1.067 GHz bare,
-where the plan asks 1.1 GHz after extraction. At the stage's extraction ratio of 0.72 at band 0
-the drawn ring would reach about 0.77 GHz there. This stays listed (``ring_speed``).
+where the plan asks 1.1 GHz after extraction. At the stage's extraction ratio of 0.739 at band 0
+at ss the drawn ring would reach about 0.79 GHz there. This stays listed (``ring_speed``).
 
 Extraction ratio of one stage
 -----------------------------
@@ -492,7 +492,7 @@ from ``analog/vco.spice`` when it runs, so the drawing follows every resize. The
 tap and parking pfets and the plate ties stand in a top row under the vdd rail, the matching nfets
 and the band switches in a bottom row on the ground rail, and the MIM units lie above both rows in
 two rows, one metal3 plate a bit and every top plate on the output through a metal4 bus. The cell is
-48.36 x 19.03 um with the resized ring, and the flattened cell has no error in Magic's drc(full)
+48.36 x 19.03 um with the redesigned ring, and the flattened cell has no error in Magic's drc(full)
 style (the kit's default drc(fast) leaves rules out). ``make stage-ratio`` (CORNER=tt or ss)
 extracts the stage with capacitance only, matches it to the stage-1 devices with netgen, sizes
 included, and times a three-stage ring of extracted stages against a ring of schematic stages
@@ -506,24 +506,25 @@ tap drives 2 fF and an inverter of the output buffer's input size.
      - Ratio at tt
      - Ratio at ss
    * - 0
-     - 0.722
-     - 0.726
+     - 0.736
+     - 0.739
    * - 8
-     - 0.783
-     - 0.784
+     - 0.790
+     - 0.789
    * - 16
-     - 0.824
-     - 0.825
+     - 0.829
+     - 0.827
    * - 31
-     - 0.869
-     - 0.869
+     - 0.871
+     - 0.868
 
-These are from ``make stage-ratio`` on commit 680613b (the resized ring). The first ring's stage
-gave 0.651 and 0.658 at band 0 and 0.846 and 0.858 at band 31. The loss is largest at band 0,
-where the bank is off: the ties hold every off bottom plate at the output, so the plates' own
-capacitance to the substrate and the switches' drains load it. With the extracted capacitors on
-the output net removed the ratio at band 0 reads 0.838, and with those on the plate nets removed
-0.804 (copies of the extraction, tt). Each 2.4 um unit's metal3 plate is drawn 4.26 x 2.8 um for
+These are from ``make stage-ratio`` on the ring of commit e105040, with the layout script as it is
+committed with this table. The stage of candidate R8 (design notes, "Ring over temperature") gave
+0.722 and 0.726 at band 0, and the first ring's stage 0.651 and 0.658 at band 0 and 0.846 and 0.858
+at band 31. The loss is largest at band 0, where the bank is off: the ties hold every off bottom
+plate at the output, so the plates' own capacitance to the substrate and the switches' drains load
+it. On the R8 stage at tt, with the extracted capacitors on the output net removed the ratio at
+band 0 read 0.838, and with those on the plate nets removed 0.804 (copies of the extraction). Each 2.4 um unit's metal3 plate is drawn 4.26 x 2.8 um for
 its via tab, so the bank sets the cell's width.
 
 Design failures

@@ -229,10 +229,10 @@ logic bench itself.
      - The bare fastest band reaches 1.39 GHz at ss, so the drawn ring will likely lose the 1.0 GHz
        channel at ss.
      - Draw and extract one stage first and size the ring from the measured ratio.
-     - One stage is drawn and extracted (``make stage-ratio``): 0.722 and 0.726 of the schematic's
-       speed at band 0 at tt and ss, 0.869 at band 31. The redesigned ring reaches 1.032 GHz at ss
-       with wire estimates and 1.067 GHz bare, about 0.77 GHz at that ratio, short of the 1.1 GHz
-       asked. Open (``ring_speed``, ``layout``).
+     - One stage is drawn and extracted (``make stage-ratio``): 0.736 and 0.739 of the schematic's
+       speed at band 0 at tt and ss, 0.871 and 0.868 at band 31. The redesigned ring reaches 1.032
+       GHz at ss with wire estimates and 1.067 GHz bare, about 0.79 GHz at that ratio, short of the
+       1.1 GHz asked. Open (``ring_speed``, ``layout``).
    * - R3-5
      - major
      - ``win`` closes about one ring period after fb rises, and the logic sampled it after its clock

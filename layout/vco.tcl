@@ -417,6 +417,15 @@ proc place_slots {devices placed floors y_vdd y_vss gap p_options n_options suff
 # Draw one stage with the lower left corner of its rails at (x0, y0). nets maps the stage's
 # own names (vdd vss in out pctl nctl en en_b band0..band4 tap sp sn b0..b4) to the names
 # written on the layout; ports gives the port index of each name made a port, or is empty.
+# a device cell made only to read its extent, deleted once the stage is drawn
+proc probe_cell {devices role options} {
+    set probe [magic::gencell_makecell sky130::[dict get $devices $role model] \
+                   w [dict get $devices $role finger] l [dict get $devices $role l] \
+                   nf [dict get $devices $role nf] {*}$options]
+    lappend ::probes $probe
+    return $probe
+}
+
 proc draw_stage {devices x0 y0 nets ports suffix} {
     set ::stage_names $nets
     set ::stage_ports $ports
@@ -437,10 +446,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     # the top row hangs from the vdd rail, just clear of the bottom row's wells
     set tallest 0.0
     foreach role {sp ip tp kp pl1 pl2 pl3 pl4} {
-        set probe [magic::gencell_makecell sky130::[dict get $devices $role model] \
-                       w [dict get $devices $role finger] l [dict get $devices $role l] \
-                       nf [dict get $devices $role nf] {*}$p_options]
-        lappend ::probes $probe
+        set probe [probe_cell $devices $role $p_options]
         lassign [cellname list property $probe FIXED_BBOX] bx1 by1 bx2 by2
         set well [bounds [cell_rects $probe nwell]]
         set reach [expr {[magic::i2u $by2] - [bottom $well]}]
@@ -451,10 +457,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
         set highest [expr {max($highest, [top [dict get $placed $role well]])}]
     }
     foreach role {tn kn sw0 sw1 sw2 sw3 sw4} {
-        set probe [magic::gencell_makecell sky130::[dict get $devices $role model] \
-                       w [dict get $devices $role finger] l [dict get $devices $role l] \
-                       nf [dict get $devices $role nf] {*}$n_options]
-        lappend ::probes $probe
+        set probe [probe_cell $devices $role $n_options]
         lassign [cellname list property $probe FIXED_BBOX] bx1 by1 bx2 by2
         set well [bounds [cell_rects $probe pwell]]
         set reach [expr {[top $well] - [magic::i2u $by1]}]
