@@ -413,6 +413,11 @@ class RingTable:
     def missing(self, wanted):
         return list(dict.fromkeys(key for key in (self.key(*item) for item in wanted) if key not in self.found))
 
+    def held(self, wanted):
+        """The probes among wanted that the table already holds, by key; nothing is run."""
+        keys = (self.key(*item) for item in wanted)
+        return {key: self.found[key] for key in keys if key in self.found}
+
     def fetch(self, wanted, ratio=20):
         missing = self.missing(wanted)
         if not missing:

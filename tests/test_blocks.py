@@ -483,3 +483,18 @@ def test_band_searches_fetch_extra_settings_with_the_first_round():
         {ratio: result["band"] for ratio, result in found.items()}
     assert extended.batches == plain.batches
     assert extra in extended.found and extra not in plain.found
+
+
+def test_held_returns_stored_probes_and_runs_none(monkeypatch):
+    def no_probe(*args, **kwargs):
+        raise AssertionError("held ran a probe")
+
+    monkeypatch.setattr(blocks, "ring_probe", no_probe)
+    table = blocks.RingTable(None, None, dict(TAPS))
+    table.found[table.key(7, 0.72, 0.72)] = 0.95e9
+    table.found[table.key(7, 1.08, 1.08)] = 1.04e9
+    held = table.held([(7, 0.7200001, 0.7200001), (7, 0.9, 0.9), (8, 0.72, 0.72), (7, 1.08, 1.08)])
+    assert held == {(7, 0.72, 0.72): 0.95e9, (7, 1.08, 1.08): 1.04e9}
+    assert table.held([]) == {}
+    with pytest.raises(KeyError):
+        table(7, 0.9, 0.9)

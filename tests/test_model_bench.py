@@ -85,48 +85,85 @@ def test_curve_steps_go_down_then_up():
     assert model.curve_steps({"low": 0.72, "mid": 0.9, "high": 1.08}) == [0.72, 0.45, 1.08, 1.35]
 
 
-class CurveTable:
-    """Probes of the band search, by band at the mid tap only."""
-
-    taps = {"mid": 0.9, "low": 0.72, "high": 1.08}
-
-    def __init__(self, mids):
-        self.mids = mids
-
-    def missing(self, wanted):
-        return [key for key in wanted if key[0] not in self.mids]
-
-    def tap(self, band, tap):
-        assert tap == "mid"
-        return self.mids[band]
+TAPS = {"mid": 0.900268, "low": 0.720214, "high": 1.08032}
 
 
-def ring_with(monkeypatch, table, band):
-    # ring at 1.0 GHz plus 100 MHz per volt, read 0.2% low wherever the curve run measures it
+def ring_hz(volts):
+    # ring at 1.0 GHz plus 100 MHz per volt
+    return 1.0e9 * (1 + 0.1 * (volts - 0.9))
+
+
+def probed_table(held):
+    """A ring table holding probes of band 7 at the named taps, and band 6 at every tap."""
+    table = model.blocks.RingTable(None, None, TAPS)
+    for band, taps in ((7, held), (6, TAPS)):
+        for tap in taps:
+            table.found[table.key(band, TAPS[tap], TAPS[tap])] = ring_hz(TAPS[tap]) * (1 + 0.001 * band)
+    return table
+
+
+def ring_with(monkeypatch, table, band, offset=-0.002):
+    # the curve run reads the ring 0.2% low, so every value shows whether it was run or held
     asked = []
 
     def curve_run(env, cells, band, points, name):
         asked.append(points)
-        return [None if measure <= 0 else 0.998e9 * (1 + 0.1 * (volts - 0.9)) for volts, _, measure in points]
+        return [None if measure <= 0 else ring_hz(volts) * (1 + offset) for volts, _, measure in points]
+
+    def no_probe(*args, **kwargs):
+        raise AssertionError("the curve ran a probe")
 
     monkeypatch.setattr(model.blocks, "ring_curve_timed", curve_run)
+    monkeypatch.setattr(model.blocks, "ring_probe", no_probe)
     volts, hz = model.ring_curve({}, None, band, table)
     return volts, hz, asked[0]
 
 
-def test_ring_curve_takes_the_mid_tap_from_the_search(monkeypatch):
-    volts, hz, points = ring_with(monkeypatch, CurveTable({7: 1.0e9}), 7)
-    assert points[0][2] == 0 and points[0][1] == model.CURVE_START
-    assert list(volts) == [0.45, 0.72, 0.9, 1.08, 1.35]
-    assert hz[2] == 1.0e9
-    assert hz[0] == pytest.approx(0.998e9 * (1 - 0.045))
+def test_ring_curve_runs_only_the_ends_where_every_tap_is_held(monkeypatch):
+    volts, hz, points = ring_with(monkeypatch, probed_table(TAPS), 7)
+    assert points == [(TAPS["mid"], model.CURVE_START, 0.0), (0.45, *model.CURVE_TIMES["bottom"]),
+                      (1.35, *model.CURVE_TIMES["top"])]
+    assert list(volts) == [0.45, TAPS["low"], TAPS["mid"], TAPS["high"], 1.35]
+    assert list(hz[1:4]) == [ring_hz(TAPS[tap]) * 1.007 for tap in ("low", "mid", "high")]
+    assert hz[0] == pytest.approx(ring_hz(0.45) * 0.998)
+    assert hz[4] == pytest.approx(ring_hz(1.35) * 0.998)
 
 
-def test_ring_curve_measures_the_mid_tap_without_a_probe(monkeypatch):
-    volts, hz, points = ring_with(monkeypatch, CurveTable({6: 1.0e9}), 7)
-    assert points[0][2] > 0
-    assert hz[2] == pytest.approx(0.998e9)
-    assert [point[0] for point in points] == [0.9, 0.72, 0.45, 1.08, 1.35]
+def test_ring_curve_runs_every_point_without_probes(monkeypatch):
+    volts, hz, points = ring_with(monkeypatch, probed_table({}), 7)
+    assert points == [(TAPS["mid"], *model.CURVE_TIMES["mid"]), (TAPS["low"], *model.CURVE_TIMES["low"]),
+                      (0.45, *model.CURVE_TIMES["bottom"]), (TAPS["high"], *model.CURVE_TIMES["high"]),
+                      (1.35, *model.CURVE_TIMES["top"])]
+    assert hz == pytest.approx(ring_hz(volts) * 0.998)
+
+
+@pytest.mark.parametrize("held, run", [
+    ({"mid"}, ["mid", "low", "bottom", "high", "top"]),
+    ({"mid", "low"}, ["mid", "bottom", "high", "top"]),
+    ({"mid", "high"}, ["mid", "low", "bottom", "top"]),
+    ({"low", "high"}, ["mid", "bottom", "top"]),
+])
+def test_ring_curve_runs_the_taps_it_lacks(monkeypatch, held, run):
+    volts, hz, points = ring_with(monkeypatch, probed_table(held), 7)
+    volts_of = model.curve_volts(TAPS)
+    assert [point[0] for point in points] == [volts_of[name] for name in run]
+    # the start is measured only where the mid tap was not probed
+    assert (points[0][2] > 0) == ("mid" not in held)
+    for name in ("mid", "low", "high"):
+        scale = 1.007 if name in held else 0.998
+        assert hz[list(volts).index(volts_of[name])] == pytest.approx(ring_hz(volts_of[name]) * scale)
+
+
+def test_curve_values_missing_a_point_fail():
+    held = {"mid": 1.0e9, "low": 0.98e9, "high": 1.02e9}
+    points = model.curve_run_points(TAPS, held)
+    assert model.curve_values(points, [None, 0.95e9, 1.03e9], held) == [1.0e9, 0.98e9, 0.95e9, 1.02e9, 1.03e9]
+    # a run that reads nothing where it measured must stop the bench, not leave a zero
+    with pytest.raises(SystemExit, match="bottom"):
+        model.curve_values(points, [None, None, 1.03e9], held)
+    # a tap left out of the run must be in the table
+    with pytest.raises(SystemExit, match="low"):
+        model.curve_values(points, [None, 0.95e9, 1.03e9], {"mid": 1.0e9, "high": 1.02e9})
 
 
 def fake_found():
