@@ -35,9 +35,10 @@ SEARCH_WORKERS = 2
 SLOTS = 4
 # settle and measure time of each curve point. the 0.45 V point is reached by a step down and
 # settles several times slower than the others. a tap that the band search or gain measure has
-# probed is read from its table and left out of the run, so 0.45 V is then stepped to from the
-# mid tap and 1.35 V from 0.45 V. the times stay as they are, since those longer steps settle
-# as far in them (within 90 ppm of the old path at tt, ss and both temperature ends)
+# probed is taken from its table and left out of the run, so the run may step from the mid tap
+# straight to 0.45 V and on to 1.35 V. those longer steps settle as far in the same times (within
+# 90 ppm of the values reached by way of the taps, at tt, ss, -40 C and 125 C). note that a
+# probe settles 10 ns after its step, so a shared tap reads up to 130 ppm from a curve's own
 CURVE_TIMES = {"mid": (8e-9, 10e-9), "low": (18e-9, 10e-9), "bottom": (24e-9, 12e-9), "high": (14e-9, 10e-9),
                "top": (12e-9, 10e-9)}
 CURVE_START = 6e-9
