@@ -1,6 +1,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -99,7 +100,7 @@ def write_deck(path, header, netlist, f_ghz, instances, stop_ns, data_name,
         "divider count check",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
-        ".options method=trap",
+        ".options method=trap klu",
         "Vtap vtap 0 {vdd}",
     ]
     vectors = []
@@ -341,11 +342,18 @@ def check_divider(header, netlist, workdir, vdd, fastest=True, duty=0.5):
 
     result = {"counts": counts, "fast": {}, "fast_hz": None, "good_margin_s": margin, "good_changes": changes}
     if fastest:
-        cells = Path(netlist)
-        f_probe = blocks.ring_probe(env, cells, [(FAST_BAND, FAST_CONTROL, FAST_CONTROL)], "fastest_probe")[0]
-        result["fast"], result["fast_hz"] = fastest_run(env, cells, f_probe)
+        result["fast"], result["fast_hz"] = fastest_check(header, netlist, workdir, vdd)
     result["errors"] = miscounted(counts, result["fast"])
     return result
+
+
+def fastest_check(header, netlist, workdir, vdd):
+    """Counts at the ring's fastest setting, from a probe of that setting, and the ring's frequency."""
+    env = {"header": Path(header), "dir": Path(workdir), "vdd": vdd}
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    cells = Path(netlist)
+    f_probe = blocks.ring_probe(env, cells, [(FAST_BAND, FAST_CONTROL, FAST_CONTROL)], "fastest_probe")[0]
+    return fastest_run(env, cells, f_probe)
 
 
 def miscounted(*runs):
@@ -384,10 +392,17 @@ def main():
     except KeyError as missing:
         sys.exit(f"divider_check: {missing} is not set")
     duty = float(os.environ.get("SIGNOFF_REF_DUTY") or 0.5)
+
+    # the 1.0 GHz counts and the fastest setting side by side, two ngspice runs at a time
     try:
-        result = check_divider(header, netlist, workdir, vdd, duty=duty)
+        with ThreadPoolExecutor(2) as pool:
+            counts = pool.submit(check_divider, header, netlist, workdir, vdd, fastest=False, duty=duty)
+            fast = pool.submit(fastest_check, header, netlist, workdir, vdd)
+            result = counts.result()
+            result["fast"], result["fast_hz"] = fast.result()
     except RuntimeError as error:
         sys.exit(f"divider_check: {error}")
+    result["errors"] = miscounted(result["counts"], result["fast"])
     for line in report(result):
         print(line)
     print(f"divider_wall_s = {time.time() - start_wall:.1f}")

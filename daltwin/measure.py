@@ -358,3 +358,37 @@ def start_time(t, v, since, settle, share=0.9, tolerance=0.02):
     if rises.size == 0:
         raise ValueError(f"the signal does not rise through {share:.0%} of its final value after the start")
     return float(rises[-1] - since)
+
+
+def trim_dnl(currents, codes=64):
+    """Differential nonlinearity of every step of a trim staircase in LSB, and the LSB.
+
+    currents holds one current for each code, code 0 first. The LSB is the end-point step
+    (I(codes - 1) - I(0)) / (codes - 1), and step k, from code k to k + 1, reads
+    (I(k + 1) - I(k)) / LSB - 1.
+    """
+    currents = _values(currents, "trim_dnl")
+    if currents.ndim != 1 or currents.size != codes:
+        raise ValueError(f"trim_dnl needs {codes} currents, one for each code, got shape {currents.shape}")
+    if not np.all(np.isfinite(currents)):
+        raise ValueError("trim_dnl: a current is not finite")
+
+    # a staircase that falls end to end would read as linear with a negative LSB
+    lsb = (currents[-1] - currents[0]) / (codes - 1)
+    if not lsb > 0:
+        raise ValueError(f"trim_dnl: the current does not rise from code 0 to code {codes - 1} "
+                         f"({currents[0]:.4g} to {currents[-1]:.4g})")
+    return np.diff(currents) / lsb - 1, float(lsb)
+
+
+def worst_dnl(curves, codes=64):
+    """Name, step and signed DNL of the largest magnitude over named staircases (name -> currents)."""
+    if not curves:
+        raise ValueError("worst_dnl: no curves")
+    found = None
+    for name, currents in curves.items():
+        dnl, _ = trim_dnl(currents, codes)
+        step = int(np.argmax(np.abs(dnl)))
+        if found is None or abs(dnl[step]) > abs(found[2]):
+            found = (name, step, float(dnl[step]))
+    return found

@@ -22,10 +22,12 @@ from daltwin.measure import (
     spur_dbc,
     start_time,
     static_phase_error,
+    trim_dnl,
     wander,
     window_charges,
     window_mean,
     worst,
+    worst_dnl,
 )
 
 # rc_step.txt is ngspice wrdata (numdgt=12) of a 0 to 1.8 V pulse with 1 ns delay,
@@ -566,3 +568,92 @@ def test_start_time_bad_input():
         start_time(t, v, 2.8e-6, 500e-9)
     with pytest.raises(ValueError):
         start_time(t, v, 100e-9, 0)
+
+
+def staircase(weights=(1, 2, 4, 8, 16, 32), unit=1e-6, offset=0.0):
+    # unit leg always on, one leg of weights[bit] units for each trim bit
+    codes = np.arange(64)
+    legs = sum(weight * ((codes >> bit) & 1) for bit, weight in enumerate(weights))
+    return offset + unit * (1 + legs)
+
+
+def test_dnl_of_a_linear_staircase():
+    dnl, lsb = trim_dnl(staircase(offset=5e-6))
+    assert lsb == pytest.approx(1e-6, rel=1e-12)
+    assert dnl.size == 63
+    assert np.max(np.abs(dnl)) < 1e-9
+
+
+@pytest.mark.parametrize("shift, at_step, elsewhere", [(0.63, 1.63 / 1.01 - 1, 1 / 1.01 - 1),
+                                                       (-0.63, 0.37 / 0.99 - 1, 1 / 0.99 - 1)])
+def test_dnl_of_a_shifted_top_half(shift, at_step, elsewhere):
+    currents = staircase() + shift * 1e-6 * (np.arange(64) >= 32)
+    dnl, lsb = trim_dnl(currents)
+    assert lsb == pytest.approx((1 + shift / 63) * 1e-6, rel=1e-12)
+    assert dnl[31] == pytest.approx(at_step, rel=1e-9)
+    assert np.delete(dnl, 31) == pytest.approx(elsewhere, rel=1e-9)
+    assert worst_dnl({"up": currents}) == ("up", 31, pytest.approx(at_step, rel=1e-9))
+
+
+def test_dnl_of_a_doubled_step():
+    currents = staircase() + 1e-6 * (np.arange(64) >= 32)
+    dnl, lsb = trim_dnl(currents)
+    assert lsb == pytest.approx(64 / 63 * 1e-6, rel=1e-12)
+    assert dnl[31] == pytest.approx(126 / 64 - 1, rel=1e-9)
+    assert dnl[30] == pytest.approx(63 / 64 - 1, rel=1e-9)
+
+
+def test_dnl_of_bit4_following_bit3():
+    codes = np.arange(64)
+    bit3 = (codes >> 3) & 1
+    currents = 1e-6 * (1 + (codes & 0b101111) + 16 * bit3)
+    dnl, lsb = trim_dnl(currents)
+    assert lsb == pytest.approx(1e-6, rel=1e-12)
+    assert dnl[7] == pytest.approx(16, rel=1e-9)
+    assert dnl[15] == pytest.approx(-32, rel=1e-9)
+    assert worst_dnl({"dual_a_dn": currents}) == ("dual_a_dn", 15, pytest.approx(-32, rel=1e-9))
+
+
+def test_dnl_of_a_step_that_falls():
+    currents = staircase() - 1.5e-6 * (np.arange(64) >= 20)
+    dnl, lsb = trim_dnl(currents)
+    assert lsb == pytest.approx(61.5 / 63 * 1e-6, rel=1e-12)
+    assert dnl[19] == pytest.approx(-0.5 * 63 / 61.5 - 1, rel=1e-9)
+    assert dnl[19] < -1
+    assert worst_dnl({"up": currents})[1] == 19
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_dnl_in_both_orders(order):
+    small = staircase()
+    small[10] += 0.3e-6
+    large = staircase()
+    large[41] -= 0.6e-6
+    curves = {"a": small, "b": large}
+    assert worst_dnl({name: curves[name] for name in order}) == ("b", 40, pytest.approx(-0.6, rel=1e-9))
+
+
+def test_dnl_bad_input():
+    good = staircase()
+    with pytest.raises(ValueError):
+        trim_dnl(good[:63])
+    with pytest.raises(ValueError):
+        trim_dnl(np.append(good, good[-1] + 1e-6))
+    with pytest.raises(ValueError):
+        trim_dnl(good[::-1])
+    with pytest.raises(ValueError):
+        trim_dnl(-good)
+    with pytest.raises(ValueError):
+        trim_dnl(np.full(64, 1e-6))
+    with pytest.raises(ValueError):
+        trim_dnl(np.where(np.arange(64) == 9, np.nan, good))
+    with pytest.raises(ValueError):
+        trim_dnl(np.where(np.arange(64) == 9, np.inf, good))
+    with pytest.raises(ValueError):
+        trim_dnl(good.reshape(8, 8))
+    with pytest.raises(ValueError):
+        trim_dnl(["1e-6"] * 63 + ["high"])
+    with pytest.raises(ValueError):
+        worst_dnl({})
+    with pytest.raises(ValueError):
+        worst_dnl({"up": good, "dn": good[:-1]})
