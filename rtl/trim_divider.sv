@@ -23,16 +23,16 @@ module trim_divider #(
 
   logic [Wide-1:0] numerator;
   logic [Wide-1:0] doubled;
-  logic [Wide-1:0] shifted;
   logic            take;
   logic [6:0]      quotient_next;
 
   assign numerator     = Wide'(2 * K) + Wide'(difference[Width-1:0]);
   assign doubled       = Wide'(difference[Width-1:0]) << 1;
-  assign shifted       = divisor << bit_index;
-  assign take          = remainder >= shifted;
-  assign quotient_next = quotient | (7'(take) << bit_index);
+  assign take          = remainder >= divisor;
+  assign quotient_next = {quotient[5:0], take};
 
+  // divisor holds 2 D aligned to the quotient bit under trial, and moves right one place a
+  // cycle, so that no variable shift sits in front of the compare
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy      <= 1'b0;
@@ -54,13 +54,14 @@ module trim_divider #(
           busy      <= 1'b1;
           bit_index <= 3'd6;
           remainder <= numerator;
-          divisor   <= doubled;
+          divisor   <= doubled << 6;
           quotient  <= '0;
         end
       end else if (busy) begin
         if (take) begin
-          remainder <= remainder - shifted;
+          remainder <= remainder - divisor;
         end
+        divisor  <= divisor >> 1;
         quotient <= quotient_next;
         if (bit_index == 3'd0) begin
           busy <= 1'b0;
