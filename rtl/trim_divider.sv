@@ -19,7 +19,7 @@ module trim_divider #(
   logic [2:0]      bit_index;
   logic [Wide-1:0] remainder;
   logic [Wide-1:0] divisor;
-  logic [6:0]      quotient;
+  logic [5:0]      quotient;
 
   logic [Wide-1:0] numerator;
   logic [Wide-1:0] doubled;
@@ -29,7 +29,7 @@ module trim_divider #(
   assign numerator     = Wide'(2 * K) + Wide'(difference[Width-1:0]);
   assign doubled       = Wide'(difference[Width-1:0]) << 1;
   assign take          = remainder >= divisor;
-  assign quotient_next = {quotient[5:0], take};
+  assign quotient_next = {quotient, take};
 
   // divisor holds 2 D aligned to the quotient bit under trial, and moves right one place a
   // cycle, so that no variable shift sits in front of the compare
@@ -62,7 +62,7 @@ module trim_divider #(
           remainder <= remainder - divisor;
         end
         divisor  <= divisor >> 1;
-        quotient <= quotient_next;
+        quotient <= quotient_next[5:0];
         if (bit_index == 3'd0) begin
           busy <= 1'b0;
           done <= 1'b1;
