@@ -9,13 +9,16 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SDC_FILE = $(PROJECT_ROOT)/flow/daltwin_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
+# The kit's adder cells chain their carries at about 0.9 ns a bit at slow, which put the lock
+# detector's slip count within 4 ns of the ref_clk period. Without them ABC builds the adders.
+export ADDER_MAP_FILE :=
 
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# hold is repaired on estimated wires, so it keeps 0.1 ns for the routed ones
 export HOLD_SLACK_MARGIN = 0.1
 
 export NUM_CORES = 2

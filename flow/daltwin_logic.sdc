@@ -1,7 +1,8 @@
 current_design daltwin_logic
 
 # clocks
-# The flow takes synthesis's delay target from the text of the first clock's period, so it stays a literal.
+# The flow reads synthesis's delay target from the text of the first clock's period, so that
+# period stays a literal.
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 
 # The ring's fastest setting (band 0, both controls at 1.35 V) ran at 1.67 GHz at ff in the
@@ -16,8 +17,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # gray count into ref_clk
-# The bits must arrive within one fb_clk period of each other so that the synchroniser never
-# sees two of them move. The path is asynchronous, so it has no hold check.
+# Each bit's path is held to one fb_clk period, so bits launched on different fb_clk edges
+# never reach the synchroniser together. The clocks are asynchronous, so there is no hold check.
 set gray_capture [get_cells {crossing.first*}]
 if {[llength $gray_capture] != 12} {
   error "gray capture: [llength $gray_capture] registers named crossing.first, expected 12"
@@ -36,10 +37,12 @@ set_output_delay -max $bus_budget -clock ref_clk [get_ports bus_rdata*]
 set_output_delay -min 0 -clock ref_clk [get_ports bus_rdata*]
 
 # good
-# div re-latches good on the reference's falling edge, and the lock detector samples it on the
-# next rising edge of ref_clk. The divider check of the CI run of commit 009dc69 puts its changes
-# 9.53 to 9.65 ns before that edge at ss to ff and duty 50.5%, that is 10.35 to 10.47 ns after
-# the rising edge before. At duty 49.5% the falling edge and good come 0.2 ns earlier.
+# div re-latches good on the reference's falling edge, and the lock detector samples it on
+# ref_clk's rising edge. The divider check of the CI run of commit 009dc69 (good_margin_ns, duty
+# 50.5%) finds the nearest rising edge 9.53 to 9.65 ns from a change at ss to ff. The change
+# follows the falling edge at 10.1 ns, so that edge is the next one, and good changes 10.35 to
+# 10.47 ns after the edge that starts the cycle. At duty 49.5% the falling edge comes 0.2 ns
+# earlier, and good with it.
 set_input_delay -max 10.5 -clock ref_clk [get_ports good]
 set_input_delay -min 10.1 -clock ref_clk [get_ports good]
 
