@@ -5,7 +5,7 @@ CORNER ?= tt
 
 PYTHON ?= python3
 
-.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence loop-settle blocks plots stage-ratio osc-crossings
+.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence loop-settle blocks plots stage-ratio osc-crossings flow
 
 # python packages that the benches and tests import
 setup:
@@ -29,6 +29,10 @@ signoff:
 # control logic: cocotb bench around the loop model, and the Icarus reset test
 logic: setup
 	$(PYTHON) benches/logic.py
+
+# control logic through the stock OpenROAD flow, timed at the slow and fast corners (build/flow)
+flow: setup
+	$(PYTHON) benches/flow.py
 
 # loop model on the nominal parameter file, with the enable and mode-switch sweeps
 model:
