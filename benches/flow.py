@@ -20,7 +20,7 @@ PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
 DELAYS = {"max": "setup", "min": "hold"}
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
-# the margin that the trim divider was reworked for, a fifth of the reference period
+# a fifth of the reference period, the margin that ref_clk's paths keep at slow
 REF_CLK_MARGIN_NS = 4.0
 ROUTE_METRIC = "detailedroute__route__drc_errors"
 DESIGN_METRICS = ("finish__design__instance__count__stdcell",
