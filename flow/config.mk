@@ -9,8 +9,8 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SDC_FILE = $(PROJECT_ROOT)/flow/daltwin_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
-# The kit's adder cells chain their carries at about 0.9 ns a bit at slow, which put the lock
-# detector's slip count within 4 ns of the ref_clk period. Without them ABC builds the adders.
+# The kit's adder cells chain their carries at about 0.9 ns a bit at slow, and with them the
+# band choice's path kept less than a fifth of ref_clk's period. ABC builds the adders instead.
 export ADDER_MAP_FILE :=
 
 export CORNERS = slow fast
