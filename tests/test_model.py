@@ -22,9 +22,9 @@ from daltwin.model import (
     trimmed,
 )
 from daltwin.model.__main__ import main
-from daltwin.model.analysis import classify
+from daltwin.model.analysis import classify, enable_states
 from daltwin.model.loop import Network
-from daltwin.model.params import params_from
+from daltwin.model.params import Curve, params_from
 from daltwin.model.plant import Plant, ring_bands
 from daltwin.model.simulate import set_mode, started
 from daltwin.model.sequence import Sequencer
@@ -63,6 +63,19 @@ def test_curves_file_follows_its_formulas():
         for v, up, dn in zip(curved.pump_v, getattr(curved, f"pump_up_{key}"), getattr(curved, f"pump_dn_{key}")):
             assert up == pytest.approx(current * min(1, (1.8 - v) / 0.3), abs=1e-9)
             assert dn == pytest.approx(current * min(1, v / 0.3), abs=1e-9)
+
+
+def test_curve_reads_an_array_as_single_points():
+    curved = load_params(CURVES)
+    curve = Curve(curved.ring_v, curved.ring_hz)
+    points = np.array([0.1, 0.3, 0.35, 0.9, 1.04, 1.5, 1.7])
+    values, slopes = curve.value_slope(points)
+    assert values.tolist() == pytest.approx([curve.value_slope(v)[0] for v in points.tolist()], rel=1e-15)
+    assert slopes.tolist() == pytest.approx([curve.value_slope(v)[1] for v in points.tolist()], rel=1e-14)
+    assert values[[0, 1, 3, 5, 6]].tolist() == [curved.ring_hz[0], curved.ring_hz[0], 1.02e9, curved.ring_hz[-1],
+                                                curved.ring_hz[-1]]
+    assert slopes[[0, 1, 5, 6]].tolist() == [0.0] * 4
+    assert slopes[3] == pytest.approx(1.02e9 * 0.25, rel=1e-3)
 
 
 def test_missing_file_fails(tmp_path):
@@ -404,6 +417,17 @@ def test_enable_sweep_finds_the_half_period_lock(nominal):
     # detectors enabled at once, without the retime, fall into it for part of the phases
     sweep = enable_sweep(dataclasses.replace(nominal, retime="none"), "dual", phases=24)
     assert 0 < sweep["half_period"] == sweep["false_locks"] < 24
+
+
+@pytest.mark.parametrize("case, phases, cycles", [("nominal_no_retime", 12, 400), ("curves", 4, 100)])
+def test_enable_sweep_lanes_match_single_loops(nominal, case, phases, cycles):
+    # every phase run alone ends as its lane does, in its own place in the sweep
+    params = dataclasses.replace(nominal, retime="none") if case == "nominal_no_retime" else load_params(CURVES)
+    releases = np.arange(phases) / phases * params.period
+    states = enable_states(params, "dual", releases, cycles=cycles)
+    assert states == [enable_states(params, "dual", release, cycles=cycles) for release in releases.tolist()]
+    if case == "nominal_no_retime":
+        assert {"locked", "half_period"} <= set(states)
 
 
 def test_mode_switch_holds_lock(nominal):

@@ -276,26 +276,36 @@ def classify(params, errors, fb_counts=None):
 def enable_sweep(params, mode=None, phases=96, offset_s=5e-9, cycles=400, tail=20):
     """Enable the detectors at phases spread over a period with fb offset_s late; count false locks."""
     mode = mode or params.mode
-    v_lock, _ = lock_point(params)
-    states = []
-    for k in range(phases):
-        loop = engine(params)
-        loop.ring = ring(params)
-        loop.start(0.0, (v_lock,) * 3, 0.0, params.n)
-        loop.preset = True
-        loop.v_tap = v_lock
-        loop.pump_a, loop.pump_b = pumps(params, mode)
-        loop.run(0.0, inclusive=True)
-        loop.place_fb(offset_s)
-
-        loop.run(k / phases * params.period)
-        loop.preset = False
-        set_mode(loop, params, mode)
-        loop.run((cycles + 1) * params.period)
-        errors = nearest(loop.ref_rises[-tail - 1:-1], loop.fb_rises)
-        states.append(classify(params, errors))
+    states = enable_states(params, mode, np.arange(phases) / phases * params.period, offset_s, cycles, tail)
     return {"false_locks": sum(state != "locked" for state in states),
             "half_period": sum(state == "half_period" for state in states), "states": states}
+
+
+def enable_states(params, mode, releases, offset_s=5e-9, cycles=400, tail=20):
+    """Final state of the loop with preset released and the detectors enabled at each time of releases.
+
+    The ring starts on target with fb offset_s late and preset held. An array of times runs as
+    lanes of one loop, and a single time as a single loop.
+    """
+    v_lock, _ = lock_point(params)
+    lanes = None if np.ndim(releases) == 0 else len(releases)
+    loop = engine(params, lanes=lanes)
+    loop.ring = ring(params)
+    loop.start(0.0, (v_lock,) * 3, 0.0, params.n)
+    loop.preset = True
+    loop.v_tap = v_lock
+    loop.pump_a, loop.pump_b = pumps(params, mode)
+    loop.run(0.0, inclusive=True)
+    loop.place_fb(offset_s)
+
+    loop.run(releases)
+    loop.preset = False
+    set_mode(loop, params, mode)
+    loop.run((cycles + 1) * params.period)
+    if lanes is None:
+        return classify(params, nearest(loop.ref_rises[-tail - 1:-1], loop.fb_rises))
+    return [classify(params, nearest(rises[-tail - 1:-1], fb_rises))
+            for rises, fb_rises in zip(loop.ref_rises, loop.fb_rises)]
 
 
 def mode_switch(params, phases=24, settle_cycles=400, after_cycles=300, tail=20):

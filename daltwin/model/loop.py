@@ -3,6 +3,10 @@ import math
 import numpy as np
 
 SMALL = 1e-5
+NONE = math.inf
+
+# event kinds, in the order that breaks a tie between events at one time
+RISE, FALL, FB, FBB, RESET_A, ARM_A, RESET_B, ARM_B, STEP, STOP = range(10)
 
 
 class Network:
@@ -40,7 +44,10 @@ class Network:
         return [float(-value) for value in mu], to_modal, drive, from_modal, g_preset
 
     def step(self, x, i_a, i_b, preset, v_tap, h):
-        """Node voltages after h, and the integrals of va and vb over it."""
+        """Node voltages after h, and the integrals of va and vb over it.
+
+        h and each node voltage and current may be one number or an array with one entry a lane.
+        """
         rates, to_modal, drive, from_modal, g_preset = self.modes[preset]
         b = (i_a + g_preset * v_tap, i_b + g_preset * v_tap, g_preset * v_tap)
         z1 = [0.0, 0.0, 0.0]
@@ -63,13 +70,29 @@ class Network:
 
 
 def _phi(rate, h):
-    # exp(rate h), its integral and its double integral, by series near rate h = 0
+    # exp(rate h), its integral and its double integral, by series near rate h = 0. the mode
+    # that does not decay takes the series' values at once
+    if rate == 0.0:
+        return 1.0, h, h * h * 0.5
     x = rate * h
-    if abs(x) < SMALL:
-        return 1 + x + 0.5 * x * x, h * (1 + x / 2 + x * x / 6), h * h * (0.5 + x / 6 + x * x / 24)
-    e = math.exp(x)
+    if not isinstance(x, np.ndarray):
+        if abs(x) < SMALL:
+            return _series(x, h)
+        e = math.exp(x)
+        phi1 = (e - 1) / rate
+        return e, phi1, (phi1 - h) / rate
+
+    e = np.exp(x)
     phi1 = (e - 1) / rate
-    return e, phi1, (phi1 - h) / rate
+    phi2 = (phi1 - h) / rate
+    near = np.abs(x) < SMALL
+    if np.count_nonzero(near):
+        return tuple(np.where(near, series, exact) for series, exact in zip(_series(x, h), (e, phi1, phi2)))
+    return e, phi1, phi2
+
+
+def _series(x, h):
+    return 1 + x + 0.5 * x * x, h * (1 + x / 2 + x * x / 6), h * h * (0.5 + x / 6 + x * x / 24)
 
 
 class LinearRing:
@@ -98,8 +121,11 @@ class CurveRing:
         self.scale = scale
 
     def rate(self, va, vb):
-        fa, ka = self.curve.value_slope(va)
-        fb, kb = self.curve.value_slope(vb)
+        if isinstance(va, np.ndarray):
+            values, slopes = self.curve.value_slope(np.concatenate((va, vb)))
+            fa, fb, ka, kb = values[:va.size], values[va.size:], slopes[:va.size], slopes[va.size:]
+        else:
+            (fa, ka), (fb, kb) = self.curve.value_slope(va), self.curve.value_slope(vb)
         half = 0.5 * self.scale
         return half * (fa + fb), half * ka, half * kb
 
@@ -134,31 +160,136 @@ class CurvePump:
 OFF = Pump(0.0, 0.0)
 
 
+class Single:
+    """Operations on a single loop, whose values are Python numbers.
+
+    A single loop is not held in one-lane arrays, since a NumPy call costs more than most of a
+    segment's arithmetic in Python numbers.
+    """
+
+    @staticmethod
+    def full(value):
+        return value
+
+    @staticmethod
+    def where(condition, a, b):
+        return a if condition else b
+
+    @staticmethod
+    def inverse(condition):
+        return not condition
+
+    any = all = staticmethod(bool)
+    maximum = staticmethod(max)
+    minimum = staticmethod(min)
+    floor = staticmethod(math.floor)
+
+    @staticmethod
+    def records():
+        return []
+
+    @staticmethod
+    def record(records, lanes, value):
+        if lanes:
+            records.append(value)
+
+    @staticmethod
+    def earliest(times):
+        when, kind = times[0], 0
+        for index in range(1, len(times)):
+            if times[index] < when:
+                when, kind = times[index], index
+        return when, kind
+
+    @staticmethod
+    def kinds(kind, active):
+        return (kind,) if active else ()
+
+
+class Lanes:
+    """Operations on lanes of loops, whose values are arrays with one entry a lane."""
+
+    where = staticmethod(np.where)
+    inverse = staticmethod(np.logical_not)
+    maximum = staticmethod(np.maximum)
+    minimum = staticmethod(np.minimum)
+
+    def __init__(self, lanes):
+        self.lanes = lanes
+        self.rows = np.arange(lanes)
+
+    def full(self, value):
+        return np.full(self.lanes, value)
+
+    @staticmethod
+    def any(condition):
+        return np.count_nonzero(condition) > 0
+
+    @staticmethod
+    def all(condition):
+        return np.count_nonzero(condition) == np.size(condition)
+
+    @staticmethod
+    def floor(value):
+        return np.floor(value).astype(np.int64)
+
+    def records(self):
+        return [[] for _ in range(self.lanes)]
+
+    @staticmethod
+    def record(records, lanes, value):
+        rows = lanes.nonzero()[0]
+        if isinstance(value, tuple):
+            for row, entry in zip(rows.tolist(), np.stack(value, axis=1)[rows].tolist()):
+                records[row].append(tuple(entry))
+        else:
+            for row, entry in zip(rows.tolist(), value[rows].tolist()):
+                records[row].append(entry)
+
+    def earliest(self, times):
+        table = np.stack(times, axis=1)
+        kind = table.argmin(axis=1)
+        return table[self.rows, kind], kind
+
+    @staticmethod
+    def kinds(kind, active):
+        return np.bincount(kind[active], minlength=STEP).nonzero()[0].tolist()
+
+
 class Detector:
-    __slots__ = ("name", "request", "armed", "arm_at", "up", "dn", "reset_end")
+    """Tri-state detector; a time of NONE is no pending reset or arming."""
 
-    def __init__(self, name):
+    def __init__(self, name, kit):
         self.name = name
-        self.request = False
-        self.clear()
+        self.kit = kit
+        self.request = kit.full(False)
+        self.armed = kit.full(False)
+        self.up = kit.full(False)
+        self.dn = kit.full(False)
+        self.arm_at = kit.full(NONE)
+        self.reset_end = kit.full(NONE)
 
-    def clear(self):
-        self.armed = False
-        self.arm_at = None
-        self.up = False
-        self.dn = False
-        self.reset_end = None
+    def clear(self, lanes=True):
+        where = self.kit.where
+        self.armed = where(lanes, False, self.armed)
+        self.arm_at = where(lanes, NONE, self.arm_at)
+        self.up = where(lanes, False, self.up)
+        self.dn = where(lanes, False, self.dn)
+        self.reset_end = where(lanes, NONE, self.reset_end)
 
 
 class Loop:
     """Event-driven loop: reference, two tri-state detectors and pumps, filter, ring, divider.
 
     The caller sets the controls (requests, pumps, preset, ring, ratio) between calls of run().
-    Reference rising edges fall on whole periods from time 0.
+    Reference rising edges fall on whole periods from time 0. With lanes, the loop is that many
+    loops of one design that advance together, and every value of a loop's own (its time,
+    nodes, ring phase and detector state) holds one entry a lane. Each lane runs the steps it
+    would run alone, while the controls are common to every lane.
     """
 
     def __init__(self, network, period, duty=0.5, reset_width=0.0, div_delay=0.0, skew=0.0,
-                 retime="fall", retime_delay=100e-12, max_step=1e-9, record_edges=False):
+                 retime="fall", retime_delay=100e-12, max_step=1e-9, record_edges=False, lanes=None):
         self.network = network
         self.period = period
         self.duty = duty
@@ -169,55 +300,64 @@ class Loop:
         self.retime_delay = retime_delay
         self.max_step = max_step
         self.record_edges = record_edges
+        self.kit = kit = Single() if lanes is None else Lanes(lanes)
+        self.lanes = lanes
 
-        self.t = 0.0
-        self.x = (0.0, 0.0, 0.0)
+        self.t = kit.full(0.0)
+        self.x = (kit.full(0.0), kit.full(0.0), kit.full(0.0))
         self.ring = None
         self.ring_on = True
         self.n = 20
-        self.phase = 0.0
-        self.half_done = False
-        self.next_edge = 1
+        self.phase = kit.full(0.0)
+        self.half_done = kit.full(False)
+        self.next_edge = kit.full(1)
         self.pump_a = None
         self.pump_b = None
-        self.b_off = False
-        self.b_enabled_at = None
+        self.b_off = kit.full(False)
+        self.b_enabled_at = kit.full(-NONE)
         self.b_start = (0.0, 0.0)
         self.preset = False
         self.v_tap = 0.0
-        self.a = Detector("a")
-        self.b = Detector("b")
-        self.pending = []
-        self.next_rise = 0
-        self.next_fall = 0
+        self.a = Detector("a", kit)
+        self.b = Detector("b", kit)
+        self.next_rise = kit.full(0)
+        self.next_fall = kit.full(0)
 
-        self.ref_rises = []
-        self.samples = []
-        self.fb_rises = []
-        self.fb_rates = []
-        self.fbb_rises = []
-        self.out_edges = []
+        # fb and fb_b in the divider's delay, with the ring's rate at the edge that raised them
+        self.fb_at = kit.full(NONE)
+        self.fb_rate = kit.full(0.0)
+        self.fbb_at = kit.full(NONE)
+        self.fbb_rate = kit.full(0.0)
+
+        self.ref_rises = kit.records()
+        self.samples = kit.records()
+        self.fb_rises = kit.records()
+        self.fb_rates = kit.records()
+        self.fbb_rises = kit.records()
+        self.out_edges = kit.records()
 
     # controls
 
     def start(self, t, x, phase, n):
-        self.t = t
-        self.x = tuple(x)
+        kit = self.kit
+        self.t = kit.full(t)
+        self.x = tuple(kit.full(value) for value in x)
         self.n = n
-        self.phase = phase % n
+        self.phase = kit.full(phase % n)
         self.half_done = self.phase >= n / 2
-        self.next_edge = math.floor(self.phase) + 1
-        self.next_rise = math.ceil(t / self.period - 1e-12)
-        self.next_fall = math.ceil(t / self.period - self.duty - 1e-12)
+        self.next_edge = kit.floor(self.phase) + 1
+        self.next_rise = kit.full(math.ceil(t / self.period - 1e-12))
+        self.next_fall = kit.full(math.ceil(t / self.period - self.duty - 1e-12))
 
-    def request(self, detector, value):
-        if value == detector.request:
+    def request(self, detector, value, lanes=True):
+        changed = lanes & (detector.request != value)
+        if not self.kit.any(changed):
             return
-        detector.request = value
+        detector.request = self.kit.where(changed, value, detector.request)
         if not value:
-            detector.clear()
+            detector.clear(changed)
         elif self.retime == "none":
-            detector.armed = True
+            detector.armed = detector.armed | changed
 
     def set_ratio(self, n):
         if n == self.n:
@@ -225,14 +365,14 @@ class Loop:
         self.n = n
         self.phase %= n
         self.half_done = self.phase >= n / 2
-        self.next_edge = math.floor(self.phase) + 1
+        self.next_edge = self.kit.floor(self.phase) + 1
 
     def place_fb(self, error):
         """Set the ring phase so that the next fb rise lands error after the next reference rise."""
         self.phase = self.phase_at_fb(error)
         self.half_done = self.phase >= self.n / 2
-        self.next_edge = math.floor(self.phase) + 1
-        self.pending = []
+        self.next_edge = self.kit.floor(self.phase) + 1
+        self.fb_at = self.fbb_at = self.kit.full(NONE)
 
     def phase_at_fb(self, error):
         """Ring phase now that puts the next fb rise at error after the next reference rise."""
@@ -244,77 +384,114 @@ class Loop:
     # event loop
 
     def run(self, t_stop, inclusive=False):
-        """Advance to t_stop; events at exactly t_stop are handled only when inclusive."""
+        """Advance to t_stop, which may hold one time a lane; events at exactly t_stop are handled only when inclusive.
+
+        Every pass takes each lane one segment on, to its own next event. A lane whose ring
+        would pass its next threshold within the segment stays where it is, and its following
+        passes each try one step of Newton's method for the crossing instead.
+        """
+        kit = self.kit
+        where, inverse, any_ = kit.where, kit.inverse, kit.any
+        running = kit.full(True)
+        solving = kit.full(False)
+        trial = kit.full(0.0)
+        tries = kit.full(0)
         while True:
-            when, kind = self._next_event(t_stop, inclusive)
-            h = when - self.t
-            if h > self.max_step and self._split():
-                h = self.max_step
-                kind = "step"
-            if h < 0:
-                h = 0.0
-
-            i_a, i_b = self._currents()
-            if self.ring_on:
-                f0, ka, kb = self.ring.rate(self.x[0], self.x[1])
+            searching = any_(solving)
+            if searching and kit.all(solving):
+                # a lane in its search has not moved, so its segment is the one of the last pass
+                step = trial
             else:
-                f0 = ka = kb = 0.0
-            x1, area_a, area_b = self.network.step(self.x, i_a, i_b, self.preset, self.v_tap, h)
-            advance = f0 * h + ka * (area_a - self.x[0] * h) + kb * (area_b - self.x[1] * h)
+                when, kind = self._next_event(t_stop, inclusive)
+                h = kit.maximum(when - self.t, 0.0)
+                split = (h > self.max_step) & self._split()
+                if any_(split):
+                    h = where(split, self.max_step, h)
+                    kind = where(split, STEP, kind)
+                step = where(solving, trial, h) if searching else h
+                i_a, i_b = self._currents()
+                if self.ring_on:
+                    f0, ka, kb = self.ring.rate(self.x[0], self.x[1])
+                else:
+                    f0 = ka = kb = 0.0
+                threshold = self._threshold()
+                target = threshold - self.phase
 
-            threshold = self._threshold()
-            if self.ring_on and self.phase + advance >= threshold:
-                h = self._crossing(threshold - self.phase, h, i_a, i_b, f0, ka, kb)
-                x1, _, _ = self.network.step(self.x, i_a, i_b, self.preset, self.v_tap, h)
-                rate = f0 + ka * (x1[0] - self.x[0]) + kb * (x1[1] - self.x[1])
-                self.t += h
+            va, vb, _ = self.x
+            x1, area_a, area_b = self.network.step(self.x, i_a, i_b, self.preset, self.v_tap, step)
+            advance = f0 * step + ka * (area_a - va * step) + kb * (area_b - vb * step)
+            phase = self.phase + advance
+
+            # newton on the closed-form phase, which rises monotonically. a lane keeps its step
+            # once it is within tolerance, so that it takes the steps it would take alone
+            landed = False
+            if searching:
+                rate = f0 + ka * (x1[0] - va) + kb * (x1[1] - vb)
+                miss = advance - target
+                landed = solving & (abs(miss) < 1e-10 * kit.maximum(target, 1.0))
+                solving = solving & inverse(landed)
+                trial = where(solving, kit.minimum(kit.maximum(step - miss / rate, 0.0), h), trial)
+                tries = where(solving, tries + 1, tries)
+                if any_(tries >= 30):
+                    raise RuntimeError(f"ring crossing did not converge at t = {self.t}")
+            crossing = running & (phase >= threshold) if self.ring_on else False
+            if searching:
+                crossing = crossing & inverse(solving | landed)
+            if any_(crossing):
+                trial = where(crossing, kit.minimum(kit.maximum(target / f0, 0.0), h), trial)
+                tries = where(crossing, 0, tries)
+                solving = solving | crossing
+
+            moved = running & inverse(solving | landed)
+            if kit.all(moved):
+                self.t = self.t + step
                 self.x = x1
-                self.phase = threshold
-                self._ring_event(threshold, rate)
+                self.phase = phase
+            elif any_(moved | landed):
+                going = moved | landed
+                self.t = where(going, self.t + step, self.t)
+                self.x = tuple(where(going, new, old) for new, old in zip(x1, self.x))
+                self.phase = where(landed, threshold, where(moved, phase, self.phase))
+                if any_(landed):
+                    self._ring_event(landed, threshold, rate)
+            else:
                 continue
 
-            self.t += h
-            self.x = x1
-            self.phase += advance
-            if kind == "stop":
-                return
-            self._handle(kind)
+            self._handle(kind, moved & (kind < STEP))
+            stopped = moved & (kind == STOP)
+            if any_(stopped):
+                running = running & inverse(stopped)
+                if not any_(running):
+                    return
 
     def _split(self):
         if self.ring is not None and not self.ring.linear:
             return True
-        return (not self.pump_a.constant and (self.a.up or self.a.dn)) or (
-            not self.pump_b.constant and (self.b.up or self.b.dn))
+        split = False
+        if not self.pump_a.constant:
+            split = self.a.up | self.a.dn
+        if not self.pump_b.constant:
+            split = split | self.b.up | self.b.dn
+        return split
 
     def _next_event(self, t_stop, inclusive):
-        when, kind = math.inf, "stop"
-        rise = self.next_rise * self.period
-        if rise < when:
-            when, kind = rise, "rise"
-        fall = (self.next_fall + self.duty) * self.period
-        if fall < when:
-            when, kind = fall, "fall"
-        if self.pending and self.pending[0][0] < when:
-            when, kind = self.pending[0][0], "divider"
-        for detector in (self.a, self.b):
-            if detector.reset_end is not None and detector.reset_end < when:
-                when, kind = detector.reset_end, "reset_" + detector.name
-            if detector.arm_at is not None and detector.arm_at < when:
-                when, kind = detector.arm_at, "arm_" + detector.name
-        if when > t_stop or (when == t_stop and not inclusive):
-            return t_stop, "stop"
-        return when, kind
+        a, b = self.a, self.b
+        when, kind = self.kit.earliest((self.next_rise * self.period, (self.next_fall + self.duty) * self.period,
+                                        self.fb_at, self.fbb_at, a.reset_end, a.arm_at, b.reset_end, b.arm_at))
+        stop = when > t_stop if inclusive else when >= t_stop
+        return self.kit.where(stop, t_stop, when), self.kit.where(stop, STOP, kind)
 
     def _currents(self):
+        kit = self.kit
         i_a = i_b = 0.0
         a, b = self.a, self.b
-        if a.up or a.dn:
+        if kit.any(a.up | a.dn):
             up, dn = self.pump_a.currents(self.x[0])
-            i_a = (up if a.up else 0.0) - (dn if a.dn else 0.0)
-        if b.up or b.dn:
+            i_a = kit.where(a.up, up, 0.0) - kit.where(a.dn, dn, 0.0)
+        if kit.any(b.up | b.dn):
             up, dn = self.pump_b.currents(self.x[1])
             up_on, dn_on = self.b_started()
-            i_b = (up if b.up and up_on else 0.0) - (dn if b.dn and dn_on else 0.0)
+            i_b = kit.where(b.up & up_on, up, 0.0) - kit.where(b.dn & dn_on, dn, 0.0)
         return i_a, i_b
 
     def b_started(self):
@@ -323,93 +500,88 @@ class Loop:
         Each side is dead until then and whole after, as its mirrors wait on their cascode bias
         and then rise in tens of nanoseconds. Taken at the segment's start.
         """
-        if self.b_enabled_at is None:
-            return True, True
         since = self.t - self.b_enabled_at
         return since >= self.b_start[0], since >= self.b_start[1]
 
     def _threshold(self):
-        threshold = self.n / 2 if not self.half_done else self.n
-        if self.record_edges and self.next_edge < threshold:
-            threshold = self.next_edge
+        threshold = self.kit.where(self.half_done, self.n, self.n / 2)
+        if self.record_edges:
+            threshold = self.kit.where(self.next_edge < threshold, self.next_edge, threshold)
         return threshold
 
-    def _crossing(self, target, h_max, i_a, i_b, f0, ka, kb):
-        # Newton on the closed-form phase, which rises monotonically
-        h = min(max(target / f0, 0.0), h_max)
-        for _ in range(30):
-            x1, area_a, area_b = self.network.step(self.x, i_a, i_b, self.preset, self.v_tap, h)
-            advance = f0 * h + ka * (area_a - self.x[0] * h) + kb * (area_b - self.x[1] * h)
-            rate = f0 + ka * (x1[0] - self.x[0]) + kb * (x1[1] - self.x[1])
-            miss = advance - target
-            if abs(miss) < 1e-10 * max(target, 1.0):
-                return h
-            h = min(max(h - miss / rate, 0.0), h_max)
-        raise RuntimeError(f"ring crossing did not converge at t = {self.t}")
+    def _ring_event(self, lanes, threshold, rate):
+        kit = self.kit
+        if self.record_edges:
+            counted = lanes & (threshold == self.next_edge)
+            kit.record(self.out_edges, counted, self.t)
+            self.next_edge = self.next_edge + counted
+        half = lanes & (threshold == self.n / 2) & kit.inverse(self.half_done)
+        whole = lanes & (threshold == self.n) & kit.inverse(half)
+        if kit.any(half):
+            self.half_done = self.half_done | half
+            self.fbb_at = self._queue(self.fbb_at, half, self.t + self.div_delay + self.skew)
+            self.fbb_rate = kit.where(half, rate, self.fbb_rate)
+        if kit.any(whole):
+            self.phase = kit.where(whole, 0.0, self.phase)
+            self.half_done = kit.where(whole, False, self.half_done)
+            self.next_edge = kit.where(whole, 1, self.next_edge)
+            self.fb_at = self._queue(self.fb_at, whole, self.t + self.div_delay)
+            self.fb_rate = kit.where(whole, rate, self.fb_rate)
 
-    def _ring_event(self, threshold, rate):
-        if self.record_edges and threshold == self.next_edge:
-            self.out_edges.append(self.t)
-            self.next_edge += 1
-        if threshold == self.n / 2 and not self.half_done:
-            self.half_done = True
-            self._queue(self.t + self.div_delay + self.skew, "fbb", rate)
-        elif threshold == self.n:
-            self.phase = 0.0
-            self.half_done = False
-            self.next_edge = 1
-            self._queue(self.t + self.div_delay, "fb", rate)
+    def _queue(self, due, lanes, when):
+        # the divider's delay is far shorter than a feedback period, so one edge waits at a time
+        if self.kit.any(lanes & (due != NONE)):
+            raise RuntimeError("a feedback edge was raised while the one before it waits in the divider's delay")
+        return self.kit.where(lanes, when, due)
 
-    def _queue(self, when, kind, rate):
-        self.pending.append((when, kind, rate))
-        self.pending.sort()
-
-    def _handle(self, kind):
-        t = self.t
-        if kind == "rise":
-            self.next_rise += 1
-            self.ref_rises.append(t)
-            self.samples.append(self.x)
-            self._edge(self.a, "up", t)
-            if self.retime == "fall":
-                self._retime(self.b, t)
-            elif self.retime == "rise":
-                self._retime(self.a, t + self.retime_delay)
-        elif kind == "fall":
-            self.next_fall += 1
-            self._edge(self.b, "up", t)
-            if self.retime == "fall":
-                self._retime(self.a, t)
-            elif self.retime == "rise":
-                self._retime(self.b, t + self.retime_delay)
-        elif kind == "divider":
-            _, which, rate = self.pending.pop(0)
-            if which == "fb":
-                self.fb_rises.append(t)
-                self.fb_rates.append(rate)
-                self._edge(self.a, "dn", t)
+    def _handle(self, kind, active):
+        kit = self.kit
+        for code in kit.kinds(kind, active):
+            lanes = active & (kind == code)
+            t = self.t
+            if code == RISE:
+                self.next_rise = self.next_rise + lanes
+                kit.record(self.ref_rises, lanes, t)
+                kit.record(self.samples, lanes, self.x)
+                self._edge(self.a, "up", lanes)
+                if self.retime == "fall":
+                    self._retime(self.b, lanes, t)
+                elif self.retime == "rise":
+                    self._retime(self.a, lanes, t + self.retime_delay)
+            elif code == FALL:
+                self.next_fall = self.next_fall + lanes
+                self._edge(self.b, "up", lanes)
+                if self.retime == "fall":
+                    self._retime(self.a, lanes, t)
+                elif self.retime == "rise":
+                    self._retime(self.b, lanes, t + self.retime_delay)
+            elif code == FB:
+                self.fb_at = kit.where(lanes, NONE, self.fb_at)
+                kit.record(self.fb_rises, lanes, t)
+                kit.record(self.fb_rates, lanes, self.fb_rate)
+                self._edge(self.a, "dn", lanes)
+            elif code == FBB:
+                self.fbb_at = kit.where(lanes, NONE, self.fbb_at)
+                kit.record(self.fbb_rises, lanes, t)
+                self._edge(self.b, "dn", lanes)
+            elif code in (RESET_A, RESET_B):
+                detector = self.a if code == RESET_A else self.b
+                detector.up = kit.where(lanes, False, detector.up)
+                detector.dn = kit.where(lanes, False, detector.dn)
+                detector.reset_end = kit.where(lanes, NONE, detector.reset_end)
             else:
-                self.fbb_rises.append(t)
-                self._edge(self.b, "dn", t)
-        elif kind.startswith("reset_"):
-            detector = self.a if kind == "reset_a" else self.b
-            detector.up = detector.dn = False
-            detector.reset_end = None
-        elif kind.startswith("arm_"):
-            detector = self.a if kind == "arm_a" else self.b
-            detector.arm_at = None
-            detector.armed = detector.request
+                detector = self.a if code == ARM_A else self.b
+                detector.arm_at = kit.where(lanes, NONE, detector.arm_at)
+                detector.armed = kit.where(lanes, detector.request, detector.armed)
 
-    def _retime(self, detector, when):
-        if detector.request and not detector.armed:
-            if when <= self.t:
-                detector.armed = True
-            else:
-                detector.arm_at = when
+    def _retime(self, detector, lanes, when):
+        waiting = lanes & detector.request & self.kit.inverse(detector.armed)
+        now = waiting & (when <= self.t)
+        detector.armed = detector.armed | now
+        detector.arm_at = self.kit.where(waiting & self.kit.inverse(now), when, detector.arm_at)
 
-    def _edge(self, detector, side, t):
-        if not detector.armed or detector.reset_end is not None:
-            return
-        setattr(detector, side, True)
-        if detector.up and detector.dn:
-            detector.reset_end = t + self.reset_width
+    def _edge(self, detector, side, lanes):
+        fired = lanes & detector.armed & (detector.reset_end == NONE)
+        setattr(detector, side, getattr(detector, side) | fired)
+        both = fired & detector.up & detector.dn
+        detector.reset_end = self.kit.where(both, self.t + self.reset_width, detector.reset_end)

@@ -4,6 +4,8 @@ from bisect import bisect_right
 from dataclasses import dataclass, fields
 from pathlib import Path
 
+import numpy as np
+
 MODES = ("dual", "fallback")
 RETIMES = ("fall", "rise", "none")
 CURVE_KEYS = ("ring_v", "ring_hz")
@@ -211,17 +213,40 @@ def _curve_group(params, keys):
 
 
 class Curve:
-    """Monotone piecewise cubic through measured points, held flat beyond the last ones."""
+    """Monotone piecewise cubic through measured points, held flat beyond the last ones.
+
+    An array of voltages is read through each interval's cubic in powers of s, which takes far
+    fewer NumPy calls than the Hermite basis and agrees with it to rounding. A flat interval is
+    added at either end, and the first knot is searched just above x_0, so that x_0 itself reads
+    flat as it does in the basis.
+    """
 
     def __init__(self, x, y):
         self.x = [float(value) for value in x]
         self.y = [float(value) for value in y]
         self.m = _slopes(self.x, self.y)
 
+        rows = [(self.x[0], 1.0, self.y[0], 0.0, 0.0, 0.0)]
+        for i in range(len(self.x) - 1):
+            h = self.x[i + 1] - self.x[i]
+            y0, y1, m0, m1 = self.y[i], self.y[i + 1], h * self.m[i], h * self.m[i + 1]
+            rows.append((self.x[i], h, y0, m0, 3 * (y1 - y0) - 2 * m0 - m1, 2 * (y0 - y1) + m0 + m1))
+        rows.append((self.x[-1], 1.0, self.y[-1], 0.0, 0.0, 0.0))
+        self.cubics = np.array(rows).T.copy()
+        self.knots = np.array([math.nextafter(self.x[0], math.inf)] + self.x[1:])
+
     def __call__(self, v):
+        if isinstance(v, np.ndarray):
+            s, _, c0, c1, c2, c3 = self._powers(v)
+            return c0 + s * (c1 + s * (c2 + s * c3))
         return self.value_slope(v)[0]
 
     def value_slope(self, v):
+        """Value and slope at v, a voltage or an array of them."""
+        if isinstance(v, np.ndarray):
+            s, h, c0, c1, c2, c3 = self._powers(v)
+            return c0 + s * (c1 + s * (c2 + s * c3)), (c1 + s * (2 * c2 + 3 * s * c3)) / h
+
         x, y, m = self.x, self.y, self.m
         if v <= x[0]:
             return y[0], 0.0
@@ -241,6 +266,10 @@ class Curve:
         d11 = 3 * s * s - 2 * s
         slope = (d00 * y[i] + d01 * y[i + 1]) / h + d10 * m[i] + d11 * m[i + 1]
         return value, slope
+
+    def _powers(self, v):
+        start, h, c0, c1, c2, c3 = self.cubics[:, self.knots.searchsorted(v, side="right")]
+        return (v - start) / h, h, c0, c1, c2, c3
 
 
 def _slopes(x, y):

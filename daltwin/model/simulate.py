@@ -44,19 +44,20 @@ def ring(params, scale=1.0):
     return LinearRing(params.target, params.kv_hz_per_v, 0.5 * params.vdd, scale)
 
 
-def engine(params, record_edges=False):
+def engine(params, record_edges=False, lanes=None):
     network = Network(params.r_ohm, params.c1_f, params.c2_f, params.r_preset_ohm, params.r_gate_ohm)
     return Loop(network, params.period, params.ref_duty, params.reset_width_s, params.div_delay_s,
-                params.skew_s, params.retime, params.retime_delay_s, params.max_step_s, record_edges)
+                params.skew_s, params.retime, params.retime_delay_s, params.max_step_s, record_edges, lanes)
 
 
 def set_mode(loop, params, mode):
     # pump B's mirrors start from off only when dual is set on a running fallback loop
-    starting = mode == "dual" and loop.b_off
+    kit = loop.kit
+    starting = loop.b_off if mode == "dual" else False
     loop.pump_a, loop.pump_b = pumps(params, mode)
-    loop.b_off = mode != "dual"
-    if starting:
-        loop.b_enabled_at = loop.t
+    loop.b_off = kit.full(mode != "dual")
+    if kit.any(starting):
+        loop.b_enabled_at = kit.where(starting, loop.t, loop.b_enabled_at)
         loop.b_start = (params.pump_b_up_start_s, params.pump_b_dn_start_s)
     loop.request(loop.a, True)
     loop.request(loop.b, mode == "dual")
