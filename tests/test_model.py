@@ -69,7 +69,8 @@ def test_curve_reads_an_array_as_single_points():
     curved = load_params(CURVES)
     curve = Curve(curved.ring_v, curved.ring_hz)
     points = np.array([0.1, 0.3, 0.35, 0.9, 1.04, 1.5, 1.7])
-    values, slopes = curve.value_slope(points)
+    values, slopes = curve.lanes(points)
+    assert curve.lanes(points, slope=False).tolist() == values.tolist()
     assert values.tolist() == pytest.approx([curve.value_slope(v)[0] for v in points.tolist()], rel=1e-15)
     assert slopes.tolist() == pytest.approx([curve.value_slope(v)[1] for v in points.tolist()], rel=1e-14)
     assert values[[0, 1, 3, 5, 6]].tolist() == [curved.ring_hz[0], curved.ring_hz[0], 1.02e9, curved.ring_hz[-1],

@@ -122,7 +122,7 @@ class CurveRing:
 
     def rate(self, va, vb):
         if isinstance(va, np.ndarray):
-            values, slopes = self.curve.value_slope(np.concatenate((va, vb)))
+            values, slopes = self.curve.lanes(np.concatenate((va, vb)))
             fa, fb, ka, kb = values[:va.size], values[va.size:], slopes[:va.size], slopes[va.size:]
         else:
             (fa, ka), (fb, kb) = self.curve.value_slope(va), self.curve.value_slope(vb)
@@ -154,6 +154,8 @@ class CurvePump:
         self.scale = scale
 
     def currents(self, v):
+        if isinstance(v, np.ndarray):
+            return self.scale * self.up.lanes(v, slope=False), self.scale * self.dn.lanes(v, slope=False)
         return self.scale * self.up(v), self.scale * self.dn(v)
 
 
@@ -195,11 +197,8 @@ class Single:
 
     @staticmethod
     def earliest(times):
-        when, kind = times[0], 0
-        for index in range(1, len(times)):
-            if times[index] < when:
-                when, kind = times[index], index
-        return when, kind
+        when = min(times)
+        return when, times.index(when)
 
     @staticmethod
     def kinds(kind, active):
@@ -404,8 +403,9 @@ class Loop:
             else:
                 when, kind = self._next_event(t_stop, inclusive)
                 h = kit.maximum(when - self.t, 0.0)
-                split = (h > self.max_step) & self._split()
+                split = h > self.max_step
                 if any_(split):
+                    split = split & self._split()
                     h = where(split, self.max_step, h)
                     kind = where(split, STEP, kind)
                 step = where(solving, trial, h) if searching else h
@@ -437,12 +437,13 @@ class Loop:
             crossing = running & (phase >= threshold) if self.ring_on else False
             if searching:
                 crossing = crossing & inverse(solving | landed)
-            if any_(crossing):
+            starting = any_(crossing)
+            if starting:
                 trial = where(crossing, kit.minimum(kit.maximum(target / f0, 0.0), h), trial)
                 tries = where(crossing, 0, tries)
                 solving = solving | crossing
 
-            moved = running & inverse(solving | landed)
+            moved = running & inverse(solving | landed) if searching or starting else running
             if kit.all(moved):
                 self.t = self.t + step
                 self.x = x1
@@ -457,7 +458,9 @@ class Loop:
             else:
                 continue
 
-            self._handle(kind, moved & (kind < STEP))
+            handled = moved & (kind < STEP)
+            if any_(handled):
+                self._handle(kind, handled)
             stopped = moved & (kind == STOP)
             if any_(stopped):
                 running = running & inverse(stopped)

@@ -213,19 +213,15 @@ def _curve_group(params, keys):
 
 
 class Curve:
-    """Monotone piecewise cubic through measured points, held flat beyond the last ones.
-
-    An array of voltages is read through each interval's cubic in powers of s, which takes far
-    fewer NumPy calls than the Hermite basis and agrees with it to rounding. A flat interval is
-    added at either end, and the first knot is searched just above x_0, so that x_0 itself reads
-    flat as it does in the basis.
-    """
+    """Monotone piecewise cubic through measured points, held flat beyond the last ones."""
 
     def __init__(self, x, y):
         self.x = [float(value) for value in x]
         self.y = [float(value) for value in y]
         self.m = _slopes(self.x, self.y)
 
+        # for lanes, each interval's cubic in powers of s, with a flat interval at either end.
+        # the first knot is searched just above x_0, so that x_0 itself reads flat
         rows = [(self.x[0], 1.0, self.y[0], 0.0, 0.0, 0.0)]
         for i in range(len(self.x) - 1):
             h = self.x[i + 1] - self.x[i]
@@ -236,17 +232,9 @@ class Curve:
         self.knots = np.array([math.nextafter(self.x[0], math.inf)] + self.x[1:])
 
     def __call__(self, v):
-        if isinstance(v, np.ndarray):
-            s, _, c0, c1, c2, c3 = self._powers(v)
-            return c0 + s * (c1 + s * (c2 + s * c3))
         return self.value_slope(v)[0]
 
     def value_slope(self, v):
-        """Value and slope at v, a voltage or an array of them."""
-        if isinstance(v, np.ndarray):
-            s, h, c0, c1, c2, c3 = self._powers(v)
-            return c0 + s * (c1 + s * (c2 + s * c3)), (c1 + s * (2 * c2 + 3 * s * c3)) / h
-
         x, y, m = self.x, self.y, self.m
         if v <= x[0]:
             return y[0], 0.0
@@ -267,9 +255,18 @@ class Curve:
         slope = (d00 * y[i] + d01 * y[i + 1]) / h + d10 * m[i] + d11 * m[i + 1]
         return value, slope
 
-    def _powers(self, v):
+    def lanes(self, v, slope=True):
+        """Value and slope at an array of voltages, or the value alone.
+
+        The power form takes far fewer NumPy calls than the Hermite basis, and the two agree to
+        rounding.
+        """
         start, h, c0, c1, c2, c3 = self.cubics[:, self.knots.searchsorted(v, side="right")]
-        return (v - start) / h, h, c0, c1, c2, c3
+        s = (v - start) / h
+        value = c0 + s * (c1 + s * (c2 + s * c3))
+        if not slope:
+            return value
+        return value, (c1 + s * (2 * c2 + 3 * s * c3)) / h
 
 
 def _slopes(x, y):
