@@ -371,7 +371,8 @@ class Loop:
         self.phase = self.phase_at_fb(error)
         self.half_done = self.phase >= self.n / 2
         self.next_edge = self.kit.floor(self.phase) + 1
-        self.fb_at = self.fbb_at = self.kit.full(NONE)
+        self.fb_at = self.kit.full(NONE)
+        self.fbb_at = self.kit.full(NONE)
 
     def phase_at_fb(self, error):
         """Ring phase now that puts the next fb rise at error after the next reference rise."""
@@ -444,19 +445,19 @@ class Loop:
                 solving = solving | crossing
 
             moved = running & inverse(solving | landed) if searching or starting else running
-            if kit.all(moved):
+            going = moved | landed
+            if kit.all(going):
                 self.t = self.t + step
                 self.x = x1
-                self.phase = phase
-            elif any_(moved | landed):
-                going = moved | landed
+                self.phase = where(landed, threshold, phase) if searching else phase
+            elif any_(going):
                 self.t = where(going, self.t + step, self.t)
                 self.x = tuple(where(going, new, old) for new, old in zip(x1, self.x))
                 self.phase = where(landed, threshold, where(moved, phase, self.phase))
-                if any_(landed):
-                    self._ring_event(landed, threshold, rate)
             else:
                 continue
+            if searching and any_(landed):
+                self._ring_event(landed, threshold, rate)
 
             handled = moved & (kind < STEP)
             if any_(handled):
