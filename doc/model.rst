@@ -42,6 +42,24 @@ The good flag is the divider's window captured at the reference rising edge. It 
 rising edge lies from ``win_open_periods`` ring periods after the reference edge to
 ``win_close_periods`` ring periods before it. Lock follows ``daltwin.calibration.LockDetector``.
 
+Lanes
+-----
+
+The same engine can hold several loops of one design, called lanes, which advance together in NumPy
+arrays. Each value that belongs to one loop (its time, node voltages, ring phase, divider and
+detector state) then holds one entry a lane, and each lane keeps its own records of the edges. The
+ring, the pumps, preset and the tap are set for all lanes at once, while a run may stop each lane at
+its own time. Every pass takes each lane one segment on to its own next event, so a lane takes the
+segments that it would take alone. A lane whose ring would pass its next threshold within the
+segment stays where it is and tries one Newton step for the crossing a pass, while the other lanes
+go on.
+
+A single loop is held in Python numbers, because every NumPy call has a fixed cost that makes a
+one-lane array several times slower. In lanes, the exponentials come from NumPy and the curves are
+read through each interval's cubic in powers of s, which agree with the single loop's arithmetic to
+rounding. The enable sweep runs its phases as lanes. The mode switch (24 phases) and the lock time
+(16 runs) keep one loop at a time, since that few lanes do not repay NumPy's cost.
+
 Parameter file
 --------------
 
@@ -163,9 +181,11 @@ edges over 20 reference periods, after 600 periods of settling from the lock poi
 
 The enable sweep starts with the ring on target, fb 5 ns late and preset held, then releases
 preset and raises the enables at 96 phases over a period, and counts the phases that do not end
-locked. The mode switch settles a fallback lock, sets dual at 24 phases over a period with pump B
-starting as in lock time, and gives the largest departure of the rising detector's error from its fallback value, with the number of phases
-that end half a period off.
+locked. The phases run as lanes of one loop, and ``tests/test_model.py`` checks that a phase run
+alone ends in the state of its lane. The mode switch settles a fallback lock, sets dual at 24
+phases over a period with pump B starting as in lock time, and gives the largest departure of the
+rising detector's error from its fallback value, with the number of phases that end half a period
+off.
 
 Results
 -------
@@ -287,5 +307,7 @@ It prints one ``name = value`` line for every figure. A figure that the loop doe
 printed as ``name: not computed`` with the reason, for example ``bw_mhz_fallback: not computed (no
 -3 dB point below Nyquist)`` for ``tests/cases/model_dual_200ua.toml``, whose fallback loop at 400
 uA has no -3 dB point below Nyquist. The status is 1 when such a figure belongs to the file's own
-mode and 0 otherwise, and 2 on a missing or faulty parameter file. ``--sweeps`` adds the enable sweep in both modes and the mode switch (about 12 s on
-the nominal file and 36 s on the curves file, one core).
+mode and 0 otherwise, and 2 on a missing or faulty parameter file. ``--sweeps`` adds the enable
+sweep in both modes and the mode switch. With commit 0fdbff4 it took 11 s of CPU time on the
+nominal file and 29 s on the curves file, on one core of a shared 8-core machine, where commit
+f6f68a2 took 15 s and 44 s in the same run.

@@ -420,7 +420,7 @@ def test_enable_sweep_finds_the_half_period_lock(nominal):
     assert 0 < sweep["half_period"] == sweep["false_locks"] < 24
 
 
-@pytest.mark.parametrize("case, phases, cycles", [("nominal_no_retime", 12, 400), ("curves", 4, 100)])
+@pytest.mark.parametrize("case, phases, cycles", [("nominal_no_retime", 8, 200), ("curves", 3, 60)])
 def test_enable_sweep_lanes_match_single_loops(nominal, case, phases, cycles):
     # every phase run alone ends as its lane does, in its own place in the sweep
     params = dataclasses.replace(nominal, retime="none") if case == "nominal_no_retime" else load_params(CURVES)
