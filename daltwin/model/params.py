@@ -4,6 +4,8 @@ from bisect import bisect_right
 from dataclasses import dataclass, fields
 from pathlib import Path
 
+import numpy as np
+
 MODES = ("dual", "fallback")
 RETIMES = ("fall", "rise", "none")
 CURVE_KEYS = ("ring_v", "ring_hz")
@@ -218,6 +220,17 @@ class Curve:
         self.y = [float(value) for value in y]
         self.m = _slopes(self.x, self.y)
 
+        # for lanes, each interval's cubic in powers of s, with a flat interval at either end.
+        # the first knot is searched just above x_0, so that x_0 itself reads flat
+        rows = [(self.x[0], 1.0, self.y[0], 0.0, 0.0, 0.0)]
+        for i in range(len(self.x) - 1):
+            h = self.x[i + 1] - self.x[i]
+            y0, y1, m0, m1 = self.y[i], self.y[i + 1], h * self.m[i], h * self.m[i + 1]
+            rows.append((self.x[i], h, y0, m0, 3 * (y1 - y0) - 2 * m0 - m1, 2 * (y0 - y1) + m0 + m1))
+        rows.append((self.x[-1], 1.0, self.y[-1], 0.0, 0.0, 0.0))
+        self.cubics = np.array(rows).T.copy()
+        self.knots = np.array([math.nextafter(self.x[0], math.inf)] + self.x[1:])
+
     def __call__(self, v):
         return self.value_slope(v)[0]
 
@@ -241,6 +254,19 @@ class Curve:
         d11 = 3 * s * s - 2 * s
         slope = (d00 * y[i] + d01 * y[i + 1]) / h + d10 * m[i] + d11 * m[i + 1]
         return value, slope
+
+    def lanes(self, v, slope=True):
+        """Value and slope at an array of voltages, or the value alone.
+
+        The power form takes far fewer NumPy calls than the Hermite basis, and the two agree to
+        rounding.
+        """
+        start, h, c0, c1, c2, c3 = self.cubics[:, self.knots.searchsorted(v, side="right")]
+        s = (v - start) / h
+        value = c0 + s * (c1 + s * (c2 + s * c3))
+        if not slope:
+            return value
+        return value, (c1 + s * (2 * c2 + 3 * s * c3)) / h
 
 
 def _slopes(x, y):
