@@ -190,7 +190,7 @@ off.
 Results
 -------
 
-From the model, ``python3 -m daltwin.model FILE --sweeps``. The nominal file holds the loop budget's
+From the model, ``python3 -m daltwin.model FILE --sweeps`` (commit dbaabc7). The nominal file holds the loop budget's
 values with ideal pumps and ring. The curves file adds a curved ring 2% fast at mid-rail, pumps that
 lose current near the rails with A 2.5% up and B 2.5% down, a 250 ps reset, 300 ps divider delay,
 -4.6 ps skew and 50.5% duty.
@@ -217,8 +217,8 @@ lose current near the rails with A 2.5% up and B 2.5% down, a 250 ps reset, 300 
      - 0
      - 52.4
    * - Lock flag, dual / fallback (us)
-     - 1.50 / 1.18
-     - 1.56 / 1.24
+     - 2.14 / 1.82
+     - 2.20 / 1.88
    * - To 100 ps, dual / fallback (us)
      - 1.14 / 1.14
      - 1.26 / 1.26
