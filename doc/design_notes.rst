@@ -527,6 +527,441 @@ it. On the R8 stage at tt, with the extracted capacitors on the output net remov
 band 0 read 0.838, and with those on the plate nets removed 0.804 (copies of the extraction). Each 2.4 um unit's metal3 plate is drawn 4.26 x 2.8 um for
 its via tab, so the bank sets the cell's width.
 
+Control logic through the flow
+------------------------------
+
+The control logic (``rtl/``, top ``daltwin_logic``) is taken from RTL to routed layout by the
+stock OpenROAD flow for sky130hd, with its configuration and constraints in ``flow/``. The
+``flow`` bench (``benches/flow.py``, or ``make flow``) runs the whole flow from synthesis on two
+cores. It then loads the routed database with its SDC and extracted parasitics and times it at
+each library corner with ``report_checks -scenes``, because the flow's own reports give the worst
+slack over both corners together. It prints the worst setup and hold slack of each corner, the
+violations left by detailed routing, the cell count and area, and its own wall and CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Corners
+     - slow (``sky130_fd_sc_hd__ss_100C_1v60``) and fast (``sky130_fd_sc_hd__ff_n40C_1v95``)
+   * - Derate
+     - 5%, early and late, no clock uncertainty
+   * - RTL reader
+     - ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``)
+   * - Adders
+     - built by ABC, not from the kit's adder cells
+   * - Hold repair margin
+     - 0.1 ns
+   * - Seed and threads
+     - ``OR_SEED = 1``, ``NUM_CORES = 2``
+
+Yosys's own SystemVerilog reader stops at a conditional expression returned from a function, so
+the RTL is read by ``read_slang``. The kit's adder cells chain their carries at about 0.9 ns a bit
+at slow. With them the band choice's path into the count window kept 3.87 ns of ref_clk's period
+(``flow`` on commit 0ba2d2b), so the adders are left to ABC. The flow's ``make lvs`` fails as
+installed and is not run.
+
+Constraints
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Object
+     - Constraint
+     - Source or reason
+   * - ``ref_clk``
+     - 20 ns
+     - 50 MHz reference
+   * - ``fb_clk``
+     - 9.58 ns
+     - The ring's fastest setting (band 0, both controls at 1.35 V) ran at 1.67 GHz at ff
+       (``divider_fast_ghz``, schematic, CI run of commit 009dc69). Over the smallest ratio of 16
+       this is 9.581 ns, rounded down toward the faster clock.
+   * - Gray count into ``crossing.first``
+     - maximum delay of one fb_clk period without clock latency, no hold check
+     - Bits launched on different fb_clk edges never reach the synchroniser together.
+   * - ``bus_addr``, ``bus_wdata``, ``bus_we``
+     - input delay 8 ns maximum, 0 minimum
+     - The bus master is taken to run on ref_clk's rising edge and to use at most 40% of the
+       period on its own side.
+   * - ``bus_rdata``
+     - output delay 8 ns maximum, 0 minimum
+     - as for the inputs
+   * - ``good``
+     - input delay 10.5 ns maximum, 10.1 ns minimum
+     - from the divider check, below
+   * - ``rst_n``
+     - false path
+     - It reaches only the four flip-flops of the two reset synchronisers.
+   * - ``en``, ``preset``, ``tap``, ``band``, ``trim``, ``ratio``, ``dual``
+     - none
+     - flip-flop outputs to the analog blocks, which are timed by their own benches
+
+``div`` re-latches ``good`` on the reference's falling edge, and the lock detector samples it on
+ref_clk's rising edge. The divider check (``good_margin_ns``, schematic, duty 50.5%, CI run of
+commit 009dc69) finds the nearest rising edge 9.59, 9.53 and 9.65 ns from a change at tt, ss and
+ff. The change follows the falling edge at 10.1 ns, so the nearest edge is the next one, and
+``good`` changes 10.35 to 10.47 ns after the edge that starts the cycle. At duty 49.5% the falling
+edge comes 0.2 ns earlier. The input delays round this range outward.
+
+Synthesis merges the Gray count's top register into the binary count's (``counter.binary[11]``
+drives ``crossing.first[11]``), so the SDC names only the twelve capture registers and stops the
+flow if it finds another number of them. Synthesis takes its delay target from ref_clk alone,
+so fb_clk is timed only after synthesis.
+
+Results
+~~~~~~~
+
+The figures below are from the routed layout with extracted parasitics (``signoff sim
+signoff/daltwin.toml flow`` on commit 6c1fa95).
+Detailed routing ends with no violations. The design holds 2942 cells with tap cells (350
+flip-flops) in 22879 um2 of standard-cell area. The run took 546 s of wall time and 914 s of CPU
+time on two cores (``flow_wall_s``, ``flow_cpu_s``), beside other work on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Slow
+     - Fast
+   * - Worst setup
+     - 5.217 ns, fb_clk, ``counter.binary[1]`` to ``counter.binary[11]``
+     - 8.177 ns, the same path
+   * - Worst hold
+     - 0.277 ns, reset removal at ``control.state_code[3]``
+     - 0.120 ns, reset removal at ``control.window.timer[4]``
+   * - Worst ref_clk setup
+     - 6.015 ns, ``good`` to ``detector.good_run[2]``
+     - 8.513 ns
+   * - Gray count, maximum delay
+     - 8.387 ns
+     - 9.226 ns
+
+The slowest register-to-register path of ref_clk at slow keeps 7.68 ns (``control.neighbour_low[0]``
+to ``control.window.first[0]``).
+
+Trim divider
+~~~~~~~~~~~~
+
+The trim divider's restoring division shifted its divisor by the bit under trial in front of the
+compare, and this was the slowest ref_clk path. Its divisor register now starts at 2D shifted to
+the top quotient bit and moves right one place a cycle. Trim, fail and the cycle of done are
+unchanged for every count difference: an Icarus run compared the two modules cycle by cycle for
+all 8192 count differences with no mismatch, and the logic bench's case ``trim_every_count``
+checks the divider against ``calibration.trim_from_count``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, all at slow
+     - Worst ref_clk setup
+     - Trim divider's worst path
+   * - Previous divider, kit adder cells (RTL of commit f6f68a2, flow files of 0ba2d2b)
+     - 2.388 ns, ``control.divider.bit_index[0]`` to ``control.divider.fail``
+     - the same path
+   * - Shifting divisor, kit adder cells (``flow`` on commit 0ba2d2b)
+     - 3.869 ns, ``control.neighbour_low[0]`` to ``control.window.first[0]``
+     - 6.20 ns
+   * - Shifting divisor, ABC adders (``flow`` on commit 6c1fa95)
+     - 6.015 ns, ``good`` to ``detector.good_run[2]``
+     - 9.67 ns, ``control.divider.divisor[0]`` to ``control.divider.remainder[3]``
+   * - Previous divider, ABC adders (``benches/flow.py`` on a copy of commit 113a594 with the
+       divider of f6f68a2)
+     - 6.290 ns, ``good`` to ``detector.good_run[0]``
+     - 8.30 ns, ``control.divider.bit_index[1]`` to ``control.divider.fail``
+
+With ABC's adders the previous divider would also have kept a fifth of the period. The shifting
+divisor keeps 1.4 ns more on its own path, and the worst ref_clk path is now ``good``'s input.
+
+Divider bench
+-------------
+
+The ``divider`` bench (``benches/divider_check.py``) counts ring cycles per fb period and in the
+fb high phase at ratios 16, 18 and 20. Three dividers run side by side at 1.0 GHz, each clocked
+from a pulse source through 1 kOhm and a kit inverter like the ring's tap. The ring itself then
+drives one divider through its own tap at its fastest setting (band 0, both controls at 1.35 V),
+with the ratio pins stepped 20, 18 and 16 in one run. Every divider starts from its held state,
+and each ratio skips one fb period and counts the next three. A ratio that counts wrong in either
+run adds one to ``divider_errors``, which row divider_counts holds at 0. The ratio-16 divider of
+the 1.0 GHz run also times ``good`` against the rising edge of ``ref_clk`` (``good_margin_ns``).
+
+The 1.0 GHz counts with the ``good`` timing, and the probe of the fastest setting with its count
+run, are run as two ngspice processes side by side, so the bench takes two cores. Its count decks
+use KLU: a copy of the 1.0 GHz count deck of tt took 94 s with KLU and 127 s without, with the same
+24,736 iterations. The figures did not change. Before both changes the bench took 475 s of wall
+time and 446 s of CPU at tt (commit f6f68a2 with the bench registered).
+
+.. list-table:: ``signoff sim signoff/daltwin.toml divider``, commit f61f10f, schematic
+   :header-rows: 1
+
+   * - Corner
+     - ``divider_errors``
+     - Fastest setting (GHz)
+     - fb against fb_b skew (ps)
+     - ``good_margin_ns``
+     - Wall / CPU time (s)
+   * - tt
+     - 0
+     - 1.3757
+     - -4.58, -4.58, -4.57
+     - 9.594
+     - 207 / 305
+   * - ss
+     - 0
+     - 1.1155
+     - -5.70, -5.70, -5.70
+     - 9.525
+     - 140 / 238
+   * - ff
+     - 0
+     - 1.6725
+     - -5.72, -5.72, -5.72
+     - 9.645
+     - 157 / 256
+
+Skews are given for ratios 16, 18 and 20. Every ratio counts its full ratio per fb period and half
+of it in the high phase in both runs at every corner.
+
+Pump trim bench
+---------------
+
+The ``trim`` bench (``benches/trim.py``) measures the pump current at all 64 trim codes. Both pumps
+and their bias are connected as in the loop top (``blocks.pump_lines``), and each output is held at
+vdd/2 by one source through its own ammeter, as the filter holds it. One ngspice run per mode steps
+the trim pins through codes 0 to 63 by PWL sources through 1 kOhm with 1 ns edges. At each code the
+up switches are on for 1.5 us and then the down switches for 1.5 us, and each current is read 1 ns
+before the next edge. In fallback, x2b of pump A and en of pump B are held low, as the dual bit sets
+them, so pump A is doubled and pump B is off.
+
+Six curves are judged: pumps A and B, up and down, in dual-edge, and pump A up and down in
+fallback. For each curve the LSB is the end-point step (I(63) - I(0)) / 63, and step k reads
+DNL(k) = (I(k+1) - I(k)) / LSB - 1 (``daltwin.measure.trim_dnl``). Row trim_dnl holds the largest
+magnitude over all 378 steps (``dnl_lsb``) to 0.5 LSB. The bench also prints the curve and step of
+the worst DNL, each curve's LSB (``unit_*_ua``) and worst DNL, and pump B's largest current in
+fallback (``fallback_b_na``).
+
+The run uses Gear integration. Under trap the ammeter current alternated from one time point to the
+next by 0.07 uA either side of the device current for tens of microseconds after a switch (code 31
+at tt, still 20 us after the code step), so a reading depended on the point taken. The slowest reading is the down current at the top codes. With the up switches on, the
+replica amplifier cannot source the down current into dump, which falls to 0.10 V at code 63 at tt,
+and it must recover after the switch. In a run with 2 us holds at codes 0, 31, 32, 62, 63 and 0 at
+ss, the down current at code 62 was 8 nA from its final value 1 us after the switch and 0.3 nA after
+1.5 us, and the up current after the step from 31 to 32 was 3 nA away after 1 us. The readings of
+pump A in the deck of commit f61f10f at ss agree with operating points at codes 0, 15, 16, 31, 32, 62
+and 63 within 0.25 nA (0.0002 LSB). The bench prints the largest change of any reading over the last
+quarter of its hold, in its curve's LSB (``settle_lsb``), and exits with an error above 0.02.
+
+.. list-table:: ``signoff sim signoff/daltwin.toml trim``, commit f61f10f, schematic
+   :header-rows: 1
+
+   * - Corner
+     - LSB, dual-edge up / down (uA)
+     - LSB, fallback up / down (uA)
+     - Worst DNL, dual-edge up / down (LSB)
+     - Worst DNL, fallback up / down (LSB)
+     - ``settle_lsb``
+     - Wall / CPU time (s)
+   * - tt
+     - 1.2902 / 1.2655
+     - 2.4870 / 2.5428
+     - 0.0099 / 0.0434
+     - 0.0773 / 0.0190
+     - 0.0009
+     - 73 / 72
+   * - ss
+     - 1.0803 / 1.0627
+     - 2.0822 / 2.1322
+     - 0.0105 / 0.0397
+     - 0.0792 / 0.0183
+     - 0.0052
+     - 61 / 61
+   * - ff
+     - 1.5777 / 1.5412
+     - 3.0295 / 3.1040
+     - 0.0104 / 0.0514
+     - 0.0859 / 0.0215
+     - 0.0001
+     - 116 / 116
+
+Pump B reads the same as pump A to the digits shown, since the bench applies no mismatch. The worst
+step at every corner is the doubled up current from code 62 to code 63, which is short by 0.0773,
+0.0792 and 0.0859 LSB at tt, ss and ff (``dnl_lsb``). Pump B carries at most 0.017, 0.707 and
+0.015 nA in fallback.
+
+Faults on the short benches
+---------------------------
+
+Each fault was applied to a copy of commit f61f10f and its bench run at tt, ss and ff (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Bench and figure
+     - tt
+     - ss
+     - ff
+   * - ``div_swallow_dropped``
+     - ``divider``, ``divider_errors``
+     - 2
+     - 2
+     - 2
+   * - ``cp_trim_bit4_gate``
+     - ``trim``, ``dnl_lsb``
+     - 32.86
+     - 32.87
+     - 32.96
+   * - ``cp_trim_bit4_weight``
+     - ``trim``, ``dnl_lsb``
+     - 9.37
+     - 9.37
+     - 9.38
+
+With the swallow fault, ratios 18 and 20 count 16 ring cycles per fb period and 8 high in both
+runs. With the gate fault the worst step is code 15 to 16 of the fallback up current, where the
+current falls by about 31 units (DNL -32.9). The weight fault's worst step is code 31 to 32
+(DNL +9.4). Its entry stays on row bw_dual, which the specification asks one circuit fault to move
+in the model. The fault runs took 144 / 255, 122 / 211 and 236 / 380 s of wall and CPU time for
+the divider bench, and 81 / 81, 63 / 63 and 112 / 112 s for the trim bench with the gate fault,
+at tt, ss and ff.
+
+Shared ring probes in the model bench
+-------------------------------------
+
+The model bench keeps the probes of its band search and gain measure in one ring table for each
+temperature it runs (the corner's own, -40 C and 125 C). Every ring curve reads the mid, low and
+high taps of its band from the table of the ring it runs on, and its own run steps only through the
+points that the table does not hold. The run always starts at the mid tap and always measures
+0.45 and 1.35 V. A swing curve (a band chosen at one temperature end and run on the other end's
+ring) reads the running end's table in the same way. When both taps are held, 0.45 V is reached
+from the mid tap and 1.35 V from 0.45 V, in the same settle and measure times as before. In curve
+runs on the schematic at tt, ss and at -40 and 125 C (one band each, decks of
+``blocks.stepped_ring_run`` on commit f6f68a2) these points read within 90 ppm (0.45 V) and
+25 ppm (1.35 V) of the values reached by way of the taps.
+
+A probe measures over the last 10 ns of a 20 ns segment that follows a step of band or control,
+while a curve point settled 14 to 18 ns after a control step. On the baseline run below, the
+twelve taps that are now shared read -129 to +63 ppm apart by the two methods, and at ss -170 to
++128 ppm. The largest follow a band step in the probe deck. The shared taps moved the dual-edge
+bandwidth by -0.11 to +0.003% at tt and by -0.42 to +0.08% at ss, and the bw_swing cases by up to
+0.42% at tt and 0.70% at ss. At tt bw_dual moved from 2.7781 to 2.7770 MHz and bw_fallback from
+2.9010 to 2.8998 MHz, and bw_swing (2.1138 MHz) did not move, since its worst case shares no
+probe. Every model row holds with its margin changed by no more than that.
+
+The divider's run at the ring's fastest setting is made by the divider bench, which gives the row
+divider_counts. The model bench keeps the divider check at 1.0 GHz for the model's delay and skew.
+
+.. list-table:: Model bench before and after sharing (schematic, ``signoff sim`` of ``model``)
+   :header-rows: 1
+
+   * - Run
+     - ngspice runs
+     - Measured ring points
+     - Ring time simulated
+     - Wall time
+     - CPU time
+   * - tt, commit f6f68a2
+     - 68
+     - 101, and the fastest-setting run
+     - 2546 ns
+     - 906 s
+     - 2864 s
+   * - tt, commit 56c497d
+     - 66
+     - 88
+     - 2004 ns
+     - 736 s
+     - 2019 s
+   * - ss, commit 56c497d
+     - 54
+     - 56
+     - 1312 ns
+     - 372 s
+     - 1393 s
+
+The wall and CPU times were taken beside other jobs on the same machine (load average 5 to 8), so
+they carry the load. The count of simulated time points fell from 170656 to 139070 at tt.
+
+Model time per parameter file
+-----------------------------
+
+The enable sweep runs its 96 phases as lanes of one loop in NumPy arrays (commit 0fdbff4), while
+the settled spur, the lock time and the mode switch keep one loop at a time. The table gives the
+CPU time of the model bench's work on each file (small signal, settled spur, lock time, enable
+sweep and, in dual mode, the mode switch) for commit f6f68a2 and for 0fdbff4. It comes from one
+run of a benchmark script kept outside the repository, which ran the old and the new code in
+turn on each file twice, one process at a time, and kept the lower time of each part. The
+one-minute load average of the 8-core machine was 1.5 to 3.1. Every figure, down to the sweep's
+per-phase states and the switch excursions, was the same to the bit before and after. Figures are
+from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Before (s)
+     - After (s)
+     - Sweep before (s)
+     - Sweep after (s)
+   * - ``model_nominal.toml``
+     - 12.1
+     - 9.2
+     - 7.8
+     - 3.9
+   * - ``model_curves.toml``
+     - 32.5
+     - 21.4
+     - 21.9
+     - 9.1
+   * - ``model_dual_200ua.toml``
+     - 11.6
+     - 9.5
+     - 6.9
+     - 4.0
+   * - ``model_n16_dual.toml`` (tt)
+     - 33.8
+     - 23.6
+     - 23.2
+     - 11.6
+   * - ``model_n16_fallback.toml`` (tt)
+     - 33.1
+     - 20.7
+     - 26.4
+     - 12.3
+   * - ``model_n18_dual.toml`` (tt)
+     - 31.0
+     - 20.9
+     - 20.2
+     - 10.0
+   * - ``model_n18_fallback.toml`` (tt)
+     - 20.9
+     - 13.4
+     - 16.9
+     - 8.0
+   * - ``model_n20_dual.toml`` (tt)
+     - 33.1
+     - 18.3
+     - 21.7
+     - 8.0
+   * - ``model_n20_fallback.toml`` (tt)
+     - 19.2
+     - 11.2
+     - 15.3
+     - 6.7
+
+The six channel files were written by the model bench at tt on commit f6f68a2. The sweep gains
+about 2.2 times and a whole file about 1.6 times, so a file still takes 9 to 24 s, not the few
+seconds that were aimed at (``model_seconds`` in the pending list). Each NumPy call has a fixed
+cost of 1 to 3 us on this machine, against about 17 us for a whole single-loop segment in Python,
+so a pass over 96 lanes costs as much as 20 to 40 single segments. Two other forms were tried and
+dropped. The mode switch as 24 lanes took 6.35 s against 5.40 s as 24 single loops on the curves
+file, so it and the 16 lock-time runs stay one loop at a time. Running every single loop as the
+one-lane case of the array engine took the settled spur from 0.27 to 4.9 s, and the logic bench
+runs the same engine for about 147,000 reference cycles, so the engine keeps Python numbers for a
+single loop and arrays for lanes, with its equations written once.
+
 Design failures
 ---------------
 
