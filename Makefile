@@ -5,7 +5,7 @@ CORNER ?= tt
 
 PYTHON ?= python3
 
-.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence loop-settle blocks plots stage-ratio osc-crossings
+.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence lock-sequence loop-settle blocks plots stage-ratio osc-crossings
 
 # python packages that the benches and tests import
 setup:
@@ -67,6 +67,10 @@ loop-full:
 # the whole lock sequence at 20, 10 and 5 ps, each from its own start
 lock-convergence:
 	signoff sim $(TARGETS) lock_convergence --corner $(CORNER) --at ref_duty=0.505
+
+# the loop bench's block runs and lock sequence alone at 20 ps, both duties, with each segment's CPU time
+lock-sequence:
+	signoff sim $(TARGETS) lock_sequence --corner $(CORNER) --at ref_duty=0.495,0.505 -j 2
 
 # the loop bench's block runs and settling run alone
 loop-settle:

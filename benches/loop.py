@@ -46,18 +46,20 @@ BAND_ROUNDS = 6
 
 # transistor segments: start, free run, trial, checks, then the lock run
 START_RUN = 8e-9
-FREE_RUN = 50e-9
-TRIAL_CYCLES = 6
-TRIAL_OFFSET = 40e-12
+# two fb periods hold one whole period wherever the divider starts
+FREE_RUN = 2 * PERIOD
+TRIAL_CYCLES = 4
 CHECK_CYCLES = 5
 CHECKS = 2
 SKIP_EDGES = 1
 QUIET = 0.25 * PERIOD
 SEGMENT_END = PERIOD - QUIET + 0.2e-9
 LOCK_OFFSET = 10e-12
-SEED_PHASE = 0.0
-# the receiver's delay from the reference source to the detectors, 190 to 290 ps at ff and ss
-RECEIVER_GUESS = 240e-12
+# the lock points at tt, ff and ss lie 11 to 42 ps before the duty's share, so the trial starts
+# in the middle
+SEED_PHASE = -25e-12
+RECEIVER_START = 1e-9
+RECEIVER_STEP = 5e-12
 WINDOW_CYCLES = 10
 DRIFT_CYCLES = 5
 
@@ -67,8 +69,6 @@ DRIFT_CYCLES = 5
 # under 0.5 ps, 2 ps and 0.5 dB at tt and ss
 LOCK_STEP = 20e-12
 CONVERGENCE_STEPS = (20e-12, 10e-12, 5e-12)
-CONVERGENCE_FIGURES = ("wander_ps", "drift_ps_per_cycle", "lock_phase_error_ps", "spur_dbc", "power_mw",
-                       "good_missed", "lock_phase_ps", "lock_wall_s", "lock_cpu_s")
 
 # lock point and its checks
 DRIFT_LIMIT = 1e-12
@@ -212,6 +212,7 @@ def loop_deck(env, cells, band, ref_delay, preset, stop, step, initial, probes, 
               load=True, params=None, tap=0, *, trim, skews, keep_state=False):
     vdd = env["vdd"]
     high = env["duty"] * PERIOD - EDGE
+    reference = "0" if ref_delay is None else f"pulse(0 {vdd} {ref_delay:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD:.6e})"
     lines = [
         "daltwin loop",
         f".include {env['header']}",
@@ -220,7 +221,7 @@ def loop_deck(env, cells, band, ref_delay, preset, stop, step, initial, probes, 
         f"Vdd vdd 0 {vdd}",
         pll_line(skews),
         "* reference through 50 Ohm with real edges",
-        f"Vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD:.6e})",
+        f"Vref ref_src 0 {reference}",
         "Rref ref_src ref_in 50",
         "Cref_clk ref_clk 0 10f", "Cfb_clk fb_clk 0 10f", "Cgood good 0 5f",
     ]
@@ -423,15 +424,16 @@ def lock_controls(settled, fit):
     return {node: value + shift for node, value in settled.items()}
 
 
-def lock_seed(fit, volts, curve):
-    """Where the lock sequence starts: controls at the fit's target, a phase and receiver guess,
-    and the pumps' mean current there."""
+def lock_seed(fit, volts, curve, duty, lag):
+    """Where the lock sequence starts: controls at the fit's target, a phase guess, the receiver's
+    delay, and the pumps' mean current there."""
     # the trial finds the lock point from any start within the detectors' linear range, so the
-    # sequence needs nothing of the settling run and runs beside it
+    # sequence needs nothing of the settling run and runs beside it. the two detectors settle where
+    # their charges cancel, so fb at the rising edge lags by half the falling edge's shift
     controls = lock_controls({node: fit["v_mid"] for node in ("va", "vb", "vi")}, fit)
     icp = 0.25 * sum(float(np.interp(controls["vi"], volts, curve[pump][side]))
                      for pump in ("a", "b") for side in ("up", "dn"))
-    return {"controls": controls, "phase": SEED_PHASE, "lag": RECEIVER_GUESS, "icp": icp}
+    return {"controls": controls, "phase": SEED_PHASE + 0.5 * (duty - 0.5) * PERIOD, "lag": lag, "icp": icp}
 
 
 def segment_cycles(data, vdd, caps, skip=0):
@@ -458,12 +460,12 @@ def segment_cycles(data, vdd, caps, skip=0):
             "fb": fb, "frequency": frequency, "common": common}
 
 
-def charge_gain(cycles, fallback):
+def charge_gain(cycles):
     """Net pump charge per second of phase error, fitted over a segment whose phase error spans
-    enough to show it; fallback otherwise."""
+    enough to show it; None otherwise."""
     phase, charge = cycles["phase"], cycles["charge"]
     if phase.size < 3 or np.ptp(phase) < GAIN_SPAN:
-        return fallback
+        return None
     slope, _ = np.polyfit(phase, charge, 1)
     if slope <= 0:
         fail(f"the pumps' net charge falls as fb lags more ({slope:.3e} C/s)")
@@ -515,24 +517,28 @@ def held_divider(env, cells):
             if node.startswith("xdiv.") or node in ("fb", "fb_b", "win")}
 
 
-def lock_run(env, cells, band, trim, skews, controls, seed_phase, seed_lag, fit, caps, icp, step):
+def free_run(env, cells, band, trim, skews, controls, fit, caps, step):
+    """Start segment and free run at the seed controls with the reference held low: the kept
+    state, the free run's waves and fb periods, the ring's lifts, and each segment's CPU time."""
     vdd = env["vdd"]
+    started = spice.thread_cpu_seconds()
 
     # ring from its operating point, reference held low and detectors disarmed. the divider starts
     # in its own held state, because at ss its latches leave the operating point to a transient
     # search that ran for over 15 minutes
     initial = {f"xpll.{node}": value for node, value in controls.items()}
     initial |= RING_START | DISARMED | held_divider(env, cells)
-    _, tail = loop_deck(env, cells, band, 1.0, "0", START_RUN, step, initial, PROBES,
+    _, tail = loop_deck(env, cells, band, None, "0", START_RUN, step, initial, PROBES,
                         "lock_start", trim=trim, skews=skews, keep_state=True)
 
     # the band bank's unused plates float; from the operating point those of the stages that start
     # high swing below ground and then charge up through their junctions for microseconds, which
     # moves the ring by about 1 MHz at tt. a settled chip has long done that, so they start lifted
     state, lifts = lifted(*kept_state(tail))
+    free_started = spice.thread_cpu_seconds()
 
     # free run on the lifted ring: its frequency and the divider's phase at the seed controls
-    data, tail = loop_deck(env, cells, band, 1.0, "0", FREE_RUN, step, state, PROBES,
+    data, tail = loop_deck(env, cells, band, None, "0", FREE_RUN, step, state, PROBES,
                            "lock_free", trim=trim, skews=skews, keep_state=True)
     state, _ = kept_state(tail)
     held = caps["c1_f"] * data["v(xpll.vi)"] + caps["c2_f"] * (data["v(xpll.va)"] + data["v(xpll.vb)"])
@@ -541,33 +547,52 @@ def lock_run(env, cells, band, trim, skews, controls, seed_phase, seed_lag, fit,
     fb = rising(data, "v(xpll.fb)", vdd)
     if fb.size < 2:
         fail(f"{fb.size} divider edges in the free run of {1e9 * FREE_RUN:.0f} ns")
-    free = {"fb": fb, "frequency": RATIO / np.diff(fb)}
+    cpu = {"start": free_started - started, "free": spice.thread_cpu_seconds() - free_started}
+    return {"state": state, "data": data, "free": {"fb": fb, "frequency": RATIO / np.diff(fb)},
+            "lifts": lifts, "cpu": cpu}
+
+
+def lock_run(env, key, cells, band, trim, skews, controls, seed_phase, seed_lag, fit, caps, edge_gain, step):
+    vdd = env["vdd"]
+    cpu = {}
+
+    # the reference is held low until the trial, so both duties' runs share these two segments
+    found = shared(env, key, f"free_{1e12 * step:g}ps",
+                   lambda: free_run(env, cells, band, trim, skews, controls, fit, caps, step))
+    state, data, free, lifts = (found[name] for name in ("state", "data", "free", "lifts"))
+    if not found["shared"]:
+        cpu |= found["cpu"]
     end = data["time"][-1]
     common = 0.5 * (cycle_mean(data, "v(xpll.va)", end - PERIOD, end)
                     + cycle_mean(data, "v(xpll.vb)", end - PERIOD, end))
     control_lock = common - (free["frequency"][-1] - TARGET) / ring_gain(fit, common)
-    # the trial starts off the seed phase, so that its phase error spans enough to fit the
-    # pumps' charge against it
-    initial, source, first_rise = continued(state, data, free, control_lock, seed_phase + TRIAL_OFFSET,
-                                            seed_lag, ahead=1)
+    initial, source, first_rise = continued(state, data, free, control_lock, seed_phase, seed_lag, ahead=1)
 
     # trial from the free run's controls, then a check from the transistor loop's own lock point.
-    # each placement takes the receiver delay from the segment before it
+    # each check takes the receiver delay from the segment before it
+    started = spice.thread_cpu_seconds()
     stop = first_rise + (TRIAL_CYCLES - 1) * PERIOD + SEGMENT_END
     data, tail = loop_deck(env, cells, band, source, "0", stop, step, initial, PROBES,
                            "lock_trial", trim=trim, skews=skews, keep_state=True)
+    cpu["trial"] = spice.thread_cpu_seconds() - started
     state, _ = kept_state(tail)
     cycles = segment_cycles(data, vdd, caps, skip=SKIP_EDGES)
     lag = receiver_delay(cycles["edges"], source)
-    gain = charge_gain(cycles, 2 * icp)
+    landed = float(cycles["errors"][SKIP_EDGES])
+    # without a fit, both pumps at the pulsed pump bench's charge per edge. every fit came within 14%
+    # of it, while the pumps' DC current is 20 to 47% above the fits
+    fitted = charge_gain(cycles)
+    gain = fitted if fitted is not None else 2 * edge_gain()
     count = TRIAL_CYCLES - SKIP_EDGES
     trials = []
     for attempt in range(CHECKS):
         phase_lock, control_lock = equilibrium(cycles, fit, gain, count)
         initial, source, rise = continued(state, data, cycles, control_lock, phase_lock, lag)
+        started = spice.thread_cpu_seconds()
         stop = rise + (CHECK_CYCLES - 1) * PERIOD + SEGMENT_END
         data, tail = loop_deck(env, cells, band, source, "0", stop, step, initial, PROBES,
                                f"lock_check{attempt}", trim=trim, skews=skews, keep_state=True)
+        cpu[f"check{attempt}"] = spice.thread_cpu_seconds() - started
         state, _ = kept_state(tail)
         # the first cycle after a continuation carries the step in the controls and the reference
         cycles = segment_cycles(data, vdd, caps, skip=SKIP_EDGES)
@@ -587,11 +612,13 @@ def lock_run(env, cells, band, trim, skews, controls, seed_phase, seed_lag, fit,
     initial, source, rise = continued(state, data, cycles, control_lock, phase_lock + LOCK_OFFSET, lag)
     window = rise + 0.5 * PERIOD
     stop = window + WINDOW_CYCLES * PERIOD + 1e-9
+    started = spice.thread_cpu_seconds()
     data, _ = loop_deck(env, cells, band, source, "0", stop, step, initial, LOCK_PROBES,
                         "lock", trim=trim, skews=skews)
-    point = {"phase": phase_lock, "control": control_lock, "gain": gain, "lag": lag,
-             "lift": max(lifts.values(), default=0.0), "lifted": len(lifts),
-             "free": float(free["frequency"][-1])}
+    cpu["run"] = spice.thread_cpu_seconds() - started
+    point = {"phase": phase_lock, "control": control_lock, "gain": gain, "fitted": fitted is not None,
+             "lag": lag, "landed": landed, "lift": max(lifts.values(), default=0.0), "lifted": len(lifts),
+             "free": float(free["frequency"][-1]), "shared": found["shared"], "cpu": cpu}
     return data, window, trials, point
 
 
@@ -679,17 +706,20 @@ def lock_figures(data, window, vdd):
     return figures, problems
 
 
-def lock_sequence(env, cells, band, trim, skews, seed, fit, lf, step):
+def lock_sequence(env, key, cells, band, trim, skews, seed, fit, lf, step, edge_gain):
     """The lock run and its start segments at one step: figures by name, and what failed."""
     start_wall, start_cpu = time.time(), spice.thread_cpu_seconds()
     icp = seed["icp"]
-    data, window, trials, point = lock_run(env, cells, band, trim, skews, seed["controls"], seed["phase"],
-                                           seed["lag"], fit, lf, icp, step)
+    data, window, trials, point = lock_run(env, key, cells, band, trim, skews, seed["controls"], seed["phase"],
+                                           seed["lag"], fit, lf, edge_gain, step)
     figures = {
+        "lock_free_shared": str(int(point["shared"])),
         "ring_lifted_nodes": str(point["lifted"]),
         "ring_lift_mv": f"{1e3 * point['lift']:.1f}",
         "ring_free_offset_mhz": f"{1e-6 * (point['free'] - TARGET):.4f}",
         "pump_charge_gain_pct": f"{100 * point['gain'] / (2 * icp):.1f}",
+        "pump_charge_gain_fitted": str(int(point["fitted"])),
+        "lock_trial_first_ps": f"{1e12 * point['landed']:.3f}",
     }
     for index, trial in enumerate(trials):
         figures |= {
@@ -706,17 +736,18 @@ def lock_sequence(env, cells, band, trim, skews, seed, fit, lf, step):
     }
     found, problems = lock_figures(data, window, env["vdd"])
     figures |= found
+    figures |= {f"lock_{segment}_cpu_s": f"{seconds:.1f}" for segment, seconds in point["cpu"].items()}
     figures["lock_wall_s"] = f"{time.time() - start_wall:.1f}"
     figures["lock_cpu_s"] = f"{spice.thread_cpu_seconds() - start_cpu:.1f}"
     return figures, problems
 
 
-def convergence(env, cells, band, trim, skews, seed, fit, lf, steps, workers):
+def convergence(env, key, cells, band, trim, skews, seed, fit, lf, steps, workers, edge_gain):
     # each step from its own start, in its own folder; the finest first, since it takes longest
     def one(step):
         own = dict(env, dir=env["dir"] / f"lock_{1e12 * step:g}ps")
         own["dir"].mkdir(parents=True, exist_ok=True)
-        return lock_sequence(own, cells, band, trim, skews, seed, fit, lf, step)
+        return lock_sequence(own, key, cells, band, trim, skews, seed, fit, lf, step, edge_gain)
 
     order = sorted(steps)
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -724,8 +755,8 @@ def convergence(env, cells, band, trim, skews, seed, fit, lf, steps, workers):
     problems = []
     for step in sorted(steps, reverse=True):
         figures, failed = results[step]
-        for key in CONVERGENCE_FIGURES:
-            print(f"step{1e12 * step:g}_{key} = {figures[key]}")
+        for key, value in figures.items():
+            print(f"step{1e12 * step:g}_{key} = {value}")
         problems += [f"at {1e12 * step:g} ps: {problem}" for problem in failed]
     return problems
 
@@ -750,7 +781,7 @@ def shared(env, key, name, compute):
     """compute() once for every run of the corner beside this one; the others wait for it and read it.
 
     The result carries shared = True in the runs that read it."""
-    folder = Path(env["dir"]).parent / f"corner_{key}"
+    folder = Path(env.get("corner_dir") or Path(env["dir"]).parent) / f"corner_{key}"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.pickle"
     with open(folder / f"{name}.lock", "w") as handle:
@@ -769,8 +800,41 @@ def shared(env, key, name, compute):
     return value | {"shared": False}
 
 
+def receiver_run(env, cells):
+    """Delay from the reference source to the rising-edge detector's input, with the receiver's
+    loads of the loop top."""
+    vdd = env["vdd"]
+    lines = [
+        "daltwin receiver delay",
+        f".include {env['header']}",
+        f".include {cells}",
+        f"Vdd vdd 0 {vdd}",
+        f"Vref ref_src 0 pulse(0 {vdd} {RECEIVER_START:.6e} {EDGE} {EDGE} {0.5 * PERIOD - EDGE:.6e} {PERIOD:.6e})",
+        "Rref ref_src ref_in 50",
+        "Xrefrx vdd 0 ref_in ref ref_b ref_clk refrx",
+        "* both detectors, the divider's reference inverter and the wires",
+        "Xpfd_a vdd 0 ref 0 0 0 up_a upb_a dn_a dnb_a pfd",
+        "Xpfd_b vdd 0 ref_b 0 0 0 up_b upb_b dn_b dnb_b pfd",
+        "XMdiv_n ref_n ref 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42",
+        "XMdiv_p ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26",
+        "Cw_ref ref 0 8f", "Cw_ref_b ref_b 0 8f", "Cref_clk ref_clk 0 10f",
+        ".options method=trap klu",
+    ]
+    lines += blocks.control("receiver", ["v(ref)"],
+                            [([], transient(RECEIVER_STEP, RECEIVER_START + 2 * PERIOD))]) + [".end"]
+    deck = env["dir"] / "receiver.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    blocks.run_ngspice(deck)
+    data = blocks.read(env["dir"] / "receiver0.dat")
+    edges = rising(data, "v(ref)", vdd)
+    if edges.size != 2:
+        fail(f"the receiver run gave {edges.size} rising edges on ref, not 2")
+    return receiver_delay(edges, RECEIVER_START)
+
+
 def corner_blocks(env, cells):
-    """Band, ring fit, divider skew, gain measure and trim, pump mismatch and curves, filter."""
+    """Band, ring fit, divider skew, gain measure and trim, receiver delay, pump mismatch and
+    curves, filter."""
     # band nearest the target at the mid tap, then the logic's gain measure on it
     taps = blocks.tap_voltages(env, cells)
     table = blocks.RingTable(env, cells, taps)
@@ -778,12 +842,13 @@ def corner_blocks(env, cells):
     gain = blocks.gain_measure(env, cells, band, RATIO, table)
     found = {"band": band, "fit": fit, "skew": skew, "gain": gain, "trim": gain["trim"]}
     if gain["trim"] is None:
-        return found | {"mismatch": None, "volts": None, "curve": None, "lf": None}
+        return found | {"mismatch": None, "volts": None, "curve": None, "lf": None, "receiver": None}
 
     # pumps at that trim; the A-against-B mismatch splits between them
     mismatch = blocks.pump_mismatch(env, cells, gain["trim"])["three_sigma"]
     volts, curves = blocks.pump_curves(env, cells, gain["trim"])
-    return found | {"mismatch": mismatch, "volts": volts, "curve": curves[0], "lf": blocks.filter_values(env, cells)}
+    return found | {"mismatch": mismatch, "volts": volts, "curve": curves[0], "lf": blocks.filter_values(env, cells),
+                    "receiver": receiver_run(env, cells)}
 
 
 def main():
@@ -792,6 +857,7 @@ def main():
     env = environment()
     env["dir"] = env["dir"].resolve()
     env["dir"].mkdir(parents=True, exist_ok=True)
+    env["corner_dir"] = env["dir"].parent
     vdd = env["vdd"]
     cells = cell_library(env["netlist"], {}, env["dir"])
 
@@ -830,10 +896,13 @@ def main():
     print(f"block_wall_s = {time.time() - start_wall:.1f}")
 
     # transistors alone from the transistor loop's own lock point, beside the settling run
-    seed = lock_seed(fit, volts, curve)
+    seed = lock_seed(fit, volts, curve, env["duty"], found["receiver"])
+    print(f"receiver_seed_ps = {1e12 * seed['lag']:.2f}")
     print(f"icp_ua = {1e6 * seed['icp']:.3f}")
     if args.convergence:
-        problems = convergence(env, cells, band, trim, skews, seed, fit, lf, args.steps, args.workers)
+        edge = shared(env, key, "edge", lambda: blocks.pump_edge_gain(env, cells, trim))
+        problems = convergence(env, key, cells, band, trim, skews, seed, fit, lf, args.steps, args.workers,
+                               lambda: edge["gain_a"])
         report_time(start_wall, start_cpu)
         if problems:
             fail("; ".join(problems))
@@ -844,10 +913,10 @@ def main():
     settle_wall, settle_cpu = time.time(), spice.thread_cpu_seconds()
     model_wanted = not args.settle_only
     with ThreadPoolExecutor(max_workers=3) as pool:
-        lock_job = pool.submit(lock_sequence, env, cells, band, trim, skews, seed, fit, lf, args.lock_step) \
-            if model_wanted else None
         edge_job = pool.submit(shared, env, key, "edge", lambda: blocks.pump_edge_gain(env, cells, trim)) \
             if model_wanted else None
+        lock_job = pool.submit(lock_sequence, env, key, cells, band, trim, skews, seed, fit, lf, args.lock_step,
+                               lambda: edge_job.result()["gain_a"]) if model_wanted else None
         settling = settling_run(env, env["netlist"], band, trim, skews, fit, skew, args.release,
                                 args.settle_step)
         recent, settled = settling["recent"], settling["settled"]

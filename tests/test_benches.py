@@ -138,6 +138,21 @@ def test_lock_controls_move_up_for_a_slow_ring():
     assert start["va"] == pytest.approx(0.9 + 2e6 / 227e6)
 
 
+def test_lock_seed_phase_follows_the_duty():
+    fit = {"f0": 1.0e9, "k1": 200e6, "k2": 0.0, "v_mid": 0.9}
+    volts = np.linspace(0.3, 1.5, 13)
+    curve = {"a": {"up": np.full(13, 20e-6), "dn": np.full(13, 22e-6)},
+             "b": {"up": 19e-6 + 1e-6 * volts, "dn": np.full(13, 21e-6)}}
+    seeds = {duty: loop.lock_seed(fit, volts, curve, duty, 233e-12) for duty in (0.495, 0.5, 0.505)}
+    # the falling edge 100 ps late at 50.5% puts fb 50 ps further behind the rising edge
+    assert seeds[0.505]["phase"] == pytest.approx(loop.SEED_PHASE + 50e-12, abs=1e-18)
+    assert seeds[0.495]["phase"] == pytest.approx(loop.SEED_PHASE - 50e-12, abs=1e-18)
+    assert seeds[0.5]["phase"] == loop.SEED_PHASE
+    assert seeds[0.505]["controls"]["vi"] == pytest.approx(0.9)
+    assert seeds[0.505]["lag"] == 233e-12
+    assert seeds[0.505]["icp"] == pytest.approx(0.25 * (20e-6 + 22e-6 + 19.9e-6 + 21e-6), rel=1e-9)
+
+
 def test_spiceinit_sets_the_kit_bins(tmp_path):
     spice.prepare(tmp_path)
     spice.prepare(tmp_path)
@@ -228,12 +243,14 @@ def test_equilibrium_needs_cycles():
 def test_charge_gain_from_the_trial():
     phase = np.array([74e-12, 68e-12, 58e-12, 49e-12, 39e-12, 30e-12])
     cycles = {"phase": phase, "charge": 28.8e-6 * (phase - 55e-12)}
-    assert loop.charge_gain(cycles, 38e-6) == pytest.approx(28.8e-6)
-    # too little spread of phase keeps the fallback
+    assert loop.charge_gain(cycles) == pytest.approx(28.8e-6)
+    assert loop.charge_gain({"phase": phase[:3], "charge": cycles["charge"][:3]}) == pytest.approx(28.8e-6)
+    # too little spread of phase, or too few cycles, gives no fit
     near = {"phase": 50e-12 + phase / 20, "charge": 28.8e-6 * (phase / 20 - 5e-12)}
-    assert loop.charge_gain(near, 38e-6) == 38e-6
+    assert loop.charge_gain(near) is None
+    assert loop.charge_gain({"phase": phase[:2], "charge": cycles["charge"][:2]}) is None
     with pytest.raises(SystemExit):
-        loop.charge_gain({"phase": phase, "charge": -cycles["charge"]}, 38e-6)
+        loop.charge_gain({"phase": phase, "charge": -cycles["charge"]})
 
 
 def test_receiver_delay_from_the_source():
@@ -242,6 +259,30 @@ def test_receiver_delay_from_the_source():
     assert loop.receiver_delay(edges, source) == pytest.approx(233e-12, abs=1e-16)
     assert loop.receiver_delay(edges[2:], source + 2 * loop.PERIOD) == pytest.approx(233e-12, abs=1e-16)
     assert loop.receiver_delay(edges + 10e-12, source) == pytest.approx(243e-12, abs=1e-16)
+
+
+def receiver_waves(delays):
+    time = np.arange(0, loop.RECEIVER_START + 2 * loop.PERIOD, 5e-12)
+    rises = loop.RECEIVER_START + loop.EDGE / 2 + loop.PERIOD * np.arange(len(delays)) + np.asarray(delays)
+    return {"time": time, "v(ref)": square(time, rises, rises + 0.5 * loop.PERIOD)}
+
+
+@pytest.mark.parametrize("delays, expected", [((233e-12, 233e-12), 233e-12), ((190e-12, 192e-12), 191e-12)])
+def test_receiver_run_reads_the_delay(monkeypatch, tmp_path, delays, expected):
+    decks = []
+    monkeypatch.setattr(loop.blocks, "run_ngspice", decks.append)
+    monkeypatch.setattr(loop.blocks, "read", lambda path: receiver_waves(delays))
+    env = {"header": tmp_path / "header.spice", "dir": tmp_path, "vdd": VDD}
+    assert loop.receiver_run(env, tmp_path / "cells.spice") == pytest.approx(expected, abs=0.1e-12)
+    text = decks[0].read_text()
+    assert "Xpfd_a vdd 0 ref " in text and "Xpfd_b vdd 0 ref_b " in text
+
+
+def test_receiver_run_without_both_edges_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.blocks, "run_ngspice", lambda deck: None)
+    monkeypatch.setattr(loop.blocks, "read", lambda path: receiver_waves([233e-12]))
+    with pytest.raises(SystemExit):
+        loop.receiver_run({"header": tmp_path / "h", "dir": tmp_path, "vdd": VDD}, tmp_path / "c")
 
 
 def test_continued_moves_controls_and_reference():
@@ -671,6 +712,9 @@ def test_shared_blocks_are_computed_once(tmp_path):
     assert second["volts"].tolist() == [0.4, 0.9]
     # another key is another corner
     assert loop.shared(low, "other", "blocks", lambda: {"trim": 7})["trim"] == 7
+    # a run in a folder of its own still finds the corner's results where corner_dir points
+    inner = dict(low, dir=low["dir"] / "lock_20ps", corner_dir=tmp_path)
+    assert loop.shared(inner, "k", "blocks", again)["trim"] == 14
 
 
 def test_shared_blocks_side_by_side_compute_once(tmp_path):
