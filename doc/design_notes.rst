@@ -101,14 +101,24 @@ nothing from the settling run and runs beside it.
    where the ring fit gives 1.0 GHz.
 2. Ring nodes that swing more than 0.2 V below ground (the unused, floating plates of the band bank)
    are raised to ground.
-3. A free run of 50 ns measures the ring's frequency. It fails if the filter's charge moves by more
-   than 1 fC, which would mean a detector armed.
-4. A trial of six reference cycles starts 40 ps off a zero phase guess, placed with a receiver delay
-   guess of 240 ps (190 to 290 ps at the corners). Its net pump charge against
-   phase gives the pumps' gain in lock, the phase of zero net charge, and the control that puts the
-   ring on target.
+3. A free run of two fb periods (40 ns) measures the ring's frequency over the one whole fb period
+   that it holds. It fails if the filter's charge moves by more than 1 fC, which would mean a
+   detector armed.
+4. A trial of four reference cycles starts at the seed phase, 25 ps before half the falling edge's
+   shift from mid-period (+25 ps at duty 50.5% and -75 ps at 49.5%). The reference is placed with
+   the receiver's delay, measured once a corner on the receiver with both detectors, the divider's
+   reference inverter and the wires as its load (232.3, 291.0 and 190.0 ps at tt, ss and ff,
+   within 2.4 ps of what the lock segments read). Its net pump charge against phase gives the
+   pumps' gain in lock where the phase spans at least 10 ps, and the pulsed pump bench's charge per
+   edge for both pumps otherwise. From that gain come the phase of zero net charge and the control
+   that puts the ring on target.
 5. A check of five cycles follows, repeated once if its drift is over 1 ps a cycle.
 6. The ten cycles of the lock run start 10 ps from the lock point so found.
+
+The reference is held low through the start segment and the free run, so their decks are the same
+at both duties. The run of the corner that reaches them first makes them and stores the state, and
+the other duty's run reads it (``lock_free_shared``), as the block runs and the pulsed pump bench
+are shared.
 
 The first form of the bench started from the settled state of the fitted ring, with the controls
 moved by a six-cycle trial. At tt it drifted -4.6 and -4.4 ps a cycle over its ten cycles (wander
