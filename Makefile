@@ -5,7 +5,7 @@ CORNER ?= tt
 
 PYTHON ?= python3
 
-.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence lock-sequence loop-settle blocks plots stage-ratio osc-crossings flow
+.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence lock-sequence loop-settle blocks plots stage-ratio osc-crossings flow model-time
 
 # python packages that the benches and tests import
 setup:
@@ -98,3 +98,10 @@ plots:
 	cp build/signoff/daltwin/spec/loop/tt_ref_duty_0.505/phase_error.csv "build/plots/settling run, ring and divider fitted/"
 	cp build/signoff/daltwin/spec/loop/tt_ref_duty_0.505/model_phase_error.csv "build/plots/loop model/phase_error.csv"
 	python3 scripts/plot_lock.py build/plots doc/lock_transient.png "lock from preset at tt, duty 50.5%, 1.0 GHz, schematic"
+
+# CPU time of the model's work per parameter file against an earlier commit, figures compared
+# (a benchmark, not a test); MODEL_FILES adds the channel files of a model bench run
+AGAINST ?= f6f68a2
+MODEL_FILES ?=
+model-time:
+	$(PYTHON) scripts/model_time.py tests/cases/model_nominal.toml tests/cases/model_curves.toml tests/cases/model_dual_200ua.toml $(MODEL_FILES) --against $(AGAINST)
