@@ -193,72 +193,132 @@ Bench run time
 
 CI runs every corner, duty and mismatch sample side by side on eight job slots, and each fault's
 copy one job at a time, the five faults side by side. The figures below are from the whole CI run
-of commit c718b6c on this 8-core machine (``.ci/run`` on a clean clone), as the benches print them
+of commit 379fa25 on this 8-core machine (``.ci/run`` on a clean clone), as the benches print them
 (``loop_wall_s``, ``loop_cpu_s``, ``model_wall_s``, ``model_cpu_s``, ``duty_wall_s``,
-``duty_cpu_s``) or as their logs are stamped; the rows that CI does not run give their own recorded
-runs. CPU time counts the bench's own process and every finished child. The machine was loaded to
-15 or 16 runnable processes through most of the spec check, and a run then takes 1.3 to 1.7 times
-its CPU time alone: copies of the duty bench's first probe deck (a tt sample of the CI run of
-641cbe0) took 6.6 s of CPU alone, 8.9 s each with eight side by side and 11.1 s each with sixteen.
+``duty_cpu_s``, ``trim_wall_s``, ``trim_cpu_s``, ``divider_wall_s``, ``divider_cpu_s``,
+``flow_wall_s``, ``flow_cpu_s`` and the logic bench's run time line) or as the run folders' files
+are stamped (``osc``, which prints no time). CPU time counts the bench's own process and every
+finished child. The one-minute load average reached about 20 in the first quarter of the spec
+check, so a run took longer than it would alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - Wall time per run
-     - CPU time per run
+     - Wall time per run (s)
+     - CPU time per run (s)
    * - ``osc`` (2 ngspice processes)
      - tt, ss, ff
-     - 279, 208 and 464 s (log stamps)
-     - not printed; 460, 320 and 583 s when last measured alone
+     - 285, 152 and 373 (stamps)
+     - not printed
    * - ``model`` (band search on two decks a round, every other run on four slots)
-     - tt, ss, ff, and again at each for three faults
-     - 924, 793 and 476 s in the spec check; 285 to 301, 336 to 345 and 374 to 394 s under the
-       faults
-     - 1126, 1033 and 972 s; 658 to 677, 745 to 757 and 831 to 856 s
+     - tt, ss, ff, and again at each for the trim-weight fault
+     - 505, 361 and 272; 208, 139 and 186 under the fault
+     - 892, 595 and 718; 745, 503 and 651 under the fault
    * - ``loop`` (settling run and lock sequence side by side, block runs once a corner)
      - tt, ss, ff at both duties
-     - 1573 / 1580, 1459 / 1483 and 1656 / 1783 s (duty 50.5 / 49.5%)
-     - 1429 / 1183, 1108 / 1349 and 1451 / 1689 s, of which the settling run 443 to 492 s and the
-       lock sequence 662 to 959 s; the run that makes the corner's block runs carries them
+     - 841 / 842, 801 / 767 and 861 / 1094 (duty 50.5 / 49.5%)
+     - 541 / 700, 562 / 619 and 752 / 879, of which the settling run 217 to 272 and the lock
+       sequence 280 to 462; the run that makes the corner's block runs carries them
    * - ``duty``
      - 10 samples at each of tt, ss, ff, and again for its fault
-     - at most 55, 48 and 43 s
-     - 30, 30 and 38 s on average
+     - 20 to 52; 17 to 32 under the fault
+     - 18 to 37; 17 to 32 under the fault
+   * - ``trim``
+     - tt, ss, ff, and again for the trim-gate fault
+     - 39, 33 and 64; 31, 28 and 51
+     - 31, 26 and 50; 29, 26 and 50
+   * - ``divider`` (2 ngspice processes)
+     - tt, ss, ff, and again for the swallow fault
+     - 76, 74 and 85; 68, 63 and 78
+     - 105, 104 and 122; 106, 108 and 128
    * - ``logic``
      - once, and once more for the logic fault
-     - 77 s; 103 s under the faults
-     - about the same
+     - 84; 76
+     - 71; 72
+   * - ``flow`` (two cores)
+     - once
+     - 285
+     - 454
    * - ``lock_convergence`` (``make lock-convergence``, commit 598b735)
      - no
      - 20, 10 and 5 ps sequences side by side
-     - 650 to 755, 1120 to 1160 and 1860 to 1990 s per sequence
-   * - ``divider_check``
-     - inside ``model``, whose slots its runs share
-     - not printed apart
-     - not printed apart
+     - 650 to 755, 1120 to 1160 and 1860 to 1990 per sequence, before the lock sequence was cut
    * - ``preset_gates``, ``preset_sequence``
      - no (``make preset-gates``, ``make preset-sequence``)
-     - 7 s for seven corners; 1.4 min at tt and ss, 2.1 min at slow and cold
+     - 7 for seven corners; 1.4 min at tt and ss, 2.1 min at slow and cold
      - about the same
 
-The whole ``.ci/run`` took 3008 s (50 minutes): pytest 27 s, the spec check 1864 s and the faults
-1108 s. That is under the 60 minutes that this machine must hold and over the specification's aim
-of 30, which stays listed (``ci_time``). The spec check ends with the loop at ff, duty 50.5%, which
-starts when the first ``osc`` run frees a slot (208 s in) and runs its lock check twice; the last
-fault to finish is a model bench fault, whose copy runs the model bench at ss, tt and ff one after
-the other (995 to 1030 s). Listing the loop first in the configuration did not change the order
-in which signoff starts the runs: the CI run of commit c718b6c still started the three ``osc``
-runs and five loop runs first. A second clean-clone run, of commit 7f49e0b (documents only after
-c718b6c), gave the same spec table and values and took 3147 s (spec check 1788 s, faults 1321 s):
-there the three model faults' chains took 1230 to 1271 s, against 995 to 1030 s before, so the
-faults took a fifth longer in one of two runs of the same benches on this machine. A third run,
-of commit 5e659aa (``ring_curve_run`` and ``ring_curve_timed`` sharing one deck builder that
-writes the same decks), gave the same spec table and values in 2543 s (spec check 1641 s, faults
-870 s), so three runs of the same benches took 42 to 52 minutes.
+The whole ``.ci/run`` took 2058 s (34 minutes) of wall time and 12244 s (3.40 hours) of CPU time,
+11979 s user and 265 s system: pytest 25 s, the spec check 1319 s and the faults 709 s. That is
+within the 40 minutes and 4 CPU hours that this machine must hold, and over the specification's aim
+of 30 minutes and the 3 CPU hours aimed at, which stay listed (``ci_time``). The spec check ends
+with the flow: signoff starts it when the trim and divider runs free a slot, 1034 s into the spec
+check, after the loop at ff, duty 49.5%, which ends at 1094 s. The faults end with the duty fault,
+whose copy runs its 30 samples one after the other (709 s); the trim-weight fault's copy of the
+model bench runs ss, tt and ff in 533 s.
 
-How the CI run came down from 79 minutes (commit d2ea40a) to 50:
+A machine of this kind with 2 cores would need at least 12244 / 2 = 6122 s, about 102 minutes,
+for the same CPU time: within the hard limit of 120 minutes and over the 60 that a run should
+keep. Less load per core would cut some of the CPU time that contention adds on 8 slots, and
+nothing here was measured on 2 cores.
+
+CPU budget per bench
+~~~~~~~~~~~~~~~~~~~~
+
+The budget shares the 3 CPU hours (10800 s) that the whole run aims at among the benches, the two
+still to come included. The figures are sums over every run of a bench in the CI run of commit
+379fa25, its fault copies included. ``osc``'s share is the run's total less every printed figure,
+pytest and the logic bench, so it also carries signoff's own work and the package installs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time, CI run of 379fa25 (s)
+     - Budget (s)
+   * - ``loop`` (6 runs)
+     - 4053
+     - 3300
+   * - ``model`` (3 runs and 3 under the trim-weight fault)
+     - 4102
+     - 2700
+   * - ``duty`` (30 samples and 30 under the duty fault)
+     - 1422
+     - 1100
+   * - ``osc`` (3 runs) with signoff's own work
+     - about 1158
+     - 900
+   * - ``divider`` (3 and 3 under the swallow fault)
+     - 673
+     - 650
+   * - ``flow``
+     - 454
+     - 480
+   * - ``trim`` (3 and 3 under the trim-gate fault)
+     - 213
+     - 220
+   * - ``logic`` (2 runs) and pytest
+     - 168
+     - 250
+   * - jitter estimate, not built
+     - none
+     - 500
+   * - drawn ring: DRC, LVS, extraction and ring_range_high at three corners, not built
+     - none
+     - 600
+   * - Whole run
+     - 12244
+     - 10800
+
+``loop``, ``model``, ``duty`` and ``osc`` are over their budgets by 2735 s together, and
+``divider`` by 23 s. The next cuts
+are in them: the model bench's fault copy runs its ring probes again at every corner and both
+temperature ends, the duty fault's 30 samples run in series, and the loop's settling run steps
+50 ps over 1.8 us.
+
+How the CI run came down from 79 minutes (commit d2ea40a) to 34:
 
 .. list-table::
    :header-rows: 1
@@ -273,32 +333,21 @@ How the CI run came down from 79 minutes (commit d2ea40a) to 50:
        skew from its ring fit run, its duty-independent runs made once a corner, and its lock
        sequence seeded from the fit and run beside the settling run
      - 3524 s (spec check 2151 s, faults 1332 s)
-   * - c718b6c: the model bench's block runs and model files on four slots in place of two; at tt
-       every figure that ``model`` prints, its timing lines aside, equals the CI run of 641cbe0's
-       (``signoff sim ... model --corner tt`` on this commit)
+   * - c718b6c: the model bench's block runs and model files on four slots in place of two
      - 3008 s (spec check 1864 s, faults 1108 s)
+   * - c9332c9: the redesigned ring, with the model bench and ``osc`` running both temperature
+       ends at every corner (the design review's clean-clone run, R5-5)
+     - 58 minutes, 6.0 CPU hours
+   * - 379fa25: the flow bench added; the model's enable sweep vectorised; the model bench's ring
+       probes shared within itself; the loop's lock sequence cut to what its record needs; the
+       swallow fault on the ``divider`` bench and the trim-gate fault on the ``trim`` bench in
+       place of the whole model bench at every corner
+     - 2058 s (spec check 1319 s, faults 709 s), 3.40 CPU hours
 
-The spec tables of the CI runs of 641cbe0 and c718b6c give the same worst, least and greatest
-figure on every row. The machine is now busy through nearly the whole run (5.5 CPU hours by the
-counts that the loop, model and duty benches print, ``osc`` and ``logic`` not counted, in 50
-minutes on 8 cores), so what remains is cutting work, not spreading it: the loop's lock sequence
-(its free run and trial), the model bench's enable sweep in Python (96 phases fixed by DR-1, 400
-cycles each; 36.6 of the 51.3 s that one dual-edge parameter file at tt took under cProfile), and
-the model bench's ring probes, which every fault's copy runs again at each corner.
-
-The CI run of commit 009dc69 (``.ci/run`` on a clean clone, the redesigned ring with the duty
-bench's longer settling) took 2879 s: pytest 20 s, the spec check 1367 s and the faults 1487 s,
-with the same figures as the run below. The redesigned ring (``signoff run`` of commit 515ebee, not
-a clean clone) took 2734 s: the spec
-check 1431 s and the faults 1303 s. Its duty bench stopped on seven of 30 samples (the settling
-fault that commit c2633f9 mends), so the spec check ran some 20 duty runs short. The model bench
-now runs the band search, gain measure and ring curves at -40 and 125 C too, and at tt, where both
-ends are new, it took 612 s of wall time and 1110 s of CPU; at ss and ff one end is the corner's
-own and is taken from the corner's runs (501 and 325 s, 870 and 955 s of CPU). Run alone at tt on
-the ring before the redesign, its CPU time rose from 487 to 1019 s with the temperature ends
-(``signoff sim`` of ``model`` before and after commit 034d1cc). The loop took 1108 to 1391
-s a duty. ``osc`` with both temperature ends took 3 min 18 s at tt alone against 2 min 7 s before
-(its own search at each end, 58 probes at about 2.3 s each).
+The earlier runs of 009dc69 (2879 s) and 515ebee (2734 s, a sign-off run, not a clean clone) came
+between c718b6c and c9332c9, as the ring was redesigned; three runs of the same benches at c718b6c
+and two commits after it took 42 to 52 minutes, so a run's wall time on this machine moves by about
+a fifth from run to run.
 
 An earlier form of ``osc`` took 8.6 minutes at tt and ff on two processes and did not finish at ss
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the
@@ -628,7 +677,9 @@ The figures below are from the routed layout with extracted parasitics (``signof
 signoff/daltwin.toml flow`` on commit 6c1fa95).
 Detailed routing ends with no violations. The design holds 2942 cells with tap cells (350
 flip-flops) in 22879 um2 of standard-cell area. The run took 546 s of wall time and 914 s of CPU
-time on two cores (``flow_wall_s``, ``flow_cpu_s``), beside other work on the machine.
+time on two cores (``flow_wall_s``, ``flow_cpu_s``), beside other work on the machine. The flow
+bench in the CI run of commit 379fa25 printed the same figures, from violations to area, in 285 s
+of wall time and 454 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -732,7 +783,8 @@ time and 446 s of CPU at tt (commit f6f68a2 with the bench registered).
      - 157 / 256
 
 Skews are given for ratios 16, 18 and 20. Every ratio counts its full ratio per fb period and half
-of it in the high phase in both runs at every corner.
+of it in the high phase in both runs at every corner. The divider bench in the CI run of commit
+379fa25 printed the same figures, in 76 / 105, 74 / 104 and 85 / 122 s of wall and CPU time.
 
 Pump trim bench
 ---------------
@@ -795,7 +847,9 @@ quarter of its hold, in its curve's LSB (``settle_lsb``), and exits with an erro
      - 0.0001
      - 116 / 116
 
-Pump B reads the same as pump A to the digits shown, since the bench applies no mismatch. The worst
+Pump B reads the same as pump A to the digits shown, since the bench applies no mismatch. The trim
+bench in the CI run of commit 379fa25 printed the same figures, in 39 / 31, 33 / 26 and 64 / 50 s
+of wall and CPU time. The worst
 step at every corner is the doubled up current from code 62 to code 63, which is short by 0.0773,
 0.0792 and 0.0859 LSB at tt, ss and ff (``dnl_lsb``). Pump B carries at most 0.017, 0.707 and
 0.015 nA in fallback.
@@ -835,7 +889,9 @@ current falls by about 31 units (DNL -32.9). The weight fault's worst step is co
 (DNL +9.4). Its entry stays on row bw_dual, which the specification asks one circuit fault to move
 in the model. The fault runs took 144 / 255, 122 / 211 and 236 / 380 s of wall and CPU time for
 the divider bench, and 81 / 81, 63 / 63 and 112 / 112 s for the trim bench with the gate fault,
-at tt, ss and ff.
+at tt, ss and ff. In the CI run of commit 379fa25, signoff's fault copies read the same: the swallow
+fault 2 ratios at every corner on divider_counts, the gate fault 32.86 to 32.96 LSB on trim_dnl,
+and the weight fault 1.58 to 1.95 MHz on bw_dual, with the duty and logic faults caught as before.
 
 Shared ring probes in the model bench
 -------------------------------------
@@ -900,12 +956,14 @@ Model time per parameter file
 The enable sweep runs its 96 phases as lanes of one loop in NumPy arrays (commit 0fdbff4), while
 the settled spur, the lock time and the mode switch keep one loop at a time. The table gives the
 CPU time of the model bench's work on each file (small signal, settled spur, lock time, enable
-sweep and, in dual mode, the mode switch) for commit f6f68a2 and for 0fdbff4. It comes from one
-run of a benchmark script kept outside the repository, which ran the old and the new code in
-turn on each file twice, one process at a time, and kept the lower time of each part. The
-one-minute load average of the 8-core machine was 1.5 to 3.1. Every figure, down to the sweep's
-per-phase states and the switch excursions, was the same to the bit before and after. Figures are
-from the model.
+sweep and, in dual mode, the mode switch) for commit f6f68a2, before the change, and for commit
+379fa25. It comes from one run of ``make model-time AGAINST=f6f68a2`` with ``MODEL_FILES`` set to
+the six channel files that the model bench wrote at tt in the CI run of commit 379fa25
+(``scripts/model_time.py``, a benchmark, not a test). The script runs the old and the new code in
+turn on each file twice, each in a process of its own and one at a time, keeps the lower time of
+each part, and compares every figure, down to the sweep's per-phase states and the switch
+excursions: they were the same in both trees on every file. The 8-core machine ran nothing else.
+Figures are from the model.
 
 .. list-table::
    :header-rows: 1
@@ -916,54 +974,60 @@ from the model.
      - Sweep before (s)
      - Sweep after (s)
    * - ``model_nominal.toml``
-     - 12.1
-     - 9.2
-     - 7.8
-     - 3.9
+     - 3.6
+     - 2.8
+     - 2.3
+     - 1.2
    * - ``model_curves.toml``
-     - 32.5
-     - 21.4
-     - 21.9
-     - 9.1
+     - 12.5
+     - 8.4
+     - 8.5
+     - 3.9
    * - ``model_dual_200ua.toml``
-     - 11.6
-     - 9.5
-     - 6.9
-     - 4.0
+     - 3.8
+     - 2.9
+     - 2.4
+     - 1.2
    * - ``model_n16_dual.toml`` (tt)
-     - 33.8
-     - 23.6
-     - 23.2
-     - 11.6
+     - 12.0
+     - 8.3
+     - 8.2
+     - 3.8
    * - ``model_n16_fallback.toml`` (tt)
-     - 33.1
-     - 20.7
-     - 26.4
-     - 12.3
+     - 9.9
+     - 5.6
+     - 7.9
+     - 3.4
    * - ``model_n18_dual.toml`` (tt)
-     - 31.0
-     - 20.9
-     - 20.2
-     - 10.0
+     - 11.8
+     - 8.4
+     - 8.1
+     - 3.9
    * - ``model_n18_fallback.toml`` (tt)
-     - 20.9
-     - 13.4
-     - 16.9
-     - 8.0
+     - 9.5
+     - 5.8
+     - 7.6
+     - 3.4
    * - ``model_n20_dual.toml`` (tt)
-     - 33.1
-     - 18.3
-     - 21.7
-     - 8.0
+     - 12.4
+     - 8.3
+     - 8.7
+     - 3.8
    * - ``model_n20_fallback.toml`` (tt)
-     - 19.2
-     - 11.2
-     - 15.3
-     - 6.7
+     - 9.6
+     - 5.7
+     - 7.6
+     - 3.4
 
-The six channel files were written by the model bench at tt on commit f6f68a2. The sweep gains
-about 2.2 times and a whole file about 1.6 times, so a file still takes 9 to 24 s, not the few
-seconds that were aimed at (``model_seconds`` in the pending list). Each NumPy call has a fixed
+The sweep gains 2.0 to 2.3 times and a whole file 1.3 to 1.7 times, so a file takes 2.8 to 8.4 s.
+Outside the sweep, a dual-edge channel file spends about 2.2 s in the lock time's 16 runs and
+2.0 s in the mode switch's 24 single loops (``model_n18_dual.toml`` in one more run of the same
+script's child on this commit, 3.8 s in the sweep). The few seconds aimed at are reached on the
+case files and not on the channel files (``model_seconds`` in the pending list). An earlier run of the same comparison, by a
+script that was not kept, on the six channel files that the model bench wrote at tt on commit
+f6f68a2 and with the one-minute load average at 1.5 to 3.1, read 11.2 to 33.8 s for the same
+files, so the time of one file on this machine moves by about three times with the load and the
+machine. Each NumPy call has a fixed
 cost of 1 to 3 us on this machine, against about 17 us for a whole single-loop segment in Python,
 so a pass over 96 lanes costs as much as 20 to 40 single segments. Two other forms were tried and
 dropped. The mode switch as 24 lanes took 6.35 s against 5.40 s as 24 single loops on the curves

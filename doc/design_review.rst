@@ -373,7 +373,9 @@ Findings that belong to the ring's redesign or its layout stay open here and are
        sizes. The swallow fault reads 2 at tt, ss and ff (its fault copy in the same CI run). The
        redesigned ring's fastest setting is 1.38, 1.12 and 1.67 GHz at tt, ss and ff, and the
        divider counts every ratio right there (``signoff sim`` of ``model``, the design notes'
-       "Ring over temperature").
+       "Ring over temperature"). The check has since moved to the short ``divider`` bench, which
+       row divider_counts now reads: 0 at tt, ss and ff at 1.0 GHz and at 1.3757, 1.1155 and
+       1.6725 GHz, and the swallow fault reads 2 at every corner there (CI run of commit 379fa25).
    * - R4-4
      - major
      - ``good`` was launched on the reference's rising edge and sampled by the logic on ref_clk's
@@ -451,3 +453,101 @@ Findings that belong to the ring's redesign or its layout stay open here and are
        241.4 and 196.0 MHz/V at tt, ss and ff, 1.19 to 1.23 times, and temperature_hold reads
        1.85, 1.61 and 5.95%. bw_swing in ``model`` as for R4-2. In simulation the gain's resistor
        has no temperature coefficient (``xhigh_po_temperature``).
+
+Review of the redesigned ring
+-----------------------------
+
+The landings that made the lock figures step-true and redesigned the ring for temperature and its
+layout were read again as a designer would: the ring, bias and stage layout, the ``osc``, ``duty``,
+``model`` and ``loop`` benches, ``good``'s path in the RTL, the design notes and the pending list.
+Beside the reading, the kit's res_xhigh_po was run at -40 and 125 C, the oscillator bench at two
+crossings of process, supply and passives that the project did not run, and the stage's speed
+levers at ss on the schematic with the drawn stage's parasitics. The stock OpenROAD flow was run
+once on ``rtl/``. R5-1 came from one reviewer who had no part in the design. A second reading of
+the revised plan corrected R5-1's coefficient to the foundry card's, showed that the CPU budget of
+R5-5 needed the short divider and trim benches, and found R5-7. No limit was eased. R5-5 and R5-6
+are closed by the work on the flow and the CI time; the others belong to the ring's redesign and
+its drawing, stay open here and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5-1
+     - blocker
+     - ngspice applies no temperature coefficient to res_xhigh_po, whose body is a resistor of
+       expression value: 105.96 kOhm at -40 C and 105.93 at 125 C (w = 1, l = 50, tt), while the
+       foundry card gives about -1.5e-3 per K. The ring's fixed current and its control gain follow
+       1/R, so temperature_hold and Kv's spread over temperature hold only in simulation.
+     - Every bench runs res_xhigh_po with the card's coefficient restored, and the ring's fixed
+       current and Kv are made to hold with it in place, the pump's unit and the filter's R staying
+       on one resistor type.
+     - Open, for the ring's redesign over temperature (``xhigh_po_temperature``).
+   * - R5-2
+     - blocker
+     - The drawn ring would not reach 1.0 GHz at ss: the fastest band reaches 1.032 GHz at the mid
+       tap on the schematic with wire estimates, and the drawn stage's parasitics would bring it to
+       about 0.79 GHz.
+     - A faster stage (the stage nfet at the minimum length, a half-size least significant bank
+       unit) and a compact drawing; the drawn stage's three-stage ring reaches at least 1.05 GHz at
+       ss at band 0, both controls at the mid tap.
+     - Open (``ring_speed``, ``osc_bare_speed``, ``layout``, ``ring``): ``make stage-ratio`` at ss
+       and ring_range_high on the extracted ring at tt, ss and ff.
+   * - R5-3
+     - major
+     - temperature_hold missed by 1.1% at a crossing of process, supply and passives outside the
+       four that the project runs.
+     - temperature_hold at every crossing of process, supply and passives, with R5-1's
+       coefficient.
+     - Open (``crossings_all``).
+   * - R5-4
+     - minor
+     - The ring's fixed current follows the supply through the ladder's 0.2 vdd, about 290 MHz/V
+       at tt, band 6, more than Kv.
+     - A supply-independent reference for the fixed current where the redesign allows; ``osc``
+       prints the supply pushing.
+     - Open (``supply_pushing``).
+   * - R5-5
+     - major
+     - CI took 95, 32 and 51 minutes on the developers' machines for three landings, and a
+       clean-clone run of c9332c9 58 minutes and 6.0 CPU hours on 8 cores: the six loop runs about
+       2.3 CPU hours, the model bench about 0.8 and its three faults about 1.9 more. One model
+       parameter file took up to 51 s, 36.6 s of it the enable sweep. A 2-core machine cannot land
+       6 CPU hours.
+     - The model's enable sweep runs its 96 phases as lanes of NumPy arrays; the model bench shares
+       its ring probes within itself; the loop's lock sequence is cut to what its convergence
+       record needs, its start and free run shared by both duties; the swallow fault moves to the
+       short ``divider`` bench (row divider_counts) and the trim-gate fault to the short ``trim``
+       bench (row trim_dnl), while the trim-weight fault keeps bw_dual. No corner, duty, row or
+       fault was dropped.
+     - The CI run of commit 379fa25 (``.ci/run`` on a clean clone) took 2058 s and 3.40 CPU hours
+       with the flow, within 40 minutes and 4 CPU hours; the aims of 30 minutes and 3 CPU hours
+       are not reached and stay listed (``ci_time``), as does a file in a few seconds
+       (``model_seconds``). Each bench's wall and CPU time and CPU budget are in the design notes
+       ("Bench run time"), and the model's time per file before and after, every figure equal,
+       from ``make model-time`` ("Model time per parameter file").
+   * - R5-6
+     - minor
+     - The stock flow on ``rtl/`` (sky130hd, slow and fast, 5% derate) routed clean, but the trim
+       divider's variable shift and compare left 2.2 ns, 11% of ref_clk's 20 ns period, at slow,
+       and synthesis merged the Gray count's top register into the binary count's.
+     - The trim divider's divisor moves right one place a cycle; the SDC names only the twelve
+       capture registers that survive synthesis and stops the flow on another number; ``good`` is
+       timed as an input of ref_clk from the divider bench's ``good_margin_ns``.
+     - Rows flow_route, flow_slack_slow and flow_slack_fast on the ``flow`` bench in the CI run of
+       commit 379fa25: no routing violation, worst slack 0.277 ns at slow and 0.120 ns at fast
+       (both hold); worst setup 5.217 and 8.177 ns. ref_clk's worst path, ``good`` into the lock
+       detector, keeps 6.015 ns at slow, 30% of the period, and the trim divider's own path
+       9.67 ns (``flow`` on commit 6c1fa95). The logic bench's case ``trim_every_count`` checks
+       the divider against the Python arithmetic for every count.
+   * - R5-7
+     - major
+     - The ring's control degeneration and the bias block's xhigh_po resistors are w = 1 um, a
+       width that the kit does not draw.
+     - Every xhigh_po at a width that the kit draws, and the coefficient test on a width cell.
+     - Open (``xhigh_po_width``).

@@ -25,12 +25,11 @@ bandwidth, and watches lock.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 515ebee (`signoff run
-signoff/daltwin.toml` on that commit), in `build/signoff/daltwin/spec/BENCH/CORNER`, except the duty
-row, which comes from `signoff sim signoff/daltwin.toml duty` at tt, ss and ff on commit c2633f9
-(the duty bench's longer settling; that sign-off run's duty bench stopped on seven samples that
-were still settling). Nothing is drawn yet, so every transistor figure comes from the schematic
-with estimated wire loads. The model rows come from the loop model run on block figures that the
+Every figure below comes from the CI run of commit 379fa25 (`.ci/run` on a clean clone, which runs
+`signoff run signoff/daltwin.toml`), in `build/signoff/daltwin/spec/BENCH/CORNER`; the two plots
+name their own run. The ring is not drawn yet, so every transistor figure comes from the schematic
+with estimated wire loads. The flow row comes from the control logic's routed layout with its
+extracted parasitics. The model rows come from the loop model run on block figures that the
 `model` bench measured on the schematic at the same corner. Loop figures are given as duty 50.5% /
 duty 49.5%, and the transistor loop figures come from the two-run method described below. The duty
 row gives the mean and the 3 sigma ends over 10 fixed-seed mismatch samples. A row that is not met
@@ -42,61 +41,75 @@ or not built yet is listed in `signoff/pending`, which CI prints.
 | Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.267 | 1.032 | 1.539 | met |
 | Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 12.6 | 10.3 | 15.1 | met |
 | Band held over temperature (temperature_hold) | at least 0% | schematic, `osc` | 1.85 | 1.61 | 5.95 | met |
-| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -51.7 / -51.4 | -54.0 / -53.4 | -49.9 / -48.9 | met |
+| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -51.8 / -51.3 | -53.9 / -53.4 | -50.0 / -49.1 | met |
 | Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -52.0 | -53.7 | -50.1 | met |
 | Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -51.0 | -52.6 | -49.0 | met |
 | Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -91.2 | -89.4 | -94.9 | met |
 | Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 40.0 / 47.6 | 20.3 / 75.7 | 30.9 / 71.2 | met |
 | Duty cycle at the serializer input (duty) | 47 to 53% | schematic, `duty` | 49.76 (47.78 to 51.74) | 49.99 (47.68 to 52.30) | 49.64 (47.86 to 51.42) | met |
-| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.78 | 2.88 | 2.68 | met |
+| Worst differential nonlinearity of the pump trim (trim_dnl) | at most 0.5 LSB | schematic, `trim` | 0.077 | 0.079 | 0.086 | met |
+| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.78 | 2.89 | 2.68 | met |
 | Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 2.90 | 3.10 | 2.81 | met |
-| Bandwidth after a change of temperature (bw_swing) | 2 to 4 MHz | model, `model` | 2.11 | 2.20 | 2.18 | met |
+| Bandwidth after a change of temperature (bw_swing) | 2 to 4 MHz | model, `model` | 2.11 | 2.21 | 2.17 | met |
 | Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 67.4 | 67.6 | 65.3 | met |
 | Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 66.3 | 66.6 | 64.1 | met |
-| Ratios miscounted by the divider (divider_counts) | 0 | schematic, `model` | 0 | 0 | 0 | met |
+| Ratios miscounted by the divider (divider_counts) | 0 | schematic, `divider` | 0 | 0 | 0 | met |
 | Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.24 | 2.30 | 2.20 | met |
 | Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 1.94 | 1.98 | 1.88 | met |
 | Integrated jitter, 10 kHz to 25 MHz (jitter) | at most 14 ps at ss | | | | | not built |
 | Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 4.08 / 4.07 | | | met |
-| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 7.6 / 6.8 | | | met |
-| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 7.6 / 6.8 | 6.6 / 7.1 | 6.8 / 5.9 | met |
+| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 7.4 / 6.5 | | | met |
+| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 7.4 / 6.5 | 6.7 / 6.9 | 7.4 / 5.8 | met |
 | Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 4.71 / 4.92 | 3.95 / 4.21 | 7.15 / 7.06 | met |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 29, 0 | | | met |
-| Flow: routing violations, slack at slow and fast corners | 0, at least 0 ns | | | | | not built |
+| Flow: routing violations, worst setup or hold slack at the slow and at the fast corner (flow_route, flow_slack_slow, flow_slack_fast) | 0, at least 0 ns, at least 0 ns | routed layout of the logic, `flow` | 0, 0.277, 0.120 | | | met |
 
 Other figures of the same run. The logic's trim, `round(1640 / D) - 1` from the transistor ring's
 counts at the low and high taps, is 19 to 20 at tt (D 79 on the 1.0 GHz channel), 23 to 26 at ss
 (D 60) and 16 to 17 at ff (D 92), and the loop bench trims 20, 26 and 17. Across the three channels
-the loop's bandwidth spans 2.78 to 2.81, 2.88 to 2.96 and 2.68 to 2.70 MHz in dual-edge mode and
+the loop's bandwidth spans 2.78 to 2.81, 2.89 to 2.97 and 2.68 to 2.70 MHz in dual-edge mode and
 2.90 to 2.93, 3.02 to 3.10 and 2.81 to 2.84 MHz in fallback at tt, ss and ff. With the band and
 trim chosen at -40 C and the loop run on the ring at 125 C, or the reverse, the bandwidth stays
-within 2.11 to 3.49, 2.20 to 3.55 and 2.18 to 3.59 MHz at tt, ss and ff (bw_swing, every channel
+within 2.11 to 3.49, 2.21 to 3.55 and 2.17 to 3.59 MHz at tt, ss and ff (bw_swing, every channel
 and mode, both ways). Kv on the band nearest
 1.0 GHz reads 226.9 and 187.6 MHz/V at -40 and 125 C at tt, 204.1 and 172.0 at ss and 241.4 and
-196.0 at ff (`osc`). The lock runs step 20 ps; their phase error drifts by -0.48 / -0.52 ps a cycle
-at tt, -0.37 / -0.37 at ss and -0.56 / -0.42 at ff, and `good` is high at every cycle of every lock
+196.0 at ff (`osc`). The lock runs step 20 ps; their phase error drifts by -0.47 / -0.48 ps a cycle
+at tt, -0.38 / -0.51 at ss and -0.36 / -0.36 at ff, and `good` is high at every cycle of every lock
 run. The settling runs step 50 ps. The pump delivers 68.9, 73.4 and 66.2% of its DC current per
 unit phase error into the filter at tt, ss and ff (pulsed pump bench in `loop`), and 71.0, 75.7
 and 68.3% with the ring's input on va (`model`). The pump's A-against-B mismatch at 3 sigma over 10
 fixed-seed samples is 2.5, 1.8 and 3.2%, inside the plan's 5%. The divider counts every ratio right
 on the ring at 1.0 GHz and at its fastest setting, 1.38, 1.12 and 1.67 GHz, and `good` changes
-9.59, 9.53 and 9.65 ns from the rising edge of `ref_clk` at duty 50.5%. Pump B takes 0.28, 0.33
-and 0.24 us to start when dual is set, and switching a locked fallback loop to dual-edge mode moves
-the phase by at most 106, 140 and 70 ps in the model. The planted faults and what catches them:
+9.59, 9.53 and 9.65 ns from the rising edge of `ref_clk` at duty 50.5% (`divider`). The pump
+trim's step (LSB) is 1.29 / 1.27, 1.08 / 1.06 and 1.58 / 1.54 uA up / down in dual-edge mode at tt,
+ss and ff, and its worst step at every corner is the fallback up current from code 62 to 63, short
+by 0.077 to 0.086 LSB (`trim`). The routed control logic holds 2942 cells (350 flip-flops) in
+22879 um2 of standard-cell area; its worst setup slack is 5.217 ns at slow and 8.177 ns at fast,
+both on fb_clk, and the worst ref_clk path, `good` into the lock detector, keeps 6.015 ns of its
+20 ns period at slow (`flow`). Pump B takes 0.28, 0.33 and 0.24 us to start when dual is set, and
+switching a locked fallback loop to dual-edge mode moves the phase by at most 106, 140 and 70 ps in
+the model. The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `logic_trim_truncated` | trim rounding truncated in the RTL | logic_bench |
-| `cp_trim_bit4_gate` | the pump's bit 4 trim legs gated by bit 3's lines | bw_dual, 0.39 to 1.06 MHz |
-| `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | bw_dual, 1.58 to 1.96 MHz |
-| `div_swallow_dropped` | the divider's swallow decode dropped | divider_counts |
-| `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty, 31.9% at ss (CI run of commit 009dc69) |
+| `cp_trim_bit4_gate` | the pump's bit 4 trim legs gated by bit 3's lines | trim_dnl, 32.86 to 32.96 LSB (`trim`) |
+| `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | bw_dual, 1.58 to 1.95 MHz (`model`) |
+| `div_swallow_dropped` | the divider's swallow decode dropped | divider_counts, 2 ratios at tt, ss and ff (`divider`) |
+| `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty, 31.9% at ss |
 
-The CI run of commit 009dc69 (`.ci/run` on a clean clone, with the duty bench's longer settling)
-gave the same figures on every row, the duty row included, and caught every planted fault. It took
-48 minutes on this 8-core machine (2879 s: spec check 1367 s, faults 1487 s), under the 60 minutes
-that this machine must hold but over the 30 minutes that the specification aims at, so the run time
-stays listed (`ci_time`); the design notes give each bench's wall and CPU time.
+The faults' figures come from their copies in the same CI run. The layout fault is not built
+until the ring is drawn (`fault_layout`).
+
+The CI run of commit 379fa25 took 2058 s (34 minutes) of wall time and 3.40 hours of CPU time on
+this 8-core machine (pytest 25 s, spec check 1319 s, faults 709 s), within the 40 minutes and 4 CPU
+hours that this machine must hold but over the specification's aim of 30 minutes and the 3 CPU
+hours aimed at, so the run time stays listed (`ci_time`). A 2-core machine would need at least
+102 minutes for that CPU time. The design notes give each bench's wall and CPU time and its CPU
+budget ("Bench run time"). Against the CI run of 009dc69, the rows moved only where a bench
+changed its method, not its circuit: the lock sequence's shorter start moved lock_tt,
+lock_corners and spur_1g0 by at most 0.6 ps and 0.2 dB at the digits shown, and the model bench's shared ring probes
+moved bw_dual and bw_swing by at most 0.01 MHz and left the lock times as they were.
 
 The lock run and every segment that finds its start step 20 ps. The whole lock sequence run at 20,
 10 and 5 ps, each from its own start (`make lock-convergence` at tt and ss, duty 50.5%, commit
@@ -159,11 +172,13 @@ applies the logic's trim, and applies the pump A-against-B mismatch measured at 
 10 fixed-seed samples (pump A up by half, pump B down by half). Beside the settling run, one PFD
 and pump drive the filter with fb moved by up to 120 ps either way, which gives the charge per
 edge that the pump really delivers into the moving filter node (69% of its DC current at tt); the
-model that is compared with the settling run takes it. The lock run's start is corrected
-on transistors: short runs measure the fb period against the reference, vi is moved by that error
-over Kv, and the phase is taken from the transistor run itself. The first of those runs starts the
-divider in its own state for ck and the reference low, because its latches otherwise leave the
-operating point at ss to a transient search. The reference comes through 50 Ohm with 200 ps edges
+model that is compared with the settling run takes it. The lock run's start is found
+on transistors in short segments that carry the whole node state: a free run of two fb periods
+measures the ring's frequency (made once a corner and shared by both duties), a four-cycle trial
+from a seed phase gives the pumps' gain in lock and the control that puts the ring on target, and a
+five-cycle check confirms the drift (design notes, "Run time of the transistor loop"). The first
+of those runs starts the divider in its own state for ck and the reference low, because its latches
+otherwise leave the operating point at ss to a transient search. The reference comes through 50 Ohm with 200 ps edges
 at 49.5% and 50.5% duty.
 
 The `model` bench measures every block the loop model needs at the corner (band search and gain
@@ -180,10 +195,21 @@ filter solved exactly between edges (`doc/model.rst`). It runs by hand on any pa
 python3 -m daltwin.model tests/cases/model_nominal.toml
 ```
 
-Before the blocks, the `model` bench checks the divider at 16, 18 and 20 on the ring at 1.0 GHz and
-on the ring at its fastest setting at the corner (band 0, both controls at 1.35 V), prints the
-ratios miscounted (`divider_errors`), and times `good` against the rising edge of `ref_clk`
-(`good_margin_ns`).
+The `divider` bench checks the divider at 16, 18 and 20 at 1.0 GHz and on the ring at its fastest
+setting at the corner (band 0, both controls at 1.35 V), prints the ratios miscounted
+(`divider_errors`), and times `good` against the rising edge of `ref_clk` (`good_margin_ns`). The
+`model` bench keeps the 1.0 GHz divider check for the model's divider delay and skew.
+
+The `trim` bench steps both pumps with their bias through all 64 trim codes, up and down, in
+dual-edge mode and in fallback, each output held at vdd/2, and prints the worst differential
+nonlinearity over the six curves in LSB of each curve's end-point step (`dnl_lsb`).
+
+The `flow` bench takes the control logic from RTL to routed layout through the kit's stock OpenROAD
+flow for sky130hd (`flow/config.mk` and `flow/daltwin_logic.sdc`, slow and fast Liberty corners, 5%
+derate, ref_clk at 20 ns, fb_clk at the ring's fastest setting over the smallest ratio, `good`
+timed from the divider bench's `good_margin_ns`), then times the routed database with its extracted
+parasitics at each corner and prints the routing violations and the worst setup or hold slack at
+slow and at fast (design notes, "Control logic through the flow").
 
 The ring's three stages are starved from a fixed current and from its two control inputs. The
 fixed current is 86 uA at tt, taken mostly from the bias block's V/R current on res_xhigh_po (the
@@ -210,7 +236,8 @@ mismatch samples at each corner and judges the mean and 3 sigma.
 ## Running
 
 The project needs `signoff` (the sign-off command on this machine), ngspice 45, the SKY130 PDK in
-`$PDK_ROOT`, Icarus Verilog, Python 3.11 and GNU make. The Python packages (NumPy, pytest, cocotb)
+`$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with the stock flow in `$FLOW_HOME`, Python 3.11 and
+GNU make. The Python packages (NumPy, pytest, cocotb)
 are installed by the make targets. Only a final line of `SIGNOFF PASS` from `signoff run` is signed
 off. While rows are listed in `signoff/pending` the run ends with `SIGNOFF OPEN`, and a row failing
 outside that list ends it with `SIGNOFF FAIL`.
@@ -222,9 +249,10 @@ its lock figures (about 20 minutes on a free machine, one ngspice thread per dut
 make loop
 ```
 
-The tests: pytest, then the whole sign-off run (`osc`, `model` and `loop` at tt, ss and ff, `logic`
-once, `duty` at tt, ss and ff with 10 mismatch samples each, and the planted faults), which fails
-on `SIGNOFF FAIL` or `SIGNOFF ERROR`:
+The tests: pytest, then the whole sign-off run (`osc`, `model`, `trim` and `divider` at tt, ss and
+ff, `loop` at tt, ss and ff at both duties, `logic` and `flow` once, `duty` at tt, ss and ff with 10
+mismatch samples each, and the planted faults), which fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`.ci/run` runs it and prints its wall and CPU time:
 
 ```
 make test
@@ -238,7 +266,10 @@ CORNER=ss` (the whole lock sequence at 20, 10 and 5 ps), `make loop-settle CORNE
 bench's block runs and settling run alone), `make osc-crossings` (the oscillator bench at the four
 crossings of supply, temperature and passives), `make stage-ratio CORNER=ss` (one ring stage drawn
 by `layout/vco.tcl` in Magic, extracted with capacitance only, matched by Netgen and timed against
-the schematic stage) and `make plots` (needs matplotlib).
+the schematic stage), `make flow` (the flow bench alone), `make lock-sequence CORNER=ss` (the loop
+bench's lock sequence alone, with each segment's CPU time), `make model-time MODEL_FILES=...` (the
+model's CPU time per parameter file against an earlier commit, figures compared; a benchmark, not a
+test) and `make plots` (needs matplotlib).
 
 ## Contents
 
@@ -246,11 +277,13 @@ the schematic stage) and `make plots` (needs matplotlib).
 |---|---|
 | `analog/` | one subcircuit per block, and the loop top `daltwin_pll` |
 | `rtl/` | the control logic, one module a file, top `daltwin_logic` |
-| `benches/` | the `osc`, `model`, `loop` and `logic` benches, the shared block measurements, the divider check, block decks, the serializer load |
+| `benches/` | the `osc`, `model`, `loop`, `duty`, `trim`, `logic` and `flow` benches, the shared block measurements, the divider check (`divider`), block decks, the serializer load |
 | `benches/logic/` | the cocotb testbench and the Icarus reset test |
 | `benches/behavioural/` | stand-ins used to close the loop, and the fitted ring and divider of the settling run |
 | `daltwin/` | measurement code, the ngspice runner, the calibration arithmetic and the loop model (`daltwin/model`) |
 | `layout/` | the Magic scripts that draw and extract one ring stage |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the control logic, and the script that times its routed database at each corner |
+| `scripts/` | the plot scripts and the model-time benchmark |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, the loop model, plots |
 | `tests/` | pytest, test cases and the planted faults |
