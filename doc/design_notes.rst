@@ -257,7 +257,11 @@ of 30 minutes and the 3 CPU hours aimed at, which stay listed (``ci_time``). The
 with the flow: signoff starts it when the trim and divider runs free a slot, 1034 s into the spec
 check, after the loop at ff, duty 49.5%, which ends at 1094 s. The faults end with the duty fault,
 whose copy runs its 30 samples one after the other (709 s); the trim-weight fault's copy of the
-model bench runs ss, tt and ff in 533 s.
+model bench runs ss, tt and ff in 533 s. A second clean-clone run, of commit 79af44f (documents
+only after 379fa25), gave the same spec table, values and fault figures in 2203 s (spec check
+1470 s, faults 695 s) and 13414 s (3.73 hours) of CPU, so two runs of the same benches differ by 7%
+in wall time and 10% in CPU time, and both stay within 40 minutes and 4 CPU hours. At the second
+run's CPU time a 2-core machine would need at least 6707 s, about 112 minutes.
 
 A machine of this kind with 2 cores would need at least 12244 / 2 = 6122 s, about 102 minutes,
 for the same CPU time: within the hard limit of 120 minutes and over the 60 that a run should

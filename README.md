@@ -104,8 +104,9 @@ until the ring is drawn (`fault_layout`).
 The CI run of commit 379fa25 took 2058 s (34 minutes) of wall time and 3.40 hours of CPU time on
 this 8-core machine (pytest 25 s, spec check 1319 s, faults 709 s), within the 40 minutes and 4 CPU
 hours that this machine must hold but over the specification's aim of 30 minutes and the 3 CPU
-hours aimed at, so the run time stays listed (`ci_time`). A 2-core machine would need at least
-102 minutes for that CPU time. The design notes give each bench's wall and CPU time and its CPU
+hours aimed at, so the run time stays listed (`ci_time`). A second clean-clone run, of commit 79af44f
+(documents only after 379fa25), gave the same figures in 2203 s and 3.73 CPU hours. A 2-core
+machine would need at least 102 and 112 minutes for those two CPU times. The design notes give each bench's wall and CPU time and its CPU
 budget ("Bench run time"). Against the CI run of 009dc69, the rows moved only where a bench
 changed its method, not its circuit: the lock sequence's shorter start moved lock_tt,
 lock_corners and spur_1g0 by at most 0.6 ps and 0.2 dB at the digits shown, and the model bench's shared ring probes
