@@ -255,17 +255,16 @@ The whole ``.ci/run`` took 2058 s (34 minutes) of wall time and 12244 s (3.40 ho
 within the 40 minutes and 4 CPU hours that this machine must hold, and over the specification's aim
 of 30 minutes and the 3 CPU hours aimed at, which stay listed (``ci_time``). The spec check ends
 with the flow: signoff starts it when the trim and divider runs free a slot, 1034 s into the spec
-check, after the loop at ff, duty 49.5%, which ends at 1094 s. The faults end with the duty fault,
+check, and it ends at 1319 s, while the last loop run (ff, duty 49.5%) ends at 1094 s. The faults end with the duty fault,
 whose copy runs its 30 samples one after the other (709 s); the trim-weight fault's copy of the
 model bench runs ss, tt and ff in 533 s. A second clean-clone run, of commit 79af44f (documents
 only after 379fa25), gave the same spec table, values and fault figures in 2203 s (spec check
 1470 s, faults 695 s) and 13414 s (3.73 hours) of CPU, so two runs of the same benches differ by 7%
-in wall time and 10% in CPU time, and both stay within 40 minutes and 4 CPU hours. At the second
-run's CPU time a 2-core machine would need at least 6707 s, about 112 minutes.
+in wall time and 10% in CPU time, and both stay within 40 minutes and 4 CPU hours.
 
-A machine of this kind with 2 cores would need at least 12244 / 2 = 6122 s, about 102 minutes,
-for the same CPU time: within the hard limit of 120 minutes and over the 60 that a run should
-keep. Less load per core would cut some of the CPU time that contention adds on 8 slots, and
+A machine of this kind with 2 cores would need at least 12244 / 2 = 6122 s and 13414 / 2 = 6707 s,
+about 102 and 112 minutes, for the two runs' CPU times: within the hard limit of 120 minutes and
+over the 60 that a run should keep. Less load per core would cut some of the CPU time that contention adds on 8 slots, and
 nothing here was measured on 2 cores.
 
 CPU budget per bench
@@ -317,10 +316,9 @@ pytest and the logic bench, so it also carries signoff's own work and the packag
      - 10800
 
 ``loop``, ``model``, ``duty`` and ``osc`` are over their budgets by 2735 s together, and
-``divider`` by 23 s. The next cuts
-are in them: the model bench's fault copy runs its ring probes again at every corner and both
-temperature ends, the duty fault's 30 samples run in series, and the loop's settling run steps
-50 ps over 1.8 us.
+``divider`` by 23 s. The next cuts are in them: the model bench's fault copy runs its ring probes
+again at every corner and both temperature ends, the duty fault's 30 samples run in series, and
+the loop's settling run steps 50 ps over 1.8 us.
 
 How the CI run came down from 79 minutes (commit d2ea40a) to 34:
 
