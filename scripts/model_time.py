@@ -18,7 +18,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# run in the child with the tree under test first on sys.path; prints one JSON line
+# run in the child with the tree under test first on sys.path; prints one JSON line. Its calls are
+# those of run_model in benches/model.py, made one at a time so that each part is timed alone and
+# its whole result, not the few figures that run_model keeps, is compared between the trees.
 CHILD = r"""
 import json, sys, time
 from daltwin.model import enable_sweep, load_params, lock_time, mode_switch, settled, small_signal
@@ -60,7 +62,8 @@ def run_file(tree, path):
     done = subprocess.run([sys.executable, "-c", CHILD, str(path)], cwd=tree, env=env,
                           capture_output=True, text=True)
     if done.returncode != 0:
-        raise RuntimeError(f"{path} in {tree}: {done.stderr.strip().splitlines()[-1:]}")
+        last = done.stderr.strip().splitlines()[-1:] or [f"exit {done.returncode}, nothing on stderr"]
+        raise RuntimeError(f"{path} in {tree}: {last[0]}")
     return json.loads(done.stdout.strip().splitlines()[-1])
 
 
