@@ -59,6 +59,11 @@ def environment():
             env["duty"] = float(os.environ["SIGNOFF_REF_DUTY"])
         except ValueError:
             fail(f"SIGNOFF_REF_DUTY is {os.environ['SIGNOFF_REF_DUTY']!r}, not a number")
+    # every deck runs xhigh_po with the foundry card's temperature coefficient
+    try:
+        env["header"] = spice.card_header(env["header"], env["dir"])
+    except (OSError, RuntimeError) as error:
+        fail(str(error))
     return env
 
 

@@ -20,7 +20,7 @@ def label(trim, doubled):
 
 
 def deck(vdd, folder):
-    header = os.environ["SIGNOFF_HEADER"]
+    header = spice.bench_header()
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = [
         "charge pump current against output voltage at every commanded trim",

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from daltwin import spice  # noqa: E402
 from daltwin.measure import average_power, crossings, read_wrdata  # noqa: E402
 from divider_check import (MEASURED_PERIODS, RATIO_PINS, START_PERIODS, analyse,  # noqa: E402
                            run_ngspice, write_deck)
@@ -28,10 +29,10 @@ LATCH_PAIRS = [("xfb.m", "xfb.mb"), ("xfb.s", "xfb.sb")]
 
 def environment():
     try:
-        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+        return (spice.bench_header(), Path(os.environ["SIGNOFF_NETLIST"]),
                 Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
-    except KeyError as missing:
-        sys.exit(f"div: {missing} is not set")
+    except (KeyError, RuntimeError) as missing:
+        sys.exit(f"div: {missing}")
 
 
 def label(f_ghz):

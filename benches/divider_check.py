@@ -385,12 +385,12 @@ def report(result):
 def main():
     start_wall, start_cpu = time.time(), blocks.cpu_seconds()
     try:
-        header = os.environ["SIGNOFF_HEADER"]
+        header = spice.bench_header()
         netlist = os.environ["SIGNOFF_NETLIST"]
         workdir = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"divider_check: {missing} is not set")
+    except (KeyError, RuntimeError) as missing:
+        sys.exit(f"divider_check: {missing}")
     duty = float(os.environ.get("SIGNOFF_REF_DUTY") or 0.5)
 
     # the 1.0 GHz counts and the fastest setting side by side, two ngspice runs at a time

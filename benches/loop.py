@@ -769,7 +769,9 @@ SHARED_SOURCES = [ROOT / "benches" / name for name in ("loop.py", "blocks.py", "
 def corner_key(env, cells):
     """Digest of what the block runs read: the corner's header less its duty, the cells, the code."""
     # no block deck uses ref_duty, so the two duties' headers give the same block runs
-    header = [line for line in Path(env["header"]).read_text().splitlines()
+    # the card's resistor models sit in each run's folder, and are the same file in both
+    header = [spice.CARD_NAME if spice.CARD_NAME in line else line
+              for line in Path(env["header"]).read_text().splitlines()
               if not line.startswith("*") and not line.replace(" ", "").startswith(".paramref_duty=")]
     digest = hashlib.sha256("\n".join(header).encode())
     for path in [Path(cells)] + SHARED_SOURCES:

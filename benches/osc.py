@@ -42,7 +42,7 @@ DIVIDER_OUTPUTS = ["fb", "fb_b", "fb_clk", "win", "good"]
 def header_lines(title, header=None):
     return [
         title,
-        f'.include "{header or os.environ["SIGNOFF_HEADER"]}"',
+        f'.include "{header or spice.bench_header()}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         "",
         "Vdd vdd 0 {vdd}",
@@ -482,7 +482,7 @@ def main():
 
     # copies of the corner's header at both ends of the temperature range
     # an end at the corner's own temperature is the corner itself, and reads the sweep's probes
-    header = Path(os.environ["SIGNOFF_HEADER"])
+    header = spice.bench_header()
     headers = {"corner": None}
     own = []
     for name, temp in ENDS.items():

@@ -298,7 +298,6 @@ def main():
     if not os.environ.get("PDK_ROOT"):
         sys.exit("stage_ratio: PDK_ROOT is not set")
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    models = header(entry, library)
 
     lines = subckt_lines(SCHEMATIC.read_text(), "vco")
     bias = [" ".join(element(lines, name)) for name in ("XMdp", "XMdp_n", "XMdn")]
@@ -312,6 +311,8 @@ def main():
 
     out = OUTPUT / args.corner
     out.mkdir(parents=True, exist_ok=True)
+    # xhigh_po with the foundry card's temperature coefficient, as in every bench
+    models = spice.card_lines(header(entry, library), out)
     (out / "vco_stage_lvs_schematic.spice").write_text(schematic_stage(lines, 1, "vco_stage"))
     lvs(lvs_netlist.resolve(), out / "vco_stage_lvs_schematic.spice", out)
     print("lvs: the extracted stage matches the schematic stage, properties included")

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 import blocks
-from daltwin import calibration
+import test_card_resistors
+from daltwin import calibration, spice
 
 VDD = 1.8
 TAPS = {"mid": 0.9, "low": 0.72, "high": 1.08}
@@ -175,8 +176,18 @@ def test_environment_needs_every_variable(monkeypatch, tmp_path):
               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.71", "SIGNOFF_CORNER": "ss"}
     for name, value in values.items():
         monkeypatch.setenv(name, value)
+    models = tmp_path / "kit/combined/continuous/models_resistors.spice"
+    models.parent.mkdir(parents=True)
+    models.write_text(test_card_resistors.MODELS)
+    (tmp_path / "h.spice").write_text(f"* ss\n.include {models}\n.temp 125\n")
     env = blocks.environment()
     assert env["vdd"] == 1.71 and env["corner"] == "ss" and env["dir"] == tmp_path
+    # the header comes back with the card's resistor models
+    assert env["header"] == tmp_path / "h_card.spice" and spice.CARD_NAME in env["header"].read_text()
+    (tmp_path / "h.spice").write_text("* ss\n.temp 125\n")
+    with pytest.raises(SystemExit):
+        blocks.environment()
+    (tmp_path / "h.spice").write_text(f"* ss\n.include {models}\n.temp 125\n")
     monkeypatch.setenv("SIGNOFF_VDD", "high")
     with pytest.raises(SystemExit):
         blocks.environment()
