@@ -52,9 +52,10 @@ preset-hold:
 preset-sequence:
 	signoff sim $(TARGETS) preset_sequence --corner $(CORNER) $(foreach at,$(AT),--at $(at))
 
-# the oscillator bench at the four crossings
-osc-crossings:
-	signoff sim $(CROSSINGS) osc --corner slow_cold,fast_hot,slow_low_passives,fast_high_passives
+# the oscillator bench at every crossing of process, supply, passives and temperature end (build/osc_crossings)
+# ONLY=NAME[,NAME] runs some of them, WORKERS=N sets how many run at a time (each runs 2 ngspice)
+osc-crossings: setup
+	$(PYTHON) scripts/osc_crossings.py $(if $(ONLY),--only $(ONLY)) $(if $(WORKERS),--workers $(WORKERS))
 
 # the preset sequence at the four crossings
 preset-crossings:
