@@ -7,7 +7,7 @@ XMen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 * beta multiplier core, 10 uA, 4:1 nmos pair
 XMc1 core_n core_n vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc2 core_p core_n core_s vss sky130_fd_pr__nfet_01v8 W=4 L=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRc core_s vss vss sky130_fd_pr__res_xhigh_po w=1 l=4.02
+XRc core_s vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=5.74
 XMc3 core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMc4 core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -24,12 +24,12 @@ XMd3 nbias enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd
 XMd5 icp_ref enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMd6 vr_gate enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMd7 vr_p en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd8 rr_gate enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMd9 rr_p en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ring bias, 16.2 uA: 15 uA of the V/R current, so that the ring's current follows the xhigh_po that
-* sets the pump's unit and the ring's control gain, and 1.2 uA from the core, which rises when hot and
+* ring bias, 16.2 uA: 15 uA of the ring reference, and 1.2 uA from the core, which rises when hot and
 * offsets part of the ring's slowing there
-XMo1 nbias core_p vdd vdd sky130_fd_pr__pfet_01v8 W=0.96 L=2
-XMo1v nbias vr_p vdd vdd sky130_fd_pr__pfet_01v8 W=30.08 L=2 nf=4
+XMo1v nbias rr_p vdd vdd sky130_fd_pr__pfet_01v8 W=32.48 L=2 nf=4
 XMo2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * preset ladder, ten sections, the top one shortened by the header resistance
@@ -45,7 +45,8 @@ XRl8 ladder7 ladder8 vss sky130_fd_pr__res_high_po w=1 l=24.7
 XRl9 ladder8 ladder9 vss sky130_fd_pr__res_high_po w=1 l=24.7
 XRl10 ladder9 ladder_top vss sky130_fd_pr__res_high_po w=1 l=23.6
 
-* unit current, 0.2 vdd across the filter's xhigh poly, 4 uA out of icp_ref
+* unit current, 0.2 vdd across xhigh poly of the filter's width, 4 uA out of icp_ref, so that the
+* pump current times the filter's R cancels over process and temperature
 XMv1 vr_tail core_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMv2 vr_mirror tap_ref vr_tail vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMv3 vr_gate vr_sense vr_tail vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -54,10 +55,24 @@ XMv5 vr_gate vr_mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 p
 XCv vr_gate vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 * lvt follower leaves the amplifier output 0.3 V below its tail
 XMv6 vr_p vr_gate vr_sense vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRv vr_sense vss vss sky130_fd_pr__res_xhigh_po w=1 l=42.9
+XRv vr_sense vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=28.83
 XMv7 vr_p vr_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMv8 icp_ref vr_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMv9 icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ring reference, 0.2 vdd across xhigh_po and high_po in series, 4 uA. xhigh_po falls by 1.47e-3 and
+* high_po rises by 5.1e-4 per K, so 2.9 times the xhigh value in high_po holds the sum near flat over
+* temperature, where the pump's unit alone would speed the ring up by 29% from -40 to 125 C
+XMr1 rr_tail core_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMr2 rr_mirror tap_ref rr_tail vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMr3 rr_gate rr_sense rr_tail vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMr4 rr_mirror rr_mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr5 rr_gate rr_mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCr rr_gate vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XMr6 rr_p rr_gate rr_sense vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRr_x rr_sense rr_mid vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.5
+XRr_h rr_mid vss vss sky130_fd_pr__res_high_po w=0.69 l=142
+XMr7 rr_p rr_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tap decode
 XMt1 tap1b tap1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -99,4 +114,5 @@ Cw4 icp_ref vss 10f
 Cw6 vpre vss 5f
 Cw7 vr_sense vss 3f
 Cw8 tap_ref vss 3f
+Cw9 rr_sense vss 3f
 .ends

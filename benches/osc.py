@@ -26,6 +26,8 @@ ENDS = {"cold": -40, "hot": 125}
 DIRECTIONS = {"cold_to_hot": ("cold", "hot"), "hot_to_cold": ("hot", "cold")}
 KV_TARGET = 1e9
 KV_STEP = 0.1
+# supply step either side of the corner's for the pushing, with the controls held
+PUSH_STEP = 0.05
 
 # cycles skipped and counted in a run
 # the period settles to about 0.1% in two cycles from the start, and the divider's load
@@ -233,6 +235,40 @@ def simulate(job):
         data = read_wrdata(folder / f"{name}_{index}.txt")
         results.append((point, ring_frequency(data["time"], data["v(ck_out)"], vdd / 2, cycles)))
     return results
+
+
+def supply_deck(points, vdd, supply, folder, name, state, header=None):
+    """The ring deck with the supply source alone at supply volts; the bias codes, band bits and
+    controls keep their sources at the corner's supply."""
+    text = deck(points, 1, vdd, folder, name, state, header)
+    line = "Vdd vdd 0 {vdd}"
+    if text.count(line) != 1:
+        raise RuntimeError(f"the ring deck holds {text.count(line)} supply lines, not one")
+    return text.replace(line, f"Vdd vdd 0 {supply:.6g}")
+
+
+def pushed_frequency(job):
+    band, control, f_guess, vdd, supply, folder, name, state = job
+    point = plan(band, control, 0.8 * f_guess, 1.2 * f_guess)
+    path = folder / f"{name}.sp"
+    path.write_text(supply_deck([point], vdd, supply, folder, name, state))
+    text = ngspice(path, folder / f"{name}.log")
+    if "Transient op" in text:
+        raise RuntimeError(f"no operating point in {path}, see {name}.log")
+    data = read_wrdata(folder / f"{name}_0.txt")
+    f = ring_frequency(data["time"], data["v(ck_out)"], supply / 2, MEASURE)
+    if f is None:
+        raise RuntimeError(f"{path} holds too few cycles or steps for a frequency")
+    return f
+
+
+def supply_pushing(band, control, f_guess, vdd, folder, state):
+    """Pushing in Hz/V of one band with its controls held, from the supply PUSH_STEP either side."""
+    jobs = [(band, control, f_guess, vdd, vdd + sign * PUSH_STEP, folder, f"push_{name}", state)
+            for sign, name in ((-1, "low"), (1, "high"))]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        below, above = pool.map(pushed_frequency, jobs)
+    return chord_gain(below, above, 2 * PUSH_STEP)
 
 
 def plan(band, control, f_low, f_high, cycles=MEASURE):
@@ -467,8 +503,9 @@ def corner_sweep(vdd, folder, state, mid, expected, shape):
             for delta in (-KV_STEP, KV_STEP)]
     table.update(run(gain, 1, vdd, folder, "gain", state))
     bare = run([plan(fastest, mid, f_mid[fastest], 1.2 * f_mid[fastest])], 0, vdd, folder, "bare", state)
+    pushing = supply_pushing(kv_band, mid, f_mid[kv_band], vdd, folder, state)
     kv = chord_gain(table[(kv_band, round(mid - KV_STEP, 4))], table[(kv_band, round(mid + KV_STEP, 4))], 2 * KV_STEP)
-    return table, kv_band, kv, fastest, bare[(fastest, mid)]
+    return table, kv_band, kv, fastest, bare[(fastest, mid)], pushing
 
 
 def main():
@@ -528,7 +565,7 @@ def main():
             final = searches[finish][round(KV_TARGET / calibration.F_REF_HZ)][2]
             finish_jobs[finish] = pool.submit(finish_end, ends[finish], bands, final)
         gains = {name: job.result() for name, job in finish_jobs.items()}
-        table, kv_band, kv, fastest, bare = corner.result()
+        table, kv_band, kv, fastest, bare, pushing = corner.result()
 
     write_table(folder / "tuning.csv", table)
     for name, end in ends.items():
@@ -556,7 +593,8 @@ def main():
     print(f"fine_to_step_min = {min(ratios):.3f}")
     print(f"fmax_bare_ghz = {bare / 1e9:.4f}")
     print(f"mid_tap_v = {mid:.4f}")
-    print(f"gain measured on band {kv_band}, fastest band {fastest}, slowest band {order[0]}")
+    print(f"supply_pushing_mhz_per_v = {pushing / 1e6:.1f}")
+    print(f"gain and supply pushing measured on band {kv_band}, fastest band {fastest}, slowest band {order[0]}")
 
     print(f"drift_reach_pct = {worst:.3f}")
     for ratio in CHANNELS:

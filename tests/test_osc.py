@@ -270,3 +270,20 @@ def test_search_channels_pick_slower_bands_for_lower_channels():
 def test_search_on_a_ring_too_slow_fails():
     (band, failed, final), _ = run_search(20, lambda band, control: 0.5 * made_up_ring(band, control))
     assert (band, failed, final) == (0, True, 0)
+
+
+def test_supply_deck_moves_the_supply_alone(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/cells/netlist.spice")
+    state = {"fb": 0.0, "xdiv.a": 1.71}
+    text = osc.supply_deck([(3, 0.855, 5e-9, 1e-11)], VDD, 1.76, tmp_path, "push_high", state, "/models/h.spice")
+    assert "Vdd vdd 0 1.76\n" in text and "Vdd vdd 0 {vdd}" not in text
+    # the bias enable and the band bits stay at the corner's supply
+    assert "Ven en_src 0 {vdd}" in text and "alter vband0 dc=1.71" in text
+    assert "alter vva dc=0.855" in text
+
+
+def test_supply_deck_without_its_supply_line_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/cells/netlist.spice")
+    monkeypatch.setattr(osc, "header_lines", lambda title, header=None: [title, "Vsupply vdd 0 1.71"])
+    with pytest.raises(RuntimeError):
+        osc.supply_deck([(3, 0.855, 5e-9, 1e-11)], VDD, 1.76, tmp_path, "push_high", {}, "/models/h.spice")
