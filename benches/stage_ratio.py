@@ -11,11 +11,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from daltwin import spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import osc  # noqa: E402
+from daltwin import calibration, spice  # noqa: E402
 from daltwin.measure import crossings, frequency, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "analog/vco.spice"
+BIAS = ROOT / "analog/bias.spice"
 LAYOUT = ROOT / "build/layout"
 LIMITS = ROOT / "signoff/daltwin.limits.toml"
 OUTPUT = ROOT / "build/stage_ratio"
@@ -69,12 +72,10 @@ def element(lines, name):
 
 def stage_names(stage):
     names = {role: f"XM{role}{stage}" for role in ("sp", "ip", "in", "sn", "kp", "kn", "tp", "tn")}
-    names["ch"] = f"XCh{stage}"
     for bit in range(5):
         names[f"cb{bit}"] = f"XCb{stage}_{bit}"
         names[f"sw{bit}"] = f"XMsw{stage}_{bit}"
-        if bit:
-            names[f"pl{bit}"] = f"XMpl{stage}_{bit}"
+        names[f"pl{bit}"] = f"XMpl{stage}_{bit}"
     return names
 
 
@@ -126,6 +127,59 @@ def schematic_stage(lines, stage, name):
         body.append(" ".join([words[0], *mapped, *words[model:]]))
     body.append(".ends")
     return "\n".join(body) + "\n"
+
+
+def drawn_vco(text, name, cell, ports):
+    """The schematic vco with each stage's devices and node wire estimate replaced by an instance of
+    cell, whose ports come in the given order; everything else is kept as drawn in the schematic."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(r"^\.subckt\s+vco\s+(.*?)$", joined, re.M | re.I)
+    if not found:
+        raise RuntimeError("no subcircuit vco")
+    lines = subckt_lines(text, "vco")
+    removed, internal, instances = set(), set(), []
+    for stage in (1, 2, 3):
+        devices = stage_devices(lines, stage)
+        nets = stage_nets(devices)
+        nets["en"], nets["en_b"] = devices["kp"][2], devices["kn"][2]
+        wire = [line for line in lines if line.split()[0].lower() == f"cw_n{stage}"]
+        if len(wire) != 1:
+            raise RuntimeError(f"{len(wire)} lines for Cw_n{stage}, not one")
+        removed |= {words[0].lower() for words in devices.values()} | {f"cw_n{stage}"}
+        internal |= {nets[port] for port in ("sp", "sn", "b0", "b1", "b2", "b3", "b4")}
+        instances.append(f"Xs{stage} {' '.join(nets[port] for port in ports)} {cell}")
+    kept = [line for line in lines if line.split()[0].lower() not in removed]
+    for line in kept:
+        stray = internal & set(line.split()[1:])
+        if stray:
+            raise RuntimeError(f"{line.split()[0]} reaches the stage net {sorted(stray)[0]}")
+    return "\n".join([f".subckt {name} {found.group(1).strip()}", *kept, *instances, ".ends"]) + "\n"
+
+
+def net_capacitance(text, net, exclude=()):
+    """Sum of the extracted parasitic capacitors on one net in fF, leaving out those whose other
+    end is in exclude; RuntimeError on a value that is not a number in fF or on a net with none."""
+    total, count = 0.0, 0
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or not re.fullmatch(r"C\d+", words[0]):
+            continue
+        if len(words) != 4:
+            raise RuntimeError(f"capacitor line {line!r} is not C name net net value")
+        if net not in words[1:3]:
+            continue
+        other = words[2] if words[1] == net else words[1]
+        value = words[3]
+        if value == "0":
+            continue
+        if not re.fullmatch(r"[0-9.]+(e[-+]?\d+)?f", value):
+            raise RuntimeError(f"capacitor {words[0]} reads {value}, not a value in fF")
+        count += 1
+        if other not in exclude:
+            total += float(value[:-1])
+    if count == 0:
+        raise RuntimeError(f"no extracted capacitor on net {net}")
+    return total
 
 
 def subckt_ports(text, name):
@@ -243,6 +297,38 @@ def worst(found):
     return band, found[band]
 
 
+def vco_ring_deck(title, header, cell, control, vdd, folder, loads):
+    """The vco subcircuit cell fed by the bias block at the mid tap, both controls at control volts,
+    timed at each band on ck_out."""
+    lines = osc.header_lines(title, header) + osc.bias_lines() + [
+        "",
+        f"Vva va 0 {control:.6g}",
+        f"Vvb vb 0 {control:.6g}",
+    ]
+    lines += [f"Vband{bit} band{bit} 0 0" for bit in range(5)]
+    lines += [
+        "",
+        f"Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div {cell} wire=1",
+        *loads,
+        "",
+        "* the first stage starts low, away from the balanced operating point",
+        ".ic v(xvco.n1)=0",
+        ".options method=trap klu",
+        ".control",
+        "optran 1 1 1 1p 10p 0",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(ck_out)",
+    ]
+    for band in BANDS:
+        for bit in range(5):
+            lines.append(f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}")
+        lines += [f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
+                  f"wrdata {folder / f'band{band}.txt'} v(ck_out)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def lvs_result(report):
     """Pass only on a unique match without property errors."""
     if "Final result: Circuits match uniquely." not in report:
@@ -267,16 +353,16 @@ def lvs(layout, schematic, folder):
 
 
 def simulate(job):
-    kind, deck, folder, vdd = job
+    kind, deck, folder, vdd, probe = job
     path = folder / f"{kind}.sp"
     path.write_text(deck)
-    text = spice.run(path)
+    text = osc.ngspice(path)
     if "Transient op" in text:
         raise RuntimeError(f"no operating point in {path}")
     found = {}
     for band in BANDS:
         data = read_wrdata(folder / f"band{band}.txt")
-        found[band] = ring_frequency(data["time"], data["v(n1)"], vdd / 2)
+        found[band] = ring_frequency(data["time"], data[probe], vdd / 2)
     return kind, found
 
 
@@ -317,6 +403,11 @@ def main():
     lvs(lvs_netlist.resolve(), out / "vco_stage_lvs_schematic.spice", out)
     print("lvs: the extracted stage matches the schematic stage, properties included")
 
+    stage_text = extracted.read_text()
+    group = ("out", "b0", "b1", "b2", "b3", "b4")
+    for net in group:
+        print(f"c_{net}_ff = {net_capacitance(stage_text, net, group):.2f}")
+
     jobs = []
     for kind in ("schematic", "extracted"):
         folder = out / kind
@@ -331,7 +422,35 @@ def main():
         ports = subckt_ports(stage_file.read_text(), cell)
         deck = ring_deck(f"stage ring {kind} at {args.corner}", models, stage_file, cell, ports, bias,
                          loads, parking, current, entry["vdd"], folder)
-        jobs.append((kind, deck, folder, float(entry["vdd"])))
+        jobs.append((kind, deck, folder, float(entry["vdd"]), "v(n1)"))
+
+    # the whole vco, with schematic and with extracted stages, fed by the bias block at the mid tap
+    vco_text = SCHEMATIC.read_text()
+    ports = subckt_ports(stage_text, "vco_stage")
+    netlist = out / "vco_rings.spice"
+    netlist.write_text("\n".join([
+        "* bias block, schematic vco and vco of extracted stages",
+        f'.include "{BIAS}"',
+        f'.include "{SCHEMATIC}"',
+        f'.include "{extracted.resolve()}"',
+        drawn_vco(vco_text, "vco_drawn", "vco_stage", ports),
+    ]))
+    os.environ["SIGNOFF_NETLIST"] = str(netlist)
+    model_file = out / "models.spice"
+    model_file.write_text("\n".join(models) + "\n")
+    taps = osc.ladder_taps(out, float(entry["vdd"]), model_file)
+    mid = taps[calibration.TAP_MID]
+    # ck_out and ck_div each drive an inverter of the output buffer's input size
+    tap_loads = []
+    for tap in ("ck_out", "ck_div"):
+        tap_loads += [" ".join([f"XMload_n_{tap}", f"load_{tap}", tap, "0", "0", *dummy_n[5:]]),
+                      " ".join([f"XMload_p_{tap}", f"load_{tap}", tap, "vdd", "vdd", *dummy_p[5:]])]
+    for kind, cell in (("vco_schematic", "vco"), ("vco_drawn", "vco_drawn")):
+        folder = out / kind
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = vco_ring_deck(f"vco {kind} at {args.corner}", model_file, cell, mid, entry["vdd"], folder,
+                             tap_loads)
+        jobs.append((kind, deck, folder, float(entry["vdd"]), "v(ck_out)"))
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
@@ -345,9 +464,13 @@ def main():
     found_ratios = ratios(found["extracted"], found["schematic"])
     for band, ratio in found_ratios.items():
         print(f"ratio_band{band} = {ratio:.4f}")
-    band, ratio = worst(found_ratios)
+    worst_band, ratio = worst(found_ratios)
     print(f"ratio_worst = {ratio:.4f}")
-    print(f"worst at band {band}; simulation took {elapsed:.1f} s")
+    print(f"mid_tap_v = {mid:.4f}")
+    for band in BANDS:
+        print(f"f_schematic_mid_band{band}_ghz = {found['vco_schematic'][band] / 1e9:.4f}")
+        print(f"f_drawn_mid_band{band}_ghz = {found['vco_drawn'][band] / 1e9:.4f}")
+    print(f"worst at band {worst_band}; simulation took {elapsed:.1f} s")
 
 
 if __name__ == "__main__":

@@ -47,13 +47,11 @@ proc number {text what} {
 # every device of one stage, by role, with its model and sizes from the schematic
 proc stage_devices {lines stage} {
     set roles [dict create sp XMsp$stage ip XMip$stage in XMin$stage sn XMsn$stage \
-                   kp XMkp$stage kn XMkn$stage tp XMtp$stage tn XMtn$stage ch XCh$stage]
+                   kp XMkp$stage kn XMkn$stage tp XMtp$stage tn XMtn$stage]
     for {set bit 0} {$bit < 5} {incr bit} {
         dict set roles sw$bit XMsw${stage}_$bit
         dict set roles cb$bit XCb${stage}_$bit
-        if {$bit > 0} {
-            dict set roles pl$bit XMpl${stage}_$bit
-        }
+        dict set roles pl$bit XMpl${stage}_$bit
     }
     set devices [dict create]
     dict for {role name} $roles {
@@ -361,35 +359,22 @@ proc clear_below {device index} {
     return 1
 }
 
-# MIM unit cells
+# MIM units
 
-proc place_cap {instance device x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::[dict get $device model] $instance w [dict get $device w] \
-        l [dict get $device l]
-    set def [instance list celldef $instance]
-    set plate [bounds [cell_rects $def metal3]]
-    set top [bounds [cell_rects $def mimcapcontact]]
-    set dielectric [bounds [cell_rects $def mimcap]]
-    set tab [bounds [cell_rects $def via3]]
-    # the cell origin goes to the plate centre
-    set ox [expr {$x - [mid $plate x]}]
-    set oy [expr {$y - [mid $plate y]}]
-    lassign [cellname list property $def FIXED_BBOX] bx1 by1
-    nudge $instance [expr {$ox + [magic::i2u $bx1]}] [expr {$oy + [magic::i2u $by1]}]
-    return [dict create plate [shift $plate $ox $oy] top [shift $top $ox $oy] \
-                dielectric [shift $dielectric $ox $oy] tab [shift $tab $ox $oy]]
-}
+# The units are painted, not generated, because the kit's generator clamps w and l to 2 um and
+# draws each bottom plate 4.26 um wide for a via tab that the stage does not use. A bit's units
+# share one metal3 bottom plate, so only that plate's area and edge load the node.
+set mim_enclosure 0.14
+set mim_contact_inset 0.2
+set mim_space 0.84
+set mim_plate_space 1.2
 
-proc unit_size {device} {
-    box values 0 0 0 0
-    set def [magic::gencell_makecell sky130::[dict get $device model] w [dict get $device w] \
-                 l [dict get $device l]]
-    lappend ::probes $def
-    set plate [bounds [cell_rects $def metal3]]
-    set top [bounds [cell_rects $def mimcapcontact]]
-    return [list [expr {[right $plate] - [left $plate]}] [expr {[top $plate] - [bottom $plate]}] \
-                [expr {[left $top] - [mid $plate x]}]]
+proc mim_unit {x y w l} {
+    set inset $::mim_contact_inset
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcapcontact [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $w - $inset}] [expr {$y + $l - $inset}]
+    rect m4 [expr {$x + $inset - 0.005}] [expr {$y + $inset - 0.005}] \
+        [expr {$x + $w - $inset + 0.005}] [expr {$y + $l - $inset + 0.005}]
 }
 
 # band slots: tie above switch for each bit, left to right from bit 4, each no further left
@@ -404,14 +389,21 @@ proc place_slots {devices placed floors y_vdd y_vss gap p_options n_options suff
                 set start [expr {$edge + $gap}]
             }
         }
-        if {$bit > 0} {
-            dict set placed pl$bit [place_mos xpl$bit$suffix [dict get $devices pl$bit] $start $y_vdd top $p_options]
-            set right_p [right [dict get $placed pl$bit box]]
-        }
+        dict set placed pl$bit [place_mos xpl$bit$suffix [dict get $devices pl$bit] $start $y_vdd top $p_options]
+        set right_p [right [dict get $placed pl$bit box]]
         dict set placed sw$bit [place_mos xsw$bit$suffix [dict get $devices sw$bit] $start $y_vss bottom $n_options]
         set right_n [right [dict get $placed sw$bit box]]
     }
     return $placed
+}
+
+proc remove_slots {suffix} {
+    foreach bit {4 3 2 1 0} {
+        foreach kind {pl sw} {
+            select cell x$kind$bit$suffix
+            delete
+        }
+    }
 }
 
 # Draw one stage with the lower left corner of its rails at (x0, y0). nets maps the stage's
@@ -445,7 +437,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
 
     # the top row hangs from the vdd rail, just clear of the bottom row's wells
     set tallest 0.0
-    foreach role {sp ip tp kp pl1 pl2 pl3 pl4} {
+    foreach role {sp ip tp kp pl0 pl1 pl2 pl3 pl4} {
         set probe [probe_cell $devices $role $p_options]
         lassign [cellname list property $probe FIXED_BBOX] bx1 by1 bx2 by2
         set well [bounds [cell_rects $probe nwell]]
@@ -492,93 +484,52 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
         }
     }
 
-    # capacitor bank geometry
-    lassign [unit_size [dict get $devices cb0]] unit_w unit_h contact_left
-    set pitch_x [expr {$unit_w + 1.2}]
-    set pitch_y [expr {$unit_h + 1.2}]
-    set rows 2
-    foreach bit {0 1 2 3 4} {
-        set units($bit) [dict get $devices cb$bit m]
-    }
-    if {$units(0) != 1 || [dict get $devices ch m] != 1} {
-        error "the half step is drawn for one unit in XCb0 and one in XCh"
-    }
-    set column 0
+    # bank geometry: every bit is one block of its own units, in two rows from two units on
+    set unit_space $::mim_space
+    set enclosure $::mim_enclosure
+    set row_h 0.0
     foreach bit {4 3 2 1 0} {
-        set count [expr {$bit == 0 ? 2 : $units($bit)}]
-        set first($bit) $column
-        set cells($bit) {}
-        for {set i 0} {$i < $count} {incr i} {
-            lappend cells($bit) [list [expr {$column + $i / $rows}] [expr {$i % $rows}]]
+        set device [dict get $devices cb$bit]
+        set units [dict get $device m]
+        if {$units > 1 && $units % 2} {
+            error "[dict get $device name] has $units units; a block of two rows needs an even count"
         }
-        set column [expr {$column + ($count + $rows - 1) / $rows}]
-        set last($bit) $column
+        set size($bit) [list [dict get $device w] [dict get $device l]]
+        set rows($bit) [expr {$units > 1 ? 2 : 1}]
+        set columns($bit) [expr {($units + 1) / 2}]
+        set width($bit) [expr {$columns($bit) * [dict get $device w] + ($columns($bit) - 1) * $unit_space + 2 * $enclosure}]
+        set row_h [expr {max($row_h, [dict get $device l])}]
     }
-    set columns $column
-    set bank_width [expr {$columns * $pitch_x - 1.2}]
 
-    # band slots, packed after the inverter rows
+    # Each block sits over its own slot, so that its plate line drops straight to the tie and the
+    # switch. Bit 4's block reaches left from its tie towards the inverter, and a slot that falls
+    # left of its block moves right and the blocks are placed again.
     set floors [dict create 4 -1e9 3 -1e9 2 -1e9 1 -1e9 0 -1e9]
-    set placed [place_slots $devices $placed $floors $y_vdd $y_vss $gap $p_options $n_options $suffix]
-    set slots_end $x0
-    foreach role {pl4 pl3 pl2 pl1 sw4 sw3 sw2 sw1 sw0} {
-        set slots_end [expr {max($slots_end, [right [dict get $placed $role box]])}]
-    }
-
-    # The bank ends over the last slot when the rows are the wider, to keep the plate lines
-    # short. Otherwise it starts at the rails and every slot moves under its own capacitors.
-    if {$slots_end - $x0 >= $bank_width} {
-        set bank_x0 [grid [expr {$slots_end - $bank_width}]]
-    } else {
-        set bank_x0 $x0
-    }
-    foreach bit {4 3 2 1 0} {
-        set span($bit) [list [expr {$bank_x0 + $first($bit) * $pitch_x}] [expr {$bank_x0 + $last($bit) * $pitch_x - 1.2}]]
-    }
-    if {$bank_x0 == $x0} {
-        foreach role {pl4 pl3 pl2 pl1 sw4 sw3 sw2 sw1 sw0} {
-            select cell x$role$suffix
-            delete
-        }
-        foreach bit {4 3 2 1 0} {
-            dict set floors $bit [lindex $span($bit) 0]
-        }
+    for {set round 0} {$round < 6} {incr round} {
         set placed [place_slots $devices $placed $floors $y_vdd $y_vss $gap $p_options $n_options $suffix]
-    }
-
-    # A tie right of its capacitors reaches them over a metal3 track above the vdd rail, as does
-    # b0 from the half step. A run sits above every earlier run it overlaps, and the bank order
-    # matches the slot order, so no two plate lines cross.
-    set runs {}
-    foreach bit {4 3 2 1} {
-        set x_line [mid [strip [dict get $placed pl$bit] 0] x]
-        lassign $span($bit) s1 s2
-        if {$x_line < $s1 + 0.2} {
-            error "the bit $bit tie lies left of its capacitors"
-        }
-        if {$x_line > $s2 - 0.2} {
-            lappend runs $bit [list [expr {$s2 - 0.4}] [expr {$x_line + 0.2}]]
-        }
-    }
-    set x_drop [expr {$bank_x0 + $first(0) * $pitch_x + $unit_w / 2.0 + $contact_left + 0.7}]
-    set x_line [mid [strip [dict get $placed sw0] 0] x]
-    lappend runs 0 [list [expr {min($x_drop, $x_line) - 0.21}] [expr {max($x_drop, $x_line) + 0.21}]]
-    set levels 0
-    set earlier {}
-    foreach {bit run} $runs {
-        set level 0
-        foreach {other span_other} $earlier {
-            if {[lindex $run 0] < [lindex $span_other 1] + 0.3 && [lindex $run 1] > [lindex $span_other 0] - 0.3} {
-                set level [expr {max($level, $track($other) + 1)}]
+        set moved 0
+        set edge -1e9
+        foreach bit {4 3 2 1 0} {
+            set tie [dict get $placed pl$bit]
+            set x_line [mid [strip $tie 0] x]
+            set x_left [grid [expr {max($edge + $::mim_plate_space, $x_line + 0.2 - $width($bit))}]]
+            if {$x_line < $x_left + 0.2 - 0.001} {
+                dict set floors $bit [grid [expr {[left [dict get $tie box]] + $x_left + 0.2 - $x_line}]]
+                set moved 1
+                break
             }
+            set plate_x($bit) $x_left
+            set edge [expr {$x_left + $width($bit)}]
         }
-        set track($bit) $level
-        set levels [expr {max($levels, $level + 1)}]
-        lappend earlier $bit $run
+        if {!$moved} {
+            break
+        }
+        remove_slots $suffix
     }
-    # unrelated metal3 must keep 1.34 um from the bank's dielectric
-    set y_track0 [grid [expr {$y_vdd + 0.1}]]
-    set y_bank [grid [expr {$y_track0 + ($levels - 1) * 0.8 + 1.35}]]
+    if {$moved} {
+        error "the band slots do not settle under their capacitor blocks"
+    }
+    set bank_end $edge
 
     # top row wells closer than their spacing are joined
     set row {}
@@ -597,14 +548,8 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
         }
     }
 
-    # The half step's ground line drops right of every plate line, since tracks cross below the bank.
-    set x_ground [expr {$bank_x0 + $first(0) * $pitch_x + $unit_w - 0.5}]
-    foreach role {pl4 pl3 pl2 pl1 sw0} {
-        set x_ground [expr {max($x_ground, [mid [strip [dict get $placed $role] 0] x] + 0.75)}]
-    }
-
     # rails
-    set x_end [expr {max($bank_x0 + $bank_width, $x_ground + 0.35)}]
+    set x_end $bank_end
     foreach role [dict keys $placed] {
         set x_end [expr {max($x_end, [right [dict get $placed $role box]] + 0.2)}]
     }
@@ -627,7 +572,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     set y_out [expr {$y_ptop - 0.21}]
     set y_sp [expr {$y_out - 0.52}]
     set y_tie [expr {$y_out - 0.5}]
-    set y_nbot [bottom [strip $sn 0]]
+    set y_nbot [expr {max([bottom [strip $sn 0]], [bottom [strip $in 0]])}]
     set y_sn [expr {$y_nbot + 0.21}]
     set y_gap [expr {([top [dict get $in box]] + [bottom [dict get $ip box]]) / 2.0}]
 
@@ -648,6 +593,13 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     set upper [gate_bar [dict get $ip bottom] [list $x_in]]
     set lower [gate_bar [dict get $in top]]
     wire m1 0.23 $x_in [mid $lower y] $x_in [mid $upper y]
+    # at the minimum length the gate contacts alternate top and bottom, so both rows join at the right
+    if {[llength [dict get $in bottom]] > 0} {
+        set x_join [expr {[right [strip $in -1]] + 0.3}]
+        set lower [gate_bar [dict get $in top] [list $x_join]]
+        set under [gate_bar [dict get $in bottom] [list $x_join]]
+        wire m1 0.23 $x_join [mid $under y] $x_join [mid $lower y]
+    }
     name_net in m1 [expr {$x_in - 0.115}] [mid $lower y] [expr {$x_in + 0.115}] [mid $upper y]
 
     set x_spine [mid [strip $in 1] x]
@@ -704,81 +656,51 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     rect m1 [left $pad] [bottom $pad] [right $pad] [expr {[top $pad] + 0.4}]
     name_net en_b m1 [left $pad] [bottom $pad] [right $pad] [expr {[top $pad] + 0.4}]
 
-    # capacitor units: every top plate on the output except the half step's, which is b0
-    set out_x {}
-    for {set c 0} {$c < $columns} {incr c} {
-        lappend out_x [expr {$bank_x0 + $c * $pitch_x + $unit_w / 2.0 - 0.85}]
-    }
-    set y_unit0 [expr {$y_bank + $unit_h / 2.0}]
-    set y_bus [expr {$y_bank + ($rows - 1) * $pitch_y + $unit_h + 0.55}]
-    set lowest {}
-    foreach bit {4 3 2 1 0} {
-        set index 0
-        foreach cell $cells($bit) {
-            lassign $cell c r
-            set cx [expr {$bank_x0 + $c * $pitch_x + $unit_w / 2.0}]
-            set cy [expr {$y_unit0 + $r * $pitch_y}]
-            set role [expr {$bit == 0 && $index == 0 ? "ch" : "cb$bit"}]
-            set unit [place_cap xc${bit}_$index$suffix [dict get $devices $role] $cx $cy]
-            set placed_units($bit,$index) $unit
-            if {$role ne "ch" && (![dict exists $lowest $c] || $r < [dict get $lowest $c])} {
-                dict set lowest $c $r
-            }
-            incr index
-        }
-    }
-    set stubs {}
-    dict for {c r} $lowest {
-        set sx [lindex $out_x $c]
-        wire m4 0.7 $sx [expr {$y_unit0 + $r * $pitch_y}] $sx $y_bus
-        lappend stubs $sx
-    }
-    rect m4 [expr {[tcl::mathfunc::min {*}$stubs] - 0.35}] [expr {$y_bus - 0.25}] \
-        [expr {[tcl::mathfunc::max {*}$stubs] + 0.35}] [expr {$y_bus + 0.25}]
+    # The bank stays off the vdd rail and keeps 1.34 um from the output's metal3 below it, so every
+    # bottom plate lies over the substrate alone.
+    set y_bank [grid [expr {max($y_vdd + 0.15 + 0.3 + $enclosure, $y_out + 0.21 + 1.34)}]]
+    set pitch_row [expr {$row_h + $unit_space}]
+    set y_bus [expr {$y_bank + $row_h + $unit_space / 2.0}]
 
-    # the output reaches the bank up the bottom-row strap nearest the inverter
-    set sx {}
-    dict for {c r} $lowest {
-        set x [lindex $out_x $c]
-        if {$r == 0 && ($sx eq "" || abs($x - $x_spine) < abs($sx - $x_spine))} {
+    # capacitor units: top plates up to the bus between the rows, one bottom plate a bit
+    set bus_x {}
+    foreach bit {4 3 2 1 0} {
+        lassign $size($bit) w l
+        for {set c 0} {$c < $columns($bit)} {incr c} {
+            set ux [expr {$plate_x($bit) + $enclosure + $c * ($w + $unit_space)}]
+            set cx [expr {$ux + $w / 2.0}]
+            for {set r 0} {$r < $rows($bit)} {incr r} {
+                set uy [expr {$y_bank + $r * $pitch_row}]
+                mim_unit $ux $uy $w $l
+                wire m4 0.8 $cx [expr {$uy + $l / 2.0}] $cx $y_bus
+            }
+            lappend bus_x $cx
+        }
+        set y_plate [expr {$y_bank + ($rows($bit) - 1) * $pitch_row + $l + $enclosure}]
+        rect m3 $plate_x($bit) [expr {$y_bank - $enclosure}] [expr {$plate_x($bit) + $width($bit)}] $y_plate
+    }
+    set bus_x [lsort -real $bus_x]
+    wire m4 0.5 [lindex $bus_x 0] $y_bus [lindex $bus_x end] $y_bus
+
+    # the output reaches the bank down the column nearest the inverter
+    set sx [lindex $bus_x 0]
+    foreach x $bus_x {
+        if {abs($x - $x_spine) < abs($sx - $x_spine)} {
             set sx $x
         }
     }
-    if {$sx eq ""} {
-        error "no capacitor on the output sits in the bottom row of the bank"
+    foreach bit {4 3 2 1 0} {
+        set x_line [mid [strip [dict get $placed pl$bit] 0] x]
+        if {$x_line > min($sx, $x_spine) - 0.6 && $x_line < max($sx, $x_spine) + 0.6} {
+            error "the bit $bit plate line crosses the output's metal3"
+        }
     }
-    wire m4 0.7 $sx $y_out $sx $y_unit0
+    wire m4 0.5 $sx $y_out $sx [expr {$y_bank + $row_h / 2.0}]
     via3 $sx $y_out
     wire m3 0.42 $sx $y_out $x_spine $y_out
 
-    # bottom plates: one metal3 piece for each bit
-    foreach bit {4 3 2 1} {
-        set per_column [dict create]
-        foreach cell $cells($bit) {
-            lassign $cell c r
-            dict lappend per_column $c $r
-        }
-        set previous {}
-        dict for {c rs} $per_column {
-            set y1 [expr {$y_bank + [tcl::mathfunc::min {*}$rs] * $pitch_y}]
-            set y2 [expr {$y_bank + [tcl::mathfunc::max {*}$rs] * $pitch_y + $unit_h}]
-            set x1 [expr {$bank_x0 + $c * $pitch_x}]
-            rect m3 $x1 $y1 [expr {$x1 + $unit_w}] $y2
-            if {$previous ne ""} {
-                lassign $previous py1 py2
-                set b1 [expr {max($y1, $py1)}]
-                set b2 [expr {min($y2, $py2)}]
-                if {$b2 <= $b1} {
-                    error "bit $bit capacitors do not form one piece"
-                }
-                rect m3 [expr {$x1 - 1.2}] $b1 $x1 $b2
-            }
-            set previous [list $y1 $y2]
-        }
-    }
-
     # band slots: plate lines down to the tie and switch drains
-    foreach bit {4 3 2 1} {
+    foreach bit {4 3 2 1 0} {
         set tie [dict get $placed pl$bit]
         set switch [dict get $placed sw$bit]
         set x_line [mid [strip $tie 0] x]
@@ -822,15 +744,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
             set lower [gate_bar [dict get $switch bottom] [list $x_join]]
             wire m1 0.23 $x_join [mid $lower y] $x_join [mid $upper y]
         }
-        if {[info exists track($bit)]} {
-            set y_run [expr {$y_track0 + $track($bit) * 0.8}]
-            set x_up [expr {[lindex $span($bit) 1] - 0.2}]
-            wire m3 0.4 $x_line $y_run $x_line $y_drain
-            wire m3 0.4 $x_up $y_run $x_line $y_run
-            wire m3 0.4 $x_up $y_bank $x_up $y_run
-        } else {
-            wire m3 0.4 $x_line $y_bank $x_line $y_drain
-        }
+        wire m3 0.4 $x_line [expr {$y_bank - $enclosure}] $x_line $y_drain
         name_net b$bit m3 [expr {$x_line - 0.2}] [expr {$y_vdd - 0.2}] [expr {$x_line + 0.2}] [expr {$y_vdd + 0.2}]
         set pad [lindex [dict get $tie bottom] 0]
         set x_gate [mid $pad x]
@@ -840,43 +754,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     # the tie sources share a line that starts at the parking drain
     wire m2 0.26 $x_park $y_tie [tcl::mathfunc::max {*}$tie_sources] $y_tie
 
-    # half step: XCh sits under XCb0 with its top plate on b0 and its bottom plate on ground
-    set half $placed_units(0,0)
-    set step $placed_units(0,1)
-    set switch [dict get $placed sw0]
-    set hx [mid [dict get $half plate] x]
-    set hy [mid [dict get $half plate] y]
-    set top_plate [dict get $half top]
-    set tab [dict get $step tab]
-    set jog_y [expr {[top [dict get $half plate]] + 0.6}]
-    rect m4 [expr {[right $top_plate] - 0.45}] [mid $top_plate y] [right $top_plate] [expr {$jog_y + 0.15}]
-    rect m4 [expr {[right $top_plate] - 0.45}] [expr {$jog_y - 0.15}] [expr {[right $tab] + 0.08}] [expr {$jog_y + 0.15}]
-    rect m4 [expr {[left $tab] - 0.08}] [expr {$jog_y - 0.15}] [expr {[right $tab] + 0.08}] [expr {[bottom $tab] + 0.1}]
-    set y_drop [expr {$y_track0 + $track(0) * 0.8}]
-    if {abs($x_drop - ([left $top_plate] + 0.7)) > 0.001} {
-        error "the half step drop misses its top plate"
-    }
-    wire m4 0.7 $x_drop $hy $x_drop $y_drop
-    via3 $x_drop $y_drop
-    set x_line [mid [strip $switch 0] x]
-    set y_drain [mid [strip $switch 0] y]
-    wire m3 0.42 $x_drop $y_drop $x_line $y_drop
-    wire m3 0.4 $x_line $y_drop $x_line $y_drain
-    stack $x_line $y_drain 3
-    name_net b0 m3 [expr {$x_line - 0.2}] [expr {$y_vdd - 0.2}] [expr {$x_line + 0.2}] [expr {$y_vdd + 0.2}]
-    to_rail $switch 1 $y_vss
-    set pad [lindex [dict get $switch top] 0]
-    rect m1 [left $pad] [bottom $pad] [right $pad] [expr {[top $pad] + 0.4}]
-    name_net band0 m1 [left $pad] [bottom $pad] [right $pad] [expr {[top $pad] + 0.4}]
-    set plate [dict get $half plate]
-    if {$x_ground > [right $plate] - 0.5} {
-        rect m3 [expr {[right $plate] - 0.5}] [bottom $plate] [expr {$x_ground + 0.2}] [expr {[bottom $plate] + 0.5}]
-    }
-    wire m3 0.4 $x_ground [bottom $plate] $x_ground $y_vss
-    via2 $x_ground $y_vss
-    via1 $x_ground $y_vss
-
-    return [list $x0 [expr {$y_vss - 0.15}] $x_end [expr {$y_bus + 0.25}]]
+    return [list $x0 [expr {$y_vss - 0.15}] $x_end [expr {$y_bank + $pitch_row + $row_h + $enclosure}]]
 }
 
 # run
@@ -935,6 +813,9 @@ if {[catch {
     foreach {why boxes} $found {
         set where [lindex $boxes 0]
         puts "  [llength $boxes] x $why, first at ([magic::i2u [lindex $where 0]], [magic::i2u [lindex $where 1]]) um"
+    }
+    if {$errors > 0} {
+        error "vco_stage has $errors drc errors"
     }
 } message]} {
     puts stderr "layout/vco.tcl: $message"

@@ -22,15 +22,13 @@ def stage_text(stage=1, drop=None, replace=None):
         f"XMsn{stage} sn1 nctl vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.3 nf=10",
         f"XMkp{stage} n1 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1",
         f"XMkn{stage} n1 vss vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1",
-        f"XCh{stage} b1_0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1",
         f"XMtn{stage} ck_out n1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.15 nf=1",
         f"XMtp{stage} ck_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.85 L=0.35 nf=1",
     ]
     for bit in range(5):
         lines.append(f"XCb{stage}_{bit} n1 b1_{bit} sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={1 << max(bit - 1, 0)}")
         lines.append(f"XMsw{stage}_{bit} b1_{bit} band{bit} vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1")
-        if bit:
-            lines.append(f"XMpl{stage}_{bit} b1_{bit} band{bit} n1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1")
+        lines.append(f"XMpl{stage}_{bit} b1_{bit} band{bit} n1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1")
     if drop:
         lines = [line for line in lines if not line.startswith(drop + " ")]
     if replace:
@@ -314,3 +312,140 @@ def test_layout_script_fails_without_a_finger_count(tmp_path):
         replace=("XMsp1", "XMsp1 sp1 pctl vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.3")))
     assert done.returncode != 0
     assert "XMsp1 gives no nf" in done.stderr + done.stdout
+
+
+# vco of extracted stages
+
+def ring_text(drop=None, extra=()):
+    """A vco subcircuit of three stages as the schematic draws them, with its fixed bias and wires."""
+    lines = ["XMdp pctl pctl vdd vdd sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 nf=2"]
+    taps = {1: "ck_out", 2: "ck_div", 3: "dummy"}
+    parking = {1: ("en", "vss"), 2: ("vdd", "en_b"), 3: ("en", "vss")}
+    for stage in (1, 2, 3):
+        out, into = f"n{stage}", f"n{(stage + 1) % 3 + 1}"
+        lines += [
+            f"XMsp{stage} sp{stage} pctl vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.3 nf=10",
+            f"XMip{stage} {out} {into} sp{stage} vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=4",
+            f"XMin{stage} {out} {into} sn{stage} vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2",
+            f"XMsn{stage} sn{stage} nctl vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.3 nf=10",
+            f"XMkp{stage} {out} {parking[stage][0]} vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1",
+            f"XMkn{stage} {out} {parking[stage][1]} vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1",
+            f"XMtn{stage} {taps[stage]} {out} vss vss sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.15 nf=1",
+            f"XMtp{stage} {taps[stage]} {out} vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.85 L=0.35 nf=1",
+        ]
+        for bit in range(5):
+            lines += [
+                f"XCb{stage}_{bit} {out} b{stage}_{bit} sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m={1 << max(bit - 1, 0)}",
+                f"XMsw{stage}_{bit} b{stage}_{bit} band{bit} vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1",
+                f"XMpl{stage}_{bit} b{stage}_{bit} band{bit} {out} vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1",
+            ]
+    lines += ["XMdum_n dummy_x dummy vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1"]
+    lines += [f"Cw_n{stage} n{stage} vss {{4f*wire}}" for stage in (1, 2, 3)]
+    lines += ["Cw_t1 ck_out vss {2f*wire}", *extra]
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop + " ")]
+    return (".subckt vco vdd vss va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div wire=1\n"
+            "* stages\n" + "\n".join(lines) + "\n.ends\n")
+
+
+def test_drawn_vco_puts_one_cell_in_place_of_each_stage():
+    text = stage_ratio.drawn_vco(ring_text(), "vco_drawn", "cell", stage_ratio.PORTS)
+    body = text.splitlines()
+    assert body[0] == ".subckt vco_drawn vdd vss va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div wire=1"
+    assert body[-1] == ".ends"
+    ports = dict(zip(stage_ratio.PORTS, subckt_line(text, "Xs2")[1:-1]))
+    assert subckt_line(text, "Xs2")[-1] == "cell"
+    assert ports["in"] == "n1" and ports["out"] == "n2" and ports["tap"] == "ck_div"
+    assert ports["en"] == "vdd" and ports["en_b"] == "en_b"
+    assert ports["band3"] == "band3" and ports["pctl"] == "pctl" and ports["nctl"] == "nctl"
+    assert dict(zip(stage_ratio.PORTS, subckt_line(text, "Xs1")[1:-1]))["in"] == "n3"
+    assert dict(zip(stage_ratio.PORTS, subckt_line(text, "Xs3")[1:-1]))["en_b"] == "vss"
+
+
+def test_drawn_vco_keeps_everything_but_the_stages():
+    text = stage_ratio.drawn_vco(ring_text(), "vco_drawn", "cell", stage_ratio.PORTS)
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names == ["XMdp", "XMdum_n", "Cw_t1", "Xs1", "Xs2", "Xs3"]
+    assert "b2_3" not in text and "sp1" not in text
+
+
+def test_drawn_vco_follows_the_cell_port_order():
+    order = list(reversed(stage_ratio.PORTS))
+    text = stage_ratio.drawn_vco(ring_text(), "vco_drawn", "cell", order)
+    assert dict(zip(order, subckt_line(text, "Xs1")[1:-1]))["out"] == "n1"
+    assert subckt_line(text, "Xs1")[1] == "ck_out"
+
+
+def test_drawn_vco_without_a_node_wire_fails():
+    with pytest.raises(RuntimeError, match="0 lines for Cw_n2"):
+        stage_ratio.drawn_vco(ring_text(drop="Cw_n2"), "vco_drawn", "cell", stage_ratio.PORTS)
+
+
+def test_drawn_vco_without_a_stage_device_fails():
+    with pytest.raises(RuntimeError, match="0 lines for XMpl3_0"):
+        stage_ratio.drawn_vco(ring_text(drop="XMpl3_0"), "vco_drawn", "cell", stage_ratio.PORTS)
+
+
+def test_drawn_vco_with_a_stage_net_left_outside_fails():
+    text = ring_text(extra=["Cx b2_4 vss 1f"])
+    with pytest.raises(RuntimeError, match="stage net b2_4"):
+        stage_ratio.drawn_vco(text, "vco_drawn", "cell", stage_ratio.PORTS)
+
+
+def test_drawn_vco_of_a_file_without_the_ring_fails():
+    with pytest.raises(RuntimeError, match="no subcircuit vco"):
+        stage_ratio.drawn_vco(".subckt bias a b\n.ends\n", "vco_drawn", "cell", stage_ratio.PORTS)
+
+
+def test_vco_ring_deck_sets_controls_bands_and_probe(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "rings.spice"))
+    deck = stage_ratio.vco_ring_deck("vco drawn", tmp_path / "models.spice", "vco_drawn", 0.8553, 1.71,
+                                     tmp_path, ["XMload ck_out load"])
+    lines = deck.splitlines()
+    assert lines[0] == "vco drawn"
+    assert "Vva va 0 0.8553" in lines and "Vvb vb 0 0.8553" in lines
+    assert "Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div vco_drawn wire=1" in lines
+    assert any(line.startswith("Xbias vdd 0 en tap1 tap0 nbias") for line in lines)
+    # band 8 sets bit 3 alone, band 16 bit 4 alone, band 31 every bit
+    start = lines.index(f"wrdata {tmp_path / 'band0.txt'} v(ck_out)")
+    assert lines[start + 2:start + 7] == ["alter vband0 dc=0", "alter vband1 dc=0", "alter vband2 dc=0",
+                                          "alter vband3 dc=1.71", "alter vband4 dc=0"]
+    assert deck.count("dc=1.71") == 1 + 1 + 5
+    assert lines[-1] == ".end"
+
+
+# extracted capacitance
+
+EXTRACTED = """* NGSPICE file created from vco_stage.ext
+.subckt vco_stage vdd vss out b0
+X0 out b0 sky130_fd_pr__cap_mim_m3_1 l=2.4 w=2.4
+C0 out vss 4.25f
+C1 b0 out 10.5f
+C2 vdd out 0.75f
+C3 b0 vss 1.5f $ **FLOATING
+C4 out vdd 0
+C5 b0 vdd 2e-1f
+.ends
+"""
+
+
+def test_net_capacitance_sums_both_ends():
+    assert stage_ratio.net_capacitance(EXTRACTED, "out") == pytest.approx(15.5)
+    assert stage_ratio.net_capacitance(EXTRACTED, "b0") == pytest.approx(12.2)
+
+
+def test_net_capacitance_leaves_out_the_group():
+    group = ("out", "b0")
+    assert stage_ratio.net_capacitance(EXTRACTED, "out", group) == pytest.approx(5.0)
+    assert stage_ratio.net_capacitance(EXTRACTED, "b0", group) == pytest.approx(1.7)
+
+
+def test_net_capacitance_of_a_missing_net_fails():
+    with pytest.raises(RuntimeError, match="no extracted capacitor on net b4"):
+        stage_ratio.net_capacitance(EXTRACTED, "b4")
+
+
+@pytest.mark.parametrize("line", ["C6 out vss 4.25p", "C6 out vss 4.25", "C6 out vss", "C6 out vss 1f 2f"])
+def test_net_capacitance_of_a_garbled_line_fails(line):
+    with pytest.raises(RuntimeError, match="capacitor"):
+        stage_ratio.net_capacitance(EXTRACTED.replace("C5 b0 vdd 2e-1f", line), "out")
