@@ -570,7 +570,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     # heights: top strips end together, as do bottom strips of the untied bottom row
     set y_ptop [top [strip $ip 0]]
     set y_out [expr {$y_ptop - 0.21}]
-    set y_sp [expr {$y_out - 0.52}]
+    set y_sp [expr {max([bottom [strip $ip 0]], [bottom [strip $sp 1]]) + 0.25}]
     set y_tie [expr {$y_out - 0.5}]
     set y_nbot [expr {max([bottom [strip $sn 0]], [bottom [strip $in 0]])}]
     set y_sn [expr {$y_nbot + 0.21}]
@@ -744,7 +744,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
             set lower [gate_bar [dict get $switch bottom] [list $x_join]]
             wire m1 0.23 $x_join [mid $lower y] $x_join [mid $upper y]
         }
-        wire m3 0.4 $x_line [expr {$y_bank - $enclosure}] $x_line $y_drain
+        wire m3 0.3 $x_line [expr {$y_bank - $enclosure}] $x_line $y_drain
         name_net b$bit m3 [expr {$x_line - 0.2}] [expr {$y_vdd - 0.2}] [expr {$x_line + 0.2}] [expr {$y_vdd + 0.2}]
         set pad [lindex [dict get $tie bottom] 0]
         set x_gate [mid $pad x]
