@@ -27,23 +27,23 @@ XMd7 vr_p en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XMd8 rr_gate enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMd9 rr_p en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ring bias, 16.2 uA: 15 uA of the ring reference, and 1.2 uA from the core, which rises when hot and
-* offsets part of the ring's slowing there
+* ring bias, 16.2 uA from the ring reference. The core's share is gone, because with xhigh_po's
+* coefficient in place the core's current rises about five times from -40 to 125 C
 XMo1v nbias rr_p vdd vdd sky130_fd_pr__pfet_01v8 W=32.48 L=2 nf=4
 XMo2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * preset ladder, ten sections, the top one shortened by the header resistance
 XMl0 ladder_top enb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XRl1 vss ladder1 vss sky130_fd_pr__res_high_po w=1 l=24.7
-XRl2 ladder1 tap_ref vss sky130_fd_pr__res_high_po w=1 l=24.7
-XRl3 tap_ref ladder3 vss sky130_fd_pr__res_high_po w=1 l=24.7
-XRl4 ladder3 tap_low vss sky130_fd_pr__res_high_po w=1 l=24.7
-XRl5 tap_low tap_mid vss sky130_fd_pr__res_high_po w=1 l=24.7
-XRl6 tap_mid tap_high vss sky130_fd_pr__res_high_po w=1 l=24.7
-XRl7 tap_high ladder7 vss sky130_fd_pr__res_high_po w=1 l=24.7
-XRl8 ladder7 ladder8 vss sky130_fd_pr__res_high_po w=1 l=24.7
-XRl9 ladder8 ladder9 vss sky130_fd_pr__res_high_po w=1 l=24.7
-XRl10 ladder9 ladder_top vss sky130_fd_pr__res_high_po w=1 l=23.6
+XRl1 vss ladder1 vss sky130_fd_pr__res_high_po w=0.69 l=16.96
+XRl2 ladder1 tap_ref vss sky130_fd_pr__res_high_po w=0.69 l=16.96
+XRl3 tap_ref ladder3 vss sky130_fd_pr__res_high_po w=0.69 l=16.96
+XRl4 ladder3 tap_low vss sky130_fd_pr__res_high_po w=0.69 l=16.96
+XRl5 tap_low tap_mid vss sky130_fd_pr__res_high_po w=0.69 l=16.96
+XRl6 tap_mid tap_high vss sky130_fd_pr__res_high_po w=0.69 l=16.96
+XRl7 tap_high ladder7 vss sky130_fd_pr__res_high_po w=0.69 l=16.96
+XRl8 ladder7 ladder8 vss sky130_fd_pr__res_high_po w=0.69 l=16.96
+XRl9 ladder8 ladder9 vss sky130_fd_pr__res_high_po w=0.69 l=16.96
+XRl10 ladder9 ladder_top vss sky130_fd_pr__res_high_po w=0.69 l=16.2
 
 * unit current, 0.2 vdd across xhigh poly of the filter's width, 4 uA out of icp_ref, so that the
 * pump current times the filter's R cancels over process and temperature
@@ -61,8 +61,9 @@ XMv8 icp_ref vr_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.
 XMv9 icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ring reference, 0.2 vdd across xhigh_po and high_po in series, 4 uA. xhigh_po falls by 1.47e-3 and
-* high_po rises by 5.1e-4 per K, so 2.9 times the xhigh value in high_po holds the sum near flat over
-* temperature, where the pump's unit alone would speed the ring up by 29% from -40 to 125 C
+* high_po rises by 5.1e-4 per K, so 85% of the sum in high_po makes it rise by about 2e-4 per K. The
+* pump's unit alone would speed the ring up by 29% from -40 to 125 C, and a flat sum still lets the
+* starved bands run 6 to 8% fast when hot, because the control current rises with the degeneration's 1/R
 XMr1 rr_tail core_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMr2 rr_mirror tap_ref rr_tail vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMr3 rr_gate rr_sense rr_tail vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -70,8 +71,10 @@ XMr4 rr_mirror rr_mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16
 XMr5 rr_gate rr_mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCr rr_gate vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 XMr6 rr_p rr_gate rr_sense vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRr_x rr_sense rr_mid vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.5
-XRr_h rr_mid vss vss sky130_fd_pr__res_high_po w=0.69 l=142
+* the xhigh part is 2.85 um wide, because at 0.69 um it is 4.3 um long and the kit's voltage-dependent
+* body then lets the operating point settle with tens of kV across it at ss and 125 C
+XRr_x rr_sense rr_mid vss sky130_fd_pr__res_xhigh_po w=2.85 l=18.7
+XRr_h rr_mid vss vss sky130_fd_pr__res_high_po w=0.69 l=162.5
 XMr7 rr_p rr_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tap decode

@@ -31,7 +31,9 @@ CONTROL_RANGE = (0.45, 1.35)
 TOLERANCE = 0.01
 
 # settling after the operating point, a band change and a control change
-SETTLE = {"start": 2.5e-9, "band": 1e-9, "control": 5e-9}
+# the starving gates take about 4 ns to follow a band change, so at ff a 1 ns settle left the
+# period 0.5% short at the window's start
+SETTLE = {"start": 2.5e-9, "band": 4e-9, "control": 5e-9}
 EDGE = 100e-12
 
 # duty run
