@@ -32,8 +32,9 @@ PROCESSES = 2
 # at 0.96 GHz with 95 uA and 1.08 GHz with 115 uA
 CURRENT = 100e-6
 
-# every run is 3200 steps of 10 ps; 3 cycles are skipped and an even count is measured
-STEP = 10e-12
+# Every run is 6400 steps of 5 ps, because the schematic ring passes 2 GHz at band 0 at tt and
+# 10 ps would leave fewer than 50 samples a cycle. 3 cycles are skipped and an even count is measured.
+STEP = 5e-12
 STOP = 32e-9
 SKIP = 3
 CYCLES = 4

@@ -377,8 +377,9 @@ proc mim_unit {x y w l} {
         [expr {$x + $w - $inset + 0.005}] [expr {$y + $l - $inset + 0.005}]
 }
 
-# band slots: tie above switch for each bit, left to right from bit 4, each no further left
-# than its floor
+# Band slots: tie above switch for each bit, left to right from bit 4, each no further left
+# than its floor. The switch hangs from the tie's well rather than sitting on the ground rail,
+# so that the plate line down to both drains stays short.
 proc place_slots {devices placed floors y_vdd y_vss gap p_options n_options suffix} {
     set right_p [right [dict get $placed kp box]]
     set right_n [right [dict get $placed kn box]]
@@ -391,7 +392,14 @@ proc place_slots {devices placed floors y_vdd y_vss gap p_options n_options suff
         }
         dict set placed pl$bit [place_mos xpl$bit$suffix [dict get $devices pl$bit] $start $y_vdd top $p_options]
         set right_p [right [dict get $placed pl$bit box]]
-        dict set placed sw$bit [place_mos xsw$bit$suffix [dict get $devices sw$bit] $start $y_vss bottom $n_options]
+        set probe [probe_cell $devices sw$bit $n_options]
+        lassign [cellname list property $probe FIXED_BBOX] bx1 by1 bx2 by2
+        set reach [expr {[top [bounds [cell_rects $probe pwell]]] - [magic::i2u $by1]}]
+        set y_switch [grid [expr {[bottom [dict get $placed pl$bit well]] - $reach}]]
+        if {$y_switch < $y_vss - 0.001} {
+            error "the bit $bit switch does not fit under its tie"
+        }
+        dict set placed sw$bit [place_mos xsw$bit$suffix [dict get $devices sw$bit] $start $y_switch bottom $n_options]
         set right_n [right [dict get $placed sw$bit box]]
     }
     return $placed
@@ -462,6 +470,18 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     set x [right [dict get $placed sp box]]
     dict set placed ip [place_mos xip$suffix [dict get $devices ip] $x $y_vdd top $p_options]
     set x [right [dict get $placed ip box]]
+
+    # The inverter nfet hangs from the pfet's well, clear of the taller starving pfet, so that
+    # the output spine and the input's gate link between the two stay short.
+    select cell xin$suffix
+    delete
+    set probe [probe_cell $devices in $n_options]
+    lassign [cellname list property $probe FIXED_BBOX] bx1 by1 bx2 by2
+    set reach [expr {[top [bounds [cell_rects $probe pwell]]] - [magic::i2u $by1]}]
+    set y_in [grid [expr {[bottom [dict get $placed ip well]] - $reach}]]
+    set x_hang [expr {max([right [dict get $placed sn box]], [right [dict get $placed sp well]] + 0.4)}]
+    dict set placed in [place_mos xin$suffix [dict get $devices in] $x_hang $y_in bottom $n_options]
+
     dict set placed tp [place_mos xtp$suffix [dict get $devices tp] $x $y_vdd top $p_options]
     set x [right [dict get $placed tp box]]
     dict set placed kp [place_mos xkp$suffix [dict get $devices kp] $x $y_vdd top $p_options]
@@ -572,9 +592,9 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     set y_out [expr {$y_ptop - 0.21}]
     set y_sp [expr {max([bottom [strip $ip 0]], [bottom [strip $sp 1]]) + 0.25}]
     set y_tie [expr {$y_out - 0.5}]
-    set y_nbot [expr {max([bottom [strip $sn 0]], [bottom [strip $in 0]])}]
-    set y_sn [expr {$y_nbot + 0.21}]
-    set y_gap [expr {([top [dict get $in box]] + [bottom [dict get $ip box]]) / 2.0}]
+    set y_sn [expr {[bottom [strip $sn 0]] + 0.21}]
+    set y_in_source [expr {[bottom [strip $in 0]] + 0.21}]
+    set y_gap [expr {([top [dict get $tn box]] + [bottom [dict get $tp box]]) / 2.0}]
 
     # supply strips
     foreach index [strips_of $sp 0] { to_rail $sp $index $y_vdd }
@@ -608,7 +628,9 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     strap $ip [strips_of $ip 0] $y_sp [list [lindex $ends 0]]
     name_net sp m2 [lindex $ends 0] [expr {$y_sp - 0.13}] [expr {[lindex $ends 0] + 0.3}] [expr {$y_sp + 0.13}]
     set ends [strap $sn [strips_of $sn 1] $y_sn]
-    strap $in [strips_of $in 0] $y_sn [list [lindex $ends 0]]
+    set x_link [lindex $ends 1]
+    strap $in [strips_of $in 0] $y_in_source [list $x_link]
+    wire m2 0.26 $x_link $y_sn $x_link $y_in_source
     name_net sn m2 [lindex $ends 0] [expr {$y_sn - 0.13}] [expr {[lindex $ends 0] + 0.3}] [expr {$y_sn + 0.13}]
 
     # output: top row bar, spine to the bottom inverter drain, parking drains
@@ -624,7 +646,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     via1 $x_park $y_kn
     wire m2 0.26 $x_park $y_kn $x_park $y_out
 
-    # tap inverter: gates on the output through the gap, drains to the tap
+    # tap inverter: gates on the parking drain line through the gap, drains to the tap
     set pad_p [lindex [dict get $tp bottom] 0]
     set pad_n [lindex [dict get $tn top] 0]
     set x_gate [expr {(max([left $pad_p], [left $pad_n]) + min([right $pad_p], [right $pad_n])) / 2.0}]
@@ -632,11 +654,8 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
         error "the tap gate pads do not line up"
     }
     wire m1 0.14 $x_gate [mid $pad_n y] $x_gate [mid $pad_p y]
-    set x_gvia [expr {[left [strip $tp 0]] - 0.05}]
-    wire m1 0.26 $x_gvia $y_gap $x_gate $y_gap
-    via1 $x_gvia $y_gap
-    wire m2 0.26 $x_gvia $y_gap $x_spine $y_gap
-    via2 $x_spine $y_gap
+    wire m1 0.26 $x_gate $y_gap $x_park $y_gap
+    via1 $x_park $y_gap
     set x_tap [mid [strip $tp 1] x]
     set y_tapp [expr {[bottom [strip $tp 1]] + 0.25}]
     if {$y_tapp > $y_out - 0.5} {
