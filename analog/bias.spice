@@ -28,7 +28,7 @@ XMd8 rr_gate enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 
 XMd9 rr_p en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ring bias, 16.2 uA from the ring reference. The core's share is gone, because with xhigh_po's
-* coefficient in place the core's current rises about five times from -40 to 125 C
+* coefficient in place the core's current rises 2.6 times from -40 to 125 C
 XMo1v nbias rr_p vdd vdd sky130_fd_pr__pfet_01v8 W=32.48 L=2 nf=4
 XMo2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 

@@ -545,6 +545,157 @@ The price is speed: the fastest band at ss is 1.032 GHz with wire estimates and 
 where the plan asks 1.1 GHz after extraction. At the stage's extraction ratio of 0.739 at band 0
 at ss the drawn ring would reach about 0.79 GHz there. This stays listed (``ring_speed``).
 
+xhigh_po's temperature coefficient
+----------------------------------
+
+ngspice drops the temperature coefficient of the kit's ``res_xhigh_po``. The body is a resistor
+whose value is an expression of its own voltage, and ngspice applies no ``tc1`` or ``tc2`` of the
+model card to such a resistor, so every run before commit d8520a1 held xhigh_po flat over
+temperature. The foundry card (the body of ``res_xhigh_po__base`` in ``sky130_fd_pr`` and its
+``resbody`` model) gives ``tc1 = -1.47e-3 - 5e-7*(rs - 2000)`` and ``tc2 = 2.7e-6`` about 25 C,
+where rs is the sheet resistance (2000 Ohm per square, 1700 and 2300 at the low and high passive
+corners). The combined library multiplies by rs itself where the card has its deviation, which
+would give -2.47e-3 per K. The benches follow the card.
+
+``daltwin/spice.py`` restores the coefficient. ``card_header`` copies the corner's header into
+the run's folder with the kit's resistor models swapped for a generated copy
+(``models_resistors_card.spice``, written by ``card_resistors``) in which the body's value is
+multiplied by ``1 + tc1*(temper-25) + tc2*(temper-25)**2`` with the voltage terms kept, and the
+body model's own coefficients are set to zero so that a simulator that applied them would not count
+them twice. The width cells (``res_xhigh_po_0p69`` and the others) call the generic cell, so they
+follow. Every bench takes its header through ``card_header``, the block decks run through
+``benches/deck.py``, ``stage_ratio`` swaps the line in its own model lines, and ``spice.run``
+refuses a deck that includes the kit's resistor models directly or through a header.
+``tests/test_card_resistors.py`` runs a 50 um resistor of the generic cell and of the 0.69 um cell
+at -40, 27 and 125 C at rs of 1700, 2000 and 2300 and checks the ratio to 25 C against the card
+within 0.2%. A 50 um xhigh_po at tt reads 1.107 times its 25 C value at -40 C and 0.880 times at
+125 C, against 1.000 before.
+
+Ring with xhigh_po's coefficient
+--------------------------------
+
+With the coefficient restored, the ring of commit c9332c9 (R10 above) no longer held its band over
+temperature. Its fixed current was 92.5% V/R on xhigh_po, and V/R rises 1.29 times from -40 to
+125 C with the card's coefficient. ``osc`` at ss on commit d8520a1 read temperature_hold at -8.05%,
+Kv at 203.1 and 162.3 MHz/V at -40 and 125 C, range_high 1.114 GHz and band_overlap 8.9%. The
+redesign changes the ring's fixed current, the stage and the widths of every resistor.
+
+- The ring's fixed current comes from a reference of its own in the bias block: a second V/R loop
+  with 0.2 vdd across xhigh_po and high_po in series. xhigh_po falls by 1.47e-3 and high_po rises
+  by 5.1e-4 per K, so a sum with 85% of its value in high_po rises by about 2e-4 per K. The pump's
+  unit keeps its own V/R loop on xhigh_po of the filter's width (0.69 um), so the pump current times
+  the filter's R still cancels. The core's share of nbias is gone, because the core's current
+  rises 2.6 times from -40 to 125 C at tt with the coefficient in place (operating points of the
+  bias block, the voltage across the core's resistor over the card's value; the decks were not
+  kept).
+- The control degeneration stays on xhigh_po. Its 1/R rises when hot and makes up for the starved
+  stage's lower gain there, so Kv now rises slightly from -40 to 125 C where it fell before.
+- The stage nfet is an lvt device at the minimum length (8/0.15, nf = 4) and the inverter pfet is
+  20 um wide in place of 24. The pfet's gate is most of each node's load. The least significant
+  bank bit is one 1.63 um plate on a 0.65 um switch in place of a unit in series with a unit to
+  ground, which takes a plate's bottom parasitic off the fastest band (R5-2).
+- Every xhigh_po and high_po is drawn at a width the kit has (R5-7): 0.69 um for the pump's unit,
+  the filter, the control degeneration and the ladder, 1.41 um in the core, 2.85 um for the xhigh
+  part of the ring reference and 0.35 um in the ring's bias filter.
+
+Candidates were run with ``osc``'s deck builder on the corner's header with the card's coefficient
+(bands 0, 8, 16 and 31, both controls at the mid tap and 0.1 V either side, at -40 and 125 C; the
+script was not kept). The ratio is the mid-tap frequency at 125 C over that at -40 C at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Band 0 at 125 C (GHz)
+     - Hot over cold, bands 0 / 8 / 16
+     - Kv cold over hot, bands 0 / 8 / 16
+   * - New stage, fixed current V/R on xhigh_po (commit eddea12)
+     - 1.507
+     - 1.003 / 1.190 / 1.262
+     - 1.234 / 1.123 / 1.054
+   * - Flat sum (74% high_po), core share kept
+     - 1.440
+     - 0.913 / 1.054 / 1.108
+     - 1.034 / 0.958 / 0.912
+   * - Flat sum, no core share (commit 842f8f2)
+     - 1.385
+     - 0.886 / 1.016 / 1.065
+     - 0.960 / 0.896 / 0.858
+   * - As 842f8f2, pfet 20 um
+     - 1.539
+     - 0.900 / 1.032 / 1.076
+     - 0.992 / 0.918 / 0.879
+   * - As 842f8f2, pfet 18 um
+     - 1.604
+     - 0.909 / 1.038 / 1.080
+     - 1.019 / 0.939 / 0.898
+   * - Pfet 20 um, sum 85% high_po (commit ecdf32e)
+     - 1.532
+     - 0.886 / 1.010 / 1.052
+     - 0.966 / 0.896 / 0.860
+
+The starved bands run fast when hot because the control current rises with the degeneration's
+1/R and the lvt input's falling threshold. A sum that rises with temperature offsets part of that,
+and the fastest bands, where the stage devices limit the speed, run slow when hot whatever the
+fixed current does. The 18 um pfet was faster still. It was not run at ff, where the 20 um pfet
+with the rising sum already brings band 31 to 0.781 GHz at 125 C (the same candidate runs), 2.4%
+inside range_low at the crossing of ff, 1.89 V and low passives when hot. Commit 842f8f2 read temperature_hold at 8.47, 2.79 and 8.08% at tt,
+ss and ff with the 24 um pfet. The 20 um pfet with a flat sum read 3.94 and 5.10% at ss and ff,
+range_low 0.751 GHz at ff, and the divider counted right at the fastest setting, 2.561 GHz at ff
+(``signoff sim`` of ``osc`` and ``divider`` on that netlist).
+
+The figures of commit ecdf32e, from ``signoff run`` on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Kv at -40 / 125 C, band nearest 1.0 GHz (MHz/V)
+     - 215.5 / 237.0
+     - 193.7 / 213.6
+     - 236.8 / 258.2
+   * - Mid-tap drift from -40 to 125 C on the channels' bands
+     - -0.2 to +2.1% (bands 12 to 18)
+     - -0.8 to +3.1% (bands 6 to 11)
+     - +0.7 to +2.2% (bands 20 to 29)
+   * - Supply pushing on the gain band, controls held (MHz/V)
+     - 363.4
+     - 479.8
+     - 248.9
+   * - Lowest and highest band at the mid tap (GHz)
+     - 0.557, 1.911
+     - 0.418, 1.501
+     - 0.757, 2.384
+   * - Smallest overlap (%)
+     - 9.3
+     - 8.9
+     - 10.7
+   * - temperature_hold (%)
+     - 6.16
+     - 3.65
+     - 7.88
+   * - bw_swing, the case nearest a bound (MHz)
+     - 2.41
+     - 2.31
+     - 2.35
+   * - Fastest setting, band 0 and 1.35 V (GHz, divider bench)
+     - 2.050
+     - 1.621
+     - 2.542
+
+Kv moves by 1.10, 1.10 and 1.09 times over the range at tt, ss and ff, against 1.25 to 1.40 with
+the coefficient on R10. The mid-tap drift is taken from ``osc``'s probes at both ends on the bands
+that the band search visits. The duty taps were re-centred for the new stage (below).
+
+The fixed current still follows the supply through the ladder's 0.2 vdd, so the pushing is larger
+than Kv, most at ss where the ring runs nearest its current limit. A reference of its own that
+ignores the supply (a threshold or bandgap voltage over the sum) would move the fixed current with
+process as well, and range_low at ff keeps only 5% of margin, so it was not fitted. This stays
+listed (``supply_pushing``).
+
 Extraction ratio of one stage
 -----------------------------
 
