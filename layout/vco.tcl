@@ -154,6 +154,13 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
+# metal2 to metal4, with the metal3 pad at its minimum area
+proc up_to_m4 {x y} {
+    via2 $x $y
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.21}] [expr {$x + 0.3}] [expr {$y + 0.21}]
+    via3 $x $y
+}
+
 proc stack {x y top} {
     via1 $x $y
     if {$top >= 3} {
@@ -591,7 +598,6 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     set y_ptop [top [strip $ip 0]]
     set y_out [expr {$y_ptop - 0.21}]
     set y_sp [expr {max([bottom [strip $ip 0]], [bottom [strip $sp 1]]) + 0.25}]
-    set y_tie [expr {$y_out - 0.5}]
     set y_sn [expr {[bottom [strip $sn 0]] + 0.21}]
     set y_in_source [expr {[bottom [strip $in 0]] + 0.21}]
     set y_gap [expr {([top [dict get $tn box]] + [bottom [dict get $tp box]]) / 2.0}]
@@ -726,9 +732,12 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
         # tie: drain on the plate, source on the output line
         stack $x_line [mid [strip $tie 0] y] 3
         set x_source [mid [strip $tie 1] x]
+        # the source climbs to metal4 far enough right to clear the plate line in metal3
+        set x_jog [expr {$x_line + 1.0}]
         via1 $x_source $y_out
-        wire m2 0.26 $x_source $y_out $x_source $y_tie
-        lappend tie_sources $x_source
+        wire m2 0.32 $x_source $y_out $x_jog $y_out
+        up_to_m4 $x_jog $y_out
+        lappend tie_sources $x_jog
         # switch
         set fingers [dict get $devices sw$bit nf]
         if {$fingers == 1} {
@@ -770,8 +779,10 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
         wire m1 0.23 $x_gate [mid $pad y] $x_gate [mid $upper y]
         name_net band$bit m1 [expr {$x_gate - 0.115}] [expr {[mid $upper y] + 0.2}] [expr {$x_gate + 0.115}] [expr {[mid $pad y] - 0.2}]
     }
-    # the tie sources share a line that starts at the parking drain
-    wire m2 0.26 $x_park $y_tie [tcl::mathfunc::max {*}$tie_sources] $y_tie
+    # The tie sources share a metal4 line from the parking drain. Metal4 keeps it off the tie wells
+    # and rails, so it loads the output less than a metal2 line does.
+    up_to_m4 $x_park $y_out
+    wire m4 0.3 $x_park $y_out [tcl::mathfunc::max {*}$tie_sources] $y_out
 
     return [list $x0 [expr {$y_vss - 0.15}] $x_end [expr {$y_bank + $pitch_row + $row_h + $enclosure}]]
 }
