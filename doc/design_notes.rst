@@ -380,7 +380,7 @@ source, at tt; those decks were not kept). In simulation the
 control gain V/R is therefore flat and Kv follows the ring's own current-to-frequency gain. In
 silicon xhigh_po would add its coefficient to the control gain, the pump's unit and the filter's R
 alike, so the pump current times the filter's R still cancels and Kv gains the resistor's rise when
-hot, against the ring's fall. This is listed (``xhigh_po_temperature``).
+hot, against the ring's fall. Every bench now restores the coefficient ("xhigh_po's temperature coefficient", below).
 
 The redesign makes the ring starved at the channels' current and takes the fixed current from the
 V/R current:
@@ -543,7 +543,7 @@ reaches the channel at -40 C with that much to spare at 0.45 V.
 
 The price is speed: the fastest band at ss is 1.032 GHz with wire estimates and 1.067 GHz bare,
 where the plan asks 1.1 GHz after extraction. At the stage's extraction ratio of 0.739 at band 0
-at ss the drawn ring would reach about 0.79 GHz there. This stays listed (``ring_speed``).
+at ss the drawn ring would reach about 0.79 GHz there. This was listed (``ring_speed``) until the redesign with the card's coefficient below.
 
 xhigh_po's temperature coefficient
 ----------------------------------
@@ -690,6 +690,36 @@ Kv moves by 1.10, 1.10 and 1.09 times over the range at tt, ss and ff, against 1
 the coefficient on R10. The mid-tap drift is taken from ``osc``'s probes at both ends on the bands
 that the band search visits. The duty taps were re-centred for the new stage (below).
 
+``make osc-crossings`` (``scripts/osc_crossings.py``) runs ``osc`` at every crossing of process
+(ss, ff), supply (1.71, 1.89 V), passives (resistors and capacitors high or low, together and
+against each other) and the corner temperature (-40 and 125 C), 32 runs, writing each crossing's
+header as signoff does, since signoff takes only passives that move together. On commit 1091d91
+every crossing holds every oscillator row. It took 39 minutes of wall time on three workers and
+13329 s of CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Least margin over the crossings
+     - Where
+   * - temperature_hold
+     - 2.118%
+     - ss, 1.71 V, resistors and capacitors low, 125 C
+   * - band_overlap
+     - 3.204%
+     - ss, 1.89 V, resistors and capacitors high, -40 C
+   * - range_low
+     - 0.7774 GHz
+     - ff, 1.89 V, resistors and capacitors low, 125 C
+   * - range_high
+     - 1.5069 GHz
+     - ss, 1.71 V, resistors and capacitors high, 125 C
+
+Kv on the band nearest 1.0 GHz spans 183.7 to 310.3 MHz/V over the crossings and moves by at most
+1.21 times between -40 and 125 C (ff, 1.71 V, resistors high and capacitors low). The overlap is
+least at ss when cold.
+
 The fixed current still follows the supply through the ladder's 0.2 vdd, so the pushing is larger
 than Kv, most at ss where the ring runs nearest its current limit. A reference of its own that
 ignores the supply (a threshold or bandgap voltage over the sum) would move the fixed current with
@@ -701,15 +731,25 @@ Extraction ratio of one stage
 
 One ring stage is drawn as cell ``vco_stage`` by ``layout/vco.tcl``, which reads the stage-1 sizes
 from ``analog/vco.spice`` when it runs, so the drawing follows every resize. The starving, inverter,
-tap and parking pfets and the plate ties stand in a top row under the vdd rail, the matching nfets
-and the band switches in a bottom row on the ground rail, and the MIM units lie above both rows in
-two rows, one metal3 plate a bit and every top plate on the output through a metal4 bus. The cell is
-48.36 x 19.03 um with the redesigned ring, and the flattened cell has no error in Magic's drc(full)
-style (the kit's default drc(fast) leaves rules out). ``make stage-ratio`` (CORNER=tt or ss)
-extracts the stage with capacitance only, matches it to the stage-1 devices with netgen, sizes
-included, and times a three-stage ring of extracted stages against a ring of schematic stages
-without wire estimates. Both rings take an ideal 100 uA into diodes sized as the ring's, and each
-tap drives 2 fF and an inverter of the output buffer's input size.
+tap and parking pfets and the plate ties stand in a top row under the vdd rail, with each band
+switch hung just under its tie and its source run down to ground in metal1, and the inverter nfet
+under its pfet. The MIM units are painted, not generated, because the kit's generator draws no
+plate under 2 um and a via tab on every unit: each bit is one block of units on one metal3 bottom
+plate over the substrate, clear of the rails and of the output's metal3, and the top plates join a
+metal4 bus between the two rows of units. Every plate line runs straight down to its switch, and
+the tie sources share a metal4 line from the parking drain. The cell is 44.20 x 16.52 um (48.36 x
+19.03 um before the redraw), and the flattened cell has no error in Magic's drc(full) style (the
+kit's default drc(fast) leaves rules out); a DRC error stops the script.
+
+``make stage-ratio`` (CORNER=tt or ss) extracts the stage with capacitance only, matches it to the
+stage-1 devices with netgen, sizes included, and runs two decks at 5 ps steps. The first times a
+three-stage ring of extracted stages against a ring of schematic stages without wire estimates,
+both on an ideal 100 uA into diodes sized as the ring's, each tap driving 2 fF and an inverter of
+the output buffer's input size. The second is the whole ``vco`` subcircuit with its three stages
+and their node wire estimates replaced by the extracted stage, fed by the bias block with both
+controls at the ladder's mid tap, against the schematic ``vco``. The extracted output node carries
+13.3 fF of wiring and the bottom plates 1.0, 1.2, 1.8, 2.5 and 4.6 fF for bits 0 to 4 (18.4 fF and
+3.4 to 7.6 fF before the redraw).
 
 .. list-table::
    :header-rows: 1
@@ -717,27 +757,39 @@ tap drives 2 fF and an inverter of the output buffer's input size.
    * - Band
      - Ratio at tt
      - Ratio at ss
+     - Drawn / schematic ring at the mid tap, tt (GHz)
+     - Drawn / schematic ring at the mid tap, ss (GHz)
    * - 0
-     - 0.736
-     - 0.739
+     - 0.709
+     - 0.715
+     - 1.433 / 1.914
+     - 1.122 / 1.506
    * - 8
+     - 0.793
      - 0.790
-     - 0.789
+     - 0.970 / 1.180
+     - 0.745 / 0.915
    * - 16
-     - 0.829
-     - 0.827
+     - 0.841
+     - 0.836
+     - 0.728 / 0.845
+     - 0.551 / 0.645
    * - 31
-     - 0.871
-     - 0.868
+     - 0.888
+     - 0.882
+     - 0.504 / 0.558
+     - 0.375 / 0.419
 
-These are from ``make stage-ratio`` on the ring of commit e105040, with the layout script as it is
-committed with this table. The stage of candidate R8 (design notes, "Ring over temperature") gave
-0.722 and 0.726 at band 0, and the first ring's stage 0.651 and 0.658 at band 0 and 0.846 and 0.858
-at band 31. The loss is largest at band 0, where the bank is off: the ties hold every off bottom
-plate at the output, so the plates' own capacitance to the substrate and the switches' drains load
-it. On the R8 stage at tt, with the extracted capacitors on the output net removed the ratio at
-band 0 read 0.838, and with those on the plate nets removed 0.804 (copies of the extraction). Each 2.4 um unit's metal3 plate is drawn 4.26 x 2.8 um for
-its via tab, so the bank sets the cell's width.
+These are from ``make stage-ratio`` at tt and ss on commit fd18b8d (ss run again for these notes
+with the same figures; 101 s of wall and 145 s of CPU time). The drawn ring at ss reaches 1.122 GHz
+at band 0 at the mid tap, over the 1.05 GHz that the drawn ring needs so that ring_range_high keeps
+1.0 GHz with its control section (R5-2). On the stage of commit e105040 the ring ratio at band 0
+was 0.736 and 0.739 at tt and ss, and the drawn ring would have reached about 0.79 GHz at ss. The
+loss is largest at band 0, where the bank is off and the plates' own capacitance and the switches'
+drains load the output through the ties. Magic puts the output's whole drain perimeter on one
+device (pd 31.4 um, with about 20 um of gate edge on the inverter pfet's drains), where the
+schematic gives the pfet pd = 2.9 um without the gate edge; which is right depends on how the kit's
+models count the gate edge, and this was not checked (``layout``).
 
 Control logic through the flow
 ------------------------------
@@ -1470,6 +1522,19 @@ Each line gives the failure, its cause and the fix.
   check) moved the settling run's static phase error at tt, duty 50.5%, from 12.3 to 26.9 ps and its
   settle wander from 2.3 to 0.001 ps (``loop`` at tt, ss and ff, commit c05a3a7). A change of 0.03
   ps moves the settled phase by 15 ps, which is the step dependence listed as ``settle_step``.
+- With the ring reference's xhigh_po part at 0.69 um and 4.3 um long, the operating point at ss and
+  125 C settled with 43 kV on its top node and the ring at a fifth of its speed. The kit's body
+  expression turns negative at some tens of volts on a short resistor, which gives ngspice a
+  spurious solution. The part is 2.85 um wide and 18.7 um long, and the bias block's operating point
+  at ss and 125 C is back at 0.34 V.
+- The duty bench failed 2 of 10 samples at ff with "ring does not run steadily" once the ring was
+  faster, because the starving gates take about 4 ns to follow a band change and the probe waited
+  1 ns, so the first period of its window read 0.5% short. The probe waits 4 ns after a band change.
+- The new stage moved the serializer clock's mean duty to 50.6, 51.0 and 50.5% at tt, ss and ff,
+  and ss read 53.06% at 3 sigma (``signoff run`` of commit ecdf32e). The tap pfets went from 1.85 to
+  1.7 um: the duty bench then read 47.66 to 51.84, 47.81 to 52.10 and 47.67 to 51.84% at 3 sigma
+  (``signoff sim`` of ``duty`` at each corner on the netlist of commit 1091d91). At 1.78 um ss read
+  52.63%.
 
 Recorded runs
 -------------

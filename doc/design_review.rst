@@ -451,8 +451,10 @@ Findings that belong to the ring's redesign or its layout stay open here and are
        mostly from the V/R current; the control keeps two xhigh_po-degenerated branches at a gain
        of 2 without knee branches. ``osc`` prints Kv at both ends: 226.9 and 187.6, 204.1 and 172.0,
        241.4 and 196.0 MHz/V at tt, ss and ff, 1.19 to 1.23 times, and temperature_hold reads
-       1.85, 1.61 and 5.95%. bw_swing in ``model`` as for R4-2. In simulation the gain's resistor
-       has no temperature coefficient (``xhigh_po_temperature``).
+       1.85, 1.61 and 5.95%. bw_swing in ``model`` as for R4-2. Those figures held xhigh_po flat
+       over temperature (R5-1). With the card's coefficient the fixed current moved to a reference
+       of its own and the degeneration's 1/R now makes up for the starved stage's lower gain when
+       hot: Kv 1.09 to 1.10 times over the range (R5-1's entry).
 
 Review of the redesigned ring
 -----------------------------
@@ -487,7 +489,14 @@ its drawing, stay open here and are listed in ``signoff/pending``.
      - Every bench runs res_xhigh_po with the card's coefficient restored, and the ring's fixed
        current and Kv are made to hold with it in place, the pump's unit and the filter's R staying
        on one resistor type.
-     - Open, for the ring's redesign over temperature (``xhigh_po_temperature``).
+     - Closed. ``daltwin/spice.py`` (``card_header``) scales the body by the card's polynomial in
+       every bench's header, ``spice.run`` refuses the kit's own resistor models, and
+       ``tests/test_card_resistors.py`` checks the simulated ratio against the card at -40, 27 and
+       125 C and rs of 1700, 2000 and 2300 on the generic and the 0.69 um cell. The ring's fixed
+       current comes from a reference of its own on xhigh_po and high_po in series; the pump's unit
+       and the filter's R stay on xhigh_po. ``signoff run`` of commit ecdf32e: temperature_hold
+       6.16, 3.65 and 7.88%, Kv 215.5 / 237.0, 193.7 / 213.6 and 236.8 / 258.2 MHz/V at -40 /
+       125 C (1.09 to 1.10 times), bw_swing 2.41, 2.31 and 2.35 MHz at tt, ss and ff.
    * - R5-2
      - blocker
      - The drawn ring would not reach 1.0 GHz at ss: the fastest band reaches 1.032 GHz at the mid
@@ -496,22 +505,33 @@ its drawing, stay open here and are listed in ``signoff/pending``.
      - A faster stage (the stage nfet at the minimum length, a half-size least significant bank
        unit) and a compact drawing; the drawn stage's three-stage ring reaches at least 1.05 GHz at
        ss at band 0, both controls at the mid tap.
-     - Open (``ring_speed``, ``osc_bare_speed``, ``layout``, ``ring``): ``make stage-ratio`` at ss
-       and ring_range_high on the extracted ring at tt, ss and ff.
+     - The stage part is closed: with the stage nfet at 8/0.15, the inverter pfet at 20 um, one
+       1.63 um plate for bit 0 and the stage redrawn (plates over the substrate, switches under
+       their ties), ``make stage-ratio CORNER=ss`` on commit fd18b8d gives the drawn ring 1.122 GHz
+       at band 0, both controls at the mid tap (1.506 GHz on the schematic). The whole drawn ring
+       stays open (``layout``, ``ring``): ring_range_high on the extracted ring at tt, ss and ff.
    * - R5-3
      - major
      - temperature_hold missed by 1.1% at a crossing of process, supply and passives outside the
        four that the project runs.
      - temperature_hold at every crossing of process, supply and passives, with R5-1's
        coefficient.
-     - Open (``crossings_all``).
+     - Closed. ``make osc-crossings`` on commit 1091d91 ran ``osc`` at all 32 crossings of ss and
+       ff, 1.71 and 1.89 V, resistors and capacitors high and low together and against each other,
+       and the corner temperature at -40 and 125 C, with the card's coefficient: every one holds.
+       The least margins are temperature_hold 2.12% (ss, 1.71 V, low passives), band_overlap 3.20%
+       (ss, 1.89 V, high passives, -40 C), range_low 0.777 GHz (ff, 1.89 V, low passives, 125 C)
+       and range_high 1.507 GHz (ss, 1.71 V, high passives, 125 C).
    * - R5-4
      - minor
      - The ring's fixed current follows the supply through the ladder's 0.2 vdd, about 290 MHz/V
        at tt, band 6, more than Kv.
      - A supply-independent reference for the fixed current where the redesign allows; ``osc``
        prints the supply pushing.
-     - Open (``supply_pushing``).
+     - ``osc`` prints the pushing on the gain band with the controls held: 363.4, 479.8 and
+       248.9 MHz/V at tt, ss and ff (``signoff run`` of commit ecdf32e). The reference still
+       follows the supply, because one that ignores it would move the fixed current with process
+       and range_low at ff keeps about 5% of margin. Open (``supply_pushing``).
    * - R5-5
      - major
      - CI took 95, 32 and 51 minutes on the developers' machines for three landings, and a
@@ -550,4 +570,7 @@ its drawing, stay open here and are listed in ``signoff/pending``.
      - The ring's control degeneration and the bias block's xhigh_po resistors are w = 1 um, a
        width that the kit does not draw.
      - Every xhigh_po at a width that the kit draws, and the coefficient test on a width cell.
-     - Open (``xhigh_po_width``).
+     - Closed. Every xhigh_po and high_po is at a width the kit draws: 0.69 um for the pump's unit,
+       the filter, the control degeneration and the ladder, 1.41 um in the core, 2.85 um for the
+       xhigh part of the ring reference, 0.35 um in the ring's bias filter (``analog/`` at commit
+       ecdf32e). The coefficient test runs the 0.69 um cell.
