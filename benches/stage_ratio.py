@@ -253,20 +253,20 @@ def ring_deck(title, models, stage_file, cell, ports, bias, loads, parking, curr
         "",
         "* the first stage starts low, away from the balanced operating point",
         ".ic v(n1)=0",
-        ".options method=trap klu",
-        ".control",
-        "optran 1 1 1 1p 10p 0",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(n1)",
     ]
+    return "\n".join(lines + band_runs("n1", vdd, folder)) + "\n"
+
+
+def band_runs(node, vdd, folder):
+    """Control lines that time every band of BANDS in turn and write node's wave for each."""
+    lines = [".options method=trap klu", ".control", "optran 1 1 1 1p 10p 0", "set wr_singlescale",
+             "set wr_vecnames", f"save v({node})"]
     for band in BANDS:
         for bit in range(5):
             lines.append(f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}")
         lines += [f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
-                  f"wrdata {folder / f'band{band}.txt'} v(n1)", "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+                  f"wrdata {Path(folder) / f'band{band}.txt'} v({node})", "destroy all"]
+    return lines + [".endc", ".end"]
 
 
 def ring_frequency(t, v, level, skip=SKIP, cycles=CYCLES):
@@ -314,20 +314,8 @@ def vco_ring_deck(title, header, cell, control, vdd, folder, loads):
         "",
         "* the first stage starts low, away from the balanced operating point",
         ".ic v(xvco.n1)=0",
-        ".options method=trap klu",
-        ".control",
-        "optran 1 1 1 1p 10p 0",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(ck_out)",
     ]
-    for band in BANDS:
-        for bit in range(5):
-            lines.append(f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}")
-        lines += [f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
-                  f"wrdata {folder / f'band{band}.txt'} v(ck_out)", "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + band_runs("ck_out", vdd, folder)) + "\n"
 
 
 def lvs_result(report):

@@ -320,6 +320,13 @@ pytest and the logic bench, so it also carries signoff's own work and the packag
 again at every corner and both temperature ends, the duty fault's 30 samples run in series, and
 the loop's settling run steps 50 ps over 1.8 us.
 
+The CI run of commit 825f204, on the ring redesigned with xhigh_po's coefficient, took 2401 s
+(spec check 1395 s, faults 975 s) and 13935 s of CPU time. Its CPU by bench is ``loop`` 4079 s,
+``model`` 2430 s and 2563 s under the trim-weight fault, ``duty`` 801 s and 953 s under the duty
+fault, ``divider`` 391 and 517 s, ``flow`` 518 s and ``trim`` 135 and 190 s. The duty bench waits
+4 ns after each band change in place of 1 ns (Design failures), and the duty fault's 30 samples,
+run one after the other, now end the run. ``osc`` adds two runs a corner for the supply pushing.
+
 How the CI run came down from 79 minutes (commit d2ea40a) to 34:
 
 .. list-table::

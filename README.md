@@ -25,7 +25,7 @@ bandwidth, and watches lock.
 
 ## Results
 
-Every figure below comes from the CI run of commit 379fa25 (`.ci/run` on a clean clone, which runs
+Every figure below comes from the CI run of commit 825f204 (`.ci/run` on a clean clone, which runs
 `signoff run signoff/daltwin.toml`), in `build/signoff/daltwin/spec/BENCH/CORNER`; the two plots
 name their own run. The ring is not drawn yet, so every transistor figure comes from the schematic
 with estimated wire loads. The flow row comes from the control logic's routed layout with its
@@ -37,80 +37,78 @@ or not built yet is listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | View | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.488 | 0.377 | 0.646 | met |
-| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.267 | 1.032 | 1.539 | met |
-| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 12.6 | 10.3 | 15.1 | met |
-| Band held over temperature (temperature_hold) | at least 0% | schematic, `osc` | 1.85 | 1.61 | 5.95 | met |
-| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -51.8 / -51.3 | -53.9 / -53.4 | -50.0 / -49.1 | met |
-| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -52.0 | -53.7 | -50.1 | met |
-| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -51.0 | -52.6 | -49.0 | met |
-| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -91.2 | -89.4 | -94.9 | met |
-| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 40.0 / 47.6 | 20.3 / 75.7 | 30.9 / 71.2 | met |
-| Duty cycle at the serializer input (duty) | 47 to 53% | schematic, `duty` | 49.76 (47.78 to 51.74) | 49.99 (47.68 to 52.30) | 49.64 (47.86 to 51.42) | met |
-| Worst differential nonlinearity of the pump trim (trim_dnl) | at most 0.5 LSB | schematic, `trim` | 0.077 | 0.079 | 0.086 | met |
-| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.78 | 2.89 | 2.68 | met |
-| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 2.90 | 3.10 | 2.81 | met |
-| Bandwidth after a change of temperature (bw_swing) | 2 to 4 MHz | model, `model` | 2.11 | 2.21 | 2.17 | met |
-| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 67.4 | 67.6 | 65.3 | met |
-| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 66.3 | 66.6 | 64.1 | met |
+| Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.558 | 0.418 | 0.759 | met |
+| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.919 | 1.507 | 2.396 | met |
+| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 9.26 | 8.82 | 10.68 | met |
+| Band held over temperature (temperature_hold) | at least 0% | schematic, `osc` | 5.91 | 5.50 | 8.09 | met |
+| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -52.2 / -51.4 | -53.4 / -51.3 | -51.8 / -50.3 | met |
+| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -52.3 | -52.2 | -51.4 | met |
+| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -51.1 | -51.1 | -50.3 | met |
+| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -92.5 | -86.9 | -97.6 | met |
+| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 11.0 / 82.2 | 19.4 / 81.3 | 10.6 / 78.8 | met |
+| Duty cycle at the serializer input (duty) | 47 to 53% | schematic, `duty` | 49.75 (47.65 to 51.84) | 49.95 (47.81 to 52.10) | 49.76 (47.67 to 51.84) | met |
+| Worst differential nonlinearity of the pump trim (trim_dnl) | at most 0.5 LSB | schematic, `trim` | 0.077 | 0.081 | 0.084 | met |
+| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.71 | 2.93 | 2.57 | met |
+| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 2.82 | 3.21 | 2.68 | met |
+| Bandwidth after a change of temperature (bw_swing) | 2 to 4 MHz | model, `model` | 2.39 | 3.55 | 2.35 | met |
+| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 67.3 | 67.7 | 65.8 | met |
+| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 66.3 | 66.5 | 64.7 | met |
 | Ratios miscounted by the divider (divider_counts) | 0 | schematic, `divider` | 0 | 0 | 0 | met |
-| Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.24 | 2.30 | 2.20 | met |
-| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 1.94 | 1.98 | 1.88 | met |
+| Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.22 | 2.22 | 2.22 | met |
+| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 1.92 | 1.90 | 1.90 | met |
 | Integrated jitter, 10 kHz to 25 MHz (jitter) | at most 14 ps at ss | | | | | not built |
-| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 4.08 / 4.07 | | | met |
-| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 7.4 / 6.5 | | | met |
-| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 7.4 / 6.5 | 6.7 / 6.9 | 7.4 / 5.8 | met |
-| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 4.71 / 4.92 | 3.95 / 4.21 | 7.15 / 7.06 | met |
+| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 4.14 / 4.14 | | | met |
+| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 6.9 / 6.5 | | | met |
+| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 6.9 / 6.5 | 6.8 / 7.1 | 5.6 / 5.2 | met |
+| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 6.02 / 6.03 | 3.35 / 3.48 | 7.58 / 8.16 | met |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 29, 0 | | | met |
-| Flow: routing violations, worst setup or hold slack at the slow and at the fast corner (flow_route, flow_slack_slow, flow_slack_fast) | 0, at least 0 ns, at least 0 ns | routed layout of the logic, `flow` | 0, 0.277, 0.120 | | | met |
+| Flow: routing violations, worst setup or hold slack at the slow and at the fast corner (flow_route, flow_slack_slow, flow_slack_fast) | 0, at least 0 ns, at least 0 ns | routed layout of the logic, `flow` | 0, 0.317, 0.137 | | | met |
 
 Other figures of the same run. The logic's trim, `round(1640 / D) - 1` from the transistor ring's
-counts at the low and high taps, is 19 to 20 at tt (D 79 on the 1.0 GHz channel), 23 to 26 at ss
-(D 60) and 16 to 17 at ff (D 92), and the loop bench trims 20, 26 and 17. Across the three channels
-the loop's bandwidth spans 2.78 to 2.81, 2.89 to 2.97 and 2.68 to 2.70 MHz in dual-edge mode and
-2.90 to 2.93, 3.02 to 3.10 and 2.81 to 2.84 MHz in fallback at tt, ss and ff. With the band and
-trim chosen at -40 C and the loop run on the ring at 125 C, or the reverse, the bandwidth stays
-within 2.11 to 3.49, 2.21 to 3.55 and 2.17 to 3.59 MHz at tt, ss and ff (bw_swing, every channel
-and mode, both ways). Kv on the band nearest
-1.0 GHz reads 226.9 and 187.6 MHz/V at -40 and 125 C at tt, 204.1 and 172.0 at ss and 241.4 and
-196.0 at ff (`osc`). The lock runs step 20 ps; their phase error drifts by -0.47 / -0.48 ps a cycle
-at tt, -0.38 / -0.51 at ss and -0.36 / -0.36 at ff, and `good` is high at every cycle of every lock
-run. The settling runs step 50 ps. The pump delivers 68.9, 73.4 and 66.2% of its DC current per
-unit phase error into the filter at tt, ss and ff (pulsed pump bench in `loop`), and 71.0, 75.7
-and 68.3% with the ring's input on va (`model`). The pump's A-against-B mismatch at 3 sigma over 10
-fixed-seed samples is 2.5, 1.8 and 3.2%, inside the plan's 5%. The divider counts every ratio right
-on the ring at 1.0 GHz and at its fastest setting, 1.38, 1.12 and 1.67 GHz, and `good` changes
+counts at the low and high taps, takes D of 83, 75 and 91 on the 1.0 GHz channel at tt, ss and ff
+(`model`), and the loop bench trims 19, 21 and 17. Across the three channels the loop's bandwidth
+spans 2.71 to 2.79, 2.93 to 3.07 and 2.57 to 2.61 MHz in dual-edge mode and 2.82 to 2.91, 3.07 to
+3.21 and 2.68 to 2.73 MHz in fallback at tt, ss and ff. With the band and trim chosen at -40 C and
+the loop run on the ring at 125 C, or the reverse, the bandwidth stays within 2.39 to 3.34, 2.66
+to 3.55 and 2.35 to 3.01 MHz (bw_swing, every channel and mode, both ways). Kv on the band nearest
+1.0 GHz reads 216.0 and 237.0 MHz/V at -40 and 125 C at tt, 194.1 and 213.8 at ss and 237.7 and
+259.1 at ff, and the supply pushes that band by 365.1, 482.1 and 249.3 MHz/V with the controls held
+(`osc`). The lock runs step 20 ps; their phase error drifts by -0.42 / -0.44 ps a cycle at tt,
+-0.16 / -0.42 at ss and -0.04 / -0.43 at ff, and `good` is high at every cycle of every lock run.
+The settling runs step 50 ps. The pump delivers 68.9, 74.2 and 65.7% of its DC current per unit
+phase error into the filter at tt, ss and ff (pulsed pump bench in `loop`), and 71.1, 76.3 and
+67.8% with the ring's input on va (`model`). The pump's A-against-B mismatch at 3 sigma over 10
+fixed-seed samples is 2.0, 1.4 and 2.1%, inside the plan's 5%. The divider counts every ratio right
+on the ring at 1.0 GHz and at its fastest setting, 2.06, 1.63 and 2.55 GHz, and `good` changes
 9.59, 9.53 and 9.65 ns from the rising edge of `ref_clk` at duty 50.5% (`divider`). The pump
-trim's step (LSB) is 1.29 / 1.27, 1.08 / 1.06 and 1.58 / 1.54 uA up / down in dual-edge mode at tt,
+trim's step (LSB) is 1.29 / 1.27, 1.25 / 1.23 and 1.44 / 1.40 uA up / down in dual-edge mode at tt,
 ss and ff, and its worst step at every corner is the fallback up current from code 62 to 63, short
-by 0.077 to 0.086 LSB (`trim`). The routed control logic holds 2942 cells (350 flip-flops) in
-22879 um2 of standard-cell area; its worst setup slack is 5.217 ns at slow and 8.177 ns at fast,
-both on fb_clk, and the worst ref_clk path, `good` into the lock detector, keeps 6.015 ns of its
-20 ns period at slow (`flow`). Pump B takes 0.28, 0.33 and 0.24 us to start when dual is set, and
-switching a locked fallback loop to dual-edge mode moves the phase by at most 106, 140 and 70 ps in
-the model. The planted faults and what catches them:
+by 0.077 to 0.084 LSB (`trim`). The routed control logic holds 2940 cells (350 flip-flops) in
+22854 um2 of standard-cell area; its worst setup slack is 1.976 ns at slow and 4.901 ns at fast,
+both on fb_clk at 6.29 ns, and the worst ref_clk path, `good` into the lock detector, keeps 5.888 ns
+of its 20 ns period at slow (`flow`). Pump B takes 0.28, 0.27 and 0.26 us to start when dual is
+set, and switching a locked fallback loop to dual-edge mode moves the phase by at most 105, 111 and
+67 ps in the model. The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `logic_trim_truncated` | trim rounding truncated in the RTL | logic_bench |
-| `cp_trim_bit4_gate` | the pump's bit 4 trim legs gated by bit 3's lines | trim_dnl, 32.86 to 32.96 LSB (`trim`) |
-| `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | bw_dual, 1.58 to 1.95 MHz (`model`) |
+| `cp_trim_bit4_gate` | the pump's bit 4 trim legs gated by bit 3's lines | trim_dnl, 32.86 to 32.95 LSB (`trim`) |
+| `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | bw_dual, 1.50 to 1.89 MHz (`model`) |
 | `div_swallow_dropped` | the divider's swallow decode dropped | divider_counts, 2 ratios at tt, ss and ff (`divider`) |
-| `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty, 31.9% at ss |
+| `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty, 32.7% at ss |
 
 The faults' figures come from their copies in the same CI run. The layout fault is not built
 until the ring is drawn (`fault_layout`).
 
-The CI run of commit 379fa25 took 2058 s (34 minutes) of wall time and 3.40 hours of CPU time on
-this 8-core machine (pytest 25 s, spec check 1319 s, faults 709 s), within the 40 minutes and 4 CPU
-hours that this machine must hold but over the specification's aim of 30 minutes and the 3 CPU
-hours aimed at, so the run time stays listed (`ci_time`). A second clean-clone run, of commit 79af44f
-(documents only after 379fa25), gave the same figures in 2203 s and 3.73 CPU hours. A 2-core
-machine would need at least 102 and 112 minutes for those two CPU times. The design notes give each bench's wall and CPU time and its CPU
-budget ("Bench run time"). Against the CI run of 009dc69, the rows moved only where a bench
-changed its method, not its circuit: the lock sequence's shorter start moved lock_tt,
-lock_corners and spur_1g0 by at most 0.6 ps and 0.2 dB at the digits shown, and the model bench's shared ring probes
-moved bw_dual and bw_swing by at most 0.01 MHz and left the lock times as they were.
+The CI run of commit 825f204 took 2401 s (40 minutes) of wall time and 3.87 hours of CPU time on
+this 8-core machine (spec check 1395 s, faults 975 s), over the 40 minutes and 3 CPU hours that
+this machine must hold and the specification's aim of 30 minutes, so the run time stays listed
+(`ci_time`). A 2-core machine would need at least 116 minutes for that CPU time. The design notes
+give each bench's wall and CPU time and its CPU budget ("Bench run time"). Against the CI run of
+commit 379fa25 the ring, its bias and its taps changed (design notes, "Ring with xhigh_po's
+coefficient"), every bench runs xhigh_po with the foundry card's temperature coefficient, and the
+flow times fb_clk at the ring's new fastest setting.
 
 The lock run and every segment that finds its start step 20 ps. The whole lock sequence run at 20,
 10 and 5 ps, each from its own start (`make lock-convergence` at tt and ss, duty 50.5%, commit
@@ -120,13 +118,16 @@ The lock run and every segment that finds its start step 20 ps. The whole lock s
 ![Tuning curves](doc/tuning_curves.png)
 
 Tuning curves of every band at tt, from `osc` in the CI run of commit 009dc69 (schematic, three
-control voltages a band), drawn by `make plots`. The grey band is 0.8 to 1.0 GHz.
+control voltages a band), drawn by `make plots`. The grey band is 0.8 to 1.0 GHz. This is the ring
+before the redesign with xhigh_po's coefficient (commit ecdf32e), whose band 0 now runs at 1.92 GHz
+at tt; the plot is not redrawn, because matplotlib is not installed on the machine of this run.
 
 ![Lock transient](doc/lock_transient.png)
 
 Phase error at the rising-edge detector after preset release at tt, duty 50.5%, 1.0 GHz, trim 20:
 the settling run of the two-run method (schematic, ring and divider fitted) and the loop model on
-the same start, both from `loop` in the CI run of commit 009dc69, drawn by `make plots`.
+the same start, both from `loop` in the CI run of commit 009dc69, drawn by `make plots`, on the
+ring before its redesign (not redrawn, as above).
 
 ## Start-up and calibration
 
@@ -213,12 +214,14 @@ parasitics at each corner and prints the routing violations and the worst setup 
 slow and at fast (design notes, "Control logic through the flow").
 
 The ring's three stages are starved from a fixed current and from its two control inputs. The
-fixed current is 86 uA at tt, taken mostly from the bias block's V/R current on res_xhigh_po (the
-type that sets the pump's unit) and 7.5% from its core, whose current rises when hot. Each control
-input is an lvt device degenerated by 106 kOhm of res_xhigh_po, and the two branches' current
-enters the starving diode at a gain of 2. The stage devices are wide against the starving
-current, so the ring stays starved when hot, and Kv holds within 1.23 times from -40 to 125 C
-(design notes, "Ring over temperature").
+fixed current is 5.3 times the bias block's ring reference, 0.2 vdd across res_xhigh_po and
+res_high_po in series, whose sum rises by about 2e-4 per K. The pump's unit keeps its own V/R on
+res_xhigh_po of the filter's width, so the pump current times the filter's R cancels. Each control
+input is an lvt device degenerated by res_xhigh_po, and the two branches' current enters the
+starving diode at a gain of 2; the resistor's 1/R rises when hot and makes up for the starved
+stage's lower gain, so Kv moves within 1.10 times from -40 to 125 C at tt, ss and ff (design notes,
+"Ring with xhigh_po's coefficient"). Every bench runs res_xhigh_po with the foundry card's
+temperature coefficient, which ngspice drops (design notes, "xhigh_po's temperature coefficient").
 
 The band and the trim are set once, at start-up, and kept when the part changes temperature. The
 `osc` bench runs the logic's band search at -40 and 125 C for every channel and runs each end's
