@@ -866,7 +866,7 @@ Constraints
    * - ``rst_n``
      - false path
      - It reaches only the four flip-flops of the two reset synchronisers.
-   * - ``en``, ``preset``, ``tap``, ``band``, ``trim``, ``ratio``, ``dual``
+   * - ``en``, ``bypass``, ``preset``, ``tap``, ``band``, ``trim``, ``ratio``, ``dual``
      - none
      - flip-flop outputs to the analog blocks, which are timed by their own benches
 

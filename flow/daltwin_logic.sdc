@@ -50,5 +50,5 @@ set_input_delay -min 10.1 -clock ref_clk [get_ports good]
 # rst_n only clears the reset synchronisers, which release it on their own clocks.
 set_false_path -from [get_ports rst_n]
 
-# en, preset, tap, band, trim, ratio and dual leave flip-flops for the analog blocks, which
-# are timed by their own benches, so these outputs take no output delay.
+# en, bypass, preset, tap, band, trim, ratio and dual leave flip-flops for the analog blocks,
+# which are timed by their own benches, so these outputs take no output delay.

@@ -10,6 +10,7 @@ module daltwin_logic #(parameter int AcquireWaitCycles = 96) (
   output logic [15:0] bus_rdata,
 
   output logic        en,
+  output logic        bypass,
   output logic        preset,
   output logic [1:0]  tap,
   output logic [4:0]  band,
@@ -82,6 +83,7 @@ module daltwin_logic #(parameter int AcquireWaitCycles = 96) (
     .state_code          (state_code),
     .last_count          (last_count),
     .en                  (en),
+    .bypass              (bypass),
     .preset              (preset),
     .tap                 (tap),
     .band                (band),
@@ -105,6 +107,7 @@ module daltwin_logic #(parameter int AcquireWaitCycles = 96) (
     .locked              (locked),
     .run                 (run),
     .en                  (en),
+    .bypass              (bypass),
     .preset              (preset),
     .tap                 (tap),
     .band                (band),

@@ -25,6 +25,7 @@ module registers #(parameter int Width = 12) (
   input  logic [3:0]       state_code,
   input  logic [Width-1:0] last_count,
   input  logic             en,
+  input  logic             bypass,
   input  logic             preset,
   input  logic [1:0]       tap,
   input  logic [4:0]       band,
@@ -47,7 +48,7 @@ module registers #(parameter int Width = 12) (
                                   ratio, dual_request, enable};
       BandOverride: read_value = {11'd0, band_override};
       TrimOverride: read_value = {10'd0, trim_override};
-      Status:       read_value = {8'd0, state_code, cal_fail, cal_done, loss_of_lock, locked};
+      Status:       read_value = {7'd0, bypass, state_code, cal_fail, cal_done, loss_of_lock, locked};
       Count:        read_value = 16'(last_count);
       Codes:        read_value = {en, dual, preset, tap, trim, band};
       default:      read_value = '0;

@@ -17,6 +17,7 @@ module sequencer #(
   output logic             run,
 
   output logic             en,
+  output logic             bypass,
   output logic             preset,
   output logic [1:0]       tap,
   output logic [4:0]       band,
@@ -30,6 +31,7 @@ module sequencer #(
 );
 
   localparam int PowerUpCycles        = 1024;
+  localparam int BypassCycles         = PowerUpCycles / 2;
   localparam int SkipCycles           = 8;
   localparam int SearchCycles         = 128;
   localparam int GainCycles           = 1024;
@@ -64,6 +66,7 @@ module sequencer #(
   logic                 retried, retried_next;
 
   logic                 en_next;
+  logic                 bypass_next;
   logic                 preset_next;
   logic [1:0]           tap_next;
   logic [4:0]           band_next;
@@ -358,6 +361,10 @@ module sequencer #(
   assign run = (state_next == Acquire && step_next == 4'd1) || state_next == Locked;
   assign state_code = state;
 
+  // the ring's fixed-path filter is bypassed through the first half of every power-up wait, and
+  // the second half lets the switch's charge settle before the band search counts
+  assign bypass_next = state_next == PowerUp && timer_next < TimerBits'(BypassCycles);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state          <= Reset;
@@ -372,6 +379,7 @@ module sequencer #(
       release_count  <= '0;
       retried        <= 1'b0;
       en             <= 1'b0;
+      bypass         <= 1'b0;
       preset         <= 1'b1;
       tap            <= TapMid;
       band           <= 5'd16;
@@ -393,6 +401,7 @@ module sequencer #(
       release_count  <= release_count_next;
       retried        <= retried_next;
       en             <= en_next;
+      bypass         <= bypass_next;
       preset         <= preset_next;
       tap            <= tap_next;
       band           <= band_next;

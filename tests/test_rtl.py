@@ -1,9 +1,11 @@
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+import logic
 from daltwin import calibration
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,3 +70,17 @@ def test_trim_constant_matches_calibration():
              for value in re.findall(r"\bparameter\s+int\s+K\s*=\s*(\d+)", text)]
     assert found == [("trim_divider.sv", str(calibration.TRIM_K))]
     assert not any(re.search(r"\.K\s*\(", text) for text in texts.values())
+
+
+def test_reset_test_sees_bypass(tmp_path):
+    # without its reset value bypass is unknown in reset, and known again once power-up starts
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    shutil.copytree(ROOT / "benches" / "logic", copy / "benches" / "logic",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    sequencer = copy / "rtl" / "sequencer.sv"
+    line = "      bypass         <= 1'b0;\n"
+    text = sequencer.read_text()
+    assert text.count(line) == 1
+    sequencer.write_text(text.replace(line, ""))
+    assert logic.run_reset(tmp_path / "run", root=copy) == 1

@@ -30,7 +30,10 @@ LOCK_PHASE_PS = 2_500
 # the divider re-latches good on the reference's falling edge
 GOOD_DELAY_PS = REF_PERIOD_PS // 2
 
-OUTPUTS = ("en", "preset", "tap", "band", "trim", "ratio", "dual")
+# the ring's fixed-path filter is bypassed through the first half of the power-up wait
+BYPASS_CYCLES = cal.POWER_UP_CYCLES // 2
+
+OUTPUTS = ("en", "bypass", "preset", "tap", "band", "trim", "ratio", "dual")
 
 
 class LoopBench:
@@ -71,6 +74,8 @@ class LoopBench:
         self.mid_since = 0
         self.bad_phase_run = 0
         self.fail_codes = None
+        self.power_up_start = None
+        self.restart_cycle = None
         self.hooks = []
 
     # set-up
@@ -116,6 +121,9 @@ class LoopBench:
         def applied():
             self.dual_request = dual
             self.ratio_register = ratio
+            if start and enable:
+                # the sequencer takes start one edge after the register
+                self.restart_cycle = self.cycle + 1
 
         await self.write(CONTROL, value, applied)
 
@@ -278,6 +286,14 @@ class LoopBench:
         self.states.append(state)
         self.locked.append(locked)
 
+        # power-up and the filter bypass, checked in reset as well
+        if state == POWER_UP and (previous_state != POWER_UP or k == self.restart_cycle):
+            self.power_up_start = k
+        bypass = state == POWER_UP and k - self.power_up_start < BYPASS_CYCLES
+        if values["bypass"] != bypass:
+            where = f"cycle {k - self.power_up_start} of power-up" if state == POWER_UP else f"state {state}"
+            self.error(f"bypass {values['bypass']} in {where}, expected {int(bypass)}")
+
         if dut.rst_n.value == 0:
             return
 
@@ -298,11 +314,9 @@ class LoopBench:
                 self.error(f"preset released {k - self.mid_since} cycles after the tap or band moved")
             self.release_cycle = k
 
-        # power-up
+        # power-up, from its last start
         if previous_state == POWER_UP and state in (BAND_SEARCH, GAIN_MEASURE, ACQUIRE):
-            length = 0
-            while self.states[-2 - length] == POWER_UP:
-                length += 1
+            length = k - self.power_up_start
             if length != cal.POWER_UP_CYCLES:
                 self.error(f"power-up lasted {length} cycles")
 

@@ -12,6 +12,7 @@ module reset_tb;
 
   logic [15:0] bus_rdata;
   logic        en;
+  logic        bypass;
   logic        preset;
   logic [1:0]  tap;
   logic [4:0]  band;
@@ -29,6 +30,7 @@ module reset_tb;
     .bus_we   (bus_we),
     .bus_rdata(bus_rdata),
     .en       (en),
+    .bypass   (bypass),
     .preset   (preset),
     .tap      (tap),
     .band     (band),
@@ -41,9 +43,9 @@ module reset_tb;
   always #9.3 fb_clk = ~fb_clk;
 
   function automatic int unknown_bits();
-    logic [33:0] outputs;
+    logic [34:0] outputs;
     int count;
-    outputs = {bus_rdata, en, preset, tap, band, trim, ratio, dual};
+    outputs = {bus_rdata, en, bypass, preset, tap, band, trim, ratio, dual};
     count = 0;
     for (int i = 0; i < $bits(outputs); i++) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
@@ -62,7 +64,7 @@ module reset_tb;
     #2 rst_n = 1'b0;
     repeat (4) @(posedge ref_clk);
     #1 unknown += unknown_bits();
-    $display("in reset: %b", {bus_rdata, en, preset, tap, band, trim, ratio, dual});
+    $display("in reset: %b", {bus_rdata, en, bypass, preset, tap, band, trim, ratio, dual});
 
     // released, bus idle
     good      = 1'b0;
@@ -72,7 +74,7 @@ module reset_tb;
     @(negedge ref_clk) rst_n = 1'b1;
     repeat (4) @(posedge ref_clk);
     #1 unknown += unknown_bits();
-    $display("released: %b", {bus_rdata, en, preset, tap, band, trim, ratio, dual});
+    $display("released: %b", {bus_rdata, en, bypass, preset, tap, band, trim, ratio, dual});
 
     $display("reset_unknown_outputs = %0d", unknown);
     $finish;

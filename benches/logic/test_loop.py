@@ -5,12 +5,16 @@ from daltwin.model.plant import Plant, ring_bands
 from harness import (
     ACQUIRE,
     BAND_OVERRIDE,
+    BAND_SEARCH,
+    BYPASS_CYCLES,
     CODES,
     COUNT,
     FAIL,
     GUARD_PS,
     LOCKED,
+    POWER_UP,
     REF_PERIOD_PS,
+    RESET,
     STATUS,
     TRIM_OVERRIDE,
     LoopBench,
@@ -43,9 +47,10 @@ async def expect_lock(bench, dual, what="lock", budget=CALIBRATION_BUDGET):
     return True
 
 
-async def expect_status(bench, locked, loss, cal_done, cal_fail, state):
+async def expect_status(bench, locked, loss, cal_done, cal_fail, state, bypass=False):
     status = await bench.read(STATUS)
-    expected = int(locked) | int(loss) << 1 | int(cal_done) << 2 | int(cal_fail) << 3 | state << 4
+    expected = (int(locked) | int(loss) << 1 | int(cal_done) << 2 | int(cal_fail) << 3 | state << 4
+                | int(bypass) << 8)
     if status != expected:
         bench.error(f"status register {status:#06x}, expected {expected:#06x}")
     codes = await bench.read(CODES)
@@ -96,6 +101,116 @@ async def start_ratio20_dual(dut):
 @cocotb.test()
 async def start_ratio20_fallback(dut):
     await normal_start(dut, 20, False)
+
+
+# power-up and the ring's filter bypass
+
+def bypass_runs(bench):
+    """(first cycle, length) of every run of bypass high."""
+    runs = []
+    for k, values in enumerate(bench.outputs):
+        if not values["bypass"]:
+            continue
+        if runs and sum(runs[-1]) == k:
+            runs[-1] = (runs[-1][0], runs[-1][1] + 1)
+        else:
+            runs.append((k, 1))
+    return runs
+
+
+def power_up_entries(bench):
+    return [k for k in range(1, len(bench.states))
+            if bench.states[k] == POWER_UP and bench.states[k - 1] != POWER_UP]
+
+
+def expect_full_wait(bench, start):
+    """The wait from start keeps the bypass for its first half and then runs into the band search."""
+    end = start + cal.POWER_UP_CYCLES
+    bypass = [values["bypass"] for values in bench.outputs[start:end]]
+    expected = [1] * BYPASS_CYCLES + [0] * (cal.POWER_UP_CYCLES - BYPASS_CYCLES)
+    if bypass != expected:
+        bench.error(f"power-up from cycle {start}: bypass high {sum(bypass)} cycles, "
+                    f"first low at {bypass.index(0) if 0 in bypass else None}")
+    if bench.states[start:end] != [POWER_UP] * cal.POWER_UP_CYCLES or bench.states[end] != BAND_SEARCH:
+        bench.error(f"power-up from cycle {start}: states {sorted(set(bench.states[start:end]))}, "
+                    f"then {bench.states[end]}")
+
+
+async def wait_power_up(bench, what):
+    await bench.until(lambda: bench.state() == POWER_UP, 4, what)
+    return len(bench.states) - 1
+
+
+@cocotb.test()
+async def bypass_first_half_of_power_up(dut):
+    bench = await open_loop(dut, "filter bypass in the first half of power-up")
+    start = bench.states.index(POWER_UP)
+    if not bench.outputs[start]["en"] or bench.outputs[start - 1]["en"]:
+        bench.error(f"en {bench.outputs[start - 1]['en']} then {bench.outputs[start]['en']} "
+                    "as power-up starts")
+
+    # status inside each half of the wait
+    await bench.until(lambda: bench.cycle >= start + BYPASS_CYCLES // 2, BYPASS_CYCLES, "first half")
+    await expect_status(bench, False, False, False, False, POWER_UP, bypass=True)
+    await bench.until(lambda: bench.cycle >= start + 3 * BYPASS_CYCLES // 2, BYPASS_CYCLES, "second half")
+    await expect_status(bench, False, False, False, False, POWER_UP)
+
+    if await expect_lock(bench, True):
+        expect_full_wait(bench, start)
+        runs = bypass_runs(bench)
+        if runs != [(start, BYPASS_CYCLES)]:
+            bench.error(f"bypass high over (cycle, length) {runs}, expected {[(start, BYPASS_CYCLES)]}")
+    bench.finish()
+
+
+@cocotb.test()
+async def bypass_on_every_power_up(dut):
+    bench = await open_loop(dut, "filter bypass on every power-up")
+    if not await expect_lock(bench, True, "first lock"):
+        bench.finish()
+        return
+    first = bench.states.index(POWER_UP)
+
+    # a start after lock, and another in the second half of its wait
+    await bench.control(start=True)
+    second = await wait_power_up(bench, "power-up after start")
+    await bench.until(lambda: bench.cycle > second + BYPASS_CYCLES + 200, 2 * BYPASS_CYCLES, "second half")
+    await bench.control(start=True)
+    await bench.cycles(2)
+    restart = bench.restart_cycle
+    await bench.until(lambda: bench.state() == BAND_SEARCH, 2 * cal.POWER_UP_CYCLES, "band search")
+
+    # en cleared in the band search, then in the first half of the next wait
+    await bench.control(enable=False)
+    await bench.cycles(3)
+    await bench.control(enable=True)
+    fourth = await wait_power_up(bench, "power-up after en")
+    await bench.cycles(100)
+    await bench.control(enable=False)
+    await bench.cycles(3)
+    if bench.state() != RESET or bench.output("en") or bench.output("bypass"):
+        bench.error(f"state {bench.state()} en {bench.output('en')} bypass {bench.output('bypass')} "
+                    "after en was cleared in the first half of power-up")
+    dropped = bench.states.index(RESET, fourth)
+    await bench.control(enable=True)
+    fifth = await wait_power_up(bench, "power-up after en again")
+    await expect_lock(bench, True, "last lock")
+
+    entries = power_up_entries(bench)
+    if entries != [first, second, fourth, fifth]:
+        bench.error(f"power-up entered at cycles {entries}, expected {[first, second, fourth, fifth]}")
+    if not second + BYPASS_CYCLES < restart < second + cal.POWER_UP_CYCLES:
+        bench.error(f"start at cycle {restart} is not in the second half of the wait from {second}")
+    expected = [(first, BYPASS_CYCLES), (second, BYPASS_CYCLES), (restart, BYPASS_CYCLES),
+                (fourth, dropped - fourth), (fifth, BYPASS_CYCLES)]
+    runs = bypass_runs(bench)
+    if runs != expected:
+        bench.error(f"bypass high over (cycle, length) {runs}, expected {expected}")
+    if not 0 < dropped - fourth < BYPASS_CYCLES or bench.outputs[dropped]["en"]:
+        bench.error(f"en cleared {dropped - fourth} cycles into power-up, en {bench.outputs[dropped]['en']}")
+    for start in (first, restart, fifth):
+        expect_full_wait(bench, start)
+    bench.finish()
 
 
 # band search

@@ -20,7 +20,7 @@ bandwidth, and watches lock.
    fb_b ◄┘ ├─► fb_clk ─► logic
            └─► good ───► logic (win taken on the reference's rise, re-latched on its fall)
    bias ─► ring bias (filtered in vco), pump unit current, preset taps
-   logic ─► en, preset, tap[1:0], band[4:0], trim[5:0], ratio[1:0], dual
+   logic ─► en, bypass, preset, tap[1:0], band[4:0], trim[5:0], ratio[1:0], dual
 ```
 
 ## Results
@@ -132,26 +132,31 @@ ring before its redesign (not redrawn, as above).
 ## Start-up and calibration
 
 The logic runs on `ref_clk`. After reset it raises `en` and holds the filter preset at the mid tap
-for 1024 reference cycles while the bias settles. The band search then counts `fb_clk` over 128
-reference cycles for each trial code of a binary search, with the filter held at the mid tap, and
-counts the final code and its neighbour at the low and high taps. It keeps the band whose fine
-range holds the target with the larger margin on its short side. The gain measure counts at the low
-and high taps over 1024 cycles each, and the difference D sets the pump trim, `trim = round(1640 /
-D) - 1`, where k = 1640 follows from the loop gain that 2.8 MHz needs, the pump's measured charge
-per edge into the filter and Kv at lock against the gain measure's chord (`daltwin/calibration.py`). Counting starts 8 cycles after every band or
-tap change. Acquire returns the tap to mid, waits 96 cycles for C1 to settle through the preset path, and releases the filter in fallback. If
-dual-edge mode is requested, dual is set after 16 consecutive good cycles. Lock is declared after 64
-consecutive good cycles in the requested mode, and lost after four cycles that are not good or a
-slip of two edges between the reference and fb_clk. A loss of lock presets the filter and starts the
-band search again. An Acquire time-out (1024 cycles) steps one band toward the count error and tries
-once more, then stops in Fail with the codes held.
+for 1024 reference cycles while the bias settles. Through the first 512 of them it also raises
+`bypass`, which shorts the resistor of the ring's fixed-bias filter so that the slow filter charges
+within the wait. The last 512 cycles let the switch's charge settle before the band search counts.
+Every entry to power-up (release of reset, the enable bit written high again, or a start) raises
+`bypass` for 512 cycles from its first cycle, and it is low in every other state. The band search
+then counts `fb_clk` over 128 reference cycles for each trial code of a binary search, with the
+filter held at the mid tap, and counts the final code and its neighbour at the low and high taps. It
+keeps the band whose fine range holds the target with the larger margin on its short side. The gain
+measure counts at the low and high taps over 1024 cycles each, and the difference D sets the pump
+trim, `trim = round(1640 / D) - 1`, where k = 1640 follows from the loop gain that 2.8 MHz needs,
+the pump's measured charge per edge into the filter and Kv at lock against the gain measure's chord
+(`daltwin/calibration.py`). Counting starts 8 cycles after every band or tap change. Acquire returns
+the tap to mid, waits 96 cycles for C1 to settle through the preset path, and releases the filter in
+fallback. If dual-edge mode is requested, dual is set after 16 consecutive good cycles. Lock is
+declared after 64 consecutive good cycles in the requested mode, and lost after four cycles that are
+not good or a slip of two edges between the reference and fb_clk. A loss of lock presets the filter
+and starts the band search again. An Acquire time-out (1024 cycles) steps one band toward the count
+error and tries once more, then stops in Fail with the codes held.
 
 | Address | Register | Bits | Access |
 |---|---|---|---|
 | 0 | control | [0] enable, [1] dual request, [3:2] ratio (00 16, 01 18, 10 20), [4] start, [5] band override enable, [6] trim override enable | read and write, reset 0x000B |
 | 1 | band override | [4:0] | read and write |
 | 2 | trim override | [5:0] | read and write |
-| 3 | status | [0] locked, [1] loss of lock (sticky, cleared by start), [2] cal_done, [3] cal_fail, [7:4] state | read only |
+| 3 | status | [0] locked, [1] loss of lock (sticky, cleared by start), [2] cal_done, [3] cal_fail, [7:4] state, [8] bypass | read only |
 | 4 | count | [11:0] last count window | read only |
 | 5 | codes | [4:0] band, [10:5] trim, [12:11] tap, [13] preset, [14] dual, [15] en | read only |
 
