@@ -1,4 +1,4 @@
-.subckt bias vdd vss en tap1 tap0 nbias icp_ref vpre
+.subckt bias vdd vss en bypass tap1 tap0 pfix nfix icp_ref vpre rf=700 cf=24
 
 * enable
 XMen1 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -31,6 +31,27 @@ XMd9 rr_p en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 * coefficient in place the core's current rises 2.6 times from -40 to 125 C
 XMo1v nbias rr_p vdd vdd sky130_fd_pr__pfet_01v8 W=32.48 L=2 nf=4
 XMo2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* fixed path into the ring, 5 times nbias, onto diodes of the stage devices' length. the nfet side at
+* twice the current, because its mismatch against the pfet diode moves the duty of every stage at once
+XMfix pfix_d nbias fix_s vss sky130_fd_pr__nfet_01v8 W=40.3 L=2 nf=11 ad=6.707 as=6.707 pd=7.335 ps=7.335
+XMfix_en fix_s en vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+XMfd_p pfix_d pfix_d vdd vdd sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 nf=2 ad=1.276 as=2.552 pd=0.58 ps=9.96
+XMfd_m nfix_d pfix_d vdd vdd sky130_fd_pr__pfet_01v8 W=17.6 L=0.3 nf=4 ad=2.552 as=3.828 pd=1.16 ps=10.54
+XMfd_n nfix_d nfix_d vss vss sky130_fd_pr__nfet_01v8 W=8.8 L=0.3 nf=4 ad=1.276 as=1.914 pd=1.16 ps=6.14
+XMd10 pfix_d en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd11 nfix_d enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* fixed gates filtered far below the loop bandwidth, because every device on this path is common to
+* the three stages. MOS capacitors in inversion, lvt so they stay there at slow and cold
+XRfp pfix_d pfix vss sky130_fd_pr__res_xhigh_po w=0.35 l={rf}
+XCfp vdd pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=10 m={cf}
+XRfn nfix_d nfix vss sky130_fd_pr__res_xhigh_po w=0.35 l={rf}
+XCfn vss nfix vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=10 m={cf}
+
+* filter bypass through the first half of power-up, minimum switches to keep their charge small
+XMbp pfix_d bypass pfix vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbn nfix_d bypass nfix vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * preset ladder, ten sections, the top one shortened by the header resistance
 XMl0 ladder_top enb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -113,6 +134,8 @@ XMg6 vpre sel_highb tap_high vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 
 Cw1 core_p vss 5f
 Cw2 core_n vss 5f
 Cw3 nbias vss 10f
+Cw10 pfix_d vss 5f
+Cw11 nfix_d vss 5f
 Cw4 icp_ref vss 10f
 Cw6 vpre vss 5f
 Cw7 vr_sense vss 3f

@@ -1,5 +1,5 @@
 .subckt daltwin_pll vdd vss ref_in clk_out ref_clk fb_clk good band4 band3 band2 band1 band0
-+ trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 dual preset tap1 tap0 en
++ trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 dual preset tap1 tap0 en bypass
 + up_skew_a=0 up_skew_b=0
 * up_skew_a and up_skew_b are bench hooks for the pump A-against-B mismatch runs, zero in the product
 
@@ -18,11 +18,11 @@ Xcp_b vdd vss up_b upb_b dn_b dnb_b dual vdd trim5 trim4 trim3 trim2 trim1 trim0
 Xlf vdd vss va vb vi preset vpre lf
 
 * ring and divider
-Xvco vdd vss va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div vco
+Xvco vdd vss va vb band4 band3 band2 band1 band0 pfix nfix en ck_out ck_div vco
 Xdiv vdd vss ck_div ref ratio1 ratio0 fb fb_b fb_clk win good div
 
 * bias and output
-Xbias vdd vss en tap1 tap0 nbias icp_ref vpre bias
+Xbias vdd vss en bypass tap1 tap0 pfix nfix icp_ref vpre bias
 Xobuf vdd vss ck_out en clk_out obuf
 
 * wire estimates between blocks
@@ -40,7 +40,8 @@ Cw_dn_b dn_b vss 3f
 Cw_dnb_b dnb_b vss 3f
 Cw_va va vss 10f
 Cw_vb vb vss 10f
-Cw_nbias nbias vss 20f
+Cw_pfix pfix vss 20f
+Cw_nfix nfix vss 20f
 Cw_icp icp_ref vss 20f
 Cw_ck_out ck_out vss 5f
 Cw_ck_div ck_div vss 5f

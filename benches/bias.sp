@@ -11,7 +11,7 @@ Vtap1 tap1_s 0 0
 Rtap1 tap1_s tap1 1k
 Vtap0 tap0_s 0 0
 Rtap0 tap0_s tap0 1k
-Xbias vdd 0 en tap1 tap0 nbias icp_ref vpre bias
+Xbias vdd 0 en 0 tap1 tap0 pfix nfix icp_ref vpre bias
 
 * copies of the two current outputs, drains held at the diode voltage
 Enbias nbias_copy 0 nbias 0 1

@@ -150,12 +150,12 @@ def ring_lines(env, cells, title, control_source, band, ratio):
         f".include {cells}",
         f".include {ROOT / 'benches' / 'serializer_load.spice'}",
         f"Vdd vdd 0 {vdd}",
-        "Xbias vdd 0 vdd 0 0 nbias icp_ref vpre bias",
-        "Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias vdd ck_out ck_div vco",
+        "Xbias vdd 0 vdd 0 0 0 pfix nfix icp_ref vpre bias",
+        "Xvco vdd 0 va vb band4 band3 band2 band1 band0 pfix nfix vdd ck_out ck_div vco",
         "Xdiv vdd 0 ck_div 0 ratio1 ratio0 fb fb_b fb_clk win good div",
         "Xobuf vdd 0 ck_out vdd clk_out obuf",
         "Xload vdd 0 clk_out serializer_load",
-        "Cw_nbias nbias 0 20f", "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f",
+        "Cw_pfix pfix 0 20f", "Cw_nfix nfix 0 20f", "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f",
         "Cw_fb fb 0 13f", "Cw_fb_b fb_b 0 13f", "Cfb_clk fb_clk 0 10f", "Cwin win 0 5f", "Cgood good 0 5f",
         f"Vva va_src 0 {control_source}", "Rva va_src va 1k",
         f"Vvb vb_src 0 {control_source}", "Rvb vb_src vb 1k",
@@ -365,8 +365,8 @@ def tap_voltages(env, cells, name="taps"):
         f".include {env['header']}",
         f".include {cells}",
         f"Vdd vdd 0 {vdd}",
-        "Xbias vdd 0 vdd tap1 tap0 nbias icp_ref vpre bias",
-        "Cw_nbias nbias 0 20f", "Cicp icp_ref 0 20f", "Cvpre vpre 0 10f",
+        "Xbias vdd 0 vdd 0 tap1 tap0 pfix nfix icp_ref vpre bias",
+        "Cw_pfix pfix 0 20f", "Cw_nfix nfix 0 20f", "Cicp icp_ref 0 20f", "Cvpre vpre 0 10f",
     ]
     lines += sources("tap", 2, 0, vdd)
     lines += [".control", "set numdgt=12"]
@@ -556,12 +556,12 @@ def filter_values(env, cells, name="filter"):
         lines.append(f"Vpre_{tag} {vpre} 0 {mid}" + (" ac 1" if driven == "vpre" else ""))
         lines.append(f"Xlf_{tag} vdd 0 va_{tag} vb_{tag} vi_{tag} {preset} {vpre} lf")
     # the ring's control inputs and the loop top's wire on va
-    lines += ["Xbias vdd 0 vdd 0 0 nbias icp_ref vpre_bias bias", "Cw_nbias nbias 0 20f", "Cicp icp_ref 0 20f",
-              "Xvco vdd 0 va_r vb_r band4 band3 band2 band1 band0 nbias vdd ck_out ck_div vco",
+    lines += ["Xbias vdd 0 vdd 0 0 0 pfix nfix icp_ref vpre_bias bias", "Cw_pfix pfix 0 20f", "Cw_nfix nfix 0 20f", "Cicp icp_ref 0 20f",
+              "Xvco vdd 0 va_r vb_r band4 band3 band2 band1 band0 pfix nfix vdd ck_out ck_div vco",
               "Cw_va va_r 0 10f", "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f"]
     lines += sources("band", 5, 0, vdd)
     # tap resistance of the bias block at the mid tap
-    lines += ["Xtap vdd 0 vdd 0 0 nbias_t icp_t vpre_t bias", "Cw_nbias_t nbias_t 0 20f",
+    lines += ["Xtap vdd 0 vdd 0 0 0 pfix_t nfix_t icp_t vpre_t bias", "Cw_pfix_t pfix_t 0 20f", "Cw_nfix_t nfix_t 0 20f",
               "Cicp_t icp_t 0 20f", "Itap 0 vpre_t dc 0 ac 1"]
     currents = {"y_va": "i(vva_a)", "y_vi": "i(vvi_i)", "y_gate": "i(vvi_g)", "y_ring": "i(vva_r)"}
     lines += [".control", f"ac lin 1 {FILTER_FREQUENCY} {FILTER_FREQUENCY}"]
@@ -616,7 +616,7 @@ def filter_from_log(log, frequency=FILTER_FREQUENCY):
 def pump_lines(index):
     tag = f"s{index}"
     return [
-        f"Xbias_{tag} vdd 0 vdd 0 0 nbias_{tag} icp_{tag} vpre_{tag} bias",
+        f"Xbias_{tag} vdd 0 vdd 0 0 0 pfix_{tag} nfix_{tag} icp_{tag} vpre_{tag} bias",
         f"Cw_icp_{tag} icp_{tag} 0 20f",
         f"Xcp_a_{tag} vdd 0 up upb dn dnb vdd x2b_a t5 t4 t3 t2 t1 t0 icp_{tag} out_a_{tag} cp",
         f"Xcp_b_{tag} vdd 0 up upb dn dnb en_b vdd t5 t4 t3 t2 t1 t0 icp_{tag} out_b_{tag} cp",
@@ -765,7 +765,7 @@ def pump_start(env, cells, trim, name=None, run=START_RUN):
                       f"R{pin}_{side} {pin}_{side}_src {pin}_{side} 1k"]
         switches = f"up_{side} upb_{side} dn_{side} dnb_{side}"
         lines += [
-            f"Xbias_{side} vdd 0 vdd 0 0 nbias_{side} icp_{side} vpre_{side} bias",
+            f"Xbias_{side} vdd 0 vdd 0 0 0 pfix_{side} nfix_{side} icp_{side} vpre_{side} bias",
             f"Cw_icp_{side} icp_{side} 0 20f",
             f"Xcp_a_{side} vdd 0 {switches} vdd dual t5 t4 t3 t2 t1 t0 icp_{side} out_a_{side} cp",
             f"Xcp_b_{side} vdd 0 {switches} dual vdd t5 t4 t3 t2 t1 t0 icp_{side} out_b_{side} cp",
@@ -865,7 +865,7 @@ def pump_edge_gain(env, cells, trim, load_f=0.0, name=None):
         f"Ven en_src 0 {vdd}", "Ren en_src en 1k",
         "Vhold hold_src 0 0", "Rhold hold_src hold 1k",
         "Vpreset preset_src 0 0", "Rpreset preset_src preset 1k",
-        "Xbias vdd 0 vdd 0 0 nbias icp_ref vpre bias", "Cw_nbias nbias 0 20f", "Cw_icp icp_ref 0 20f",
+        "Xbias vdd 0 vdd 0 0 0 pfix nfix icp_ref vpre bias", "Cw_pfix pfix 0 20f", "Cw_nfix nfix 0 20f", "Cw_icp icp_ref 0 20f",
         "Xpfd vdd 0 ref fb en hold up upb dn dnb pfd",
         "Xcp vdd 0 up upb dn dnb en en t5 t4 t3 t2 t1 t0 icp_ref out cp",
         "Vcharge out va 0",
@@ -927,14 +927,14 @@ def preset_sequence(env, cells, trim, wait_cycles, after_cycles=0, name="preset_
         f".include {env['header']}",
         f".include {cells}",
         f"Vdd vdd 0 {vdd}",
-        "Xbias vdd 0 en tap1 tap0 nbias icp_ref vpre bias",
+        "Xbias vdd 0 en 0 tap1 tap0 pfix nfix icp_ref vpre bias",
         "Xpfd_a vdd 0 ref fb en preset up_a upb_a dn_a dnb_a pfd",
         "Xcp_a vdd 0 up_a upb_a dn_a dnb_a en dual trim5 trim4 trim3 trim2 trim1 trim0 icp_ref va cp",
         "Xpfd_b vdd 0 ref_b fb_b dual preset up_b upb_b dn_b dnb_b pfd",
         "Xcp_b vdd 0 up_b upb_b dn_b dnb_b dual vdd trim5 trim4 trim3 trim2 trim1 trim0 icp_ref vb cp",
         "Xlf vdd 0 va vb vi preset vpre lf",
-        "Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias park ck_out ck_div vco",
-        "Cw_va va 0 10f", "Cw_vb vb 0 10f", "Cw_nbias nbias 0 20f", "Cw_icp icp_ref 0 20f",
+        "Xvco vdd 0 va vb band4 band3 band2 band1 band0 pfix nfix park ck_out ck_div vco",
+        "Cw_va va 0 10f", "Cw_vb vb 0 10f", "Cw_pfix pfix 0 20f", "Cw_nfix nfix 0 20f", "Cw_icp icp_ref 0 20f",
         "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f",
     ]
     for node in ("ref", "ref_b", "fb", "fb_b"):

@@ -12,7 +12,7 @@ Vtap1 tap1_s 0 0
 Rtap1 tap1_s tap1 1k
 Vtap0 tap0_s 0 0
 Rtap0 tap0_s tap0 1k
-Xbias vdd 0 en tap1 tap0 nbias icp_ref vpre bias
+Xbias vdd 0 en 0 tap1 tap0 pfix nfix icp_ref vpre bias
 
 * pump controls, static levels through 1k
 Vup up_s 0 dc 0 pulse(0 {vdd} 2n 100p 100p 200p 10n)

@@ -37,7 +37,7 @@ def deck(vdd, folder):
         "Rtap1 tap1_s tap1 1k",
         "Vtap0 tap0_s 0 0",
         "Rtap0 tap0_s tap0 1k",
-        "Xbias vdd 0 en tap1 tap0 nbias icp_ref vpre bias",
+        "Xbias vdd 0 en 0 tap1 tap0 pfix nfix icp_ref vpre bias",
         "Cw_icp icp_ref 0 20f",
         "",
         "* static pump controls through 1k",

@@ -142,13 +142,19 @@ def segments(settings, measure_time):
 
 
 def window_frequency(edges, stop, measure_time):
-    """Frequency of the rising edges within measure_time before stop; first and last periods must agree."""
+    """Frequency of the rising edges within measure_time before stop; the mean periods of the
+    window's first and last halves must agree."""
     inside = edges[(edges > stop - measure_time) & (edges <= stop)]
     if inside.size < PROBE_EDGES:
         raise ValueError(f"{inside.size} ring edges, too slow to measure")
+
+    # halves, not single periods, because a fast band at 20 ps steps moves by 0.3% from period to
+    # period with the divider's load and the step alone
     periods = np.diff(inside)
-    if abs(periods[-1] / periods[0] - 1) > PROBE_SETTLED:
-        raise ValueError(f"still settling ({1 / periods[0]:.6g} and {1 / periods[-1]:.6g} Hz)")
+    half = periods.size // 2
+    early, late = periods[:half].mean(), periods[-half:].mean()
+    if abs(late / early - 1) > PROBE_SETTLED:
+        raise ValueError(f"still settling ({1 / early:.6g} and {1 / late:.6g} Hz)")
     return measure.frequency(inside)
 
 

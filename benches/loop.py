@@ -204,7 +204,7 @@ def ring_gain(fit, common):
 # closed loop
 def pll_line(skews):
     return ("Xpll vdd 0 ref_in clk_out ref_clk fb_clk good band4 band3 band2 band1 band0 "
-            "trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 dual preset tap1 tap0 en "
+            "trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 dual preset tap1 tap0 en 0 "
             f"daltwin_pll up_skew_a={skews[0]:.6f} up_skew_b={skews[1]:.6f}")
 
 

@@ -80,7 +80,7 @@ def pfd_deck(env, cells, trim, name="pfd_timing"):
         f"Ven en_src 0 {vdd}", "Ren en_src en 1k",
         "Vhold hold_src 0 0", "Rhold hold_src hold 1k",
         "Xpfd vdd 0 ref fb en hold up upb dn dnb pfd",
-        "Xbias vdd 0 vdd 0 0 nbias icp_ref vpre bias", "Cw_nbias nbias 0 20f", "Cw_icp icp_ref 0 20f",
+        "Xbias vdd 0 vdd 0 0 0 pfix nfix icp_ref vpre bias", "Cw_pfix pfix 0 20f", "Cw_nfix nfix 0 20f", "Cw_icp icp_ref 0 20f",
         "Xcp vdd 0 up upb dn dnb vdd vdd trim5 trim4 trim3 trim2 trim1 trim0 icp_ref out cp",
         f"Vout out 0 {vdd / 2}",
         "Cw_up up 0 3f", "Cw_upb upb 0 3f", "Cw_dn dn 0 3f", "Cw_dnb dnb 0 3f",

@@ -61,8 +61,8 @@ def bias_lines():
         "Rtap1 tap1_src tap1 1k",
         "Vtap0 tap0_src 0 0",
         "Rtap0 tap0_src tap0 1k",
-        "Xbias vdd 0 en tap1 tap0 nbias icp_ref vpre bias",
-        "Cw_nbias nbias 0 20f",
+        "Xbias vdd 0 en 0 tap1 tap0 pfix nfix icp_ref vpre bias",
+        "Cw_pfix pfix 0 20f", "Cw_nfix nfix 0 20f",
         "Cw_icp icp_ref 0 20f",
         "Cw_vpre vpre 0 20f",
     ]
@@ -172,7 +172,7 @@ def deck(points, wire, vdd, folder, name, state, header=None):
         "Vratio ratio_src 0 {vdd}",
         "Rratio ratio_src ratio 1k",
         "",
-        f"Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div vco wire={wire}",
+        f"Xvco vdd 0 va vb band4 band3 band2 band1 band0 pfix nfix en ck_out ck_div vco wire={wire}",
         "Xobuf vdd 0 ck_out high clk_out obuf",
         "Xload vdd 0 clk_out serializer_load",
         "Xdiv vdd 0 ck_div 0 ratio 0 fb fb_b fb_clk win good div",
@@ -360,6 +360,19 @@ def chord_gain(f_below, f_above, span):
     return (f_above - f_below) / span
 
 
+def fine_halves(f_low, f_mid, f_high, mid):
+    """Gain in Hz/V over the lower and the upper half of the control range, split at the mid tap,
+    and the upward reach from the mid tap in percent."""
+    values = (f_low, f_mid, f_high, mid)
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               and value > 0 for value in values):
+        raise ValueError(f"fine halves need positive figures, not {values}")
+    if not LOW < mid < HIGH or not f_low < f_mid < f_high:
+        raise ValueError(f"band does not rise over {LOW}, {mid} and {HIGH} V: {f_low:.6g}, {f_mid:.6g}, {f_high:.6g} Hz")
+    return (chord_gain(f_low, f_mid, mid - LOW), chord_gain(f_mid, f_high, HIGH - mid),
+            100 * (f_high - f_mid) / f_mid)
+
+
 class Missing(Exception):
     pass
 
@@ -454,9 +467,11 @@ def finish_end(end, bands, final):
     f_mid = {band: f for (band, control), f in end.found.items() if control == end.mid}
     kv_band = nearest_band(f_mid, KV_TARGET)
     chord = [(kv_band, round(end.mid + sign * KV_STEP, 4)) for sign in (-1, 1)]
-    end.fetch([(band, control) for band in bands for control in (LOW, HIGH)] + chord)
+    ends = [(kv_band, LOW), (kv_band, HIGH)]
+    end.fetch([(band, control) for band in bands for control in (LOW, HIGH)] + chord + ends)
     kv = chord_gain(end.found[chord[0]], end.found[chord[1]], 2 * KV_STEP)
-    return kv_band, kv
+    halves = fine_halves(end.found[ends[0]], f_mid[kv_band], end.found[ends[1]], end.mid)
+    return kv_band, kv, halves
 
 
 def write_table(path, table):
@@ -604,6 +619,10 @@ def main():
             print(f"reach_n{ratio}_{direction}_pct = {reaches[(ratio, direction)]:.3f}")
     for name in ENDS:
         print(f"kv_{name}_mhz_per_v = {gains[name][1] / 1e6:.1f}")
+        kv_lower, kv_upper, reach_up = gains[name][2]
+        print(f"kv_lower_half_{name}_mhz_per_v = {kv_lower / 1e6:.1f}")
+        print(f"kv_upper_half_{name}_mhz_per_v = {kv_upper / 1e6:.1f}")
+        print(f"reach_up_{name}_pct = {reach_up:.3f}")
         print(f"mid_tap_{name}_v = {ends[name].mid:.4f}")
         print(f"probe_rounds_{name} = {ends[name].rounds}")
     print(f"drift reach smallest at ratio {worst_ratio}, {worst_direction.replace('_', ' ')}")

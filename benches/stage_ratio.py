@@ -309,7 +309,7 @@ def vco_ring_deck(title, header, cell, control, vdd, folder, loads):
     lines += [f"Vband{bit} band{bit} 0 0" for bit in range(5)]
     lines += [
         "",
-        f"Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div {cell} wire=1",
+        f"Xvco vdd 0 va vb band4 band3 band2 band1 band0 pfix nfix en ck_out ck_div {cell} wire=1",
         *loads,
         "",
         "* the first stage starts low, away from the balanced operating point",

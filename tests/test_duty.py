@@ -252,6 +252,13 @@ def test_window_frequency_refuses_unsettled_or_few_edges():
         duty.window_frequency(np.arange(0.0, 10e-9, 2.4e-9), 10e-9, 4.5e-9)
 
 
+def test_window_frequency_takes_a_settled_window_that_wobbles():
+    # periods alternating 0.3% apart about 0.5 ns, as a fast band at 20 ps steps reads
+    periods = 0.5e-9 * (1 + 0.0015 * (-1) ** np.arange(12))
+    edges = np.cumsum(periods)
+    assert duty.window_frequency(edges, edges[-1], 5e-9) == pytest.approx(2e9, rel=2e-3)
+
+
 # cells
 
 def test_check_cells(tmp_path):

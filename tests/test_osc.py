@@ -287,3 +287,25 @@ def test_supply_deck_without_its_supply_line_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(osc, "header_lines", lambda title, header=None: [title, "Vsupply vdd 0 1.71"])
     with pytest.raises(RuntimeError):
         osc.supply_deck([(3, 0.855, 5e-9, 1e-11)], VDD, 1.76, tmp_path, "push_high", {}, "/models/h.spice")
+
+
+def test_fine_halves_of_a_known_curve():
+    kv_lower, kv_upper, reach_up = osc.fine_halves(0.9e9, 1.0e9, 1.05e9, 0.9)
+    assert kv_lower == pytest.approx(0.1e9 / 0.45)
+    assert kv_upper == pytest.approx(0.05e9 / 0.45)
+    assert reach_up == pytest.approx(5.0)
+
+
+def test_fine_halves_keep_the_halves_apart():
+    # a curve that flattens at the top must read a smaller upper half, and the reverse
+    flat_top = osc.fine_halves(0.8e9, 1.0e9, 1.02e9, 0.9)
+    flat_bottom = osc.fine_halves(0.98e9, 1.0e9, 1.2e9, 0.9)
+    assert flat_top[1] < flat_top[0]
+    assert flat_bottom[1] > flat_bottom[0]
+
+
+@pytest.mark.parametrize("values", [(1.0e9, 0.9e9, 1.1e9, 0.9), (0.9e9, 1.0e9, 1.1e9, 1.5),
+                                    (0.9e9, float("nan"), 1.1e9, 0.9), (0.9e9, None, 1.1e9, 0.9)])
+def test_fine_halves_garbled_fails(values):
+    with pytest.raises(ValueError):
+        osc.fine_halves(*values)

@@ -1,4 +1,4 @@
-.subckt vco vdd vss va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div
+.subckt vco vdd vss va vb band4 band3 band2 band1 band0 pfix nfix en ck_out ck_div
 + f0={fitted_f0} k1={fitted_k1} k2={fitted_k2} v_mid={fitted_v_mid} n=20
 * the divided phase is integrated directly, so the solver never has to resolve ring edges
 * rate is the fb frequency in GHz, which keeps the node small against the solver's tolerances
