@@ -11,12 +11,12 @@ Vtap1 tap1_s 0 0
 Rtap1 tap1_s tap1 1k
 Vtap0 tap0_s 0 0
 Rtap0 tap0_s tap0 1k
-Xbias vdd 0 en 0 tap1 tap0 pfix nfix icp_ref vpre bias
+Xbias vdd 0 en en tap1 tap0 pfix nfix icp_ref vpre bias
 
-* copies of the two current outputs, drains held at the diode voltage
-Enbias nbias_copy 0 nbias 0 1
-Vnbias nbias_copy nbias_d 0
-XMnbias nbias_d nbias 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* copies of the fixed pfet diode and of the pump's unit, drains held at the diode voltage
+Efixed fixed_copy 0 pfix 0 1
+Vfixed fixed_d fixed_copy 0
+XMfixed fixed_d pfix vdd vdd sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 nf=2 ad=1.276 as=2.552 pd=0.58 ps=9.96
 Eicp icp_copy 0 icp_ref 0 1
 Vicp icp_copy icp_d 0
 XMicp icp_d icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -31,13 +31,13 @@ set failed = 0
 
 * start-up from zero supply
 tran 1n 20u 0 10n uic
-meas tran nbias_end find i(vnbias) at=19.9u
-meas tran t_nbias when i(vnbias)=nbias_end*0.95 rise=1
-let startup_us = 1e6*t_nbias
-echo "startup_nbias_us = $&startup_us"
-let nbias_tran_ua = 1e6*nbias_end
-echo "nbias_after_startup_ua = $&nbias_tran_ua"
-if nbias_end < 5e-6
+meas tran fixed_end find i(vfixed) at=19.9u
+meas tran t_fixed when i(vfixed)=fixed_end*0.95 rise=1
+let startup_us = 1e6*t_fixed
+echo "startup_fixed_us = $&startup_us"
+let fixed_tran_ua = 1e6*fixed_end
+echo "fixed_after_startup_ua = $&fixed_tran_ua"
+if fixed_end < 5e-6
   set failed = 1
 end
 
@@ -45,19 +45,19 @@ end
 op
 let vdd_now = v(vdd)
 set vhigh = "$&vdd_now"
-let nbias_ua = 1e6*i(vnbias)
+let fixed_ua = 1e6*i(vfixed)
 let icp_ref_ua = 1e6*i(vicp)
 let iunit_ua = icp_ref_ua/4
 let power_mw = -1000*i(vsupply)*v(vdd)
 let vpre_00 = v(vpre)/v(vdd)
-echo "nbias_ua = $&nbias_ua"
+echo "fixed_ua = $&fixed_ua"
 echo "icp_ref_ua = $&icp_ref_ua"
 echo "iunit_ua = $&iunit_ua"
 echo "power_bias_mw = $&power_mw"
 echo "vpre_00_ratio = $&vpre_00"
 let vpre_mid_v = v(vpre)
 set vpre_mid = "$&vpre_mid_v"
-if nbias_ua < 5
+if fixed_ua < 5
   set failed = 1
 end
 
@@ -84,10 +84,10 @@ echo "vpre_10_ratio = $&vpre_10"
 alter Ven dc=0
 op
 let off_ua = -1e6*i(vsupply)
-let nbias_off = v(nbias)
+let pfix_off = v(pfix)
 let icp_ref_off = v(icp_ref)
 echo "idd_off_ua = $&off_ua"
-echo "nbias_off_v = $&nbias_off"
+echo "pfix_off_v = $&pfix_off"
 echo "icp_ref_off_v = $&icp_ref_off"
 
 if $failed > 0
