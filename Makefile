@@ -5,7 +5,7 @@ CORNER ?= tt
 
 PYTHON ?= python3
 
-.PHONY: setup loop test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence lock-sequence loop-settle blocks plots stage-ratio osc-crossings flow model-time
+.PHONY: setup loop noise test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence lock-sequence loop-settle blocks plots stage-ratio osc-crossings flow model-time
 
 # python packages that the benches and tests import
 setup:
@@ -14,6 +14,11 @@ setup:
 # main job: the transistor loop at 1.0 GHz, both reference duties
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# jitter estimate, at ss unless CORNER is given; phase noise by source in phase_noise.csv of the run folder
+noise: CORNER = ss
+noise: setup
+	signoff sim $(CONFIG) noise --corner $(CORNER)
 
 # README test command
 test: setup
@@ -99,6 +104,8 @@ plots:
 	cp build/signoff/daltwin/spec/loop/tt_ref_duty_0.505/phase_error.csv "build/plots/settling run, ring and divider fitted/"
 	cp build/signoff/daltwin/spec/loop/tt_ref_duty_0.505/model_phase_error.csv "build/plots/loop model/phase_error.csv"
 	python3 scripts/plot_lock.py build/plots doc/lock_transient.png "lock from preset at tt, duty 50.5%, 1.0 GHz, schematic"
+	python3 scripts/plot_noise.py build/signoff/daltwin/spec/noise/ss --out doc/phase_noise.png \
+	  --title "Phase noise by source at ss, dual-edge, 1.0 GHz, schematic, estimate"
 
 # CPU time of the model's work per parameter file against an earlier commit, figures compared
 # (a benchmark, not a test); MODEL_FILES adds the channel files of a model bench run
