@@ -951,6 +951,13 @@ def main():
     print(f"isf_floor_pct = {100 * isf['floor']:.3f}")
     print(f"isf_fit_rms_fs = {1e15 * isf['fit']['residual']:.3f}")
     print(f"isf_tail_ratio = {isf['fit']['rho']:.3f}")
+    frequency, network, gain = found["network"]
+    print(f"network_gain_ua_per_v = {1e6 * float(np.interp(1e6, frequency, gain)):.2f}")
+    referred = sum(value[0] for value in network.values()) / gain ** 2
+    for offset, label in ((1e4, "10khz"), (1e5, "100khz"), (1e6, "1mhz")):
+        print(f"network_noise_{label}_nv_rthz = {1e9 * math.sqrt(noise.loglog_interp([offset], frequency, referred)[0]):.1f}")
+    for offset, label in ((1e5, "100khz"), (1e6, "1mhz")):
+        print(f"phase_noise_{label}_dbc_hz = {float(np.interp(offset, grid, dbc(totals['dual']['total']))):.2f}")
     for output in ("up", "dn"):
         print(f"edge path to {output}: " + ", ".join(paths[output]))
     print(f"jitter_ps = {1e12 * jitter['dual']['total']:.3f}")
