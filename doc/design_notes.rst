@@ -798,6 +798,176 @@ device (pd 31.4 um, with about 20 um of gate edge on the inverter pfet's drains)
 schematic gives the pfet pd = 2.9 um without the gate edge; which is right depends on how the kit's
 models count the gate edge, and this was not checked (``layout``).
 
+Jitter estimate
+---------------
+
+The ``noise`` bench estimates the integrated jitter from 10 kHz to 25 MHz at 1.0 GHz, at ss only,
+for the rows jitter and jitter_stretch. ngspice has no periodic noise analysis and its devices are
+silent in a transient, so the figure is an estimate: the ring's impulse sensitivity function (ISF)
+from small charge kicks in one transient, ``.noise`` of every block at its operating points, and
+the loop model's own sampled loop gain to shape each source. The bench's printout, its device table
+and its plot say so.
+
+The bench finds its own lock point, because benches share no results. It runs the logic's band
+search and gain measure for the 1.0 GHz channel on the ring with its real taps, takes the logic's
+trim from D, and finds the common control at which the ring runs at 1.0 GHz by a secant on pairs of
+probes 40 mV apart, whose chord is Kv of both controls together. Each pump's current is the mean of
+its up and down currents from operating points with its output held at the lock voltage, in
+dual-edge mode and in fallback, and its charge per edge into the filter comes from the same pulsed
+pump run as in ``model`` (``blocks.pump_edge_gain``, the ring's input on va). R, C1 and C2 come from
+the filter's ac run. These make a parameter set of the loop model for each mode, and
+``daltwin.model.noise`` turns the model's sampled loop gain L (``analysis.open_loop``) into the
+transfer of each source to the output's phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Enters as
+     - Transfer to the output's phase
+   * - Reference crystal, receiver, detectors and divider
+     - phase at the detectors' inputs, rad at 50 MHz
+     - \|N L / (1 + L)\|^2
+   * - Pumps and pump bias
+     - noise current into the filter, as the phase 2 pi i / I of the pumps that act in the mode
+     - (2 pi / I)^2 \|N L / (1 + L)\|^2
+   * - Filter resistors, ring control and bias network
+     - noise voltage at the controls, (va + vb) / 2
+     - \|(2 pi Kv / s) / (1 + L)\|^2
+   * - Ring stage devices
+     - the free ring's phase noise
+     - \|1 / (1 + L)\|^2
+
+The ring is fed by the bias block with its real taps and loaded as the oscillator benches load it
+(tap inverters into the output buffer with the serializer load and into the divider). One
+transient at the lock point, trap at 200 steps a cycle, carries 24 kicks into n1, each of 1% of
+the node's swing charge (its capacitance at mid-rail from an ac run, times vdd) and 4 ps wide. The
+kicks come 7 cycles and a 24th of a cycle apart, so their phases spread over the cycle; then 3
+kicks of twice the charge at the first phases and 2 of no charge. One least-squares fit of every
+rising and falling crossing of ck_out after 15 ns gives the settled delay of each kick: a line with a
+quadratic term for the bias's slow settling, the delays of the kicks before each edge, and a tail
+b rho^n that dies out, with rho common to all kicks and the two cycles after each kick left out.
+The tail is real. A kick into n1 also moves pctl and nctl, which settle over two or three cycles
+and add about a fifth to the prompt shift. The reference is the run's own unkicked edges rather
+than a twin ring, because a twin doubles the run, and once the bias has settled the period holds to
+a few fs a cycle at this step. The kicks of no charge carry only breakpoints and show what the step
+alone does. The ISF h(tau) = -2 pi dt / (T q) is in rad/C, with tau taken from n1's rising
+crossing, and its mean and rms come from its periodic linear interpolation. The double kicks are
+compared with that interpolation at their own phases, as a share of the ISF's rms, and the bench
+stops above 10%, because the double kicks may land where the ISF is steep.
+
+The stage devices are taken at 40 instants through the last whole cycle before the first kick. At
+each, an operating point holds n1, n2, n3 and every starving gate at its transient value, and
+``.noise`` (default solver) gives each device's noise current into n1's holding source through a
+CCVS of 1 Ohm. For a device whose noise at instant tau is S(tau, f), the free ring's phase noise is
+3 [ <h sqrt(S(tau, f))>^2 + <h^2 S(tau, f_hi)> - <h sqrt(S(tau, f_hi))>^2 ] / (2 pi f)^2 after
+Hajimiri and Lee. The first term takes the noise at the offset with its flicker, and the others take
+the white noise about the ring's harmonics at f_hi = 1 GHz. Devices add as independent and the three
+stages as alike.
+
+The control and bias network is taken from one ``.noise`` of the bias block and the whole vco with
+n1 to n3, sp1 to sp3 and sn1 to sn3 held at their means over that cycle and both controls on one
+source at the lock value. The output is the mean of the pfet and the nfet starving currents
+through CCVSs, referred to the controls by the control's gain from the same run. Devices are told
+apart by their nets, never by their names, so that the bench runs unchanged on the reworked ring
+and on an extracted one. A stage device has a terminal on a ring node, a stage supply node or a
+bank plate (a net that a MIM capacitor joins to a ring node), and every other device of vco and
+bias is in the network. The starving gates are the gates of the transistors whose channel reaches
+a stage supply node. These nets are made ports of a copy of the vco cell.
+
+Both pumps and their bias block are run with the outputs held at the lock voltage, with both
+switches on and with both off, in each mode. The on state lasts the reset width of each reference
+period (both up and down conducting, from the detector run below), so its flicker part counts with
+that share squared, its white part with the share, and the off state as it is. The filter's noise
+is the open-loop noise of (va + vb) / 2 from the lf block alone, with the pumps open, the preset
+off and the ring's input capacitance on va and vb. The crystal is taken at -140 dBc/Hz at 10 kHz
+falling as 1/f^2 onto a floor of -155 dBc/Hz, which it meets near 56 kHz.
+
+The receiver, the rising-edge detector and the divider are run as flat netlists in two short
+transients: the receiver and detector with the pump as their load, given a reference edge and fb
+0.1 ns after it from an inverter sized like the divider's output, and the divider at 1.0 GHz from
+an inverter sized like the ring's tap with both detectors as its load. Each edge's path is traced
+back from up, dn and fb, stage by stage, through the input that crossed last. At each stage's
+crossing an operating point holds every net except the middles of transistor stacks, and
+``.noise`` gives the stage's noise current into its own node. The edge moves by the noise charge
+that the stage delivers up to its threshold over the stage's current I, so a white current S gives
+a variance S t / 2 / I^2 over t = (vdd / 2) / slew, and a slow current i moves every edge by
+i t / I.
+White timing noise is independent from edge to edge and sampled at the acting detectors' edges
+(100 MHz in dual-edge mode, 50 MHz in fallback), and the flicker part moves both detectors alike.
+Three things are approximated here: the falling-edge detector's paths are taken as equal to the
+rising one's, the ring's own tap into the divider is counted nowhere, and the last flip-flop's two
+slave nodes appear as two stages in series.
+
+ngspice's ``.noise`` gives the body of res_xhigh_po no thermal noise (R6-2), so every noise deck
+uses a copy of the netlist in which each xhigh_po, generic or width cell, is a plain resistor at its
+operating value, with the kit's parasitic capacitance to the body kept. The value is V/I of the kit's
+cell, through the corner's header with the card's coefficient, held at the voltages that an
+operating point at the lock point gives its terminals. One that carries no current there (the
+filter's, the fixed bias filter's) is read with 1 mV across it. A test checks that a divider of an
+ideal resistor over an xhigh_po leg of the same value reads sqrt(4 k T R / 2) after the
+substitution and the square root of 2 less without it, on the generic cell and on a width cell, and
+another reads each resistor's own noise from ngspice's per-device output on a two-resistor divider.
+
+The figures below are from ``signoff sim signoff/daltwin.toml noise --corner ss`` on commit
+4ed9681 (schematic, ring with wire estimates).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (estimate)
+     - Dual-edge (ps)
+     - Fallback (ps)
+     - Plan's budget (ps)
+   * - Ring control and bias network
+     - 18.38
+     - 18.64
+     - 4.0
+   * - Ring stage devices
+     - 3.62
+     - 3.68
+     - 2.5
+   * - Pumps and pump bias
+     - 1.36
+     - 1.47
+     - 2.0
+   * - Filter resistors
+     - 0.74
+     - 0.75
+     - 1.0
+   * - Reference crystal
+     - 0.17
+     - 0.17
+     - 1.0, with the next line
+   * - Receiver, detectors and divider
+     - 0.32
+     - 0.41
+     -
+   * - Total (jitter_ps is the dual-edge total)
+     - 18.80
+     - 19.07
+     - 5.4
+
+The devices that lead, each alone in dual-edge mode, are the nfet starving mirror's diode XMdn
+(12.18 ps), XMfix (7.00), XMvi_n (6.57), the fixed bias filter's XRf with its thermal noise
+restored (5.28), XMvi_s (4.73) and XMdp (4.70), all in the control and bias network, and then the
+stage's nfet starving device XMsn1 (3.21). The filter's RA and RB give 0.52 ps each. The network's
+noise referred to the controls reads 5854, 2154 and 649 nV/rtHz at 10 kHz, 100 kHz and 1 MHz, with
+253 uA/V from both controls to the mean starving current, and the total phase noise is -88.1 and
+-85.9 dBc/Hz at 100 kHz and 1 MHz. So the row is missed on this ring, by the control path that is
+being rebuilt for noise (R6-1). The ISF's rms is 6.52 rad/pC (1.40 on the node's charge over the
+supply, 125.6 fF times 1.71 V) and its mean 0.032 rad/pC. The double kicks read 4.8% of the ISF's
+rms off twice the single kicks, the kicks of no charge 0.96% of the single kicks' rms delay, and
+the fit's residual is 4.6 fs. The detectors conduct together for 310 ps of each period. The run
+took 218 s of wall time and 278 s of CPU time (the ISF transient about 148 s of it), within the
+plan's 300 to 500 s. ``devices.csv`` and ``phase_noise.csv`` in the run folder hold every device
+and the spectra.
+
+.. image:: phase_noise.png
+
+Phase noise by source in dual-edge mode from the same run, drawn by ``make plots``
+(``scripts/plot_noise.py``).
+
 Control logic through the flow
 ------------------------------
 

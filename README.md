@@ -273,7 +273,7 @@ by `layout/vco.tcl` in Magic, extracted with capacitance only, matched by Netgen
 the schematic stage), `make flow` (the flow bench alone), `make lock-sequence CORNER=ss` (the loop
 bench's lock sequence alone, with each segment's CPU time), `make model-time MODEL_FILES=...` (the
 model's CPU time per parameter file against an earlier commit, figures compared; a benchmark, not a
-test) and `make plots` (needs matplotlib).
+test) and `make plots` (needs matplotlib). `make noise` runs the jitter estimate alone, at ss.
 
 ## Contents
 
