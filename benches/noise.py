@@ -52,6 +52,8 @@ KICK_SHARE = 0.01
 KICK_EDGES = (1e-12, 3e-12, 4e-12)
 # the double kicks may land where the ISF is steep, so the limit allows for the interpolation
 LINEARITY_LIMIT = 0.1
+# the kicks of no charge must read well under the single kicks' shifts
+FLOOR_LIMIT = 0.05
 INSTANTS = 40
 
 # noise sweeps, 4 points a decade; the stage's white level is read at the top point, near the ring
@@ -895,6 +897,9 @@ def main():
     if isf["linearity"] > LINEARITY_LIMIT:
         fail(f"isf: a kick of twice the charge reads {100 * isf['linearity']:.1f}% of the ISF's rms off twice "
              "the single kick's, so the kicks are not small")
+    if isf["floor"] > FLOOR_LIMIT:
+        fail(f"isf: a kick of no charge reads {100 * isf['floor']:.1f}% of the single kicks' rms delay, so the "
+             "run's own edges are no reference")
     stage_job = pool.submit(stage_noise, env, noise_cells, cells, parts, band, v_lock, isf, vco_devices)
     network_job = pool.submit(network_noise, env, noise_cells, cells, parts, band, v_lock, isf,
                               vco_devices + bias_devices)
