@@ -589,12 +589,6 @@ def stage_phase_noise(h, offset_power, high_power, frequencies, stages=3):
     return stages * (baseband + harmonic) / (2 * math.pi * frequencies) ** 2
 
 
-def control_phase_noise(volts_power, kv, frequencies):
-    """Free ring's phase noise from a noise voltage at its controls: (Kv v)^2 / f^2."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    return kv ** 2 * np.asarray(volts_power, dtype=float) / frequencies ** 2
-
-
 def switched_noise(on_power, on_flicker, off_power, duty):
     """Time average of a noise that is on for a share duty of each reference period.
 
