@@ -1,4 +1,4 @@
-.subckt bias vdd vss en bypass tap1 tap0 pfix nfix icp_ref vpre rf=700 cf=24
+.subckt bias vdd vss en bypass tap1 tap0 pfix nfix icp_ref vpre
 
 * enable
 XMen1 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -44,10 +44,10 @@ XMd11 nfix_d enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=
 
 * fixed gates filtered far below the loop bandwidth, because every device on this path is common to
 * the three stages. MOS capacitors in inversion, lvt so they stay there at slow and cold
-XRfp pfix_d pfix vss sky130_fd_pr__res_xhigh_po w=0.35 l={rf}
-XCfp vdd pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=10 m={cf}
-XRfn nfix_d nfix vss sky130_fd_pr__res_xhigh_po w=0.35 l={rf}
-XCfn vss nfix vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=10 m={cf}
+XRfp pfix_d pfix vss sky130_fd_pr__res_xhigh_po w=0.35 l=700
+XCfp vdd pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=10 m=24
+XRfn nfix_d nfix vss sky130_fd_pr__res_xhigh_po w=0.35 l=700
+XCfn vss nfix vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=10 m=24
 
 * filter bypass through the first half of power-up, minimum switches to keep their charge small
 XMbp pfix_d bypass pfix vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

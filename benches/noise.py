@@ -54,6 +54,8 @@ KICK_EDGES = (1e-12, 3e-12, 4e-12)
 LINEARITY_LIMIT = 0.1
 # the kicks of no charge must read well under the single kicks' shifts
 FLOOR_LIMIT = 0.05
+# largest share of the cycle between adjacent single kicks, in steps of the plan
+GAP_LIMIT = 1.5
 INSTANTS = 40
 
 # noise sweeps, 4 points a decade; the stage's white level is read at the top point, near the ring
@@ -101,7 +103,7 @@ def top(net):
 
 # the bench's own nets for each block's ports; a port that it does not name joins the net of its own
 # name, which another block in the deck must have too (a new bias line between bias and vco, say)
-BIAS = {"vdd": "vdd", "vss": "0", "en": "vdd", "tap1": "0", "tap0": "0", "nbias": "nbias", "icp_ref": "icp_ref",
+BIAS = {"vdd": "vdd", "vss": "0", "en": "vdd", "bypass": "0", "tap1": "0", "tap0": "0", "icp_ref": "icp_ref",
         "vpre": "vpre"}
 FILTER = {"vdd": "vdd", "vss": "0", "va": "va", "vb": "vb", "vi": "vi", "preset": "preset", "vpre": "vpre"}
 PUMP = {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "icp_ref": "icp_ref",
@@ -114,8 +116,23 @@ DETECTOR = {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "en": "en", "hol
 BUFFER = {"vdd": "vdd", "vss": "0", "in": "ck_out", "en": "vdd", "out": "clk_out"}
 
 
+def bias_ports(parts):
+    # a starving gate that is already a port of vco (the filtered fixed gates) keeps the bench's name
+    # in every block that drives it
+    return {**BIAS, **{net: top(net) for net in ring_nets(parts)}}
+
+
+def bias_alone(cells):
+    # without the ring, the bias block's lines into it end on their wire estimate
+    return {**{port: port for port in cells["bias"].ports}, **BIAS}
+
+
+def bias_loads(cells):
+    return [f"Cw_{port} {port} 0 20f" for port in cells["bias"].ports if port not in BIAS]
+
+
 def vco_ports(parts, va="va", vb="vb"):
-    connections = {"vdd": "vdd", "vss": "0", "va": va, "vb": vb, "nbias": "nbias", "en": "vdd",
+    connections = {"vdd": "vdd", "vss": "0", "va": va, "vb": vb, "en": "vdd",
                    "ck_out": "ck_out", "ck_div": "ck_div"}
     connections.update({f"band{bit}": f"band{bit}" for bit in range(5)})
     connections.update({net: top(net) for net in ring_nets(parts)})
@@ -242,11 +259,11 @@ def lock_point(env, cells, band, table):
 def operating_deck(env, ring_cells, cells, parts, band, v_lock, trim):
     vdd = env["vdd"]
     wired, instances = wiring(cells, [
-        ("xbias", "bias", BIAS), ("xvco", "vco", vco_ports(parts)), ("xlf", "lf", FILTER),
+        ("xbias", "bias", bias_ports(parts)), ("xvco", "vco", vco_ports(parts)), ("xlf", "lf", FILTER),
         ("xcp_a", "cp", {**PUMP, "en": "vdd", "x2b": "vdd", "out": "out_a"}),
         ("xcp_b", "cp", {**PUMP, "en": "vdd", "x2b": "vdd", "out": "out_b"})])
     lines = ["xhigh_po operating point", f".include {env['header']}", f".include {ring_cells}", f"Vdd vdd 0 {vdd}"]
-    lines += wired + ["Cw_nbias nbias 0 20f", "Cw_icp icp_ref 0 20f", "Cck ck_out 0 5f", "Cdiv ck_div 0 5f",
+    lines += wired + [f"Cw_pfix {top('pfix')} 0 20f", f"Cw_nfix {top('nfix')} 0 20f", "Cw_icp icp_ref 0 20f", "Cck ck_out 0 5f", "Cdiv ck_div 0 5f",
                       f"Vva va 0 {v_lock:.6f}", f"Vvb vb 0 {v_lock:.6f}", "Vpreset preset 0 0",
                       f"Vout_a out_a 0 {v_lock:.6f}", f"Vout_b out_b 0 {v_lock:.6f}",
                       "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}"]
@@ -336,12 +353,12 @@ def ring_lines(env, ring_cells, cells_path, cells, parts, band, v_lock, title):
     """The ring at the lock point as the oscillator benches run it: bias with its taps, controls
     through 1 kOhm, the taps into the buffer with the serializer load and into the divider."""
     vdd = env["vdd"]
-    wired, _ = wiring(cells, [("Xbias", "bias", BIAS), ("Xvco", "vco", vco_ports(parts)),
+    wired, _ = wiring(cells, [("Xbias", "bias", bias_ports(parts)), ("Xvco", "vco", vco_ports(parts)),
                               ("Xdiv", "div", {**DIVIDER, "ref": "0"}), ("Xobuf", "obuf", BUFFER)])
     lines = [title, f".include {env['header']}", f".include {ring_cells}",
              f".include {ROOT / 'benches' / 'serializer_load.spice'}", f"Vdd vdd 0 {vdd}"]
     lines += wired + ["Xload vdd 0 clk_out serializer_load",
-                      "Cw_nbias nbias 0 20f", "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f", "Cw_fb fb 0 13f",
+                      f"Cw_pfix {top('pfix')} 0 20f", f"Cw_nfix {top('nfix')} 0 20f", "Cw_ck_out ck_out 0 5f", "Cw_ck_div ck_div 0 5f", "Cw_fb fb 0 13f",
                       "Cw_fb_b fb_b 0 13f", "Cfb_clk fb_clk 0 10f", "Cwin win 0 5f", "Cgood good 0 5f",
                       "Cicp icp_ref 0 20f",
                       f"Vva va_src 0 {v_lock:.6f}", "Rva va_src va 1k", f"Vvb vb_src 0 {v_lock:.6f}", "Rvb vb_src vb 1k"]
@@ -352,12 +369,29 @@ def ring_lines(env, ring_cells, cells_path, cells, parts, band, v_lock, title):
     return lines + [".options method=trap klu"]
 
 
-def isf_run(env, ring_cells, cells_path, cells, parts, band, v_lock, charge):
-    period = 1 / F0
-    step = period / STEPS_PER_CYCLE
+def isf_run(env, ring_cells, cells_path, cells, parts, band, v_lock, charge, outer):
+    step = 1 / (F0 * STEPS_PER_CYCLE)
+    lines = ring_lines(env, ring_cells, cells_path, cells, parts, band, v_lock, "ring impulse sensitivity")
+
+    # starving gates that come into the ring from outside are filtered over tens of us, where the
+    # run starts them at a dc point that the ring's own coupling then moves by tens of uV over the
+    # run; a large capacitor holds them where they sit once the ring has run that long
+    lines += [f"Chold_{net} {top(net)} 0 1u" for net in outer]
+
+    # the kicks step through the cycle by a share of the ring's own period, so that period is read
+    # first from the same deck up to the first kick: at seven cycles between kicks, a ring 0.1% off
+    # the planned period leaves a sixth of the cycle without a kick
+    probe = lines + control("isf_period", ["v(ck_out)"], [([], f"tran {step:.4e} {ISF_START:.6e} 0 {step:.4e}")])
+    run_ngspice(write_deck(env, "isf_period", probe + [".end"]))
+    early = read(Path(env["dir"]) / "isf_period0.dat")
+    try:
+        edges = measure.crossings(early["time"], early["v(ck_out)"], env["vdd"] / 2, "rise")
+        period = 1 / measure.frequency(edges[edges > ISF_SETTLE])
+    except (KeyError, ValueError) as error:
+        fail(f"isf: the ring's period before the kicks: {error}")
+
     starts, charges = kick_plan(period, charge)
     stop = starts[-1] + (KICK_SPACING + 1) * period
-    lines = ring_lines(env, ring_cells, cells_path, cells, parts, band, v_lock, "ring impulse sensitivity")
     lines += kick_source(starts, charges, top(KICK_NODE))
     probes = ["v(ck_out)"] + [f"v({top(net)})" for net in ring_nets(parts)]
     lines += control("isf", probes, [([], f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")]) + [".end"]
@@ -382,6 +416,9 @@ def isf_figures(data, starts, charges, vdd, parts):
     single = slice(0, KICK_PHASES)
     double = slice(KICK_PHASES, KICK_PHASES + KICK_DOUBLE)
     null = slice(KICK_PHASES + KICK_DOUBLE, None)
+    gap = noise.largest_gap(phases[single])
+    if gap > GAP_LIMIT / KICK_PHASES:
+        fail(f"isf: the single kicks leave {gap:.3f} of the cycle without a sample")
     h = noise.isf_samples(delays[single], charges[single], fit["period"])
     mean, rms = noise.isf_moments(phases[single], h)
     # both checks as shares of the single kicks' rms, since a share of the local value means
@@ -409,9 +446,9 @@ def isf_figures(data, starts, charges, vdd, parts):
 # noise decks
 def ring_noise_lines(env, noise_cells, cells, parts, band, title, va="va", vb="vb"):
     vdd = env["vdd"]
-    wired, _ = wiring(cells, [("Xbias", "bias", BIAS), ("Xvco", "vco", vco_ports(parts, va, vb))])
+    wired, _ = wiring(cells, [("Xbias", "bias", bias_ports(parts)), ("Xvco", "vco", vco_ports(parts, va, vb))])
     lines = [title, f".include {env['header']}", f".include {noise_cells}", f"Vdd vdd 0 {vdd}"] + wired
-    lines += ["Cw_nbias nbias 0 20f", "Cw_icp icp_ref 0 20f", "Cck ck_out 0 5f", "Cdiv ck_div 0 5f",
+    lines += [f"Cw_pfix {top('pfix')} 0 20f", f"Cw_nfix {top('nfix')} 0 20f", "Cw_icp icp_ref 0 20f", "Cck ck_out 0 5f", "Cdiv ck_div 0 5f",
               "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1"]
     return lines + levels("band", 5, band, vdd)
 
@@ -461,11 +498,11 @@ def network_noise(env, noise_cells, cells, parts, band, v_lock, isf, devices):
 def pump_noise(env, noise_cells, cells, v_lock, trim):
     """Both pumps with their bias, outputs held at the lock point, on and off, in both modes."""
     vdd = env["vdd"]
-    wired, instances = wiring(cells, [("Xbias", "bias", BIAS),
+    wired, instances = wiring(cells, [("Xbias", "bias", bias_alone(cells)),
                                       ("Xcp_a", "cp", {**PUMP, "en": "vdd", "x2b": "x2b_a", "out": "out_a"}),
                                       ("Xcp_b", "cp", {**PUMP, "en": "en_b", "x2b": "vdd", "out": "out_b"})])
     lines = ["pump noise", f".include {env['header']}", f".include {noise_cells}", f"Vdd vdd 0 {vdd}"] + wired
-    lines += ["Cw_nbias nbias 0 20f", "Cw_icp icp_ref 0 20f",
+    lines += bias_loads(cells) + ["Cw_icp icp_ref 0 20f",
              f"Vout_a out_a 0 dc {v_lock:.6f}", f"Vout_b out_b 0 dc {v_lock:.6f}",
              "Hout out 0 poly(2) vout_a vout_b 0 1 1", "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1",
              f"Vx2b_a x2b_a 0 {vdd}", f"Ven_b en_b 0 {vdd}",
@@ -579,12 +616,12 @@ def detector_run(env, cells_path, cells, v_lock, trim):
     """Receiver and rising-edge detector: the pump's load, a reference edge, and fb just after it."""
     vdd = env["vdd"]
     devices, nets = flat_block(cells, [("xrefrx", "refrx", RECEIVER), ("xpfd", "pfd", DETECTOR)])
-    wired, _ = wiring(cells, [("Xbias", "bias", BIAS), ("Xcp", "cp", {**PUMP, "en": "vdd", "x2b": "vdd", "out": "out"}),
+    wired, _ = wiring(cells, [("Xbias", "bias", bias_alone(cells)), ("Xcp", "cp", {**PUMP, "en": "vdd", "x2b": "vdd", "out": "out"}),
                               ("Xpfd_b", "pfd", {**DETECTOR, "ref": "ref_b", "fb": "fb_b", "up": "up_b", "upb": "upb_b",
                                                  "dn": "dn_b", "dnb": "dnb_b"})])
     lines = ["receiver and detector edges"] + flat_lines(devices) + [
-        f".include {env['header']}", f".include {cells_path}", f"Vdd vdd 0 {vdd}"] + wired + [
-        "Cw_nbias nbias 0 20f", "Cw_icp icp_ref 0 20f", f"Vout out 0 {v_lock:.6f}", f"Vfb_b fb_b 0 {vdd}",
+        f".include {env['header']}", f".include {cells_path}", f"Vdd vdd 0 {vdd}"] + wired + bias_loads(cells) + [
+        "Cw_icp icp_ref 0 20f", f"Vout out 0 {v_lock:.6f}", f"Vfb_b fb_b 0 {vdd}",
         "Cw_ref ref 0 8f", "Cw_ref_b ref_b 0 8f", "Cw_fb fb 0 8f", "Cref_clk ref_clk 0 5f",
         "Cw_up up 0 3f", "Cw_upb upb 0 3f", "Cw_dn dn 0 3f", "Cw_dnb dnb 0 3f",
         f"Ven en_src 0 {vdd}", "Ren en_src en 1k", "Vhold_in hold_src 0 0", "Rhold hold_src hold 1k"]
@@ -842,7 +879,8 @@ def main():
     text = cells_path.read_text()
     cells, parts = ring_structure(text)
     try:
-        ring_text, _ = noise.promote(text, "vco", ring_nets(parts))
+        inner = [net for net in ring_nets(parts) if net not in cells["vco"].ports]
+        ring_text, _ = noise.promote(text, "vco", inner)
     except ValueError as error:
         fail(str(error))
     ring_cells = env["dir"] / "cells_ring.spice"
@@ -866,7 +904,8 @@ def main():
 
     values, capacitance = xhigh_values(env, ring_cells, cells, parts, band, v_lock, trim)
     charge = KICK_SHARE * capacitance * vdd
-    isf_job = pool.submit(isf_run, env, ring_cells, cells_path, cells, parts, band, v_lock, charge)
+    outer = [net for net in ring_nets(parts) if net not in inner]
+    isf_job = pool.submit(isf_run, env, ring_cells, cells_path, cells, parts, band, v_lock, charge, outer)
 
     try:
         noise_text = noise.plain_xhigh(ring_text, values)
@@ -884,7 +923,7 @@ def main():
     detector_job = pool.submit(detector_edges, env, cells_path, cells, v_lock, trim)
 
     # the ring: stage devices at the cycle's instants, the network at the cycle's means
-    _, instances = wiring(cells, [("xbias", "bias", BIAS), ("xvco", "vco", vco_ports(parts)), ("xlf", "lf", FILTER)])
+    _, instances = wiring(cells, [("xbias", "bias", bias_ports(parts)), ("xvco", "vco", vco_ports(parts)), ("xlf", "lf", FILTER)])
     flat = {instance[0]: flat_devices(cells, [instance]) for instance in instances}
     vco_flat, bias_flat, lf_flat = flat["xvco"], flat["xbias"], flat["xlf"]
     vco_devices = noisy(vco_flat)

@@ -312,6 +312,7 @@ class Resistor:
     width: float
     length: float
     nodes: tuple
+    count: int = 1
 
 
 def xhigh_width(model, params):
@@ -319,9 +320,12 @@ def xhigh_width(model, params):
     if not found:
         raise ValueError(f"{model} is not an xhigh_po cell")
     values = dict(param.split("=", 1) for param in params)
-    for key in ("m", "mult"):
-        if key in values and float(values[key]) != 1:
-            raise ValueError(f"an xhigh_po with {key} = {values[key]} is not handled")
+    if "mult" in values and float(values["mult"]) != 1:
+        raise ValueError(f"an xhigh_po with mult = {values['mult']} is not handled")
+    if "m" in values:
+        count = float(values["m"])
+        if not count.is_integer() or count < 1:
+            raise ValueError(f"an xhigh_po with m = {values['m']} is not handled")
     if found.group(1):
         return float(f"{found.group(1)}.{found.group(2)}"), values
     if "w" not in values:
@@ -345,7 +349,8 @@ def xhigh_resistors(cells):
             width, values = xhigh_width(plain[-1], params)
             if "l" not in values:
                 raise ValueError(f"xhigh_po {words[0]} in {cell.name} carries no length")
-            found.append(Resistor(cell.name, words[0], width, float(values["l"]), tuple(plain[:3])))
+            count = int(float(values.get("m", 1)))
+            found.append(Resistor(cell.name, words[0], width, float(values["l"]), tuple(plain[:3]), count))
     return found
 
 
@@ -353,8 +358,8 @@ def plain_xhigh(text, values):
     """The netlist with every xhigh_po as a plain resistor at its operating value, since ngspice's
     noise analysis gives the kit's voltage-dependent body no thermal noise.
 
-    values maps (cell, instance) to Ohm. The parasitic capacitance to the body stays as the kit
-    writes it.
+    values maps (cell, instance) to Ohm, the whole instance's value (units in parallel counted). The
+    parasitic capacitance to the body stays as the kit writes it, once for each unit.
     """
     cells = parse_cells(text)
     resistors = {(resistor.cell, resistor.instance): resistor for resistor in xhigh_resistors(cells)}
@@ -376,15 +381,15 @@ def plain_xhigh(text, values):
         if cell is not None and key in resistors:
             resistor = resistors[key]
             lines = [f"{words[0]} {' '.join(resistor.nodes)} {PLAIN_XHIGH} w={resistor.width:g} "
-                     f"l={resistor.length:g} r={values[key]:.9g}"]
+                     f"l={resistor.length:g} r={values[key]:.9g} units={resistor.count}"]
             done.add(key)
         out += lines
     if done != set(resistors):
         raise ValueError("an xhigh_po instance was not rewritten")
-    out += [f".subckt {PLAIN_XHIGH} r0 r1 sub w=1 l=1 r=1",
+    out += [f".subckt {PLAIN_XHIGH} r0 r1 sub w=1 l=1 r=1 units=1",
             "rplain r0 r1 {r}",
-            "xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w={w-0.056+2*sw_polycd} l={l+2.08} m=0.5",
-            "xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w={w-0.056+2*sw_polycd} l={l+2.08} m=0.5",
+            "xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w={w-0.056+2*sw_polycd} l={l+2.08} m={0.5*units}",
+            "xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w={w-0.056+2*sw_polycd} l={l+2.08} m={0.5*units}",
             ".ends"]
     return "\n".join(out) + "\n"
 
@@ -530,6 +535,14 @@ def kick_phases(node_rises, kicks, period):
     if np.any(last < 0):
         raise ValueError("a kick comes before the node's first rising crossing")
     return ((kicks - node_rises[last]) / period) % 1.0
+
+
+def largest_gap(phases):
+    """Largest share of the cycle between adjacent phases in [0, 1), across the wrap too."""
+    phases = np.sort(np.asarray(phases, dtype=float) % 1.0)
+    if phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise ValueError("a gap needs two or more finite phases")
+    return float(np.max(np.diff(np.concatenate((phases, [phases[0] + 1.0])))))
 
 
 def isf_samples(delays, charges, period):

@@ -250,14 +250,26 @@ def test_plain_xhigh_rewrites_both_cells_and_keeps_the_rest():
     assert found[("vco", "xrvi")].width == 0.69 and found[("vco", "xrf")].width == 0.35
     assert found[("vco", "xrf")].length == 200.0
     plain = noise.plain_xhigh(text, {("vco", "xrvi"): 61e3, ("vco", "xrf"): 1.4e6})
-    assert "xrvi src vss vss noise_xhigh_po w=0.69 l=30 r=61000" in plain
-    assert "xrf nbias nfix vss noise_xhigh_po w=0.35 l=200 r=1400000" in plain
+    assert "xrvi src vss vss noise_xhigh_po w=0.69 l=30 r=61000 units=1" in plain
+    assert "xrf nbias nfix vss noise_xhigh_po w=0.35 l=200 r=1400000 units=1" in plain
     assert "XMdp pctl pctl vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1" in plain
     assert "res_xhigh_po" not in plain.split(".subckt noise_xhigh_po")[0]
     with pytest.raises(ValueError, match="xrf"):
         noise.plain_xhigh(text, {("vco", "xrvi"): 61e3})
     with pytest.raises(ValueError):
         noise.plain_xhigh(text, {("vco", "xrvi"): 61e3, ("vco", "xrf"): math.nan})
+
+
+def test_plain_xhigh_keeps_units_in_parallel():
+    # seven units in parallel: the whole instance's value, and the body's capacitance seven times
+    text = ".subckt cell a b\nxr a b b sky130_fd_pr__res_xhigh_po w=0.69 l=38 m=7\n.ends\n"
+    (resistor,) = noise.xhigh_resistors(noise.parse_cells(text))
+    assert resistor.count == 7
+    plain = noise.plain_xhigh(text, {("cell", "xr"): 11e3})
+    assert "xr a b b noise_xhigh_po w=0.69 l=38 r=11000 units=7" in plain
+    for bad in ("m=0.5", "m=0", "mult=2"):
+        with pytest.raises(ValueError, match="not handled"):
+            noise.xhigh_resistors(noise.parse_cells(text.replace("m=7", bad)))
 
 
 def chain():
@@ -468,3 +480,15 @@ def test_detector_pulses_missing_fail():
         bench.detector_pulses(detector_wave((4.0e-9, 4.4e-9), (5.0e-9, 5.5e-9)), 1.8)
     with pytest.raises(SystemExit):
         bench.detector_pulses(detector_wave((1.0e-9, 1.4e-9), (4.1e-9, 4.4e-9)), 1.8)
+
+
+def test_largest_gap_across_the_wrap_and_within():
+    assert noise.largest_gap(np.arange(24) / 24) == pytest.approx(1 / 24)
+    # a plan on a period 0.1% off covers only 0.84 of the cycle
+    drifted = (np.arange(24) * 7.0349) % 1.0
+    assert noise.largest_gap(drifted) == pytest.approx(1 - 23 * 0.0349, abs=1e-3)
+    assert noise.largest_gap([0.9, 0.1]) == pytest.approx(0.8)
+    assert noise.largest_gap([0.1, 0.9]) == pytest.approx(0.8)
+    for bad in ([0.5], [0.1, math.nan]):
+        with pytest.raises(ValueError):
+            noise.largest_gap(bad)
