@@ -23,14 +23,21 @@ LAYOUT = ROOT / "build/layout"
 LIMITS = ROOT / "signoff/daltwin.limits.toml"
 OUTPUT = ROOT / "build/stage_ratio"
 
-PORTS = ["vdd", "vss", "in", "out", "pctl", "nctl", "en", "en_b",
+PORTS = ["vdd", "vss", "in", "out", "pfix", "nfix", "pctl", "nctl", "en", "en_b",
          "band0", "band1", "band2", "band3", "band4", "tap"]
 BANDS = (0, 8, 16, 31)
 PROCESSES = 2
 
-# pctl diode current for about 1.0 GHz at band 8 on the schematic ring at tt, where the ring runs
-# at 0.96 GHz with 95 uA and 1.08 GHz with 115 uA
-CURRENT = 100e-6
+# The stage ring's gates come from copies of the ring's own diodes: the bias block's fixed pfet
+# diode with its mirror into the nfet diode, and the vco's control diode with its copy to the nfet
+# side. Each diode takes the current it carries in the schematic vco at tt with both controls at
+# the mid tap (75.2 and 44.4 uA), where the schematic stage ring runs band 8 at 1.24 GHz. Band 8
+# cannot be brought to 1.0 GHz by the control current, because with 0.5 uA it still runs at 1.06 GHz.
+FIXED_DIODES = ("XMfd_p", "XMfd_m", "XMfd_n")
+CONTROL_DIODES = ("XMvi_d", "XMvi_m", "XMvi_n")
+FIXED_NETS = {"pfix_d": "pfix", "nfix_d": "nfix", "vdd": "vdd", "vss": "vss"}
+FIXED_CURRENT = 75.2e-6
+CONTROL_CURRENT = 44.4e-6
 
 # Every run is 6400 steps of 5 ps, because the schematic ring passes 2 GHz at band 0 at tt and
 # 10 ps would leave fewer than 50 samples a cycle. 3 cycles are skipped and an even count is measured.
@@ -72,7 +79,7 @@ def element(lines, name):
 
 
 def stage_names(stage):
-    names = {role: f"XM{role}{stage}" for role in ("sp", "ip", "in", "sn", "kp", "kn", "tp", "tn")}
+    names = {role: f"XM{role}{stage}" for role in ("sp", "sc", "ip", "in", "sn", "nc", "kp", "kn", "tp", "tn")}
     for bit in range(5):
         names[f"cb{bit}"] = f"XCb{stage}_{bit}"
         names[f"sw{bit}"] = f"XMsw{stage}_{bit}"
@@ -90,8 +97,9 @@ def stage_nets(devices):
         return devices[role][1 + index]
 
     nets = {
-        "vdd": terminal("sp", 2), "vss": terminal("sn", 2), "pctl": terminal("sp", 1),
-        "nctl": terminal("sn", 1), "in": terminal("ip", 1), "out": terminal("ip", 0),
+        "vdd": terminal("sp", 2), "vss": terminal("sn", 2), "pfix": terminal("sp", 1),
+        "nfix": terminal("sn", 1), "pctl": terminal("sc", 1), "nctl": terminal("nc", 1),
+        "in": terminal("ip", 1), "out": terminal("ip", 0),
         "sp": terminal("sp", 0), "sn": terminal("sn", 0), "tap": terminal("tn", 0),
         "en": terminal("kp", 1), "en_b": terminal("kn", 1),
     }
@@ -107,7 +115,7 @@ def schematic_stage(lines, stage, name):
     devices = stage_devices(lines, stage)
     nets = stage_nets(devices)
     rename = {}
-    for port in ("vdd", "vss", "pctl", "nctl", "in", "out", "sp", "sn", "tap") + tuple(
+    for port in ("vdd", "vss", "pfix", "nfix", "pctl", "nctl", "in", "out", "sp", "sn", "tap") + tuple(
             f"{kind}{bit}" for kind in ("band", "b") for bit in range(5)):
         net = nets[port]
         if net in rename and rename[net] != port:
@@ -235,10 +243,27 @@ def header(entry, library):
     return lines + [".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
 
 
-def ring_deck(title, models, stage_file, cell, ports, bias, loads, parking, current, vdd, folder):
+def fixed_diodes(lines):
+    """The bias block's fixed diodes and their mirror, on the nets pfix and nfix that they drive
+    through the filter."""
+    found = []
+    for name in FIXED_DIODES:
+        words = element(lines, name)
+        model = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+        terminals = []
+        for net in words[1:model]:
+            if net not in FIXED_NETS:
+                raise RuntimeError(f"{name} reaches net {net}, not a fixed diode net")
+            terminals.append(FIXED_NETS[net])
+        found.append(" ".join([name, *terminals, *words[model:]]))
+    return found
+
+
+def ring_deck(title, models, stage_file, cell, ports, bias, loads, parking, currents, vdd, folder):
+    fixed, control = currents
     lines = [title, *models, f'.include "{stage_file}"', "", *bias, "",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}", "Ven_b en_b 0 0",
-             f"Ibias pctl 0 {current:.6g}"]
+             f"Ifix pfix 0 {fixed:.6g}", f"Ictl pctl 0 {control:.6g}"]
     lines += [f"Vband{bit} band{bit} 0 0" for bit in range(5)]
     lines.append("")
     for stage in (1, 2, 3):
@@ -358,12 +383,12 @@ def simulate(job):
 def main():
     parser = argparse.ArgumentParser(description="extracted-to-schematic speed of a three-stage ring")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--current", type=float, help="pctl diode current in A")
+    parser.add_argument("--current", type=float, help="control diode current in A")
     parser.add_argument("--layout", type=Path, default=LAYOUT, help="folder of the extracted stage")
     args = parser.parse_args()
 
     entry = corner(args.corner)
-    current = CURRENT if args.current is None else args.current
+    current = CONTROL_CURRENT if args.current is None else args.current
     if not current > 0:
         sys.exit(f"stage_ratio: the current must be positive, not {current}")
     extracted, lvs_netlist = args.layout / "vco_stage.spice", args.layout / "vco_stage_lvs.spice"
@@ -375,7 +400,8 @@ def main():
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
     lines = subckt_lines(SCHEMATIC.read_text(), "vco")
-    bias = [" ".join(element(lines, name)) for name in ("XMdp", "XMdp_n", "XMdn")]
+    bias = fixed_diodes(subckt_lines(BIAS.read_text(), "bias"))
+    bias += [" ".join(element(lines, name)) for name in CONTROL_DIODES]
     dummy_n, dummy_p = element(lines, "XMdum_n"), element(lines, "XMdum_p")
     loads = [" ".join(["XMload_n{n}", "{load}", "{tap}", "vss", "vss", *dummy_n[5:]]),
              " ".join(["XMload_p{n}", "{load}", "{tap}", "vdd", "vdd", *dummy_p[5:]])]
@@ -396,6 +422,8 @@ def main():
     group = ("out", "b0", "b1", "b2", "b3", "b4")
     for net in group:
         print(f"c_{net}_ff = {net_capacitance(stage_text, net, group):.2f}")
+    for net in ("sp", "sn"):
+        print(f"c_{net}_ff = {net_capacitance(stage_text, net):.2f}")
 
     jobs = []
     for kind in ("schematic", "extracted"):
@@ -410,7 +438,7 @@ def main():
             cell = "vco_stage"
         ports = subckt_ports(stage_file.read_text(), cell)
         deck = ring_deck(f"stage ring {kind} at {args.corner}", models, stage_file, cell, ports, bias,
-                         loads, parking, current, entry["vdd"], folder)
+                         loads, parking, (FIXED_CURRENT, current), entry["vdd"], folder)
         jobs.append((kind, deck, folder, float(entry["vdd"]), "v(n1)"))
 
     # the whole vco, with schematic and with extracted stages, fed by the bias block at the mid tap
@@ -446,7 +474,8 @@ def main():
         found = dict(pool.map(simulate, jobs))
     elapsed = time.monotonic() - start
 
-    print(f"corner {args.corner}, pctl diode current {current * 1e6:.1f} uA, {STEP * 1e12:.0f} ps steps")
+    print(f"corner {args.corner}, fixed diode current {FIXED_CURRENT * 1e6:.1f} uA, "
+          f"control diode current {current * 1e6:.1f} uA, {STEP * 1e12:.0f} ps steps")
     for band in BANDS:
         print(f"f_schematic_band{band}_ghz = {found['schematic'][band] / 1e9:.4f}")
         print(f"f_extracted_band{band}_ghz = {found['extracted'][band] / 1e9:.4f}")

@@ -46,8 +46,8 @@ proc number {text what} {
 
 # every device of one stage, by role, with its model and sizes from the schematic
 proc stage_devices {lines stage} {
-    set roles [dict create sp XMsp$stage ip XMip$stage in XMin$stage sn XMsn$stage \
-                   kp XMkp$stage kn XMkn$stage tp XMtp$stage tn XMtn$stage]
+    set roles [dict create sp XMsp$stage sc XMsc$stage ip XMip$stage in XMin$stage sn XMsn$stage \
+                   nc XMnc$stage kp XMkp$stage kn XMkn$stage tp XMtp$stage tn XMtn$stage]
     for {set bit 0} {$bit < 5} {incr bit} {
         dict set roles sw$bit XMsw${stage}_$bit
         dict set roles cb$bit XCb${stage}_$bit
@@ -100,7 +100,7 @@ proc stage_devices {lines stage} {
             }
             # the generator takes the width of one finger
             dict set device nf $fingers
-            dict set device finger [expr {[dict get $device w] / $fingers}]
+            dict set device finger [expr {double([dict get $device w]) / $fingers}]
             if {[dict get $device m] != 1} {
                 error "$name has m=[dict get $device m]; the stage layout draws m=1 only"
             }
@@ -421,9 +421,6 @@ proc remove_slots {suffix} {
     }
 }
 
-# Draw one stage with the lower left corner of its rails at (x0, y0). nets maps the stage's
-# own names (vdd vss in out pctl nctl en en_b band0..band4 tap sp sn b0..b4) to the names
-# written on the layout; ports gives the port index of each name made a port, or is empty.
 # a device cell made only to read its extent, deleted once the stage is drawn
 proc probe_cell {devices role options} {
     set probe [magic::gencell_makecell sky130::[dict get $devices $role model] \
@@ -433,6 +430,50 @@ proc probe_cell {devices role options} {
     return $probe
 }
 
+# well edge to the far side of the box: down from the top for a pfet, up from the bottom for an nfet
+proc reach {devices role options} {
+    set probe [probe_cell $devices $role $options]
+    lassign [cellname list property $probe FIXED_BBOX] bx1 by1 bx2 by2
+    if {[string match *pfet* [dict get $devices $role model]]} {
+        return [expr {[magic::i2u $by2] - [bottom [bounds [cell_rects $probe nwell]]]}]
+    }
+    return [expr {[top [bounds [cell_rects $probe pwell]]] - [magic::i2u $by1]}]
+}
+
+# an nfet hung from the well of the pfet above it, its strip below the pfet's strip
+proc hang {instance devices role above above_strip strip options} {
+    set y [grid [expr {[bottom [dict get $above well]] - [reach $devices $role $options]}]]
+    set trial [place_mos $instance [dict get $devices $role] 0 $y bottom $options]
+    set offset [expr {[mid [strip $above $above_strip] x] - [mid [strip $trial $strip] x]}]
+    select cell $instance
+    delete
+    return [place_mos $instance [dict get $devices $role] [expr {[left [dict get $trial box]] + $offset}] \
+                $y bottom $options]
+}
+
+# Boxes of one well type must abut or keep the gap. Boxes of opposite types only must not
+# overlap, because a hung nfet stops at the well of its pfet.
+proc check_spacing {placed gap} {
+    set roles [lsort [dict keys $placed]]
+    foreach a $roles {
+        foreach b $roles {
+            if {[string compare $a $b] >= 0} {
+                continue
+            }
+            lassign [dict get $placed $a box] ax1 ay1 ax2 ay2
+            lassign [dict get $placed $b box] bx1 by1 bx2 by2
+            set space [expr {max($bx1 - $ax2, $ax1 - $bx2, $by1 - $ay2, $ay1 - $by2)}]
+            set same [expr {[dict get $placed $a kind] eq [dict get $placed $b kind]}]
+            if {$space < -0.001 || ($same && $space > 0.001 && $space < $gap)} {
+                error "x$a and x$b are [format %.3f $space] um apart; they must abut or leave $gap um"
+            }
+        }
+    }
+}
+
+# Draw one stage with the lower left corner of its rails at (x0, y0). nets maps the stage's
+# own names (vdd vss in out pfix nfix pctl nctl en en_b band0..band4 tap sp sn b0..b4) to the
+# names written on the layout; ports gives the port index of each name made a port, or is empty.
 proc draw_stage {devices x0 y0 nets ports suffix} {
     set ::stage_names $nets
     set ::stage_ports $ports
@@ -443,73 +484,61 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     set n_options {topc 1 botc 0 viagb 70}
     set tie_sources {}
 
-    # bottom row, first pass for the row spacing
+    # bottom row: control nfet, then the fixed nfet reaching under the inverter
     set placed [dict create]
     set y_vss $y0
-    dict set placed sn [place_mos xsn$suffix [dict get $devices sn] $x0 $y_vss bottom $n_options]
-    set x [right [dict get $placed sn box]]
-    dict set placed in [place_mos xin$suffix [dict get $devices in] $x $y_vss bottom $n_options]
+    dict set placed nc [place_mos xnc$suffix [dict get $devices nc] $x0 $y_vss bottom $n_options]
+    dict set placed sn [place_mos xsn$suffix [dict get $devices sn] [right [dict get $placed nc box]] \
+                            $y_vss bottom $n_options]
 
-    # the top row hangs from the vdd rail, just clear of the bottom row's wells
+    # The top row hangs from the vdd rail, clear of the bottom row's wells, and the inverter
+    # nfet hangs from its pfet's well, clear of the fixed nfet under it.
     set tallest 0.0
     foreach role {sp ip tp kp pl0 pl1 pl2 pl3 pl4} {
-        set probe [probe_cell $devices $role $p_options]
-        lassign [cellname list property $probe FIXED_BBOX] bx1 by1 bx2 by2
-        set well [bounds [cell_rects $probe nwell]]
-        set reach [expr {[magic::i2u $by2] - [bottom $well]}]
-        set tallest [expr {max($tallest, $reach)}]
+        set tallest [expr {max($tallest, [reach $devices $role $p_options])}]
     }
     set highest 0.0
-    foreach role {sn in} {
+    foreach role {nc sn} {
         set highest [expr {max($highest, [top [dict get $placed $role well]])}]
     }
     foreach role {tn kn sw0 sw1 sw2 sw3 sw4} {
-        set probe [probe_cell $devices $role $n_options]
-        lassign [cellname list property $probe FIXED_BBOX] bx1 by1 bx2 by2
-        set well [bounds [cell_rects $probe pwell]]
-        set reach [expr {[top $well] - [magic::i2u $by1]}]
-        set highest [expr {max($highest, $y_vss + $reach)}]
+        set highest [expr {max($highest, $y_vss + [reach $devices $role $n_options])}]
     }
-    set y_vdd [grid [expr {$highest + $tallest}]]
+    set column [expr {[top [dict get $placed sn box]] + [reach $devices in $n_options] + \
+                          [reach $devices ip $p_options]}]
+    set y_vdd [grid [expr {max($highest + $tallest, $column)}]]
+    if {$y_vdd > $column + 0.001 && $y_vdd < $column + $gap} {
+        set y_vdd [grid [expr {$column + $gap}]]
+    }
 
     # top row
     dict set placed sp [place_mos xsp$suffix [dict get $devices sp] $x0 $y_vdd top $p_options]
     set x [right [dict get $placed sp box]]
     dict set placed ip [place_mos xip$suffix [dict get $devices ip] $x $y_vdd top $p_options]
     set x [right [dict get $placed ip box]]
-
-    # The inverter nfet hangs from the pfet's well, clear of the taller starving pfet, so that
-    # the output spine and the input's gate link between the two stay short.
-    select cell xin$suffix
-    delete
-    set probe [probe_cell $devices in $n_options]
-    lassign [cellname list property $probe FIXED_BBOX] bx1 by1 bx2 by2
-    set reach [expr {[top [bounds [cell_rects $probe pwell]]] - [magic::i2u $by1]}]
-    set y_in [grid [expr {[bottom [dict get $placed ip well]] - $reach}]]
-    set x_hang [expr {max([right [dict get $placed sn box]], [right [dict get $placed sp well]] + 0.4)}]
-    dict set placed in [place_mos xin$suffix [dict get $devices in] $x_hang $y_in bottom $n_options]
-
     dict set placed tp [place_mos xtp$suffix [dict get $devices tp] $x $y_vdd top $p_options]
-    set x [right [dict get $placed tp box]]
+    # the parking pfet keeps the gap from the taller tap pfet, so that the nfet under it clears that well
+    set x [expr {[right [dict get $placed tp box]] + $gap}]
     dict set placed kp [place_mos xkp$suffix [dict get $devices kp] $x $y_vdd top $p_options]
 
+    # The control pfet stands on the vdd rail over the fixed pfet, in the corner left of the
+    # bank, with its gate contacts on top. Its ring shares the rail with the top row's.
+    dict set placed sc [place_mos xsc$suffix [dict get $devices sc] $x0 $y_vdd bottom $n_options]
+
+    # the inverter nfet clears the taller fixed pfet beside it
+    set y_in [grid [expr {[bottom [dict get $placed ip well]] - [reach $devices in $n_options]}]]
+    set x_hang [expr {[right [dict get $placed sp well]] + 0.4}]
+    dict set placed in [place_mos xin$suffix [dict get $devices in] $x_hang $y_in bottom $n_options]
+
     # tap and parking nfets under their pfets: the tap drains and the parking drains line up
-    set probe [place_mos xtn$suffix [dict get $devices tn] 0 $y_vss bottom $n_options]
-    set offset [expr {[mid [strip [dict get $placed tp] 1] x] - [mid [strip $probe 1] x]}]
-    select cell xtn$suffix
-    delete
-    dict set placed tn [place_mos xtn$suffix [dict get $devices tn] [expr {[left [dict get $probe box]] + $offset}] $y_vss bottom $n_options]
-    set probe [place_mos xkn$suffix [dict get $devices kn] 0 $y_vss bottom $n_options]
-    set offset [expr {[mid [strip [dict get $placed kp] 0] x] - [mid [strip $probe 0] x]}]
-    select cell xkn$suffix
-    delete
-    dict set placed kn [place_mos xkn$suffix [dict get $devices kn] [expr {[left [dict get $probe box]] + $offset}] $y_vss bottom $n_options]
-    foreach {a b} {in tn tn kn} {
-        set space [expr {[left [dict get $placed $b box]] - [right [dict get $placed $a box]]}]
-        if {abs($space) > 0.001 && $space < $gap} {
-            error "x$a and x$b are [format %.3f $space] um apart; they must abut or leave $gap um"
+    dict set placed tn [hang xtn$suffix $devices tn [dict get $placed tp] 1 1 $n_options]
+    dict set placed kn [hang xkn$suffix $devices kn [dict get $placed kp] 0 0 $n_options]
+    foreach role {in tn kn} {
+        if {[bottom [dict get $placed $role box]] < $y_vss - 0.001} {
+            error "x$role does not fit under its pfet"
         }
     }
+    check_spacing $placed $gap
 
     # bank geometry: every bit is one block of its own units, in two rows from two units on
     set unit_space $::mim_space
@@ -535,7 +564,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     for {set round 0} {$round < 6} {incr round} {
         set placed [place_slots $devices $placed $floors $y_vdd $y_vss $gap $p_options $n_options $suffix]
         set moved 0
-        set edge -1e9
+        set edge [right [dict get $placed sc well]]
         foreach bit {4 3 2 1 0} {
             set tie [dict get $placed pl$bit]
             set x_line [mid [strip $tie 0] x]
@@ -561,7 +590,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     # top row wells closer than their spacing are joined
     set row {}
     foreach role [dict keys $placed] {
-        if {[dict get $placed $role kind] eq "p"} {
+        if {[dict get $placed $role kind] eq "p" && $role ne "sc"} {
             lappend row [dict get $placed $role well]
         }
     }
@@ -585,10 +614,12 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     name_net vdd m1 $x0 [expr {$y_vdd - 0.15}] [expr {$x0 + 1.0}] [expr {$y_vdd + 0.15}]
     name_net vss m1 $x0 [expr {$y_vss - 0.15}] [expr {$x0 + 1.0}] [expr {$y_vss + 0.15}]
 
+    set sc [dict get $placed sc]
     set sp [dict get $placed sp]
     set ip [dict get $placed ip]
     set in [dict get $placed in]
     set sn [dict get $placed sn]
+    set nc [dict get $placed nc]
     set tp [dict get $placed tp]
     set tn [dict get $placed tn]
     set kp [dict get $placed kp]
@@ -598,23 +629,26 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     set y_ptop [top [strip $ip 0]]
     set y_out [expr {$y_ptop - 0.21}]
     set y_sp [expr {max([bottom [strip $ip 0]], [bottom [strip $sp 1]]) + 0.25}]
+    set y_sc [expr {[bottom [strip $sc 1]] + 0.25}]
     set y_sn [expr {[bottom [strip $sn 0]] + 0.21}]
     set y_in_source [expr {[bottom [strip $in 0]] + 0.21}]
     set y_gap [expr {([top [dict get $tn box]] + [bottom [dict get $tp box]]) / 2.0}]
 
     # supply strips
+    foreach index [strips_of $sc 0] { to_rail $sc $index $y_vdd }
     foreach index [strips_of $sp 0] { to_rail $sp $index $y_vdd }
     foreach index [strips_of $sn 0] { to_rail $sn $index $y_vss }
+    foreach index [strips_of $nc 0] { to_rail $nc $index $y_vss }
     to_rail $tp 0 $y_vdd
     to_rail $kp 1 $y_vdd
     to_rail $tn 0 $y_vss
     to_rail $kn 1 $y_vss
 
-    # starving pair and inverter
-    set bar [gate_bar [dict get $sp bottom]]
-    name_net pctl m1 {*}$bar
-    set bar [gate_bar [dict get $sn top]]
-    name_net nctl m1 {*}$bar
+    # starving devices and inverter
+    name_net pfix m1 {*}[gate_bar [dict get $sp bottom]]
+    name_net nfix m1 {*}[gate_bar [dict get $sn top]]
+    name_net pctl m1 {*}[gate_bar [dict get $sc top]]
+    name_net nctl m1 {*}[gate_bar [dict get $nc top]]
     set x_in [mid [lindex [dict get $in top] 0] x]
     set upper [gate_bar [dict get $ip bottom] [list $x_in]]
     set lower [gate_bar [dict get $in top]]
@@ -630,11 +664,25 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
 
     set x_spine [mid [strip $in 1] x]
     set x_park [mid [strip $kp 0] x]
-    set ends [strap $sp [strips_of $sp 1] $y_sp]
+    # the control pfet's drains drop across the vdd rail to the fixed pfet's strap
+    set x_drop [mid [strip $sc [lindex [strips_of $sc 1] end]] x]
+    strap $sc [strips_of $sc 1] $y_sc
+    set ends [strap $sp [strips_of $sp 1] $y_sp [list $x_drop]]
+    wire m2 0.26 $x_drop $y_sc $x_drop $y_sp
     strap $ip [strips_of $ip 0] $y_sp [list [lindex $ends 0]]
     name_net sp m2 [lindex $ends 0] [expr {$y_sp - 0.13}] [expr {[lindex $ends 0] + 0.3}] [expr {$y_sp + 0.13}]
+
+    # the fixed nfet's drain nearest the inverter's sources rises straight to them
+    set x_source [mid [strip $in [lindex [strips_of $in 0] end]] x]
+    set x_link {}
+    foreach index [strips_of $sn 1] {
+        set x [mid [strip $sn $index] x]
+        if {$x_link eq "" || abs($x - $x_source) < abs($x_link - $x_source)} {
+            set x_link $x
+        }
+    }
     set ends [strap $sn [strips_of $sn 1] $y_sn]
-    set x_link [lindex $ends 1]
+    strap $nc [strips_of $nc 1] $y_sn [list [lindex $ends 0]]
     strap $in [strips_of $in 0] $y_in_source [list $x_link]
     wire m2 0.26 $x_link $y_sn $x_link $y_in_source
     name_net sn m2 [lindex $ends 0] [expr {$y_sn - 0.13}] [expr {[lindex $ends 0] + 0.3}] [expr {$y_sn + 0.13}]
@@ -648,9 +696,8 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     stack $x_spine $y_inout 3
     via2 $x_spine $y_out
     wire m3 0.3 $x_spine $y_inout $x_spine $y_out
-    set y_kn [expr {[mid [strip $kn 0] y]}]
-    via1 $x_park $y_kn
-    wire m2 0.26 $x_park $y_kn $x_park $y_out
+    via1 $x_park [mid [strip $kn 0] y]
+    wire m2 0.26 $x_park $y_gap $x_park $y_out
 
     # tap inverter: gates on the parking drain line through the gap, drains to the tap
     set pad_p [lindex [dict get $tp bottom] 0]
@@ -673,13 +720,13 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     wire m2 0.26 $x_tap $y_tapp $x_tap $y_tapn
     name_net tap m2 [expr {$x_tap - 0.13}] $y_tapn [expr {$x_tap + 0.13}] $y_tapp
 
-    # parking gates
+    # parking gates, each pad stretched towards the other to the metal1 minimum area
     set pad [lindex [dict get $kp bottom] 0]
-    rect m1 [left $pad] [expr {[bottom $pad] - 0.4}] [right $pad] [top $pad]
-    name_net en m1 [left $pad] [expr {[bottom $pad] - 0.4}] [right $pad] [top $pad]
+    rect m1 [left $pad] [expr {[bottom $pad] - 0.25}] [right $pad] [top $pad]
+    name_net en m1 [left $pad] [expr {[bottom $pad] - 0.25}] [right $pad] [top $pad]
     set pad [lindex [dict get $kn top] 0]
-    rect m1 [left $pad] [bottom $pad] [right $pad] [expr {[top $pad] + 0.4}]
-    name_net en_b m1 [left $pad] [bottom $pad] [right $pad] [expr {[top $pad] + 0.4}]
+    rect m1 [left $pad] [bottom $pad] [right $pad] [expr {[top $pad] + 0.25}]
+    name_net en_b m1 [left $pad] [bottom $pad] [right $pad] [expr {[top $pad] + 0.25}]
 
     # The bank stays off the vdd rail and keeps 1.34 um from the output's metal3 below it, so every
     # bottom plate lies over the substrate alone.
@@ -784,7 +831,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
     up_to_m4 $x_park $y_out
     wire m4 0.3 $x_park $y_out [tcl::mathfunc::max {*}$tie_sources] $y_out
 
-    return [list $x0 [expr {$y_vss - 0.15}] $x_end [expr {$y_bank + $pitch_row + $row_h + $enclosure}]]
+    return [list $x0 [expr {$y_vss - 0.15}] $x_end [expr {max($y_bank + $pitch_row + $row_h + $enclosure, [top [dict get $sc box]])}]]
 }
 
 # run
@@ -792,7 +839,7 @@ proc draw_stage {devices x0 y0 nets ports suffix} {
 set stage_nets [dict create]
 set stage_ports [dict create]
 set index 1
-foreach name {vdd vss in out pctl nctl en en_b band0 band1 band2 band3 band4 tap} {
+foreach name {vdd vss in out pfix nfix pctl nctl en en_b band0 band1 band2 band3 band4 tap} {
     dict set stage_nets $name $name
     dict set stage_ports $name $index
     incr index

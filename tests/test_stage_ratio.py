@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -16,10 +17,12 @@ import stage_ratio  # noqa: E402
 def stage_text(stage=1, drop=None, replace=None):
     """A vco subcircuit holding one stage's devices, nets named as in the ring's stage 1."""
     lines = [
-        f"XMsp{stage} sp1 pctl vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.3 nf=10",
+        f"XMsp{stage} sp1 pfix vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.3 nf=10",
+        f"XMsc{stage} sp1 pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=0.6 nf=6",
         f"XMip{stage} n1 n3 sp1 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=4",
         f"XMin{stage} n1 n3 sn1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=2",
-        f"XMsn{stage} sn1 nctl vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.3 nf=10",
+        f"XMsn{stage} sn1 nfix vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.3 nf=10",
+        f"XMnc{stage} sn1 nctl vss vss sky130_fd_pr__nfet_01v8 W=9 L=0.6 nf=3",
         f"XMkp{stage} n1 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1",
         f"XMkn{stage} n1 vss vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1",
         f"XMtn{stage} ck_out n1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.15 nf=1",
@@ -60,7 +63,7 @@ def test_missing_stage_line_fails():
 
 def test_line_without_model_fails():
     with pytest.raises(RuntimeError, match="names no model"):
-        stage_ratio.stage_devices(stage_lines(replace=("XMsn1", "XMsn1 sn1 nctl vss vss W=20 L=0.3")), 1)
+        stage_ratio.stage_devices(stage_lines(replace=("XMsn1", "XMsn1 sn1 nfix vss vss W=20 L=0.3")), 1)
 
 
 def test_line_with_a_terminal_short_fails():
@@ -87,6 +90,17 @@ def test_stage_nets_follow_the_device_terminals():
     assert nets["sp"] == "sp1" and nets["sn"] == "sn1"
     assert nets["tap"] == "ck_out" and nets["b3"] == "b1_3" and nets["band3"] == "band3"
     assert nets["en"] == "en" and nets["en_b"] == "vss"
+    assert nets["pfix"] == "pfix" and nets["nfix"] == "nfix"
+    assert nets["pctl"] == "pctl" and nets["nctl"] == "nctl"
+
+
+def test_stage_nets_take_each_gate_from_its_own_device():
+    lines = stage_lines(replace=("XMsc1", "XMsc1 sp1 gate_c vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=0.6 nf=6"))
+    nets = stage_ratio.stage_nets(stage_ratio.stage_devices(lines, 1))
+    assert nets["pctl"] == "gate_c" and nets["pfix"] == "pfix"
+    lines = stage_lines(replace=("XMsn1", "XMsn1 sn1 gate_f vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.3 nf=10"))
+    nets = stage_ratio.stage_nets(stage_ratio.stage_devices(lines, 1))
+    assert nets["nfix"] == "gate_f" and nets["nctl"] == "nctl"
 
 
 def test_schematic_stage_maps_nets_to_cell_ports():
@@ -95,7 +109,11 @@ def test_schematic_stage_maps_nets_to_cell_ports():
     assert subckt_line(text, "XMip1")[1:5] == ["out", "in", "sp", "vdd"]
     assert subckt_line(text, "XMpl1_2")[1:5] == ["b2", "band2", "out", "vdd"]
     assert subckt_line(text, "XMtp1")[1:5] == ["tap", "out", "vdd", "vdd"]
-    assert "W=40" in subckt_line(text, "XMsp1")
+    assert subckt_line(text, "XMsp1")[1:5] == ["sp", "pfix", "vdd", "vdd"]
+    assert subckt_line(text, "XMsc1")[1:5] == ["sp", "pctl", "vdd", "vdd"]
+    assert subckt_line(text, "XMsn1")[1:5] == ["sn", "nfix", "vss", "vss"]
+    assert subckt_line(text, "XMnc1")[1:5] == ["sn", "nctl", "vss", "vss"]
+    assert "W=40" in subckt_line(text, "XMsp1") and "W=30" in subckt_line(text, "XMsc1")
     assert "Cw_n1" not in text
 
 
@@ -108,6 +126,12 @@ def test_parking_gates_become_ports_but_their_other_terminals_keep_ground():
 def test_stray_net_in_a_stage_fails():
     lines = stage_lines(replace=("XMpl1_2", "XMpl1_2 b9 band2 n1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1"))
     with pytest.raises(RuntimeError, match="net b9"):
+        stage_ratio.schematic_stage(lines, 1, "cell")
+
+
+def test_control_and_fixed_gates_on_one_net_fail():
+    lines = stage_lines(replace=("XMnc1", "XMnc1 sn1 nfix vss vss sky130_fd_pr__nfet_01v8 W=9 L=0.6 nf=3"))
+    with pytest.raises(RuntimeError, match="one net nfix"):
         stage_ratio.schematic_stage(lines, 1, "cell")
 
 
@@ -314,20 +338,48 @@ def test_layout_script_fails_without_a_finger_count(tmp_path):
     assert "XMsp1 gives no nf" in done.stderr + done.stdout
 
 
+def test_layout_script_fails_without_the_control_pfet(tmp_path):
+    done = run_layout(tmp_path, stage_text(drop="XMsc1"))
+    assert done.returncode != 0
+    assert "0 lines for XMsc1" in done.stderr + done.stdout
+
+
+def generated_width(folder, instance):
+    """Finger width and count that the kit's generator was given for one device of the stage."""
+    uses = re.findall(r"^use (\S+)\s+(\S+)$", (folder / "vco_stage.mag").read_text(), re.M)
+    cells = [cell for cell, name in uses if name == instance]
+    assert len(cells) == 1
+    found = re.search(r"^string parameters w (\S+) l \S+ m \S+ nf (\S+) ",
+                      (folder / f"{cells[0]}.mag").read_text(), re.M)
+    return float(found.group(1)), int(found.group(2))
+
+
+def test_layout_script_draws_the_project_stage_with_its_finger_widths(tmp_path):
+    done = run_layout(tmp_path, (ROOT / "analog/vco.spice").read_text())
+    assert done.returncode == 0, done.stderr
+    assert "drc errors = 0" in done.stdout
+    # W=66 over 12 fingers and W=21 over 6 are not whole numbers of microns a finger
+    assert generated_width(tmp_path / "layout", "xsc") == (5.5, 12)
+    assert generated_width(tmp_path / "layout", "xnc") == (3.5, 6)
+    assert generated_width(tmp_path / "layout", "xsp") == (4.0, 22)
+
+
 # vco of extracted stages
 
 def ring_text(drop=None, extra=()):
-    """A vco subcircuit of three stages as the schematic draws them, with its fixed bias and wires."""
-    lines = ["XMdp pctl pctl vdd vdd sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 nf=2"]
+    """A vco subcircuit of three stages as the schematic draws them, with its control diode and wires."""
+    lines = ["XMvi_d pctl pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=22 L=0.6 nf=4"]
     taps = {1: "ck_out", 2: "ck_div", 3: "dummy"}
     parking = {1: ("en", "vss"), 2: ("vdd", "en_b"), 3: ("en", "vss")}
     for stage in (1, 2, 3):
         out, into = f"n{stage}", f"n{(stage + 1) % 3 + 1}"
         lines += [
-            f"XMsp{stage} sp{stage} pctl vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.3 nf=10",
+            f"XMsp{stage} sp{stage} pfix vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.3 nf=10",
+            f"XMsc{stage} sp{stage} pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=0.6 nf=6",
             f"XMip{stage} {out} {into} sp{stage} vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=4",
             f"XMin{stage} {out} {into} sn{stage} vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2",
-            f"XMsn{stage} sn{stage} nctl vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.3 nf=10",
+            f"XMsn{stage} sn{stage} nfix vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.3 nf=10",
+            f"XMnc{stage} sn{stage} nctl vss vss sky130_fd_pr__nfet_01v8 W=9 L=0.6 nf=3",
             f"XMkp{stage} {out} {parking[stage][0]} vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1",
             f"XMkn{stage} {out} {parking[stage][1]} vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1",
             f"XMtn{stage} {taps[stage]} {out} vss vss sky130_fd_pr__nfet_01v8_lvt W=0.7 L=0.15 nf=1",
@@ -344,20 +396,21 @@ def ring_text(drop=None, extra=()):
     lines += ["Cw_t1 ck_out vss {2f*wire}", *extra]
     if drop:
         lines = [line for line in lines if not line.startswith(drop + " ")]
-    return (".subckt vco vdd vss va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div wire=1\n"
+    return (".subckt vco vdd vss va vb band4 band3 band2 band1 band0 pfix nfix en ck_out ck_div wire=1\n"
             "* stages\n" + "\n".join(lines) + "\n.ends\n")
 
 
 def test_drawn_vco_puts_one_cell_in_place_of_each_stage():
     text = stage_ratio.drawn_vco(ring_text(), "vco_drawn", "cell", stage_ratio.PORTS)
     body = text.splitlines()
-    assert body[0] == ".subckt vco_drawn vdd vss va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div wire=1"
+    assert body[0] == ".subckt vco_drawn vdd vss va vb band4 band3 band2 band1 band0 pfix nfix en ck_out ck_div wire=1"
     assert body[-1] == ".ends"
     ports = dict(zip(stage_ratio.PORTS, subckt_line(text, "Xs2")[1:-1]))
     assert subckt_line(text, "Xs2")[-1] == "cell"
     assert ports["in"] == "n1" and ports["out"] == "n2" and ports["tap"] == "ck_div"
     assert ports["en"] == "vdd" and ports["en_b"] == "en_b"
     assert ports["band3"] == "band3" and ports["pctl"] == "pctl" and ports["nctl"] == "nctl"
+    assert ports["pfix"] == "pfix" and ports["nfix"] == "nfix"
     assert dict(zip(stage_ratio.PORTS, subckt_line(text, "Xs1")[1:-1]))["in"] == "n3"
     assert dict(zip(stage_ratio.PORTS, subckt_line(text, "Xs3")[1:-1]))["en_b"] == "vss"
 
@@ -365,7 +418,7 @@ def test_drawn_vco_puts_one_cell_in_place_of_each_stage():
 def test_drawn_vco_keeps_everything_but_the_stages():
     text = stage_ratio.drawn_vco(ring_text(), "vco_drawn", "cell", stage_ratio.PORTS)
     names = [line.split()[0] for line in text.splitlines()[1:-1]]
-    assert names == ["XMdp", "XMdum_n", "Cw_t1", "Xs1", "Xs2", "Xs3"]
+    assert names == ["XMvi_d", "XMdum_n", "Cw_t1", "Xs1", "Xs2", "Xs3"]
     assert "b2_3" not in text and "sp1" not in text
 
 
@@ -404,14 +457,70 @@ def test_vco_ring_deck_sets_controls_bands_and_probe(tmp_path, monkeypatch):
     lines = deck.splitlines()
     assert lines[0] == "vco drawn"
     assert "Vva va 0 0.8553" in lines and "Vvb vb 0 0.8553" in lines
-    assert "Xvco vdd 0 va vb band4 band3 band2 band1 band0 nbias en ck_out ck_div vco_drawn wire=1" in lines
-    assert any(line.startswith("Xbias vdd 0 en tap1 tap0 nbias") for line in lines)
+    assert "Xvco vdd 0 va vb band4 band3 band2 band1 band0 pfix nfix en ck_out ck_div vco_drawn wire=1" in lines
+    assert "Xbias vdd 0 en 0 tap1 tap0 pfix nfix icp_ref vpre bias" in lines
     # band 8 sets bit 3 alone, band 16 bit 4 alone, band 31 every bit
     start = lines.index(f"wrdata {tmp_path / 'band0.txt'} v(ck_out)")
     assert lines[start + 2:start + 7] == ["alter vband0 dc=0", "alter vband1 dc=0", "alter vband2 dc=0",
                                           "alter vband3 dc=1.71", "alter vband4 dc=0"]
     assert deck.count("dc=1.71") == 1 + 1 + 5
     assert lines[-1] == ".end"
+
+
+# stage ring
+
+BIAS_TEXT = """.subckt bias vdd vss en bypass tap1 tap0 pfix nfix icp_ref vpre
+XMfix pfix_d nbias fix_s vss sky130_fd_pr__nfet_01v8 W=40.3 L=2 nf=11
+XMfd_p pfix_d pfix_d vdd vdd sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 nf=2
+XMfd_m nfix_d pfix_d vdd vdd sky130_fd_pr__pfet_01v8 W=17.6 L=0.3 nf=4
+XMfd_n nfix_d nfix_d vss vss sky130_fd_pr__nfet_01v8 W=8.8 L=0.3 nf=4
+XRfp pfix_d pfix vss sky130_fd_pr__res_xhigh_po w=0.35 l={rf}
+.ends
+"""
+
+
+def test_fixed_diodes_drive_the_filtered_nets():
+    lines = stage_ratio.fixed_diodes(stage_ratio.subckt_lines(BIAS_TEXT, "bias"))
+    assert lines == ["XMfd_p pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 nf=2",
+                     "XMfd_m nfix pfix vdd vdd sky130_fd_pr__pfet_01v8 W=17.6 L=0.3 nf=4",
+                     "XMfd_n nfix nfix vss vss sky130_fd_pr__nfet_01v8 W=8.8 L=0.3 nf=4"]
+
+
+def test_fixed_diode_on_another_net_fails():
+    text = BIAS_TEXT.replace("XMfd_m nfix_d pfix_d", "XMfd_m nfix_d nbias")
+    with pytest.raises(RuntimeError, match="XMfd_m reaches net nbias"):
+        stage_ratio.fixed_diodes(stage_ratio.subckt_lines(text, "bias"))
+
+
+def test_missing_fixed_diode_fails():
+    text = BIAS_TEXT.replace("XMfd_n nfix_d", "XMfd_x nfix_d")
+    with pytest.raises(RuntimeError, match="0 lines for XMfd_n"):
+        stage_ratio.fixed_diodes(stage_ratio.subckt_lines(text, "bias"))
+
+
+def ring_lines(tmp_path, currents):
+    parking = {1: ("en", "vss"), 2: ("vdd", "en_b"), 3: ("en", "vss")}
+    deck = stage_ratio.ring_deck("stage ring", [".lib models tt"], tmp_path / "stage.spice", "cell",
+                                 stage_ratio.PORTS, ["XMvi_d pctl pctl vdd vdd m"], [], parking, currents,
+                                 1.8, tmp_path)
+    return deck.splitlines()
+
+
+def test_ring_deck_feeds_each_diode_its_own_current(tmp_path):
+    lines = ring_lines(tmp_path, (75e-6, 44e-6))
+    assert "Ifix pfix 0 7.5e-05" in lines and "Ictl pctl 0 4.4e-05" in lines
+    lines = ring_lines(tmp_path, (44e-6, 75e-6))
+    assert "Ifix pfix 0 4.4e-05" in lines and "Ictl pctl 0 7.5e-05" in lines
+    assert "XMvi_d pctl pctl vdd vdd m" in lines
+
+
+def test_ring_deck_chains_three_stages_on_the_shared_gates(tmp_path):
+    lines = ring_lines(tmp_path, (75e-6, 44e-6))
+    ports = dict(zip(stage_ratio.PORTS, subckt_line("\n".join(lines), "Xs2")[1:-1]))
+    assert ports["in"] == "n1" and ports["out"] == "n2" and ports["tap"] == "t2"
+    assert [ports[name] for name in ("pfix", "nfix", "pctl", "nctl")] == ["pfix", "nfix", "pctl", "nctl"]
+    assert ports["en"] == "vdd" and ports["en_b"] == "en_b"
+    assert dict(zip(stage_ratio.PORTS, subckt_line("\n".join(lines), "Xs1")[1:-1]))["in"] == "n3"
 
 
 # extracted capacitance
