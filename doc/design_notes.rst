@@ -737,26 +737,47 @@ Extraction ratio of one stage
 -----------------------------
 
 One ring stage is drawn as cell ``vco_stage`` by ``layout/vco.tcl``, which reads the stage-1 sizes
-from ``analog/vco.spice`` when it runs, so the drawing follows every resize. The starving, inverter,
-tap and parking pfets and the plate ties stand in a top row under the vdd rail, with each band
-switch hung just under its tie and its source run down to ground in metal1, and the inverter nfet
-under its pfet. The MIM units are painted, not generated, because the kit's generator draws no
-plate under 2 um and a via tab on every unit: each bit is one block of units on one metal3 bottom
-plate over the substrate, clear of the rails and of the output's metal3, and the top plates join a
+from ``analog/vco.spice`` when it runs, so the drawing follows every resize. The fixed starving,
+inverter, tap and parking pfets and the plate ties stand in a top row under the vdd rail. The
+control starving pfet stands on the vdd rail above the fixed one, in the corner left of the bank,
+with its gate contacts on top, and its drains drop across the rail in metal2 to the fixed pfet's
+strap. On the ground rail the control starving nfet sits left of the fixed one, which reaches under
+the inverter pfet. The inverter nfet hangs from its pfet's well over the fixed nfet, and the tap
+and parking nfets hang under their pfets, so nothing on the output runs down to the ground rail.
+Each band switch hangs just under its tie with its source run down to ground in metal1. The MIM
+units are painted, not generated, because the kit's generator draws no plate under 2 um and a via
+tab on every unit: each bit is one block of units on one metal3 bottom plate over the substrate,
+clear of the rails, the control pfet's well and the output's metal3, and the top plates join a
 metal4 bus between the two rows of units. Every plate line runs straight down to its switch, and
-the tie sources share a metal4 line from the parking drain. The cell is 44.20 x 16.52 um (48.36 x
-19.03 um before the redraw), and the flattened cell has no error in Magic's drc(full) style (the
-kit's default drc(fast) leaves rules out); a DRC error stops the script.
+the tie sources share a metal4 line from the parking drain. The cell is 45.00 x 18.01 um, or
+810 um2 (44.20 x 16.52 um before the control starving devices were added), and the flattened cell
+has no error in Magic's drc(full) style (the kit's default drc(fast) leaves rules out); a DRC error
+stops the script.
 
 ``make stage-ratio`` (CORNER=tt or ss) extracts the stage with capacitance only, matches it to the
 stage-1 devices with netgen, sizes included, and runs two decks at 5 ps steps. The first times a
 three-stage ring of extracted stages against a ring of schematic stages without wire estimates,
-both on an ideal 100 uA into diodes sized as the ring's, each tap driving 2 fF and an inverter of
-the output buffer's input size. The second is the whole ``vco`` subcircuit with its three stages
-and their node wire estimates replaced by the extracted stage, fed by the bias block with both
-controls at the ladder's mid tap, against the schematic ``vco``. The extracted output node carries
-13.3 fF of wiring and the bottom plates 1.0, 1.2, 1.8, 2.5 and 4.6 fF for bits 0 to 4 (18.4 fF and
-3.4 to 7.6 fF before the redraw).
+each tap driving 2 fF and an inverter of the output buffer's input size. Both rings take their
+four gates from copies of the ring's own diodes: the bias block's fixed pfet diode with its mirror
+into the fixed nfet diode, and the vco's control diode with its copy to the nfet side. The fixed
+diode takes 75.2 uA and the control diode 44.4 uA, the currents they carry in the bias block and
+the schematic ``vco`` at tt with both controls at the mid tap (read from an operating point of the
+two blocks run for this change). The schematic stage ring then runs band 8 at 1.24 GHz at tt.
+The control current cannot bring band 8 to 1.0 GHz, because with 0.5 uA it still runs at
+1.063 GHz (``benches/stage_ratio.py --corner tt --current 5e-7``). The second deck is the whole
+``vco`` subcircuit with its three stages and their node wire estimates replaced by the extracted
+stage, fed by the bias block with both controls at the ladder's mid tap, against the schematic
+``vco``.
+
+The extracted output node carries 12.73 fF of wiring, and the bottom plates 1.04, 1.19, 1.81, 2.47
+and 5.04 fF for bits 0 to 4. The starving nodes carry 31.28 fF (sp) and 15.02 fF (sn), most of it
+the control devices' own drains and the control pfet's drop across the rail. On the drawing of
+commit fd18b8d, without the control devices and with the tap inverter half as wide, the same
+extraction gives 13.32 fF on the output, 1.04 to 4.63 fF on the plates, 20.93 fF on sp and
+11.66 fF on sn. The tie sources' metal4 line alone loads the output with 1.1 fF to ground and
+0.8 fF to vdd (extracted from a copy of the drawing without it). Risers from each tie source
+straight onto the unit above it, in place of that line, raised the output's wiring to 13.73 fF,
+most of it to ground, so the line was kept.
 
 .. list-table::
    :header-rows: 1
@@ -767,36 +788,37 @@ controls at the ladder's mid tap, against the schematic ``vco``. The extracted o
      - Drawn / schematic ring at the mid tap, tt (GHz)
      - Drawn / schematic ring at the mid tap, ss (GHz)
    * - 0
-     - 0.709
-     - 0.715
-     - 1.433 / 1.914
-     - 1.122 / 1.506
+     - 0.703
+     - 0.711
+     - 1.501 / 2.002
+     - 1.165 / 1.568
    * - 8
-     - 0.793
-     - 0.790
-     - 0.970 / 1.180
-     - 0.745 / 0.915
+     - 0.796
+     - 0.791
+     - 0.988 / 1.194
+     - 0.753 / 0.922
    * - 16
+     - 0.850
      - 0.841
-     - 0.836
-     - 0.728 / 0.845
-     - 0.551 / 0.645
+     - 0.731 / 0.838
+     - 0.549 / 0.636
    * - 31
-     - 0.888
-     - 0.882
-     - 0.504 / 0.558
-     - 0.375 / 0.419
+     - 0.897
+     - 0.887
+     - 0.497 / 0.544
+     - 0.367 / 0.407
 
-These are from ``make stage-ratio`` at tt and ss on commit fd18b8d (ss run again for these notes
-with the same figures; 101 s of wall and 145 s of CPU time). The drawn ring at ss reaches 1.122 GHz
-at band 0 at the mid tap, over the 1.05 GHz that the drawn ring needs so that ring_range_high keeps
-1.0 GHz with its control section (R5-2). On the stage of commit e105040 the ring ratio at band 0
-was 0.736 and 0.739 at tt and ss, and the drawn ring would have reached about 0.79 GHz at ss. The
-loss is largest at band 0, where the bank is off and the plates' own capacitance and the switches'
-drains load the output through the ties. Magic puts the output's whole drain perimeter on one
-device (pd 31.4 um, with about 20 um of gate edge on the inverter pfet's drains), where the
-schematic gives the pfet pd = 2.9 um without the gate edge; which is right depends on how the kit's
-models count the gate edge, and this was not checked (``layout``).
+These are from ``make stage-ratio`` at tt and ss on commit 6d9c96b, each 125 s of wall time and
+171 s (ss) and 175 s (tt) of CPU time. A ratio is the ring of extracted stages over the ring of
+schematic stages, and the drawn ring is the ``vco`` built from extracted stages. The drawn ring at ss reaches 1.165 GHz at band 0 at the mid tap, over the 1.05 GHz that the
+drawn ring needs so that ring_range_high keeps 1.0 GHz with its control section (R5-2). On the
+drawing of commit fd18b8d the ratio at band 0 was 0.709 and 0.715 at tt and ss and the drawn ring
+read 1.122 GHz at ss, on the ring before the control path was rebuilt. The loss is largest at band
+0, where the bank is off and the plates' own capacitance and the switches' drains load the output
+through the ties. Magic puts the output's whole drain perimeter on one device (pd 31.4 um, with
+about 20 um of gate edge on the inverter pfet's drains), where the schematic gives the pfet
+pd = 2.9 um without the gate edge; which is right depends on how the kit's models count the gate
+edge, and this was not checked (``layout``).
 
 Control logic through the flow
 ------------------------------

@@ -273,12 +273,13 @@ Other targets run outside CI and record their results in `doc/design_notes.rst`:
 transistors), `make loop-after-fall`, `make preset-hold`, `make loop-full`, `make lock-convergence
 CORNER=ss` (the whole lock sequence at 20, 10 and 5 ps), `make loop-settle CORNER=ss` (the loop
 bench's block runs and settling run alone), `make osc-crossings` (the oscillator bench at the four
-crossings of supply, temperature and passives), `make stage-ratio CORNER=ss` (one ring stage drawn
-by `layout/vco.tcl` in Magic, extracted with capacitance only, matched by Netgen and timed against
-the schematic stage), `make flow` (the flow bench alone), `make lock-sequence CORNER=ss` (the loop
-bench's lock sequence alone, with each segment's CPU time), `make model-time MODEL_FILES=...` (the
-model's CPU time per parameter file against an earlier commit, figures compared; a benchmark, not a
-test) and `make plots` (needs matplotlib).
+crossings of supply, temperature and passives), `make stage-ratio CORNER=ss` (one ring stage with
+its fixed and control starving devices drawn by `layout/vco.tcl` in Magic, extracted with
+capacitance only, matched by Netgen and timed against the schematic stage; on commit 6d9c96b the
+vco of drawn stages runs band 0 at 1.165 GHz at ss at the mid tap), `make flow` (the flow bench
+alone), `make lock-sequence CORNER=ss` (the loop bench's lock sequence alone, with each segment's
+CPU time), `make model-time MODEL_FILES=...` (the model's CPU time per parameter file against an
+earlier commit, figures compared; a benchmark, not a test) and `make plots` (needs matplotlib).
 
 ## Contents
 
