@@ -630,8 +630,18 @@ def pump_curves(env, cells, trim, samples=1, seed=1, fallback=False, mismatch=Fa
 
     Fallback turns pump B off and doubles pump A (x2b low), as the dual bit does.
     """
-    vdd = env["vdd"]
     name = name or f"pump_{'fallback' if fallback else 'dual'}_t{trim}{'_mm' if mismatch else ''}"
+    return pump_curve_runs(env, cells, [(trim, fallback)], samples, seed, mismatch, name, step)[0]
+
+
+def pump_curve_runs(env, cells, cases, samples=1, seed=1, mismatch=False, name="pump_curves", step=PUMP_STEP):
+    """pump_curves at each (trim, fallback) of cases, one run after another in one ngspice session.
+
+    Each run finds its own operating point after the pins are altered, so it reads the same as a
+    deck of its own, and the netlist is read and expanded once.
+    """
+    vdd = env["vdd"]
+    trim, fallback = cases[0]
     low, high, _ = PUMP_VOLTS
     lines = [f"pump currents, trim {trim}"]
     if mismatch:
@@ -662,15 +672,24 @@ def pump_curves(env, cells, trim, samples=1, seed=1, fallback=False, mismatch=Fa
         lines += pump_lines(index)
     lines.append(".options method=trap klu")
     probes = ["v(vout)"] + [f"i(v{pump}_s{index})" for index in range(samples) for pump in "ab"]
-    lines += control(name, probes, [([], transient(step, down_start + ramp))]) + [".end"]
+    analysis = transient(step, down_start + ramp)
+    runs = [([], analysis)]
+    for trim, fallback in cases[1:]:
+        dual = 0.0 if fallback else vdd
+        runs.append((alters("t", 6, trim, vdd) + [f"alter vx2b_a dc={dual}", f"alter ven_b dc={dual}"], analysis))
+    lines += control(name, probes, runs) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)
-    try:
-        return pump_tables(read(Path(env["dir"]) / f"{name}0.dat"), samples, (settle, up_end),
-                           (down_start, down_start + ramp))
-    except ValueError as error:
-        fail(f"{name}: {error}")
+    found = []
+    for index, (trim, fallback) in enumerate(cases):
+        try:
+            found.append(pump_tables(read(Path(env["dir"]) / f"{name}{index}.dat"), samples, (settle, up_end),
+                                     (down_start, down_start + ramp)))
+        except ValueError as error:
+            where = name if len(cases) == 1 else f"{name} at trim {trim}{' in fallback' if fallback else ''}"
+            fail(f"{where}: {error}")
+    return found
 
 
 def pump_tables(data, samples, up_span, down_span):
@@ -753,8 +772,13 @@ def pump_start(env, cells, trim, name=None, run=START_RUN):
     One pump pair holds its up switches on and another its down switches, outputs at mid-rail,
     each pair with its own bias. dual enables pump B and halves pump A, as in the loop top.
     """
+    return pump_start_runs(env, cells, [trim], name or f"pump_start_t{trim}", run)[trim]
+
+
+def pump_start_runs(env, cells, trims, name="pump_start", run=START_RUN):
+    """pump_start at each trim, one run after another in one ngspice session, by trim."""
     vdd = env["vdd"]
-    name = name or f"pump_start_t{trim}"
+    trim = trims[0]
     lines = [f"pump b start-up, trim {trim}", f".include {env['header']}", f".include {cells}",
              f"Vdd vdd 0 {vdd}", f"Vout vout 0 {vdd / 2}",
              f"Vdual dual_src 0 pwl(0 0 {START_DELAY:.4e} 0 {START_DELAY + 100e-12:.4e} {vdd})",
@@ -775,17 +799,21 @@ def pump_start(env, cells, trim, name=None, run=START_RUN):
     lines += sources("t", 6, trim, vdd)
     # gear, because trap rings from point to point in the held outputs' currents after the step
     # and the ringing outlasts the start by microseconds
-    lines.append(".options method=gear")
+    lines.append(".options method=gear klu")
     probes = ["v(dual)", "i(vb_u)", "i(vb_d)", "i(va_u)", "i(va_d)"]
-    stop = START_DELAY + run
-    lines += control(name, probes, [([], transient(START_STEP, stop))]) + [".end"]
+    analysis = transient(START_STEP, START_DELAY + run)
+    runs = [([], analysis)] + [(alters("t", 6, other, vdd), analysis) for other in trims[1:]]
+    lines += control(name, probes, runs) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)
-    try:
-        return start_times(read(Path(env["dir"]) / f"{name}0.dat"), vdd)
-    except (KeyError, ValueError) as error:
-        fail(f"{name}: {error}")
+    found = {}
+    for index, trim in enumerate(trims):
+        try:
+            found[trim] = start_times(read(Path(env["dir"]) / f"{name}{index}.dat"), vdd)
+        except (KeyError, ValueError) as error:
+            fail(f"{name if len(trims) == 1 else f'{name} at trim {trim}'}: {error}")
+    return found
 
 
 def start_times(data, vdd):
@@ -871,7 +899,7 @@ def pump_edge_gain(env, cells, trim, load_f=0.0, name=None):
         "Vcharge out va 0",
         "Xlf vdd 0 va vb vi preset vpre lf",
         f".ic v(va)={vdd / 2} v(vb)={vdd / 2} v(vi)={vdd / 2}",
-        ".options method=trap",
+        ".options method=trap klu",
     ]
     if load_f > 0:
         lines += [f"Cload_a va 0 {load_f:.4e}", f"Cload_b vb 0 {load_f:.4e}"]
@@ -954,7 +982,7 @@ def preset_sequence(env, cells, trim, wait_cycles, after_cycles=0, name="preset_
         text = " ".join(f"{when:.6e} {vdd * level}" for when, level in points)
         lines += [f"Vtap{bit} tap{bit}_src 0 pwl({text})", f"Rtap{bit} tap{bit}_src tap{bit} 1k"]
 
-    lines.append(".options method=trap")
+    lines.append(".options method=trap klu")
     probes = ["v(vi)", "v(va)", "v(vb)", "v(vpre)"]
     lines += control(name, probes, [([], f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")]) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"

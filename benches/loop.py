@@ -60,6 +60,8 @@ LOCK_OFFSET = 10e-12
 SEED_PHASE = -25e-12
 RECEIVER_START = 1e-9
 RECEIVER_STEP = 5e-12
+# the run ends this long after the second rising edge's source, which the receiver passes in under 0.3 ns
+RECEIVER_TAIL = 2e-9
 WINDOW_CYCLES = 10
 DRIFT_CYCLES = 5
 
@@ -87,6 +89,10 @@ RING_START = {"xpll.xvco.n1": 0.0}
 # both detectors disarmed until a falling reference edge. with the reference low the retime slave
 # is open, so its master latch must start low as well, or the operating point can arm a detector
 DISARMED = {f"xpll.xpfd_{side}.{node}": 0.0 for side in "ab" for node in ("master", "enabled")}
+
+# the mismatch is read at mid-rail alone, where the model bench's 20 ns step gives the 10 ns step's
+# figure within 0.0001% at tt, ss and ff
+MISMATCH_STEP = 20e-9
 
 DIVIDER_PROBES = ["v(ck_div)", "v(fb)", "v(fb_b)"]
 PROBES = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.va)", "v(xpll.vb)", "v(xpll.vi)"]
@@ -823,7 +829,7 @@ def receiver_run(env, cells):
         ".options method=trap klu",
     ]
     lines += blocks.control("receiver", ["v(ref)"],
-                            [([], transient(RECEIVER_STEP, RECEIVER_START + 2 * PERIOD))]) + [".end"]
+                            [([], transient(RECEIVER_STEP, RECEIVER_START + PERIOD + RECEIVER_TAIL))]) + [".end"]
     deck = env["dir"] / "receiver.sp"
     deck.write_text("\n".join(lines) + "\n")
     blocks.run_ngspice(deck)
@@ -847,7 +853,7 @@ def corner_blocks(env, cells):
         return found | {"mismatch": None, "volts": None, "curve": None, "lf": None, "receiver": None}
 
     # pumps at that trim; the A-against-B mismatch splits between them
-    mismatch = blocks.pump_mismatch(env, cells, gain["trim"])["three_sigma"]
+    mismatch = blocks.pump_mismatch(env, cells, gain["trim"], step=MISMATCH_STEP)["three_sigma"]
     volts, curves = blocks.pump_curves(env, cells, gain["trim"])
     return found | {"mismatch": mismatch, "volts": volts, "curve": curves[0], "lf": blocks.filter_values(env, cells),
                     "receiver": receiver_run(env, cells)}

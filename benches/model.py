@@ -1,10 +1,15 @@
+import os
 import sys
 import threading
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
+# one BLAS thread for this process and the model workers, since the model's arrays are small and
+# idle BLAS threads spin on cores that the ngspice runs need
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -25,7 +30,7 @@ MISMATCH_SEED = 1
 BW_WINDOW = (2.0, 4.0)
 PFD_EDGE = 150e-12
 PFD_STEP = 10e-12
-PFD_CYCLES = 3
+PFD_CYCLES = 2
 # the band search splits each round's probes over two decks; a probe deck steps its settings in one
 # transient, so this split fixes which probes share a deck and stays at two. every other ngspice run
 # and the model processes take one of four slots, since a fault run has the machine's spare cores
@@ -43,8 +48,8 @@ CURVE_TIMES = {"mid": (8e-9, 10e-9), "low": (18e-9, 10e-9), "bottom": (24e-9, 12
                "top": (12e-9, 10e-9)}
 CURVE_START = 6e-9
 CURVE_POINTS = ("mid", "low", "bottom", "high", "top")
-# pump b starts within 0.4 us at every corner and holds still from 0.8 us
-PUMP_START_RUN = 1.5e-6
+# pump b starts within 0.4 us at every corner, and its current is the same at 1.0 us as at 1.5 us
+PUMP_START_RUN = 1.0e-6
 # the mismatch samples are read at mid-rail only, where 10 mV steps of the output ramp suffice
 MISMATCH_STEP = 20e-9
 # band and trim are set once, at start-up, so a part calibrated at one end of the temperature
@@ -84,7 +89,7 @@ def pfd_deck(env, cells, trim, name="pfd_timing"):
         "Xcp vdd 0 up upb dn dnb vdd vdd trim5 trim4 trim3 trim2 trim1 trim0 icp_ref out cp",
         f"Vout out 0 {vdd / 2}",
         "Cw_up up 0 3f", "Cw_upb upb 0 3f", "Cw_dn dn 0 3f", "Cw_dnb dnb 0 3f",
-        ".options method=trap",
+        ".options method=trap klu",
     ]
     lines += sources("trim", 6, trim, vdd)
     probes = ["v(ref)", "v(up)", "v(dn)", "i(vout)"]
@@ -214,6 +219,12 @@ def ring_curve(env, cells, band, table):
     return np.array(volts)[order], np.array(found)[order]
 
 
+def pump_curve_set(env, cells, trims, name):
+    """Dual and fallback pump curves at every trim, from one ngspice session, by (trim, fallback)."""
+    keys = [(trim, fallback) for trim in trims for fallback in (False, True)]
+    return dict(zip(keys, blocks.pump_curve_runs(env, cells, keys, name=name))) if keys else {}
+
+
 def deviation(volts, current):
     # largest departure over the compliance range from the current at mid-rail
     middle = np.interp(0.5 * (volts[0] + volts[-1]), volts, current)
@@ -323,7 +334,7 @@ def run_model(path, sweeps):
     result = {"bw_mhz": found["bw_mhz"], "pm_deg": found["pm_deg"], "kv_mhz_per_v": found["kv_mhz_per_v"],
               "v_lock_v": found["v_lock_v"]}
     result["spur_dbc"] = settled(params, mode)["spur_dbc"]
-    result["lock_us"] = lock_time(params, mode)["lock_us"]
+    result["lock_us"] = lock_time(params, mode, settling=False)["lock_us"]
     if sweeps:
         result["false_locks"] = enable_sweep(params, mode)["false_locks"]
         if mode == "dual":
@@ -479,9 +490,8 @@ def main():
     preset_job = pool.submit(blocks.preset_sequence, env, cells, gains[20]["trim"], calibration.ACQUIRE_WAIT_CYCLES)
     pfd_job = pool.submit(pfd_deck, env, cells, gains[20]["trim"])
     edge_job = pool.submit(blocks.pump_edge_gain, env, cells, gains[20]["trim"], ring_input)
-    start_jobs = {trim: pool.submit(blocks.pump_start, env, cells, trim, run=PUMP_START_RUN) for trim in trims}
-    pump_jobs = {(trim, fallback): pool.submit(blocks.pump_curves, env, cells, trim, fallback=fallback)
-                 for trim in trims for fallback in (False, True)}
+    start_job = pool.submit(blocks.pump_start_runs, env, cells, trims, "pump_start", PUMP_START_RUN)
+    pump_job = pool.submit(pump_curve_set, env, cells, trims, "pump_curves")
 
     # ring curves at the running end for the bands chosen at the other, and pump curves at their
     # trims. the pump, filter, detector, divider and preset are taken at the corner's temperature.
@@ -494,13 +504,12 @@ def main():
     for (other, band), end in swing_curves(cases, ends, corner, curve_jobs).items():
         swing_curve_jobs[(other, band)] = curve_jobs[band] if end is None else \
             pool.submit(ring_curve, end["env"], cells, band, end["table"])
-    swing_pump_jobs = {(trim, fallback): pool.submit(blocks.pump_curves, env, cells, trim, fallback=fallback)
-                       for trim in sorted({case["trim"] for case in cases.values()} - set(trims))
-                       for fallback in (False, True)}
+    swing_trims = sorted({case["trim"] for case in cases.values()} - set(trims))
+    swing_pump_job = pool.submit(pump_curve_set, env, cells, swing_trims, "pump_curves_swing")
     curves = {band: job.result() for band, job in curve_jobs.items()}
     mismatch = mismatch_job.result()
-    pumps = {key: job.result() for key, job in pump_jobs.items()}
-    starts = {trim: job.result() for trim, job in start_jobs.items()}
+    pumps = pump_job.result()
+    starts = start_job.result()
     found["pfd"] = pfd_job.result()
     sequence = preset_job.result()
     edge = edge_job.result()
@@ -600,7 +609,7 @@ def main():
 
     # swing cases, small signal alone. their files leave pump B's start-up out rather than
     # take it at another trim, since small_signal does not read it
-    swing_pumps = {**pumps, **{key: job.result() for key, job in swing_pump_jobs.items()}}
+    swing_pumps = {**pumps, **swing_pump_job.result()}
     swing_found = {key: value for key, value in found.items() if key != "pump_start"}
     swing, lost = {}, {}
     for key, case in cases.items():

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -443,6 +445,113 @@ def test_pump_start_that_never_starts_or_lacks_dual_fails():
     del data["i(vb_u)"]
     with pytest.raises(KeyError):
         blocks.start_times(data, VDD)
+
+
+# runs of one ngspice session
+
+def session(write):
+    """A stand-in for ngspice on a deck's control section: the DC pins as altered before each
+    analysis go to write(levels, path) for that analysis' data file."""
+    def run(deck):
+        lines = Path(deck).read_text().splitlines()
+        levels = {}
+        for line in lines:
+            found = re.fullmatch(r"V(\w+) \w+_src 0 ([-0-9.e]+)", line)
+            if found:
+                levels[found.group(1).lower()] = float(found.group(2))
+        for line in lines[lines.index(".control"):]:
+            found = re.fullmatch(r"alter v(\w+) dc=([-0-9.e]+)", line)
+            if found:
+                levels[found.group(1)] = float(found.group(2))
+            elif line.startswith("wrdata "):
+                write(levels, Path(deck).parent / line.split()[1])
+        return ""
+    return run
+
+
+def trim_of(levels):
+    return sum(1 << bit for bit in range(6) if levels[f"t{bit}"] > VDD / 2)
+
+
+def write_table(path, data):
+    names = list(data)
+    rows = np.column_stack([data[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows))
+
+
+def pump_session(levels, path):
+    # each pump carries (1 + trim) uA; fallback doubles pump A and turns pump B off
+    unit = 1e-6 * (1 + trim_of(levels))
+    a = unit * (1 if levels["x2b_a"] > VDD / 2 else 2)
+    b = unit if levels["en_b"] > VDD / 2 else 0.0
+    data, _, _ = ramp_data(1, lambda v, k: a * np.ones_like(v), lambda v, k: a * np.ones_like(v),
+                           lambda v, k: b * np.ones_like(v), lambda v, k: b * np.ones_like(v))
+    write_table(path, data)
+
+
+def test_pump_curve_runs_alter_each_case(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "run_ngspice", session(pump_session))
+    env = {"vdd": VDD, "dir": tmp_path, "header": tmp_path / "header.spice"}
+    cases = [(20, False), (21, True), (5, False)]
+    found = blocks.pump_curve_runs(env, tmp_path / "cells.spice", cases, name="pumps")
+    for (trim, fallback), (volts, curves) in zip(cases, found):
+        pair = curves[0]
+        assert volts[0] == pytest.approx(0.35) and volts[-1] == pytest.approx(1.35)
+        assert pair["a"]["up"] == pytest.approx((2 if fallback else 1) * 1e-6 * (1 + trim))
+        assert pair["b"]["dn"] == pytest.approx(0.0 if fallback else 1e-6 * (1 + trim))
+    # a single case is a deck of its own, with no alter
+    single = blocks.pump_curves(env, tmp_path / "cells.spice", 20, fallback=True)
+    assert single[1][0]["a"]["dn"] == pytest.approx(42e-6)
+    assert "\nalter " not in (tmp_path / "pump_fallback_t20.sp").read_text()
+
+
+def test_pump_curve_runs_missing_or_garbled_run_fails(monkeypatch, tmp_path):
+    env = {"vdd": VDD, "dir": tmp_path, "header": tmp_path / "header.spice"}
+
+    def last_missing(levels, path):
+        if path.name != "pumps1.dat":
+            pump_session(levels, path)
+
+    monkeypatch.setattr(blocks, "run_ngspice", session(last_missing))
+    with pytest.raises(SystemExit, match="pumps1.dat: no such file"):
+        blocks.pump_curve_runs(env, tmp_path / "cells.spice", [(20, False), (21, True)], name="pumps")
+
+    def garbled(levels, path):
+        pump_session(levels, path)
+        path.write_text(path.read_text().replace("e-", "x-", 1))
+
+    monkeypatch.setattr(blocks, "run_ngspice", session(garbled))
+    env["dir"] = tmp_path / "garbled"
+    env["dir"].mkdir()
+    with pytest.raises(SystemExit):
+        blocks.pump_curve_runs(env, tmp_path / "cells.spice", [(20, False), (21, True)], name="pumps")
+
+
+def start_session(levels, path):
+    # each trim step starts pump B 1 ns later
+    trim = trim_of(levels)
+    write_table(path, start_data(up_at=300e-9 + 1e-9 * trim, dn_at=360e-9 + 1e-9 * trim, stop=1.1e-6))
+
+
+def test_pump_start_runs_alter_each_trim(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "run_ngspice", session(start_session))
+    env = {"vdd": VDD, "dir": tmp_path, "header": tmp_path / "header.spice"}
+    found = blocks.pump_start_runs(env, tmp_path / "cells.spice", [20, 3], "starts", run=1.0e-6)
+    # as in test_pump_start_known_answer, later by the trim in ns
+    for trim in (20, 3):
+        assert found[trim]["up_s"] == pytest.approx(195e-9 + 1e-9 * trim, abs=1e-12)
+        assert found[trim]["dn_s"] == pytest.approx(255e-9 + 1e-9 * trim, abs=1e-12)
+    assert blocks.pump_start(env, tmp_path / "cells.spice", 7, run=1.0e-6)["start_s"] == pytest.approx(262e-9)
+
+    def last_missing(levels, path):
+        if path.name != "starts1.dat":
+            start_session(levels, path)
+
+    monkeypatch.setattr(blocks, "run_ngspice", session(last_missing))
+    env["dir"] = tmp_path / "missing"
+    env["dir"].mkdir()
+    with pytest.raises(SystemExit, match="starts1.dat: no such file"):
+        blocks.pump_start_runs(env, tmp_path / "cells.spice", [20, 3], "starts", run=1.0e-6)
 
 
 def uneven_ring(frequencies, lengths, settle_tau=0.0):

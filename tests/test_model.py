@@ -22,7 +22,7 @@ from daltwin.model import (
     trimmed,
 )
 from daltwin.model.__main__ import main
-from daltwin.model.analysis import classify, enable_states
+from daltwin.model.analysis import classify, enable_states, lock_run
 from daltwin.model.loop import Network
 from daltwin.model.params import Curve, params_from
 from daltwin.model.plant import Plant, ring_bands
@@ -498,6 +498,17 @@ def test_lock_time_nominal(nominal):
     assert cal.GOOD_TO_LOCK * 0.02 < fallback["lock_us"] < dual["lock_us"]
     assert 0.3 < fallback["settle_us"] < 5
 
+
+
+def test_lock_time_stopped_at_lock_keeps_the_lock_time(nominal):
+    full = lock_time(nominal, "dual", phases=2)
+    stopped = lock_time(nominal, "dual", phases=2, settling=False)
+    assert stopped["lock_us"] == full["lock_us"]
+    assert [case["lock_s"] for case in stopped["cases"]] == [case["lock_s"] for case in full["cases"]]
+    assert "settle_us" not in stopped and all(case["settle_s"] is None for case in stopped["cases"])
+    # each run ends on the cycle that locks
+    run = lock_run(nominal, "dual", nominal.release, 0.01, 0.0, 400, stop_at_lock=True)
+    assert run["errors"].size == round(run["lock_s"] / nominal.period) < 400
 
 def test_lock_time_takes_the_worst_case(nominal):
     forward = lock_time(nominal, "fallback", freq_errors=(0.01, -0.004), phases=1)

@@ -387,3 +387,18 @@ def test_swing_curves_reuse_the_corner_at_its_own_end():
     needed = model.swing_curves(model.swing_cases(ends), ends, corner, {15, 12, 9})
     assert needed[("hot", 12)] is None
     assert needed[("hot", 16)] is corner
+
+
+def test_pump_curve_set_pairs_each_run_with_its_trim_and_mode(monkeypatch):
+    asked = []
+
+    def runs(env, cells, cases, name):
+        asked.append((list(cases), name))
+        return [f"run {index}" for index in range(len(cases))]
+
+    monkeypatch.setattr(model.blocks, "pump_curve_runs", runs)
+    found = model.pump_curve_set({}, None, [20, 17], "pumps")
+    assert asked == [([(20, False), (20, True), (17, False), (17, True)], "pumps")]
+    assert found == {(20, False): "run 0", (20, True): "run 1", (17, False): "run 2", (17, True): "run 3"}
+    # no trim runs nothing
+    assert model.pump_curve_set({}, None, [], "pumps") == {} and len(asked) == 1

@@ -180,8 +180,11 @@ def released(params, release, freq_error, phase_error):
     return loop
 
 
-def lock_run(params, mode, release, freq_error, phase_error, cycles):
-    """One acquisition as the logic runs it; times in s from release, inf where never reached."""
+def lock_run(params, mode, release, freq_error, phase_error, cycles, stop_at_lock=False):
+    """One acquisition as the logic runs it; times in s from release, inf where never reached.
+
+    With stop_at_lock the run ends on the cycle that locks, and settle_s is None.
+    """
     loop = released(params, release, freq_error, phase_error)
     detector = cal.LockDetector(dual_request=mode == "dual")
     lock_time = math.inf
@@ -201,6 +204,8 @@ def lock_run(params, mode, release, freq_error, phase_error, cycles):
                 dual_time = now
         if locked and lock_time == math.inf:
             lock_time = now
+            if stop_at_lock:
+                return {"lock_s": lock_time, "settle_s": None, "dual_s": dual_time, "errors": np.array(errors)}
 
     errors = np.array(errors)
     outside = np.flatnonzero(~(np.abs(errors) <= LOCK_PHASE_S))
@@ -209,11 +214,12 @@ def lock_run(params, mode, release, freq_error, phase_error, cycles):
     return {"lock_s": lock_time, "settle_s": settle_time, "dual_s": dual_time, "errors": errors}
 
 
-def lock_time(params, mode=None, release=None, freq_errors=(0.01, -0.01), phases=8, cycles=400):
+def lock_time(params, mode=None, release=None, freq_errors=(0.01, -0.01), phases=8, cycles=400, settling=True):
     """Worst lock time over start phases and both signs of the frequency error.
 
     Preset is released in fallback just after a reference rising edge; dual-edge mode is set
-    after GOOD_TO_DUAL good cycles and locks after GOOD_TO_LOCK good cycles in dual.
+    after GOOD_TO_DUAL good cycles and locks after GOOD_TO_LOCK good cycles in dual. Without
+    settling, each run stops at its lock and the result has no settle_us.
     """
     mode = mode or params.mode
     if mode not in ("dual", "fallback"):
@@ -223,14 +229,13 @@ def lock_time(params, mode=None, release=None, freq_errors=(0.01, -0.01), phases
     for freq_error in freq_errors:
         for k in range(phases):
             phase_error = (k + 0.5) / phases * params.period - 0.5 * params.period
-            run = lock_run(params, mode, release, freq_error, phase_error, cycles)
+            run = lock_run(params, mode, release, freq_error, phase_error, cycles, stop_at_lock=not settling)
             cases.append({"freq_error": freq_error, "phase_error_s": phase_error,
                           "lock_s": run["lock_s"], "settle_s": run["settle_s"]})
-    return {
-        "lock_us": 1e6 * worst([case["lock_s"] for case in cases], "max"),
-        "settle_us": 1e6 * worst([case["settle_s"] for case in cases], "max"),
-        "cases": cases,
-    }
+    result = {"lock_us": 1e6 * worst([case["lock_s"] for case in cases], "max"), "cases": cases}
+    if settling:
+        result["settle_us"] = 1e6 * worst([case["settle_s"] for case in cases], "max")
+    return result
 
 
 def settled(params, mode=None, settle_cycles=600, record_cycles=20):
