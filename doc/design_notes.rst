@@ -362,6 +362,121 @@ An earlier form of ``osc`` took 8.6 minutes at tt and ff on two processes and di
 once the ring was fed from the bias block. It now probes three control voltages a band (0.45 V, the
 mid tap and 1.35 V, and mid plus and minus 0.1 V on the gain band) with KLU.
 
+Cuts inside the model and loop benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+R6-3 asks for cuts from inside ``model`` and ``loop``, which the trim-weight fault's copy and both
+duties share. The cuts of commit 656c064 keep every corner, duty, sample and row, and every printed
+figure. Pump decks that differ only in their pins run one after another in one ngspice session, each
+from its own operating point, so the netlist is read and expanded once and every run reads bit for
+bit as its own deck did. Three runs end sooner, where their measurement is taken, and the four decks
+that ran on ngspice's default solver run on KLU, which takes the same Newton steps. The model bench
+stops each of the lock time's 16 acquisitions at its lock, since it prints the lock time alone, and
+gives NumPy one BLAS thread. The loop bench reads its pump mismatch at the model bench's 20 ns step.
+
+The times below are single-corner measurements at ss. Each part ran in the tree of commit 3343654
+and in that of commit 656c064 side by side, twice, on the same block decks (circuits of 3343654),
+beside other jobs on the 8-core machine (one-minute load 7 to 11), and the lower CPU time of each
+is given. CI runs the model bench six times (tt, ss and ff, and again under the trim-weight fault)
+and the loop's block runs and pulsed pump deck three times, once a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Bench
+     - CPU at ss, before / after (s)
+     - Runs in CI
+     - Saved in CI (s)
+   * - Dual and fallback pump curves at every trim in one session (eight decks at ss in two
+       sessions, the corner's trims and the swing cases')
+     - ``model``
+     - 16.2 / 10.9
+     - 6
+     - 32
+   * - Pump B's start at both trims in one session, 1.0 us from dual in place of 1.5 us, KLU
+     - ``model``
+     - 14.5 / 9.1
+     - 6
+     - 33
+   * - Detector deck over two reference cycles in place of three, KLU
+     - ``model``
+     - 14.6 / 10.4
+     - 6
+     - 25
+   * - Pulsed pump deck with KLU
+     - ``model``, ``loop``
+     - 16.8 / 13.7
+     - 9
+     - 27
+   * - Preset sequence with KLU
+     - ``model``
+     - 11.6 / 10.6
+     - 6
+     - 6
+   * - Model work on the six channel files: lock time stopped at lock, one BLAS thread
+     - ``model``
+     - 49.1 / 37.2
+     - 6
+     - 71
+   * - Pump mismatch samples at 20 ns in place of 10 ns
+     - ``loop``
+     - 36.4 / 28.6
+     - 3
+     - 23
+   * - Receiver run over one reference period and 2 ns in place of two periods
+     - ``loop``
+     - 7.9 / 5.0
+     - 3
+     - 9
+   * - Together
+     -
+     -
+     -
+     - 226
+
+Every figure that the two benches print stayed the same (``signoff sim`` of ``model`` at tt, ss
+and ff and of ``loop`` at ss, duty 50.5%, on commit 656c064 against the same runs on 3343654), but
+the detector's. Over two cycles its pulse widths read up to 0.06 ps wider at ff (216.12 against
+216.06 ps up) and 0.01 ps apart at tt and ss, and ``pump_q_edge_pct`` read 18.651 against 18.654%
+at ff, which moved ``spur_fallback_n16_dbc`` and ``spur_fallback_n18_dbc`` at ff by 0.01 dB. The
+tolerance taken is 0.1 ps and 0.1 dB. At 20 ns the loop's mismatch read 1.27111, 1.86075 and
+1.97388% at ss, tt and ff (trims 21, 19 and 17) against 1.27117, 1.86072 and 1.97387% at 10 ns, so
+``pump_mismatch_pct`` and the pumps' ``up_skew`` in the loop deck, written to six decimals, are the
+same. The lock time's runs
+stopped at lock took 0.44 to 0.87 s of CPU a channel file against 2.2 to 3.5 s, with every lock time
+the same, on the channel files of the runs of 3343654 at the three corners. The whole ``model``
+bench at ss took 504 s of CPU against 539 s. ``loop`` at ss, duty 50.5%, took 583 s against 574 s,
+because its unchanged settling run and lock run took 179 and 128 s against 173 and 109 s under the
+heavier load of the later run.
+
+The 226 s fall well short of the 2500 s that R6-3 asks for. At ss on 3343654 the model bench spent
+492 of its 539 s in ngspice: 218 s in the band search's probes at the corner and at -40 C, 108 s in
+the ring curves, 50 s in the divider check, 32 s in the pump mismatch and 84 s in the other block
+decks. The loop at ss, duty 50.5%, spent 173 s in the settling run, 259 s in the lock sequence
+(108.5 s in the lock run) and 124 s in its block runs. A probe's 10 ns of settling and 10 ns of
+measure, the curve points' times, the lock sequence's 20 ps step and the settling run's 1.8 us at
+50 ps come from recorded runs, and a probe that moves by 0.01% can move a gain-measure count, whose
+step is 0.1% of frequency, and with it a trim, so none of these was shortened. These were tried and
+dropped:
+
+- The mismatch ramp over 0.75 to 1.05 V, or over 0.65 to 1.15 V, at the full ramp's rate read
+  1.316 and 1.347% at ss against 1.351% (``pump_updn_3sigma_pct`` 3.105 and 3.260 against 3.269%),
+  and saved 4 to 6 s, since the ten samples' netlist expansion (17 s) and operating point (about
+  10 s of gmin stepping) stay.
+- ngspice's device bypass cut a probe's transient by about 15% and moved the ring's frequency by
+  0.2% (645.94 against 644.63 MHz, band 16 at ss).
+- Pump B's start at a 2 ns step read its down side at 0.2658 us against 0.2659 us.
+- A ``.nodeset`` from the 27 C divider state spares the 25 s transient operating point of tt's
+  divider at 125 C, but lands in another latch state with some nodes at mid-rail.
+
+A ring deck's netlist loading, parsing and expansion take about 1.6 s of its fixed cost (a probe
+deck at ss), so one ngspice session for each temperature's probe rounds and curves would save some
+250 s over CI's runs. The band search needs each round's result before the next round, so that
+session would be driven round by round, and its curves would no longer run side by side.
+The model bench's divider check could count over two periods for its delay and skew (7 to 11 s a
+run), which needs a period count in ``benches/divider_check.py``.
+
 Ring over temperature
 ---------------------
 
@@ -1234,8 +1349,10 @@ Figures are from the model.
 The sweep gains 2.0 to 2.3 times and a whole file 1.3 to 1.7 times, so a file takes 2.8 to 8.4 s.
 Outside the sweep, a dual-edge channel file spends about 2.2 s in the lock time's 16 runs and
 2.0 s in the mode switch's 24 single loops (``model_n18_dual.toml`` in one more run of the same
-script's child on this commit, 3.8 s in the sweep). The few seconds aimed at are reached on the
-case files and not on the channel files (``model_seconds`` in the pending list). An earlier run of the same comparison, by a
+script's child on this commit, 3.8 s in the sweep). Since commit 656c064 the model bench stops each
+of the 16 runs at its lock, which leaves 0.44 to 0.87 s for the lock time ("Cuts inside the model
+and loop benches"), while ``make model-time`` still times the whole runs. The few seconds aimed at
+are reached on the case files and not on the channel files (``model_seconds`` in the pending list). An earlier run of the same comparison, by a
 script that was not kept, on the six channel files that the model bench wrote at tt on commit
 f6f68a2 and with the one-minute load average at 1.5 to 3.1, read 11.2 to 33.8 s for the same
 files, so the time of one file on this machine moves by about three times with the load and the
