@@ -3,6 +3,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -199,12 +200,103 @@ def divider_state(env, cells, ratio):
         return DIVIDER_STATES[key]
 
 
-def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE, retry=True):
+class RingSession:
+    """One ngspice process in pipe mode that runs probe decks of one netlist one after another.
+
+    The first deck sets the netlist. A later deck may differ from it only in its PWL sources, which
+    are altered before the run; each run finds its own operating point, so it reads bit for bit as
+    the deck run alone, and the netlist is read and expanded once.
+    """
+
+    MARK = "@@ring_session_done"
+    PWL = re.compile(r"^(V\S+) \S+ 0 pwl\((.*)\)$")
+
+    def __init__(self, folder, name):
+        self.folder, self.name = Path(folder), name
+        self.process = None
+        self.lines = None
+        self.runs = 0
+
+    def run(self, lines, probes, analysis, data_name):
+        """Run the circuit lines (no control section) and write data_name with the probes."""
+        commands = []
+        if self.process is None:
+            self.start(lines, probes)
+        else:
+            if len(lines) != len(self.lines):
+                fail(f"{self.name}: a deck of {len(lines)} lines does not fit the session's {len(self.lines)}")
+            for line, first in zip(lines, self.lines):
+                if line == first:
+                    continue
+                found, base = self.PWL.match(line), self.PWL.match(first)
+                if not (found and base and found.group(1) == base.group(1)):
+                    fail(f"{self.name}: the deck differs from the session's in more than its PWL sources ({line})")
+                commands.append(f"alter @{found.group(1).lower()}[pwl] = [ {found.group(2)} ]")
+        self.lines = list(lines)
+        commands += [analysis, f"wrdata {data_name} " + " ".join(probes), "destroy all"]
+        with SLOTS:
+            output = self.send(commands)
+        self.runs += 1
+        with open(self.folder / f"{self.name}.log", "a") as log:
+            log.write(output)
+        problem = spice.FAILURE.search(output)
+        if problem:
+            fail(f"{self.name}: ngspice failed on run {self.runs} ({problem.group(0).strip()}), "
+                 f"see {self.folder / f'{self.name}.log'}")
+
+    def start(self, lines, probes):
+        deck = self.folder / f"{self.name}.sp"
+        deck.write_text("\n".join(list(lines) + [".end"]) + "\n")
+        try:
+            spice.check_resistors(deck)
+        except RuntimeError as error:
+            fail(str(error))
+        spice.prepare(self.folder)
+        (self.folder / f"{self.name}.log").write_text("")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            fail(f"ngspice did not start: {error}")
+        self.send(["set wr_singlescale", "set wr_vecnames", "set numdgt=12", "save " + " ".join(probes)])
+
+    def send(self, commands):
+        self.process.stdin.write("\n".join(commands + [f"echo {self.MARK}"]) + "\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            if line.strip() == self.MARK:
+                return "".join(output)
+            output.append(line)
+        fail(f"{self.name}: ngspice stopped before its run ended, see {self.folder / f'{self.name}.log'}")
+
+    def close(self):
+        """Quit ngspice and reap it, so that its CPU time counts with the bench's children."""
+        if self.process is None:
+            return
+        process, self.process = self.process, None
+        try:
+            process.stdin.write("quit\n")
+            process.stdin.close()
+        except OSError:
+            pass
+        rest = process.stdout.read()
+        _, status = os.waitpid(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        with open(self.folder / f"{self.name}.log", "a") as log:
+            log.write(rest)
+        problem = spice.FAILURE.search(rest)
+        if problem or process.returncode != 0:
+            fail(f"{self.name}: ngspice ended with {problem.group(0).strip() if problem else f'exit {process.returncode}'}")
+
+
+def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE, retry=True, session=None):
     """Ring frequency at each (band, va, vb), stepped in one transient from the mid tap.
 
     A fresh operating point for each setting fails on some bands at the low tap at ss (a singular
     matrix in the ring, then a transient operating point that runs for minutes), so the run finds
     one operating point at the first band and the mid tap and steps band and controls from there.
+    With a RingSession the deck runs in that session's ngspice, else as a deck of its own.
     """
     vdd = env["vdd"]
     settings = [tuple(setting) for setting in settings]
@@ -225,10 +317,13 @@ def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE,
         lines = [line if not line.startswith(f"{source[0].upper()}{source[1:]} ") else
                  f"{source[0].upper()}{source[1:]} {source[1:]}_src 0 pwl(0 {points[0][1]:.6f} {text})"
                  for line in lines]
-    lines += control(name, ["v(ck_out)"], [([], transient(RING_STEP, len(settings) * segment))]) + [".end"]
+    analysis = transient(RING_STEP, len(settings) * segment)
     deck = Path(env["dir"]) / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck)
+    deck.write_text("\n".join(lines + control(name, ["v(ck_out)"], [([], analysis)]) + [".end"]) + "\n")
+    if session is None:
+        run_ngspice(deck)
+    else:
+        session.run(lines, ["v(ck_out)"], analysis, f"{name}0.dat")
     data = read(Path(env["dir"]) / f"{name}0.dat")
     found = probe_frequencies(data, vdd, len(settings), segment, measure_time)
 
@@ -236,7 +331,7 @@ def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE,
     slow = [index for index, value in enumerate(found) if value is None]
     if slow and retry:
         again = ring_probe(env, cells, [settings[index] for index in slow], f"{name}_long", ratio,
-                           measure_time=SLOW_PROBE * measure_time, retry=False)
+                           measure_time=SLOW_PROBE * measure_time, retry=False, session=session)
         for index, value in zip(slow, again):
             found[index] = value
     if any(value is None for value in found):
@@ -406,10 +501,25 @@ class RingTable:
     so every channel reads the same probes.
     """
 
-    def __init__(self, env, cells, taps, name="probe", workers=1):
+    def __init__(self, env, cells, taps, name="probe", workers=1, sessions=False):
         self.env, self.cells, self.taps, self.name, self.workers = env, cells, taps, name, workers
         self.found = {}
         self.batches = 0
+        # with sessions, each worker's probe decks at a ratio run in one ngspice session, which
+        # close() ends
+        self.sessions = {} if sessions else None
+
+    def session(self, ratio, part):
+        if self.sessions is None:
+            return None
+        key = (ratio, part)
+        if key not in self.sessions:
+            self.sessions[key] = RingSession(self.env["dir"], f"{self.name}_session_n{ratio}_{part}")
+        return self.sessions[key]
+
+    def close(self):
+        for session in (self.sessions or {}).values():
+            session.close()
 
     @staticmethod
     def key(band, va, vb):
@@ -431,10 +541,12 @@ class RingTable:
         self.batches += 1
         parts = [missing[index::self.workers] for index in range(min(self.workers, len(missing)))]
         if len(parts) == 1:
-            self.found.update(zip(missing, ring_probe(self.env, self.cells, missing, name, ratio)))
+            self.found.update(zip(missing, ring_probe(self.env, self.cells, missing, name, ratio,
+                                                      session=self.session(ratio, 0))))
             return
         with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-            jobs = [pool.submit(ring_probe, self.env, self.cells, part, f"{name}_{index}", ratio)
+            jobs = [pool.submit(ring_probe, self.env, self.cells, part, f"{name}_{index}", ratio,
+                                session=self.session(ratio, index))
                     for index, part in enumerate(parts)]
             for part, job in zip(parts, jobs):
                 self.found.update(zip(part, job.result()))

@@ -845,9 +845,10 @@ def corner_blocks(env, cells):
     curves, filter."""
     # band nearest the target at the mid tap, then the logic's gain measure on it
     taps = blocks.tap_voltages(env, cells)
-    table = blocks.RingTable(env, cells, taps)
+    table = blocks.RingTable(env, cells, taps, sessions=True)
     band, fit, skew = ring_fit(table, taps["mid"])
     gain = blocks.gain_measure(env, cells, band, RATIO, table)
+    table.close()
     found = {"band": band, "fit": fit, "skew": skew, "gain": gain, "trim": gain["trim"]}
     if gain["trim"] is None:
         return found | {"mismatch": None, "volts": None, "curve": None, "lf": None, "receiver": None}

@@ -381,9 +381,10 @@ def end_environment(env, name, temp):
 def calibrate(env, cells, where):
     """The logic's band search and gain measure of every ratio on the ring of env's header."""
     taps = blocks.tap_voltages(env, cells)
-    table = blocks.RingTable(env, cells, taps, workers=SEARCH_WORKERS)
+    table = blocks.RingTable(env, cells, taps, workers=SEARCH_WORKERS, sessions=True)
     searches = blocks.band_searches(env, cells, RATIOS, table)
     gains = {ratio: blocks.gain_measure(env, cells, searches[ratio]["band"], ratio, table) for ratio in RATIOS}
+    table.close()
     for ratio, gain in gains.items():
         if gain["trim"] is None:
             fail(f"the gain measure at ratio {ratio} reads D = {gain['difference']} at {where}, which is cal_fail")

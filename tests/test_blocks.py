@@ -618,3 +618,73 @@ def test_held_returns_stored_probes_and_runs_none(monkeypatch):
     assert table.held([]) == {}
     with pytest.raises(KeyError):
         table(7, 0.9, 0.9)
+
+
+# ngspice session of the ring probes
+
+def rc_lines(level, ramp="1e-9"):
+    return ["rc step", f"Vin in_src 0 pwl(0 0 {ramp} {level})", "R1 in_src out 1k", "C1 out 0 1p"]
+
+
+def test_ring_session_reads_as_decks_of_their_own(tmp_path):
+    session = blocks.RingSession(tmp_path, "rc_session")
+    analysis = blocks.transient(10e-12, 10e-9)
+    for index, level in enumerate((1.0, 0.5, 1.5)):
+        session.run(rc_lines(level), ["v(out)"], analysis, f"session{index}.dat")
+        deck = tmp_path / f"alone{index}.sp"
+        deck.write_text("\n".join(rc_lines(level) + blocks.control(f"alone{index}_", ["v(out)"], [([], analysis)])
+                                  + [".end"]) + "\n")
+        spice.run(deck)
+    before = blocks.cpu_seconds()
+    session.close()
+    assert session.process is None and blocks.cpu_seconds() >= before
+    for index, level in enumerate((1.0, 0.5, 1.5)):
+        alone = (tmp_path / f"alone{index}_0.dat").read_text()
+        assert (tmp_path / f"session{index}.dat").read_text() == alone
+        # the step has settled through 1 ns of RC by 10 ns
+        assert blocks.read(tmp_path / f"session{index}.dat")["v(out)"][-1] == pytest.approx(level, rel=1e-3)
+
+
+def test_ring_session_refuses_a_deck_beyond_its_pwl_sources(tmp_path):
+    session = blocks.RingSession(tmp_path, "rc_session")
+    analysis = blocks.transient(10e-12, 2e-9)
+    session.run(rc_lines(1.0), ["v(out)"], analysis, "first.dat")
+    with pytest.raises(SystemExit, match="more than its PWL sources"):
+        session.run([line.replace("1k", "2k") for line in rc_lines(1.0)], ["v(out)"], analysis, "second.dat")
+    with pytest.raises(SystemExit, match="does not fit"):
+        session.run(rc_lines(1.0) + ["C2 in_src 0 1p"], ["v(out)"], analysis, "second.dat")
+    session.close()
+
+
+def test_ring_session_fails_on_an_ngspice_error(tmp_path):
+    session = blocks.RingSession(tmp_path, "rc_session")
+    with pytest.raises(SystemExit, match="ngspice failed on run 1"):
+        session.run(rc_lines(1.0), ["v(out)"], "tran 10e-12 2e-9 0 no_step", "first.dat")
+    session.close()
+
+
+def test_ring_table_gives_each_worker_and_ratio_its_session(monkeypatch, tmp_path):
+    used = []
+
+    def probe(env, cells, settings, name, ratio=20, session=None):
+        used.append((name, ratio, session))
+        return [1e9] * len(settings)
+
+    monkeypatch.setattr(blocks, "ring_probe", probe)
+    closed = []
+    monkeypatch.setattr(blocks.RingSession, "close", lambda self: closed.append(self.name))
+    table = blocks.RingTable({"dir": tmp_path}, None, dict(TAPS), workers=2, sessions=True)
+    table.fetch([(7, 0.9, 0.9)])
+    table.fetch([(8, 0.9, 0.9), (9, 0.9, 0.9)])
+    table.fetch([(10, 0.72, 0.72)], ratio=16)
+    sessions = {name: session for name, _, session in used}
+    assert sessions["probe_0"] is sessions["probe_1_0"] is not sessions["probe_1_1"]
+    assert sessions["probe_2"] not in (sessions["probe_0"], sessions["probe_1_1"])
+    assert [(name, ratio) for name, ratio, _ in used] == [("probe_0", 20), ("probe_1_0", 20), ("probe_1_1", 20),
+                                                          ("probe_2", 16)]
+    table.close()
+    assert sorted(closed) == ["probe_session_n16_0", "probe_session_n20_0", "probe_session_n20_1"]
+    # without sessions every probe is a deck of its own
+    used.clear()
+    blocks.RingTable({"dir": tmp_path}, None, dict(TAPS)).fetch([(7, 0.9, 0.9)])
+    assert used[0][2] is None
