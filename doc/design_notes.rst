@@ -366,19 +366,25 @@ Cuts inside the model and loop benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 R6-3 asks for cuts from inside ``model`` and ``loop``, which the trim-weight fault's copy and both
-duties share. The cuts of commit 656c064 keep every corner, duty, sample and row, and every printed
-figure. Pump decks that differ only in their pins run one after another in one ngspice session, each
-from its own operating point, so the netlist is read and expanded once and every run reads bit for
-bit as its own deck did. Three runs end sooner, where their measurement is taken, and the four decks
-that ran on ngspice's default solver run on KLU, which takes the same Newton steps. The model bench
-stops each of the lock time's 16 acquisitions at its lock, since it prints the lock time alone, and
-gives NumPy one BLAS thread. The loop bench reads its pump mismatch at the model bench's 20 ns step.
+duties share. The cuts of commits 656c064 and 4328193 keep every corner, duty, sample and row, and
+every printed figure. Pump decks that differ only in their pins run one after another in one ngspice
+session, each from its own operating point, so the netlist is read and expanded once and every run
+reads bit for bit as its own deck did. The band search's probe decks do the same in one ngspice
+process a worker and temperature, driven round by round through a pipe (``blocks.RingSession``),
+since each round waits on the one before it; every probe's data file is byte for byte that of its
+own deck at tt, ss and ff. Three runs end sooner, where their measurement is taken, and the four
+decks that ran on ngspice's default solver run on KLU, which takes the same Newton steps. The model
+bench stops each of the lock time's 16 acquisitions at its lock, since it prints the lock time
+alone, and gives NumPy one BLAS thread. The loop bench reads its pump mismatch at the model bench's
+20 ns step.
 
-The times below are single-corner measurements at ss. Each part ran in the tree of commit 3343654
-and in that of commit 656c064 side by side, twice, on the same block decks (circuits of 3343654),
-beside other jobs on the 8-core machine (one-minute load 7 to 11), and the lower CPU time of each
-is given. CI runs the model bench six times (tt, ss and ff, and again under the trim-weight fault)
-and the loop's block runs and pulsed pump deck three times, once a corner.
+The times below are single-corner measurements at ss, on the circuits of commit 3343654, and the
+lower CPU time of each part's runs is given. The parts cut in 656c064 ran in its tree and in that of
+3343654 side by side, twice, beside other jobs on the 8-core machine (one-minute load 7 to 11). The
+band searches at ss and -40 C ran four times in turn in the trees of 656c064 and 4328193 (load 0.2
+to 3), and the loop's nearest band twice side by side. CI runs the model bench six times (tt, ss and
+ff, and again under the trim-weight fault), 14 band searches in all, and the loop's block runs and
+pulsed pump deck three times, once a corner.
 
 .. list-table::
    :header-rows: 1
@@ -429,28 +435,39 @@ and the loop's block runs and pulsed pump deck three times, once a corner.
      - 7.9 / 5.0
      - 3
      - 9
+   * - Band search probes in one session a worker (20 decks at ss and -40 C in 4 sessions)
+     - ``model``
+     - 200.4 / 192.4 for two searches
+     - 14 searches
+     - 56
+   * - Nearest band probes in one session (3 decks at ss)
+     - ``loop``
+     - 27.4 / 25.8
+     - 3
+     - 5
    * - Together
      -
      -
      -
-     - 226
+     - 287
 
-Every figure that the two benches print stayed the same (``signoff sim`` of ``model`` at tt, ss
-and ff and of ``loop`` at ss, duty 50.5%, on commit 656c064 against the same runs on 3343654), but
-the detector's. Over two cycles its pulse widths read up to 0.06 ps wider at ff (216.12 against
-216.06 ps up) and 0.01 ps apart at tt and ss, and ``pump_q_edge_pct`` read 18.651 against 18.654%
-at ff, which moved ``spur_fallback_n16_dbc`` and ``spur_fallback_n18_dbc`` at ff by 0.01 dB. The
-tolerance taken is 0.1 ps and 0.1 dB. At 20 ns the loop's mismatch read 1.27111, 1.86075 and
-1.97388% at ss, tt and ff (trims 21, 19 and 17) against 1.27117, 1.86072 and 1.97387% at 10 ns, so
-``pump_mismatch_pct`` and the pumps' ``up_skew`` in the loop deck, written to six decimals, are the
-same. The lock time's runs
-stopped at lock took 0.44 to 0.87 s of CPU a channel file against 2.2 to 3.5 s, with every lock time
-the same, on the channel files of the runs of 3343654 at the three corners. The whole ``model``
-bench at ss took 504 s of CPU against 539 s. ``loop`` at ss, duty 50.5%, took 583 s against 574 s,
-because its unchanged settling run and lock run took 179 and 128 s against 173 and 109 s under the
-heavier load of the later run.
+Every figure that the two benches print stayed the same (``signoff sim`` of ``model`` at tt, ss and
+ff and of ``loop`` at ss, duty 50.5%, on commits 656c064 and 4328193 against the same runs on
+3343654), but the detector's. Over two cycles its pulse widths read up to 0.06 ps wider at ff
+(216.12 against 216.06 ps up) and 0.01 ps apart at tt and ss, and ``pump_q_edge_pct`` read 18.651
+against 18.654% at ff, which moved ``spur_fallback_n16_dbc`` and ``spur_fallback_n18_dbc`` at ff by
+0.01 dB. The tolerance taken is 0.1 ps and 0.1 dB. At 20 ns the loop's mismatch read 1.27111,
+1.86075 and 1.97388% at ss, tt and ff (trims 21, 19 and 17) against 1.27117, 1.86072 and 1.97387% at
+10 ns, so ``pump_mismatch_pct`` and the pumps' ``up_skew`` in the loop deck, written to six
+decimals, are the same. The lock time's runs stopped at lock took 0.44 to 0.87 s of CPU a channel
+file against 2.2 to 3.5 s, with every lock time the same, on the channel files of the runs of
+3343654 at the three corners. The band searches' four runs in turn spread by 10%, more than the
+sessions save, and ngspice's own count of netlist loading, parsing and expansion (1.6 s a probe deck
+at ss, 16 decks fewer for two searches) puts the saving at about 25 s where the lower times give 8
+s. The whole ``model`` bench at ss took 471 s of CPU on 4328193 against 539 s on 3343654, and
+``loop`` at ss, duty 50.5%, 531 s against 574 s, each a single run beside other jobs.
 
-The 226 s fall well short of the 2500 s that R6-3 asks for. At ss on 3343654 the model bench spent
+The 287 s fall well short of the 2500 s that R6-3 asks for. At ss on 3343654 the model bench spent
 492 of its 539 s in ngspice: 218 s in the band search's probes at the corner and at -40 C, 108 s in
 the ring curves, 50 s in the divider check, 32 s in the pump mismatch and 84 s in the other block
 decks. The loop at ss, duty 50.5%, spent 173 s in the settling run, 259 s in the lock sequence
@@ -470,12 +487,10 @@ dropped:
 - A ``.nodeset`` from the 27 C divider state spares the 25 s transient operating point of tt's
   divider at 125 C, but lands in another latch state with some nodes at mid-rail.
 
-A ring deck's netlist loading, parsing and expansion take about 1.6 s of its fixed cost (a probe
-deck at ss), so one ngspice session for each temperature's probe rounds and curves would save some
-250 s over CI's runs. The band search needs each round's result before the next round, so that
-session would be driven round by round, and its curves would no longer run side by side.
-The model bench's divider check could count over two periods for its delay and skew (7 to 11 s a
-run), which needs a period count in ``benches/divider_check.py``.
+The ring curves of one temperature could share a session too (some 50 s over CI's runs), but they
+would no longer run side by side, which lengthens the model bench and its fault copy. The model
+bench's divider check could count over two periods for its delay and skew (7 to 11 s a run), which
+needs a period count in ``benches/divider_check.py``.
 
 Ring over temperature
 ---------------------
