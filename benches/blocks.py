@@ -3,6 +3,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -199,12 +200,103 @@ def divider_state(env, cells, ratio):
         return DIVIDER_STATES[key]
 
 
-def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE, retry=True):
+class RingSession:
+    """One ngspice process in pipe mode that runs probe decks of one netlist one after another.
+
+    The first deck sets the netlist. A later deck may differ from it only in its PWL sources, which
+    are altered before the run; each run finds its own operating point, so it reads bit for bit as
+    the deck run alone, and the netlist is read and expanded once.
+    """
+
+    MARK = "@@ring_session_done"
+    PWL = re.compile(r"^(V\S+) \S+ 0 pwl\((.*)\)$")
+
+    def __init__(self, folder, name):
+        self.folder, self.name = Path(folder), name
+        self.process = None
+        self.lines = None
+        self.runs = 0
+
+    def run(self, lines, probes, analysis, data_name):
+        """Run the circuit lines (no control section) and write data_name with the probes."""
+        commands = []
+        if self.process is None:
+            self.start(lines, probes)
+        else:
+            if len(lines) != len(self.lines):
+                fail(f"{self.name}: a deck of {len(lines)} lines does not fit the session's {len(self.lines)}")
+            for line, first in zip(lines, self.lines):
+                if line == first:
+                    continue
+                found, base = self.PWL.match(line), self.PWL.match(first)
+                if not (found and base and found.group(1) == base.group(1)):
+                    fail(f"{self.name}: the deck differs from the session's in more than its PWL sources ({line})")
+                commands.append(f"alter @{found.group(1).lower()}[pwl] = [ {found.group(2)} ]")
+        self.lines = list(lines)
+        commands += [analysis, f"wrdata {data_name} " + " ".join(probes), "destroy all"]
+        with SLOTS:
+            output = self.send(commands)
+        self.runs += 1
+        with open(self.folder / f"{self.name}.log", "a") as log:
+            log.write(output)
+        problem = spice.FAILURE.search(output)
+        if problem:
+            fail(f"{self.name}: ngspice failed on run {self.runs} ({problem.group(0).strip()}), "
+                 f"see {self.folder / f'{self.name}.log'}")
+
+    def start(self, lines, probes):
+        deck = self.folder / f"{self.name}.sp"
+        deck.write_text("\n".join(list(lines) + [".end"]) + "\n")
+        try:
+            spice.check_resistors(deck)
+        except RuntimeError as error:
+            fail(str(error))
+        spice.prepare(self.folder)
+        (self.folder / f"{self.name}.log").write_text("")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            fail(f"ngspice did not start: {error}")
+        self.send(["set wr_singlescale", "set wr_vecnames", "set numdgt=12", "save " + " ".join(probes)])
+
+    def send(self, commands):
+        self.process.stdin.write("\n".join(commands + [f"echo {self.MARK}"]) + "\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            if line.strip() == self.MARK:
+                return "".join(output)
+            output.append(line)
+        fail(f"{self.name}: ngspice stopped before its run ended, see {self.folder / f'{self.name}.log'}")
+
+    def close(self):
+        """Quit ngspice and reap it, so that its CPU time counts with the bench's children."""
+        if self.process is None:
+            return
+        process, self.process = self.process, None
+        try:
+            process.stdin.write("quit\n")
+            process.stdin.close()
+        except OSError:
+            pass
+        rest = process.stdout.read()
+        _, status = os.waitpid(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        with open(self.folder / f"{self.name}.log", "a") as log:
+            log.write(rest)
+        problem = spice.FAILURE.search(rest)
+        if problem or process.returncode != 0:
+            fail(f"{self.name}: ngspice ended with {problem.group(0).strip() if problem else f'exit {process.returncode}'}")
+
+
+def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE, retry=True, session=None):
     """Ring frequency at each (band, va, vb), stepped in one transient from the mid tap.
 
     A fresh operating point for each setting fails on some bands at the low tap at ss (a singular
     matrix in the ring, then a transient operating point that runs for minutes), so the run finds
     one operating point at the first band and the mid tap and steps band and controls from there.
+    With a RingSession the deck runs in that session's ngspice, else as a deck of its own.
     """
     vdd = env["vdd"]
     settings = [tuple(setting) for setting in settings]
@@ -225,10 +317,13 @@ def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE,
         lines = [line if not line.startswith(f"{source[0].upper()}{source[1:]} ") else
                  f"{source[0].upper()}{source[1:]} {source[1:]}_src 0 pwl(0 {points[0][1]:.6f} {text})"
                  for line in lines]
-    lines += control(name, ["v(ck_out)"], [([], transient(RING_STEP, len(settings) * segment))]) + [".end"]
+    analysis = transient(RING_STEP, len(settings) * segment)
     deck = Path(env["dir"]) / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck)
+    deck.write_text("\n".join(lines + control(name, ["v(ck_out)"], [([], analysis)]) + [".end"]) + "\n")
+    if session is None:
+        run_ngspice(deck)
+    else:
+        session.run(lines, ["v(ck_out)"], analysis, f"{name}0.dat")
     data = read(Path(env["dir"]) / f"{name}0.dat")
     found = probe_frequencies(data, vdd, len(settings), segment, measure_time)
 
@@ -236,7 +331,7 @@ def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE,
     slow = [index for index, value in enumerate(found) if value is None]
     if slow and retry:
         again = ring_probe(env, cells, [settings[index] for index in slow], f"{name}_long", ratio,
-                           measure_time=SLOW_PROBE * measure_time, retry=False)
+                           measure_time=SLOW_PROBE * measure_time, retry=False, session=session)
         for index, value in zip(slow, again):
             found[index] = value
     if any(value is None for value in found):
@@ -406,10 +501,25 @@ class RingTable:
     so every channel reads the same probes.
     """
 
-    def __init__(self, env, cells, taps, name="probe", workers=1):
+    def __init__(self, env, cells, taps, name="probe", workers=1, sessions=False):
         self.env, self.cells, self.taps, self.name, self.workers = env, cells, taps, name, workers
         self.found = {}
         self.batches = 0
+        # with sessions, each worker's probe decks at a ratio run in one ngspice session, which
+        # close() ends
+        self.sessions = {} if sessions else None
+
+    def session(self, ratio, part):
+        if self.sessions is None:
+            return None
+        key = (ratio, part)
+        if key not in self.sessions:
+            self.sessions[key] = RingSession(self.env["dir"], f"{self.name}_session_n{ratio}_{part}")
+        return self.sessions[key]
+
+    def close(self):
+        for session in (self.sessions or {}).values():
+            session.close()
 
     @staticmethod
     def key(band, va, vb):
@@ -431,10 +541,12 @@ class RingTable:
         self.batches += 1
         parts = [missing[index::self.workers] for index in range(min(self.workers, len(missing)))]
         if len(parts) == 1:
-            self.found.update(zip(missing, ring_probe(self.env, self.cells, missing, name, ratio)))
+            self.found.update(zip(missing, ring_probe(self.env, self.cells, missing, name, ratio,
+                                                      session=self.session(ratio, 0))))
             return
         with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-            jobs = [pool.submit(ring_probe, self.env, self.cells, part, f"{name}_{index}", ratio)
+            jobs = [pool.submit(ring_probe, self.env, self.cells, part, f"{name}_{index}", ratio,
+                                session=self.session(ratio, index))
                     for index, part in enumerate(parts)]
             for part, job in zip(parts, jobs):
                 self.found.update(zip(part, job.result()))
@@ -630,8 +742,18 @@ def pump_curves(env, cells, trim, samples=1, seed=1, fallback=False, mismatch=Fa
 
     Fallback turns pump B off and doubles pump A (x2b low), as the dual bit does.
     """
-    vdd = env["vdd"]
     name = name or f"pump_{'fallback' if fallback else 'dual'}_t{trim}{'_mm' if mismatch else ''}"
+    return pump_curve_runs(env, cells, [(trim, fallback)], samples, seed, mismatch, name, step)[0]
+
+
+def pump_curve_runs(env, cells, cases, samples=1, seed=1, mismatch=False, name="pump_curves", step=PUMP_STEP):
+    """pump_curves at each (trim, fallback) of cases, one run after another in one ngspice session.
+
+    Each run finds its own operating point after the pins are altered, so it reads the same as a
+    deck of its own, and the netlist is read and expanded once.
+    """
+    vdd = env["vdd"]
+    trim, fallback = cases[0]
     low, high, _ = PUMP_VOLTS
     lines = [f"pump currents, trim {trim}"]
     if mismatch:
@@ -662,15 +784,24 @@ def pump_curves(env, cells, trim, samples=1, seed=1, fallback=False, mismatch=Fa
         lines += pump_lines(index)
     lines.append(".options method=trap klu")
     probes = ["v(vout)"] + [f"i(v{pump}_s{index})" for index in range(samples) for pump in "ab"]
-    lines += control(name, probes, [([], transient(step, down_start + ramp))]) + [".end"]
+    analysis = transient(step, down_start + ramp)
+    runs = [([], analysis)]
+    for trim, fallback in cases[1:]:
+        dual = 0.0 if fallback else vdd
+        runs.append((alters("t", 6, trim, vdd) + [f"alter vx2b_a dc={dual}", f"alter ven_b dc={dual}"], analysis))
+    lines += control(name, probes, runs) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)
-    try:
-        return pump_tables(read(Path(env["dir"]) / f"{name}0.dat"), samples, (settle, up_end),
-                           (down_start, down_start + ramp))
-    except ValueError as error:
-        fail(f"{name}: {error}")
+    found = []
+    for index, (trim, fallback) in enumerate(cases):
+        try:
+            found.append(pump_tables(read(Path(env["dir"]) / f"{name}{index}.dat"), samples, (settle, up_end),
+                                     (down_start, down_start + ramp)))
+        except ValueError as error:
+            where = name if len(cases) == 1 else f"{name} at trim {trim}{' in fallback' if fallback else ''}"
+            fail(f"{where}: {error}")
+    return found
 
 
 def pump_tables(data, samples, up_span, down_span):
@@ -753,8 +884,13 @@ def pump_start(env, cells, trim, name=None, run=START_RUN):
     One pump pair holds its up switches on and another its down switches, outputs at mid-rail,
     each pair with its own bias. dual enables pump B and halves pump A, as in the loop top.
     """
+    return pump_start_runs(env, cells, [trim], name or f"pump_start_t{trim}", run)[trim]
+
+
+def pump_start_runs(env, cells, trims, name="pump_start", run=START_RUN):
+    """pump_start at each trim, one run after another in one ngspice session, by trim."""
     vdd = env["vdd"]
-    name = name or f"pump_start_t{trim}"
+    trim = trims[0]
     lines = [f"pump b start-up, trim {trim}", f".include {env['header']}", f".include {cells}",
              f"Vdd vdd 0 {vdd}", f"Vout vout 0 {vdd / 2}",
              f"Vdual dual_src 0 pwl(0 0 {START_DELAY:.4e} 0 {START_DELAY + 100e-12:.4e} {vdd})",
@@ -775,17 +911,21 @@ def pump_start(env, cells, trim, name=None, run=START_RUN):
     lines += sources("t", 6, trim, vdd)
     # gear, because trap rings from point to point in the held outputs' currents after the step
     # and the ringing outlasts the start by microseconds
-    lines.append(".options method=gear")
+    lines.append(".options method=gear klu")
     probes = ["v(dual)", "i(vb_u)", "i(vb_d)", "i(va_u)", "i(va_d)"]
-    stop = START_DELAY + run
-    lines += control(name, probes, [([], transient(START_STEP, stop))]) + [".end"]
+    analysis = transient(START_STEP, START_DELAY + run)
+    runs = [([], analysis)] + [(alters("t", 6, other, vdd), analysis) for other in trims[1:]]
+    lines += control(name, probes, runs) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)
-    try:
-        return start_times(read(Path(env["dir"]) / f"{name}0.dat"), vdd)
-    except (KeyError, ValueError) as error:
-        fail(f"{name}: {error}")
+    found = {}
+    for index, trim in enumerate(trims):
+        try:
+            found[trim] = start_times(read(Path(env["dir"]) / f"{name}{index}.dat"), vdd)
+        except (KeyError, ValueError) as error:
+            fail(f"{name if len(trims) == 1 else f'{name} at trim {trim}'}: {error}")
+    return found
 
 
 def start_times(data, vdd):
@@ -871,7 +1011,7 @@ def pump_edge_gain(env, cells, trim, load_f=0.0, name=None):
         "Vcharge out va 0",
         "Xlf vdd 0 va vb vi preset vpre lf",
         f".ic v(va)={vdd / 2} v(vb)={vdd / 2} v(vi)={vdd / 2}",
-        ".options method=trap",
+        ".options method=trap klu",
     ]
     if load_f > 0:
         lines += [f"Cload_a va 0 {load_f:.4e}", f"Cload_b vb 0 {load_f:.4e}"]
@@ -954,7 +1094,7 @@ def preset_sequence(env, cells, trim, wait_cycles, after_cycles=0, name="preset_
         text = " ".join(f"{when:.6e} {vdd * level}" for when, level in points)
         lines += [f"Vtap{bit} tap{bit}_src 0 pwl({text})", f"Rtap{bit} tap{bit}_src tap{bit} 1k"]
 
-    lines.append(".options method=trap")
+    lines.append(".options method=trap klu")
     probes = ["v(vi)", "v(va)", "v(vb)", "v(vpre)"]
     lines += control(name, probes, [([], f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")]) + [".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
