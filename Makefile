@@ -5,7 +5,7 @@ CORNER ?= tt
 
 PYTHON ?= python3
 
-.PHONY: setup loop noise test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence lock-sequence loop-settle blocks plots stage-ratio osc-crossings flow model-time
+.PHONY: setup loop noise test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence lock-sequence loop-settle blocks plots stage-ratio osc-crossings flow model-time power-up
 
 # python packages that the benches and tests import
 setup:
@@ -65,6 +65,11 @@ osc-crossings: setup
 # the preset sequence at the four crossings
 preset-crossings:
 	signoff sim $(CROSSINGS) preset_sequence --corner slow_cold,fast_hot,slow_low_passives,fast_high_passives
+
+# bias and fixed gates from en rising with the filter bypass, at ss and at slow and cold
+power-up:
+	signoff sim $(TARGETS) power_up --corner ss
+	signoff sim $(CROSSINGS) power_up --corner slow_cold
 
 # filter preset gates and ladder taps from operating points, at the corners and the crossings
 preset-gates:

@@ -5,10 +5,10 @@ current_design daltwin_logic
 # period stays a literal.
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 
-# The ring's fastest setting (band 0, both controls at 1.35 V) ran at 2.5416 GHz at ff in the
-# divider bench (signoff run of commit ecdf32e). Over the smallest ratio, 16, that is 6.2952 ns,
-# rounded down here toward the faster clock.
-create_clock -name fb_clk -period 6.29 [get_ports fb_clk]
+# The ring's fastest setting (band 0, both controls at 1.35 V) ran at 2.7208 GHz at ff in the
+# divider bench (signoff sim of divider at ff, commit a42d783). Over the smallest ratio, 16, that is
+# 5.8806 ns, rounded down here toward the faster clock.
+create_clock -name fb_clk -period 5.88 [get_ports fb_clk]
 
 set ref_period [get_property [get_clocks ref_clk] period]
 set fb_period [get_property [get_clocks fb_clk] period]
