@@ -5,7 +5,7 @@ CORNER ?= tt
 
 PYTHON ?= python3
 
-.PHONY: setup loop noise test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence lock-sequence loop-settle blocks plots stage-ratio osc-crossings flow model-time power-up
+.PHONY: setup loop noise test pytest signoff logic model preset-sequence preset-crossings preset-gates osc loop-after-fall preset-hold loop-full lock-convergence lock-sequence loop-settle blocks plots stage-ratio osc-crossings flow model-time power-up control-headroom
 
 # python packages that the benches and tests import
 setup:
@@ -70,6 +70,11 @@ preset-crossings:
 power-up:
 	signoff sim $(TARGETS) power_up --corner ss
 	signoff sim $(CROSSINGS) power_up --corner slow_cold
+
+# the control diode's headroom at ss and at slow and cold, both controls at 1.35 V
+control-headroom:
+	signoff sim $(TARGETS) control_headroom --corner ss
+	signoff sim $(CROSSINGS) control_headroom --corner slow_cold
 
 # filter preset gates and ladder taps from operating points, at the corners and the crossings
 preset-gates:
