@@ -1061,64 +1061,134 @@ ideal resistor over an xhigh_po leg of the same value reads sqrt(4 k T R / 2) af
 substitution and the square root of 2 less without it, on the generic cell and on a width cell, and
 another reads each resistor's own noise from ngspice's per-device output on a two-resistor divider.
 
-The figures below are from ``signoff sim signoff/daltwin.toml noise --corner ss`` on commit
-4ed9681 (schematic, ring with wire estimates).
+The first run of the bench, ``signoff sim signoff/daltwin.toml noise --corner ss`` on commit
+4ed9681, took the ring as it was then, whose starving gates followed pctl and nctl through a 10:1
+mirror and whose fixed current came through one filtered gate shared with the control path. The
+second is the same run on commit b844e29, with the control path rebuilt (next section). Both are
+on the schematic with wire estimates.
 
 .. list-table::
    :header-rows: 1
 
    * - Source (estimate)
-     - Dual-edge (ps)
-     - Fallback (ps)
+     - 4ed9681, dual / fallback (ps)
+     - b844e29, dual / fallback (ps)
      - Plan's budget (ps)
    * - Ring control and bias network
-     - 18.38
-     - 18.64
+     - 18.38 / 18.64
+     - 1.89 / 1.92
      - 4.0
    * - Ring stage devices
-     - 3.62
-     - 3.68
+     - 3.62 / 3.68
+     - 4.08 / 4.14
      - 2.5
    * - Pumps and pump bias
-     - 1.36
-     - 1.47
+     - 1.36 / 1.47
+     - 1.39 / 1.49
      - 2.0
    * - Filter resistors
-     - 0.74
-     - 0.75
+     - 0.74 / 0.75
+     - 0.78 / 0.80
      - 1.0
    * - Reference crystal
-     - 0.17
-     - 0.17
+     - 0.17 / 0.17
+     - 0.17 / 0.18
      - 1.0, with the next line
    * - Receiver, detectors and divider
-     - 0.32
-     - 0.41
+     - 0.32 / 0.41
+     - 0.33 / 0.43
      -
    * - Total (jitter_ps is the dual-edge total)
-     - 18.80
-     - 19.07
+     - 18.80 / 19.07
+     - 4.79 / 4.89
      - 5.4
 
-The devices that lead, each alone in dual-edge mode, are the nfet starving mirror's diode XMdn
-(12.18 ps), XMfix (7.00), XMvi_n (6.57), the fixed bias filter's XRf with its thermal noise
-restored (5.28), XMvi_s (4.73) and XMdp (4.70), all in the control and bias network, and then the
-stage's nfet starving device XMsn1 (3.21). The filter's RA and RB give 0.52 ps each. The network's
-noise referred to the controls reads 5854, 2154 and 649 nV/rtHz at 10 kHz, 100 kHz and 1 MHz, with
-253 uA/V from both controls to the mean starving current, and the total phase noise is -88.1 and
--85.9 dBc/Hz at 100 kHz and 1 MHz. So the row is missed on this ring, by the control path that is
-being rebuilt for noise (R6-1). The ISF's rms is 6.52 rad/pC (1.40 on the node's charge over the
-supply, 125.6 fF times 1.71 V) and its mean 0.032 rad/pC. The double kicks read 4.8% of the ISF's
-rms off twice the single kicks, the kicks of no charge 0.96% of the single kicks' rms delay, and
-the fit's residual is 4.6 fs. The detectors conduct together for 310 ps of each period. The run
-took 218 s of wall time and 278 s of CPU time (the ISF transient about 148 s of it), within the
-plan's 300 to 500 s. ``devices.csv`` and ``phase_noise.csv`` in the run folder hold every device
-and the spectra.
+On 4ed9681 the devices that led, each alone in dual-edge mode, were the nfet starving mirror's
+diode XMdn (12.18 ps), XMfix (7.00), XMvi_n (6.57), the fixed bias filter's XRf with its thermal
+noise restored (5.28), XMvi_s (4.73) and XMdp (4.70), all in the control and bias network. The
+network's noise referred to the controls read 5854, 2154 and 649 nV/rtHz at 10 kHz, 100 kHz and
+1 MHz, with 253 uA/V from both controls to the mean starving current, and the total phase noise
+-88.1 and -85.9 dBc/Hz at 100 kHz and 1 MHz.
+
+On b844e29 jitter_ps reads 4.789 ps, within the limit of 14 ps, the stretch of 10 ps and the plan's
+5.4 ps. The network's noise at the controls is 952.6, 143.2 and 59.1 nV/rtHz at 10 kHz, 100 kHz
+and 1 MHz, with 298.8 uA/V, and the total phase noise is -103.9 and -98.5 dBc/Hz at 100 kHz and
+1 MHz. The stage devices now lead: the fixed nfet starving device XMsn1 (3.30 ps, for the three
+stages), the control nfet starving device XMnc1 (1.33) and the fixed pfet starving device XMsp1
+(1.27), then the network's XMvi_n (1.31) and XMvi_d (1.12), the stage inverter's XMin1 (1.09) and
+XMip1 (0.90). The stage devices are over their sub-budget of 2.5 ps by the flicker noise of the
+starving devices at L = 0.3 um, while the network is well under its 4.0 ps, so the total stays
+inside the plan's. The filter's RA and RB give 0.55 ps each, the degeneration's XRvi_a and XRvi_b
+0.41 each, and the fixed bias filter's XRfn and XRfp 0.21 and 0.13. The ISF's rms is 7.58 rad/pC
+(1.73 on the node's charge over the supply, 133.2 fF times 1.71 V) and its mean 0.066 rad/pC; the
+double kicks read 2.1% of the ISF's rms off twice the single kicks, the kicks of no charge 0.77%,
+and the fit's residual is 2.9 fs. The detectors conduct together for 316 ps of each period. The run
+took 322 s of wall time and 335 s of CPU time beside other jobs, within the plan's 300 to 500 s.
+``devices.csv`` and ``phase_noise.csv`` in the run folder hold every device and the spectra.
 
 .. image:: phase_noise.png
 
-Phase noise by source in dual-edge mode from the same run, drawn by ``make plots``
-(``scripts/plot_noise.py``).
+Phase noise by source in dual-edge mode, drawn by ``make plots`` (``scripts/plot_noise.py``) from
+the run of the noise bench that the README cites.
+
+Ring control rebuilt for noise
+------------------------------
+
+The control path of commit e2538b5 fed every stage's starving gates from pctl and nctl through a
+10:1 mirror, and the fixed current reached the same gates, so the devices between the bias block
+and the gates were common to the three stages and the degenerated control stage gave too little
+gain to rise above them (R6-1 of the design review, 18.4 ps from the network alone above). The
+path was rebuilt on the plan's structure.
+
+- Each stage has two pairs of starving devices side by side. The fixed pair (XMsp 88/0.3 um,
+  XMsn 44/0.3 um) carries the fixed current and takes its gates, pfix and nfix, from the bias
+  block. The control pair (XMsc, lvt pfet 66/0.6 um, XMnc 21/0.6 um) carries the control current
+  and takes its gates from pctl and nctl.
+- The fixed path in the bias block is XMfix, five times nbias, into a pfet diode of the fixed
+  starving device's length (XMfd_p 8.8/0.3 um, a tenth of XMsp), whose copy at twice the current
+  feeds the nfet diode (XMfd_n 8.8/0.3 um, a fifth of XMsn). The nfet side carries twice the
+  current, because its mismatch against the pfet diode moves the duty of every stage at once.
+- Both fixed gates are filtered by about 5.1 MOhm of xhigh_po (w = 0.35 um, l = 700 um) into
+  about 20 pF of lvt MOS capacitance (24 devices of 10/10 um), a pole near 2 kHz at ss. The
+  capacitors are lvt so they stay in inversion at slow and cold.
+- The control branch's current is raised and its degeneration lowered: the inputs are lvt nfets
+  112/0.5 um over seven 0.69 um units of the pump's xhigh_po in parallel (17.0 kOhm at ss), so Kv
+  still follows the pump unit's resistor. The control diode XMvi_d (lvt pfet 22/0.6 um) is no
+  wider than headroom allows, and mirrors 3:1 into each stage's XMsc. Its copy XMvi_m at twice its
+  current feeds the nfet diode XMvi_n (16/0.6 um), which mirrors 1.3:1 into each XMnc.
+- The logic drives ``bypass`` through the first 512 of the 1024 power-up cycles. Minimum lvt nfet
+  switches across XRfp and XRfn let the filtered gates follow their diodes while the bias starts,
+  and the second half of the wait leaves the switches' charge to settle (R6-6).
+- The tap inverters doubled (XMtn lvt 1.4/0.15 um, XMtp lvt 3.6/0.35 um), which cut the duty's
+  spread under mismatch (Design failures).
+
+The control diode's headroom (R6-5) is read by ``make control-headroom``: an operating point of
+the bias block and the vco with both controls at 1.35 V, at ss (1.71 V, 125 C) and at slow and
+cold (ss, 1.71 V, -40 C), on commit 6f479f6. The input that sinks the control current into the
+diode keeps its drain 0.256 V above its source at ss and 0.172 V at slow and cold, against its
+model Vdsat of 0.081 and 0.045 V, margins of 0.175 and 0.128 V over the 0.1 V that R6-5 asks. The
+branch carries 45.1 and 31.3 uA. A wider diode lowers gm/I and the noise of the diode and its
+copies but takes this margin, which is least when cold.
+
+The fixed gates at the end of power-up are read by ``make power-up`` on commit b844e29: the bias
+block from en rising, the bypass high for the first 512 reference cycles as the logic drives it,
+and the three stages' fixed starving devices as the gates' load. The error against the settled
+gate is +0.024 mV on pfix and +0.027 mV on nfix at ss, and -0.011 and -0.081 mV at slow and cold,
+within the 0.3 mV (about 0.1% of frequency) that R6-6 allows. Without the bypass the error at ss
+reads about 573 mV (the same deck with the bypass held low, commit 410b94b). A bypass of standard
+threshold nfets left -54 mV at slow and cold, where the switch barely conducts near mid-rail, so the
+switches are lvt.
+
+The new path changes the ring's range, Kv and duty, which the CI run of commit «CI» reads
+(README, Results). ``osc`` prints Kv over the lower and upper half of the fine range and the upward
+reach from the mid tap on the gain band at both temperature ends; at ss they read «KVHALVES».
+
+One attempt to take the stage devices' flicker noise down failed. The fixed nfet starving device
+at L = 0.6 um (88/0.6 um, with XMfd_n at 17.6/0.6 um) brought jitter_ps to 4.095 ps, but ``osc`` at
+ss read band_overlap 3.03%, Kv 191 MHz/V and a supply pushing of 612 MHz/V, because the longer
+device needs more Vds to stay in saturation and the stage loses speed at the fast bands (a copy
+of the netlist run once by ``signoff sim`` of ``noise`` and ``osc`` at ss, not committed). The
+stage keeps L = 0.3 um, and the total stays inside the plan's budget.
 
 Control logic through the flow
 ------------------------------
@@ -1866,6 +1936,23 @@ Each line gives the failure, its cause and the fix.
   1.7 um: the duty bench then read 47.66 to 51.84, 47.81 to 52.10 and 47.67 to 51.84% at 3 sigma
   (``signoff sim`` of ``duty`` at each corner on the netlist of commit 1091d91). At 1.78 um ss read
   52.63%.
+- On the rebuilt control path the duty bench read 46.98% at 3 sigma at ss once, with a spread of
+  0.98% (one sigma) over 10 samples. A run of the tap devices' mismatch alone showed that the tap
+  inverters set most of it, so both tap devices doubled (nfet 1.4/0.15 um, pfet 3.6/0.35 um, lvt),
+  and the spread fell to 0.64, 0.75 and 0.58% at tt, ss and ff (``signoff sim`` of ``duty``, commit
+  410b94b). The tap fault's patch now narrows the doubled pfet.
+- The duty bench's window check compared the first and the last period of its window, and a
+  single slow period after a band change read as an unsettled ring. It now compares the mean
+  periods of the window's halves (``duty.window_frequency``, with a test).
+- On the rebuilt ring the noise bench's ISF run started the filtered fixed gates at a dc point
+  that the ring's own coupling then moved by tens of uV over the run, which the fit read as drift.
+  The kicks were also planned on the nominal period, and at seven cycles between kicks a ring 0.1%
+  off it leaves a sixth of the cycle without a kick. The fixed gates are now held by 1 uF through
+  the ISF run, the kicks are planned on the period that a run of the same deck reads up to the
+  first kick, and ``noise.largest_gap`` checks that the kicks' phases cover the cycle.
+- A bypass of standard threshold nfets across the fixed filter left -54 mV on nfix at slow and
+  cold at the end of power-up, because its gate drive near mid-rail barely turns it on there. lvt
+  switches of the same size leave under 0.1 mV.
 
 Recorded runs
 -------------

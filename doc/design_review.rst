@@ -574,3 +574,88 @@ its drawing, stay open here and are listed in ``signoff/pending``.
        the filter, the control degeneration and the ladder, 1.41 um in the core, 2.85 um for the
        xhigh part of the ring reference, 0.35 um in the ring's bias filter (``analog/`` at commit
        ecdf32e). The coefficient test runs the 0.69 um cell.
+
+Review of the ring true to silicon
+----------------------------------
+
+The landings that put the control logic through the flow and made the ring true to silicon over
+temperature (commits b1426a6 to e2538b5) were read again as a designer would: the ring and bias
+netlists, the card-coefficient header code, the flow's configuration and SDC, the pending list,
+``.ci/run`` and the README, with ``.ci/run`` rerun on a clean clone of e2538b5. R6-1 to R6-3 came
+from one reviewer who had no part in the design, and the decks behind R6-1 and R6-2 were rerun with
+the same figures. A second reading of the revised plan added R6-5 and R6-6, from a stand-in for the
+revised control path run at ss, and asked that R6-3's fix name its cuts in seconds. No limit was
+eased. The rows jitter and jitter_stretch read their figure from a bench of their own, ``noise``,
+at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R6-1
+     - blocker
+     - The jitter row had never been estimated. At ss, ``.noise`` of the bias block and the vco's
+       control section with a copy of stage 1's starving pfet gave 781, 223 and 98 pA/rtHz at
+       10 kHz, 100 kHz and 1 MHz on 712.7 uA, 0.40 uV/rtHz at the controls against 31 nV/rtHz for
+       the filter's resistor, because every stage's starving gates followed pctl and nctl through a
+       10:1 mirror. Shaped by the loop, that network alone integrated to 12 to 16 ps.
+     - The fixed current reaches the stages through starving devices of its own whose gates are
+       filtered near 2 kHz; the control current through a 3:1 mirror (1.3:1 on the nfet side) from
+       a branch of raised current and lowered degeneration; a noise budget by source.
+     - Closed on the schematic. ``noise`` at ss on commit b844e29: jitter_ps 4.789 ps in dual-edge
+       mode and 4.888 ps in fallback (limit 14, stretch 10, plan 5.4), against 18.80 ps on commit
+       4ed9681; the network 1.89 ps (18.38 before), the stage devices 4.08 ps, over their 2.5 ps
+       share (``noise_stage_budget``). The rows are rerun on the extracted ring with the drawing
+       (``layout``).
+   * - R6-2
+     - major
+     - ngspice's ``.noise`` gives res_xhigh_po no thermal noise, because its body is an expression
+       of its own voltage: an xhigh_po divider leg read as the ideal top resistor alone.
+     - Every noise deck puts each xhigh_po in as a plain resistor at its operating value with the
+       card's coefficient.
+     - Closed. ``tests/test_noise.py`` reads the divider of an ideal resistor over an xhigh_po leg
+       at sqrt(4 k T R / 2) with the substitution and the square root of 2 less without it, on the
+       generic and a width cell; the ``noise`` bench lists every resistor's share.
+   * - R6-3
+     - major
+     - CI's CPU budget could not carry the remaining work: the run of commit 825f204 took 2401 s
+       and 3.87 CPU hours, 465 s under 4 hours, with the noise estimate, the drawn ring's
+       configuration and layout fault and the extracted ring's slowdown still to come.
+     - The jitter has its own bench at ss; cuts from inside ``model`` and ``loop``, each named in
+       seconds; each bench's wall and CPU time in the design notes.
+     - «R63»
+   * - R6-4
+     - minor
+     - The README's plots came from the ring before its redesign, because matplotlib was not
+       installed on the machine of the run.
+     - The project's set-up installs matplotlib (``requirements.txt``), and every plot is redrawn
+       from the run that the README cites.
+     - Closed. ``make plots`` after the CI run of commit «CI» drew the tuning curves, the lock
+       transient and the phase noise by source.
+   * - R6-5
+     - major
+     - A control mirror of low gm/I clips at ss and 1.71 V: a stand-in with the diode at L = 1.2 um
+       left its node under the sinking device's Vdsat with both controls at 1.35 V, so Kv fell 1.6
+       times across the fine range and the upward reach from 9.9 to 3.2%.
+     - The control diode (lvt pfet 22/0.6 um) is no wider than the headroom allows: the input
+       that sinks into it keeps at least 0.1 V over its Vdsat at 1.71 V, ss, both temperature ends,
+       both controls at 1.35 V.
+     - Closed on the schematic. ``make control-headroom`` on commit 6f479f6: margins of 0.175 V at
+       ss and 0.128 V at slow and cold. ``osc`` prints Kv over the lower and upper halves of the
+       fine range and the upward reach: «KVHALVES».
+   * - R6-6
+     - major
+     - The slow fixed-path filter would leave about 79 mV (30 to 55% of the fixed current) after
+       the 1024-cycle power-up wait, and no signal drove a bypass.
+     - The logic drives ``bypass`` high for the first 512 of the 1024 power-up cycles on every
+       entry to power-up, through the sequencer, the loop top and the bias block, across both
+       filter resistors.
+     - Closed. The cocotb cases ``bypass_first_half_of_power_up`` and ``bypass_on_every_power_up``
+       in the logic bench; ``make power-up`` on commit b844e29: the fixed gates' error at the end of
+       power-up +0.024 and +0.027 mV at ss and -0.011 and -0.081 mV at slow and cold (limit
+       0.3 mV).
