@@ -43,15 +43,15 @@ COUNT_LAST = (1 << COUNT_BITS) - 1
 #   Icp Kv / N = EDGE_SHARE x PUMP_UNIT_A x KV_LOCK_SHARE x k x F_REF_HZ / (GAIN_CYCLES x TAP_SPAN_V)
 # whatever the ratio and the ring, and k follows from the loop gain that the bandwidth needs.
 BW_TARGET_HZ = 2.8e6
-# Icp Kv / N at which the sampled loop on the filter at tt (59.9 kOhm, 12.03 pF, 0.233 pF with
-# the ring's input) reaches 2.75 MHz in dual and 2.85 MHz in fallback, BW_TARGET_HZ between them
+# Icp Kv / N at which the sampled loop on the filter at tt (59.7 kOhm, 12.04 pF, 0.332 pF with
+# the ring's input) reaches 2.76 MHz in dual and 2.84 MHz in fallback, BW_TARGET_HZ between them
 # on a log scale
-LOOP_GAIN_A_HZ_PER_V = 207.1
-# pump_edge_gain of the model bench, 71.0, 75.6 and 68.2% at tt, ss and ff
-EDGE_SHARE = 0.716
+LOOP_GAIN_A_HZ_PER_V = 202.65
+# pump_edge_gain of the model bench, 77.4, 82.7 and 74.2% at tt, ss and ff
+EDGE_SHARE = 0.781
 # the unit is 0.2 vdd over the filter's own resistor type, so unit times R holds over process
 PUMP_UNIT_A = 1.30e-6
-# model bench at tt with the lvt ring taps: 0.974, 1.065 and 0.977 at N 16, 18 and 20
+# model bench at tt on the rebuilt control path: 1.006, 1.021 and 0.993 at N 16, 18 and 20
 KV_LOCK_SHARE = 1.00
 TAP_SPAN_V = 0.36
 TRIM_K = round(LOOP_GAIN_A_HZ_PER_V * GAIN_CYCLES * TAP_SPAN_V

@@ -1894,6 +1894,15 @@ Each line gives the failure, its cause and the fix.
   3.12 to 3.48 MHz at ss with the same counts, so the share is 1.00 and k is 1640. It lives once in
   ``daltwin/calibration.py`` and once as the default of ``trim_divider``, and a test reads the
   RTL's value against the Python one.
+- On the rebuilt control path the model bench read bw_swing 4.23 MHz at ss (limit 4), with bw_dual
+  3.35 to 3.51 and bw_fallback 3.47 to 3.64 MHz (``signoff sim`` of ``model`` at ss, commit
+  0f89f97). The control inputs, 112/0.5 um each, put 0.12 to 0.16 pF of the ring's input on va and
+  vb where the ring before put about 0.03 pF, so the loaded C2 rose from 0.233 to 0.332 pF at tt and
+  the pump's charge per edge into the filter from 71.0, 75.6 and 68.2% to 77.4, 82.7 and 74.2% at tt,
+  ss and ff (``model`` at tt, ss and ff on the same commit). k follows the same derivation on the new
+  figures: the loop gain that 2.8 MHz needs on the filter at tt with 0.332 pF (202.65 A Hz/V), the
+  mean edge share 0.781 and a Kv share at lock that stays 1.00 (1.006, 1.021 and 0.993 at N 16, 18
+  and 20 at tt), which gives k = 1472.
 - Pump B's mirrors take 0.16 to 0.33 us to start when dual rises, and its up side starts 45 to 67 ns
   before its down side (R4-8, ``pump_b_start_us``). The model keeps each side dead until its
   measured time. This leaves the lock time unchanged and adds up to 80 ps at ss to the phase

@@ -350,8 +350,9 @@ Findings that belong to the ring's redesign or its layout stay open here and are
        phase, while 69 to 76% of it reaches the filter. A part trimmed hot and cooled loses about a
        fifth of its loop gain, which would take it under 2 MHz.
      - k is derived from the loop gain that 2.8 MHz needs on the filter, the pump's measured charge
-       per edge into the filter (0.716 of its DC current), its 1.30 uA unit and the Kv share at
-       lock, and lives once in Python and once as the RTL parameter (k = 1640).
+       per edge into the filter, its 1.30 uA unit and the Kv share at lock, and lives once in
+       Python and once as the RTL parameter (k = 1640 at an edge share of 0.716; 1472 at 0.781
+       since the ring's control path was rebuilt, design notes, "Design failures").
      - ``model`` bw_dual and bw_fallback at tt, ss and ff in CI. A test reads the RTL's k against
        the Python one, and the logic bench checks the trim for every D. The model bench runs the
        band search and trim at -40 and 125 C and the loop on the other end's ring curves, both

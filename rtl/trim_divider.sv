@@ -1,6 +1,6 @@
 module trim_divider #(
   parameter int Width = 12,
-  parameter int K     = 1640
+  parameter int K     = 1472
 ) (
   input  logic               clk,
   input  logic               rst_n,

@@ -22,12 +22,12 @@ def test_count_known_answer():
 
 
 def test_gain_from_frequencies():
-    # 84 counts apart at N 20 gives round(1640 / 84) - 1 = 19
+    # 84 counts apart at N 20 gives round(1472 / 84) - 1 = 17
     found = blocks.gain_from_frequencies(0.953e9, 1.035e9, 20)
     assert found["count_low"] == 975
     assert found["count_high"] == 1059
     assert found["difference"] == 84
-    assert found["trim"] == calibration.trim_from_count(84) == 19
+    assert found["trim"] == calibration.trim_from_count(84) == 17
 
 
 def test_gain_with_swapped_taps_is_cal_fail():

@@ -20,24 +20,24 @@ from daltwin.calibration import (
 # trim arithmetic
 
 def test_trim_known_answers():
-    # D 92 is the loop budget's ring (k / D = 17.83), and half the count doubles the current
-    assert trim_from_count(92) == 17
-    assert trim_from_count(46) == 35
-    assert trim_from_count(184) == 8
+    # D 92 is the loop budget's ring (k / D = 16.0), and half the count doubles the current
+    assert trim_from_count(92) == 15
+    assert trim_from_count(46) == 31
+    assert trim_from_count(184) == 7
 
 
 def test_trim_range_ends():
-    # k / D = 63.08 at D 26 and 65.6 at D 25, so code 63 is never set; 0.5 at D 3280 rounds up
-    assert trim_from_count(26) == 62
-    assert trim_from_count(25) is None
-    assert trim_from_count(3280) == 0
-    assert trim_from_count(3281) is None
+    # k / D = 64.0 at D 23 and 66.9 at D 22; 0.5 at D 2944 rounds up
+    assert trim_from_count(23) == 63
+    assert trim_from_count(22) is None
+    assert trim_from_count(2944) == 0
+    assert trim_from_count(2945) is None
 
 
 def test_trim_constant_from_the_loop_equations():
     k = (calibration.LOOP_GAIN_A_HZ_PER_V * calibration.GAIN_CYCLES * calibration.TAP_SPAN_V
          / (calibration.EDGE_SHARE * calibration.PUMP_UNIT_A * calibration.KV_LOCK_SHARE * calibration.F_REF_HZ))
-    assert calibration.TRIM_K == round(k) == 1640
+    assert calibration.TRIM_K == round(k) == 1472
 
 
 def test_trim_rounds_half_up():

@@ -262,9 +262,9 @@ def test_kv_taken_at_settled_control(nominal):
 
 
 def test_trim_holds_bandwidth_over_ratio(nominal):
-    # D = 1024 x 250 MHz/V x 0.36 V / (N x 50 MHz), trim = round(1640 / D) - 1
+    # D = 1024 x 250 MHz/V x 0.36 V / (N x 50 MHz), trim = round(1472 / D) - 1
     widths = {}
-    for n, trim in ((16, 13), (18, 15), (20, 17)):
+    for n, trim in ((16, 12), (18, 13), (20, 15)):
         params, found, _ = trimmed(dataclasses.replace(nominal, n=n))
         assert found == trim
         assert params.icp_a == pytest.approx((1 + trim) * 1e-6)
@@ -277,8 +277,8 @@ def test_trim_holds_bandwidth_over_ratio(nominal):
 def test_trim_constant_centres_the_bandwidth():
     # the loop gain behind k, on the filter at tt with the ring's input, gives the target between
     # the two modes, and the trim arithmetic turns it into that loop gain at any ratio
-    filter_tt = dict(name="tt", mode="dual", f_ref_hz=cal.F_REF_HZ, r_ohm=59.906e3, c1_f=12.0333e-12,
-                     c2_f=0.2334e-12, kv_hz_per_v=250e6)
+    filter_tt = dict(name="tt", mode="dual", f_ref_hz=cal.F_REF_HZ, r_ohm=59.731e3, c1_f=12.0350e-12,
+                     c2_f=0.3316e-12, kv_hz_per_v=250e6)
     widths = {}
     for n in (16, 20):
         icp = cal.LOOP_GAIN_A_HZ_PER_V * n / 250e6

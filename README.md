@@ -64,7 +64,7 @@ or not built yet is listed in `signoff/pending`, which CI prints.
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 29, 0 | | | met |
 | Flow: routing violations, worst setup or hold slack at the slow and at the fast corner (flow_route, flow_slack_slow, flow_slack_fast) | 0, at least 0 ns, at least 0 ns | routed layout of the logic, `flow` | 0, 0.317, 0.137 | | | met |
 
-Other figures of the same run. The logic's trim, `round(1640 / D) - 1` from the transistor ring's
+Other figures of the same run. The logic's trim, `round(1472 / D) - 1` from the transistor ring's
 counts at the low and high taps, takes D of 83, 75 and 91 on the 1.0 GHz channel at tt, ss and ff
 (`model`), and the loop bench trims 19, 21 and 17. Across the three channels the loop's bandwidth
 spans 2.71 to 2.79, 2.93 to 3.07 and 2.57 to 2.61 MHz in dual-edge mode and 2.82 to 2.91, 3.07 to
@@ -141,7 +141,7 @@ then counts `fb_clk` over 128 reference cycles for each trial code of a binary s
 filter held at the mid tap, and counts the final code and its neighbour at the low and high taps. It
 keeps the band whose fine range holds the target with the larger margin on its short side. The gain
 measure counts at the low and high taps over 1024 cycles each, and the difference D sets the pump
-trim, `trim = round(1640 / D) - 1`, where k = 1640 follows from the loop gain that 2.8 MHz needs,
+trim, `trim = round(1472 / D) - 1`, where k = 1472 follows from the loop gain that 2.8 MHz needs,
 the pump's measured charge per edge into the filter and Kv at lock against the gain measure's chord
 (`daltwin/calibration.py`). Counting starts 8 cycles after every band or tap change. Acquire returns
 the tap to mid, waits 96 cycles for C1 to settle through the preset path, and releases the filter in
