@@ -857,6 +857,34 @@ Kv on the band nearest 1.0 GHz spans 183.7 to 310.3 MHz/V over the crossings and
 1.21 times between -40 and 125 C (ff, 1.71 V, resistors high and capacitors low). The overlap is
 least at ss when cold.
 
+The same target on commit a42d783, with the control path rebuilt for noise (below), again holds
+every oscillator row at all 32 crossings. It took 67 minutes of wall time on two workers beside
+other jobs and 14710 s of CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Least margin over the crossings
+     - Where
+   * - temperature_hold
+     - 5.162%
+     - ss, 1.89 V, resistors and capacitors high, -40 C
+   * - band_overlap
+     - 4.809%
+     - ss, 1.89 V, resistors and capacitors high, -40 C
+   * - range_low
+     - 0.7428 GHz
+     - ff, 1.89 V, resistors and capacitors low, -40 C
+   * - range_high
+     - 1.5679 GHz
+     - ss, 1.71 V, resistors and capacitors high, 125 C
+
+Kv on the band nearest 1.0 GHz now spans 203.1 to 382.3 MHz/V over the crossings. It is highest at
+ff with the resistors high (the cause was not run down), and it moves by up to 1.30 times between -40 and 125 C there (ff,
+1.89 V, resistors and capacitors high: 293.2 and 382.3 MHz/V). The model bench's bw_swing runs at
+tt, ss and ff only, so the loop at these crossings is not run (``kv_plan``).
+
 The fixed current still follows the supply through the ladder's 0.2 vdd, so the pushing is larger
 than Kv, most at ss where the ring runs nearest its current limit. A reference of its own that
 ignores the supply (a threshold or bandgap voltage over the sum) would move the fixed current with

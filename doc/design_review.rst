@@ -522,7 +522,10 @@ its drawing, stay open here and are listed in ``signoff/pending``.
        and the corner temperature at -40 and 125 C, with the card's coefficient: every one holds.
        The least margins are temperature_hold 2.12% (ss, 1.71 V, low passives), band_overlap 3.20%
        (ss, 1.89 V, high passives, -40 C), range_low 0.777 GHz (ff, 1.89 V, low passives, 125 C)
-       and range_high 1.507 GHz (ss, 1.71 V, high passives, 125 C).
+       and range_high 1.507 GHz (ss, 1.71 V, high passives, 125 C). On commit a42d783, with the
+       control path rebuilt for noise, every crossing holds again: temperature_hold 5.16% and
+       band_overlap 4.81% (ss, 1.89 V, high passives, -40 C), range_low 0.743 GHz (ff, 1.89 V,
+       low passives, -40 C), range_high 1.568 GHz (ss, 1.71 V, high passives, 125 C).
    * - R5-4
      - minor
      - The ring's fixed current follows the supply through the ladder's 0.2 vdd, about 290 MHz/V
