@@ -25,8 +25,9 @@ CK_WIRE = "5f"
 SOURCE_RESISTANCE = "1k"
 MEASURED_PERIODS = 3
 START_PERIODS = 1
-# the count needs five fb rises, and the fifth comes at 90 ns at ratios 18 and 20 at every corner
-COUNT_PERIODS = START_PERIODS + MEASURED_PERIODS + 0.8
+# the count needs one fb rise more than it measures periods, and the fifth comes at 90 ns at
+# ratios 18 and 20 at every corner
+COUNT_TAIL = 0.8
 
 # fastest ring setting, band 0 with both controls at the top of their range
 FAST_BAND = 0
@@ -186,10 +187,10 @@ def analyse(time, ck, fb, fb_b, vdd, ratio, periods=MEASURED_PERIODS, skip=START
     }
 
 
-def judge(time, ck, fb, fb_b, vdd, ratio, skip=START_PERIODS):
+def judge(time, ck, fb, fb_b, vdd, ratio, skip=START_PERIODS, periods=MEASURED_PERIODS):
     """Counts of one ratio; a divider that miscounts or stops is reported, not raised."""
     try:
-        found = analyse(time, ck, fb, fb_b, vdd, ratio, skip=skip)
+        found = analyse(time, ck, fb, fb_b, vdd, ratio, periods=periods, skip=skip)
     except RuntimeError as error:
         return {"wrong": True, "reason": str(error), "cycles": None, "high": None, "skew_ps": None}
     wrong = any(count != ratio for count in found["cycles_each"]) or \
@@ -310,8 +311,9 @@ def fastest_run(env, cells, f_probe):
     return found, float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
-def check_divider(header, netlist, workdir, vdd, fastest=True, duty=0.5):
-    """Counts at 1.0 GHz (and at the ring's fastest setting), and good against the reference edge."""
+def check_divider(header, netlist, workdir, vdd, fastest=True, duty=0.5, periods=MEASURED_PERIODS):
+    """Counts at 1.0 GHz over periods fb periods (and at the ring's fastest setting), and good against
+    the reference edge."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):
@@ -323,7 +325,7 @@ def check_divider(header, netlist, workdir, vdd, fastest=True, duty=0.5):
     # counts at 1.0 GHz, every ratio side by side from its held state
     instances = [(f"r{ratio}", ratio) for ratio in RATIO_PINS]
     initial = [line for name, ratio in instances for line in held_state(states[ratio], name)]
-    stop_ns = COUNT_PERIODS * 20
+    stop_ns = (START_PERIODS + periods + COUNT_TAIL) * 20
     deck = workdir / "divider_check.sp"
     write_deck(deck, header, netlist, 1.0, instances, stop_ns, "divider_check.dat", initial=initial)
     run_ngspice(deck, workdir)
@@ -334,7 +336,7 @@ def check_divider(header, netlist, workdir, vdd, fastest=True, duty=0.5):
             waves = [data[f"v({node}_{name})"] for node in ("ck", "fb", "fb_b")]
         except KeyError as missing:
             raise RuntimeError(f"ratio {ratio}: {missing} is not in the simulation output") from None
-        counts[ratio] = judge(data["time"], *waves, vdd, ratio)
+        counts[ratio] = judge(data["time"], *waves, vdd, ratio, periods=periods)
 
     # good, from the ratio-16 divider's own fb rises
     fb_rise = crossings(data["time"], data[f"v(fb_r{GOOD_RATIO})"], vdd / 2, "rise")

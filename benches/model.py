@@ -52,6 +52,9 @@ CURVE_POINTS = ("mid", "low", "bottom", "high", "top")
 PUMP_START_RUN = 1.0e-6
 # the mismatch samples are read at mid-rail only, where 10 mV steps of the output ramp suffice
 MISMATCH_STEP = 20e-9
+# the divider repeats every fb period once started, so two periods give its counts, delay and
+# skew as three did
+DIVIDER_PERIODS = 2
 # band and trim are set once, at start-up, so a part calibrated at one end of the temperature
 # range keeps them at the other
 ENDS = {"cold": -40.0, "hot": 125.0}
@@ -144,7 +147,7 @@ def divider_delays(workdir, vdd):
         name = f"r{ratio}"
         try:
             found = analyse(data["time"], data[f"v(ck_{name})"], data[f"v(fb_{name})"], data[f"v(fb_b_{name})"],
-                            vdd, ratio)
+                            vdd, ratio, periods=DIVIDER_PERIODS)
         except (KeyError, RuntimeError) as error:
             fail(f"divider delay at ratio {ratio}: {error}")
         delays[ratio] = delay_from_edges(found["ck_rise"], found["fb_rise"])
@@ -462,7 +465,7 @@ def main():
     divider_dir = env["dir"] / "divider"
     divider_dir.mkdir(exist_ok=True)
     divider = pool.submit(check_divider, env["header"], cells, divider_dir, vdd, fastest=False,
-                          duty=env.get("duty", 0.5))
+                          duty=env.get("duty", 0.5), periods=DIVIDER_PERIODS)
     filter_job = pool.submit(blocks.filter_values, env, cells)
 
     # band search and trim at each end of the temperature range that the corner is not at,

@@ -58,6 +58,21 @@ def test_divider_without_enough_periods_fails():
         divider_check.analyse(time[short], ck[short], fb[short], fb_b[short], VDD, 20)
 
 
+def test_divider_over_two_periods_sees_a_short_second_period():
+    period = 1e-9
+    time = np.arange(0, 70e-9, 1e-12)
+    ck = square(time, np.arange(0.25, 70) * period, np.arange(0.75, 70) * period)
+    starts = np.array([0.3, 20.3, 40.3, 59.3]) * period
+    fb = square(time, starts, starts + 10 * period)
+    fb_b = VDD - square(time, starts, starts + 10 * period)
+    found = divider_check.judge(time, ck, fb, fb_b, VDD, 20, periods=2)
+    assert found["wrong"]
+    assert found["cycles"] == 19
+    assert divider_check.judge(time, ck, fb, fb_b, VDD, 20, periods=1)["cycles"] == 20
+    with pytest.raises(RuntimeError):
+        divider_check.analyse(time, ck, fb, fb_b, VDD, 20, periods=3)
+
+
 def test_divider_with_fb_b_stuck_fails():
     time, ck, fb, _ = divider_waves(20, 10, 0.0)
     with pytest.raises(RuntimeError):
