@@ -23,6 +23,10 @@ F_REF = calibration.F_REF_HZ
 TAPS = {"mid": calibration.TAP_MID, "low": calibration.TAP_LOW, "high": calibration.TAP_HIGH}
 RING_STEP = 20e-12
 PROBE_SETTLE = 10e-9
+# a probe that follows a step of band alone, its controls held, is within 70 ppm of its value
+# after three times as long. a start from the operating point or a step of the controls still
+# moves by 100 to 700 ppm after 5 ns, and so does a step that opens bit 4's bank at tt
+BAND_SETTLE = 8e-9
 PROBE_MEASURE = 10e-9
 SLOW_PROBE = 2.5
 CURVE_SETTLE = 24e-9
@@ -302,22 +306,23 @@ def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE,
     settings = [tuple(setting) for setting in settings]
     if not settings:
         return []
-    segment = PROBE_SETTLE + measure_time
+    ends = np.cumsum(probe_segments(settings, measure_time))
+    starts = np.concatenate([[0.0], ends[:-1]])
     edge = 100e-12
     lines = ring_lines(env, cells, "ring probe", f"{vdd / 2}", settings[0][0], ratio)
     waves = {"vva": [(0.0, vdd / 2)], "vvb": [(0.0, vdd / 2)]}
     waves.update({f"vband{bit}": [(0.0, vdd if (settings[0][0] >> bit) & 1 else 0.0)] for bit in range(5)})
-    for index, (band, va, vb) in enumerate(settings):
+    for start, (band, va, vb) in zip(starts, settings):
         levels = {"vva": va, "vvb": vb}
         levels.update({f"vband{bit}": vdd if (band >> bit) & 1 else 0.0 for bit in range(5)})
         for source, level in levels.items():
-            waves[source] += [(index * segment + edge / 2, waves[source][-1][1]), (index * segment + edge, level)]
+            waves[source] += [(start + edge / 2, waves[source][-1][1]), (start + edge, level)]
     for source, points in waves.items():
         text = " ".join(f"{when:.6e} {level:.6f}" for when, level in points[1:])
         lines = [line if not line.startswith(f"{source[0].upper()}{source[1:]} ") else
                  f"{source[0].upper()}{source[1:]} {source[1:]}_src 0 pwl(0 {points[0][1]:.6f} {text})"
                  for line in lines]
-    analysis = transient(RING_STEP, len(settings) * segment)
+    analysis = transient(RING_STEP, ends[-1])
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines + control(name, ["v(ck_out)"], [([], analysis)]) + [".end"]) + "\n")
     if session is None:
@@ -325,7 +330,7 @@ def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE,
     else:
         session.run(lines, ["v(ck_out)"], analysis, f"{name}0.dat")
     data = read(Path(env["dir"]) / f"{name}0.dat")
-    found = probe_frequencies(data, vdd, len(settings), segment, measure_time)
+    found = probe_frequencies(data, vdd, ends, measure_time)
 
     # the slowest bands at ss need a longer look
     slow = [index for index, value in enumerate(found) if value is None]
@@ -339,13 +344,24 @@ def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE,
     return found
 
 
-def probe_frequencies(data, vdd, count, segment, measure_time):
-    """Frequency over the last measure_time of each segment, None where too few edges or unsettled."""
+def probe_segments(settings, measure_time):
+    """Length of each probe's segment: a step of band alone settles in BAND_SETTLE, the first
+    probe and a step of the controls in PROBE_SETTLE."""
+    lengths = []
+    for index, (_, va, vb) in enumerate(settings):
+        held = index > 0 and (va, vb) == tuple(settings[index - 1][1:])
+        lengths.append((BAND_SETTLE if held else PROBE_SETTLE) + measure_time)
+    return lengths
+
+
+def probe_frequencies(data, vdd, ends, measure_time):
+    """Frequency over the last measure_time before each segment's end, None where too few edges or
+    unsettled."""
     edges = measure.crossings(data["time"], data["v(ck_out)"], vdd / 2, "rise")
     found = []
-    for index in range(count):
+    for stop in ends:
         try:
-            found.append(settled_frequency(edges, (index + 1) * segment, measure_time))
+            found.append(settled_frequency(edges, stop, measure_time))
         except ValueError:
             found.append(None)
     return found
