@@ -488,9 +488,145 @@ dropped:
   divider at 125 C, but lands in another latch state with some nodes at mid-rail.
 
 The ring curves of one temperature could share a session too (some 50 s over CI's runs), but they
-would no longer run side by side, which lengthens the model bench and its fault copy. The model
-bench's divider check could count over two periods for its delay and skew (7 to 11 s a run), which
-needs a period count in ``benches/divider_check.py``.
+would no longer run side by side, which lengthens the model bench and its fault copy. The divider
+check's shorter count came in the second round.
+
+Second round of cuts
+^^^^^^^^^^^^^^^^^^^^
+
+The second round lets a figure move within its accuracy, when a longer run shows the cut version
+as close to the settled value as the row needs. The accuracy taken is 0.01% of ring frequency (a
+gain-measure count step is 0.1%), 0.1 ps of phase, and 0.1 dB, 0.01 MHz and 0.1 deg in the model
+rows. Commits 3ca1b24 and de1f2b6 cut about 130 s of CPU over CI's runs. With the first round's 287 s
+that makes about 420 s, far short of the 2500 s of R6-3. What was measured and why nothing larger
+was found follows the table.
+
+.. list-table:: Second-round cuts (schematic)
+   :header-rows: 1
+
+   * - Cut
+     - Bench
+     - CPU before / after (s), corner and how measured
+     - Runs in CI
+     - Saved in CI (s)
+   * - The divider check counts, times and skews over two fb periods in place of three, so its
+       count deck stops at 76 ns in place of 96 ns (3ca1b24)
+     - ``model``
+     - 31.1 / 23.4 at ss, the count deck of commit a42d783 run alone in ngspice at each length, the
+       lower of two runs each
+     - 6
+     - 46
+   * - A ring probe that follows a step of band alone, its controls held, settles 8 ns in place of
+       10 ns before its 10 ns measure. The first probe of a deck and a step of the controls keep
+       10 ns (de1f2b6)
+     - ``model``, ``loop``
+     - 100.1 / 89.6 for the band search at ss (125 C), the lower of two runs each in turn with a spread of 5 and 10 s, so the saving is taken from the simulated ring time, 420 / 398 ns (4.4 to 5.5% over the searches at ss, ss at -40 C, ff and tt) of about 110 s a search
+     - 14 band searches, 3 nearest-band searches
+     - about 80
+   * - Together
+     -
+     -
+     -
+     - about 130
+
+The divider repeats every fb period once started. In the count decks above its counts, its high
+phases and its skew read the same over two periods as over three, and its delays moved by 4 fs at
+most (544.078 against 544.082 ps at ratio 16), under the 0.1 ps that they are printed to.
+
+The band search's probes were compared with the same search run with three times the settling
+after each step of band. The table gives the largest difference of any probe of the search from
+that longer run, in ppm of frequency (ss, ss at -40 C, ff and tt, each corner's own temperature
+unless named; band search of the model bench, harness outside the tree on commit de1f2b6 with the
+settling set per run). In every run the bands, the counts at both taps and the trims were the
+same.
+
+.. list-table:: Band search probes against three times the settling after a step of band
+   :header-rows: 1
+
+   * - Corner
+     - 5 ns against 15 ns
+     - 10 ns (before) against 15 ns
+     - 8 ns against 24 ns
+     - 10 ns (before) against 24 ns
+   * - ss, 125 C
+     - 38
+     - 22
+     - not run
+     - not run
+   * - ss, -40 C
+     - 29
+     - 37
+     - not run
+     - not run
+   * - ff, -40 C
+     - 66
+     - 54
+     - not run
+     - not run
+   * - tt, 27 C
+     - 202
+     - 24
+     - 63
+     - 39
+
+At tt the 5 ns settle read 119 to 202 ppm low after steps that switch bit 4's bank off (18 to 10,
+17 to 11 and 18 to 14), so 8 ns was taken. It was run at tt only. At the other three 5 ns already
+holds within 66 ppm. ``signoff sim`` of ``model`` at ss on de1f2b6 against the same run on a42d783
+gives the same bands, counts, trims, block figures, divider delays and skews and phase margins. The
+ring curves take their taps from the probes and moved the rows within their accuracy:
+``bw_dual_mhz`` 3.5045 against 3.5052, ``bw_fallback_mhz`` 3.6360 against 3.6367, the
+``bw_swing`` cases by up to 0.0030 MHz (3.0495 against 3.0465 MHz, fallback at ratio 20 from hot to
+cold, and ``bw_swing_mhz`` 4.2296 in both), Kv by up to 0.04 MHz/V, ``switch_excursion_ps`` 116.85
+against 116.87 and ``spur_0g9_dbc`` -52.87 against -52.86. The whole bench took 512.1 s of CPU
+against 510.3 s, each a single run beside other jobs (one-minute load 6 to 11), so the cuts, some
+3% of the bench, are lost in the spread of whole runs. The loop's nearest band at ss, tt and ff
+chose the same bands (7, 12 and 20) with the shorter settling, its probes within 33 ppm of before,
+and the loop takes no other figure from those probes.
+
+The first probe of each tap deck starts from the operating point at the mid tap and steps its
+controls at once, so it settles slowest of all. At ss it read 680 ppm (band 10, low tap) and 202
+ppm (band 10, high tap) from the same probe with 30 ns of settling, near the 0.1% of a count step.
+Band 10 was not kept at ss, so no trim moved, but the band choice weighs its counts. The curve
+points are not settled to 0.01% either (below). Neither was changed here, since both cost time.
+
+These were measured and dropped in the second round:
+
+- A probe's first setting runs from the operating point. Between 5 and 10 ns of settling it moves
+  by 110 to 160 ppm (bands 4 to 16 at the mid tap, ss), and between 10 and 30 ns by 5 to 33 ppm, so
+  the first probe of a deck keeps 10 ns.
+- A running transient for each session (``stop``, ``alter`` and ``resume`` in pipe mode, which
+  ngspice 45 does) would spare each probe deck's operating point and start. The operating point
+  takes about 50 Newton iterations against about 4300 for 20 ns of probe (ss), and a probe's cost is
+  set by its simulated time at 4.2 iterations a 20 ps step, so only the shorter settling after a
+  step of band pays, and that is the cut above.
+- The ring curves at their present times read the 0.45 V and 1.35 V points 260 and -220 ppm from a
+  run with three times the settling (bands 10 and 11 at ss), at 0.85 times the settling 500 to 640
+  ppm, and at 0.7 times 1210 to 1300 ppm on band 11, while band 10 failed its settled check at
+  1.35 V. So the curve times stay.
+- Frequency falling with the band code decides no step of the binary search before its probe.
+  Replayed on the probes of the searches at ss, ss at -40 C, ff and tt, round by round with every
+  probe of the earlier rounds known, it spares none of the 8 to 11 mid-tap probes.
+- A tighter tolerance, ``reltol=1e-4``, read the probes of a tap deck 100 to 250 ppm higher than
+  the default 1e-3 in 1.6 times the iterations, and a looser one (2e-3 and 3e-3) saved 4 and 5% of
+  the iterations, so the default stays.
+- A lock-sequence deck of the loop spends about 15 s before its transient, in the netlist (about
+  12 s, mostly subcircuit expansion) and in the operating point that holds the carried state of
+  441 nodes. From the segments' CPU at ss, a segment costs about 15 s plus 0.5 s a simulated
+  nanosecond, so the three or four segments of each duty's run and the two shared ones carry about
+  400 s over CI's runs. ngspice cannot set node voltages in a running session, and ``uic`` from the
+  carried state did not converge (505 iterations at the last point of a 40 ps trial), so each
+  segment stays a deck of its own.
+- The pump mismatch deck spends 1031 Newton iterations in dynamic gmin stepping for its operating
+  point against 739 in its transient, and 19.5 s in subcircuit expansion (loop at ss). A
+  ``.nodeset`` from the nominal pump deck at the same trim could spare most of the operating point
+  (some 10 s a run, 9 runs), which is not built.
+- The trim-weight fault changes the pump alone, so its copy of the model bench runs the band
+  searches, ring curves, divider check and filter of the fault-free runs again. Benches share no
+  results, so they stay.
+
+The loop at ss, duty 50.5%, on a42d783 took 748.5 s of CPU beside the runs above (one-minute load 7
+to 11): the settling run 252.9 s, the lock sequence 342.9 s (start 29.8, free run 38.4, trial 63.6,
+check 90.6 and lock run 120.6 s) and the block runs with the rest 152.7 s.
 
 Ring over temperature
 ---------------------
