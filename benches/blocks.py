@@ -762,14 +762,47 @@ def pump_curves(env, cells, trim, samples=1, seed=1, fallback=False, mismatch=Fa
     return pump_curve_runs(env, cells, [(trim, fallback)], samples, seed, mismatch, name, step)[0]
 
 
-def pump_curve_runs(env, cells, cases, samples=1, seed=1, mismatch=False, name="pump_curves", step=PUMP_STEP):
+def pump_curve_runs(env, cells, cases, samples=1, seed=1, mismatch=False, name="pump_curves", step=PUMP_STEP,
+                    state=None):
     """pump_curves at each (trim, fallback) of cases, one run after another in one ngspice session.
 
     Each run finds its own operating point after the pins are altered, so it reads the same as a
-    deck of its own, and the netlist is read and expanded once.
+    deck of its own, and the netlist is read and expanded once. state (pump_state of one nominal
+    sample) is a .nodeset for every sample.
     """
     vdd = env["vdd"]
     trim, fallback = cases[0]
+    lines = pump_deck(env, cells, trim, fallback, samples, seed, mismatch)
+    if state:
+        lines += pump_nodesets(state, samples)
+    lines.append(".options method=trap klu")
+    probes = ["v(vout)"] + [f"i(v{pump}_s{index})" for index in range(samples) for pump in "ab"]
+    settle, ramp, hold = PUMP_RAMP
+    up_end = settle + ramp
+    down_start = up_end + hold
+    analysis = transient(step, down_start + ramp)
+    runs = [([], analysis)]
+    for trim, fallback in cases[1:]:
+        dual = 0.0 if fallback else vdd
+        runs.append((alters("t", 6, trim, vdd) + [f"alter vx2b_a dc={dual}", f"alter ven_b dc={dual}"], analysis))
+    lines += control(name, probes, runs) + [".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    found = []
+    for index, (trim, fallback) in enumerate(cases):
+        try:
+            found.append(pump_tables(read(Path(env["dir"]) / f"{name}{index}.dat"), samples, (settle, up_end),
+                                     (down_start, down_start + ramp)))
+        except ValueError as error:
+            where = name if len(cases) == 1 else f"{name} at trim {trim}{' in fallback' if fallback else ''}"
+            fail(f"{where}: {error}")
+    return found
+
+
+def pump_deck(env, cells, trim, fallback, samples, seed, mismatch):
+    """Circuit lines of the pump curve deck, without options or control."""
+    vdd = env["vdd"]
     low, high, _ = PUMP_VOLTS
     lines = [f"pump currents, trim {trim}"]
     if mismatch:
@@ -798,26 +831,53 @@ def pump_curve_runs(env, cells, cases, samples=1, seed=1, mismatch=False, name="
     lines += sources("t", 6, trim, vdd)
     for index in range(samples):
         lines += pump_lines(index)
-    lines.append(".options method=trap klu")
-    probes = ["v(vout)"] + [f"i(v{pump}_s{index})" for index in range(samples) for pump in "ab"]
-    analysis = transient(step, down_start + ramp)
-    runs = [([], analysis)]
-    for trim, fallback in cases[1:]:
-        dual = 0.0 if fallback else vdd
-        runs.append((alters("t", 6, trim, vdd) + [f"alter vx2b_a dc={dual}", f"alter ven_b dc={dual}"], analysis))
-    lines += control(name, probes, runs) + [".end"]
+    return lines
+
+
+def pump_state(env, cells, trim, name):
+    """Node voltages of one nominal pump pair and its bias at the curve deck's start, dual mode."""
+    lines = pump_deck(env, cells, trim, False, 1, 1, False)
+    lines += [".options method=trap klu", ".control", "op", "print all", "quit", ".endc", ".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck)
-    found = []
-    for index, (trim, fallback) in enumerate(cases):
+    try:
+        return read_pump_state(run_ngspice(deck))
+    except ValueError as error:
+        fail(f"{name}: {error}")
+
+
+def read_pump_state(log):
+    """Printed node voltages of sample 0 and its shared pins; held and source nodes are left out."""
+    state = {}
+    for node, value in re.findall(r"^(\S+) = (\S+)\s*$", log, re.M):
+        if "#" in node or "(" in node or node.endswith("_src") or node in ("vdd", "vout"):
+            continue
         try:
-            found.append(pump_tables(read(Path(env["dir"]) / f"{name}{index}.dat"), samples, (settle, up_end),
-                                     (down_start, down_start + ramp)))
-        except ValueError as error:
-            where = name if len(cases) == 1 else f"{name} at trim {trim}{' in fallback' if fallback else ''}"
-            fail(f"{where}: {error}")
-    return found
+            volts = float(value)
+        except ValueError:
+            raise ValueError(f"the operating point prints {node} = {value}") from None
+        if not math.isfinite(volts):
+            raise ValueError(f"the operating point prints {node} = {value}")
+        state[node] = volts
+    if not any(node.startswith("xbias_s0.") for node in state) or "icp_s0" not in state:
+        raise ValueError("the operating point printed no state for sample 0")
+    return state
+
+
+def pump_nodesets(state, samples):
+    """.nodeset lines that start every sample from sample 0's state.
+
+    vout is held by its source, and under KLU a .nodeset on a node without a diagonal entry stops
+    the run, so it is left out.
+    """
+    pattern = re.compile(r"_s0(?=\.|$)")
+    lines = []
+    for node, volts in sorted(state.items()):
+        if node == "vout":
+            continue
+        names = [pattern.sub(f"_s{index}", node) for index in range(samples)] if pattern.search(node) else [node]
+        lines += [f".nodeset v({name})={volts:.9g}" for name in names]
+    return lines
 
 
 def pump_tables(data, samples, up_span, down_span):
@@ -882,7 +942,11 @@ def pump_mismatch(env, cells, trim, samples=10, seed=1, name=None, step=PUMP_STE
 
     The loop applies it as pump A up by half and pump B down by half.
     """
-    volts, curves = pump_curves(env, cells, trim, samples, seed, mismatch=True, name=name, step=step)
+    # the samples' operating point needs some thousand iterations of gmin stepping from scratch, and
+    # a handful from one nominal sample's state
+    name = name or f"pump_dual_t{trim}_mm"
+    state = pump_state(env, cells, trim, f"{name}_state")
+    volts, curves = pump_curve_runs(env, cells, [(trim, False)], samples, seed, True, name, step, state)[0]
     shares = net_mismatch(volts, curves, env["vdd"] / 2)
     return {"three_sigma": three_sigma(shares), "samples": shares, "volts": volts, "curves": curves}
 

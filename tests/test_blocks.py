@@ -688,3 +688,26 @@ def test_ring_table_gives_each_worker_and_ratio_its_session(monkeypatch, tmp_pat
     used.clear()
     blocks.RingTable({"dir": tmp_path}, None, dict(TAPS)).fetch([(7, 0.9, 0.9)])
     assert used[0][2] is None
+
+
+def test_pump_nodesets_copy_sample_zero_to_every_sample():
+    state = {"pfix_s0": 0.61, "xbias_s0.core_n": 0.79, "xcp_a_s0.tail": 0.2, "up": 1.71, "vout": 0.35}
+    lines = blocks.pump_nodesets(state, 3)
+    assert ".nodeset v(xbias_s2.core_n)=0.79" in lines
+    assert ".nodeset v(xcp_a_s1.tail)=0.2" in lines
+    assert ".nodeset v(pfix_s0)=0.61" in lines and ".nodeset v(pfix_s2)=0.61" in lines
+    assert lines.count(".nodeset v(up)=1.71") == 1
+    assert not any("vout" in line for line in lines)
+    assert len(lines) == 10
+
+
+def test_read_pump_state_known_answer_and_failures():
+    log = "xbias_s0.core_n = 7.894190e-01\nicp_s0 = 5.718050e-01\nup_src = 1.71\nvout = 0.35\nxcp_a_s0#int = 3\n"
+    state = blocks.read_pump_state(log)
+    assert state == {"xbias_s0.core_n": pytest.approx(0.789419), "icp_s0": pytest.approx(0.571805)}
+    with pytest.raises(ValueError):
+        blocks.read_pump_state(log.replace("5.718050e-01", "nan"))
+    with pytest.raises(ValueError):
+        blocks.read_pump_state(log.replace("7.894190e-01", "7.89x"))
+    with pytest.raises(ValueError):
+        blocks.read_pump_state("up = 1.71\n")
