@@ -497,8 +497,8 @@ Second round of cuts
 The second round lets a figure move within its accuracy, when a longer run shows the cut version
 as close to the settled value as the row needs. The accuracy taken is 0.01% of ring frequency (a
 gain-measure count step is 0.1%), 0.1 ps of phase, and 0.1 dB, 0.01 MHz and 0.1 deg in the model
-rows. Commits 3ca1b24 and de1f2b6 cut about 130 s of CPU over CI's runs. With the first round's 287 s
-that makes about 420 s, far short of the 2500 s of R6-3. What was measured and why nothing larger
+rows. Commits 3ca1b24, de1f2b6 and 59452db cut about 180 s of CPU over CI's runs. With the first
+round's 287 s that makes about 470 s, far short of the 2500 s of R6-3. What was measured and why nothing larger
 was found follows the table.
 
 .. list-table:: Second-round cuts (schematic)
@@ -523,11 +523,19 @@ was found follows the table.
      - 100.1 / 89.6 for the band search at ss (125 C), the lower of two runs each in turn with a spread of 5 and 10 s, so the saving is taken from the simulated ring time, 420 / 398 ns (4.4 to 5.5% over the searches at ss, ss at -40 C, ff and tt) of about 110 s a search
      - 14 band searches, 3 nearest-band searches
      - about 80
+   * - The pump mismatch deck starts every sample from a ``.nodeset`` of one nominal sample's
+       operating point, which a deck of its own gives in about 1 s, so the samples' operating point
+       takes 8 Newton iterations in place of 1031 with gmin stepping (59452db)
+     - ``model``, ``loop``
+     - 37.2 / 30.9 at ss, trim 18, the mismatch alone with the nominal deck, the lower of two runs
+       each in turn
+     - 9
+     - 57
    * - Together
      -
      -
      -
-     - about 130
+     - about 180
 
 The divider repeats every fb period once started. In the count decks above its counts, its high
 phases and its skew read the same over two periods as over three, and its delays moved by 4 fs at
@@ -577,11 +585,17 @@ ring curves take their taps from the probes and moved the rows within their accu
 ``bw_dual_mhz`` 3.5045 against 3.5052, ``bw_fallback_mhz`` 3.6360 against 3.6367, the
 ``bw_swing`` cases by up to 0.0030 MHz (3.0495 against 3.0465 MHz, fallback at ratio 20 from hot to
 cold, and ``bw_swing_mhz`` 4.2296 in both), Kv by up to 0.04 MHz/V, ``switch_excursion_ps`` 116.85
-against 116.87 and ``spur_0g9_dbc`` -52.87 against -52.86. The whole bench took 512.1 s of CPU
-against 510.3 s, each a single run beside other jobs (one-minute load 6 to 11), so the cuts, some
-3% of the bench, are lost in the spread of whole runs. The loop's nearest band at ss, tt and ff
+against 116.87 and ``spur_0g9_dbc`` -52.87 against -52.86. The same run on 59452db printed every
+figure as on de1f2b6. The whole bench took 510.3 s of CPU on a42d783, 512.1 s on de1f2b6 and 606.0 s
+on 59452db, each a single run beside other jobs (one-minute load 2 to 11), so the cuts, some 5% of
+the bench, are lost in the spread of whole runs, and each is measured on its own part. The loop's nearest band at ss, tt and ff
 chose the same bands (7, 12 and 20) with the shorter settling, its probes within 33 ppm of before,
 and the loop takes no other figure from those probes.
+
+From the nominal sample's state the mismatch samples read the same currents within 0.15 nA.
+``pump_mismatch_3sigma_pct``, ``pump_mismatch_mean_pct`` and ``pump_updn_3sigma_pct`` read
+1.667582, -0.223702 and 2.558206% before and after (ss, trim 18), and the loop's samples at trim 19
+1.670827% in both.
 
 The first probe of each tap deck starts from the operating point at the mid tap and steps its
 controls at once, so it settles slowest of all. At ss it read 680 ppm (band 10, low tap) and 202
@@ -614,12 +628,12 @@ These were measured and dropped in the second round:
   441 nodes. From the segments' CPU at ss, a segment costs about 15 s plus 0.5 s a simulated
   nanosecond, so the three or four segments of each duty's run and the two shared ones carry about
   400 s over CI's runs. ngspice cannot set node voltages in a running session, and ``uic`` from the
-  carried state did not converge (505 iterations at the last point of a 40 ps trial), so each
-  segment stays a deck of its own.
-- The pump mismatch deck spends 1031 Newton iterations in dynamic gmin stepping for its operating
-  point against 739 in its transient, and 19.5 s in subcircuit expansion (loop at ss). A
-  ``.nodeset`` from the nominal pump deck at the same trim could spare most of the operating point
-  (some 10 s a run, 9 runs), which is not built.
+  carried state took 2160 Newton iterations for the first 40 ps against 39 after the operating
+  point, so each segment stays a deck of its own.
+- The settling run's operating point takes about 700 Newton iterations with gmin stepping (some
+  5 s a run at ss), and that of the lock sequence's start segment, shared by both duties, some 14 s
+  by the segment costs above. Each would need a state to start from, as the pump mismatch now has,
+  and neither is built.
 - The trim-weight fault changes the pump alone, so its copy of the model bench runs the band
   searches, ring curves, divider check and filter of the fault-free runs again. Benches share no
   results, so they stay.
