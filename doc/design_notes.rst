@@ -543,10 +543,9 @@ most (544.078 against 544.082 ps at ratio 16), under the 0.1 ps that they are pr
 
 The band search's probes were compared with the same search run with three times the settling
 after each step of band. The table gives the largest difference of any probe of the search from
-that longer run, in ppm of frequency (ss, ss at -40 C, ff and tt, each corner's own temperature
-unless named; band search of the model bench, harness outside the tree on commit de1f2b6 with the
-settling set per run). In every run the bands, the counts at both taps and the trims were the
-same.
+that longer run, in ppm of frequency. Each is the model bench's band search (``calibrate`` of
+``benches/model.py`` on the schematic, tree of de1f2b6, the settling set per run by a script outside
+the tree). In every run the bands, the counts at both taps and the trims were the same.
 
 .. list-table:: Band search probes against three times the settling after a step of band
    :header-rows: 1
@@ -576,10 +575,20 @@ same.
      - 24
      - 63
      - 39
+   * - tt, 125 C
+     - not run
+     - not run
+     - 46
+     - 32
+   * - ff, 125 C
+     - not run
+     - not run
+     - 41
+     - 34
 
 At tt the 5 ns settle read 119 to 202 ppm low after steps that switch bit 4's bank off (18 to 10,
-17 to 11 and 18 to 14), so 8 ns was taken. It was run at tt only. At the other three 5 ns already
-holds within 66 ppm. ``signoff sim`` of ``model`` at ss on de1f2b6 against the same run on a42d783
+17 to 11 and 18 to 14), so 8 ns was taken. It was run at tt and at 125 C at tt and ff, and at ss,
+ss at -40 C and ff 5 ns already holds within 66 ppm. ``signoff sim`` of ``model`` at ss on de1f2b6 against the same run on a42d783
 gives the same bands, counts, trims, block figures, divider delays and skews and phase margins. The
 ring curves take their taps from the probes and moved the rows within their accuracy:
 ``bw_dual_mhz`` 3.5045 against 3.5052, ``bw_fallback_mhz`` 3.6360 against 3.6367, the
@@ -595,7 +604,9 @@ and the loop takes no other figure from those probes.
 From the nominal sample's state the mismatch samples read the same currents within 0.15 nA.
 ``pump_mismatch_3sigma_pct``, ``pump_mismatch_mean_pct`` and ``pump_updn_3sigma_pct`` read
 1.667582, -0.223702 and 2.558206% before and after (ss, trim 18), and the loop's samples at trim 19
-1.670827% in both.
+1.670827% in both. ``signoff sim`` of ``loop`` at ss, duty 50.5%, on 59452db printed every figure as
+on a42d783, from the band and trim to the lock run. Its CPU time, 841.4 against 748.5 s, and that of
+the same trial segment, 97.2 against 63.6 s, show how far single runs move with the machine's load.
 
 The first probe of each tap deck starts from the operating point at the mid tap and steps its
 controls at once, so it settles slowest of all. At ss it read 680 ppm (band 10, low tap) and 202
