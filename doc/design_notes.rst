@@ -498,8 +498,8 @@ The second round lets a figure move within its accuracy, when a longer run shows
 as close to the settled value as the row needs. The accuracy taken is 0.01% of ring frequency (a
 gain-measure count step is 0.1%), 0.1 ps of phase, and 0.1 dB, 0.01 MHz and 0.1 deg in the model
 rows. Commits 3ca1b24, de1f2b6 and 59452db cut about 180 s of CPU over CI's runs. With the first
-round's 287 s that makes about 470 s, far short of the 2500 s of R6-3. What was measured and why nothing larger
-was found follows the table.
+round's 287 s that makes about 470 s, far short of the 2500 s of R6-3. What was measured and why
+nothing larger was found follows the table.
 
 .. list-table:: Second-round cuts (schematic)
    :header-rows: 1
@@ -520,12 +520,14 @@ was found follows the table.
        10 ns before its 10 ns measure. The first probe of a deck and a step of the controls keep
        10 ns (de1f2b6)
      - ``model``, ``loop``
-     - 100.1 / 89.6 for the band search at ss (125 C), the lower of two runs each in turn with a spread of 5 and 10 s, so the saving is taken from the simulated ring time, 420 / 398 ns (4.4 to 5.5% over the searches at ss, ss at -40 C, ff and tt) of about 110 s a search
+     - 100.1 / 89.6 for the band search at ss (125 C), the lower of two runs each in turn with a
+       spread of 5 and 10 s, so the saving is taken from the simulated ring time, 420 / 398 ns
+       (4.4 to 5.5% over the searches at ss, ss at -40 C, ff and tt) of about 110 s a search
      - 14 band searches, 3 nearest-band searches
      - about 80
    * - The pump mismatch deck starts every sample from a ``.nodeset`` of one nominal sample's
        operating point, which a deck of its own gives in about 1 s, so the samples' operating point
-       takes 8 Newton iterations in place of 1031 with gmin stepping (59452db)
+       takes 8 Newton iterations in place of 1031 with gmin stepping (loop's deck at ss) (59452db)
      - ``model``, ``loop``
      - 37.2 / 30.9 at ss, trim 18, the mismatch alone with the nominal deck, the lower of two runs
        each in turn
