@@ -23,6 +23,10 @@ F_REF = calibration.F_REF_HZ
 TAPS = {"mid": calibration.TAP_MID, "low": calibration.TAP_LOW, "high": calibration.TAP_HIGH}
 RING_STEP = 20e-12
 PROBE_SETTLE = 10e-9
+# a probe that follows a step of band alone, its controls held, is within 70 ppm of its value
+# after three times as long. a start from the operating point or a step of the controls still
+# moves by 100 to 700 ppm after 5 ns, and so does a step that opens bit 4's bank at tt
+BAND_SETTLE = 8e-9
 PROBE_MEASURE = 10e-9
 SLOW_PROBE = 2.5
 CURVE_SETTLE = 24e-9
@@ -302,22 +306,23 @@ def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE,
     settings = [tuple(setting) for setting in settings]
     if not settings:
         return []
-    segment = PROBE_SETTLE + measure_time
+    ends = np.cumsum(probe_segments(settings, measure_time))
+    starts = np.concatenate([[0.0], ends[:-1]])
     edge = 100e-12
     lines = ring_lines(env, cells, "ring probe", f"{vdd / 2}", settings[0][0], ratio)
     waves = {"vva": [(0.0, vdd / 2)], "vvb": [(0.0, vdd / 2)]}
     waves.update({f"vband{bit}": [(0.0, vdd if (settings[0][0] >> bit) & 1 else 0.0)] for bit in range(5)})
-    for index, (band, va, vb) in enumerate(settings):
+    for start, (band, va, vb) in zip(starts, settings):
         levels = {"vva": va, "vvb": vb}
         levels.update({f"vband{bit}": vdd if (band >> bit) & 1 else 0.0 for bit in range(5)})
         for source, level in levels.items():
-            waves[source] += [(index * segment + edge / 2, waves[source][-1][1]), (index * segment + edge, level)]
+            waves[source] += [(start + edge / 2, waves[source][-1][1]), (start + edge, level)]
     for source, points in waves.items():
         text = " ".join(f"{when:.6e} {level:.6f}" for when, level in points[1:])
         lines = [line if not line.startswith(f"{source[0].upper()}{source[1:]} ") else
                  f"{source[0].upper()}{source[1:]} {source[1:]}_src 0 pwl(0 {points[0][1]:.6f} {text})"
                  for line in lines]
-    analysis = transient(RING_STEP, len(settings) * segment)
+    analysis = transient(RING_STEP, ends[-1])
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines + control(name, ["v(ck_out)"], [([], analysis)]) + [".end"]) + "\n")
     if session is None:
@@ -325,7 +330,7 @@ def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE,
     else:
         session.run(lines, ["v(ck_out)"], analysis, f"{name}0.dat")
     data = read(Path(env["dir"]) / f"{name}0.dat")
-    found = probe_frequencies(data, vdd, len(settings), segment, measure_time)
+    found = probe_frequencies(data, vdd, ends, measure_time)
 
     # the slowest bands at ss need a longer look
     slow = [index for index, value in enumerate(found) if value is None]
@@ -339,13 +344,24 @@ def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE,
     return found
 
 
-def probe_frequencies(data, vdd, count, segment, measure_time):
-    """Frequency over the last measure_time of each segment, None where too few edges or unsettled."""
+def probe_segments(settings, measure_time):
+    """Length of each probe's segment: a step of band alone settles in BAND_SETTLE, the first
+    probe and a step of the controls in PROBE_SETTLE."""
+    lengths = []
+    for index, (_, va, vb) in enumerate(settings):
+        held = index > 0 and (va, vb) == tuple(settings[index - 1][1:])
+        lengths.append((BAND_SETTLE if held else PROBE_SETTLE) + measure_time)
+    return lengths
+
+
+def probe_frequencies(data, vdd, ends, measure_time):
+    """Frequency over the last measure_time before each segment's end, None where too few edges or
+    unsettled."""
     edges = measure.crossings(data["time"], data["v(ck_out)"], vdd / 2, "rise")
     found = []
-    for index in range(count):
+    for stop in ends:
         try:
-            found.append(settled_frequency(edges, (index + 1) * segment, measure_time))
+            found.append(settled_frequency(edges, stop, measure_time))
         except ValueError:
             found.append(None)
     return found
@@ -746,14 +762,47 @@ def pump_curves(env, cells, trim, samples=1, seed=1, fallback=False, mismatch=Fa
     return pump_curve_runs(env, cells, [(trim, fallback)], samples, seed, mismatch, name, step)[0]
 
 
-def pump_curve_runs(env, cells, cases, samples=1, seed=1, mismatch=False, name="pump_curves", step=PUMP_STEP):
+def pump_curve_runs(env, cells, cases, samples=1, seed=1, mismatch=False, name="pump_curves", step=PUMP_STEP,
+                    state=None):
     """pump_curves at each (trim, fallback) of cases, one run after another in one ngspice session.
 
     Each run finds its own operating point after the pins are altered, so it reads the same as a
-    deck of its own, and the netlist is read and expanded once.
+    deck of its own, and the netlist is read and expanded once. state (pump_state of one nominal
+    sample) is a .nodeset for every sample.
     """
     vdd = env["vdd"]
     trim, fallback = cases[0]
+    lines = pump_deck(env, cells, trim, fallback, samples, seed, mismatch)
+    if state:
+        lines += pump_nodesets(state, samples)
+    lines.append(".options method=trap klu")
+    probes = ["v(vout)"] + [f"i(v{pump}_s{index})" for index in range(samples) for pump in "ab"]
+    settle, ramp, hold = PUMP_RAMP
+    up_end = settle + ramp
+    down_start = up_end + hold
+    analysis = transient(step, down_start + ramp)
+    runs = [([], analysis)]
+    for trim, fallback in cases[1:]:
+        dual = 0.0 if fallback else vdd
+        runs.append((alters("t", 6, trim, vdd) + [f"alter vx2b_a dc={dual}", f"alter ven_b dc={dual}"], analysis))
+    lines += control(name, probes, runs) + [".end"]
+    deck = Path(env["dir"]) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    found = []
+    for index, (trim, fallback) in enumerate(cases):
+        try:
+            found.append(pump_tables(read(Path(env["dir"]) / f"{name}{index}.dat"), samples, (settle, up_end),
+                                     (down_start, down_start + ramp)))
+        except ValueError as error:
+            where = name if len(cases) == 1 else f"{name} at trim {trim}{' in fallback' if fallback else ''}"
+            fail(f"{where}: {error}")
+    return found
+
+
+def pump_deck(env, cells, trim, fallback, samples, seed, mismatch):
+    """Circuit lines of the pump curve deck, without options or control."""
+    vdd = env["vdd"]
     low, high, _ = PUMP_VOLTS
     lines = [f"pump currents, trim {trim}"]
     if mismatch:
@@ -782,26 +831,53 @@ def pump_curve_runs(env, cells, cases, samples=1, seed=1, mismatch=False, name="
     lines += sources("t", 6, trim, vdd)
     for index in range(samples):
         lines += pump_lines(index)
-    lines.append(".options method=trap klu")
-    probes = ["v(vout)"] + [f"i(v{pump}_s{index})" for index in range(samples) for pump in "ab"]
-    analysis = transient(step, down_start + ramp)
-    runs = [([], analysis)]
-    for trim, fallback in cases[1:]:
-        dual = 0.0 if fallback else vdd
-        runs.append((alters("t", 6, trim, vdd) + [f"alter vx2b_a dc={dual}", f"alter ven_b dc={dual}"], analysis))
-    lines += control(name, probes, runs) + [".end"]
+    return lines
+
+
+def pump_state(env, cells, trim, name):
+    """Node voltages of one nominal pump pair and its bias at the curve deck's start, dual mode."""
+    lines = pump_deck(env, cells, trim, False, 1, 1, False)
+    lines += [".options method=trap klu", ".control", "op", "print all", "quit", ".endc", ".end"]
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck)
-    found = []
-    for index, (trim, fallback) in enumerate(cases):
+    try:
+        return read_pump_state(run_ngspice(deck))
+    except ValueError as error:
+        fail(f"{name}: {error}")
+
+
+def read_pump_state(log):
+    """Printed node voltages of sample 0 and its shared pins; held and source nodes are left out."""
+    state = {}
+    for node, value in re.findall(r"^(\S+) = (\S+)\s*$", log, re.M):
+        if "#" in node or "(" in node or node.endswith("_src") or node in ("vdd", "vout"):
+            continue
         try:
-            found.append(pump_tables(read(Path(env["dir"]) / f"{name}{index}.dat"), samples, (settle, up_end),
-                                     (down_start, down_start + ramp)))
-        except ValueError as error:
-            where = name if len(cases) == 1 else f"{name} at trim {trim}{' in fallback' if fallback else ''}"
-            fail(f"{where}: {error}")
-    return found
+            volts = float(value)
+        except ValueError:
+            raise ValueError(f"the operating point prints {node} = {value}") from None
+        if not math.isfinite(volts):
+            raise ValueError(f"the operating point prints {node} = {value}")
+        state[node] = volts
+    if not any(node.startswith("xbias_s0.") for node in state) or "icp_s0" not in state:
+        raise ValueError("the operating point printed no state for sample 0")
+    return state
+
+
+def pump_nodesets(state, samples):
+    """.nodeset lines that start every sample from sample 0's state.
+
+    vout is held by its source, and under KLU a .nodeset on a node without a diagonal entry stops
+    the run, so it is left out.
+    """
+    pattern = re.compile(r"_s0(?=\.|$)")
+    lines = []
+    for node, volts in sorted(state.items()):
+        if node == "vout":
+            continue
+        names = [pattern.sub(f"_s{index}", node) for index in range(samples)] if pattern.search(node) else [node]
+        lines += [f".nodeset v({name})={volts:.9g}" for name in names]
+    return lines
 
 
 def pump_tables(data, samples, up_span, down_span):
@@ -866,7 +942,11 @@ def pump_mismatch(env, cells, trim, samples=10, seed=1, name=None, step=PUMP_STE
 
     The loop applies it as pump A up by half and pump B down by half.
     """
-    volts, curves = pump_curves(env, cells, trim, samples, seed, mismatch=True, name=name, step=step)
+    # the samples' operating point needs some thousand iterations of gmin stepping from scratch, and
+    # a handful from one nominal sample's state
+    name = name or f"pump_dual_t{trim}_mm"
+    state = pump_state(env, cells, trim, f"{name}_state")
+    volts, curves = pump_curve_runs(env, cells, [(trim, False)], samples, seed, True, name, step, state)[0]
     shares = net_mismatch(volts, curves, env["vdd"] / 2)
     return {"three_sigma": three_sigma(shares), "samples": shares, "volts": volts, "curves": curves}
 
