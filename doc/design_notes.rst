@@ -327,6 +327,60 @@ fault, ``divider`` 391 and 517 s, ``flow`` 518 s and ``trim`` 135 and 190 s. The
 4 ns after each band change in place of 1 ns (Design failures), and the duty fault's 30 samples,
 run one after the other, now end the run. ``osc`` adds two runs a corner for the supply pushing.
 
+The CI run of commit a4f1fa5, with the control path rebuilt for noise, the ``noise`` bench and
+the cuts below, took 2394 s of wall time (pytest 38 s, spec check 1546 s, faults 802 s) and 14108 s
+of CPU time, 13861 s user and 247 s system, within 40 minutes and 4 CPU hours by 6 s and 292 s.
+Its benches printed these times (``osc`` from its folders' stamps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time per run (s)
+     - CPU time per run (s)
+     - CPU in CI (s)
+   * - ``loop``, tt, ss and ff at duty 50.5 / 49.5%
+     - 1059 / 945, 911 / 927 and 1040 / 1238
+     - 903 / 614, 663 / 750 and 836 / 1112, of which the settling run 260 to 317
+     - 4877
+   * - ``model`` at tt, ss and ff; under the trim-weight fault
+     - 515, 403 and 302; 197, 149 and 175
+     - 926, 627 and 703; 711, 505 and 595
+     - 2255 and 1812
+   * - ``duty``, 10 samples at each corner; under the tap fault, in series
+     - 20 to 49 a sample; 793 for the 30
+     - 20 to 41 a sample
+     - 864 and 783
+   * - ``divider`` at tt, ss and ff; under the swallow fault
+     - 111, 104 and 116; 70, 80 and 84
+     - 134, 140 and 161; 110, 119 and 137
+     - 435 and 366
+   * - ``trim`` at tt, ss and ff; under the trim-gate fault
+     - 59, 63 and 94; 42, 34 and 63
+     - 46, 40 and 75; 37, 33 and 61
+     - 160 and 131
+   * - ``flow``
+     - 307
+     - 515
+     - 515
+   * - ``noise`` at ss
+     - 246
+     - 287
+     - 287
+   * - ``logic``; under the logic fault
+     - 98; 93
+     - 86; 85
+     - 171
+   * - ``osc`` at tt, ss and ff, signoff's own work and the installs
+     - 416, 226 and 403 (stamps)
+     - not printed
+     - about 1370 (the rest of the run's CPU)
+
+Against the run of commit 825f204, ``loop`` rose by 798 s (its cause was not run down), ``model``
+and its fault copy fell by 926 s, and ``noise`` added 287 s. The cuts from inside ``model`` and ``loop`` (next section) come to
+about 470 s over CI's runs, short of the 2500 s that R6-3 asks before the drawn ring's additions,
+so ``ci_time`` stays listed.
+
 How the CI run came down from 79 minutes (commit d2ea40a) to 34:
 
 .. list-table::
@@ -1255,43 +1309,43 @@ another reads each resistor's own noise from ngspice's per-device output on a tw
 The first run of the bench, ``signoff sim signoff/daltwin.toml noise --corner ss`` on commit
 4ed9681, took the ring as it was then, whose starving gates followed pctl and nctl through a 10:1
 mirror and whose fixed current came through one filtered gate shared with the control path. The
-second is the same run on commit b844e29, with the control path rebuilt (next section). Both are
-on the schematic with wire estimates.
+second is the CI run of commit a4f1fa5 (``.ci/run`` on a clean clone), with the control path
+rebuilt (next section) and the trim's k at 1472. Both are on the schematic with wire estimates.
 
 .. list-table::
    :header-rows: 1
 
    * - Source (estimate)
      - 4ed9681, dual / fallback (ps)
-     - b844e29, dual / fallback (ps)
+     - a4f1fa5, dual / fallback (ps)
      - Plan's budget (ps)
    * - Ring control and bias network
      - 18.38 / 18.64
-     - 1.89 / 1.92
+     - 2.01 / 2.03
      - 4.0
    * - Ring stage devices
      - 3.62 / 3.68
-     - 4.08 / 4.14
+     - 4.32 / 4.37
      - 2.5
    * - Pumps and pump bias
      - 1.36 / 1.47
-     - 1.39 / 1.49
+     - 1.43 / 1.54
      - 2.0
    * - Filter resistors
      - 0.74 / 0.75
-     - 0.78 / 0.80
+     - 0.83 / 0.84
      - 1.0
    * - Reference crystal
      - 0.17 / 0.17
-     - 0.17 / 0.18
+     - 0.17 / 0.17
      - 1.0, with the next line
    * - Receiver, detectors and divider
      - 0.32 / 0.41
-     - 0.33 / 0.43
+     - 0.32 / 0.41
      -
    * - Total (jitter_ps is the dual-edge total)
      - 18.80 / 19.07
-     - 4.79 / 4.89
+     - 5.05 / 5.15
      - 5.4
 
 On 4ed9681 the devices that led, each alone in dual-edge mode, were the nfet starving mirror's
@@ -1301,26 +1355,26 @@ network's noise referred to the controls read 5854, 2154 and 649 nV/rtHz at 10 k
 1 MHz, with 253 uA/V from both controls to the mean starving current, and the total phase noise
 -88.1 and -85.9 dBc/Hz at 100 kHz and 1 MHz.
 
-On b844e29 jitter_ps reads 4.789 ps, within the limit of 14 ps, the stretch of 10 ps and the plan's
+On a4f1fa5 jitter_ps reads 5.048 ps, within the limit of 14 ps, the stretch of 10 ps and the plan's
 5.4 ps. The network's noise at the controls is 952.6, 143.2 and 59.1 nV/rtHz at 10 kHz, 100 kHz
-and 1 MHz, with 298.8 uA/V, and the total phase noise is -103.9 and -98.5 dBc/Hz at 100 kHz and
-1 MHz. The stage devices now lead: the fixed nfet starving device XMsn1 (3.30 ps, for the three
-stages), the control nfet starving device XMnc1 (1.33) and the fixed pfet starving device XMsp1
-(1.27), then the network's XMvi_n (1.31) and XMvi_d (1.12), the stage inverter's XMin1 (1.09) and
-XMip1 (0.90). The stage devices are over their sub-budget of 2.5 ps by the flicker noise of the
+and 1 MHz, with 298.8 uA/V, and the total phase noise is -103.1 and -97.6 dBc/Hz at 100 kHz and
+1 MHz. The stage devices now lead: the fixed nfet starving device XMsn1 (3.50 ps, for the three
+stages), the control nfet starving device XMnc1 (1.40) and the fixed pfet starving device XMsp1
+(1.32), then the network's XMvi_n (1.40) and XMvi_d (1.18), the stage inverter's XMin1 (1.14) and
+XMip1 (0.94). The stage devices are over their share of 2.5 ps by the flicker noise of the
 starving devices at L = 0.3 um, while the network is well under its 4.0 ps, so the total stays
-inside the plan's. The filter's RA and RB give 0.55 ps each, the degeneration's XRvi_a and XRvi_b
-0.41 each, and the fixed bias filter's XRfn and XRfp 0.21 and 0.13. The ISF's rms is 7.58 rad/pC
-(1.73 on the node's charge over the supply, 133.2 fF times 1.71 V) and its mean 0.066 rad/pC; the
-double kicks read 2.1% of the ISF's rms off twice the single kicks, the kicks of no charge 0.77%,
-and the fit's residual is 2.9 fs. The detectors conduct together for 316 ps of each period. The run
-took 322 s of wall time and 335 s of CPU time beside other jobs, within the plan's 300 to 500 s.
-``devices.csv`` and ``phase_noise.csv`` in the run folder hold every device and the spectra.
+inside the plan's. The filter's RA and RB give 0.58 ps each. The ISF's rms is 7.58 rad/pC (1.73 on
+the node's charge over the supply, 133.2 fF times 1.71 V) and its mean 0.066 rad/pC; the double
+kicks read 2.1% of the ISF's rms off twice the single kicks, the kicks of no charge 0.77%, and the
+fit's residual is 2.9 fs. The detectors conduct together for 316 ps of each period. The same bench
+on commit b844e29, with k at 1640 (trim 19 in place of 17, so a wider loop), read 4.789 ps, and the
+stage devices 4.08 ps. In the CI run the bench took 246 s of wall time and 287 s of CPU time, within
+the plan's 300 to 500 s. ``devices.csv`` and ``phase_noise.csv`` in the run folder hold every device and the spectra.
 
 .. image:: phase_noise.png
 
 Phase noise by source in dual-edge mode, drawn by ``make plots`` (``scripts/plot_noise.py``) from
-the run of the noise bench that the README cites.
+the noise bench of the CI run of commit a4f1fa5 (schematic, estimate).
 
 Ring control rebuilt for noise
 ------------------------------
@@ -1370,9 +1424,42 @@ reads about 573 mV (the same deck with the bypass held low, commit 410b94b). A b
 threshold nfets left -54 mV at slow and cold, where the switch barely conducts near mid-rail, so the
 switches are lvt.
 
-The new path changes the ring's range, Kv and duty, which the CI run of commit «CI» reads
-(README, Results). ``osc`` prints Kv over the lower and upper half of the fine range and the upward
-reach from the mid tap on the gain band at both temperature ends; at ss they read «KVHALVES».
+The CI run of commit a4f1fa5 reads the rebuilt ring at every corner (README, Results). ``osc``
+prints Kv over the lower and the upper half of the fine range and the upward reach from the mid tap
+on the gain band at both temperature ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, gain band
+     - tt
+     - ss
+     - ff
+   * - Kv, lower / upper half of the fine range, -40 C (MHz/V)
+     - 231.9 / 228.3
+     - 209.0 / 204.7
+     - 251.3 / 251.6
+   * - Kv, lower / upper half, 125 C (MHz/V)
+     - 277.3 / 240.9
+     - 253.5 / 211.4
+     - 316.9 / 282.6
+   * - Upward reach from the mid tap, -40 / 125 C (%)
+     - 10.46 / 11.02
+     - 10.37 / 10.52
+     - 10.36 / 11.40
+   * - Kv at -40 / 125 C (MHz/V)
+     - 237.0 / 264.2
+     - 214.3 / 237.7
+     - 257.7 / 304.9
+   * - Supply pushing, controls held (MHz/V)
+     - 349.8
+     - 466.3
+     - 205.2
+
+The upper half's Kv is at most 1.20 times below the lower half's (ss, 125 C), against the 1.6 times
+of the clipped stand-in of R6-5, and the reach stays above 10% everywhere. Kv moves by 1.11 to 1.18
+times from -40 to 125 C, against 1.09 to 1.10 before the rebuild, and the bandwidth after a change
+of temperature holds (bw_swing).
 
 One attempt to take the stage devices' flicker noise down failed. The fixed nfet starving device
 at L = 0.6 um (88/0.6 um, with XMfd_n at 17.6/0.6 um) brought jitter_ps to 4.095 ps, but ``osc`` at

@@ -611,10 +611,10 @@ at ss.
      - The fixed current reaches the stages through starving devices of its own whose gates are
        filtered near 2 kHz; the control current through a 3:1 mirror (1.3:1 on the nfet side) from
        a branch of raised current and lowered degeneration; a noise budget by source.
-     - Closed on the schematic. ``noise`` at ss on commit b844e29: jitter_ps 4.789 ps in dual-edge
-       mode and 4.888 ps in fallback (limit 14, stretch 10, plan 5.4), against 18.80 ps on commit
-       4ed9681; the network 1.89 ps (18.38 before), the stage devices 4.08 ps, over their 2.5 ps
-       share (``noise_stage_budget``). The rows are rerun on the extracted ring with the drawing
+     - Closed on the schematic. ``noise`` at ss in the CI run of commit a4f1fa5: jitter_ps 5.048 ps
+       in dual-edge mode and 5.145 ps in fallback (limit 14, stretch 10, plan 5.4), against
+       18.80 ps on commit 4ed9681; the network 2.01 ps (18.38 before), the stage devices 4.32 ps,
+       over their 2.5 ps share (``noise_stage_budget``). The rows are rerun on the extracted ring with the drawing
        (``layout``).
    * - R6-2
      - major
@@ -632,14 +632,18 @@ at ss.
        configuration and layout fault and the extracted ring's slowdown still to come.
      - The jitter has its own bench at ss; cuts from inside ``model`` and ``loop``, each named in
        seconds; each bench's wall and CPU time in the design notes.
-     - «R63»
+     - Open (``ci_time``). The CI run of commit a4f1fa5, the noise bench in it, took 2394 s and
+       14108 s of CPU (3.92 hours) on 8 cores, within 40 minutes and 4 CPU hours and over the aims
+       of 30 minutes and 3 hours. The cuts from inside ``model`` and ``loop`` come to about 470 s
+       over CI's runs (design notes, "Cuts inside the model and loop benches"), short of the
+       2500 s asked, with what was tried and dropped recorded there.
    * - R6-4
      - minor
      - The README's plots came from the ring before its redesign, because matplotlib was not
        installed on the machine of the run.
      - The project's set-up installs matplotlib (``requirements.txt``), and every plot is redrawn
        from the run that the README cites.
-     - Closed. ``make plots`` after the CI run of commit «CI» drew the tuning curves, the lock
+     - Closed. ``make plots`` after the CI run of commit a4f1fa5 drew the tuning curves, the lock
        transient and the phase noise by source.
    * - R6-5
      - major
@@ -651,7 +655,8 @@ at ss.
        both controls at 1.35 V.
      - Closed on the schematic. ``make control-headroom`` on commit 6f479f6: margins of 0.175 V at
        ss and 0.128 V at slow and cold. ``osc`` prints Kv over the lower and upper halves of the
-       fine range and the upward reach: «KVHALVES».
+       fine range and the upward reach: at ss 209.0 / 204.7 MHz/V at -40 C and 253.5 / 211.4 at
+       125 C, reach 10.37 and 10.52% (CI run of commit a4f1fa5).
    * - R6-6
      - major
      - The slow fixed-path filter would leave about 79 mV (30 to 55% of the fixed current) after

@@ -25,90 +25,96 @@ bandwidth, and watches lock.
 
 ## Results
 
-Every figure below comes from the CI run of commit 825f204 (`.ci/run` on a clean clone, which runs
-`signoff run signoff/daltwin.toml`), in `build/signoff/daltwin/spec/BENCH/CORNER`; the two plots
-name their own run. The ring is not drawn yet, so every transistor figure comes from the schematic
-with estimated wire loads. The flow row comes from the control logic's routed layout with its
-extracted parasitics. The model rows come from the loop model run on block figures that the
-`model` bench measured on the schematic at the same corner. Loop figures are given as duty 50.5% /
-duty 49.5%, and the transistor loop figures come from the two-run method described below. The duty
-row gives the mean and the 3 sigma ends over 10 fixed-seed mismatch samples. A row that is not met
-or not built yet is listed in `signoff/pending`, which CI prints.
+Every figure below comes from the CI run of commit a4f1fa5 (`.ci/run` on a clean clone, which runs
+`signoff run signoff/daltwin.toml` and ended in `SIGNOFF PASS`), in
+`build/signoff/daltwin/spec/BENCH/CORNER`, and the three plots are drawn from the same run. The
+ring is not drawn yet, so every transistor figure comes from the schematic with estimated wire
+loads. The flow row comes from the control logic's routed layout with its extracted parasitics.
+The model rows come from the loop model run on block figures that the `model` bench measured on the
+schematic at the same corner. Loop figures are given as duty 50.5% / duty 49.5%, and the
+transistor loop figures come from the two-run method described below. The duty row gives the mean
+and the 3 sigma ends over 10 fixed-seed mismatch samples. The jitter row is an estimate (`noise`,
+described below). A row that is not met or not built yet is listed in `signoff/pending`, which CI
+prints.
 
 | Row | Limit | View | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.558 | 0.418 | 0.759 | met |
-| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 1.919 | 1.507 | 2.396 | met |
-| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 9.26 | 8.82 | 10.68 | met |
-| Band held over temperature (temperature_hold) | at least 0% | schematic, `osc` | 5.91 | 5.50 | 8.09 | met |
-| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -52.2 / -51.4 | -53.4 / -51.3 | -51.8 / -50.3 | met |
-| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -52.3 | -52.2 | -51.4 | met |
-| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -51.1 | -51.1 | -50.3 | met |
-| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -92.5 | -86.9 | -97.6 | met |
-| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 11.0 / 82.2 | 19.4 / 81.3 | 10.6 / 78.8 | met |
-| Duty cycle at the serializer input (duty) | 47 to 53% | schematic, `duty` | 49.75 (47.65 to 51.84) | 49.95 (47.81 to 52.10) | 49.76 (47.67 to 51.84) | met |
+| Lowest band at the mid tap (range_low) | at most 0.8 GHz | schematic, `osc` | 0.544 | 0.406 | 0.743 | met |
+| Highest band at the mid tap (range_high) | at least 1.0 GHz | schematic, `osc` | 2.003 | 1.568 | 2.518 | met |
+| Smallest adjacent-band overlap (band_overlap) | at least 3% | schematic, `osc` | 11.47 | 10.10 | 13.41 | met |
+| Band held over temperature (temperature_hold) | at least 0% | schematic, `osc` | 7.40 | 5.90 | 9.79 | met |
+| 50 MHz spur at 1.0 GHz, dual-edge (spur_1g0) | at most -35 dBc | schematic, `loop` | -55.3 / -54.4 | -56.1 / -55.9 | -54.2 / -54.2 | met |
+| Spur at 0.8 GHz, dual-edge (spur_0g8) | at most -35 dBc | model, `model` | -55.6 | -55.0 | -54.5 | met |
+| Spur at 0.9 GHz, dual-edge (spur_0g9) | at most -35 dBc | model, `model` | -54.5 | -53.7 | -53.6 | met |
+| Spur in fallback, worst channel (spur_fallback) | at most -30 dBc | model, `model` | -97.5 | -90.7 | -100.6 | met |
+| Static phase error, rising edge (static_phase_error) | at most 200 ps | schematic, `loop` | 6.7 / 103.4 | 15.9 / 78.5 | 17.4 / 107.9 | met |
+| Duty cycle at the serializer input (duty) | 47 to 53% | schematic, `duty` | 50.03 (48.12 to 51.94) | 49.91 (47.65 to 52.16) | 49.94 (48.21 to 51.67) | met |
 | Worst differential nonlinearity of the pump trim (trim_dnl) | at most 0.5 LSB | schematic, `trim` | 0.077 | 0.081 | 0.084 | met |
-| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.71 | 2.93 | 2.57 | met |
-| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 2.82 | 3.21 | 2.68 | met |
-| Bandwidth after a change of temperature (bw_swing) | 2 to 4 MHz | model, `model` | 2.39 | 3.55 | 2.35 | met |
-| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 67.3 | 67.7 | 65.8 | met |
-| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 66.3 | 66.5 | 64.7 | met |
+| Bandwidth, dual-edge, channel nearest a bound (bw_dual) | 2 to 4 MHz | model, `model` | 2.70 | 3.13 | 2.59 | met |
+| Bandwidth, fallback, channel nearest a bound (bw_fallback) | 2 to 4 MHz | model, `model` | 2.79 | 3.23 | 2.67 | met |
+| Bandwidth after a change of temperature (bw_swing) | 2 to 4 MHz | model, `model` | 2.35 | 3.81 | 2.27 | met |
+| Phase margin, dual-edge, worst channel (pm_dual) | at least 55 deg | model, `model` | 63.9 | 64.1 | 62.6 | met |
+| Phase margin, fallback, worst channel (pm_fallback) | at least 55 deg | model, `model` | 63.2 | 63.2 | 61.9 | met |
 | Ratios miscounted by the divider (divider_counts) | 0 | schematic, `divider` | 0 | 0 | 0 | met |
 | Lock time, dual-edge through fallback (lock_dual) | at most 3 us | model, `model` | 2.22 | 2.22 | 2.22 | met |
-| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 1.92 | 1.90 | 1.90 | met |
-| Integrated jitter, 10 kHz to 25 MHz (jitter) | at most 14 ps at ss | | | | | not built |
-| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 4.14 / 4.14 | | | met |
-| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 6.9 / 6.5 | | | met |
-| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 6.9 / 6.5 | 6.8 / 7.1 | 5.6 / 5.2 | met |
-| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 6.02 / 6.03 | 3.35 / 3.48 | 7.58 / 8.16 | met |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 29, 0 | | | met |
-| Flow: routing violations, worst setup or hold slack at the slow and at the fast corner (flow_route, flow_slack_slow, flow_slack_fast) | 0, at least 0 ns, at least 0 ns | routed layout of the logic, `flow` | 0, 0.317, 0.137 | | | met |
+| Lock time, fallback (lock_fallback) | at most 5 us | model, `model` | 1.90 | 1.90 | 1.90 | met |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (jitter, jitter_stretch) | at most 14 ps at ss, stretch 10 | schematic and model, `noise` | | 5.05 | | met, stretch met |
+| Power at 1.0 GHz with buffer and load (power) | at most 14 mW at tt | schematic, `loop` | 4.52 / 4.52 | | | met |
+| Lock on transistors at tt, wander (lock_tt) | at most 25 ps | schematic, `loop` | 12.6 / 9.8 | | | met |
+| Lock on transistors at every corner (lock_corners) | at most 25 ps | schematic, `loop` | 12.6 / 9.8 | 8.0 / 9.1 | 6.7 / 7.9 | met |
+| Model against transistors (model_agreement) | at most 20% | model and schematic, `loop` | 6.93 / 6.72 | 3.74 / 3.62 | 9.80 / 9.56 | met |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 31, 0 | | | met |
+| Flow: routing violations, worst setup or hold slack at the slow and at the fast corner (flow_route, flow_slack_slow, flow_slack_fast) | 0, at least 0 ns, at least 0 ns | routed layout of the logic, `flow` | 0, 0.276, 0.120 | | | met |
 
 Other figures of the same run. The logic's trim, `round(1472 / D) - 1` from the transistor ring's
-counts at the low and high taps, takes D of 83, 75 and 91 on the 1.0 GHz channel at tt, ss and ff
-(`model`), and the loop bench trims 19, 21 and 17. Across the three channels the loop's bandwidth
-spans 2.71 to 2.79, 2.93 to 3.07 and 2.57 to 2.61 MHz in dual-edge mode and 2.82 to 2.91, 3.07 to
-3.21 and 2.68 to 2.73 MHz in fallback at tt, ss and ff. With the band and trim chosen at -40 C and
-the loop run on the ring at 125 C, or the reverse, the bandwidth stays within 2.39 to 3.34, 2.66
-to 3.55 and 2.35 to 3.01 MHz (bw_swing, every channel and mode, both ways). Kv on the band nearest
-1.0 GHz reads 216.0 and 237.0 MHz/V at -40 and 125 C at tt, 194.1 and 213.8 at ss and 237.7 and
-259.1 at ff, and the supply pushes that band by 365.1, 482.1 and 249.3 MHz/V with the controls held
-(`osc`). The lock runs step 20 ps; their phase error drifts by -0.42 / -0.44 ps a cycle at tt,
--0.16 / -0.42 at ss and -0.04 / -0.43 at ff, and `good` is high at every cycle of every lock run.
-The settling runs step 50 ps. The pump delivers 68.9, 74.2 and 65.7% of its DC current per unit
-phase error into the filter at tt, ss and ff (pulsed pump bench in `loop`), and 71.1, 76.3 and
-67.8% with the ring's input on va (`model`). The pump's A-against-B mismatch at 3 sigma over 10
-fixed-seed samples is 2.0, 1.4 and 2.1%, inside the plan's 5%. The divider counts every ratio right
-on the ring at 1.0 GHz and at its fastest setting, 2.06, 1.63 and 2.55 GHz, and `good` changes
-9.59, 9.53 and 9.65 ns from the rising edge of `ref_clk` at duty 50.5% (`divider`). The pump
-trim's step (LSB) is 1.29 / 1.27, 1.25 / 1.23 and 1.44 / 1.40 uA up / down in dual-edge mode at tt,
-ss and ff, and its worst step at every corner is the fallback up current from code 62 to 63, short
-by 0.077 to 0.084 LSB (`trim`). The routed control logic holds 2940 cells (350 flip-flops) in
-22854 um2 of standard-cell area; its worst setup slack is 1.976 ns at slow and 4.901 ns at fast,
-both on fb_clk at 6.29 ns, and the worst ref_clk path, `good` into the lock detector, keeps 5.888 ns
-of its 20 ns period at slow (`flow`). Pump B takes 0.28, 0.27 and 0.26 us to start when dual is
-set, and switching a locked fallback loop to dual-edge mode moves the phase by at most 105, 111 and
-67 ps in the model. The planted faults and what catches them:
+counts at the low and high taps, takes D of 92, 84 and 103 on the 1.0 GHz channel at tt, ss and ff
+(`model`), and the loop bench trims 15, 17 and 14. Across the three channels the loop's bandwidth
+spans 2.70 to 2.72, 3.00 to 3.13 and 2.59 to 2.62 MHz in dual-edge mode and 2.79 to 2.81, 3.11 to
+3.23 and 2.67 to 2.71 MHz in fallback at tt, ss and ff. With the band and trim chosen at -40 C and
+the loop run on the ring at 125 C, or the reverse, the bandwidth stays within 2.35 to 3.41, 2.50
+to 3.81 and 2.27 to 3.10 MHz (bw_swing, every channel and mode, both ways). Kv on the band nearest
+1.0 GHz reads 237.0 and 264.2 MHz/V at -40 and 125 C at tt, 214.3 and 237.7 at ss and 257.7 and
+304.9 at ff, and the supply pushes that band by 349.8, 466.3 and 205.2 MHz/V with the controls held
+(`osc`). The lock runs step 20 ps; their phase error drifts by -1.32 / -1.36 ps a cycle at tt,
+-0.63 / -0.65 at ss and -0.67 / -0.16 at ff, and `good` is high at every cycle of every lock run.
+The settling runs step 50 ps. The pump delivers 69.0, 74.3 and 65.7% of its DC current per unit
+phase error into the filter at tt, ss and ff (pulsed pump bench in `loop`), and 77.4, 82.8 and
+74.2% with the ring's input on va (`model`), whose 0.33, 0.36 and 0.31 pF of loaded C2 include the
+ring's control inputs. The pump's A-against-B mismatch at 3 sigma over 10 fixed-seed samples is
+1.9, 2.2 and 2.7%, inside the plan's 5%. The divider counts every ratio right on the ring at 1.0 GHz
+and at its fastest setting, 2.16, 1.69 and 2.72 GHz, and `good` changes 9.59, 9.53 and 9.65 ns from
+the rising edge of `ref_clk` at duty 50.5% (`divider`). The pump trim's step (LSB) is 1.29 / 1.27,
+1.25 / 1.23 and 1.44 / 1.40 uA up / down in dual-edge mode at tt, ss and ff, and its worst step at
+every corner is the fallback up current from code 62 to 63, short by 0.077 to 0.084 LSB (`trim`).
+The routed control logic holds 2888 cells (351 flip-flops) in 22679 um2 of standard-cell area; its
+worst setup slack is 1.529 ns at slow and 4.484 ns at fast, with fb_clk at 5.88 ns (the ring's
+fastest setting at ff over the smallest ratio), and the worst ref_clk path keeps 6.434 ns of its
+20 ns period at slow (`flow`). Pump B takes 0.25, 0.26 and 0.24 us to start when dual is set, and
+switching a locked fallback loop to dual-edge mode moves the phase by at most 73, 102 and 69 ps in
+the model. The jitter estimate at ss is 5.05 ps in dual-edge mode and 5.15 ps in fallback: the
+ring's stage devices 4.32 ps, its control and bias network 2.01, the pumps 1.43, the filter's
+resistors 0.83, the receiver, detectors and divider 0.32 and the reference crystal 0.17 ps
+(`noise`). The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `logic_trim_truncated` | trim rounding truncated in the RTL | logic_bench |
+| `logic_trim_truncated` | trim rounding truncated in the RTL | logic_bench, 22 failing cases |
 | `cp_trim_bit4_gate` | the pump's bit 4 trim legs gated by bit 3's lines | trim_dnl, 32.86 to 32.95 LSB (`trim`) |
-| `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | bw_dual, 1.50 to 1.89 MHz (`model`) |
+| `cp_trim_bit4_weight` | the pump's bit 4 trim legs at half weight | bw_dual, 1.63 MHz at ss, where the trims set bit 4 (`model`) |
 | `div_swallow_dropped` | the divider's swallow decode dropped | divider_counts, 2 ratios at tt, ss and ff (`divider`) |
-| `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty, 32.7% at ss |
+| `duty_tap_ratio` | the ring's output tap pfet drawn at the nfet's width | duty, 36.4 to 44.3% at the 3 sigma ends (`duty`) |
 
 The faults' figures come from their copies in the same CI run. The layout fault is not built
 until the ring is drawn (`fault_layout`).
 
-The CI run of commit 825f204 took 2401 s (40 minutes) of wall time and 3.87 hours of CPU time on
-this 8-core machine (spec check 1395 s, faults 975 s), over the 40 minutes and 3 CPU hours that
-this machine must hold and the specification's aim of 30 minutes, so the run time stays listed
-(`ci_time`). A 2-core machine would need at least 116 minutes for that CPU time. The design notes
-give each bench's wall and CPU time and its CPU budget ("Bench run time"). Against the CI run of
-commit 379fa25 the ring, its bias and its taps changed (design notes, "Ring with xhigh_po's
-coefficient"), every bench runs xhigh_po with the foundry card's temperature coefficient, and the
-flow times fb_clk at the ring's new fastest setting.
+The CI run of commit a4f1fa5 took 2394 s (40 minutes) of wall time and 14108 s (3.92 hours) of CPU
+time on this 8-core machine (spec check 1546 s, faults 802 s), within the 40 minutes and 4 CPU
+hours that this machine must hold, and over the specification's aim of 30 minutes and the 3 CPU
+hours aimed at, so the run time stays listed (`ci_time`). A 2-core machine would need at least 118
+minutes for that CPU time. The design notes give each bench's wall and CPU time ("Bench run
+time"). Against the CI run of commit 825f204 the ring's control path was rebuilt for noise (design
+notes, "Ring control rebuilt for noise"), the trim's k follows the new loaded C2, the `noise` bench
+was added, and the flow times fb_clk at the ring's new fastest setting.
 
 The lock run and every segment that finds its start step 20 ps. The whole lock sequence run at 20,
 10 and 5 ps, each from its own start (`make lock-convergence` at tt and ss, duty 50.5%, commit
@@ -117,17 +123,20 @@ The lock run and every segment that finds its start step 20 ps. The whole lock s
 
 ![Tuning curves](doc/tuning_curves.png)
 
-Tuning curves of every band at tt, from `osc` in the CI run of commit 009dc69 (schematic, three
-control voltages a band), drawn by `make plots`. The grey band is 0.8 to 1.0 GHz. This is the ring
-before the redesign with xhigh_po's coefficient (commit ecdf32e), whose band 0 now runs at 1.92 GHz
-at tt; the plot is not redrawn, because matplotlib is not installed on the machine of this run.
+Tuning curves of every band at tt, from `osc` in the CI run of commit a4f1fa5 (schematic, three
+control voltages a band), drawn by `make plots`. The grey band is 0.8 to 1.0 GHz.
 
 ![Lock transient](doc/lock_transient.png)
 
-Phase error at the rising-edge detector after preset release at tt, duty 50.5%, 1.0 GHz, trim 20:
+Phase error at the rising-edge detector after preset release at tt, duty 50.5%, 1.0 GHz, trim 15:
 the settling run of the two-run method (schematic, ring and divider fitted) and the loop model on
-the same start, both from `loop` in the CI run of commit 009dc69, drawn by `make plots`, on the
-ring before its redesign (not redrawn, as above).
+the same start, both from `loop` in the CI run of commit a4f1fa5, drawn by `make plots`.
+
+![Phase noise by source](doc/phase_noise.png)
+
+Phase noise by source at ss in dual-edge mode at 1.0 GHz, an estimate from `noise` in the CI run of
+commit a4f1fa5 (schematic blocks' `.noise` and the ring's impulse sensitivity, shaped by the loop
+model), drawn by `make plots`.
 
 ## Start-up and calibration
 
