@@ -848,17 +848,8 @@ def pump_state(env, cells, trim, name):
 
 def read_pump_state(log):
     """Printed node voltages of sample 0 and its shared pins; held and source nodes are left out."""
-    state = {}
-    for node, value in re.findall(r"^(\S+) = (\S+)\s*$", log, re.M):
-        if "#" in node or "(" in node or node.endswith("_src") or node in ("vdd", "vout"):
-            continue
-        try:
-            volts = float(value)
-        except ValueError:
-            raise ValueError(f"the operating point prints {node} = {value}") from None
-        if not math.isfinite(volts):
-            raise ValueError(f"the operating point prints {node} = {value}")
-        state[node] = volts
+    state = spice.printed_voltages(
+        log, lambda node: not ("#" in node or "(" in node or node.endswith("_src") or node in ("vdd", "vout")))
     if not any(node.startswith("xbias_s0.") for node in state) or "icp_s0" not in state:
         raise ValueError("the operating point printed no state for sample 0")
     return state

@@ -129,17 +129,11 @@ def state_deck(header=None):
 
 def read_state(text):
     """Every divider node from the printed operating point, as node -> volts."""
-    state = {}
-    for name, value in re.findall(r"^(\S+) = (\S+)\s*$", text, re.M):
-        if not (name.startswith("xdiv.") or name in DIVIDER_OUTPUTS) or "#" in name:
-            continue
-        try:
-            volts = float(value)
-        except ValueError:
-            raise RuntimeError(f"divider state deck printed {name} = {value}") from None
-        if not math.isfinite(volts):
-            raise RuntimeError(f"divider state deck printed {name} = {value}")
-        state[name] = volts
+    try:
+        state = spice.printed_voltages(
+            text, lambda name: (name.startswith("xdiv.") or name in DIVIDER_OUTPUTS) and "#" not in name)
+    except ValueError as error:
+        raise RuntimeError(f"divider state deck {error}") from None
     missing = [name for name in DIVIDER_OUTPUTS if name not in state]
     if missing or len(state) <= len(DIVIDER_OUTPUTS):
         raise RuntimeError(f"divider state deck printed no state for {missing or 'the inner nodes'}")

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -172,3 +173,22 @@ def check_resistors(deck):
         if KIT_RESISTORS.search(path.read_text(errors="replace")):
             raise RuntimeError(f"{deck} runs the kit's resistor models through {path}, without xhigh_po's "
                                "temperature coefficient; pass the header through spice.card_header")
+
+
+def printed_voltages(text, keep):
+    """Node voltages of an ngspice "print all" for the nodes that keep accepts, as node -> volts.
+
+    ValueError names the first kept node whose value is unreadable or not finite.
+    """
+    state = {}
+    for node, value in re.findall(r"^(\S+) = (\S+)\s*$", text, re.M):
+        if not keep(node):
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise ValueError(f"printed {node} = {value}") from None
+        if not math.isfinite(volts):
+            raise ValueError(f"printed {node} = {value}")
+        state[node] = volts
+    return state

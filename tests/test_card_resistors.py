@@ -115,3 +115,18 @@ def test_run_refuses_the_kits_resistor_models(tmp_path):
     deck.write_text("title\n.include \"/kit/combined/continuous/models_resistors.spice\"\n.end\n")
     with pytest.raises(RuntimeError, match="temperature coefficient"):
         spice.run(deck)
+
+
+def test_printed_voltages_keeps_only_accepted_nodes():
+    text = "xdiv.c0 = 1.710225e+00\nfb = 9.70506e-04\nv#branch = 3.2e-03\n"
+    state = spice.printed_voltages(text, lambda node: "#" not in node)
+    assert state == {"xdiv.c0": pytest.approx(1.710225), "fb": pytest.approx(9.70506e-4)}
+    assert spice.printed_voltages(text, lambda node: node == "fb") == {"fb": pytest.approx(9.70506e-4)}
+
+
+@pytest.mark.parametrize("value", ["1.71.0225", "nan", "inf"])
+def test_printed_voltages_garbled_fails(value):
+    with pytest.raises(ValueError, match="xdiv.c0"):
+        spice.printed_voltages(f"fb = 0.1\nxdiv.c0 = {value}\n", lambda node: True)
+    # a garbled node that is not kept is not read
+    assert spice.printed_voltages(f"fb = 0.1\nxdiv.c0 = {value}\n", lambda node: node == "fb") == {"fb": 0.1}
