@@ -285,13 +285,12 @@ class RingSession:
         except OSError:
             pass
         rest = process.stdout.read()
-        _, status = os.waitpid(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        returncode = process.wait()
         with open(self.folder / f"{self.name}.log", "a") as log:
             log.write(rest)
         problem = spice.FAILURE.search(rest)
-        if problem or process.returncode != 0:
-            fail(f"{self.name}: ngspice ended with {problem.group(0).strip() if problem else f'exit {process.returncode}'}")
+        if problem or returncode != 0:
+            fail(f"{self.name}: ngspice ended with {problem.group(0).strip() if problem else f'exit {returncode}'}")
 
 
 def ring_probe(env, cells, settings, name, ratio=20, measure_time=PROBE_MEASURE, retry=True, session=None):
