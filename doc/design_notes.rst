@@ -330,6 +330,9 @@ run one after the other, now end the run. ``osc`` adds two runs a corner for the
 The CI run of commit a4f1fa5, with the control path rebuilt for noise, the ``noise`` bench and
 the cuts below, took 2394 s of wall time (pytest 38 s, spec check 1546 s, faults 802 s) and 14108 s
 of CPU time, 13861 s user and 247 s system, within 40 minutes and 4 CPU hours by 6 s and 292 s.
+The CI run of commit 12917eb, which changes no bench's work, gave every figure the same and took
+2476 s (spec check 1614 s, faults 820 s) and 14431 s of CPU, over both limits by 76 s and 31 s, so
+this run time does not hold from run to run.
 Its benches printed these times (``osc`` from its folders' stamps).
 
 .. list-table::

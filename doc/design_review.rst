@@ -634,7 +634,8 @@ at ss.
        seconds; each bench's wall and CPU time in the design notes.
      - Open (``ci_time``). The CI run of commit a4f1fa5, the noise bench in it, took 2394 s and
        14108 s of CPU (3.92 hours) on 8 cores, within 40 minutes and 4 CPU hours and over the aims
-       of 30 minutes and 3 hours. The cuts from inside ``model`` and ``loop`` come to about 470 s
+       of 30 minutes and 3 hours; that of commit 12917eb, the same benches, took 2476 s and 4.01
+       CPU hours, over both limits. The cuts from inside ``model`` and ``loop`` come to about 470 s
        over CI's runs (design notes, "Cuts inside the model and loop benches"), short of the
        2500 s asked, with what was tried and dropped recorded there.
    * - R6-4

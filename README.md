@@ -110,7 +110,8 @@ until the ring is drawn (`fault_layout`).
 The CI run of commit a4f1fa5 took 2394 s (40 minutes) of wall time and 14108 s (3.92 hours) of CPU
 time on this 8-core machine (spec check 1546 s, faults 802 s), within the 40 minutes and 4 CPU
 hours that this machine must hold, and over the specification's aim of 30 minutes and the 3 CPU
-hours aimed at, so the run time stays listed (`ci_time`). A 2-core machine would need at least 118
+hours aimed at. The CI run of commit 12917eb, with the same benches and every figure the same, took
+2476 s and 14431 s (4.01 hours), over both limits, so the run time stays listed (`ci_time`). A 2-core machine would need at least 118
 minutes for that CPU time. The design notes give each bench's wall and CPU time ("Bench run
 time"). Against the CI run of commit 825f204 the ring's control path was rebuilt for noise (design
 notes, "Ring control rebuilt for noise"), the trim's k follows the new loaded C2, the `noise` bench
