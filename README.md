@@ -66,6 +66,12 @@ prints.
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 8, 0 | RTL, `logic` | 0, 31, 0 | | | met |
 | Flow: routing violations, worst setup or hold slack at the slow and at the fast corner (flow_route, flow_slack_slow, flow_slack_fast) | 0, at least 0 ns, at least 0 ns | routed layout of the logic, `flow` | 0, 0.276, 0.120 | | | met |
 
+The spur_fallback figures are the model's, as the specification asks, and they understate the
+chip. The model's pumps carry their DC up and down currents only, without the charge that the pump
+switches move at each detector edge. In dual-edge mode that charge comes from both pumps half a
+reference period apart and cancels at 50 MHz, but in fallback only pump A runs and nothing cancels
+it, so the chip's fallback spur is higher. The transistor loop bench runs dual-edge mode only.
+
 Other figures of the same run. The logic's trim, `round(1472 / D) - 1` from the transistor ring's
 counts at the low and high taps, takes D of 92, 84 and 103 on the 1.0 GHz channel at tt, ss and ff
 (`model`), and the loop bench trims 15, 17 and 14. Across the three channels the loop's bandwidth
